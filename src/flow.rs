@@ -1,0 +1,585 @@
+// ---------------------------------------------------------------------------
+// flow.rs  kit, measure and liberty steps of the fixed sample
+// ---------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use anyhow::{Context, Result, bail};
+use indicatif::{ProgressBar, ProgressStyle};
+use rayon::prelude::*;
+use serde::{Deserialize, Serialize};
+
+use crate::cells::CellSpec;
+use crate::kit::{self, Corner, Header, Kit};
+use crate::measure::constraint::{self, Check, ConstraintTable};
+use crate::measure::delay::{self, DelayFigures, DelayPoint};
+use crate::measure::grid::{self, ARC_BOUND, Centre};
+use crate::measure::{CellDeck, DELAY_TSTEP, OPTIONS, Setup, TSTEP, capacitance};
+use crate::results::{ArcResult, CellResult, Counts, Table};
+
+// ---------------------------------------------------------------------------
+// Sample
+// ---------------------------------------------------------------------------
+
+pub struct Sample {
+    pub library: &'static str,
+    pub short: &'static str,
+    pub corner: &'static str,
+    pub cells: &'static [&'static str],
+}
+
+// The CI sample: three hd cells at the typical corner.
+pub const CI_SAMPLE: Sample = Sample {
+    library: kit::HD,
+    short: "hd",
+    corner: "tt_025C_1v80",
+    cells: &["inv_1", "nand2_1", "sdfxtp_1"],
+};
+
+// delay grid of the first pass, and the constraint grid
+pub const DELAY_SLEWS: (f64, f64, usize) = (0.01e-9, 1.5e-9, 8);
+pub const DELAY_LOAD_LOW: f64 = 0.5e-15;
+pub const DELAY_LOADS: usize = 8;
+pub const CONSTRAINT_SLEWS: (f64, f64, usize) = (0.01e-9, 1.5e-9, 4);
+pub const REFINE_ROUNDS: usize = 2;
+// points of one delay deck, so the long arcs spread over the workers
+pub const DELAY_CHUNK: usize = 24;
+pub const MAX_INDICES: usize = 12;
+// new grid points of one cell's refinement: half its first pass, but at
+// least one first-pass table per delay arc
+pub const REFINE_FLOOR_PER_ARC: u64 = 64;
+
+pub struct Paths {
+    pub build: PathBuf,
+    pub cells: PathBuf,
+    pub reports: PathBuf,
+}
+
+impl Paths {
+    pub fn new(root: &Path) -> Paths {
+        Paths { build: root.join("build"), cells: root.join("cells"), reports: root.join("reports") }
+    }
+
+    pub fn kit_dir(&self, library: &str) -> PathBuf {
+        self.build.join("kit").join(library)
+    }
+
+    pub fn results(&self, library: &str, corner: &str, cell: &str) -> PathBuf {
+        self.build.join("results").join(library).join(corner).join(format!("{cell}.json"))
+    }
+
+    pub fn liberty(&self, short: &str, corner: &str) -> PathBuf {
+        self.build.join("lib").join(corner).join(format!("paceline_{short}__{corner}.lib"))
+    }
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct KitCell {
+    pub name: String,
+    pub area: f64,
+    pub netlist: PathBuf,
+}
+
+// ---------------------------------------------------------------------------
+// Kit step
+// ---------------------------------------------------------------------------
+
+pub fn kit_step(paths: &Paths, kit: &Kit, sample: &Sample) -> Result<()> {
+    let folder = paths.kit_dir(sample.library);
+    std::fs::create_dir_all(&folder)?;
+    for short in sample.cells {
+        let name = format!("{}__{}", sample.library, short);
+        let subckt = kit.subckt(sample.library, &name)?;
+        let netlist = folder.join(format!("{name}.sp"));
+        std::fs::write(&netlist, format!("* {name} from {}\n{subckt}\n", kit.relative(&kit.netlist_path(sample.library)?)))?;
+        let area = kit.area(sample.library, &name)?;
+        let record = KitCell { name: name.clone(), area, netlist: netlist.canonicalize()? };
+        std::fs::write(folder.join(format!("{name}.json")), serde_json::to_string_pretty(&record)?)?;
+    }
+    let header = kit.header(sample.library, sample.corner)?;
+    std::fs::write(folder.join(format!("{}.header.json", sample.corner)), serde_json::to_string_pretty(&header)?)?;
+    kit::write_twins_report(kit, &kit::RELEASE_CELLS, "paceline flow (kit step)", &paths.reports.join("twins.md"))?;
+    Ok(())
+}
+
+fn load_json<T: for<'de> Deserialize<'de>>(path: &Path) -> Result<T> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {} (run the kit step first)", path.display()))?;
+    serde_json::from_str(&text).with_context(|| format!("parsing {}", path.display()))
+}
+
+pub fn load_header(paths: &Paths, library: &str, corner: &str) -> Result<Header> {
+    load_json(&paths.kit_dir(library).join(format!("{corner}.header.json")))
+}
+
+pub fn load_cell(paths: &Paths, library: &str, short: &str) -> Result<(CellSpec, KitCell)> {
+    let mut spec = CellSpec::load(&paths.cells.join(format!("{short}.toml")))?;
+    let name = format!("{library}__{short}");
+    spec.name = name.clone();
+    let kit_cell: KitCell = load_json(&paths.kit_dir(library).join(format!("{name}.json")))?;
+    Ok((spec, kit_cell))
+}
+
+// ---------------------------------------------------------------------------
+// Measure step
+// ---------------------------------------------------------------------------
+
+enum Job {
+    Delay { cell: usize, arc: usize, points: Vec<(f64, f64)> },
+    Constraint { cell: usize, arc: usize, check: Check, rising: bool },
+    Capacitance { cell: usize },
+}
+
+enum Outcome {
+    Delay(Result<Vec<DelayFigures>>),
+    Constraint(Result<Table>),
+    Capacitance(Result<Vec<crate::results::PinResult>>),
+}
+
+struct CellWork {
+    spec: CellSpec,
+    deck: CellDeck,
+    area: f64,
+    counts: Counts,
+    first_pass_transients: u64,
+    refine_transients: u64,
+    failures: Vec<String>,
+    arcs: Vec<ArcResult>,
+    // measured delay figures of each delay arc by (slew, load) bits
+    delays: Vec<BTreeMap<(u64, u64), DelayFigures>>,
+    grids: Vec<(Vec<f64>, Vec<f64>)>,
+    pins: Vec<crate::results::PinResult>,
+    notes: Vec<String>,
+}
+
+fn key(slew: f64, load: f64) -> (u64, u64) {
+    (slew.to_bits(), load.to_bits())
+}
+
+fn delay_jobs(cell: usize, arc: usize, points: Vec<(f64, f64)>) -> Vec<Job> {
+    points.chunks(DELAY_CHUNK).map(|chunk| Job::Delay { cell, arc, points: chunk.to_vec() }).collect()
+}
+
+fn run_jobs(setup: &Setup, work: &[CellWork], jobs: Vec<Job>, label: &str) -> Vec<(Job, Outcome, Counts)> {
+    let bar = ProgressBar::new(jobs.len() as u64);
+    bar.set_style(ProgressStyle::with_template("{prefix:>12} [{bar:30}] {pos}/{len} decks {elapsed}").unwrap().progress_chars("=> "));
+    bar.set_prefix(label.to_string());
+    let results: Vec<(Job, Outcome, Counts)> = jobs
+        .into_par_iter()
+        .enumerate()
+        .map(|(number, job)| {
+            let (outcome, counts) = run_job(setup, work, &job, &format!("{}_{number}", label.replace(' ', "_")));
+            bar.inc(1);
+            (job, outcome, counts)
+        })
+        .collect();
+    bar.finish();
+    results
+}
+
+fn run_job(setup: &Setup, work: &[CellWork], job: &Job, name: &str) -> (Outcome, Counts) {
+    match job {
+        Job::Delay { cell, arc, points } => {
+            let cell = &work[*cell];
+            let points: Vec<DelayPoint> = points.iter().map(|(slew, load)| DelayPoint { slew: *slew, load: *load }).collect();
+            match delay::run(setup, &cell.spec, &cell.deck, &cell.spec.delays[*arc], &points, name) {
+                Ok((figures, counts)) => (Outcome::Delay(Ok(figures)), counts),
+                Err(error) => (Outcome::Delay(Err(error)), Counts::default()),
+            }
+        }
+        Job::Constraint { cell, arc, check, rising } => {
+            let cell = &work[*cell];
+            let slews = grid::geometric(CONSTRAINT_SLEWS.0, CONSTRAINT_SLEWS.1, CONSTRAINT_SLEWS.2).expect("constraint grid");
+            let table = ConstraintTable { check: *check, data_rising: *rising, clock_slews: slews.clone(), data_slews: slews };
+            match constraint::run(setup, &cell.spec, &cell.deck, &cell.spec.constraints[*arc], &table, name) {
+                Ok((table, counts)) => (Outcome::Constraint(table), counts),
+                Err(error) => (Outcome::Constraint(Err(error)), Counts::default()),
+            }
+        }
+        Job::Capacitance { cell } => {
+            let cell = &work[*cell];
+            match capacitance::run(setup, &cell.spec, &cell.deck, name) {
+                Ok((pins, counts)) => (Outcome::Capacitance(Ok(pins)), counts),
+                Err(error) => (Outcome::Capacitance(Err(error)), Counts::default()),
+            }
+        }
+    }
+}
+
+fn table_name(check: Check, rising: bool) -> (&'static str, &'static str) {
+    let timing_type = match check {
+        Check::Setup => "setup_rising",
+        Check::Hold => "hold_rising",
+    };
+    (timing_type, if rising { "rise_constraint" } else { "fall_constraint" })
+}
+
+pub fn measure_step(paths: &Paths, kit: &Kit, sample: &Sample, workers: usize) -> Result<Counts> {
+    let corner = Corner::parse(sample.corner)?;
+    let header = load_header(paths, sample.library, sample.corner)?;
+    let runs = paths.build.join("runs");
+    std::fs::create_dir_all(&runs)?;
+    let setup = Setup {
+        models: kit.models(),
+        header,
+        corner,
+        runs: runs.canonicalize()?,
+        options: OPTIONS.to_string(),
+        tstep: TSTEP,
+        delay_tstep: DELAY_TSTEP,
+    };
+    let mut work = Vec::new();
+    for short in sample.cells {
+        let (spec, kit_cell) = load_cell(paths, sample.library, short)?;
+        let netlist = std::fs::read_to_string(&kit_cell.netlist)?;
+        let slews = grid::geometric(DELAY_SLEWS.0, DELAY_SLEWS.1, DELAY_SLEWS.2)?;
+        let max_load = spec.outputs[0].max_capacitance * 1e-12;
+        let loads = grid::geometric(DELAY_LOAD_LOW, max_load, DELAY_LOADS)?;
+        let arcs = spec.delays.len();
+        work.push(CellWork {
+            deck: CellDeck { name: spec.name.clone(), netlist_path: kit_cell.netlist.clone(), netlist },
+            area: kit_cell.area,
+            spec,
+            counts: Counts::default(),
+            first_pass_transients: 0,
+            refine_transients: 0,
+            failures: Vec::new(),
+            arcs: Vec::new(),
+            delays: vec![BTreeMap::new(); arcs],
+            grids: vec![(slews, loads); arcs],
+            pins: Vec::new(),
+            notes: Vec::new(),
+        });
+    }
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(workers).build()?;
+    pool.install(|| measure_all(&setup, &mut work))?;
+    let mut total = Counts::default();
+    for cell in work {
+        total.add(&cell.counts);
+        let mut arcs = cell.arcs;
+        arcs.sort_by(|a, b| (a.pin.clone(), a.timing_type.clone()).cmp(&(b.pin.clone(), b.timing_type.clone())));
+        let result = CellResult {
+            cell: cell.spec.name.clone(),
+            library: sample.library.to_string(),
+            corner: sample.corner.to_string(),
+            area: cell.area,
+            pins: cell.pins,
+            arcs,
+            counts: cell.counts,
+            failures: cell.failures,
+        };
+        result.save(&paths.results(sample.library, sample.corner, &cell.spec.name))?;
+        let notes = paths.results(sample.library, sample.corner, &cell.spec.name).with_extension("notes.txt");
+        std::fs::write(notes, cell.notes.join("\n") + "\n")?;
+    }
+    Ok(total)
+}
+
+fn measure_all(setup: &Setup, work: &mut [CellWork]) -> Result<()> {
+    // first pass
+    let mut jobs = Vec::new();
+    for (index, cell) in work.iter().enumerate() {
+        for arc in 0..cell.spec.delays.len() {
+            let (slews, loads) = &cell.grids[arc];
+            let points = slews.iter().flat_map(|slew| loads.iter().map(move |load| (*slew, *load))).collect();
+            jobs.extend(delay_jobs(index, arc, points));
+        }
+        for (arc, constraint_arc) in cell.spec.constraints.iter().enumerate() {
+            for timing_type in &constraint_arc.timing_types {
+                let check = Check::parse(timing_type)?;
+                for rising in [true, false] {
+                    jobs.push(Job::Constraint { cell: index, arc, check, rising });
+                }
+            }
+        }
+        jobs.push(Job::Capacitance { cell: index });
+    }
+    let outcomes = run_jobs(setup, work, jobs, "first pass");
+    absorb(work, outcomes, Pass::First)?;
+    for cell in work.iter_mut() {
+        cell.first_pass_transients = cell.counts.transients;
+    }
+
+    // refinement of delay and slew tables
+    for round in 1..=REFINE_ROUNDS {
+        let mut jobs = Vec::new();
+        for (index, cell) in work.iter().enumerate() {
+            for arc in 0..cell.spec.delays.len() {
+                if cell.failures.iter().any(|failure| failure.starts_with("delay")) {
+                    continue;
+                }
+                let (slews, loads) = &cell.grids[arc];
+                let points: Vec<(f64, f64)> = grid::midpoints(slews)
+                    .iter()
+                    .flat_map(|slew| grid::midpoints(loads).into_iter().map(move |load| (*slew, load)))
+                    .filter(|(slew, load)| !cell.delays[arc].contains_key(&key(*slew, *load)))
+                    .collect();
+                jobs.extend(delay_jobs(index, arc, points));
+            }
+        }
+        if jobs.is_empty() {
+            break;
+        }
+            let outcomes = run_jobs(setup, work, jobs, &format!("centres {round}"));
+        absorb(work, outcomes, Pass::Centres)?;
+        let mut jobs = Vec::new();
+        for (index, cell) in work.iter_mut().enumerate() {
+            for arc in 0..cell.spec.delays.len() {
+                if let Some(points) = refine(cell, arc, round)? {
+                    jobs.extend(delay_jobs(index, arc, points));
+                }
+            }
+        }
+        if jobs.is_empty() {
+            break;
+        }
+        let outcomes = run_jobs(setup, work, jobs, &format!("refine {round}"));
+        absorb(work, outcomes, Pass::Refine)?;
+    }
+
+    // final delay tables
+    for cell in work.iter_mut() {
+        for arc in 0..cell.spec.delays.len() {
+            match delay_tables(cell, arc) {
+                Ok(result) => cell.arcs.push(result),
+                Err(error) => cell.failures.push(format!("delay {}: {error:#}", cell.spec.delays[arc].pin)),
+            }
+        }
+    }
+    Ok(())
+}
+
+#[derive(Clone, Copy, PartialEq)]
+enum Pass {
+    First,
+    Centres,
+    Refine,
+}
+
+fn absorb(work: &mut [CellWork], outcomes: Vec<(Job, Outcome, Counts)>, pass: Pass) -> Result<()> {
+    for (job, outcome, counts) in outcomes {
+        match (job, outcome) {
+            (Job::Delay { cell, arc, points }, Outcome::Delay(result)) => {
+                let work = &mut work[cell];
+                work.counts.add(&counts);
+                if pass == Pass::Refine {
+                    work.refine_transients += counts.transients;
+                }
+                match result {
+                    Ok(figures) => {
+                        for ((slew, load), figure) in points.iter().zip(figures) {
+                            work.delays[arc].insert(key(*slew, *load), figure);
+                        }
+                    }
+                    Err(error) => work.failures.push(format!("delay {} from {}: {error:#}", work.spec.delays[arc].pin, work.spec.delays[arc].related_pin)),
+                }
+            }
+            (Job::Constraint { cell, arc, check, rising }, Outcome::Constraint(result)) => {
+                let work = &mut work[cell];
+                work.counts.add(&counts);
+                let constraint_arc = work.spec.constraints[arc].clone();
+                let (timing_type, table_kind) = table_name(check, rising);
+                match result {
+                    Ok(table) => {
+                        let existing = work.arcs.iter_mut().find(|result| {
+                            result.pin == constraint_arc.pin && result.timing_type == timing_type && result.when == constraint_arc.when
+                        });
+                        match existing {
+                            Some(result) => {
+                                result.tables.insert(table_kind.to_string(), table);
+                            }
+                            None => work.arcs.push(ArcResult {
+                                pin: constraint_arc.pin.clone(),
+                                related_pin: constraint_arc.related_pin.clone(),
+                                timing_type: timing_type.to_string(),
+                                timing_sense: None,
+                                when: constraint_arc.when.clone(),
+                                sdf_cond: constraint_arc.sdf_cond.clone(),
+                                tables: BTreeMap::from([(table_kind.to_string(), table)]),
+                            }),
+                        }
+                    }
+                    Err(error) => work.failures.push(format!("{timing_type} {table_kind} of {}: {error:#}", constraint_arc.pin)),
+                }
+            }
+            (Job::Capacitance { cell }, Outcome::Capacitance(result)) => {
+                let work = &mut work[cell];
+                work.counts.add(&counts);
+                match result {
+                    Ok(pins) => work.pins = pins,
+                    Err(error) => work.failures.push(format!("capacitance: {error:#}")),
+                }
+            }
+            _ => bail!("job and outcome do not match"),
+        }
+    }
+    Ok(())
+}
+
+const DELAY_TABLES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+
+fn pick(figures: &DelayFigures, table: &str) -> f64 {
+    match table {
+        "cell_rise" => figures.cell_rise,
+        "cell_fall" => figures.cell_fall,
+        "rise_transition" => figures.rise_transition,
+        _ => figures.fall_transition,
+    }
+}
+
+fn build_table(cell: &CellWork, arc: usize, name: &str) -> Result<Table> {
+    let (slews, loads) = &cell.grids[arc];
+    let mut values = Vec::new();
+    for slew in slews {
+        let mut row = Vec::new();
+        for load in loads {
+            let figures = cell.delays[arc]
+                .get(&key(*slew, *load))
+                .ok_or_else(|| anyhow::anyhow!("no measurement at slew {slew:e} load {load:e}"))?;
+            row.push(pick(figures, name));
+        }
+        values.push(row);
+    }
+    let table = Table { index_1: slews.clone(), index_2: loads.clone(), values };
+    table.check()?;
+    Ok(table)
+}
+
+// Compare the centres measured for the current grid with interpolation and
+// return the new grid points to measure, or None when nothing misses.
+fn refine(cell: &mut CellWork, arc: usize, round: usize) -> Result<Option<Vec<(f64, f64)>>> {
+    if cell.failures.iter().any(|failure| failure.starts_with("delay")) {
+        return Ok(None);
+    }
+    let (slews, loads) = cell.grids[arc].clone();
+    let mid_slews = grid::midpoints(&slews);
+    let mid_loads = grid::midpoints(&loads);
+    let mut miss_i = Vec::new();
+    let mut miss_j = Vec::new();
+    let mut worst_ratio: f64 = 0.0;
+    for name in DELAY_TABLES {
+        let table = build_table(cell, arc, name)?;
+        let mut centres = Vec::new();
+        for (i, slew) in mid_slews.iter().enumerate() {
+            for (j, load) in mid_loads.iter().enumerate() {
+                let figures = cell.delays[arc]
+                    .get(&key(*slew, *load))
+                    .ok_or_else(|| anyhow::anyhow!("centre {slew:e} {load:e} not measured"))?;
+                centres.push(Centre { i, j, x: *slew, y: *load, measured: pick(figures, name) });
+            }
+        }
+        let errors = grid::centre_errors(&table, &centres, ARC_BOUND.half())?;
+        if let Some(worst) = grid::worst(&errors) {
+            cell.notes.push(format!(
+                "round {round} {name}: worst centre at slew {:.4} ns load {:.4} pF, measured {:.2} ps, interpolated {:.2} ps, {:.2} of the half bound",
+                worst.centre.x * 1e9,
+                worst.centre.y * 1e12,
+                worst.centre.measured * 1e12,
+                worst.interpolated * 1e12,
+                worst.ratio
+            ));
+        }
+        for error in &errors {
+            worst_ratio = worst_ratio.max(error.ratio);
+            if error.ratio > 1.0 {
+                miss_i.push((error.ratio, error.centre.i));
+                miss_j.push((error.ratio, error.centre.j));
+            }
+        }
+    }
+    let arc_name = format!("{} to {}", cell.spec.delays[arc].related_pin, cell.spec.delays[arc].pin);
+    cell.notes.push(format!("round {round} {arc_name}: worst centre error {:.2} of the half bound", worst_ratio));
+    if miss_i.is_empty() {
+        return Ok(None);
+    }
+    let order = |mut misses: Vec<(f64, usize)>| -> Vec<usize> {
+        misses.sort_by(|a, b| b.0.partial_cmp(&a.0).unwrap());
+        let mut seen = Vec::new();
+        for (_, index) in misses {
+            if !seen.contains(&index) {
+                seen.push(index);
+            }
+        }
+        seen
+    };
+    // insert no more than the transient cap allows
+    let cap = (cell.first_pass_transients / 2).max(REFINE_FLOOR_PER_ARC * cell.spec.delays.len() as u64);
+    let mut new_slews = grid::insert(&slews, &order(miss_i.clone()), MAX_INDICES);
+    let mut new_loads = grid::insert(&loads, &order(miss_j.clone()), MAX_INDICES);
+    loop {
+        let needed = new_slews.len() * new_loads.len() - slews.len() * loads.len();
+        if cell.refine_transients + needed as u64 <= cap || (new_slews.len() == slews.len() && new_loads.len() == loads.len()) {
+            break;
+        }
+        if new_slews.len() - slews.len() >= new_loads.len() - loads.len() && new_slews.len() > slews.len() {
+            let keep = new_slews.len() - slews.len() - 1;
+            new_slews = grid::insert(&slews, &order(miss_i.clone())[..keep], MAX_INDICES);
+        } else {
+            let keep = new_loads.len() - loads.len() - 1;
+            new_loads = grid::insert(&loads, &order(miss_j.clone())[..keep], MAX_INDICES);
+        }
+    }
+    if new_slews.len() == slews.len() && new_loads.len() == loads.len() {
+        cell.notes.push(format!("round {round} {arc_name}: refinement stopped at its cap or index limit"));
+        return Ok(None);
+    }
+    let points: Vec<(f64, f64)> = new_slews
+        .iter()
+        .flat_map(|slew| new_loads.iter().map(move |load| (*slew, *load)))
+        .filter(|(slew, load)| !cell.delays[arc].contains_key(&key(*slew, *load)))
+        .collect();
+    cell.notes.push(format!(
+        "round {round} {arc_name}: {} slews and {} loads after refinement, {} new points",
+        new_slews.len(),
+        new_loads.len(),
+        points.len()
+    ));
+    cell.grids[arc] = (new_slews, new_loads);
+    Ok(Some(points))
+}
+
+fn delay_tables(cell: &CellWork, arc: usize) -> Result<ArcResult> {
+    let spec = &cell.spec.delays[arc];
+    let mut tables = BTreeMap::new();
+    for name in DELAY_TABLES {
+        tables.insert(name.to_string(), build_table(cell, arc, name)?);
+    }
+    Ok(ArcResult {
+        pin: spec.pin.clone(),
+        related_pin: spec.related_pin.clone(),
+        timing_type: spec.timing_type.clone(),
+        timing_sense: Some(spec.timing_sense.clone()),
+        when: spec.when.clone(),
+        sdf_cond: spec.sdf_cond.clone(),
+        tables,
+    })
+}
+
+// ---------------------------------------------------------------------------
+// Liberty step
+// ---------------------------------------------------------------------------
+
+// Write the library of the sample's cells that measured cleanly. Every cell
+// left out is returned with its reason.
+pub fn liberty_step(paths: &Paths, sample: &Sample, generator: &str) -> Result<(PathBuf, Vec<(String, String)>)> {
+    let header = load_header(paths, sample.library, sample.corner)?;
+    let mut cells = Vec::new();
+    let mut omitted = Vec::new();
+    for short in sample.cells {
+        let (spec, _) = load_cell(paths, sample.library, short)?;
+        let result = CellResult::load(&paths.results(sample.library, sample.corner, &spec.name))?;
+        if result.failures.is_empty() {
+            cells.push((spec, result));
+        } else {
+            omitted.push((spec.name.clone(), result.failures.join("; ")));
+        }
+    }
+    let library_name = format!("paceline_{}__{}", sample.short, sample.corner);
+    let text = crate::liberty::write_library(&header, &library_name, &cells, generator)?;
+    let path = paths.liberty(sample.short, sample.corner);
+    std::fs::create_dir_all(path.parent().unwrap())?;
+    std::fs::write(&path, text)?;
+    let listing: String = omitted.iter().map(|(cell, reason)| format!("{cell}\t{reason}\n")).collect();
+    std::fs::write(path.with_extension("omitted"), listing)?;
+    Ok((path, omitted))
+}

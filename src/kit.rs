@@ -1,0 +1,1097 @@
+// ---------------------------------------------------------------------------
+// kit.rs  kit paths, netlists, LEF sizes and Liberty headers
+// ---------------------------------------------------------------------------
+
+use std::collections::BTreeSet;
+use std::fs::File;
+use std::io::{BufRead, BufReader, Read};
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+
+use anyhow::{Context, Result, anyhow, bail};
+use serde::{Deserialize, Serialize};
+
+// ---------------------------------------------------------------------------
+// Names
+// ---------------------------------------------------------------------------
+
+pub const KIT_NAME: &str       = "sky130A";
+pub const HD: &str             = "sky130_fd_sc_hd";
+pub const HDLL: &str           = "sky130_fd_sc_hdll";
+pub const TYPICAL_CORNER: &str = "tt_025C_1v80";
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Library {
+    Hd,
+    Hdll,
+}
+
+impl Library {
+    pub fn parse(name: &str) -> Result<Library> {
+        match name {
+            HD => Ok(Library::Hd),
+            HDLL => Ok(Library::Hdll),
+            _ => bail!("unknown library {name}, paceline knows {HD} and {HDLL}"),
+        }
+    }
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Library::Hd => HD,
+            Library::Hdll => HDLL,
+        }
+    }
+
+    // "inv_1" and "sky130_fd_sc_hd__inv_1" both give the full name
+    pub fn full_name(self, cell: &str) -> Result<String> {
+        let prefix = format!("{}__", self.name());
+        if cell.starts_with(&prefix) {
+            return Ok(cell.to_string());
+        }
+        if cell.is_empty() || cell.contains("__") || cell.contains(char::is_whitespace) {
+            bail!("cell {cell:?} is not a cell name of {}", self.name());
+        }
+        Ok(format!("{prefix}{cell}"))
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Corners
+// ---------------------------------------------------------------------------
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Corner {
+    // kit pattern, e.g. tt_025C_1v80
+    pub name: String,
+    // model section of combined/sky130.lib.spice: tt, ss, ff, sf, fs
+    pub process: String,
+    pub vdd: f64,
+    pub temp: f64,
+}
+
+impl Corner {
+    pub fn parse(name: &str) -> Result<Corner> {
+        let parts: Vec<&str> = name.split('_').collect();
+        if parts.len() != 3 {
+            bail!("corner {name} is not PROCESS_TEMPC_VOLTS");
+        }
+        let process = parts[0];
+        if !["tt", "ss", "ff", "sf", "fs"].contains(&process) {
+            bail!("corner {name} has unknown process {process}");
+        }
+
+        // temperature, n for minus
+        let temp_text = parts[1]
+            .strip_suffix('C')
+            .ok_or_else(|| anyhow!("corner {name} temperature lacks C"))?;
+        let (sign, degrees) = match temp_text.strip_prefix('n') {
+            Some(rest) => (-1.0, rest),
+            None => (1.0, temp_text),
+        };
+        if !is_digits(degrees) {
+            bail!("corner {name} has a garbled temperature {}", parts[1]);
+        }
+        let temp = sign * degrees.parse::<f64>()?;
+
+        // supply, v for the decimal point
+        let (whole, fraction) = parts[2]
+            .split_once('v')
+            .ok_or_else(|| anyhow!("corner {name} supply lacks v"))?;
+        if !is_digits(whole) || !is_digits(fraction) {
+            bail!("corner {name} has a garbled supply {}", parts[2]);
+        }
+        let vdd: f64 = format!("{whole}.{fraction}").parse()?;
+
+        Ok(Corner { name: name.to_string(), process: process.to_string(), vdd, temp })
+    }
+}
+
+fn is_digits(text: &str) -> bool {
+    !text.is_empty() && text.chars().all(|c| c.is_ascii_digit())
+}
+
+// ---------------------------------------------------------------------------
+// Liberty header
+// ---------------------------------------------------------------------------
+
+// Header of a kit Liberty file, up to its first cell group.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Header {
+    pub library: String,
+    pub time_unit: String,
+    pub voltage_unit: String,
+    pub current_unit: String,
+    pub pulling_resistance_unit: String,
+    pub leakage_power_unit: String,
+    // capacitive_load_unit (1, "pf") as value and unit
+    pub capacitive_load_unit: (f64, String),
+    pub input_threshold_pct_rise: f64,
+    pub input_threshold_pct_fall: f64,
+    pub output_threshold_pct_rise: f64,
+    pub output_threshold_pct_fall: f64,
+    pub slew_lower_threshold_pct_rise: f64,
+    pub slew_lower_threshold_pct_fall: f64,
+    pub slew_upper_threshold_pct_rise: f64,
+    pub slew_upper_threshold_pct_fall: f64,
+    pub slew_derate_from_library: f64,
+    pub nom_process: f64,
+    pub nom_voltage: f64,
+    pub nom_temperature: f64,
+    pub default_max_transition: f64,
+    pub operating_conditions: OperatingConditions,
+    pub voltage_map: Vec<(String, f64)>,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct OperatingConditions {
+    pub name: String,
+    pub process: f64,
+    pub voltage: f64,
+    pub temperature: f64,
+    pub tree_type: String,
+}
+
+impl Header {
+    // Only the library group's own statements are read. Parsing stops at the
+    // first cell group, so no cell value is ever looked at.
+    pub fn parse(text: &str) -> Result<Header> {
+        let library = parse_library(text)?;
+
+        let name = single_argument(&library.arguments).context("library group name")?;
+        let unit = |field: &str, base: &str| -> Result<String> {
+            let value = library.text(field)?;
+            unit_scale(&value, base).with_context(|| format!("header field {field} is garbled"))?;
+            Ok(value)
+        };
+        let percent = |field: &str| -> Result<f64> {
+            let value = library.number(field)?;
+            if !(0.0..=100.0).contains(&value) {
+                bail!("header field {field} = {value} is not a percentage");
+            }
+            Ok(value)
+        };
+
+        // capacitance unit
+        let capacitive_load_unit = {
+            let field = "capacitive_load_unit";
+            let arguments = library.complex_once(field)?;
+            let [value, unit] = arguments else {
+                bail!("header field {field} does not have a value and a unit");
+            };
+            let value = parse_number(field, value.text())?;
+            let unit = unit.text().to_string();
+            if value <= 0.0 {
+                bail!("header field {field} has value {value}");
+            }
+            unit_scale(&format!("1{unit}"), "f")
+                .with_context(|| format!("header field {field} is garbled"))?;
+            (value, unit)
+        };
+
+        // slew derate
+        let slew_derate_from_library = library.number("slew_derate_from_library")?;
+        if !(slew_derate_from_library > 0.0 && slew_derate_from_library <= 1.0) {
+            bail!("header field slew_derate_from_library = {slew_derate_from_library} is outside (0, 1]");
+        }
+
+        // default operating conditions
+        let conditions_name = library.text("default_operating_conditions")?;
+        let field = format!("operating_conditions ({conditions_name})");
+        let matches: Vec<&Group> = library
+            .groups("operating_conditions")
+            .filter(|group| {
+                single_argument(&group.arguments).is_ok_and(|argument| argument == conditions_name)
+            })
+            .collect();
+        let conditions = match matches.as_slice() {
+            [group] => *group,
+            [] => bail!("header field {field} is missing"),
+            _ => bail!("header field {field} appears more than once"),
+        };
+        let operating_conditions = OperatingConditions {
+            name: conditions_name.clone(),
+            process: conditions.number("process").with_context(|| field.clone())?,
+            voltage: conditions.number("voltage").with_context(|| field.clone())?,
+            temperature: conditions.number("temperature").with_context(|| field.clone())?,
+            tree_type: conditions.text("tree_type").with_context(|| field.clone())?,
+        };
+
+        // supply names in file order
+        let mut voltage_map: Vec<(String, f64)> = Vec::new();
+        for arguments in library.complexes("voltage_map") {
+            let [supply, value] = arguments else {
+                bail!("header field voltage_map does not have a name and a value");
+            };
+            let supply = supply.text().to_string();
+            if voltage_map.iter().any(|(known, _)| *known == supply) {
+                bail!("header field voltage_map names {supply} twice");
+            }
+            let value = parse_number(&format!("voltage_map ({supply})"), value.text())?;
+            voltage_map.push((supply, value));
+        }
+        if voltage_map.is_empty() {
+            bail!("header field voltage_map is missing");
+        }
+
+        Ok(Header {
+            library: name,
+            time_unit: unit("time_unit", "s")?,
+            voltage_unit: unit("voltage_unit", "v")?,
+            current_unit: unit("current_unit", "a")?,
+            pulling_resistance_unit: unit("pulling_resistance_unit", "ohm")?,
+            leakage_power_unit: unit("leakage_power_unit", "w")?,
+            capacitive_load_unit,
+            input_threshold_pct_rise: percent("input_threshold_pct_rise")?,
+            input_threshold_pct_fall: percent("input_threshold_pct_fall")?,
+            output_threshold_pct_rise: percent("output_threshold_pct_rise")?,
+            output_threshold_pct_fall: percent("output_threshold_pct_fall")?,
+            slew_lower_threshold_pct_rise: percent("slew_lower_threshold_pct_rise")?,
+            slew_lower_threshold_pct_fall: percent("slew_lower_threshold_pct_fall")?,
+            slew_upper_threshold_pct_rise: percent("slew_upper_threshold_pct_rise")?,
+            slew_upper_threshold_pct_fall: percent("slew_upper_threshold_pct_fall")?,
+            slew_derate_from_library,
+            nom_process: library.number("nom_process")?,
+            nom_voltage: library.number("nom_voltage")?,
+            nom_temperature: library.number("nom_temperature")?,
+            default_max_transition: library.number("default_max_transition")?,
+            operating_conditions,
+            voltage_map,
+        })
+    }
+
+    // seconds per library time unit, from time_unit ("1ns" gives 1e-9)
+    pub fn time_scale(&self) -> Result<f64> {
+        unit_scale(&self.time_unit, "s")
+    }
+
+    // farads per library capacitance unit
+    pub fn capacitance_scale(&self) -> Result<f64> {
+        let (value, unit) = &self.capacitive_load_unit;
+        Ok(value * unit_scale(&format!("1{unit}"), "f")?)
+    }
+}
+
+// "1ns" with base "s" gives 1e-9; "1pf" with base "f" gives 1e-12
+pub fn unit_scale(text: &str, base: &str) -> Result<f64> {
+    let lower = text.trim().to_ascii_lowercase();
+    let base = base.to_ascii_lowercase();
+    let digits: String = lower.chars().take_while(|c| c.is_ascii_digit() || *c == '.').collect();
+    let rest = &lower[digits.len()..];
+    let value: f64 = digits.parse().map_err(|_| anyhow!("unit {text} has no number"))?;
+    if !(value > 0.0 && value.is_finite()) {
+        bail!("unit {text} has value {value}");
+    }
+    let prefix = rest
+        .strip_suffix(base.as_str())
+        .ok_or_else(|| anyhow!("unit {text} is not in {base}"))?;
+    let factor = match prefix {
+        "" => 1.0,
+        "k" => 1e3,
+        "m" => 1e-3,
+        "u" => 1e-6,
+        "n" => 1e-9,
+        "p" => 1e-12,
+        "f" => 1e-15,
+        _ => bail!("unit {text} has an unknown prefix"),
+    };
+    Ok(value * factor)
+}
+
+fn parse_number(field: &str, text: &str) -> Result<f64> {
+    let value: f64 = text
+        .trim()
+        .parse()
+        .map_err(|_| anyhow!("header field {field} is not a number: {text:?}"))?;
+    if !value.is_finite() {
+        bail!("header field {field} is not finite: {text:?}");
+    }
+    Ok(value)
+}
+
+// ---------------------------------------------------------------------------
+// Liberty reader, library statements only
+// ---------------------------------------------------------------------------
+
+#[derive(Clone, Debug, PartialEq)]
+enum Lexeme {
+    Word(String),
+    Quoted(String),
+    Mark(char),
+}
+
+impl Lexeme {
+    fn text(&self) -> &str {
+        match self {
+            Lexeme::Word(text) | Lexeme::Quoted(text) => text,
+            Lexeme::Mark(_) => "",
+        }
+    }
+
+    fn describe(&self) -> String {
+        match self {
+            Lexeme::Word(text) => format!("word {text:?}"),
+            Lexeme::Quoted(text) => format!("string {text:?}"),
+            Lexeme::Mark(mark) => format!("{mark:?}"),
+        }
+    }
+}
+
+struct Token {
+    lexeme: Lexeme,
+    line: usize,
+}
+
+enum Statement {
+    Simple { name: String, value: Vec<Lexeme> },
+    Complex { name: String, arguments: Vec<Lexeme> },
+    Group(Group),
+}
+
+struct Group {
+    kind: String,
+    arguments: Vec<Lexeme>,
+    body: Vec<Statement>,
+}
+
+impl Group {
+    fn simple(&self, field: &str) -> Result<&Lexeme> {
+        let values: Vec<&Vec<Lexeme>> = self
+            .body
+            .iter()
+            .filter_map(|statement| match statement {
+                Statement::Simple { name, value } if name == field => Some(value),
+                _ => None,
+            })
+            .collect();
+        match values.as_slice() {
+            [value] => match value.as_slice() {
+                [lexeme] => Ok(lexeme),
+                _ => bail!("header field {field} does not hold exactly one value"),
+            },
+            [] => bail!("header field {field} is missing"),
+            _ => bail!("header field {field} appears more than once"),
+        }
+    }
+
+    fn text(&self, field: &str) -> Result<String> {
+        let text = self.simple(field)?.text();
+        if text.is_empty() {
+            bail!("header field {field} is empty");
+        }
+        Ok(text.to_string())
+    }
+
+    fn number(&self, field: &str) -> Result<f64> {
+        parse_number(field, self.simple(field)?.text())
+    }
+
+    fn complexes<'a>(&'a self, field: &str) -> impl Iterator<Item = &'a [Lexeme]> + use<'a> {
+        let field = field.to_string();
+        self.body.iter().filter_map(move |statement| match statement {
+            Statement::Complex { name, arguments } if *name == field => Some(arguments.as_slice()),
+            _ => None,
+        })
+    }
+
+    fn complex_once(&self, field: &str) -> Result<&[Lexeme]> {
+        let all: Vec<&[Lexeme]> = self.complexes(field).collect();
+        match all.as_slice() {
+            [arguments] => Ok(arguments),
+            [] => bail!("header field {field} is missing"),
+            _ => bail!("header field {field} appears more than once"),
+        }
+    }
+
+    fn groups<'a>(&'a self, kind: &str) -> impl Iterator<Item = &'a Group> + use<'a> {
+        let kind = kind.to_string();
+        self.body.iter().filter_map(move |statement| match statement {
+            Statement::Group(group) if group.kind == kind => Some(group),
+            _ => None,
+        })
+    }
+}
+
+fn single_argument(arguments: &[Lexeme]) -> Result<String> {
+    match arguments {
+        [argument] if !argument.text().is_empty() => Ok(argument.text().to_string()),
+        _ => bail!("group does not have exactly one name"),
+    }
+}
+
+const MARKS: &[char] = &['(', ')', '{', '}', ':', ';', ','];
+
+// Tokens are produced on demand, so text after the first cell group is
+// never scanned.
+struct Lexer<'a> {
+    chars: std::iter::Peekable<std::str::Chars<'a>>,
+    line: usize,
+}
+
+impl<'a> Lexer<'a> {
+    fn new(text: &'a str) -> Lexer<'a> {
+        Lexer { chars: text.chars().peekable(), line: 1 }
+    }
+
+    fn next_token(&mut self) -> Result<Option<Token>> {
+        loop {
+            let Some(&c) = self.chars.peek() else {
+                return Ok(None);
+            };
+            let line = self.line;
+            match c {
+                '\n' => {
+                    self.line += 1;
+                    self.chars.next();
+                }
+                c if c.is_whitespace() => {
+                    self.chars.next();
+                }
+
+                // line continuation
+                '\\' => {
+                    self.chars.next();
+                    while matches!(self.chars.peek(), Some(' ' | '\t' | '\r')) {
+                        self.chars.next();
+                    }
+                    if self.chars.next() != Some('\n') {
+                        bail!("line {line}: backslash not at the end of a line");
+                    }
+                    self.line += 1;
+                }
+
+                // comments
+                '/' => {
+                    self.chars.next();
+                    match self.chars.next() {
+                        Some('*') => self.skip_comment(line)?,
+                        Some('/') => {
+                            while self.chars.next_if(|c| *c != '\n').is_some() {}
+                        }
+                        _ => bail!("line {line}: stray '/'"),
+                    }
+                }
+
+                '"' => {
+                    self.chars.next();
+                    let mut text = String::new();
+                    loop {
+                        match self.chars.next() {
+                            Some('"') => break,
+                            Some('\n') => bail!("line {line}: string runs past the end of the line"),
+                            Some(c) => text.push(c),
+                            None => bail!("line {line}: unterminated string"),
+                        }
+                    }
+                    return Ok(Some(Token { lexeme: Lexeme::Quoted(text), line }));
+                }
+
+                c if MARKS.contains(&c) => {
+                    self.chars.next();
+                    return Ok(Some(Token { lexeme: Lexeme::Mark(c), line }));
+                }
+
+                _ => {
+                    let mut text = String::new();
+                    while let Some(c) = self.chars.next_if(|c| {
+                        !c.is_whitespace() && !MARKS.contains(c) && *c != '"' && *c != '\\'
+                    }) {
+                        text.push(c);
+                    }
+                    return Ok(Some(Token { lexeme: Lexeme::Word(text), line }));
+                }
+            }
+        }
+    }
+
+    fn skip_comment(&mut self, start: usize) -> Result<()> {
+        let mut star = false;
+        loop {
+            match self.chars.next() {
+                Some('/') if star => return Ok(()),
+                Some(c) => {
+                    if c == '\n' {
+                        self.line += 1;
+                    }
+                    star = c == '*';
+                }
+                None => bail!("line {start}: unterminated comment"),
+            }
+        }
+    }
+}
+
+struct Parser<'a> {
+    lexer: Lexer<'a>,
+    peeked: Option<Token>,
+}
+
+impl<'a> Parser<'a> {
+    fn next(&mut self) -> Result<Option<Token>> {
+        match self.peeked.take() {
+            Some(token) => Ok(Some(token)),
+            None => self.lexer.next_token(),
+        }
+    }
+
+    fn peek(&mut self) -> Result<Option<&Token>> {
+        if self.peeked.is_none() {
+            self.peeked = self.lexer.next_token()?;
+        }
+        Ok(self.peeked.as_ref())
+    }
+
+    fn expect_mark(&mut self, mark: char) -> Result<()> {
+        match self.next()? {
+            Some(Token { lexeme: Lexeme::Mark(found), .. }) if found == mark => Ok(()),
+            Some(token) => bail!("line {}: expected {mark:?}, found {}", token.line, token.lexeme.describe()),
+            None => bail!("expected {mark:?}, found the end of the header"),
+        }
+    }
+
+    // arguments after an opening parenthesis, up to the closing one
+    fn arguments(&mut self) -> Result<Vec<Lexeme>> {
+        let mut arguments = Vec::new();
+        let mut want_value = true;
+        loop {
+            let Some(token) = self.next()? else {
+                bail!("argument list runs past the end of the header");
+            };
+            match token.lexeme {
+                Lexeme::Mark(')') => return Ok(arguments),
+                Lexeme::Mark(',') if !want_value => want_value = true,
+                Lexeme::Word(_) | Lexeme::Quoted(_) if want_value => {
+                    arguments.push(token.lexeme);
+                    want_value = false;
+                }
+                other => bail!("line {}: unexpected {} in an argument list", token.line, other.describe()),
+            }
+        }
+    }
+
+    // statements of a group body; the library body ends at its first cell group
+    fn body(&mut self, library: bool) -> Result<Vec<Statement>> {
+        let mut body = Vec::new();
+        loop {
+            let Some(token) = self.next()? else {
+                if library {
+                    return Ok(body);
+                }
+                bail!("group runs past the end of the header");
+            };
+            let line = token.line;
+            let name = match token.lexeme {
+                Lexeme::Mark('}') => return Ok(body),
+                Lexeme::Word(name) => name,
+                other => bail!("line {line}: expected a statement, found {}", other.describe()),
+            };
+
+            match self.next()? {
+                Some(Token { lexeme: Lexeme::Mark(':'), .. }) => {
+                    let mut value = Vec::new();
+                    loop {
+                        match self.next()? {
+                            Some(Token { lexeme: Lexeme::Mark(';'), .. }) => break,
+                            Some(Token { lexeme: Lexeme::Mark(mark), line }) => {
+                                bail!("line {line}: {name} has a stray {mark:?} in its value")
+                            }
+                            Some(token) => value.push(token.lexeme),
+                            None => bail!("line {line}: {name} runs past the end of the header"),
+                        }
+                    }
+                    body.push(Statement::Simple { name, value });
+                }
+
+                Some(Token { lexeme: Lexeme::Mark('('), .. }) => {
+                    let arguments = self.arguments()?;
+                    if library && name == "cell" {
+                        return Ok(body);
+                    }
+                    match self.peek()? {
+                        Some(Token { lexeme: Lexeme::Mark('{'), .. }) => {
+                            self.next()?;
+                            let inner = self.body(false)?;
+                            body.push(Statement::Group(Group { kind: name, arguments, body: inner }));
+                        }
+                        Some(Token { lexeme: Lexeme::Mark(';'), .. }) => {
+                            self.next()?;
+                            body.push(Statement::Complex { name, arguments });
+                        }
+                        _ => body.push(Statement::Complex { name, arguments }),
+                    }
+                }
+
+                Some(token) => bail!(
+                    "line {}: {name} is followed by {}, not ':' or '('",
+                    token.line,
+                    token.lexeme.describe()
+                ),
+                None => bail!("line {line}: {name} runs past the end of the header"),
+            }
+        }
+    }
+}
+
+fn parse_library(text: &str) -> Result<Group> {
+    let mut parser = Parser { lexer: Lexer::new(text), peeked: None };
+    match parser.next()? {
+        Some(Token { lexeme: Lexeme::Word(word), .. }) if word == "library" => {}
+        _ => bail!("header does not start with a library group"),
+    }
+    parser.expect_mark('(')?;
+    let arguments = parser.arguments()?;
+    parser.expect_mark('{')?;
+    let body = parser.body(true)?;
+    Ok(Group { kind: "library".to_string(), arguments, body })
+}
+
+// A line that opens a cell group, e.g. `    cell ("sky130_fd_sc_hd__a2111o_1") {`.
+fn opens_cell_group(line: &str) -> bool {
+    line.trim_start()
+        .strip_prefix("cell")
+        .is_some_and(|rest| rest.trim_start().starts_with('('))
+}
+
+// Lines up to the first cell group. Fails when the file ends first, because
+// a Liberty file without cells is truncated.
+fn read_until_cell(reader: impl BufRead, origin: &str) -> Result<String> {
+    let mut text = String::new();
+    for line in reader.lines() {
+        let line = line.with_context(|| format!("cannot read {origin}"))?;
+        if opens_cell_group(&line) {
+            return Ok(text);
+        }
+        text.push_str(&line);
+        text.push('\n');
+    }
+    bail!("{origin} ends before its first cell group")
+}
+
+// ---------------------------------------------------------------------------
+// Netlists and LEF
+// ---------------------------------------------------------------------------
+
+fn first_two(line: &str) -> (Option<&str>, Option<&str>) {
+    let mut words = line.split_whitespace();
+    (words.next(), words.next())
+}
+
+fn is_card(word: Option<&str>, card: &str) -> bool {
+    word.is_some_and(|word| word.eq_ignore_ascii_case(card))
+}
+
+// The `.subckt NAME ... .ends` text of one subcircuit, continuation lines kept.
+pub fn find_subckt(netlist: &str, name: &str) -> Result<String> {
+    let mut found: Option<String> = None;
+    let mut lines = netlist.lines().enumerate();
+    while let Some((number, line)) = lines.next() {
+        let (card, subckt) = first_two(line);
+        if !is_card(card, ".subckt") || subckt != Some(name) {
+            continue;
+        }
+        if found.is_some() {
+            bail!("subcircuit {name} is defined twice (again on line {})", number + 1);
+        }
+        let mut text = format!("{line}\n");
+        let mut closed = false;
+        for (inner_number, inner) in lines.by_ref() {
+            let (inner_card, _) = first_two(inner);
+            if is_card(inner_card, ".subckt") {
+                bail!("subcircuit {name} has no .ends before line {}", inner_number + 1);
+            }
+            text.push_str(inner);
+            text.push('\n');
+            if is_card(inner_card, ".ends") {
+                closed = true;
+                break;
+            }
+        }
+        if !closed {
+            bail!("subcircuit {name} has no .ends");
+        }
+        found = Some(text);
+    }
+    found.ok_or_else(|| anyhow!("subcircuit {name} is not in the netlist"))
+}
+
+// Names of every `.subckt` line, in either case of the card.
+pub fn subckt_names(netlist: &str) -> Result<BTreeSet<String>> {
+    let mut names = BTreeSet::new();
+    for (number, line) in netlist.lines().enumerate() {
+        let (card, name) = first_two(line);
+        if !is_card(card, ".subckt") {
+            continue;
+        }
+        let name = name.ok_or_else(|| anyhow!("line {}: .subckt without a name", number + 1))?;
+        if !names.insert(name.to_string()) {
+            bail!("line {}: subcircuit {name} is defined twice", number + 1);
+        }
+    }
+    Ok(names)
+}
+
+// Pins of the `.subckt` line, with its `+` continuation lines joined.
+pub fn subckt_pins(subckt: &str) -> Result<Vec<String>> {
+    let mut lines = subckt.lines();
+    let first = lines.next().unwrap_or_default();
+    let mut words: Vec<&str> = first.split_whitespace().collect();
+    if !is_card(words.first().copied(), ".subckt") || words.len() < 2 {
+        bail!("text does not start with a .subckt line");
+    }
+    for line in lines {
+        let Some(rest) = line.trim_start().strip_prefix('+') else {
+            break;
+        };
+        words.extend(rest.split_whitespace());
+    }
+    let pins: Vec<String> = words[2..]
+        .iter()
+        .take_while(|word| !word.contains('='))
+        .map(|word| word.to_string())
+        .collect();
+    if pins.is_empty() {
+        bail!("subcircuit {} has no pins", words[1]);
+    }
+    Ok(pins)
+}
+
+// W * H of `SIZE W BY H ;` in `MACRO NAME`, in square microns
+pub fn macro_area(lef: &str, name: &str) -> Result<f64> {
+    let mut area: Option<f64> = None;
+    let mut inside = false;
+    let mut seen = false;
+    for (number, line) in lef.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            ["MACRO", macro_name] if *macro_name == name => {
+                if seen {
+                    bail!("line {}: MACRO {name} is defined twice", number + 1);
+                }
+                inside = true;
+                seen = true;
+            }
+            ["END", end_name] if inside && *end_name == name => inside = false,
+            ["SIZE", ..] if inside => {
+                if area.is_some() {
+                    bail!("line {}: MACRO {name} has a second SIZE", number + 1);
+                }
+                area = Some(parse_size(&words).with_context(|| {
+                    format!("line {}: MACRO {name} has a garbled SIZE: {}", number + 1, line.trim())
+                })?);
+            }
+            _ => {}
+        }
+    }
+    if !seen {
+        bail!("MACRO {name} is not in the LEF");
+    }
+    if inside {
+        bail!("MACRO {name} has no END");
+    }
+    area.ok_or_else(|| anyhow!("MACRO {name} has no SIZE"))
+}
+
+fn parse_size(words: &[&str]) -> Result<f64> {
+    let (width, height) = match words {
+        ["SIZE", width, "BY", height, ";"] => (*width, *height),
+        ["SIZE", width, "BY", height] => match height.strip_suffix(';') {
+            Some(height) => (*width, height),
+            None => bail!("SIZE lacks its ;"),
+        },
+        _ => bail!("not SIZE W BY H ;"),
+    };
+    let width: f64 = width.parse()?;
+    let height: f64 = height.parse()?;
+    if !(width > 0.0 && height > 0.0 && width.is_finite() && height.is_finite()) {
+        bail!("SIZE is not positive");
+    }
+    Ok(width * height)
+}
+
+// ---------------------------------------------------------------------------
+// Kit
+// ---------------------------------------------------------------------------
+
+#[derive(Clone, Debug)]
+pub struct Kit {
+    pub pdk_root: PathBuf,
+    // sky130A
+    pub name: String,
+}
+
+impl Kit {
+    pub fn open(pdk_root: &Path, name: &str) -> Result<Kit> {
+        if name != KIT_NAME {
+            bail!("kit {name} is not known, paceline knows only {KIT_NAME}");
+        }
+        let folder = pdk_root.join(name);
+        if !folder.is_dir() {
+            bail!("kit folder {} is missing", folder.display());
+        }
+        Ok(Kit { pdk_root: pdk_root.to_path_buf(), name: name.to_string() })
+    }
+
+    pub fn from_env(name: &str) -> Result<Kit> {
+        let root = std::env::var_os("PDK_ROOT")
+            .filter(|root| !root.is_empty())
+            .ok_or_else(|| anyhow!("PDK_ROOT is not set, so kit {name} cannot be found"))?;
+        Kit::open(Path::new(&root), name)
+    }
+
+    // --- paths -------------------------------------------------------------
+
+    // combined models, loaded once per ngspice session
+    pub fn models(&self) -> PathBuf {
+        self.pdk_root.join(&self.name).join("libs.tech/combined/sky130.lib.spice")
+    }
+
+    fn library_folder(&self, library: Library) -> PathBuf {
+        match library {
+            Library::Hd => self.pdk_root.join(&self.name).join("libs.ref").join(HD),
+            Library::Hdll => self.pdk_root.join(HDLL),
+        }
+    }
+
+    // hd spice, or the hdll CDL
+    pub fn netlist_path(&self, library: &str) -> Result<PathBuf> {
+        let library = Library::parse(library)?;
+        let folder = self.library_folder(library);
+        Ok(match library {
+            Library::Hd => folder.join(format!("spice/{HD}.spice")),
+            Library::Hdll => folder.join(format!("cdl/{HDLL}.cdl")),
+        })
+    }
+
+    pub fn lef_path(&self, library: &str) -> Result<PathBuf> {
+        let library = Library::parse(library)?;
+        let folder = self.library_folder(library);
+        Ok(match library {
+            Library::Hd => folder.join(format!("lef/{HD}.lef")),
+            Library::Hdll => folder.join(format!("lef/{HDLL}_merged.lef")),
+        })
+    }
+
+    pub fn liberty_path(&self, library: &str, corner: &str) -> Result<PathBuf> {
+        let library = Library::parse(library)?;
+        Corner::parse(corner)?;
+        let folder = self.library_folder(library);
+        Ok(match library {
+            Library::Hd => folder.join(format!("lib/{HD}__{corner}.lib")),
+            Library::Hdll => folder.join(format!("nldm/{HDLL}__{corner}.lib.gz")),
+        })
+    }
+
+    // path as written in reports, e.g. $PDK_ROOT/sky130_fd_sc_hdll/cdl/...
+    pub fn relative(&self, path: &Path) -> String {
+        match path.strip_prefix(&self.pdk_root) {
+            Ok(rest) => format!("$PDK_ROOT/{}", rest.display()),
+            Err(_) => path.display().to_string(),
+        }
+    }
+
+    fn read(&self, path: &Path) -> Result<String> {
+        std::fs::read_to_string(path).with_context(|| format!("cannot read {}", self.relative(path)))
+    }
+
+    // --- netlists ----------------------------------------------------------
+
+    pub fn subckt(&self, library: &str, cell: &str) -> Result<String> {
+        let parsed = Library::parse(library)?;
+        let full_name = parsed.full_name(cell)?;
+        if parsed == Library::Hdll {
+            bail!("{full_name}: the hdll CDL conversion to X cards is not built yet");
+        }
+        let path = self.netlist_path(library)?;
+        find_subckt(&self.read(&path)?, &full_name)
+            .with_context(|| format!("in {}", self.relative(&path)))
+    }
+
+    pub fn netlist_names(&self, library: &str) -> Result<BTreeSet<String>> {
+        let path = self.netlist_path(library)?;
+        subckt_names(&self.read(&path)?).with_context(|| format!("in {}", self.relative(&path)))
+    }
+
+    pub fn hdll_names(&self) -> Result<BTreeSet<String>> {
+        self.netlist_names(HDLL)
+    }
+
+    // --- LEF ---------------------------------------------------------------
+
+    pub fn area(&self, library: &str, cell: &str) -> Result<f64> {
+        let full_name = Library::parse(library)?.full_name(cell)?;
+        let path = self.lef_path(library)?;
+        macro_area(&self.read(&path)?, &full_name)
+            .with_context(|| format!("in {}", self.relative(&path)))
+    }
+
+    // --- Liberty headers ---------------------------------------------------
+
+    pub fn header(&self, library: &str, corner: &str) -> Result<Header> {
+        let path = self.liberty_path(library, corner)?;
+        let origin = self.relative(&path);
+        if !path.is_file() {
+            bail!("kit has no {library} Liberty at corner {corner} ({origin})");
+        }
+
+        let text = if path.extension().is_some_and(|extension| extension == "gz") {
+            read_gzip_header(&path, &origin)?
+        } else {
+            let file = File::open(&path).with_context(|| format!("cannot open {origin}"))?;
+            read_until_cell(BufReader::new(file), &origin)?
+        };
+
+        let header = Header::parse(&text).with_context(|| format!("in the header of {origin}"))?;
+        let expected = format!("{library}__{corner}");
+        if header.library != expected {
+            bail!("{origin} holds library {}, not {expected}", header.library);
+        }
+        Ok(header)
+    }
+
+    // Header of the corner, or of tt_025C_1v80 where the kit lacks that
+    // corner. Returns the corner that was read.
+    pub fn header_or_typical(&self, library: &str, corner: &str) -> Result<(Header, String)> {
+        let path = self.liberty_path(library, corner)?;
+        let read = if path.is_file() { corner } else { TYPICAL_CORNER };
+        Ok((self.header(library, read)?, read.to_string()))
+    }
+}
+
+// Only the header is needed, so gzip is stopped once the first cell group
+// shows up instead of inflating the whole file.
+fn read_gzip_header(path: &Path, origin: &str) -> Result<String> {
+    let mut child = Command::new("gzip")
+        .arg("-dc")
+        .arg(path)
+        .stdout(Stdio::piped())
+        .stderr(Stdio::piped())
+        .spawn()
+        .context("cannot start gzip")?;
+    let stdout = child.stdout.take().ok_or_else(|| anyhow!("gzip has no output pipe"))?;
+    let result = read_until_cell(BufReader::new(stdout), origin);
+
+    if result.is_ok() {
+        let _ = child.kill();
+        let _ = child.wait();
+        return result;
+    }
+    let status = child.wait().context("gzip did not finish")?;
+    if !status.success() {
+        let mut message = String::new();
+        if let Some(mut stderr) = child.stderr.take() {
+            let _ = stderr.read_to_string(&mut message);
+        }
+        bail!("gzip -dc {origin} failed ({status}): {}", message.trim());
+    }
+    result
+}
+
+// ---------------------------------------------------------------------------
+// Twins
+// ---------------------------------------------------------------------------
+
+// cells of the first release, sequential first
+pub const RELEASE_CELLS: [&str; 7] = [
+    "sdfxtp_1", "sdfrtp_2", "dlxtp_1", "sdlclkp_4", "nand2_1", "a21oi_1", "inv_1",
+];
+
+pub fn cell_kind(cell: &str) -> Result<&'static str> {
+    match cell {
+        "sdfxtp_1" | "sdfrtp_2" | "dlxtp_1" | "sdlclkp_4" => Ok("sequential"),
+        "nand2_1" | "a21oi_1" | "inv_1" => Ok("combinational"),
+        _ => bail!("cell {cell} is not a cell of the release"),
+    }
+}
+
+// markdown for reports/twins.md
+pub fn twins_report(kit: &Kit, cells: &[&str]) -> Result<String> {
+    twins_document(kit, cells, None)
+}
+
+// the report with a line naming the command that wrote it
+pub fn write_twins_report(kit: &Kit, cells: &[&str], command: &str, path: &Path) -> Result<()> {
+    let text = twins_document(kit, cells, Some(command))?;
+    std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
+}
+
+fn twins_document(kit: &Kit, cells: &[&str], command: Option<&str>) -> Result<String> {
+    let hd_path = kit.netlist_path(HD)?;
+    let hdll_path = kit.netlist_path(HDLL)?;
+    let hd_names = kit.netlist_names(HD)?;
+    let hdll_names = kit.hdll_names()?;
+
+    // table rows
+    let yes_no = |present: bool| if present { "yes" } else { "no" };
+    let mut rows: Vec<[String; 4]> = Vec::new();
+    let mut orphans: Vec<&str> = Vec::new();
+    for cell in cells {
+        let kind = cell_kind(cell)?;
+        let in_hd = hd_names.contains(&Library::Hd.full_name(cell)?);
+        let in_hdll = hdll_names.contains(&Library::Hdll.full_name(cell)?);
+        if !in_hdll {
+            orphans.push(cell);
+        }
+        rows.push([
+            cell.to_string(),
+            kind.to_string(),
+            yes_no(in_hd).to_string(),
+            yes_no(in_hdll).to_string(),
+        ]);
+    }
+    let table = markdown_table(["Cell", "Kind", "hd netlist present", "hdll twin present"], &rows);
+
+    let mut text = String::from("# hdll twins of the hd cells\n\n");
+    if let Some(command) = command {
+        text.push_str(&format!(
+            "This report was generated by `{command}` with $PDK_ROOT pointing at the kit.\n\n"
+        ));
+    }
+    text.push_str(&format!(
+        "An hdll twin has the hd cell name with the prefix {HDLL}__ in place of {HD}__. \
+         The hdll names were read from the {} `.SUBCKT` lines of `{}`, and the hd names \
+         from the {} `.subckt` lines of `{}`.\n\n",
+        hdll_names.len(),
+        kit.relative(&hdll_path),
+        hd_names.len(),
+        kit.relative(&hd_path),
+    ));
+    text.push_str("The table below lists the cells that paceline characterises.\n\n");
+    text.push_str(&table);
+    text.push('\n');
+    match orphans.as_slice() {
+        [] => text.push_str("Every listed cell has an hdll twin.\n"),
+        [cell] => text.push_str(&format!(
+            "{cell} has no hdll twin, so it is characterised in hd only.\n"
+        )),
+        _ => text.push_str(&format!(
+            "{} have no hdll twin, so they are characterised in hd only.\n",
+            orphans.join(", ")
+        )),
+    }
+    Ok(text)
+}
+
+// columns padded to a common width
+fn markdown_table<const N: usize>(head: [&str; N], rows: &[[String; N]]) -> String {
+    let mut widths: [usize; N] = head.map(|title| title.len());
+    for row in rows {
+        for (width, value) in widths.iter_mut().zip(row) {
+            *width = (*width).max(value.len());
+        }
+    }
+    let line = |values: Vec<&str>| -> String {
+        let cells: Vec<String> = values
+            .iter()
+            .zip(widths)
+            .map(|(value, width)| format!("{value:<width$}"))
+            .collect();
+        format!("| {} |\n", cells.join(" | "))
+    };
+
+    let mut text = line(head.to_vec());
+    let rule: Vec<String> = widths.iter().map(|width| "-".repeat(*width)).collect();
+    text.push_str(&line(rule.iter().map(String::as_str).collect()));
+    for row in rows {
+        text.push_str(&line(row.iter().map(String::as_str).collect()));
+    }
+    text
+}

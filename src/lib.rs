@@ -1,0 +1,13 @@
+// ---------------------------------------------------------------------------
+// lib.rs  paceline library crate root
+// ---------------------------------------------------------------------------
+
+pub mod cells;
+pub mod deck;
+pub mod flow;
+pub mod interp;
+pub mod kit;
+pub mod liberty;
+pub mod measure;
+pub mod ngspice;
+pub mod results;

@@ -1,0 +1,94 @@
+// ---------------------------------------------------------------------------
+// main.rs  paceline command line
+// ---------------------------------------------------------------------------
+
+use std::path::PathBuf;
+use std::time::Instant;
+
+use anyhow::{Result, bail};
+use clap::{Parser, Subcommand};
+
+use paceline::flow::{self, CI_SAMPLE, Paths};
+use paceline::kit::{KIT_NAME, Kit};
+
+#[derive(Parser)]
+#[command(name = "paceline", about = "Characterise sky130 sequential cells with ngspice and write Liberty")]
+struct Cli {
+    // project root holding cells/ and build/
+    #[arg(long, default_value = ".")]
+    root: PathBuf,
+    // ngspice workers; 0 takes one a core
+    #[arg(long, default_value_t = 0)]
+    workers: usize,
+    #[command(subcommand)]
+    command: Step,
+}
+
+#[derive(Subcommand)]
+enum Step {
+    /// Read netlists, areas, headers and twins from the kit
+    Kit,
+    /// Run the ngspice decks of the sample
+    Measure,
+    /// Write Liberty from the stored results
+    Liberty,
+    /// Run the kit, measure and liberty steps in turn
+    Flow {
+        /// Every cell at every corner of the release
+        #[arg(long)]
+        full: bool,
+    },
+}
+
+fn main() -> Result<()> {
+    let cli = Cli::parse();
+    let paths = Paths::new(&cli.root);
+    let workers = if cli.workers == 0 { std::thread::available_parallelism()?.get() } else { cli.workers };
+    let sample = &CI_SAMPLE;
+    let started = Instant::now();
+    match cli.command {
+        Step::Kit => kit(&paths)?,
+        Step::Measure => measure(&paths, workers)?,
+        Step::Liberty => liberty(&paths)?,
+        Step::Flow { full } => {
+            if full {
+                bail!("paceline flow --full is not built yet; it stands on signoff/pending");
+            }
+            kit(&paths)?;
+            measure(&paths, workers)?;
+            liberty(&paths)?;
+        }
+    }
+    eprintln!("done in {:.1} s for {} {}", started.elapsed().as_secs_f64(), sample.short, sample.corner);
+    Ok(())
+}
+
+fn kit(paths: &Paths) -> Result<()> {
+    let kit = Kit::from_env(KIT_NAME)?;
+    flow::kit_step(paths, &kit, &CI_SAMPLE)?;
+    eprintln!("kit: {} cells of {} read", CI_SAMPLE.cells.len(), CI_SAMPLE.library);
+    Ok(())
+}
+
+fn measure(paths: &Paths, workers: usize) -> Result<()> {
+    let kit = Kit::from_env(KIT_NAME)?;
+    let counts = flow::measure_step(paths, &kit, &CI_SAMPLE, workers)?;
+    eprintln!(
+        "measure: {} decks, {} model loads, {} transients, {:.1} CPU minutes on {} workers",
+        counts.decks,
+        counts.model_loads,
+        counts.transients,
+        counts.cpu_seconds / 60.0,
+        workers
+    );
+    Ok(())
+}
+
+fn liberty(paths: &Paths) -> Result<()> {
+    let (path, omitted) = flow::liberty_step(paths, &CI_SAMPLE, "paceline flow")?;
+    eprintln!("liberty: wrote {}", path.display());
+    for (cell, reason) in &omitted {
+        eprintln!("liberty: left out {cell}: {reason}");
+    }
+    Ok(())
+}

@@ -1,0 +1,117 @@
+// ---------------------------------------------------------------------------
+// capacitance.rs  input pin capacitance as charge over swing
+// ---------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+
+use anyhow::{Context, Result, bail};
+
+use super::delay::header;
+use super::{CellDeck, Setup, level};
+use crate::cells::CellSpec;
+use crate::deck::{self, Values, pwl};
+use crate::ngspice;
+use crate::results::{Counts, PinResult};
+
+// index slew of the pin's ramp, and the time the charge is summed over
+const SLEW: f64 = 0.05e-9;
+const START: f64 = 0.2e-9;
+const WINDOW: f64 = 2e-9;
+const LOAD: f64 = 1e-15;
+
+// Levels of the other inputs while a pin is measured: the side state of
+// the pin's first delay arc, else every input low.
+pub fn rest_levels(cell: &CellSpec, pin: &str) -> BTreeMap<String, bool> {
+    let mut levels: BTreeMap<String, bool> = cell.inputs.iter().map(|name| (name.clone(), false)).collect();
+    if let Some(arc) = cell.delays.iter().find(|arc| arc.related_pin == pin && arc.timing_type == "combinational") {
+        for (name, high) in &arc.side {
+            levels.insert(name.clone(), *high);
+        }
+    }
+    levels
+}
+
+fn flat(volts: f64) -> Result<String> {
+    pwl(&[(0.0, volts), (1e-9, volts)])
+}
+
+pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck) -> Result<(String, f64)> {
+    let vdd = setup.vdd();
+    let rise = setup.ramp(SLEW, true)?;
+    let fall = setup.ramp(SLEW, false)?;
+    let fall_start = START + rise + WINDOW;
+    let tstop = fall_start + fall + WINDOW;
+    let sources: Vec<String> = cell
+        .inputs
+        .iter()
+        .map(|pin| format!("vpin_{0} {0} 0 pwl(0 0 1e-9 0)", deck::node(pin)))
+        .collect();
+    let mut blocks = Vec::new();
+    for pin in &cell.inputs {
+        let rest = rest_levels(cell, pin);
+        let mut setting = Vec::new();
+        for (name, high) in &rest {
+            if name != pin {
+                setting.push(format!("alter @vpin_{}[pwl] = [ {} ]", deck::node(name), flat(level(*high, vdd))?));
+            }
+        }
+        let node = deck::node(pin);
+        let pin_pwl = pwl(&[
+            (0.0, 0.0),
+            (START, 0.0),
+            (START + rise, vdd),
+            (fall_start, vdd),
+            (fall_start + fall, 0.0),
+        ])?;
+        let mut values = Values::new();
+        values
+            .set("id", pin.clone())
+            .set("node", node)
+            .set("pin_pwl", pin_pwl)
+            .num("tstep", setup.tstep)
+            .num("tstop", tstop)
+            .num("rise_from", START)
+            .num("rise_to", fall_start)
+            .num("fall_from", fall_start)
+            .num("fall_to", tstop - 1e-12)
+            .set("rest_pwl", flat(0.0)?);
+        blocks.push(format!("{}\n{}", setting.join("\n"), deck::render(deck::CAPACITANCE_POINT, &values)?));
+    }
+    let mut saves = vec![format!("v({})", deck::node(&cell.outputs[0].name))];
+    saves.extend(cell.inputs.iter().map(|pin| format!("i(vpin_{})", deck::node(pin))));
+    let text = header(setup, cell, cell_deck, "capacitance", &sources.join("\n"), &saves.join(" "), LOAD, &blocks.join("\n"))?;
+    Ok((text, tstop))
+}
+
+const FIGURES: [&str; 3] = ["tlast", "charge_rise", "charge_fall"];
+
+pub fn parse(log: &str, cell: &CellSpec, tstop: f64, vdd: f64) -> Result<Vec<PinResult>> {
+    let records = ngspice::parse(log, &FIGURES)?;
+    let mut pins = Vec::new();
+    for pin in &cell.inputs {
+        let record = records
+            .iter()
+            .find(|record| record.kind == "point" && &record.id == pin)
+            .ok_or_else(|| anyhow::anyhow!("pin {pin} not printed"))?;
+        let tlast = record.figure("tlast")?;
+        if tlast < tstop * (1.0 - 1e-9) {
+            bail!("pin {pin}: transient ended at {tlast:e} before {tstop:e}");
+        }
+        // the source delivers the rising charge, so its current is negative
+        let rise = -record.figure("charge_rise")? / vdd;
+        let fall = record.figure("charge_fall")? / vdd;
+        if !(rise > 0.0 && fall > 0.0) {
+            bail!("pin {pin}: charge over swing gives {rise:e} and {fall:e} F, not both positive");
+        }
+        pins.push(PinResult { name: pin.clone(), rise_capacitance: rise, fall_capacitance: fall });
+    }
+    Ok(pins)
+}
+
+pub fn run(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, name: &str) -> Result<(Vec<PinResult>, Counts)> {
+    let (text, tstop) = render(setup, cell, cell_deck)?;
+    let folder = ngspice::worker_folder(&setup.runs);
+    let session = ngspice::run(&folder, name, &text, cell.inputs.len() as u64)?;
+    let pins = parse(&session.log, cell, tstop, setup.vdd()).with_context(|| format!("deck {} in {}", name, folder.display()))?;
+    Ok((pins, session.counts))
+}

@@ -1,0 +1,287 @@
+// ---------------------------------------------------------------------------
+// delay.rs  delay and slew of combinational and clock-to-output arcs
+// ---------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+
+use anyhow::{Context, Result, bail};
+
+use super::{CellDeck, Setup, level};
+use crate::cells::{CellSpec, DelayArc, evaluate};
+use crate::deck::{self, Values, pwl, spice_number};
+use crate::ngspice::{self, Record};
+use crate::results::Counts;
+
+// Quiet time after an output edge, grown with the load so that the slowest
+// edge settles; every point checks that it did.
+const SETTLE_BASE: f64 = 1e-9;
+const SETTLE_PER_FARAD: f64 = 20e-9 / 1e-12;
+const SETTLED: f64 = 0.05;
+
+fn settle(load: f64) -> f64 {
+    SETTLE_BASE + SETTLE_PER_FARAD * load
+}
+// preset edges and pulses that are not measured
+const FAST: f64 = 20e-12;
+
+// How one arc is driven: the switching input starts at `start_high`, and
+// the output's first edge is rising when `first_rising`.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Drive {
+    pub input: String,
+    pub start_high: bool,
+    pub first_rising: bool,
+    pub side: BTreeMap<String, bool>,
+}
+
+// Find the input level that makes the output's first edge a rise, and check
+// that the side state sensitises the arc with the declared sense.
+pub fn drive(cell: &CellSpec, arc: &DelayArc) -> Result<Drive> {
+    let output = cell
+        .outputs
+        .iter()
+        .find(|pin| pin.name == arc.pin)
+        .ok_or_else(|| anyhow::anyhow!("{} has no output {}", cell.name, arc.pin))?;
+    let (input, function) = match arc.timing_type.as_str() {
+        "combinational" => (arc.related_pin.clone(), output.function.clone()),
+        "rising_edge" => {
+            let ff = cell.ff.as_ref().ok_or_else(|| anyhow::anyhow!("{} has no ff group", cell.name))?;
+            let data = arc.data.clone().ok_or_else(|| anyhow::anyhow!("rising_edge arc needs data"))?;
+            (data, ff.next_state.clone())
+        }
+        other => bail!("no delay drive for {other}"),
+    };
+    let value = |input_high: bool| -> Result<bool> {
+        let mut values = arc.side.clone();
+        values.insert(input.clone(), input_high);
+        evaluate(&function, &values)
+    };
+    let (low, high) = (value(false)?, value(true)?);
+    if low == high {
+        bail!("side state {:?} does not sensitise {} to {}", arc.side, input, arc.pin);
+    }
+    let positive = high;
+    if arc.timing_type == "combinational" {
+        let declared = arc.timing_sense == "positive_unate";
+        if declared != positive || arc.timing_sense == "non_unate" {
+            bail!("{} to {} is declared {} but the function gives the other sense", input, arc.pin, arc.timing_sense);
+        }
+    }
+    // start the input where the output is low, so the first output edge rises
+    Ok(Drive { input, start_high: !positive, first_rising: true, side: arc.side.clone() })
+}
+
+pub struct DelayPoint {
+    pub slew: f64,
+    pub load: f64,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct DelayFigures {
+    pub cell_rise: f64,
+    pub rise_transition: f64,
+    pub cell_fall: f64,
+    pub fall_transition: f64,
+}
+
+const FIGURES: [&str; 7] = ["tlast", "delay_first", "slew_first", "delay_second", "slew_second", "level_first", "level_second"];
+
+fn side_sources(side: &BTreeMap<String, bool>, vdd: f64) -> Vec<String> {
+    side.iter()
+        .map(|(pin, high)| {
+            let node = deck::node(pin);
+            format!("vside_{node} {node} 0 {}", spice_number(level(*high, vdd)))
+        })
+        .collect()
+}
+
+// Render the deck of one arc over a list of points.
+pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &DelayArc, points: &[DelayPoint]) -> Result<(String, Vec<f64>)> {
+    let drive = drive(cell, arc)?;
+    let vdd = setup.vdd();
+    let sequential = arc.timing_type == "rising_edge";
+    let mut sources = side_sources(&drive.side, vdd);
+    if sequential {
+        sources.push(format!("vclock {} 0 pwl(0 0 1e-9 0)", deck::node(&arc.related_pin)));
+        sources.push(format!("vdata {} 0 pwl(0 0 1e-9 0)", deck::node(&drive.input)));
+    } else {
+        sources.push(format!("vinput {} 0 pwl(0 0 1e-9 0)", deck::node(&drive.input)));
+    }
+    let output = deck::node(&arc.pin);
+    let mut blocks = Vec::new();
+    let mut tstops = Vec::new();
+    for (number, point) in points.iter().enumerate() {
+        // the measured input edges rise then fall for a combinational arc;
+        // a clock edge always rises
+        let first_in_rising = sequential || !drive.start_high;
+        let ramp_first = setup.ramp(point.slew, first_in_rising)?;
+        let ramp_second = setup.ramp(point.slew, sequential || drive.start_high)?;
+        let share_first = setup.input_share(first_in_rising);
+        let share_second = setup.input_share(sequential || drive.start_high);
+        let (alters, first_start, second_start, tstop);
+        if sequential {
+            let data_low = level(drive.start_high, vdd);
+            let data_high = level(!drive.start_high, vdd);
+            first_start = 1.2e-9;
+            let clock_high_end = first_start + ramp_first + settle(point.load).max(2e-9);
+            second_start = clock_high_end + FAST + 0.5e-9;
+            tstop = second_start + ramp_second + settle(point.load);
+            let clock = pwl(&[
+                (0.0, 0.0),
+                (0.2e-9, 0.0),
+                (0.2e-9 + FAST, vdd),
+                (0.7e-9, vdd),
+                (0.7e-9 + FAST, 0.0),
+                (first_start, 0.0),
+                (first_start + ramp_first, vdd),
+                (clock_high_end, vdd),
+                (clock_high_end + FAST, 0.0),
+                (second_start, 0.0),
+                (second_start + ramp_second, vdd),
+            ])?;
+            // data changes well inside the clock's high phase, far from both
+            // measured edges
+            let data_change = first_start + ramp_first + 1.5e-9;
+            let data = pwl(&[
+                (0.0, data_low),
+                (1.0e-9, data_low),
+                (1.0e-9 + FAST, data_high),
+                (data_change, data_high),
+                (data_change + FAST, data_low),
+            ])?;
+            alters = format!("alter @vclock[pwl] = [ {clock} ]\nalter @vdata[pwl] = [ {data} ]");
+        } else {
+            first_start = 0.2e-9;
+            second_start = first_start + ramp_first + settle(point.load);
+            tstop = second_start + ramp_second + settle(point.load);
+            let start = level(drive.start_high, vdd);
+            let other = level(!drive.start_high, vdd);
+            let input = pwl(&[
+                (0.0, start),
+                (first_start, start),
+                (first_start + ramp_first, other),
+                (second_start, other),
+                (second_start + ramp_second, start),
+            ])?;
+            alters = format!("alter @vinput[pwl] = [ {input} ]");
+        }
+        let (first_trig, first_targ) = setup.slew_levels(drive.first_rising);
+        let (second_trig, second_targ) = setup.slew_levels(!drive.first_rising);
+        let mut values = Values::new();
+        values
+            .set("id", number.to_string())
+            .set("alters", alters)
+            .num("load", point.load)
+            .num("tstep", setup.delay_tstep)
+            .num("tstop", tstop)
+            .set("output", output.clone())
+            .num("settle_first", second_start)
+            .num("settle_second", tstop - 1e-12)
+            .num("vmid", setup.output_mid(drive.first_rising))
+            .num("first_50", first_start + share_first * ramp_first)
+            .num("first_start", first_start)
+            .set("first_out", if drive.first_rising { "rise" } else { "fall" })
+            .num("first_trig", first_trig)
+            .num("first_targ", first_targ)
+            .num("second_50", second_start + share_second * ramp_second)
+            .num("second_start", second_start)
+            .set("second_out", if drive.first_rising { "fall" } else { "rise" })
+            .num("second_trig", second_trig)
+            .num("second_targ", second_targ);
+        if setup.output_mid(true) != setup.output_mid(false) {
+            bail!("rise and fall output thresholds differ; the delay deck takes one");
+        }
+        blocks.push(deck::render(deck::DELAY_POINT, &values)?);
+        tstops.push(tstop);
+    }
+    let deck_text = header(setup, cell, cell_deck, "delay", &sources.join("\n"), &format!("v({output})"), points.first().map(|point| point.load).unwrap_or(1e-15), &blocks.join("\n"))?;
+    Ok((deck_text, tstops))
+}
+
+#[allow(clippy::too_many_arguments)]
+pub fn header(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, kind: &str, sources: &str, saves: &str, load: f64, points: &str) -> Result<String> {
+    let mut values = Values::new();
+    values
+        .set("deck", kind)
+        .set("cell", cell.name.clone())
+        .set("corner", setup.corner.name.clone())
+        .set("models", setup.models.display().to_string())
+        .set("process", setup.corner.process.clone())
+        .set("netlist", cell_deck.netlist_path.display().to_string())
+        .num("temp", setup.corner.temp)
+        .set("options", setup.options.clone())
+        .num("vdd", setup.vdd())
+        .set("sources", sources)
+        .set("instance", deck::instance(&cell_deck.netlist, &cell.name)?)
+        .set("output", output_node(saves)?)
+        .num("load", load)
+        .set("saves", saves)
+        .set("points", points);
+    deck::render(deck::HEADER, &values)
+}
+
+// The load sits on the node of the first saved voltage.
+fn output_node(saves: &str) -> Result<String> {
+    saves
+        .split_whitespace()
+        .find_map(|save| save.strip_prefix("v(").and_then(|rest| rest.strip_suffix(')')))
+        .map(str::to_string)
+        .ok_or_else(|| anyhow::anyhow!("no saved output voltage in {saves}"))
+}
+
+// Read the figures of every point; a point that printed a figure twice or
+// missed one fails the whole deck.
+pub fn parse(log: &str, tstops: &[f64], first_rising: bool, setup: &Setup) -> Result<Vec<DelayFigures>> {
+    let records = ngspice::parse(log, &FIGURES)?;
+    let points: Vec<&Record> = records.iter().filter(|record| record.kind == "point").collect();
+    if points.len() != tstops.len() {
+        bail!("deck printed {} points of {}", points.len(), tstops.len());
+    }
+    let mut out = Vec::new();
+    for (number, (record, tstop)) in points.iter().zip(tstops).enumerate() {
+        if record.id != number.to_string() {
+            bail!("point {} printed out of order as {}", number, record.id);
+        }
+        let tlast = record.figure("tlast")?;
+        if tlast < tstop * (1.0 - 1e-9) {
+            bail!("point {number}: transient ended at {tlast:e} before its stop time {tstop:e}");
+        }
+        // the output must have reached each rail before the next edge
+        let vdd = setup.vdd();
+        let (high, low) = if first_rising {
+            (record.figure("level_first")?, record.figure("level_second")?)
+        } else {
+            (record.figure("level_second")?, record.figure("level_first")?)
+        };
+        if high < (1.0 - SETTLED) * vdd || low > SETTLED * vdd {
+            bail!("point {number}: output reached only {high:.3} V and {low:.3} V before the next edge");
+        }
+        // a slow input into a light load can give a negative delay, which
+        // Liberty allows; a slew must be positive
+        let slew = |name: &str| -> Result<f64> {
+            let value = record.figure(name)?;
+            if !(value > 0.0) {
+                bail!("point {number}: {name} is {value:e}, not positive");
+            }
+            Ok(setup.slew_value(value))
+        };
+        let (delay_first, slew_first) = (record.figure("delay_first")?, slew("slew_first")?);
+        let (delay_second, slew_second) = (record.figure("delay_second")?, slew("slew_second")?);
+        out.push(if first_rising {
+            DelayFigures { cell_rise: delay_first, rise_transition: slew_first, cell_fall: delay_second, fall_transition: slew_second }
+        } else {
+            DelayFigures { cell_fall: delay_first, fall_transition: slew_first, cell_rise: delay_second, rise_transition: slew_second }
+        });
+    }
+    Ok(out)
+}
+
+pub fn run(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &DelayArc, points: &[DelayPoint], name: &str) -> Result<(Vec<DelayFigures>, Counts)> {
+    let (deck_text, tstops) = render(setup, cell, cell_deck, arc, points)?;
+    let folder = ngspice::worker_folder(&setup.runs);
+    let session = ngspice::run(&folder, name, &deck_text, points.len() as u64)?;
+    let first_rising = drive(cell, arc)?.first_rising;
+    let figures = parse(&session.log, &tstops, first_rising, setup)
+        .with_context(|| format!("deck {} in {}", name, folder.display()))?;
+    Ok((figures, session.counts))
+}

@@ -1,0 +1,108 @@
+// ---------------------------------------------------------------------------
+// measure/mod.rs  characterisation of one corner
+// ---------------------------------------------------------------------------
+
+pub mod bisect;
+pub mod capacitance;
+pub mod constraint;
+pub mod delay;
+pub mod grid;
+
+use std::path::PathBuf;
+
+use anyhow::{Result, bail};
+
+use crate::kit::{Corner, Header};
+
+// Everything a deck needs besides the cell.
+#[derive(Clone, Debug)]
+pub struct Setup {
+    pub models: PathBuf,
+    pub header: Header,
+    pub corner: Corner,
+    pub runs: PathBuf,
+    pub options: String,
+    // transient step of constraint and capacitance decks; it also bounds
+    // ngspice's internal step
+    pub tstep: f64,
+    // finer step of delay decks, which measure 20 ps output slews
+    pub delay_tstep: f64,
+}
+
+pub const OPTIONS: &str = "method=gear trtol=1";
+pub const TSTEP: f64 = 10e-12;
+// a 10 ps step read a 20.9 ps clock-to-output slew of sdfxtp_1 as 24.3 ps;
+// 2 ps reads 20.9 ps, as 1 ps does
+pub const DELAY_TSTEP: f64 = 2e-12;
+
+impl Setup {
+    pub fn vdd(&self) -> f64 {
+        self.corner.vdd
+    }
+
+    // Full 0 to 100 % time of a straight ramp whose table index is `slew`.
+    // The index is the 20 to 80 % time divided by the derate.
+    pub fn ramp(&self, slew: f64, rising: bool) -> Result<f64> {
+        let header = &self.header;
+        let (lower, upper) = if rising {
+            (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise)
+        } else {
+            (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall)
+        };
+        if !(slew > 0.0) || !(upper > lower) {
+            bail!("cannot make a ramp for slew {slew:e}");
+        }
+        Ok(slew * header.slew_derate_from_library / ((upper - lower) / 100.0))
+    }
+
+    // Share of a ramp that lies before its input threshold.
+    pub fn input_share(&self, rising: bool) -> f64 {
+        if rising {
+            self.header.input_threshold_pct_rise / 100.0
+        } else {
+            1.0 - self.header.input_threshold_pct_fall / 100.0
+        }
+    }
+
+    pub fn output_mid(&self, rising: bool) -> f64 {
+        let pct = if rising {
+            self.header.output_threshold_pct_rise
+        } else {
+            self.header.output_threshold_pct_fall
+        };
+        self.vdd() * pct / 100.0
+    }
+
+    // Output slew thresholds in the order they are crossed.
+    pub fn slew_levels(&self, rising: bool) -> (f64, f64) {
+        let header = &self.header;
+        if rising {
+            (
+                self.vdd() * header.slew_lower_threshold_pct_rise / 100.0,
+                self.vdd() * header.slew_upper_threshold_pct_rise / 100.0,
+            )
+        } else {
+            (
+                self.vdd() * header.slew_upper_threshold_pct_fall / 100.0,
+                self.vdd() * header.slew_lower_threshold_pct_fall / 100.0,
+            )
+        }
+    }
+
+    // A measured 20 to 80 % time as a table value.
+    pub fn slew_value(&self, measured: f64) -> f64 {
+        measured / self.header.slew_derate_from_library
+    }
+}
+
+// Netlist and deck header shared by every deck of one cell.
+#[derive(Clone, Debug)]
+pub struct CellDeck {
+    pub name: String,
+    pub netlist_path: PathBuf,
+    pub netlist: String,
+}
+
+pub fn level(high: bool, vdd: f64) -> f64 {
+    if high { vdd } else { 0.0 }
+}

@@ -1,0 +1,125 @@
+// ---------------------------------------------------------------------------
+// results.rs  measured tables of one cell at one corner
+// ---------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use anyhow::{Context, Result, bail};
+use serde::{Deserialize, Serialize};
+
+// Times are in seconds and capacitances in farads. The Liberty writer
+// scales them to the header's units.
+
+#[derive(Clone, Debug, Default, PartialEq, Serialize, Deserialize)]
+pub struct Table {
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    // values[i][j] belongs to index_1[i] and index_2[j]
+    pub values: Vec<Vec<f64>>,
+}
+
+impl Table {
+    pub fn check(&self) -> Result<()> {
+        if self.index_1.is_empty() || self.index_2.is_empty() {
+            bail!("table with an empty index");
+        }
+        for axis in [&self.index_1, &self.index_2] {
+            if axis.windows(2).any(|pair| !(pair[1] > pair[0])) {
+                bail!("table index not strictly increasing: {axis:?}");
+            }
+        }
+        if self.values.len() != self.index_1.len()
+            || self.values.iter().any(|row| row.len() != self.index_2.len())
+        {
+            bail!("table values do not match its indices");
+        }
+        if self.values.iter().flatten().any(|value| !value.is_finite()) {
+            bail!("table holds a non-finite value");
+        }
+        Ok(())
+    }
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct ArcResult {
+    pub pin: String,
+    pub related_pin: String,
+    // combinational, rising_edge, setup_rising, hold_rising
+    pub timing_type: String,
+    pub timing_sense: Option<String>,
+    pub when: Option<String>,
+    pub sdf_cond: Option<String>,
+    // keyed by Liberty group: cell_rise, cell_fall, rise_transition,
+    // fall_transition, rise_constraint, fall_constraint
+    pub tables: BTreeMap<String, Table>,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct PinResult {
+    pub name: String,
+    pub rise_capacitance: f64,
+    pub fall_capacitance: f64,
+}
+
+impl PinResult {
+    pub fn capacitance(&self) -> f64 {
+        0.5 * (self.rise_capacitance + self.fall_capacitance)
+    }
+}
+
+#[derive(Clone, Debug, Default, PartialEq, Serialize, Deserialize)]
+pub struct Counts {
+    pub decks: u64,
+    pub model_loads: u64,
+    pub transients: u64,
+    pub cpu_seconds: f64,
+}
+
+impl Counts {
+    pub fn add(&mut self, other: &Counts) {
+        self.decks += other.decks;
+        self.model_loads += other.model_loads;
+        self.transients += other.transients;
+        self.cpu_seconds += other.cpu_seconds;
+    }
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct CellResult {
+    pub cell: String,
+    pub library: String,
+    pub corner: String,
+    // square microns, from the kit LEF
+    pub area: f64,
+    pub pins: Vec<PinResult>,
+    pub arcs: Vec<ArcResult>,
+    pub counts: Counts,
+    // failed points and refinement misses; a cell with any is left out
+    pub failures: Vec<String>,
+}
+
+impl CellResult {
+    pub fn load(path: &Path) -> Result<CellResult> {
+        let text = std::fs::read_to_string(path)
+            .with_context(|| format!("reading {}", path.display()))?;
+        let result: CellResult = serde_json::from_str(&text)
+            .with_context(|| format!("parsing {}", path.display()))?;
+        for arc in &result.arcs {
+            for (name, table) in &arc.tables {
+                table
+                    .check()
+                    .with_context(|| format!("{} {} {}", result.cell, arc.pin, name))?;
+            }
+        }
+        Ok(result)
+    }
+
+    pub fn save(&self, path: &Path) -> Result<()> {
+        if let Some(parent) = path.parent() {
+            std::fs::create_dir_all(parent)?;
+        }
+        std::fs::write(path, serde_json::to_string_pretty(self)? + "\n")
+            .with_context(|| format!("writing {}", path.display()))
+    }
+}

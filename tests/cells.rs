@@ -1,0 +1,421 @@
+// ---------------------------------------------------------------------------
+// cells.rs  tests of cell descriptions, functions and drive levels
+// ---------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use paceline::cells::{CellSpec, ConstraintArc, evaluate};
+use paceline::measure::constraint::{Check, Levels, levels};
+use paceline::measure::delay::drive;
+
+const NEXT_STATE: &str = "(D&!SCE) | (SCD&SCE)";
+
+// ---------------------------------------------------------------------------
+// Helpers
+// ---------------------------------------------------------------------------
+
+fn cell_path(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+        .join("cells")
+        .join(format!("{name}.toml"))
+}
+
+fn cell(name: &str) -> CellSpec {
+    CellSpec::load(&cell_path(name)).unwrap()
+}
+
+// description text with one substitution, checked to have taken place
+fn changed_cell(name: &str, from: &str, to: &str) -> String {
+    let text = std::fs::read_to_string(cell_path(name)).unwrap();
+    assert!(text.contains(from), "{name} has no {from:?}");
+    text.replacen(from, to, 1)
+}
+
+// parse and check, as CellSpec::load does
+fn spec_from(text: &str) -> anyhow::Result<CellSpec> {
+    let spec: CellSpec = toml::from_str(text)?;
+    spec.check()?;
+    Ok(spec)
+}
+
+fn values(pairs: &[(&str, bool)]) -> BTreeMap<String, bool> {
+    pairs
+        .iter()
+        .map(|(name, value)| (name.to_string(), *value))
+        .collect()
+}
+
+fn data_arc(side: &[(&str, bool)]) -> (CellSpec, ConstraintArc) {
+    let spec = cell("sdfxtp_1");
+    let mut arc = spec.constraints[0].clone();
+    assert_eq!(arc.pin, "D");
+    arc.side = values(side);
+    (spec, arc)
+}
+
+const QUIET_SIDE: [(&str, bool); 2] = [("SCE", false), ("SCD", false)];
+
+// ---------------------------------------------------------------------------
+// Functions
+// ---------------------------------------------------------------------------
+
+#[test]
+fn scan_mux_truth_table() {
+    // D, SCD, SCE, next state
+    let table = [
+        (false, false, false, false),
+        (true, false, false, true),
+        (false, true, false, false),
+        (true, true, false, true),
+        (false, false, true, false),
+        (true, false, true, false),
+        (false, true, true, true),
+        (true, true, true, true),
+    ];
+    for (d, scd, sce, expected) in table {
+        let inputs = values(&[("D", d), ("SCD", scd), ("SCE", sce)]);
+        assert_eq!(
+            evaluate(NEXT_STATE, &inputs).unwrap(),
+            expected,
+            "{inputs:?}"
+        );
+    }
+}
+
+#[test]
+fn operators() {
+    for (a, b) in [(false, false), (false, true), (true, false), (true, true)] {
+        let inputs = values(&[("A", a), ("B", b)]);
+        assert_eq!(
+            evaluate("!(A&B)", &inputs).unwrap(),
+            !(a && b),
+            "{inputs:?}"
+        );
+        assert_eq!(evaluate("A'", &inputs).unwrap(), !a, "{inputs:?}");
+        assert_eq!(
+            evaluate("(A|B)'", &inputs).unwrap(),
+            !(a || b),
+            "{inputs:?}"
+        );
+        assert_eq!(evaluate("A B", &inputs).unwrap(), a && b, "{inputs:?}");
+        assert_eq!(evaluate("A*B", &inputs).unwrap(), a && b, "{inputs:?}");
+        assert_eq!(evaluate("A !B", &inputs).unwrap(), a && !b, "{inputs:?}");
+        assert_eq!(evaluate("A^B", &inputs).unwrap(), a ^ b, "{inputs:?}");
+        assert_eq!(evaluate("A+B", &inputs).unwrap(), a || b, "{inputs:?}");
+        assert!(evaluate("A | 1", &inputs).unwrap(), "{inputs:?}");
+        assert!(!evaluate("B & 0", &inputs).unwrap(), "{inputs:?}");
+    }
+}
+
+#[test]
+fn and_binds_tighter_than_or() {
+    for (a, b, c) in triples() {
+        let inputs = values(&[("A", a), ("B", b), ("C", c)]);
+        assert_eq!(
+            evaluate("A|B&C", &inputs).unwrap(),
+            a || (b && c),
+            "{inputs:?}"
+        );
+        assert_eq!(
+            evaluate("A+B C", &inputs).unwrap(),
+            a || (b && c),
+            "{inputs:?}"
+        );
+    }
+}
+
+// Liberty applies inversion first, then XOR, then AND, then OR, and OpenSTA
+// parses the same way.
+#[test]
+fn xor_binds_tighter_than_and() {
+    for (a, b, c) in triples() {
+        let inputs = values(&[("A", a), ("B", b), ("C", c)]);
+        assert_eq!(
+            evaluate("A&B^C", &inputs).unwrap(),
+            a && (b ^ c),
+            "{inputs:?}"
+        );
+        assert_eq!(
+            evaluate("A^B&C", &inputs).unwrap(),
+            (a ^ b) && c,
+            "{inputs:?}"
+        );
+    }
+}
+
+fn triples() -> Vec<(bool, bool, bool)> {
+    (0..8)
+        .map(|bits| (bits & 4 != 0, bits & 2 != 0, bits & 1 != 0))
+        .collect()
+}
+
+#[test]
+fn garbled_functions_fail() {
+    let inputs = values(&[("A", true), ("B", true)]);
+    for text in [
+        "(A&B", "A&B)", "A&&", "A&", "!", "", "   ", "A $ B", "A B C (",
+    ] {
+        assert!(evaluate(text, &inputs).is_err(), "{text:?}");
+    }
+}
+
+#[test]
+fn unknown_name_fails() {
+    // A is low, so a short cut past C would hide the missing value
+    let inputs = values(&[("A", false), ("B", true)]);
+    let error = format!("{:#}", evaluate("A&C", &inputs).unwrap_err());
+    assert!(error.contains('C'), "{error}");
+    assert!(evaluate("SCE", &inputs).is_err());
+}
+
+// ---------------------------------------------------------------------------
+// Descriptions
+// ---------------------------------------------------------------------------
+
+#[test]
+fn every_description_loads() {
+    let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells");
+    let mut names = Vec::new();
+    for entry in std::fs::read_dir(&folder).unwrap() {
+        let path = entry.unwrap().path();
+        if path
+            .extension()
+            .is_some_and(|extension| extension == "toml")
+        {
+            let spec = CellSpec::load(&path)
+                .unwrap_or_else(|error| panic!("{}: {error:#}", path.display()));
+            spec.check().unwrap();
+            let stem = path.file_stem().unwrap().to_str().unwrap();
+            assert_eq!(spec.short_name(), stem);
+            assert_eq!(spec.library(), "sky130_fd_sc_hd");
+            names.push(stem.to_string());
+        }
+    }
+    names.sort();
+    assert_eq!(names, ["inv_1", "nand2_1", "sdfxtp_1"]);
+}
+
+#[test]
+fn unchanged_text_checks() {
+    spec_from(&std::fs::read_to_string(cell_path("sdfxtp_1")).unwrap()).unwrap();
+}
+
+#[test]
+fn bad_descriptions_fail() {
+    let cases = [
+        (
+            "name = \"sky130_fd_sc_hd__sdfxtp_1\"",
+            "name = \"sdfxtp_1\"",
+        ),
+        ("clock = \"CLK\"\n", ""),
+        ("data = \"D\"\n", ""),
+        (
+            "side = { SCE = false, SCD = false }",
+            "side = { SCE = false, SCX = false }",
+        ),
+        ("timing_sense = \"non_unate\"", "timing_sense = \"binate\""),
+        (
+            "timing_type = \"rising_edge\"",
+            "timing_type = \"falling_edge\"",
+        ),
+        (
+            "\"setup_rising\", \"hold_rising\"",
+            "\"setup_rising\", \"recovery_rising\"",
+        ),
+        ("output = \"Q\"", "output = \"QN\""),
+        ("sdf_cond = \"SCE == 1'b0\"\n", ""),
+        (
+            "kind = \"flip_flop\"",
+            "kind = \"flip_flop\"\ncolour = \"red\"",
+        ),
+        ("max_capacitance = 0.16", "max_capacitance = \"0.16\""),
+    ];
+    for (from, to) in cases {
+        let text = changed_cell("sdfxtp_1", from, to);
+        assert!(spec_from(&text).is_err(), "{from:?} to {to:?} was accepted");
+    }
+}
+
+#[test]
+fn missing_description_fails() {
+    assert!(CellSpec::load(&cell_path("nand3_1")).is_err());
+}
+
+// ---------------------------------------------------------------------------
+// Constraint levels
+// ---------------------------------------------------------------------------
+
+#[test]
+fn setup_rising_gives_output_rising() {
+    let (spec, arc) = data_arc(&QUIET_SIDE);
+    assert_eq!(
+        levels(&spec, &arc, Check::Setup, true).unwrap(),
+        Levels {
+            preset: false,
+            mid: false,
+            last: true,
+            output_rising: true
+        }
+    );
+}
+
+#[test]
+fn hold_rising_captures_low_mid_level() {
+    let (spec, arc) = data_arc(&QUIET_SIDE);
+    assert_eq!(
+        levels(&spec, &arc, Check::Hold, true).unwrap(),
+        Levels {
+            preset: true,
+            mid: false,
+            last: true,
+            output_rising: false
+        }
+    );
+}
+
+#[test]
+fn setup_falling_gives_output_falling() {
+    let (spec, arc) = data_arc(&QUIET_SIDE);
+    assert_eq!(
+        levels(&spec, &arc, Check::Setup, false).unwrap(),
+        Levels {
+            preset: true,
+            mid: true,
+            last: false,
+            output_rising: false
+        }
+    );
+}
+
+#[test]
+fn hold_falling_captures_high_mid_level() {
+    let (spec, arc) = data_arc(&QUIET_SIDE);
+    assert_eq!(
+        levels(&spec, &arc, Check::Hold, false).unwrap(),
+        Levels {
+            preset: false,
+            mid: true,
+            last: false,
+            output_rising: true
+        }
+    );
+}
+
+// With SCE high the mux selects SCD, so D cannot reach the storage node and
+// the when condition !SCE is not met.
+#[test]
+fn data_under_scan_enable_fails() {
+    for scd in [false, true] {
+        let (spec, arc) = data_arc(&[("SCE", true), ("SCD", scd)]);
+        for check in [Check::Setup, Check::Hold] {
+            let error = format!("{:#}", levels(&spec, &arc, check, true).unwrap_err());
+            assert!(error.contains("storage node"), "{error}");
+        }
+    }
+}
+
+#[test]
+fn scan_data_under_scan_enable() {
+    let (spec, mut arc) = data_arc(&[("SCE", true), ("D", false)]);
+    arc.pin = "SCD".to_string();
+    assert_eq!(
+        levels(&spec, &arc, Check::Setup, true).unwrap(),
+        Levels {
+            preset: false,
+            mid: false,
+            last: true,
+            output_rising: true
+        }
+    );
+}
+
+#[test]
+fn missing_side_input_fails() {
+    let (spec, arc) = data_arc(&[("SCE", false)]);
+    assert!(levels(&spec, &arc, Check::Setup, true).is_err());
+}
+
+#[test]
+fn levels_without_flip_flop_fail() {
+    let (_, arc) = data_arc(&QUIET_SIDE);
+    assert!(levels(&cell("inv_1"), &arc, Check::Setup, true).is_err());
+}
+
+#[test]
+fn check_names() {
+    assert_eq!(Check::parse("setup_rising").unwrap(), Check::Setup);
+    assert_eq!(Check::parse("hold_rising").unwrap(), Check::Hold);
+    assert!(Check::parse("recovery_rising").is_err());
+    assert!(Check::parse("").is_err());
+}
+
+// ---------------------------------------------------------------------------
+// Delay drive
+// ---------------------------------------------------------------------------
+
+#[test]
+fn inverter_starts_high() {
+    let spec = cell("inv_1");
+    let found = drive(&spec, &spec.delays[0]).unwrap();
+    assert_eq!(found.input, "A");
+    assert!(found.start_high);
+    assert!(found.first_rising);
+    assert!(found.side.is_empty());
+}
+
+#[test]
+fn nand_starts_high_on_either_input() {
+    let spec = cell("nand2_1");
+    for (arc, input, other) in [(&spec.delays[0], "A", "B"), (&spec.delays[1], "B", "A")] {
+        let found = drive(&spec, arc).unwrap();
+        assert_eq!(found.input, input);
+        assert!(found.start_high);
+        assert!(found.first_rising);
+        assert_eq!(found.side, values(&[(other, true)]));
+    }
+}
+
+#[test]
+fn nand_with_low_side_fails() {
+    let spec = cell("nand2_1");
+    let mut arc = spec.delays[0].clone();
+    arc.side = values(&[("B", false)]);
+    let error = format!("{:#}", drive(&spec, &arc).unwrap_err());
+    assert!(error.contains("sensitise"), "{error}");
+}
+
+#[test]
+fn nand_without_side_fails() {
+    let spec = cell("nand2_1");
+    let mut arc = spec.delays[0].clone();
+    arc.side.clear();
+    assert!(drive(&spec, &arc).is_err());
+}
+
+#[test]
+fn nand_with_wrong_sense_fails() {
+    let spec = cell("nand2_1");
+    for sense in ["positive_unate", "non_unate"] {
+        let mut arc = spec.delays[0].clone();
+        arc.timing_sense = sense.to_string();
+        assert!(drive(&spec, &arc).is_err(), "{sense}");
+    }
+}
+
+#[test]
+fn flip_flop_data_starts_low() {
+    let spec = cell("sdfxtp_1");
+    let found = drive(&spec, &spec.delays[0]).unwrap();
+    assert_eq!(found.input, "D");
+    assert!(!found.start_high);
+    assert!(found.first_rising);
+}
+
+#[test]
+fn flip_flop_under_scan_enable_fails() {
+    let spec = cell("sdfxtp_1");
+    let mut arc = spec.delays[0].clone();
+    arc.side = values(&[("SCE", true), ("SCD", false)]);
+    assert!(drive(&spec, &arc).is_err());
+}

@@ -1,0 +1,357 @@
+// ---------------------------------------------------------------------------
+// setup_sweep.rs  product setup value against an offset sweep
+// ---------------------------------------------------------------------------
+
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+
+use anyhow::{Context, Result, bail, ensure};
+
+use paceline::cells::CellSpec;
+use paceline::deck::{Values, pwl, render};
+use paceline::kit::{Corner, HD, Header, Kit};
+use paceline::measure::constraint::{self, Check, ConstraintTable};
+use paceline::measure::{CellDeck, DELAY_TSTEP, OPTIONS, Setup, TSTEP};
+use paceline::ngspice;
+
+// point under test, both slews off the CI grid geometric(0.01e-9, 1.5e-9, 4)
+const CELL: &str       = "sky130_fd_sc_hd__sdfxtp_1";
+const CORNER: &str     = "tt_025C_1v80";
+const CLOCK_SLEW: f64  = 0.1e-9;
+const DATA_SLEW: f64   = 0.2e-9;
+
+// pass criterion and load of the project's setup measurement
+const PUSH_OUT: f64     = 1.10;
+const RELAXED_LEAD: f64 = 2e-9;
+const SETTLED: f64      = 0.10;
+const LOAD: f64         = 5e-15;
+
+// sweep deck timing
+const CLOCK_50: f64    = 5e-9;
+const PRESET_RISE: f64 = 0.5e-9;
+const PRESET_FALL: f64 = 1.5e-9;
+const PRESET_EDGE: f64 = 50e-12;
+const TAIL: f64        = 3e-9;
+const STEP_SIZE: f64   = 1e-12;
+const HALF_STEPS: i32  = 12;
+
+// The sweep keeps the product's transient step. A 1 ps step moves the
+// boundary about 1 ps lower, which the agreement budget has no room for.
+const SWEEP_TSTEP: f64 = TSTEP;
+
+// sweep step plus the bisection's resolution
+const AGREEMENT: f64 = 1.5e-12;
+const EDGE_GAP: f64  = 5e-12;
+
+const TEMPLATE: &str = include_str!("cases/sweep/setup_sweep.sp");
+
+// ---------------------------------------------------------------------------
+// Product value
+// ---------------------------------------------------------------------------
+
+struct Bench {
+    folder: PathBuf,
+    setup: Setup,
+    spec: CellSpec,
+    cell_deck: CellDeck,
+}
+
+fn bench() -> Result<Bench> {
+    let kit = Kit::from_env("sky130A").context("the sweep test needs $PDK_ROOT")?;
+    let folder = std::env::temp_dir().join(format!("paceline-sweep-{}", std::process::id()));
+    let runs = folder.join("runs");
+    std::fs::create_dir_all(&runs)?;
+
+    let netlist_path = folder.join(format!("{CELL}.sp"));
+    let netlist = format!("* {CELL}\n{}\n", kit.subckt(HD, CELL)?);
+    std::fs::write(&netlist_path, &netlist)?;
+
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let spec = CellSpec::load(&root.join("cells/sdfxtp_1.toml"))?;
+    ensure!(spec.name == CELL, "cells/sdfxtp_1.toml names {}", spec.name);
+
+    let setup = Setup {
+        models: kit.models(),
+        header: kit.header(HD, CORNER)?,
+        corner: Corner::parse(CORNER)?,
+        runs: runs.canonicalize()?,
+        options: OPTIONS.to_string(),
+        tstep: TSTEP,
+        delay_tstep: DELAY_TSTEP,
+    };
+    let cell_deck = CellDeck { name: CELL.to_string(), netlist_path: netlist_path.canonicalize()?, netlist };
+    Ok(Bench { folder, setup, spec, cell_deck })
+}
+
+// Product setup value of D at the point, and its relaxed clock-to-output
+// read back from the deck's log.
+fn product(bench: &Bench, data_rising: bool) -> Result<(f64, f64)> {
+    let arc = bench
+        .spec
+        .constraints
+        .iter()
+        .find(|arc| arc.pin == "D" && arc.timing_types.iter().any(|kind| kind == "setup_rising"))
+        .context("no setup arc of D")?;
+    ensure!(
+        arc.side.get("SCE") == Some(&false) && arc.side.get("SCD") == Some(&false),
+        "arc of D is not at SCE=0 SCD=0: {:?}",
+        arc.side
+    );
+    let table = ConstraintTable {
+        check: Check::Setup,
+        data_rising,
+        clock_slews: vec![CLOCK_SLEW],
+        data_slews: vec![DATA_SLEW],
+    };
+    let name = if data_rising { "setup_rise" } else { "setup_fall" };
+    let (result, _) = constraint::run(&bench.setup, &bench.spec, &bench.cell_deck, arc, &table, name)?;
+    let value = result?.values[0][0];
+
+    let log_path = ngspice::worker_folder(&bench.setup.runs).join(format!("{name}.log"));
+    let log = std::fs::read_to_string(&log_path)?;
+    let records = ngspice::parse(&log, &["relaxed"])?;
+    let relaxed = records
+        .iter()
+        .find(|record| record.kind == "relaxed")
+        .context("product log has no relaxed record")?
+        .figure("relaxed")?;
+    Ok((value, relaxed))
+}
+
+// ---------------------------------------------------------------------------
+// Sweep deck
+// ---------------------------------------------------------------------------
+
+struct Run {
+    tlast: f64,
+    before: f64,
+    clock_q: f64,
+    end: f64,
+}
+
+struct Step {
+    step: i32,
+    offset: f64,
+    applied: f64,
+    run: Run,
+}
+
+struct Sweep {
+    relaxed: Run,
+    steps: Vec<Step>,
+}
+
+// Full ramp of a slew index, worked out from the header's own numbers.
+fn full_ramp(header: &Header, slew: f64) -> f64 {
+    let share = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0;
+    slew * header.slew_derate_from_library / share
+}
+
+fn render_sweep(bench: &Bench, centre: f64) -> Result<(String, f64)> {
+    let setup = &bench.setup;
+    let header = &setup.header;
+    let vdd = setup.vdd();
+    let clock_ramp = full_ramp(header, CLOCK_SLEW);
+    let data_ramp = full_ramp(header, DATA_SLEW);
+    let clock_before = clock_ramp * header.input_threshold_pct_rise / 100.0;
+    let data_before = data_ramp * header.input_threshold_pct_rise / 100.0;
+    let clock_start = CLOCK_50 - clock_before;
+    let tstop = CLOCK_50 + clock_ramp + TAIL;
+    let vmid = vdd * header.output_threshold_pct_rise / 100.0;
+    let clock = pwl(&[
+        (0.0, 0.0),
+        (PRESET_RISE, 0.0),
+        (PRESET_RISE + PRESET_EDGE, vdd),
+        (PRESET_FALL, vdd),
+        (PRESET_FALL + PRESET_EDGE, 0.0),
+        (clock_start, 0.0),
+        (clock_start + clock_ramp, vdd),
+    ])?;
+    let relaxed_end = CLOCK_50 - RELAXED_LEAD;
+    let steps: Vec<String> = (-HALF_STEPS..=HALF_STEPS).map(|step| step.to_string()).collect();
+
+    let mut values = Values::new();
+    values
+        .set("cell", CELL)
+        .set("corner", setup.corner.name.clone())
+        .set("models", setup.models.display().to_string())
+        .set("process", setup.corner.process.clone())
+        .set("netlist", bench.cell_deck.netlist_path.display().to_string())
+        .num("temp", setup.corner.temp)
+        .set("options", setup.options.clone())
+        .num("vdd", vdd)
+        .set("clock_pwl", clock)
+        .num("load", LOAD)
+        .num("relaxed_start", relaxed_end - data_ramp)
+        .num("relaxed_end", relaxed_end)
+        .num("tstep", SWEEP_TSTEP)
+        .num("tstop", tstop)
+        .num("quiet_at", clock_start)
+        .num("vmid", vmid)
+        .set("steps", steps.join(" "))
+        .num("clock_50", CLOCK_50)
+        .num("centre", centre)
+        .num("step_size", STEP_SIZE)
+        .num("data_before", data_before)
+        .num("data_ramp", data_ramp);
+    Ok((render(TEMPLATE, &values)?, tstop))
+}
+
+// Lines that mean ngspice went wrong. Failed measurements are among them,
+// because the deck only measures where a crossing is certain.
+const FAULTS: [&str; 7] = [
+    "error",
+    "failed",
+    "abort",
+    "timestep too small",
+    "singular",
+    "no such vector",
+    "convergence",
+];
+
+fn run_deck(folder: &Path, text: &str) -> Result<String> {
+    let deck = folder.join("setup_sweep.sp");
+    let log_path = folder.join("setup_sweep.log");
+    std::fs::write(&deck, text)?;
+    let output = Command::new("ngspice")
+        .arg("-b")
+        .arg(&deck)
+        .current_dir(folder)
+        .env("OMP_NUM_THREADS", "1")
+        .stdin(Stdio::null())
+        .output()
+        .context("starting ngspice")?;
+    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    std::fs::write(&log_path, &log)?;
+    ensure!(output.status.success(), "ngspice exited with {} (log {})", output.status, log_path.display());
+    for (number, line) in log.lines().enumerate() {
+        let lower = line.to_ascii_lowercase();
+        if let Some(fault) = FAULTS.iter().find(|fault| lower.contains(**fault)) {
+            bail!("{} line {}: '{}' in {}", log_path.display(), number + 1, fault, line.trim());
+        }
+    }
+    Ok(log)
+}
+
+type Block = (String, Vec<(String, f64)>);
+
+fn figure(block: &Block, name: &str) -> Result<f64> {
+    let found: Vec<f64> = block.1.iter().filter(|(key, _)| key == name).map(|(_, value)| *value).collect();
+    ensure!(found.len() == 1, "{} printed {} {} figures", block.0, found.len(), name);
+    ensure!(found[0].is_finite(), "{} printed a non-finite {}", block.0, name);
+    Ok(found[0])
+}
+
+fn run_figures(block: &Block) -> Result<Run> {
+    Ok(Run {
+        tlast: figure(block, "tlast")?,
+        before: figure(block, "qbefore")?,
+        clock_q: figure(block, "clock_q")?,
+        end: figure(block, "qend")?,
+    })
+}
+
+fn read_sweep(log: &str) -> Result<Sweep> {
+    // "name = value" lines under each echoed marker
+    let mut blocks: Vec<Block> = Vec::new();
+    let mut ended = false;
+    for line in log.lines() {
+        let text = line.trim();
+        if text == "relaxed" || (text.starts_with("offset ") && !text.contains('=')) {
+            ensure!(!ended, "output after the sweep's end: {text}");
+            blocks.push((text.to_string(), Vec::new()));
+            continue;
+        }
+        if text == "sweep end" {
+            ended = true;
+            continue;
+        }
+        let Some((name, value)) = text.split_once('=') else { continue };
+        let name = name.trim();
+        if !["tlast", "offset", "applied", "qbefore", "clock_q", "qend"].contains(&name) {
+            continue;
+        }
+        let value: f64 = value.trim().parse().with_context(|| format!("garbled figure: {text}"))?;
+        let Some((_, figures)) = blocks.last_mut() else { bail!("figure before any marker: {text}") };
+        figures.push((name.to_string(), value));
+    }
+    ensure!(ended, "the sweep deck did not reach its end");
+
+    ensure!(blocks.first().is_some_and(|block| block.0 == "relaxed"), "the relaxed run printed nothing");
+    let relaxed = run_figures(&blocks[0])?;
+    let mut steps = Vec::new();
+    for block in &blocks[1..] {
+        let step: i32 = block.0["offset ".len()..].trim().parse().with_context(|| format!("marker {}", block.0))?;
+        steps.push(Step { step, offset: figure(block, "offset")?, applied: figure(block, "applied")?, run: run_figures(block)? });
+    }
+    let expected: Vec<i32> = (-HALF_STEPS..=HALF_STEPS).collect();
+    let printed: Vec<i32> = steps.iter().map(|step| step.step).collect();
+    ensure!(printed == expected, "sweep printed steps {printed:?}");
+    Ok(Sweep { relaxed, steps })
+}
+
+// Smallest offset that passes, with every larger offset passing too.
+fn boundary(sweep: &Sweep, centre: f64, tstop: f64, vdd: f64) -> Result<f64> {
+    let relaxed = &sweep.relaxed;
+    ensure!(relaxed.tlast >= tstop * (1.0 - 1e-9), "relaxed run stopped at {:e}", relaxed.tlast);
+    ensure!(relaxed.before < SETTLED * vdd, "Q was not low before the clock in the relaxed run");
+    ensure!(relaxed.end > (1.0 - SETTLED) * vdd, "Q did not settle high in the relaxed run");
+    ensure!(relaxed.clock_q > 0.0, "relaxed clock-to-output {:e}", relaxed.clock_q);
+
+    let mut passes = Vec::new();
+    for Step { step, offset, applied, run } in &sweep.steps {
+        let nominal = centre + *step as f64 * STEP_SIZE;
+        ensure!((offset - nominal).abs() < 1e-15, "step {step}: deck offset {offset:e}, expected {nominal:e}");
+        // alter reads $& values to six digits, a few fs at these times
+        ensure!((applied - nominal).abs() < 0.05e-12, "step {step}: data led the clock by {applied:e}, not {nominal:e}");
+        ensure!(run.tlast >= tstop * (1.0 - 1e-9), "step {step}: transient stopped at {:e}", run.tlast);
+        ensure!(run.before < SETTLED * vdd, "step {step}: Q was {:.3} V before the clock", run.before);
+        let pass = run.clock_q > 0.0 && run.clock_q <= PUSH_OUT * relaxed.clock_q && run.end > (1.0 - SETTLED) * vdd;
+        let clock_q = if run.clock_q > 0.0 { format!("{:8.3} ps", run.clock_q * 1e12) } else { "    none   ".to_string() };
+        eprintln!(
+            "  offset {:8.3} ps  clock-to-Q {clock_q}  final Q {:.3} V  {}",
+            nominal * 1e12,
+            run.end,
+            if pass { "pass" } else { "fail" }
+        );
+        passes.push((nominal, pass));
+    }
+    ensure!(!passes[0].1, "the sweep's smallest offset passes, so the boundary lies below it");
+    ensure!(passes[passes.len() - 1].1, "the sweep's largest offset fails, so the boundary lies above it");
+    let first_of_run = passes.iter().rposition(|(_, pass)| !pass).unwrap() + 1;
+    Ok(passes[first_of_run].0)
+}
+
+// ---------------------------------------------------------------------------
+// Check
+// ---------------------------------------------------------------------------
+
+#[test]
+fn setup_rise_matches_offset_sweep() -> Result<()> {
+    let bench = bench()?;
+    let vdd = bench.setup.vdd();
+
+    let (rise, product_relaxed) = product(&bench, true)?;
+    let (fall, _) = product(&bench, false)?;
+
+    let (text, tstop) = render_sweep(&bench, rise)?;
+    let log = run_deck(&bench.folder, &text)?;
+    let sweep = read_sweep(&log)?;
+    let swept = boundary(&sweep, rise, tstop, vdd)?;
+
+    eprintln!("setup_rising D of {CELL} at clock slew {CLOCK_SLEW:e} s, data slew {DATA_SLEW:e} s");
+    eprintln!("  product rise_constraint  {:8.3} ps", rise * 1e12);
+    eprintln!("  product fall_constraint  {:8.3} ps", fall * 1e12);
+    eprintln!("  swept rise_constraint    {:8.3} ps", swept * 1e12);
+    eprintln!(
+        "  relaxed clock-to-Q       {:8.3} ps product, {:8.3} ps sweep",
+        product_relaxed * 1e12,
+        sweep.relaxed.clock_q * 1e12
+    );
+
+    assert!((rise - swept).abs() <= AGREEMENT, "product {rise:e} and sweep {swept:e} differ by more than {AGREEMENT:e}");
+    assert!((rise - fall).abs() > EDGE_GAP, "rise {rise:e} and fall {fall:e} are too close to tell the edges apart");
+
+    std::fs::remove_dir_all(&bench.folder)?;
+    Ok(())
+}

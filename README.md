@@ -1,0 +1,61 @@
+# paceline
+
+paceline characterises sky130 sequential and clock-gating cells with ngspice,
+writes Liberty that OpenSTA and Yosys read, and will predict the timing yield
+of small pipelines with the analytic method of the yield paper (Yield
+Prediction of High Performance Pipelined Circuit with Respect to Delay
+Failures in sub-100nm Technology, sections 2 and 3). It is a Rust command-line
+program. ngspice, OpenSTA and Yosys run as child processes.
+
+## 1. Use
+
+On a fresh machine of this project's kind, one command does all set-up and
+runs the main job on the fixed sample (three hd cells at tt_025C_1v80):
+
+    make flow
+
+and one command does all set-up and passes the tests (unit and integration
+tests, the flow, then signoff's verdict):
+
+    make test
+
+Both need `$PDK_ROOT` to name the folder that holds sky130A. `make` installs
+the Debian packages it needs where they are missing, builds with
+`CARGO_HOME` inside the clone, and stops with a message when a tool of the
+machine image (cargo, sta, signoff) is missing. CI runs `.ci/run`, which calls
+`make test`.
+
+The steps can be run alone once built:
+
+| Command | Reads | Writes |
+|---|---|---|
+| `paceline kit` | kit netlists, LEF, Liberty header | build/kit/, reports/twins.md |
+| `paceline measure` | build/kit/, cells/*.toml | build/results/LIBRARY/CORNER/CELL.json, build/runs/wN/ |
+| `paceline liberty` | build/results/, header | build/lib/CORNER/paceline_hd__CORNER.lib |
+| `paceline flow` | | all three in turn |
+
+## 2. Sign-off
+
+The project needs `signoff`, the tested sign-off command of this machine. It
+judges every Liberty file that paceline writes against fresh ngspice runs and
+the kit's own tables:
+
+    signoff run signoff/paceline.toml
+
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
+that failed stands on signoff/pending, which also lists every part of the
+plan not built yet. CI fails on SIGNOFF FAIL or SIGNOFF ERROR and prints the
+pending list.
+
+## 3. Layout
+
+| Path | Holds |
+|---|---|
+| src/ | command line, kit, decks, ngspice sessions, measurements, Liberty writer |
+| templates/ | SPICE deck templates |
+| cells/ | cell descriptions: pins, functions, arcs and side states |
+| signoff/ | signoff configuration and the pending list |
+| liberty/ | committed Liberty sample, compared with the fresh build by signoff |
+| reports/ | short reports, each naming its run |
+| doc/ | method and the design review table |
+| tests/ | Rust tests; tests/cases holds inputs the project writes |
