@@ -3,23 +3,28 @@
 # ---------------------------------------------------------------------------
 
 export CARGO_HOME ?= $(CURDIR)/.cargo-home
-CARGO := cargo
+CARGO    := cargo
 PACELINE := target/release/paceline
+# wall and CPU seconds of each step, for reports/budget.md
+TIMED    := /usr/bin/time -a -o build/steps.txt -f "%C | %e s wall | %U s user | %S s sys"
 
 .PHONY: install build flow test
 
 install:
 	bash .ci/install
+	mkdir -p build
+	rm -f build/steps.txt
 
 build: install
-	$(CARGO) build --release --locked
+	$(TIMED) $(CARGO) build --release --locked
 
 # main job: the fixed sample, kit to Liberty
 flow: build
-	$(PACELINE) flow
+	$(TIMED) $(PACELINE) flow
 
 # unit and integration tests, the flow, then signoff's verdict
 test: build
-	$(CARGO) test --release --locked
-	$(PACELINE) flow
-	bash .ci/verdict signoff/paceline.toml
+	$(TIMED) $(CARGO) test --release --locked
+	$(TIMED) $(PACELINE) flow
+	$(TIMED) bash .ci/verdict signoff/paceline.toml
+	cat build/steps.txt

@@ -160,6 +160,20 @@ fn delay_jobs(cell: usize, arc: usize, points: Vec<(f64, f64)>) -> Vec<Job> {
     points.chunks(DELAY_CHUNK).map(|chunk| Job::Delay { cell, arc, points: chunk.to_vec() }).collect()
 }
 
+// Counts of one pass over one kind of deck, for reports/budget.md.
+pub type Ledger = BTreeMap<String, Counts>;
+
+fn book(ledger: &mut Ledger, label: &str, outcomes: &[(Job, Outcome, Counts)]) {
+    for (job, _, counts) in outcomes {
+        let kind = match job {
+            Job::Delay { .. } => "delay",
+            Job::Constraint { .. } => "constraint",
+            Job::Capacitance { .. } => "capacitance",
+        };
+        ledger.entry(format!("{label}, {kind}")).or_default().add(counts);
+    }
+}
+
 fn run_jobs(setup: &Setup, work: &[CellWork], jobs: Vec<Job>, label: &str) -> Vec<(Job, Outcome, Counts)> {
     let bar = ProgressBar::new(jobs.len() as u64);
     bar.set_style(ProgressStyle::with_template("{prefix:>12} [{bar:30}] {pos}/{len} decks {elapsed}").unwrap().progress_chars("=> "));
@@ -252,7 +266,10 @@ pub fn measure_step(paths: &Paths, kit: &Kit, sample: &Sample, workers: usize) -
         });
     }
     let pool = rayon::ThreadPoolBuilder::new().num_threads(workers).build()?;
-    pool.install(|| measure_all(&setup, &mut work))?;
+    let ledger = pool.install(|| measure_all(&setup, &mut work))?;
+    let ledger_path = paths.build.join("results").join(sample.library).join(sample.corner).join("ledger.json");
+    std::fs::create_dir_all(ledger_path.parent().unwrap())?;
+    std::fs::write(&ledger_path, serde_json::to_string_pretty(&ledger)? + "\n")?;
     let mut total = Counts::default();
     for cell in work {
         total.add(&cell.counts);
@@ -275,7 +292,8 @@ pub fn measure_step(paths: &Paths, kit: &Kit, sample: &Sample, workers: usize) -
     Ok(total)
 }
 
-fn measure_all(setup: &Setup, work: &mut [CellWork]) -> Result<()> {
+fn measure_all(setup: &Setup, work: &mut [CellWork]) -> Result<Ledger> {
+    let mut ledger = Ledger::new();
     // first pass
     let mut jobs = Vec::new();
     for (index, cell) in work.iter().enumerate() {
@@ -295,6 +313,7 @@ fn measure_all(setup: &Setup, work: &mut [CellWork]) -> Result<()> {
         jobs.push(Job::Capacitance { cell: index });
     }
     let outcomes = run_jobs(setup, work, jobs, "first pass");
+    book(&mut ledger, "first pass", &outcomes);
     absorb(work, outcomes, Pass::First)?;
     for cell in work.iter_mut() {
         cell.first_pass_transients = cell.counts.transients;
@@ -321,6 +340,7 @@ fn measure_all(setup: &Setup, work: &mut [CellWork]) -> Result<()> {
             break;
         }
             let outcomes = run_jobs(setup, work, jobs, &format!("centres {round}"));
+        book(&mut ledger, &format!("centres {round}"), &outcomes);
         absorb(work, outcomes, Pass::Centres)?;
         let mut jobs = Vec::new();
         for (index, cell) in work.iter_mut().enumerate() {
@@ -334,6 +354,7 @@ fn measure_all(setup: &Setup, work: &mut [CellWork]) -> Result<()> {
             break;
         }
         let outcomes = run_jobs(setup, work, jobs, &format!("refine {round}"));
+        book(&mut ledger, &format!("refine {round}"), &outcomes);
         absorb(work, outcomes, Pass::Refine)?;
     }
 
@@ -346,7 +367,7 @@ fn measure_all(setup: &Setup, work: &mut [CellWork]) -> Result<()> {
             }
         }
     }
-    Ok(())
+    Ok(ledger)
 }
 
 #[derive(Clone, Copy, PartialEq)]

@@ -8,7 +8,7 @@ use anyhow::{Context, Result, bail};
 
 use super::bisect::{self, Bracket, HALVINGS_PER_WIDENING, MAX_WIDENINGS, Trial, WIDEN_FACTOR};
 use super::delay::header;
-use super::{CellDeck, Setup, level};
+use super::{CellDeck, FAST, Setup, level, preset_clock, side_sources};
 use crate::cells::{CellSpec, ConstraintArc, evaluate};
 use crate::deck::{self, Values, pwl, spice_number};
 use crate::ngspice::{self, Record};
@@ -16,8 +16,7 @@ use crate::results::{Counts, Table};
 
 // The clock edge under test crosses its threshold here.
 const CLOCK_50: f64 = 6e-9;
-// preset pulse and the data's preset edge
-const FAST: f64 = 20e-12;
+// the data's preset edge
 const PRESET_EDGE: f64 = 1.0e-9;
 const WINDOW_START: f64 = 1.1e-9;
 // after the clock edge, so a late data edge can still disturb the output
@@ -117,15 +116,6 @@ pub struct PointLog {
     pub pass_end: f64,
 }
 
-fn side_sources(side: &BTreeMap<String, bool>, vdd: f64) -> Vec<String> {
-    side.iter()
-        .map(|(pin, high)| {
-            let node = deck::node(pin);
-            format!("vside_{node} {node} 0 {}", spice_number(level(*high, vdd)))
-        })
-        .collect()
-}
-
 pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &ConstraintArc, table: &ConstraintTable) -> Result<(String, f64)> {
     let vdd = setup.vdd();
     let levels = levels(cell, arc, table.check, table.data_rising)?;
@@ -151,15 +141,9 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &Constr
     for (row, clock_slew) in table.clock_slews.iter().enumerate() {
         let clock_ramp = setup.ramp(*clock_slew, true)?;
         let clock_start = CLOCK_50 - clock_share * clock_ramp;
-        let clock = pwl(&[
-            (0.0, 0.0),
-            (0.2e-9, 0.0),
-            (0.2e-9 + FAST, vdd),
-            (0.7e-9, vdd),
-            (0.7e-9 + FAST, 0.0),
-            (clock_start, 0.0),
-            (clock_start + clock_ramp, vdd),
-        ])?;
+        let mut clock = preset_clock(vdd);
+        clock.extend([(clock_start, 0.0), (clock_start + clock_ramp, vdd)]);
+        let clock = pwl(&clock)?;
         for (column, data_slew) in table.data_slews.iter().enumerate() {
             let data_ramp = setup.ramp(*data_slew, table.data_rising)?;
             let id = format!("{row}_{column}");

@@ -6,9 +6,9 @@ use std::collections::BTreeMap;
 
 use anyhow::{Context, Result, bail};
 
-use super::{CellDeck, Setup, level};
+use super::{CellDeck, FAST, Setup, level, preset_clock, side_sources};
 use crate::cells::{CellSpec, DelayArc, evaluate};
-use crate::deck::{self, Values, pwl, spice_number};
+use crate::deck::{self, Values, pwl};
 use crate::ngspice::{self, Record};
 use crate::results::Counts;
 
@@ -21,8 +21,6 @@ const SETTLED: f64 = 0.05;
 fn settle(load: f64) -> f64 {
     SETTLE_BASE + SETTLE_PER_FARAD * load
 }
-// preset edges and pulses that are not measured
-const FAST: f64 = 20e-12;
 
 // How one arc is driven: the switching input starts at `start_high`, and
 // the output's first edge is rising when `first_rising`.
@@ -86,15 +84,6 @@ pub struct DelayFigures {
 
 const FIGURES: [&str; 7] = ["tlast", "delay_first", "slew_first", "delay_second", "slew_second", "level_first", "level_second"];
 
-fn side_sources(side: &BTreeMap<String, bool>, vdd: f64) -> Vec<String> {
-    side.iter()
-        .map(|(pin, high)| {
-            let node = deck::node(pin);
-            format!("vside_{node} {node} 0 {}", spice_number(level(*high, vdd)))
-        })
-        .collect()
-}
-
 // Render the deck of one arc over a list of points.
 pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &DelayArc, points: &[DelayPoint]) -> Result<(String, Vec<f64>)> {
     let drive = drive(cell, arc)?;
@@ -126,19 +115,16 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &DelayA
             let clock_high_end = first_start + ramp_first + settle(point.load).max(2e-9);
             second_start = clock_high_end + FAST + 0.5e-9;
             tstop = second_start + ramp_second + settle(point.load);
-            let clock = pwl(&[
-                (0.0, 0.0),
-                (0.2e-9, 0.0),
-                (0.2e-9 + FAST, vdd),
-                (0.7e-9, vdd),
-                (0.7e-9 + FAST, 0.0),
+            let mut clock = preset_clock(vdd);
+            clock.extend([
                 (first_start, 0.0),
                 (first_start + ramp_first, vdd),
                 (clock_high_end, vdd),
                 (clock_high_end + FAST, 0.0),
                 (second_start, 0.0),
                 (second_start + ramp_second, vdd),
-            ])?;
+            ]);
+            let clock = pwl(&clock)?;
             // data changes well inside the clock's high phase, far from both
             // measured edges
             let data_change = first_start + ramp_first + 1.5e-9;

@@ -106,3 +106,22 @@ pub struct CellDeck {
 pub fn level(high: bool, vdd: f64) -> f64 {
     if high { vdd } else { 0.0 }
 }
+
+// edge of the preset pulse and of other edges that are not measured
+pub const FAST: f64 = 20e-12;
+
+// A clock pulse that loads the flip-flop with its preset data, then the
+// clock low until the measured edges.
+pub fn preset_clock(vdd: f64) -> Vec<(f64, f64)> {
+    vec![(0.0, 0.0), (0.2e-9, 0.0), (0.2e-9 + FAST, vdd), (0.7e-9, vdd), (0.7e-9 + FAST, 0.0)]
+}
+
+// DC sources that hold the side inputs.
+pub fn side_sources(side: &std::collections::BTreeMap<String, bool>, vdd: f64) -> Vec<String> {
+    side.iter()
+        .map(|(pin, high)| {
+            let node = crate::deck::node(pin);
+            format!("vside_{node} {node} 0 {}", crate::deck::spice_number(level(*high, vdd)))
+        })
+        .collect()
+}

@@ -1,0 +1,173 @@
+=====================
+paceline design review
+=====================
+
+The table below holds every finding on the plan: D1 to D12 from the first
+review (paceline design review of the plan, findings section), D13 and D14
+found while building the characterisation core, and R1 to R6 from the second
+review of the plan. Each row gives the failing case, its severity, the fix and
+the test or run that covers it. A part that is not built yet says so and stands
+on signoff/pending.
+
+The runs named here are the CI sample flow of 2026-12-20 on 8 cores (flow run
+A) and the signoff run that followed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The hdll CDL carries m and sa, sb, sd. Dropping them gives the hdll
+       sdlclkp_4 a quarter of its GCLK driver and moves hdll inv_1 delays by
+       13 %.
+     - serious
+     - Keep every declared parameter and m, give m above 1 the value mult=m,
+       fail on anything unmapped.
+     - Not built yet. `Kit::subckt` fails for hdll with "not built yet".
+       Pending rows release:cell:sky130_fd_sc_hdll__*.
+   * - D2
+     - One pass criterion cannot measure latch and clock-gate constraints.
+     - serious
+     - A criterion for each cell kind.
+     - Flip-flop criterion built (src/measure/constraint.rs): output past its
+       threshold at 1.10 times the relaxed clock-to-output and settled within
+       10 % of the rail. Tests: tests/cells.rs (levels of every D table),
+       tests/setup_sweep.rs (second simulation). Latch and clock gate not
+       built yet, pending rows for dlxtp_1 and sdlclkp_4.
+   * - D3
+     - reset and setseed draw new mismatch within a sample.
+     - serious
+     - .options seed per sample deck, alter without reset.
+     - Characterisation decks loop with alter and never reset
+       (templates/). The Monte Carlo decks and their repeat test are not built
+       yet, pending row release:step:montecarlo.
+   * - D4
+     - Perfect correlation gives NaN, and NaN passes a gate.
+     - serious
+     - Clamp rho, degenerate branch, reject non-finite values.
+     - Not built yet, pending row release:step:yield. Non-finite figures
+       already fail in every measurement (`Record::figure`, `Table::check`,
+       deck rendering), tests/parse.rs, tests/deck.rs, tests/liberty.rs.
+   * - D5
+     - A stage simulated for one data edge while STA reports the worse of two.
+     - serious
+     - Both edges for every stage and sample.
+     - Not built yet, pending rows of the pipelines and release:step:paths.
+   * - D6
+     - Ideal clocks with zero slew in OpenSTA, and the clock gate never seen.
+     - serious
+     - set_clock_transition, set_propagated_clock for gated_scan.
+     - Not built yet, pending row release:step:sta.
+   * - D7
+     - The CI budget was 2.6 to 4 times too small.
+     - serious
+     - Warm brackets, one relaxed run per clock slew, per-family refinement
+       with a cap, faults that rebuild only what they touch, measured counts.
+     - Built for the CI cells: warm brackets of 64 ps and 9 halvings, one
+       relaxed run per row of clock slew. tests/bisect.rs. Counts of flow run
+       A in reports/budget.md.
+   * - D8
+     - The Monte Carlo gate could not fail on an unbalanced pipeline.
+     - serious
+     - Acceptance run on scan_even.
+     - Not built yet, pending row release:pipeline:scan_even.
+   * - D9
+     - The 5-point yield bound at 80 % is 1.77 standard errors.
+     - serious
+     - Compare where the Monte Carlo yield is 94 to 97 %, with a bootstrap
+       error beside every bound, and see R4.
+     - Not built yet, pending row release:report:montecarlo.
+   * - D10
+     - A failing bisection trial was counted as a failed measurement.
+     - minor
+     - A trial is a pass or a fail. Only a malformed run fails the point.
+     - Built. The constraint deck reports each trial as pass or fail and ends
+       a point early only on a transient that stopped short (state 2), a search
+       outside the stimulus window (state 3) or no bracket after three
+       widenings (state 4). tests/bisect.rs, tests/parse.rs.
+   * - D11
+     - The correlation update was tested on three stages only.
+     - minor
+     - A four-stage test against the integral.
+     - Not built yet, pending rows release:step:yield and release:fault:F2.
+   * - D12
+     - Unseen points and timed paths were budgeted at half their cost.
+     - minor
+     - Budget line of 10 CPU minutes.
+     - Not built yet. The gates come with the scan-constraint issue and the
+       pipelines.
+   * - D13
+     - The refinement cap of half the first pass's transients is 32 for
+       inv_1, less than the 49 centre checks of one round. inv_1 and nand2_1
+       could never be refined and missed between points by up to 9.4 %
+       (round 1 of flow run A).
+     - serious
+     - Centre checks are not counted against the cap, and the cap is half the
+       first pass's transients or 64 new points per delay arc, whichever is
+       larger.
+     - Flow run A: after two rounds the worst centre of every delay and slew
+       table lies within 1.41 times half the bound (3.5 %). The signoff run
+       passes every between-point item.
+   * - D14
+     - A 10 ps transient step read the 20.9 ps clock-to-output slew of
+       sdfxtp_1 as 24.3 ps (+16 %), which signoff's arcs check failed.
+     - serious
+     - Delay decks run at a 2 ps step. A one-point comparison gave 20.9 ps at
+       2 ps and 1 ps alike.
+     - The signoff run after flow run A passes arcs.
+   * - R1
+     - Clock-gate setup and removal criteria cover one data edge only. An
+       early, safe GATE fall fails and a runt clock passes; a correct removal
+       trial on sdfrtp_2 never gives a clock-to-output.
+     - serious
+     - Pass by expected output for each data edge: enabled, a full GCLK pulse
+       with both edges within 1.10 of relaxed; disabled, GCLK below 10 % of
+       VDD. Removal passes when Q stays within 10 % of its reset level.
+     - Not built yet. The rule stands in the descriptions of the pending rows
+       for sdlclkp_4 and sdfrtp_2.
+   * - R2
+     - The accuracy gates run only at tt_025C_1v80 on the CI cells, so a
+       wrong table at -40 C or 125 C can be released.
+     - serious
+     - `paceline flow --full` runs every gate on every library, corner and
+       pipeline of the release, exits non-zero on a miss, and leaves out and
+       lists what misses. A release needs that run.
+     - Not built yet. The rule stands in the pending row release:step:full.
+   * - R3
+     - The plan lets an accuracy bound be doubled after a miss.
+     - serious
+     - No bound is widened. A miss leaves the cell, arc or corner out and
+       lists it with its error. The last sentence of the plan's section 9.2 is
+       not followed.
+     - No bound in the project is wider than signoff's arc bound or the gates
+       of the plan. The refinement compares with half the arc bound.
+   * - R4
+     - A yield that ignores three of four equal stages passes the 5-point
+       bound over the whole 94 to 97 % range.
+     - serious
+     - Also gate the yield, within 5 points, where the Monte Carlo yield is
+       about 80 %.
+     - Not built yet. The rule stands in the pending row
+       release:report:montecarlo.
+   * - R5
+     - `paceline bound` prints the necessary limit of equation 21 as allowed,
+       so four stages at that limit yield 81 % for a target of 95 %.
+     - serious
+     - Print equation 21 as necessary only, and as allowed a limit with
+       P_D^(1/n) for independent stages or 1-(1-P_D)/n for any correlation,
+       tested by the yield of stages at that limit.
+     - Not built yet. The rule stands in the pending row release:step:yield.
+   * - R6
+     - The Monte Carlo run costs about 66 CPU minutes with a deck a sample,
+       over its budget of 40.
+     - serious
+     - Many samples a session with reset only between samples, fewer trials,
+       and a budget recomputed from measured costs.
+     - Not built yet. The rule stands in the pending row
+       release:step:montecarlo. Model loads of 5.0 to 6.1 s were measured
+       here (reports/budget.md).
