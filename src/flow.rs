@@ -16,7 +16,7 @@ use crate::measure::constraint::{self, Check, ConstraintTable};
 use crate::measure::delay::{self, DelayFigures, DelayPoint};
 use crate::measure::grid::{self, ARC_BOUND, Centre};
 use crate::measure::{CellDeck, DELAY_TSTEP, OPTIONS, Setup, TSTEP, capacitance};
-use crate::results::{ArcResult, CellResult, Counts, Table};
+use crate::results::{ArcResult, Between, CellResult, Counts, Table};
 
 // ---------------------------------------------------------------------------
 // Sample
@@ -150,6 +150,7 @@ struct CellWork {
     grids: Vec<(Vec<f64>, Vec<f64>)>,
     pins: Vec<crate::results::PinResult>,
     notes: Vec<String>,
+    between: Vec<Between>,
 }
 
 fn key(slew: f64, load: f64) -> (u64, u64) {
@@ -263,6 +264,7 @@ pub fn measure_step(paths: &Paths, kit: &Kit, sample: &Sample, workers: usize) -
             grids: vec![(slews, loads); arcs],
             pins: Vec::new(),
             notes: Vec::new(),
+            between: Vec::new(),
         });
     }
     let pool = rayon::ThreadPoolBuilder::new().num_threads(workers).build()?;
@@ -284,6 +286,7 @@ pub fn measure_step(paths: &Paths, kit: &Kit, sample: &Sample, workers: usize) -
             arcs,
             counts: cell.counts,
             failures: cell.failures,
+            between: cell.between,
         };
         result.save(&paths.results(sample.library, sample.corner, &cell.spec.name))?;
         let notes = paths.results(sample.library, sample.corner, &cell.spec.name).with_extension("notes.txt");
@@ -356,6 +359,28 @@ fn measure_all(setup: &Setup, work: &mut [CellWork]) -> Result<Ledger> {
         let outcomes = run_jobs(setup, work, jobs, &format!("refine {round}"));
         book(&mut ledger, &format!("refine {round}"), &outcomes);
         absorb(work, outcomes, Pass::Refine)?;
+    }
+
+    // every centre of the final grids against the arc bound
+    let mut jobs = Vec::new();
+    for (index, cell) in work.iter().enumerate() {
+        if cell.failures.iter().any(|failure| failure.starts_with("delay")) {
+            continue;
+        }
+        for arc in 0..cell.spec.delays.len() {
+            jobs.extend(delay_jobs(index, arc, unmeasured_centres(cell, arc)));
+        }
+    }
+    let outcomes = run_jobs(setup, work, jobs, "verify");
+    book(&mut ledger, "verify", &outcomes);
+    absorb(work, outcomes, Pass::Centres)?;
+    for cell in work.iter_mut() {
+        if cell.failures.iter().any(|failure| failure.starts_with("delay")) {
+            continue;
+        }
+        for arc in 0..cell.spec.delays.len() {
+            verify(cell, arc)?;
+        }
     }
 
     // final delay tables
@@ -473,32 +498,12 @@ fn refine(cell: &mut CellWork, arc: usize, round: usize) -> Result<Option<Vec<(f
         return Ok(None);
     }
     let (slews, loads) = cell.grids[arc].clone();
-    let mid_slews = grid::midpoints(&slews);
-    let mid_loads = grid::midpoints(&loads);
     let mut miss_i = Vec::new();
     let mut miss_j = Vec::new();
     let mut worst_ratio: f64 = 0.0;
-    for name in DELAY_TABLES {
-        let table = build_table(cell, arc, name)?;
-        let mut centres = Vec::new();
-        for (i, slew) in mid_slews.iter().enumerate() {
-            for (j, load) in mid_loads.iter().enumerate() {
-                let figures = cell.delays[arc]
-                    .get(&key(*slew, *load))
-                    .ok_or_else(|| anyhow::anyhow!("centre {slew:e} {load:e} not measured"))?;
-                centres.push(Centre { i, j, x: *slew, y: *load, measured: pick(figures, name) });
-            }
-        }
-        let errors = grid::centre_errors(&table, &centres, ARC_BOUND.half())?;
+    for (name, errors) in centre_check(cell, arc, ARC_BOUND.half())? {
         if let Some(worst) = grid::worst(&errors) {
-            cell.notes.push(format!(
-                "round {round} {name}: worst centre at slew {:.4} ns load {:.4} pF, measured {:.2} ps, interpolated {:.2} ps, {:.2} of the half bound",
-                worst.centre.x * 1e9,
-                worst.centre.y * 1e12,
-                worst.centre.measured * 1e12,
-                worst.interpolated * 1e12,
-                worst.ratio
-            ));
+            cell.notes.push(format!("round {round} {name}: {}", describe(&worst, "half bound")));
         }
         for error in &errors {
             worst_ratio = worst_ratio.max(error.ratio);
@@ -557,6 +562,67 @@ fn refine(cell: &mut CellWork, arc: usize, round: usize) -> Result<Option<Vec<(f
     ));
     cell.grids[arc] = (new_slews, new_loads);
     Ok(Some(points))
+}
+
+// Errors of bilinear interpolation at every centre of the arc's grid, for
+// each of its four tables.
+fn centre_check(cell: &CellWork, arc: usize, bound: grid::Bound) -> Result<Vec<(&'static str, Vec<grid::CentreError>)>> {
+    let (slews, loads) = &cell.grids[arc];
+    let mut out = Vec::new();
+    for name in DELAY_TABLES {
+        let table = build_table(cell, arc, name)?;
+        let mut centres = Vec::new();
+        for (i, slew) in grid::midpoints(slews).iter().enumerate() {
+            for (j, load) in grid::midpoints(loads).iter().enumerate() {
+                let figures = cell.delays[arc]
+                    .get(&key(*slew, *load))
+                    .ok_or_else(|| anyhow::anyhow!("centre {slew:e} {load:e} not measured"))?;
+                centres.push(Centre { i, j, x: *slew, y: *load, measured: pick(figures, name) });
+            }
+        }
+        out.push((name, grid::centre_errors(&table, &centres, bound)?));
+    }
+    Ok(out)
+}
+
+fn describe(worst: &grid::CentreError, bound: &str) -> String {
+    format!(
+        "worst centre at slew {:.4} ns load {:.4} pF, measured {:.2} ps, interpolated {:.2} ps, {:.2} of the {bound}",
+        worst.centre.x * 1e9,
+        worst.centre.y * 1e12,
+        worst.centre.measured * 1e12,
+        worst.interpolated * 1e12,
+        worst.ratio
+    )
+}
+
+// Centres of the final grids that no round measured.
+fn unmeasured_centres(cell: &CellWork, arc: usize) -> Vec<(f64, f64)> {
+    let (slews, loads) = &cell.grids[arc];
+    grid::midpoints(slews)
+        .iter()
+        .flat_map(|slew| grid::midpoints(loads).into_iter().map(move |load| (*slew, load)))
+        .filter(|(slew, load)| !cell.delays[arc].contains_key(&key(*slew, *load)))
+        .collect()
+}
+
+// Every centre of the final grid against the whole arc bound. A table that
+// misses is a failure of its cell.
+fn verify(cell: &mut CellWork, arc: usize) -> Result<()> {
+    let arc_name = format!("{} to {}", cell.spec.delays[arc].related_pin, cell.spec.delays[arc].pin);
+    for (name, errors) in centre_check(cell, arc, ARC_BOUND)? {
+        let Some(worst) = grid::worst(&errors) else { continue };
+        let percent = 100.0 * worst.error / worst.centre.measured.abs().max(1e-30);
+        cell.between.push(Between { arc: arc_name.clone(), table: name.to_string(), worst_error_ps: worst.error * 1e12, worst_error_pct: percent, ratio: worst.ratio });
+        cell.notes.push(format!("final {arc_name} {name}: {}", describe(&worst, "arc bound")));
+        if worst.ratio > 1.0 {
+            cell.failures.push(format!(
+                "delay {arc_name} {name}: between points {:.2} ps ({percent:.1} %) from ngspice after refinement, over 5 % or 2 ps",
+                worst.error * 1e12
+            ));
+        }
+    }
+    Ok(())
 }
 
 fn delay_tables(cell: &CellWork, arc: usize) -> Result<ArcResult> {

@@ -85,6 +85,18 @@ impl Counts {
     }
 }
 
+// Worst error of bilinear interpolation against ngspice over every centre of
+// a delay or slew table's final grid.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Between {
+    pub arc: String,
+    pub table: String,
+    pub worst_error_ps: f64,
+    pub worst_error_pct: f64,
+    // error over the arc bound; above 1 is a miss
+    pub ratio: f64,
+}
+
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct CellResult {
     pub cell: String,
@@ -97,6 +109,8 @@ pub struct CellResult {
     pub counts: Counts,
     // failed points and refinement misses; a cell with any is left out
     pub failures: Vec<String>,
+    #[serde(default)]
+    pub between: Vec<Between>,
 }
 
 impl CellResult {
