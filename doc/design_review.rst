@@ -9,8 +9,8 @@ review of the plan. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A part that is not built yet says so and stands
 on signoff/pending.
 
-The runs named here are the CI sample flow of 2026-12-20 on 8 cores (flow run
-A) and the signoff run that followed it.
+The run named here is the CI run of commit 664b757 (reports/budget.md), with
+its flow and the signoff run that followed it.
 
 .. list-table::
    :header-rows: 1
@@ -69,8 +69,8 @@ A) and the signoff run that followed it.
      - Warm brackets, one relaxed run per clock slew, per-family refinement
        with a cap, faults that rebuild only what they touch, measured counts.
      - Built for the CI cells: warm brackets of 64 ps and 9 halvings, one
-       relaxed run per row of clock slew. tests/bisect.rs. Counts of flow run
-       A in reports/budget.md.
+       relaxed run per row of clock slew. tests/bisect.rs. Counts of the CI
+       run of 664b757 in reports/budget.md.
    * - D8
      - The Monte Carlo gate could not fail on an unbalanced pipeline.
      - serious
@@ -105,21 +105,22 @@ A) and the signoff run that followed it.
      - The refinement cap of half the first pass's transients is 32 for
        inv_1, less than the 49 centre checks of one round. inv_1 and nand2_1
        could never be refined and missed between points by up to 9.4 %
-       (round 1 of flow run A).
+       (round 1 of the CI run of 664b757: 3.74 times half the bound).
      - serious
      - Centre checks are not counted against the cap, and the cap is half the
        first pass's transients or 64 new points per delay arc, whichever is
        larger.
-     - Flow run A: after two rounds the worst centre of every delay and slew
-       table lies within 1.41 times half the bound (3.5 %). The signoff run
-       passes every between-point item.
+     - CI run of 664b757: after refinement every centre of every final delay
+       and slew grid was measured, and the worst lies at 0.62 of the arc bound
+       (inv_1 cell_fall, 3.1 %). A table over the bound fails its cell. The
+       signoff run passes every between-point item.
    * - D14
      - A 10 ps transient step read the 20.9 ps clock-to-output slew of
        sdfxtp_1 as 24.3 ps (+16 %), which signoff's arcs check failed.
      - serious
      - Delay decks run at a 2 ps step. A one-point comparison gave 20.9 ps at
        2 ps and 1 ps alike.
-     - The signoff run after flow run A passes arcs.
+     - The signoff run of the CI run of 664b757 passes arcs.
    * - R1
      - Clock-gate setup and removal criteria cover one data edge only. An
        early, safe GATE fall fails and a runt clock passes; a correct removal

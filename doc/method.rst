@@ -68,8 +68,10 @@ measures the centre of every interval pair, compares it with bilinear
 interpolation, and inserts the midpoint of both axes of each centre whose
 error exceeds half the arc bound (2.5 % or 1 ps). Refinement stops after two
 rounds, at 12 indices an axis, or at its cap of new points (design review
-D13). The worst centre of each round is written to the cell's notes in
-build/results.
+D13). After the last round every centre of the final grid is measured and
+compared with the whole arc bound (5 % or 2 ps), and a table over it fails its
+cell. The worst centre of each round and of this check is written to the
+cell's notes in build/results.
 
 4. Setup and hold
 =================
@@ -113,6 +115,13 @@ three times, and each widening adds two halvings to keep the resolution. The
 result is the passing end of the final bracket. paceline replays every point's
 logged trials through the same search (src/measure/bisect.rs) and rejects a
 log that differs from it.
+
+tests/setup_sweep.rs compares one setup value (D rising, clock slew 0.1 ns,
+data slew 0.2 ns) with a sweep of the data offset in 1 ps steps that measures
+clock-to-output by trig and targ. Both gave 98.633 ps, and the fall value at
+the same point is 177.7 ps. At the 10 ps step of the constraint decks the
+boundary lies about 1 ps later than a sweep at a 1 ps step finds (97.633 ps),
+so the written setup errs by about 1 ps on the safe side.
 
 The side state of each constraint is its when condition. paceline checks
 from the ff group's next_state that the side state lets the pin reach the
