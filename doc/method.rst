@@ -121,7 +121,7 @@ data slew 0.2 ns) with a sweep of the data offset in 1 ps steps that measures
 clock-to-output by trig and targ. Both gave 98.633 ps, and the fall value at
 the same point is 177.7 ps. At the 10 ps step of the constraint decks the
 boundary lies about 1 ps later than a sweep at a 1 ps step finds (97.633 ps),
-so the written setup errs by about 1 ps on the safe side.
+so at that point the written setup errs by about 1 ps on the safe side.
 
 The side state of each constraint is its when condition. paceline checks
 from the ff group's next_state that the side state lets the pin reach the
