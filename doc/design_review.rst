@@ -3,8 +3,8 @@ paceline design review
 =====================
 
 The table below holds every finding on the plan: D1 to D12 from the first
-review (paceline design review of the plan, findings section), D13 and D14
-found while building the characterisation core, and R1 to R6 from the second
+review (paceline design review of the plan, findings section), D13, D14
+and D15 found while building the characterisation core, and R1 to R6 from the second
 review of the plan. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A part that is not built yet says so and stands
 on signoff/pending.
@@ -116,11 +116,23 @@ its flow and the signoff run that followed it.
        signoff run passes every between-point item.
    * - D14
      - A 10 ps transient step read the 20.9 ps clock-to-output slew of
-       sdfxtp_1 as 24.3 ps (+16 %), which signoff's arcs check failed.
+       sdfxtp_1 as 24.3 ps (+16 %), which signoff's arcs check failed, and put
+       the D hold rise value 1.6 ps on the unsafe side of a sweep at a 1 ps
+       step.
      - serious
-     - Delay decks run at a 2 ps step. A one-point comparison gave 20.9 ps at
-       2 ps and 1 ps alike.
-     - The signoff run of the CI run of 664b757 passes arcs.
+     - Every deck runs at a 2 ps step. A one-point comparison gave the slew as
+       20.9 ps at 2 ps and 1 ps alike, and setup and hold lie within 0.15 ps of
+       1 ps runs.
+     - tests/setup_sweep.rs (sweep at a 1 ps step, 1.5 ps agreement). The
+       signoff run of the CI run named in reports/budget.md passes arcs.
+   * - D15
+     - ngspice's integ drops the first sample inside its window. A charge
+       window opened on the ramp's first corner read a 3 fF test capacitor as
+       2.964 fF on the rising edge.
+     - minor
+     - Each window opens 0.1 ns before its ramp.
+     - tests/capacitance.rs: 3 fF and 0.5 fF linear capacitors within 1 %,
+       rise equal to fall.
    * - R1
      - Clock-gate setup and removal criteria cover one data edge only. An
        early, safe GATE fall fails and a runt clock passes; a correct removal

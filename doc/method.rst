@@ -36,9 +36,10 @@ missing or repeated figure, or a log that ends before the deck's last line.
 Each transient prints the time it reached, and a transient that ended before
 its stop time fails its point.
 
-The options are ``method=gear trtol=1``. Delay decks run at a 2 ps step and
-constraint and capacitance decks at 10 ps. A 10 ps step read a 20.9 ps
-clock-to-output slew of sdfxtp_1 as 24.3 ps (design review D14).
+The options are ``method=gear trtol=1`` and every deck runs at a 2 ps step,
+which also bounds ngspice's internal step. A 10 ps step read a 20.9 ps
+clock-to-output slew of sdfxtp_1 as 24.3 ps and put a hold value 1.6 ps on the
+unsafe side (design review D14).
 
 2. Thresholds and inputs
 ========================
@@ -77,7 +78,7 @@ cell's notes in build/results.
 =================
 
 Setup and hold of a flip-flop are found by bisection on the data-to-clock
-offset, with the data edge moving and the clock edge fixed at 6 ns. A trial
+offset, with the data edge moving and the clock edge fixed at 4 ns. A trial
 passes when the output has crossed its 50 % level by the clock edge plus 1.10
 times the relaxed clock-to-output, and lies within 10 % of the new rail at the
 end of the transient. The relaxed run has the data settled 2 ns before the
@@ -116,12 +117,11 @@ result is the passing end of the final bracket. paceline replays every point's
 logged trials through the same search (src/measure/bisect.rs) and rejects a
 log that differs from it.
 
-tests/setup_sweep.rs compares one setup value (D rising, clock slew 0.1 ns,
-data slew 0.2 ns) with a sweep of the data offset in 1 ps steps that measures
-clock-to-output by trig and targ. Both gave 98.633 ps, and the fall value at
-the same point is 177.7 ps. At the 10 ps step of the constraint decks the
-boundary lies about 1 ps later than a sweep at a 1 ps step finds (97.633 ps),
-so at that point the written setup errs by about 1 ps on the safe side.
+tests/setup_sweep.rs compares one setup and one hold value (D rising, clock
+slew 0.1 ns, data slew 0.2 ns) with a sweep of the data offset in 1 ps steps,
+run at a 1 ps transient step, that measures clock-to-output by trig and targ.
+They must agree within 1.5 ps, and the fall value at the same point lies over
+40 ps away, so an exchanged rise and fall is caught.
 
 The side state of each constraint is its when condition. paceline checks
 from the ff group's next_state that the side state lets the pin reach the
@@ -132,7 +132,10 @@ storage node and that the output switches.
 
 Input pin capacitance is the charge that the pin's source delivers over a
 rising and a falling edge of 0.05 ns index slew, divided by the swing, with
-the other inputs at the side state of the pin's first arc, or low. Area is the
+the other inputs at the side state of the pin's first arc, or low. Each charge
+window opens 0.1 ns before its ramp, because ngspice's integ drops the first
+sample inside the window. tests/capacitance.rs measures linear test
+capacitors of 3 fF and 0.5 fF this way and requires 1 %. Area is the
 LEF SIZE of the cell.
 
 6. Failures

@@ -15,7 +15,7 @@ use crate::kit::{self, Corner, Header, Kit};
 use crate::measure::constraint::{self, Check, ConstraintTable};
 use crate::measure::delay::{self, DelayFigures, DelayPoint};
 use crate::measure::grid::{self, ARC_BOUND, Centre};
-use crate::measure::{CellDeck, DELAY_TSTEP, OPTIONS, Setup, TSTEP, capacitance};
+use crate::measure::{CellDeck, OPTIONS, Setup, TSTEP, capacitance};
 use crate::results::{ArcResult, Between, CellResult, Counts, Table};
 
 // ---------------------------------------------------------------------------
@@ -241,7 +241,6 @@ pub fn measure_step(paths: &Paths, kit: &Kit, sample: &Sample, workers: usize) -
         runs: runs.canonicalize()?,
         options: OPTIONS.to_string(),
         tstep: TSTEP,
-        delay_tstep: DELAY_TSTEP,
     };
     let mut work = Vec::new();
     for short in sample.cells {

@@ -29,14 +29,14 @@ while state = 0
   alter @vdata[pwl] = [ {{data_head}} $&t1 {{data_mid}} $&t2 {{data_final}} ]
   tran {{tstep}} {{tstop}}
   let tlast_v = time[length(time)-1]
+  let ok_v = tlast_v ge {{tstop_reached}}
   meas tran vq_v find v({{output}}) at=$&tq
   meas tran vend_v find v({{output}}) at={{settle_at}}
-  set tlast_s = "$&tlast_v"
+  set ok_s = "$&ok_v"
   set vq_s = "$&vq_v"
   set vend_s = "$&vend_v"
   destroy all
-  let tlast = $tlast_s
-  let ok = tlast ge {{tstop_reached}}
+  let ok = $ok_s
   let pass = ($vq_s {{compare}} {{vmid}}) & ($vend_s {{compare}} {{vsettle}})
   echo "trial {{id}}"
   print x pass ok

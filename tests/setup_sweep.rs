@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// setup_sweep.rs  product setup value against an offset sweep
+// setup_sweep.rs  product setup and hold values against offset sweeps
 // ---------------------------------------------------------------------------
 
 use std::path::{Path, PathBuf};
@@ -11,7 +11,7 @@ use paceline::cells::CellSpec;
 use paceline::deck::{Values, pwl, render};
 use paceline::kit::{Corner, HD, Header, Kit};
 use paceline::measure::constraint::{self, Check, ConstraintTable};
-use paceline::measure::{CellDeck, DELAY_TSTEP, OPTIONS, Setup, TSTEP};
+use paceline::measure::{CellDeck, OPTIONS, Setup, TSTEP};
 use paceline::ngspice;
 
 // point under test, both slews off the CI grid geometric(0.01e-9, 1.5e-9, 4)
@@ -20,7 +20,7 @@ const CORNER: &str     = "tt_025C_1v80";
 const CLOCK_SLEW: f64  = 0.1e-9;
 const DATA_SLEW: f64   = 0.2e-9;
 
-// pass criterion and load of the project's setup measurement
+// pass criterion and load of the project's constraint measurement
 const PUSH_OUT: f64     = 1.10;
 const RELAXED_LEAD: f64 = 2e-9;
 const SETTLED: f64      = 0.10;
@@ -35,15 +35,15 @@ const TAIL: f64        = 3e-9;
 const STEP_SIZE: f64   = 1e-12;
 const HALF_STEPS: i32  = 12;
 
-// The sweep keeps the product's transient step. A 1 ps step moves the
-// boundary about 1 ps lower, which the agreement budget has no room for.
-const SWEEP_TSTEP: f64 = TSTEP;
+// The sweeps run at half the product's transient step.
+const SWEEP_TSTEP: f64 = 0.5 * TSTEP;
 
 // sweep step plus the bisection's resolution
 const AGREEMENT: f64 = 1.5e-12;
 const EDGE_GAP: f64  = 5e-12;
 
-const TEMPLATE: &str = include_str!("cases/sweep/setup_sweep.sp");
+const SETUP_TEMPLATE: &str = include_str!("cases/sweep/setup_sweep.sp");
+const HOLD_TEMPLATE: &str  = include_str!("cases/sweep/hold_sweep.sp");
 
 // ---------------------------------------------------------------------------
 // Product value
@@ -56,9 +56,11 @@ struct Bench {
     cell_deck: CellDeck,
 }
 
-fn bench() -> Result<Bench> {
+// The tests run in parallel and each removes its folder at the end, so
+// every test gets its own.
+fn bench(tag: &str) -> Result<Bench> {
     let kit = Kit::from_env("sky130A").context("the sweep test needs $PDK_ROOT")?;
-    let folder = std::env::temp_dir().join(format!("paceline-sweep-{}", std::process::id()));
+    let folder = std::env::temp_dir().join(format!("paceline-sweep-{}-{tag}", std::process::id()));
     let runs = folder.join("runs");
     std::fs::create_dir_all(&runs)?;
 
@@ -77,34 +79,37 @@ fn bench() -> Result<Bench> {
         runs: runs.canonicalize()?,
         options: OPTIONS.to_string(),
         tstep: TSTEP,
-        delay_tstep: DELAY_TSTEP,
     };
     let cell_deck = CellDeck { name: CELL.to_string(), netlist_path: netlist_path.canonicalize()?, netlist };
     Ok(Bench { folder, setup, spec, cell_deck })
 }
 
-// Product setup value of D at the point, and its relaxed clock-to-output
-// read back from the deck's log.
-fn product(bench: &Bench, data_rising: bool) -> Result<(f64, f64)> {
+// Product constraint value of D at the point, and its relaxed
+// clock-to-output read back from the deck's log.
+fn product(bench: &Bench, check: Check, data_rising: bool) -> Result<(f64, f64)> {
+    let (timing_type, prefix) = match check {
+        Check::Setup => ("setup_rising", "setup"),
+        Check::Hold => ("hold_rising", "hold"),
+    };
     let arc = bench
         .spec
         .constraints
         .iter()
-        .find(|arc| arc.pin == "D" && arc.timing_types.iter().any(|kind| kind == "setup_rising"))
-        .context("no setup arc of D")?;
+        .find(|arc| arc.pin == "D" && arc.timing_types.iter().any(|kind| kind == timing_type))
+        .with_context(|| format!("no {timing_type} arc of D"))?;
     ensure!(
         arc.side.get("SCE") == Some(&false) && arc.side.get("SCD") == Some(&false),
         "arc of D is not at SCE=0 SCD=0: {:?}",
         arc.side
     );
     let table = ConstraintTable {
-        check: Check::Setup,
+        check,
         data_rising,
         clock_slews: vec![CLOCK_SLEW],
         data_slews: vec![DATA_SLEW],
     };
-    let name = if data_rising { "setup_rise" } else { "setup_fall" };
-    let (result, _) = constraint::run(&bench.setup, &bench.spec, &bench.cell_deck, arc, &table, name)?;
+    let name = format!("{prefix}_{}", if data_rising { "rise" } else { "fall" });
+    let (result, _) = constraint::run(&bench.setup, &bench.spec, &bench.cell_deck, arc, &table, &name)?;
     let value = result?.values[0][0];
 
     let log_path = ngspice::worker_folder(&bench.setup.runs).join(format!("{name}.log"));
@@ -142,22 +147,26 @@ struct Sweep {
 }
 
 // Full ramp of a slew index, worked out from the header's own numbers.
-fn full_ramp(header: &Header, slew: f64) -> f64 {
-    let share = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0;
-    slew * header.slew_derate_from_library / share
+fn full_ramp(header: &Header, slew: f64, rising: bool) -> f64 {
+    let share = if rising {
+        header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise
+    } else {
+        header.slew_upper_threshold_pct_fall - header.slew_lower_threshold_pct_fall
+    };
+    slew * header.slew_derate_from_library / (share / 100.0)
 }
 
-fn render_sweep(bench: &Bench, centre: f64) -> Result<(String, f64)> {
+// Values both sweep decks share. The data edge under test rises in both.
+fn sweep_values(bench: &Bench, centre: f64) -> Result<(Values, f64)> {
     let setup = &bench.setup;
     let header = &setup.header;
     let vdd = setup.vdd();
-    let clock_ramp = full_ramp(header, CLOCK_SLEW);
-    let data_ramp = full_ramp(header, DATA_SLEW);
+    let clock_ramp = full_ramp(header, CLOCK_SLEW, true);
+    let data_ramp = full_ramp(header, DATA_SLEW, true);
     let clock_before = clock_ramp * header.input_threshold_pct_rise / 100.0;
     let data_before = data_ramp * header.input_threshold_pct_rise / 100.0;
     let clock_start = CLOCK_50 - clock_before;
     let tstop = CLOCK_50 + clock_ramp + TAIL;
-    let vmid = vdd * header.output_threshold_pct_rise / 100.0;
     let clock = pwl(&[
         (0.0, 0.0),
         (PRESET_RISE, 0.0),
@@ -167,7 +176,6 @@ fn render_sweep(bench: &Bench, centre: f64) -> Result<(String, f64)> {
         (clock_start, 0.0),
         (clock_start + clock_ramp, vdd),
     ])?;
-    let relaxed_end = CLOCK_50 - RELAXED_LEAD;
     let steps: Vec<String> = (-HALF_STEPS..=HALF_STEPS).map(|step| step.to_string()).collect();
 
     let mut values = Values::new();
@@ -182,19 +190,42 @@ fn render_sweep(bench: &Bench, centre: f64) -> Result<(String, f64)> {
         .num("vdd", vdd)
         .set("clock_pwl", clock)
         .num("load", LOAD)
-        .num("relaxed_start", relaxed_end - data_ramp)
-        .num("relaxed_end", relaxed_end)
         .num("tstep", SWEEP_TSTEP)
         .num("tstop", tstop)
         .num("quiet_at", clock_start)
-        .num("vmid", vmid)
         .set("steps", steps.join(" "))
         .num("clock_50", CLOCK_50)
         .num("centre", centre)
         .num("step_size", STEP_SIZE)
         .num("data_before", data_before)
         .num("data_ramp", data_ramp);
-    Ok((render(TEMPLATE, &values)?, tstop))
+    Ok((values, tstop))
+}
+
+fn render_setup_sweep(bench: &Bench, centre: f64) -> Result<(String, f64)> {
+    let header = &bench.setup.header;
+    let (mut values, tstop) = sweep_values(bench, centre)?;
+    let relaxed_end = CLOCK_50 - RELAXED_LEAD;
+    values
+        .num("relaxed_start", relaxed_end - full_ramp(header, DATA_SLEW, true))
+        .num("relaxed_end", relaxed_end)
+        .num("vmid", bench.setup.vdd() * header.output_threshold_pct_rise / 100.0);
+    Ok((render(SETUP_TEMPLATE, &values)?, tstop))
+}
+
+// D falls to its captured low level in every run, and in the relaxed run
+// it never rises again.
+fn render_hold_sweep(bench: &Bench, centre: f64) -> Result<(String, f64)> {
+    let header = &bench.setup.header;
+    let vdd = bench.setup.vdd();
+    let (mut values, tstop) = sweep_values(bench, centre)?;
+    let fall_end = CLOCK_50 - RELAXED_LEAD;
+    values
+        .num("fall_start", fall_end - full_ramp(header, DATA_SLEW, false))
+        .num("fall_end", fall_end)
+        .num("vin", vdd * header.input_threshold_pct_rise / 100.0)
+        .num("vout", vdd * header.output_threshold_pct_fall / 100.0);
+    Ok((render(HOLD_TEMPLATE, &values)?, tstop))
 }
 
 // Lines that mean ngspice went wrong. Failed measurements are among them,
@@ -209,9 +240,9 @@ const FAULTS: [&str; 7] = [
     "convergence",
 ];
 
-fn run_deck(folder: &Path, text: &str) -> Result<String> {
-    let deck = folder.join("setup_sweep.sp");
-    let log_path = folder.join("setup_sweep.log");
+fn run_deck(folder: &Path, name: &str, text: &str) -> Result<String> {
+    let deck = folder.join(format!("{name}.sp"));
+    let log_path = folder.join(format!("{name}.log"));
     std::fs::write(&deck, text)?;
     let output = Command::new("ngspice")
         .arg("-b")
@@ -290,12 +321,19 @@ fn read_sweep(log: &str) -> Result<Sweep> {
     Ok(Sweep { relaxed, steps })
 }
 
-// Smallest offset that passes, with every larger offset passing too.
-fn boundary(sweep: &Sweep, centre: f64, tstop: f64, vdd: f64) -> Result<f64> {
+// Smallest offset that passes, with every larger offset passing too. Q
+// starts near one rail and must settle near the other, the high one when
+// `q_rising`.
+fn boundary(sweep: &Sweep, centre: f64, tstop: f64, vdd: f64, q_rising: bool) -> Result<f64> {
+    let near = |volts: f64, high: bool| if high { volts > (1.0 - SETTLED) * vdd } else { volts < SETTLED * vdd };
+    let started = |volts: f64| near(volts, !q_rising);
+    let settled = |volts: f64| near(volts, q_rising);
+    let (from, to) = if q_rising { ("low", "high") } else { ("high", "low") };
+
     let relaxed = &sweep.relaxed;
     ensure!(relaxed.tlast >= tstop * (1.0 - 1e-9), "relaxed run stopped at {:e}", relaxed.tlast);
-    ensure!(relaxed.before < SETTLED * vdd, "Q was not low before the clock in the relaxed run");
-    ensure!(relaxed.end > (1.0 - SETTLED) * vdd, "Q did not settle high in the relaxed run");
+    ensure!(started(relaxed.before), "Q was not {from} before the clock in the relaxed run");
+    ensure!(settled(relaxed.end), "Q did not settle {to} in the relaxed run");
     ensure!(relaxed.clock_q > 0.0, "relaxed clock-to-output {:e}", relaxed.clock_q);
 
     let mut passes = Vec::new();
@@ -303,10 +341,10 @@ fn boundary(sweep: &Sweep, centre: f64, tstop: f64, vdd: f64) -> Result<f64> {
         let nominal = centre + *step as f64 * STEP_SIZE;
         ensure!((offset - nominal).abs() < 1e-15, "step {step}: deck offset {offset:e}, expected {nominal:e}");
         // alter reads $& values to six digits, a few fs at these times
-        ensure!((applied - nominal).abs() < 0.05e-12, "step {step}: data led the clock by {applied:e}, not {nominal:e}");
+        ensure!((applied - nominal).abs() < 0.05e-12, "step {step}: data edge measured {applied:e} from the clock, not {nominal:e}");
         ensure!(run.tlast >= tstop * (1.0 - 1e-9), "step {step}: transient stopped at {:e}", run.tlast);
-        ensure!(run.before < SETTLED * vdd, "step {step}: Q was {:.3} V before the clock", run.before);
-        let pass = run.clock_q > 0.0 && run.clock_q <= PUSH_OUT * relaxed.clock_q && run.end > (1.0 - SETTLED) * vdd;
+        ensure!(started(run.before), "step {step}: Q was {:.3} V before the clock", run.before);
+        let pass = run.clock_q > 0.0 && run.clock_q <= PUSH_OUT * relaxed.clock_q && settled(run.end);
         let clock_q = if run.clock_q > 0.0 { format!("{:8.3} ps", run.clock_q * 1e12) } else { "    none   ".to_string() };
         eprintln!(
             "  offset {:8.3} ps  clock-to-Q {clock_q}  final Q {:.3} V  {}",
@@ -328,18 +366,48 @@ fn boundary(sweep: &Sweep, centre: f64, tstop: f64, vdd: f64) -> Result<f64> {
 
 #[test]
 fn setup_rise_matches_offset_sweep() -> Result<()> {
-    let bench = bench()?;
+    let bench = bench("setup")?;
     let vdd = bench.setup.vdd();
 
-    let (rise, product_relaxed) = product(&bench, true)?;
-    let (fall, _) = product(&bench, false)?;
+    let (rise, product_relaxed) = product(&bench, Check::Setup, true)?;
+    let (fall, _) = product(&bench, Check::Setup, false)?;
 
-    let (text, tstop) = render_sweep(&bench, rise)?;
-    let log = run_deck(&bench.folder, &text)?;
+    let (text, tstop) = render_setup_sweep(&bench, rise)?;
+    let log = run_deck(&bench.folder, "setup_sweep", &text)?;
     let sweep = read_sweep(&log)?;
-    let swept = boundary(&sweep, rise, tstop, vdd)?;
+    let swept = boundary(&sweep, rise, tstop, vdd, true)?;
 
     eprintln!("setup_rising D of {CELL} at clock slew {CLOCK_SLEW:e} s, data slew {DATA_SLEW:e} s");
+    eprintln!("  product rise_constraint  {:8.3} ps", rise * 1e12);
+    eprintln!("  product fall_constraint  {:8.3} ps", fall * 1e12);
+    eprintln!("  swept rise_constraint    {:8.3} ps", swept * 1e12);
+    eprintln!(
+        "  relaxed clock-to-Q       {:8.3} ps product, {:8.3} ps sweep",
+        product_relaxed * 1e12,
+        sweep.relaxed.clock_q * 1e12
+    );
+
+    assert!((rise - swept).abs() <= AGREEMENT, "product {rise:e} and sweep {swept:e} differ by more than {AGREEMENT:e}");
+    assert!((rise - fall).abs() > EDGE_GAP, "rise {rise:e} and fall {fall:e} are too close to tell the edges apart");
+
+    std::fs::remove_dir_all(&bench.folder)?;
+    Ok(())
+}
+
+#[test]
+fn hold_rise_matches_offset_sweep() -> Result<()> {
+    let bench = bench("hold")?;
+    let vdd = bench.setup.vdd();
+
+    let (rise, product_relaxed) = product(&bench, Check::Hold, true)?;
+    let (fall, _) = product(&bench, Check::Hold, false)?;
+
+    let (text, tstop) = render_hold_sweep(&bench, rise)?;
+    let log = run_deck(&bench.folder, "hold_sweep", &text)?;
+    let sweep = read_sweep(&log)?;
+    let swept = boundary(&sweep, rise, tstop, vdd, false)?;
+
+    eprintln!("hold_rising D of {CELL} at clock slew {CLOCK_SLEW:e} s, data slew {DATA_SLEW:e} s");
     eprintln!("  product rise_constraint  {:8.3} ps", rise * 1e12);
     eprintln!("  product fall_constraint  {:8.3} ps", fall * 1e12);
     eprintln!("  swept rise_constraint    {:8.3} ps", swept * 1e12);

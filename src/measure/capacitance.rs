@@ -17,6 +17,10 @@ use crate::results::{Counts, PinResult};
 const SLEW: f64 = 0.05e-9;
 const START: f64 = 0.2e-9;
 const WINDOW: f64 = 2e-9;
+// Each charge window opens in the flat stretch before its ramp. ngspice's
+// integ drops the first sample inside the window, and a window opened on the
+// ramp's breakpoint read a 3 fF test capacitor 1.2 % low.
+const LEAD: f64 = 0.1e-9;
 const LOAD: f64 = 1e-15;
 
 // Levels of the other inputs while a pin is measured: the side state of
@@ -70,9 +74,9 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck) -> Result<(S
             .set("pin_pwl", pin_pwl)
             .num("tstep", setup.tstep)
             .num("tstop", tstop)
-            .num("rise_from", START)
-            .num("rise_to", fall_start)
-            .num("fall_from", fall_start)
+            .num("rise_from", START - LEAD)
+            .num("rise_to", fall_start - LEAD)
+            .num("fall_from", fall_start - LEAD)
             .num("fall_to", tstop - 1e-12)
             .set("rest_pwl", flat(0.0)?);
         blocks.push(format!("{}\n{}", setting.join("\n"), deck::render(deck::CAPACITANCE_POINT, &values)?));

@@ -14,13 +14,18 @@ use crate::deck::{self, Values, pwl, spice_number};
 use crate::ngspice::{self, Record};
 use crate::results::{Counts, Table};
 
-// The clock edge under test crosses its threshold here.
-const CLOCK_50: f64 = 6e-9;
+// The clock edge under test crosses its threshold here, late enough for the
+// relaxed run's data to settle 2 ns before it.
+const CLOCK_50: f64 = 4e-9;
 // the data's preset edge
 const PRESET_EDGE: f64 = 1.0e-9;
 const WINDOW_START: f64 = 1.1e-9;
-// after the clock edge, so a late data edge can still disturb the output
-const TAIL: f64 = 3e-9;
+// Time after the clock edge. It holds the latest data edge of the first
+// brackets, and then half a nanosecond in which a late data edge can still
+// disturb the output.
+const SETUP_TAIL: f64 = 2.5e-9;
+const HOLD_TAIL: f64 = 3e-9;
+const WINDOW_END_MARGIN: f64 = 0.5e-9;
 const LOAD: f64 = 5e-15;
 
 // pass criterion of a flip-flop, against the relaxed clock-to-output
@@ -130,8 +135,12 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &Constr
         .collect::<Result<Vec<_>>>()?
         .into_iter()
         .fold(0.0, f64::max);
-    let tstop = CLOCK_50 + max_clock_ramp + TAIL;
     let clock_share = setup.input_share(true);
+    let tail = match table.check {
+        Check::Setup => SETUP_TAIL,
+        Check::Hold => HOLD_TAIL,
+    };
+    let tstop = CLOCK_50 + (1.0 - clock_share) * max_clock_ramp + tail;
     let data_share = setup.input_share(table.data_rising);
     let (preset, mid, last) = (level(levels.preset, vdd), level(levels.mid, vdd), level(levels.last, vdd));
     let head = pwl(&[(0.0, preset), (PRESET_EDGE, preset), (PRESET_EDGE + FAST, mid)])?;
@@ -193,7 +202,7 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &Constr
                 .set("halvings", halvings.to_string())
                 .num("direction", table.check.direction())
                 .num("window_start", WINDOW_START)
-                .num("window_end", tstop - 1e-9)
+                .num("window_end", tstop - WINDOW_END_MARGIN)
                 .set("data_head", head.clone())
                 .num("data_mid", mid)
                 .num("data_final", last)

@@ -158,7 +158,7 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &DelayA
             .set("id", number.to_string())
             .set("alters", alters)
             .num("load", point.load)
-            .num("tstep", setup.delay_tstep)
+            .num("tstep", setup.tstep)
             .num("tstop", tstop)
             .set("output", output.clone())
             .num("settle_first", second_start)

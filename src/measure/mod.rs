@@ -22,18 +22,16 @@ pub struct Setup {
     pub corner: Corner,
     pub runs: PathBuf,
     pub options: String,
-    // transient step of constraint and capacitance decks; it also bounds
-    // ngspice's internal step
+    // transient step; it also bounds ngspice's internal step
     pub tstep: f64,
-    // finer step of delay decks, which measure 20 ps output slews
-    pub delay_tstep: f64,
 }
 
 pub const OPTIONS: &str = "method=gear trtol=1";
-pub const TSTEP: f64 = 10e-12;
-// a 10 ps step read a 20.9 ps clock-to-output slew of sdfxtp_1 as 24.3 ps;
-// 2 ps reads 20.9 ps, as 1 ps does
-pub const DELAY_TSTEP: f64 = 2e-12;
+// A 10 ps step read a 20.9 ps clock-to-output slew of sdfxtp_1 as 24.3 ps,
+// and put its hold 1.6 ps on the unsafe side of a 1 ps sweep. At 2 ps both
+// agree with 1 ps runs within 0.15 ps. A source corner at the time the
+// trials read did not help at 10 ps, so the error lies in the solution.
+pub const TSTEP: f64 = 2e-12;
 
 impl Setup {
     pub fn vdd(&self) -> f64 {
