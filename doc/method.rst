@@ -131,8 +131,9 @@ storage node and that the output switches.
 =======================
 
 Input pin capacitance is the charge that the pin's source delivers over a
-rising and a falling edge of 0.05 ns index slew, divided by the swing, with
-the other inputs at the side state of the pin's first arc, or low. Each charge
+rising and a falling edge of 0.05 ns index slew, divided by the swing. It is
+measured in every state of the other inputs, and the largest rise and the
+largest fall are written. Each charge
 window opens 0.1 ns before its ramp, because ngspice's integ drops the first
 sample inside the window. tests/capacitance.rs measures linear test
 capacitors of 3 fF and 0.5 fF this way and requires 1 %. Area is the

@@ -24,10 +24,10 @@ const TOLERANCE: f64 = 0.01;
 // stop time, supply and charges of the recorded log
 const LOG_TSTOP: f64  = 4.36666666667e-9;
 const LOG_VDD: f64    = 1.8;
-const LOG_RISE_A: f64 = -5.3352e-15;
-const LOG_FALL_A: f64 = 5.400011e-15;
-const LOG_RISE_B: f64 = -8.892e-16;
-const LOG_FALL_B: f64 = 9.000018e-16;
+const LOG_RISE_A: f64 = -5.4e-15;
+const LOG_FALL_A: f64 = 5.4e-15;
+const LOG_RISE_B: f64 = -9.0e-16;
+const LOG_FALL_B: f64 = 9.0e-16;
 
 fn case(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/capacitance").join(name)
@@ -112,7 +112,7 @@ fn measured() -> &'static Measured {
 // charge of pin A's source over one edge, as printed in the log
 fn charge(figure: &str) -> f64 {
     let records = ngspice::parse(&measured().log, &["charge_rise", "charge_fall"]).unwrap();
-    let record = records.iter().find(|record| record.kind == "point" && record.id == "A").unwrap();
+    let record = records.iter().find(|record| record.kind == "point" && record.id == "A 0").unwrap();
     record.figure(figure).unwrap()
 }
 
@@ -139,9 +139,8 @@ fn fall_matches_hand_calculation() {
 }
 
 // ngspice's integ replaces the first sample inside the window by the value
-// interpolated at its start. The rise window opens on the ramp's first
-// breakpoint, which rounds to just before it, so the 1 ps sample after the
-// breakpoint is lost and the rise reads 1.2 % low (2.964 fF for 3 fF).
+// interpolated at its start. A window opened on the ramp's first corner read
+// the rise 1.2 % low (2.964 fF for 3 fF), which this test caught.
 #[test]
 fn rise_matches_hand_calculation() {
     let measured = measured();
@@ -174,6 +173,38 @@ fn recorded_log_parses() {
         assert!(exact(result.rise_capacitance, -rise / LOG_VDD), "pin {name}: {result:?}");
         assert!(exact(result.fall_capacitance, fall / LOG_VDD), "pin {name}: {result:?}");
     }
+}
+
+// Pin A is measured with B low and with B high; the larger charge wins,
+// whichever state holds it.
+#[test]
+fn largest_state_is_taken_in_both_orders() {
+    let first = changed_log("charge_fall = 5.400000000000e-15", "charge_fall = 6.300000000000e-15");
+    let pins = capacitance::parse(&first, &spec(), LOG_TSTOP, LOG_VDD).unwrap();
+    assert!(within(pin(&pins, "A").fall_capacitance, 3.5e-15), "{:?}", pin(&pins, "A"));
+
+    let text = std::fs::read_to_string(case("capacitor.log")).unwrap();
+    let at = text.find("point A 1").unwrap();
+    let (head, tail) = text.split_at(at);
+    let second = format!("{head}{}", tail.replacen("charge_fall = 5.400000000000e-15", "charge_fall = 6.300000000000e-15", 1));
+    let pins = capacitance::parse(&second, &spec(), LOG_TSTOP, LOG_VDD).unwrap();
+    assert!(within(pin(&pins, "A").fall_capacitance, 3.5e-15), "{:?}", pin(&pins, "A"));
+    assert!(within(pin(&pins, "A").rise_capacitance, 3.0e-15), "{:?}", pin(&pins, "A"));
+}
+
+#[test]
+fn largest_picks_the_greatest() {
+    assert_eq!(capacitance::largest(&[1.0, 2.0]).unwrap(), 2.0);
+    assert_eq!(capacitance::largest(&[2.0, 1.0]).unwrap(), 2.0);
+    assert!(capacitance::largest(&[]).is_err());
+    assert!(capacitance::largest(&[1.0, f64::NAN]).is_err());
+}
+
+#[test]
+fn missing_state_fails() {
+    let log = changed_log("point A 1", "point A 7");
+    let error = error_text(capacitance::parse(&log, &spec(), LOG_TSTOP, LOG_VDD));
+    assert!(error.contains("pin A state 1"), "{error}");
 }
 
 #[test]
