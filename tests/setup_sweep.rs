@@ -364,20 +364,28 @@ fn boundary(sweep: &Sweep, centre: f64, tstop: f64, vdd: f64, q_rising: bool) ->
 // Check
 // ---------------------------------------------------------------------------
 
-#[test]
-fn setup_rise_matches_offset_sweep() -> Result<()> {
-    let bench = bench("setup")?;
+// Product value of one rise table against the sweep, and its fall value far
+// enough away to tell an exchanged edge.
+fn compare_with_sweep(check: Check) -> Result<()> {
+    let (label, timing_type) = match check {
+        Check::Setup => ("setup", "setup_rising"),
+        Check::Hold => ("hold", "hold_rising"),
+    };
+    let bench = bench(label)?;
     let vdd = bench.setup.vdd();
 
-    let (rise, product_relaxed) = product(&bench, Check::Setup, true)?;
-    let (fall, _) = product(&bench, Check::Setup, false)?;
+    let (rise, product_relaxed) = product(&bench, check, true)?;
+    let (fall, _) = product(&bench, check, false)?;
 
-    let (text, tstop) = render_setup_sweep(&bench, rise)?;
-    let log = run_deck(&bench.folder, "setup_sweep", &text)?;
+    let (text, tstop) = match check {
+        Check::Setup => render_setup_sweep(&bench, rise)?,
+        Check::Hold => render_hold_sweep(&bench, rise)?,
+    };
+    let log = run_deck(&bench.folder, &format!("{label}_sweep"), &text)?;
     let sweep = read_sweep(&log)?;
-    let swept = boundary(&sweep, rise, tstop, vdd, true)?;
+    let swept = boundary(&sweep, rise, tstop, vdd, check == Check::Setup)?;
 
-    eprintln!("setup_rising D of {CELL} at clock slew {CLOCK_SLEW:e} s, data slew {DATA_SLEW:e} s");
+    eprintln!("{timing_type} D of {CELL} at clock slew {CLOCK_SLEW:e} s, data slew {DATA_SLEW:e} s");
     eprintln!("  product rise_constraint  {:8.3} ps", rise * 1e12);
     eprintln!("  product fall_constraint  {:8.3} ps", fall * 1e12);
     eprintln!("  swept rise_constraint    {:8.3} ps", swept * 1e12);
@@ -395,31 +403,11 @@ fn setup_rise_matches_offset_sweep() -> Result<()> {
 }
 
 #[test]
+fn setup_rise_matches_offset_sweep() -> Result<()> {
+    compare_with_sweep(Check::Setup)
+}
+
+#[test]
 fn hold_rise_matches_offset_sweep() -> Result<()> {
-    let bench = bench("hold")?;
-    let vdd = bench.setup.vdd();
-
-    let (rise, product_relaxed) = product(&bench, Check::Hold, true)?;
-    let (fall, _) = product(&bench, Check::Hold, false)?;
-
-    let (text, tstop) = render_hold_sweep(&bench, rise)?;
-    let log = run_deck(&bench.folder, "hold_sweep", &text)?;
-    let sweep = read_sweep(&log)?;
-    let swept = boundary(&sweep, rise, tstop, vdd, false)?;
-
-    eprintln!("hold_rising D of {CELL} at clock slew {CLOCK_SLEW:e} s, data slew {DATA_SLEW:e} s");
-    eprintln!("  product rise_constraint  {:8.3} ps", rise * 1e12);
-    eprintln!("  product fall_constraint  {:8.3} ps", fall * 1e12);
-    eprintln!("  swept rise_constraint    {:8.3} ps", swept * 1e12);
-    eprintln!(
-        "  relaxed clock-to-Q       {:8.3} ps product, {:8.3} ps sweep",
-        product_relaxed * 1e12,
-        sweep.relaxed.clock_q * 1e12
-    );
-
-    assert!((rise - swept).abs() <= AGREEMENT, "product {rise:e} and sweep {swept:e} differ by more than {AGREEMENT:e}");
-    assert!((rise - fall).abs() > EDGE_GAP, "rise {rise:e} and fall {fall:e} are too close to tell the edges apart");
-
-    std::fs::remove_dir_all(&bench.folder)?;
-    Ok(())
+    compare_with_sweep(Check::Hold)
 }
