@@ -9,7 +9,7 @@ review of the plan. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A part that is not built yet says so and stands
 on signoff/pending.
 
-The run named here is the CI run of commit 664b757 (reports/budget.md), with
+The run named here is the CI run of commit 47d44b9 (reports/budget.md), with
 its flow and the signoff run that followed it.
 
 .. list-table::
@@ -70,7 +70,7 @@ its flow and the signoff run that followed it.
        with a cap, faults that rebuild only what they touch, measured counts.
      - Built for the CI cells: warm brackets of 64 ps and 9 halvings, one
        relaxed run per row of clock slew. tests/bisect.rs. Counts of the CI
-       run of 664b757 in reports/budget.md.
+       run of 47d44b9 in reports/budget.md.
    * - D8
      - The Monte Carlo gate could not fail on an unbalanced pipeline.
      - serious
@@ -105,12 +105,12 @@ its flow and the signoff run that followed it.
      - The refinement cap of half the first pass's transients is 32 for
        inv_1, less than the 49 centre checks of one round. inv_1 and nand2_1
        could never be refined and missed between points by up to 9.4 %
-       (round 1 of the CI run of 664b757: 3.74 times half the bound).
+       (round 1 of the CI run of 47d44b9: 3.74 times half the bound).
      - serious
      - Centre checks are not counted against the cap, and the cap is half the
        first pass's transients or 64 new points per delay arc, whichever is
        larger.
-     - CI run of 664b757: after refinement every centre of every final delay
+     - CI run of 47d44b9: after refinement every centre of every final delay
        and slew grid was measured, and the worst lies at 0.62 of the arc bound
        (inv_1 cell_fall, 3.1 %). A table over the bound fails its cell. The
        signoff run passes every between-point item.
