@@ -16,6 +16,7 @@ use crate::measure::constraint::{self, Check, ConstraintTable};
 use crate::measure::delay::{self, DelayFigures, DelayPoint};
 use crate::measure::grid::{self, ARC_BOUND, Centre};
 use crate::measure::{CellDeck, OPTIONS, Setup, TSTEP, capacitance};
+use crate::ngspice;
 use crate::results::{ArcResult, Between, CellResult, Counts, Table};
 
 // ---------------------------------------------------------------------------
@@ -86,20 +87,33 @@ pub struct KitCell {
 // ---------------------------------------------------------------------------
 
 pub fn kit_step(paths: &Paths, kit: &Kit, sample: &Sample) -> Result<()> {
-    let folder = paths.kit_dir(sample.library);
-    std::fs::create_dir_all(&folder)?;
     for short in sample.cells {
-        let name = format!("{}__{}", sample.library, short);
-        let subckt = kit.subckt(sample.library, &name)?;
-        let netlist = folder.join(format!("{name}.sp"));
-        std::fs::write(&netlist, format!("* {name} from {}\n{subckt}\n", kit.relative(&kit.netlist_path(sample.library)?)))?;
-        let area = kit.area(sample.library, &name)?;
-        let record = KitCell { name: name.clone(), area, netlist: netlist.canonicalize()? };
-        std::fs::write(folder.join(format!("{name}.json")), serde_json::to_string_pretty(&record)?)?;
+        kit_cell(paths, kit, sample.library, short)?;
     }
-    let header = kit.header(sample.library, sample.corner)?;
-    std::fs::write(folder.join(format!("{}.header.json", sample.corner)), serde_json::to_string_pretty(&header)?)?;
+    kit_header(paths, kit, sample.library, sample.corner)?;
     kit::write_twins_report(kit, &kit::RELEASE_CELLS, "paceline flow (kit step)", &paths.reports.join("twins.md"))?;
+    Ok(())
+}
+
+// Netlist and area of one cell, as the measure step reads them.
+pub fn kit_cell(paths: &Paths, kit: &Kit, library: &str, short: &str) -> Result<()> {
+    let folder = paths.kit_dir(library);
+    std::fs::create_dir_all(&folder)?;
+    let name = format!("{library}__{short}");
+    let subckt = kit.subckt(library, &name)?;
+    let netlist = folder.join(format!("{name}.sp"));
+    std::fs::write(&netlist, format!("* {name} from {}\n{subckt}\n", kit.relative(&kit.netlist_path(library)?)))?;
+    let area = kit.area(library, &name)?;
+    let record = KitCell { name: name.clone(), area, netlist: netlist.canonicalize()? };
+    std::fs::write(folder.join(format!("{name}.json")), serde_json::to_string_pretty(&record)?)?;
+    Ok(())
+}
+
+pub fn kit_header(paths: &Paths, kit: &Kit, library: &str, corner: &str) -> Result<()> {
+    let folder = paths.kit_dir(library);
+    std::fs::create_dir_all(&folder)?;
+    let header = kit.header(library, corner)?;
+    std::fs::write(folder.join(format!("{corner}.header.json")), serde_json::to_string_pretty(&header)?)?;
     Ok(())
 }
 
@@ -229,42 +243,49 @@ fn table_name(check: Check, rising: bool) -> (&'static str, &'static str) {
     (timing_type, if rising { "rise_constraint" } else { "fall_constraint" })
 }
 
-pub fn measure_step(paths: &Paths, kit: &Kit, sample: &Sample, workers: usize) -> Result<Counts> {
-    let corner = Corner::parse(sample.corner)?;
-    let header = load_header(paths, sample.library, sample.corner)?;
+fn setup_for(paths: &Paths, kit: &Kit, library: &str, corner: &str) -> Result<Setup> {
+    let header = load_header(paths, library, corner)?;
     let runs = paths.build.join("runs");
     std::fs::create_dir_all(&runs)?;
-    let setup = Setup {
+    Ok(Setup {
         models: kit.models(),
         header,
-        corner,
+        corner: Corner::parse(corner)?,
         runs: runs.canonicalize()?,
         options: OPTIONS.to_string(),
         tstep: TSTEP,
-    };
+    })
+}
+
+fn cell_work(paths: &Paths, library: &str, short: &str) -> Result<CellWork> {
+    let (spec, kit_cell) = load_cell(paths, library, short)?;
+    let netlist = std::fs::read_to_string(&kit_cell.netlist)?;
+    let slews = grid::geometric(DELAY_SLEWS.0, DELAY_SLEWS.1, DELAY_SLEWS.2)?;
+    let max_load = spec.outputs[0].max_capacitance * 1e-12;
+    let loads = grid::geometric(DELAY_LOAD_LOW, max_load, DELAY_LOADS)?;
+    let arcs = spec.delays.len();
+    Ok(CellWork {
+        deck: CellDeck { name: spec.name.clone(), netlist_path: kit_cell.netlist.clone(), netlist },
+        area: kit_cell.area,
+        spec,
+        counts: Counts::default(),
+        first_pass_transients: 0,
+        refine_transients: 0,
+        failures: Vec::new(),
+        arcs: Vec::new(),
+        delays: vec![BTreeMap::new(); arcs],
+        grids: vec![(slews, loads); arcs],
+        pins: Vec::new(),
+        notes: Vec::new(),
+        between: Vec::new(),
+    })
+}
+
+pub fn measure_step(paths: &Paths, kit: &Kit, sample: &Sample, workers: usize) -> Result<Counts> {
+    let setup = setup_for(paths, kit, sample.library, sample.corner)?;
     let mut work = Vec::new();
     for short in sample.cells {
-        let (spec, kit_cell) = load_cell(paths, sample.library, short)?;
-        let netlist = std::fs::read_to_string(&kit_cell.netlist)?;
-        let slews = grid::geometric(DELAY_SLEWS.0, DELAY_SLEWS.1, DELAY_SLEWS.2)?;
-        let max_load = spec.outputs[0].max_capacitance * 1e-12;
-        let loads = grid::geometric(DELAY_LOAD_LOW, max_load, DELAY_LOADS)?;
-        let arcs = spec.delays.len();
-        work.push(CellWork {
-            deck: CellDeck { name: spec.name.clone(), netlist_path: kit_cell.netlist.clone(), netlist },
-            area: kit_cell.area,
-            spec,
-            counts: Counts::default(),
-            first_pass_transients: 0,
-            refine_transients: 0,
-            failures: Vec::new(),
-            arcs: Vec::new(),
-            delays: vec![BTreeMap::new(); arcs],
-            grids: vec![(slews, loads); arcs],
-            pins: Vec::new(),
-            notes: Vec::new(),
-            between: Vec::new(),
-        });
+        work.push(cell_work(paths, sample.library, short)?);
     }
     let pool = rayon::ThreadPoolBuilder::new().num_threads(workers).build()?;
     let ledger = pool.install(|| measure_all(&setup, &mut work))?;
@@ -639,6 +660,118 @@ fn delay_tables(cell: &CellWork, arc: usize) -> Result<ArcResult> {
         sdf_cond: spec.sdf_cond.clone(),
         tables,
     })
+}
+
+// ---------------------------------------------------------------------------
+// Benchmark
+// ---------------------------------------------------------------------------
+
+// sdfxtp_1 D setup_rising, rise and fall, and the CLK to Q first-pass grid
+pub const BENCH_CELL: &str = "sdfxtp_1";
+
+#[derive(Clone, Debug, Default, Serialize, Deserialize)]
+pub struct BenchLine {
+    pub work: String,
+    pub points: u64,
+    pub counts: Counts,
+}
+
+impl BenchLine {
+    pub fn transients_a_point(&self) -> f64 {
+        self.counts.transients as f64 / self.points as f64
+    }
+
+    pub fn cpu_a_point(&self) -> f64 {
+        self.counts.cpu_seconds / self.points as f64
+    }
+
+    pub fn transients_a_load(&self) -> f64 {
+        self.counts.transients as f64 / self.counts.model_loads as f64
+    }
+
+    // ngspice CPU of one transient, less the measured model load
+    pub fn cpu_a_transient(&self, load_seconds: f64) -> f64 {
+        (self.counts.cpu_seconds - load_seconds * self.counts.model_loads as f64) / self.counts.transients as f64
+    }
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct BenchReport {
+    pub cell: String,
+    pub corner: String,
+    pub workers: usize,
+    pub load_seconds: f64,
+    pub lines: Vec<BenchLine>,
+    pub tables: Vec<ArcResult>,
+    pub failures: Vec<String>,
+}
+
+// Characterise the benchmark's tables alone, under build/bench, and count
+// the work as the flow does.
+pub fn bench_step(root: &Path, kit: &Kit, workers: usize) -> Result<BenchReport> {
+    let sample = &CI_SAMPLE;
+    let paths = Paths { build: root.join("build").join("bench"), cells: root.join("cells"), reports: root.join("build").join("bench") };
+    kit_cell(&paths, kit, sample.library, BENCH_CELL)?;
+    kit_header(&paths, kit, sample.library, sample.corner)?;
+    let setup = setup_for(&paths, kit, sample.library, sample.corner)?;
+    let mut work = vec![cell_work(&paths, sample.library, BENCH_CELL)?];
+
+    // one session that loads the models and runs nothing
+    let cell = &work[0];
+    let empty = delay::header(&setup, &cell.spec, &cell.deck, "load", "", "v(q)", 1e-15, "")?;
+    let load = ngspice::run(&setup.runs.join("load"), "load", &empty, 0)?;
+
+    let arc = cell
+        .spec
+        .delays
+        .iter()
+        .position(|arc| arc.related_pin == "CLK")
+        .ok_or_else(|| anyhow::anyhow!("{} has no CLK arc", cell.spec.name))?;
+    let constraint_arc = cell
+        .spec
+        .constraints
+        .iter()
+        .position(|arc| arc.pin == "D")
+        .ok_or_else(|| anyhow::anyhow!("{} has no D constraint", cell.spec.name))?;
+    let (slews, loads) = &cell.grids[arc];
+    let delay_points: Vec<(f64, f64)> = slews.iter().flat_map(|slew| loads.iter().map(move |load| (*slew, *load))).collect();
+    let mut jobs = Vec::new();
+    for rising in [true, false] {
+        jobs.push(Job::Constraint { cell: 0, arc: constraint_arc, check: Check::Setup, rising });
+    }
+    let delay_count = delay_points.len() as u64;
+    jobs.extend(delay_jobs(0, arc, delay_points));
+
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(workers).build()?;
+    let outcomes = pool.install(|| run_jobs(&setup, &work, jobs, "bench"));
+    let mut ledger = Ledger::new();
+    book(&mut ledger, "bench", &outcomes);
+    let constraint_points = (2 * CONSTRAINT_SLEWS.2 * CONSTRAINT_SLEWS.2) as u64;
+    absorb(&mut work, outcomes, Pass::First)?;
+
+    let cell = work.remove(0);
+    let pick = |kind: &str| ledger.get(&format!("bench, {kind}")).cloned().unwrap_or_default();
+    let constraint = BenchLine { work: "D setup_rising, rise and fall".to_string(), points: constraint_points, counts: pick("constraint") };
+    let delay = BenchLine { work: "CLK to Q, first pass".to_string(), points: delay_count, counts: pick("delay") };
+    let mut both = Counts::default();
+    both.add(&constraint.counts);
+    both.add(&delay.counts);
+    let all = BenchLine { work: "both".to_string(), points: constraint_points + delay_count, counts: both };
+    let mut tables = cell.arcs.clone();
+    if let Ok(result) = delay_tables(&cell, arc) {
+        tables.push(result);
+    }
+    let report = BenchReport {
+        cell: cell.spec.name.clone(),
+        corner: sample.corner.to_string(),
+        workers,
+        load_seconds: load.counts.cpu_seconds,
+        lines: vec![constraint, delay, all],
+        tables,
+        failures: cell.failures,
+    };
+    std::fs::write(paths.build.join("bench.json"), serde_json::to_string_pretty(&report)? + "\n")?;
+    Ok(report)
 }
 
 // ---------------------------------------------------------------------------

@@ -38,6 +38,8 @@ enum Step {
         #[arg(long)]
         full: bool,
     },
+    /// Time the sdfxtp_1 D setup table and one delay arc alone
+    Bench,
 }
 
 fn main() -> Result<()> {
@@ -50,6 +52,7 @@ fn main() -> Result<()> {
         Step::Kit => kit(&paths)?,
         Step::Measure => measure(&paths, workers)?,
         Step::Liberty => liberty(&paths)?,
+        Step::Bench => bench(&cli.root, workers)?,
         Step::Flow { full } => {
             if full {
                 bail!("paceline flow --full is not built yet; it stands on signoff/pending");
@@ -81,6 +84,31 @@ fn measure(paths: &Paths, workers: usize) -> Result<()> {
         counts.cpu_seconds / 60.0,
         workers
     );
+    Ok(())
+}
+
+fn bench(root: &std::path::Path, workers: usize) -> Result<()> {
+    let kit = Kit::from_env(KIT_NAME)?;
+    let report = flow::bench_step(root, &kit, workers)?;
+    println!("bench: {} at {} on {} workers, model load {:.2} CPU s", report.cell, report.corner, report.workers, report.load_seconds);
+    println!("| Work | Points | Decks | Transients | Transients a point | CPU s a point | CPU s a transient | Transients a model load |");
+    println!("|---|---|---|---|---|---|---|---|");
+    for line in &report.lines {
+        println!(
+            "| {} | {} | {} | {} | {:.2} | {:.3} | {:.4} | {:.1} |",
+            line.work,
+            line.points,
+            line.counts.decks,
+            line.counts.transients,
+            line.transients_a_point(),
+            line.cpu_a_point(),
+            line.cpu_a_transient(report.load_seconds),
+            line.transients_a_load()
+        );
+    }
+    if !report.failures.is_empty() {
+        bail!("bench: {} failures: {}", report.failures.len(), report.failures.join("; "));
+    }
     Ok(())
 }
 
