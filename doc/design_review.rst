@@ -4,13 +4,14 @@ paceline design review
 
 The table below holds every finding on the plan: D1 to D12 from the first
 review (paceline design review of the plan, findings section), D13, D14
-and D15 found while building the characterisation core, and R1 to R6 from the second
-review of the plan. Each row gives the failing case, its severity, the fix and
+and D15 found while building the characterisation core, D16 from a
+measurement for R6, D17 and D18 found while shortening the constraint
+transients, and R1 to R6 from the second review of the plan. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A part that is not built yet says so and stands
 on signoff/pending.
 
-The run named here is the CI run of commit 47d44b9 (reports/budget.md), with
-its flow and the signoff run that followed it.
+The runs named here are the CI run of commit 47d44b9 and the runs of the
+constraint economy change, both described in reports/budget.md.
 
 .. list-table::
    :header-rows: 1
@@ -68,9 +69,13 @@ its flow and the signoff run that followed it.
      - serious
      - Warm brackets, one relaxed run per clock slew, per-family refinement
        with a cap, faults that rebuild only what they touch, measured counts.
-     - Built for the CI cells: warm brackets of 64 ps and 9 halvings, one
-       relaxed run per row of clock slew. tests/bisect.rs. Counts of the CI
-       run of 47d44b9 in reports/budget.md.
+     - Built for the CI cells. The first point of a row brackets 2 ns with 12
+       halvings; every later point starts from plus and minus 16 ps about a
+       value predicted from the two points before it, with 6 halvings; one
+       relaxed run per clock slew; both data edges of a pin and check in one
+       deck; constraint transients that stop 0.5 ns after the checked time.
+       tests/bisect.rs, tests/warm_bracket.rs. Benchmark and flow counts in
+       reports/budget.md.
    * - D8
      - The Monte Carlo gate could not fail on an unbalanced pipeline.
      - serious
@@ -88,8 +93,9 @@ its flow and the signoff run that followed it.
      - A trial is a pass or a fail. Only a malformed run fails the point.
      - Built. The constraint deck reports each trial as pass or fail and ends
        a point early only on a transient that stopped short (state 2), a search
-       outside the stimulus window (state 3) or no bracket after three
-       widenings (state 4). tests/bisect.rs, tests/parse.rs.
+       past the offset limit of 3 ns (state 3) or no bracket after three
+       widenings (state 4). tests/bisect.rs, tests/parse.rs,
+       tests/warm_bracket.rs.
    * - D11
      - The correlation update was tested on three stages only.
      - minor
@@ -133,6 +139,37 @@ its flow and the signoff run that followed it.
      - Each window opens 0.1 ns before its ramp.
      - tests/capacitance.rs: 3 fF and 0.5 fF linear capacitors within 1 %,
        rise equal to fall.
+   * - D16
+     - setseed followed by reset does fix a sample's draws (correction to D3).
+     - serious
+     - A Monte Carlo session runs many samples with setseed and reset, the
+       deck carries no .options seed, and a test compares a sample run alone
+       with the same sample run last in a session.
+     - Not built yet, pending row release:step:montecarlo.
+   * - D17
+     - A constraint trial that starts too soon after its preset measures a
+       different cell state. A setup data edge 30 ps after the preset pulse
+       put sdfxtp_1 D setup rise 2.8 ps below the value of long transients,
+       and the hold of D moved by 1 ps as the lead of D's mid level before the
+       clock grew from 0.5 to 3.3 ns.
+     - serious
+     - Setup data and clock edges start no sooner than 1.25 and 1.3 ns, and
+       the hold tables keep a lead of 3 ns (doc/method.rst, section 4).
+     - Flow run of the constraint economy change: every setup and hold entry
+       of the committed sample within 0.25 ps of the CI run of 47d44b9
+       (reports/budget.md, section 3).
+   * - D18
+     - ngspice abandons the last step of a transient when rounding leaves
+       less than 1e-20 s of it ("Timestep too small", then "tran
+       simulation(s) aborted"), so a deck whose stop time follows a data edge
+       by an odd number of picoseconds failed as a whole.
+     - serious
+     - Those two lines, and only as a pair with a step below 1e-20 s, end the
+       transient. Each transient's record must still show that it reached
+       its stop time.
+     - tests/parse.rs (the pair, a step at and just below the limit, an
+       abort without the step line, the step line without the abort, a
+       garbled step).
    * - R1
      - Clock-gate setup and removal criteria cover one data edge only. An
        early, safe GATE fall fails and a runt clock passes; a correct removal

@@ -11,7 +11,9 @@ corner's process section, includes the cell's subcircuit from the kit's hd
 SPICE netlist, and loops over its points in a ``.control`` block with
 ``alter`` on sources and the load. It never uses ``reset``. ngspice runs on one
 thread, in the folder of its worker (build/runs/wN), with as many workers as
-cores. Decks are rendered from the templates below.
+cores. Decks are rendered from the templates below. A pass of a delay arc
+is split into decks of 64 points or more, because a model load costs about as
+much as 25 delay transients.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +27,7 @@ cores. Decks are rendered from the templates below.
    * - templates/constraint_point.sp
      - one point of a constraint table: the bisection loop
    * - templates/constraint_relaxed.sp
-     - the relaxed clock-to-output run shared by a row of clock slews
+     - the relaxed clock-to-output run shared by the points of one clock slew
    * - templates/capacitance_point.sp
      - charge drawn by one input pin over a rising and a falling edge
 
@@ -78,11 +80,11 @@ cell's notes in build/results.
 =================
 
 Setup and hold of a flip-flop are found by bisection on the data-to-clock
-offset, with the data edge moving and the clock edge fixed at 4 ns. A trial
-passes when the output has crossed its 50 % level by the clock edge plus 1.10
-times the relaxed clock-to-output, and lies within 10 % of the new rail at the
-end of the transient. The relaxed run has the data settled 2 ns before the
-clock and is shared by every point of a row of clock slews.
+offset. A trial passes when the output has crossed its 50 % level by the
+clock edge plus 1.10 times the relaxed clock-to-output, and lies within 10 %
+of the new rail at the end of the transient. The relaxed run has the data
+settled 2 ns before the clock and is shared by every point of the same
+clock slew.
 
 .. list-table::
    :header-rows: 1
@@ -108,14 +110,65 @@ clock and is shared by every point of a row of clock slews.
      - falls after the clock
      - rises
 
-The first point of a row brackets 2 ns (setup from -0.5 to 1.5 ns, hold from
--1 to 1 ns) with 13 halvings. Every later point starts from its neighbour's
-result plus and minus 64 ps with 9 halvings. Both ends are checked first. A
-bracket that does not bracket is widened four times about its centre, at most
-three times, and each widening adds two halvings to keep the resolution. The
-result is the passing end of the final bracket. paceline replays every point's
-logged trials through the same search (src/measure/bisect.rs) and rejects a
-log that differs from it.
+Both data edges of one pin and check run in one deck, row by row. The first
+point of a row brackets 2 ns (setup from -0.5 to 1.5 ns, hold from -1 to 1
+ns) with 12 halvings. Every later point starts from plus and minus 16 ps
+about a predicted value with 6 halvings, so every search ends at a bracket of
+0.5 ps or less. The second point of a row is predicted by its neighbour, and
+every later point by a straight line through the two points before it in
+the logarithm of the data slew. Both ends are checked first. A bracket that
+does not bracket is widened four times about its centre, at most three
+times, and each widening adds two halvings to keep the resolution. The
+result is the passing end of the final bracket. paceline replays every
+point's logged trials through the same search (src/measure/bisect.rs) and
+rejects a log that differs from it.
+
+Each transient starts from a short preset and stops once the output has
+settled. A clock pulse from 0.2 to 0.7 ns loads the preset level. The
+clock edge under test and the stop time are placed for each bracket, so
+that every trial of one bracket shares them, by the rules below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - Setup
+     - Hold
+   * - data edge under test, earliest start
+     - 1.25 ns
+     - 1.25 ns
+   * - data at its mid level
+     - from the start
+     - from 1.0 ns
+   * - clock edge, earliest threshold crossing
+     - its ramp starts at 1.3 ns or later
+     - 4.0 ns
+   * - stop time
+     - 0.5 ns after the later of the checked time and the end of the data edge
+     - as for setup
+
+The floors were measured on sdfxtp_1. A setup table run with its data edge
+starting at 0.75 ns, 30 ps after the preset pulse, put one setup value 2.8 ps
+below the value of the long transients of 47d44b9. From 1.0 ns on, every
+setup value of the D tables lay within 0.26 ps of it. The hold of D depends on
+how long D has held its mid level before the clock. For the hold fall point
+at 0.053 ns clock and data slew, the threshold of the push-out criterion lay
+at -80.93 ps with the clock starting 0.53 ns after the master took the mid
+level, and at -81.31, -81.53, -81.66, -81.78 and -81.91 ps for 1.03, 1.53,
+2.03, 2.53 and 3.28 ns (2 ps step, offsets swept in 0.125 ps steps). The scan multiplexer holds a node between two off transistors
+(a_657_47# in the kit netlist), which settles slowly after D changes. The hold
+tables therefore keep the lead of 3 ns of the earlier transients, and only
+their tail is cut. The 0.5 ns tail was checked against tails of 1.0, 1.5 and
+2.5 ns on all four D tables, which gave the same values to the last digit.
+
+ngspice passes a vector to a command (``tran 2p $&tstop``) with six
+significant digits, so the deck takes a transient as complete at its stop
+time within 1e-5. ngspice can abandon the last step of a transient when
+rounding leaves less than 1e-20 s of it, with "Timestep too small" and "tran
+simulation(s) aborted" in its log. It was seen in 28 of 30 runs whose data edge ended 1.881 ns before the stop
+time, and in none whose edge ended 1.880 ns before it. paceline
+takes those two lines, and only those, as the end of the transient, because
+every transient's own record must still show that it reached its stop time.
 
 tests/setup_sweep.rs compares one setup and one hold value (D rising, clock
 slew 0.1 ns, data slew 0.2 ns) with a sweep of the data offset in 1 ps steps,

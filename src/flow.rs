@@ -44,8 +44,9 @@ pub const DELAY_LOAD_LOW: f64 = 0.5e-15;
 pub const DELAY_LOADS: usize = 8;
 pub const CONSTRAINT_SLEWS: (f64, f64, usize) = (0.01e-9, 1.5e-9, 4);
 pub const REFINE_ROUNDS: usize = 2;
-// points of one delay deck, so the long arcs spread over the workers
-pub const DELAY_CHUNK: usize = 24;
+// A model load costs about as much as 25 delay transients, so a pass of an
+// arc is split into decks of no fewer than this many points.
+pub const DELAY_DECK: usize = 64;
 pub const MAX_INDICES: usize = 12;
 // new grid points of one cell's refinement: half its first pass, but at
 // least one first-pass table per delay arc
@@ -140,13 +141,14 @@ pub fn load_cell(paths: &Paths, library: &str, short: &str) -> Result<(CellSpec,
 
 enum Job {
     Delay { cell: usize, arc: usize, points: Vec<(f64, f64)> },
-    Constraint { cell: usize, arc: usize, check: Check, rising: bool },
+    // both data edges of one pin and check in one deck
+    Constraint { cell: usize, arc: usize, check: Check },
     Capacitance { cell: usize },
 }
 
 enum Outcome {
     Delay(Result<Vec<DelayFigures>>),
-    Constraint(Result<Table>),
+    Constraint(Vec<Result<Table>>),
     Capacitance(Result<Vec<crate::results::PinResult>>),
 }
 
@@ -171,8 +173,21 @@ fn key(slew: f64, load: f64) -> (u64, u64) {
     (slew.to_bits(), load.to_bits())
 }
 
+// A pass's points of one arc in as few decks as DELAY_DECK allows, of equal size.
+pub fn deck_sizes(points: usize) -> Vec<usize> {
+    let decks = (points / DELAY_DECK).max(1);
+    (0..decks).map(|deck| points / decks + usize::from(deck < points % decks)).filter(|size| *size > 0).collect()
+}
+
 fn delay_jobs(cell: usize, arc: usize, points: Vec<(f64, f64)>) -> Vec<Job> {
-    points.chunks(DELAY_CHUNK).map(|chunk| Job::Delay { cell, arc, points: chunk.to_vec() }).collect()
+    let mut jobs = Vec::new();
+    let mut rest = points.as_slice();
+    for size in deck_sizes(points.len()) {
+        let (deck, after) = rest.split_at(size);
+        jobs.push(Job::Delay { cell, arc, points: deck.to_vec() });
+        rest = after;
+    }
+    jobs
 }
 
 // Counts of one pass over one kind of deck, for reports/budget.md.
@@ -216,13 +231,16 @@ fn run_job(setup: &Setup, work: &[CellWork], job: &Job, name: &str) -> (Outcome,
                 Err(error) => (Outcome::Delay(Err(error)), Counts::default()),
             }
         }
-        Job::Constraint { cell, arc, check, rising } => {
+        Job::Constraint { cell, arc, check } => {
             let cell = &work[*cell];
             let slews = grid::geometric(CONSTRAINT_SLEWS.0, CONSTRAINT_SLEWS.1, CONSTRAINT_SLEWS.2).expect("constraint grid");
-            let table = ConstraintTable { check: *check, data_rising: *rising, clock_slews: slews.clone(), data_slews: slews };
-            match constraint::run(setup, &cell.spec, &cell.deck, &cell.spec.constraints[*arc], &table, name) {
-                Ok((table, counts)) => (Outcome::Constraint(table), counts),
-                Err(error) => (Outcome::Constraint(Err(error)), Counts::default()),
+            let tables: Vec<ConstraintTable> = EDGES
+                .iter()
+                .map(|rising| ConstraintTable { check: *check, data_rising: *rising, clock_slews: slews.clone(), data_slews: slews.clone() })
+                .collect();
+            match constraint::run(setup, &cell.spec, &cell.deck, &cell.spec.constraints[*arc], &tables, name) {
+                Ok((tables, counts)) => (Outcome::Constraint(tables), counts),
+                Err(error) => (Outcome::Constraint(EDGES.iter().map(|_| Err(anyhow::anyhow!("{error:#}"))).collect()), Counts::default()),
             }
         }
         Job::Capacitance { cell } => {
@@ -234,6 +252,9 @@ fn run_job(setup: &Setup, work: &[CellWork], job: &Job, name: &str) -> (Outcome,
         }
     }
 }
+
+// data edges of a constraint deck, in table order
+const EDGES: [bool; 2] = [true, false];
 
 fn table_name(check: Check, rising: bool) -> (&'static str, &'static str) {
     let timing_type = match check {
@@ -327,10 +348,7 @@ fn measure_all(setup: &Setup, work: &mut [CellWork]) -> Result<Ledger> {
         }
         for (arc, constraint_arc) in cell.spec.constraints.iter().enumerate() {
             for timing_type in &constraint_arc.timing_types {
-                let check = Check::parse(timing_type)?;
-                for rising in [true, false] {
-                    jobs.push(Job::Constraint { cell: index, arc, check, rising });
-                }
+                jobs.push(Job::Constraint { cell: index, arc, check: Check::parse(timing_type)? });
             }
         }
         jobs.push(Job::Capacitance { cell: index });
@@ -440,32 +458,34 @@ fn absorb(work: &mut [CellWork], outcomes: Vec<(Job, Outcome, Counts)>, pass: Pa
                     Err(error) => work.failures.push(format!("delay {} from {}: {error:#}", work.spec.delays[arc].pin, work.spec.delays[arc].related_pin)),
                 }
             }
-            (Job::Constraint { cell, arc, check, rising }, Outcome::Constraint(result)) => {
+            (Job::Constraint { cell, arc, check }, Outcome::Constraint(results)) => {
                 let work = &mut work[cell];
                 work.counts.add(&counts);
                 let constraint_arc = work.spec.constraints[arc].clone();
-                let (timing_type, table_kind) = table_name(check, rising);
-                match result {
-                    Ok(table) => {
-                        let existing = work.arcs.iter_mut().find(|result| {
-                            result.pin == constraint_arc.pin && result.timing_type == timing_type && result.when == constraint_arc.when
-                        });
-                        match existing {
-                            Some(result) => {
-                                result.tables.insert(table_kind.to_string(), table);
+                for (rising, result) in EDGES.iter().zip(results) {
+                    let (timing_type, table_kind) = table_name(check, *rising);
+                    match result {
+                        Ok(table) => {
+                            let existing = work.arcs.iter_mut().find(|result| {
+                                result.pin == constraint_arc.pin && result.timing_type == timing_type && result.when == constraint_arc.when
+                            });
+                            match existing {
+                                Some(result) => {
+                                    result.tables.insert(table_kind.to_string(), table);
+                                }
+                                None => work.arcs.push(ArcResult {
+                                    pin: constraint_arc.pin.clone(),
+                                    related_pin: constraint_arc.related_pin.clone(),
+                                    timing_type: timing_type.to_string(),
+                                    timing_sense: None,
+                                    when: constraint_arc.when.clone(),
+                                    sdf_cond: constraint_arc.sdf_cond.clone(),
+                                    tables: BTreeMap::from([(table_kind.to_string(), table)]),
+                                }),
                             }
-                            None => work.arcs.push(ArcResult {
-                                pin: constraint_arc.pin.clone(),
-                                related_pin: constraint_arc.related_pin.clone(),
-                                timing_type: timing_type.to_string(),
-                                timing_sense: None,
-                                when: constraint_arc.when.clone(),
-                                sdf_cond: constraint_arc.sdf_cond.clone(),
-                                tables: BTreeMap::from([(table_kind.to_string(), table)]),
-                            }),
                         }
+                        Err(error) => work.failures.push(format!("{timing_type} {table_kind} of {}: {error:#}", constraint_arc.pin)),
                     }
-                    Err(error) => work.failures.push(format!("{timing_type} {table_kind} of {}: {error:#}", constraint_arc.pin)),
                 }
             }
             (Job::Capacitance { cell }, Outcome::Capacitance(result)) => {
@@ -736,9 +756,7 @@ pub fn bench_step(root: &Path, kit: &Kit, workers: usize) -> Result<BenchReport>
     let (slews, loads) = &cell.grids[arc];
     let delay_points: Vec<(f64, f64)> = slews.iter().flat_map(|slew| loads.iter().map(move |load| (*slew, *load))).collect();
     let mut jobs = Vec::new();
-    for rising in [true, false] {
-        jobs.push(Job::Constraint { cell: 0, arc: constraint_arc, check: Check::Setup, rising });
-    }
+    jobs.push(Job::Constraint { cell: 0, arc: constraint_arc, check: Check::Setup });
     let delay_count = delay_points.len() as u64;
     jobs.extend(delay_jobs(0, arc, delay_points));
 

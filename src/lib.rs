@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 
 pub mod cells;
+pub mod compare;
 pub mod deck;
 pub mod flow;
 pub mod interp;

@@ -40,6 +40,13 @@ enum Step {
     },
     /// Time the sdfxtp_1 D setup table and one delay arc alone
     Bench,
+    /// Worst difference of each table kind between two Liberty files
+    Compare {
+        /// Liberty written before the change
+        old: PathBuf,
+        /// Liberty written after the change
+        new: PathBuf,
+    },
 }
 
 fn main() -> Result<()> {
@@ -53,6 +60,7 @@ fn main() -> Result<()> {
         Step::Measure => measure(&paths, workers)?,
         Step::Liberty => liberty(&paths)?,
         Step::Bench => bench(&cli.root, workers)?,
+        Step::Compare { old, new } => compare(&old, &new)?,
         Step::Flow { full } => {
             if full {
                 bail!("paceline flow --full is not built yet; it stands on signoff/pending");
@@ -109,6 +117,12 @@ fn bench(root: &std::path::Path, workers: usize) -> Result<()> {
     if !report.failures.is_empty() {
         bail!("bench: {} failures: {}", report.failures.len(), report.failures.join("; "));
     }
+    Ok(())
+}
+
+fn compare(old: &std::path::Path, new: &std::path::Path) -> Result<()> {
+    let report = paceline::compare::compare_files(old, new)?;
+    print!("{}", report.markdown());
     Ok(())
 }
 

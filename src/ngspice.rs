@@ -47,15 +47,53 @@ const FAULTS: [&str; 6] = [
     "no convergence",
 ];
 
+// ngspice can give up on a last step that only rounding has left before
+// the stop time ("Timestep too small; time = 5.798e-09, timestep = 2.5e-24"),
+// seen when a data edge ends an odd number of picoseconds before the stop
+// time of a 2 ps step. The waveform has then reached its stop time, so that
+// line and the "simulation(s) aborted" right after it end the transient. Every
+// deck still checks on the transient's own record that it reached its stop
+// time, and a larger step that fails is a fault as before.
+pub const LAST_STEP: f64 = 1e-20;
+
+// The step of a "timestep too small" line, if the line is one.
+pub fn rounding_step(lower: &str) -> Option<f64> {
+    if !lower.contains("timestep too small") {
+        return None;
+    }
+    let rest = &lower[lower.rfind("timestep =")? + "timestep =".len()..];
+    let number: String = rest.trim_start().chars().take_while(|c| !matches!(c, ':' | ',') && !c.is_whitespace()).collect();
+    number.parse::<f64>().ok().filter(|step| step.is_finite() && *step > 0.0)
+}
+
 // Parse a session's log. Every figure line must be exactly "name = number"
 // with a name the caller expects; an expected name followed by anything else
 // is a garbled line and fails.
 pub fn parse(log: &str, expected: &[&str]) -> Result<Vec<Record>> {
     let mut records: Vec<Record> = Vec::new();
     let mut ended = false;
+    let mut dropped: Option<(usize, String)> = None;
     for (number, line) in log.lines().enumerate() {
         let text = line.trim();
         let lower = text.to_ascii_lowercase();
+        if let Some(step) = rounding_step(&lower) {
+            if step < LAST_STEP {
+                if dropped.is_some() {
+                    bail!("line {}: ngspice reports 'timestep too small' twice: {}", number + 1, text);
+                }
+                dropped = Some((number + 1, text.to_string()));
+                continue;
+            }
+        }
+        if let Some((line, step)) = &dropped {
+            if !text.is_empty() {
+                if !lower.contains("simulation(s) aborted") {
+                    bail!("line {line}: ngspice reports 'timestep too small' and no 'simulation(s) aborted' follows: {step}");
+                }
+                dropped = None;
+                continue;
+            }
+        }
         if let Some(fault) = FAULTS.iter().find(|fault| lower.contains(**fault)) {
             bail!("line {}: ngspice reports '{}': {}", number + 1, fault, text);
         }
@@ -97,6 +135,9 @@ pub fn parse(log: &str, expected: &[&str]) -> Result<Vec<Record>> {
             bail!("line {}: figure before any marker: {}", number + 1, text);
         };
         record.figures.push((name.to_string(), value));
+    }
+    if let Some((line, step)) = dropped {
+        bail!("line {line}: ngspice reports 'timestep too small' as the log ends: {step}");
     }
     if !ended {
         bail!("log ends before the deck's last line");

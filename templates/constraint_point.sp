@@ -1,9 +1,11 @@
 * point {{id}}
 echo "point {{id}}"
-alter @vclock[pwl] = [ {{clock_pwl}} ]
-let tc = {{clock_50}}
 let ramp = {{data_ramp}}
+let before = {{ramp_before}}
+let clock_before = {{clock_before}}
+let clock_ramp = {{clock_ramp}}
 {{relaxed}}
+{{predict}}
 let p = {{pass_end}}
 let f = {{fail_end}}
 let n = {{halvings}}
@@ -12,6 +14,31 @@ let phase = 0
 let state = 0
 while state = 0
   if phase = 0
+    * a new bracket: place the clock edge and the stop time for all its trials
+    if (abs(p) gt {{offset_limit}}) | (abs(f) gt {{offset_limit}})
+      let state = 3
+      break
+    end
+    let early = {{direction}} * p
+    let late = {{direction}} * f
+    if late lt early
+      let early = {{direction}} * f
+      let late = {{direction}} * p
+    end
+    let tc = {{clock_floor}}
+    if ({{data_floor}} + before - early) gt tc
+      let tc = {{data_floor}} + before - early
+    end
+    let tq = tc + {{push_out}} * relaxed_v
+    let tstop = tc + late - before + ramp
+    if tq gt tstop
+      let tstop = tq
+    end
+    let tstop = tstop + {{settle}}
+    let tend = tstop - 1e-12
+    let cs = tc - clock_before
+    let ce = cs + clock_ramp
+    alter @vclock[pwl] = [ {{preset_clock}} $&cs 0 $&ce {{vdd}} ]
     let x = p
   else
     if phase = 1
@@ -20,18 +47,15 @@ while state = 0
       let x = (p + f) / 2
     end
   end
-  let t1 = tc + {{direction}} * x - {{ramp_before}}
+  let t1 = tc + {{direction}} * x - before
   let t2 = t1 + ramp
-  if (t1 lt {{window_start}}) | (t2 gt {{window_end}})
-    let state = 3
-    break
-  end
   alter @vdata[pwl] = [ {{data_head}} $&t1 {{data_mid}} $&t2 {{data_final}} ]
-  tran {{tstep}} {{tstop}}
+  tran {{tstep}} $&tstop
   let tlast_v = time[length(time)-1]
-  let ok_v = tlast_v ge {{tstop_reached}}
+  * $& passes six significant digits to tran
+  let ok_v = tlast_v ge tstop * (1 - 1e-5)
   meas tran vq_v find v({{output}}) at=$&tq
-  meas tran vend_v find v({{output}}) at={{settle_at}}
+  meas tran vend_v find v({{output}}) at=$&tend
   set ok_s = "$&ok_v"
   set vq_s = "$&vq_v"
   set vend_s = "$&vend_v"
@@ -39,7 +63,7 @@ while state = 0
   let ok = $ok_s
   let pass = ($vq_s {{compare}} {{vmid}}) & ($vend_s {{compare}} {{vsettle}})
   echo "trial {{id}}"
-  print x pass ok
+  print x pass ok tstop
   if ok = 0
     let state = 2
     break
@@ -73,4 +97,5 @@ while state = 0
 end
 echo "result {{id}}"
 print state p f
+let prev2 = prev
 let prev = p

@@ -490,3 +490,136 @@ fn replay_with_flipped_flag_differs_or_fails() {
     flipped[last].pass = !flipped[last].pass;
     assert_ne!(replay(SETUP, &flipped).unwrap(), value);
 }
+
+// ---------------------------------------------------------------------------
+// Warm brackets
+// ---------------------------------------------------------------------------
+
+use paceline::measure::bisect::{WARM_HALF_WIDTH, WARM_HALVINGS, extrapolation, predict, warm};
+use paceline::measure::grid::geometric;
+
+const PICO: f64 = 1e-12;
+
+#[test]
+fn extrapolation_is_one_on_geometric_axis() {
+    // ratios that divide exactly
+    for axis in [[1.0, 2.0, 4.0, 8.0], [1.0, 10.0, 100.0, 1000.0], [0.01e-9, 0.02e-9, 0.04e-9, 0.08e-9]] {
+        for column in 2..4 {
+            assert_eq!(extrapolation(&axis, column).unwrap(), 1.0, "{axis:?} column {column}");
+        }
+    }
+
+    // the table grid, whose ratio is rounded
+    let axis = geometric(0.01e-9, 1.5e-9, 4).unwrap();
+    for column in 2..4 {
+        let k = extrapolation(&axis, column).unwrap();
+        assert!((k - 1.0).abs() <= 1e-12, "column {column}: {k}");
+    }
+}
+
+#[test]
+fn extrapolation_on_uneven_axis() {
+    let axis = [1.0, 2.0, 8.0, 16.0];
+    assert!((extrapolation(&axis, 2).unwrap() - 2.0).abs() <= 1e-15);
+    assert!((extrapolation(&axis, 3).unwrap() - 0.5).abs() <= 1e-15);
+
+    // ln(5/3) / ln 3
+    let axis = [0.01e-9, 0.03e-9, 0.05e-9];
+    assert!((extrapolation(&axis, 2).unwrap() - 0.464973520718).abs() <= 1e-11);
+}
+
+#[test]
+fn extrapolation_needs_two_columns_before() {
+    let axis = [1.0, 2.0, 4.0, 8.0];
+    for column in [0, 1, 4, 5] {
+        assert!(extrapolation(&axis, column).is_err(), "column {column}");
+    }
+    assert!(extrapolation(&[], 2).is_err());
+}
+
+#[test]
+fn extrapolation_rejects_bad_axis() {
+    for axis in [
+        [1.0, 1.0, 2.0],
+        [1.0, 2.0, 2.0],
+        [2.0, 1.0, 3.0],
+        [3.0, 2.0, 1.0],
+        [0.0, 1.0, 2.0],
+        [-1.0, 1.0, 2.0],
+        [1.0, 2.0, f64::INFINITY],
+        [1.0, 2.0, f64::NAN],
+        [f64::NAN, 1.0, 2.0],
+    ] {
+        assert!(extrapolation(&axis, 2).is_err(), "{axis:?}");
+    }
+}
+
+#[test]
+fn predict_column_one_is_neighbour() {
+    let axis = [1.0, 2.0, 8.0, 16.0];
+    assert_eq!(predict(&axis, &[103.0 * PICO], 1).unwrap(), 103.0 * PICO);
+    assert_eq!(predict(&axis, &[103.0 * PICO, 90.0 * PICO, 50.0 * PICO], 1).unwrap(), 103.0 * PICO);
+}
+
+#[test]
+fn predict_column_two_is_line() {
+    // k = 2 on the uneven axis, 1 on the geometric one
+    let uneven = [1.0, 2.0, 8.0];
+    let even = [1.0, 2.0, 4.0];
+    for (axis, before, expected) in [
+        (uneven, [100.0, 110.0], 130.0),
+        (uneven, [110.0, 100.0], 80.0),
+        (even, [100.0, 110.0], 120.0),
+        (even, [-20.0, -35.0], -50.0),
+    ] {
+        let found = predict(&axis, &[before[0] * PICO, before[1] * PICO], 2).unwrap();
+        assert!((found - expected * PICO).abs() <= 1e-24, "{before:?}: {found:e}");
+    }
+}
+
+#[test]
+fn predict_needs_results_before() {
+    let axis = [1.0, 2.0, 4.0, 8.0];
+    assert!(predict(&axis, &[100.0 * PICO], 0).is_err());
+    assert!(predict(&axis, &[], 1).is_err());
+    assert!(predict(&axis, &[100.0 * PICO], 2).is_err());
+    assert!(predict(&axis, &[100.0 * PICO, 110.0 * PICO], 3).is_err());
+}
+
+#[test]
+fn predict_rejects_non_finite_result() {
+    let axis = [1.0, 2.0, 4.0, 8.0];
+    for bad in [f64::NAN, f64::INFINITY, f64::NEG_INFINITY] {
+        assert!(predict(&axis, &[bad], 1).is_err(), "{bad}");
+        assert!(predict(&axis, &[bad, 110.0 * PICO], 2).is_err(), "{bad}");
+        assert!(predict(&axis, &[100.0 * PICO, bad], 2).is_err(), "{bad}");
+    }
+}
+
+#[test]
+fn warm_bracket_about_prediction() {
+    for prediction in [100.0 * PICO, -37.5 * PICO, 0.0] {
+        let bracket = warm(prediction).unwrap();
+        assert_eq!(bracket.halvings, WARM_HALVINGS);
+        assert!((bracket.pass - (prediction + 16.0 * PICO)).abs() <= 1e-24, "{bracket:?}");
+        assert!((bracket.fail - (prediction - 16.0 * PICO)).abs() <= 1e-24, "{bracket:?}");
+    }
+    assert_eq!(WARM_HALF_WIDTH, 16.0 * PICO);
+
+    // 32 ps halved six times
+    assert_eq!(2.0 * WARM_HALF_WIDTH / 2f64.powi(WARM_HALVINGS as i32), 0.5 * PICO);
+    let bracket = warm(100.0 * PICO).unwrap();
+    for boundary in [91.3 * PICO, 45.0 * PICO, 130.0 * PICO] {
+        let (search, _) = drive(bracket, above(boundary)).unwrap();
+        assert!((search.width() - 0.5 * PICO).abs() <= 1e-9 * PICO, "{boundary:e}: {:e}", search.width());
+        let value = search.result().unwrap();
+        assert!(value >= boundary && value - boundary <= 0.5 * PICO + 1e-24, "{boundary:e}: {value:e}");
+    }
+}
+
+#[test]
+fn warm_rejects_non_finite_prediction() {
+    for prediction in [f64::NAN, f64::INFINITY, f64::NEG_INFINITY] {
+        assert!(warm(prediction).is_err(), "{prediction}");
+    }
+}

@@ -219,3 +219,147 @@ fn fault_after_deck_end_fails() {
     let log = format!("{}Error: something went wrong\n", read_case("delay.log"));
     assert!(parse(&log, &DELAY_FIGURES).is_err());
 }
+
+// ---------------------------------------------------------------------------
+// Final step lost to rounding
+// ---------------------------------------------------------------------------
+
+use paceline::ngspice::{LAST_STEP, rounding_step};
+
+const TRIAL_FIGURES: [&str; 4] = ["x", "pass", "ok", "tstop"];
+
+fn step_line(timestep: &str) -> String {
+    format!(
+        "doAnalyses: TRAN:  Timestep too small; time = 5.798e-09, timestep = {timestep}: trouble with node \"q\""
+    )
+}
+
+// a trial record, then the lines between it and the next trial's record
+fn abort_log(between: &[&str]) -> String {
+    let mut lines = vec![
+        "trial 0_0".to_string(),
+        "x = 1.500000000000e-09".to_string(),
+        "pass = 1.000000000000e+00".to_string(),
+        "ok = 1.000000000000e+00".to_string(),
+        "tstop = 5.798000000000e-09".to_string(),
+        "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000".to_string(),
+    ];
+    lines.extend(between.iter().map(|line| line.to_string()));
+    lines.extend([
+        "trial 0_0".to_string(),
+        "x = -5.000000000000e-10".to_string(),
+        "pass = 0.000000000000e+00".to_string(),
+        "ok = 1.000000000000e+00".to_string(),
+        "tstop = 5.798000000000e-09".to_string(),
+        "deck end".to_string(),
+    ]);
+    lines.join("\n") + "\n"
+}
+
+#[test]
+fn final_step_abort_is_skipped() {
+    for between in [
+        vec![step_line("2.5e-24"), "tran simulation(s) aborted".to_string()],
+        vec![step_line("2.5e-24"), String::new(), "tran simulation(s) aborted".to_string()],
+        vec![step_line("9.99e-21"), "tran simulation(s) aborted".to_string()],
+    ] {
+        let between: Vec<&str> = between.iter().map(String::as_str).collect();
+        let records = parse(&abort_log(&between), &TRIAL_FIGURES).unwrap();
+        assert_eq!(records.len(), 2, "{between:?}");
+        assert_eq!(records[0].figure("x").unwrap(), 1.5e-9);
+        assert_eq!(records[1].figure("x").unwrap(), -5e-10);
+        assert_eq!(records[1].figure("pass").unwrap(), 0.0);
+        assert_eq!(records[1].figure("tstop").unwrap(), 5.798e-9);
+        assert_eq!(records[1].figures.len(), 4);
+    }
+}
+
+#[test]
+fn larger_step_is_a_fault() {
+    for timestep in ["1.0e-20", "1e-20", "1e-15", "2.5e-12"] {
+        let line = step_line(timestep);
+        let error = error_text(parse(&abort_log(&[&line, "tran simulation(s) aborted"]), &TRIAL_FIGURES));
+        assert!(error.contains("timestep too small"), "{timestep}: {error}");
+    }
+}
+
+#[test]
+fn abort_without_rounding_step_is_a_fault() {
+    let error = error_text(parse(&abort_log(&["tran simulation(s) aborted"]), &TRIAL_FIGURES));
+    assert!(error.contains("simulation(s) aborted"), "{error}");
+
+    // the step line must come right before it
+    let line = step_line("2.5e-24");
+    let error = error_text(parse(
+        &abort_log(&[&line, "No. of Data Rows : 1190", "tran simulation(s) aborted"]),
+        &TRIAL_FIGURES,
+    ));
+    assert!(error.contains("simulation(s) aborted"), "{error}");
+
+    // one step line excuses one abort
+    let error = error_text(parse(
+        &abort_log(&[&line, "tran simulation(s) aborted", "tran simulation(s) aborted"]),
+        &TRIAL_FIGURES,
+    ));
+    assert!(error.contains("simulation(s) aborted"), "{error}");
+}
+
+#[test]
+fn rounding_step_then_other_fault_fails() {
+    let line = step_line("2.5e-24");
+    for fault in [
+        "Warning: singular matrix:  check nodes x1.a and x1.b",
+        "Error: no such vector v(q)",
+        "Warning: no convergence in transient",
+    ] {
+        let error = error_text(parse(&abort_log(&[&line, fault]), &TRIAL_FIGURES));
+        assert!(error.contains("ngspice reports"), "{fault}: {error}");
+    }
+}
+
+#[test]
+fn garbled_step_is_a_fault() {
+    for timestep in ["abc", "", "2.5e-24x"] {
+        let line = step_line(timestep);
+        let error = error_text(parse(&abort_log(&[&line, "tran simulation(s) aborted"]), &TRIAL_FIGURES));
+        assert!(error.contains("timestep too small"), "{timestep:?}: {error}");
+    }
+}
+
+#[test]
+fn rounding_step_reads_the_step() {
+    let lower = |text: &str| text.to_ascii_lowercase();
+    assert_eq!(rounding_step(&lower(&step_line("2.5e-24"))), Some(2.5e-24));
+    assert_eq!(rounding_step(&lower(&step_line("1.0e-20"))), Some(1e-20));
+    assert_eq!(rounding_step("timestep too small; time = 6.1e-09, timestep = 1.25e-22"), Some(1.25e-22));
+    assert_eq!(rounding_step("timestep too small; time = 6.1e-09, timestep = 3e-21, trouble"), Some(3e-21));
+    assert_eq!(rounding_step("timestep too small; time = 6.1e-09, timestep =    4e-23\t"), Some(4e-23));
+    assert!(rounding_step(&lower(&step_line("9.99e-21"))).unwrap() < LAST_STEP);
+    assert_eq!(LAST_STEP, 1e-20);
+}
+
+#[test]
+fn rounding_step_rejects_other_lines() {
+    for line in [
+        "tran simulation(s) aborted",
+        "no. of data rows : 1190",
+        "x = 2.5e-24",
+        "timestep = 2.5e-24",
+        "timestep too small",
+        "timestep too small; time = 5.798e-09, timestep = abc",
+        "timestep too small; time = 5.798e-09, timestep = ",
+        "timestep too small; time = 5.798e-09, timestep = 0",
+        "timestep too small; time = 5.798e-09, timestep = -2.5e-24",
+        "timestep too small; time = 5.798e-09, timestep = nan",
+        "timestep too small; time = 5.798e-09, timestep = inf",
+    ] {
+        assert_eq!(rounding_step(line), None, "{line}");
+    }
+}
+
+#[test]
+fn rounding_step_without_abort_is_a_fault() {
+    let line = step_line("2.5e-24");
+    let error = error_text(parse(&abort_log(&[&line]), &TRIAL_FIGURES));
+    assert!(error.contains("timestep too small"), "{error}");
+}

@@ -109,8 +109,8 @@ fn product(bench: &Bench, check: Check, data_rising: bool) -> Result<(f64, f64)>
         data_slews: vec![DATA_SLEW],
     };
     let name = format!("{prefix}_{}", if data_rising { "rise" } else { "fall" });
-    let (result, _) = constraint::run(&bench.setup, &bench.spec, &bench.cell_deck, arc, &table, &name)?;
-    let value = result?.values[0][0];
+    let (results, _) = constraint::run(&bench.setup, &bench.spec, &bench.cell_deck, arc, std::slice::from_ref(&table), &name)?;
+    let value = results.into_iter().next().context("no table returned")??.values[0][0];
 
     let log_path = ngspice::worker_folder(&bench.setup.runs).join(format!("{name}.log"));
     let log = std::fs::read_to_string(&log_path)?;

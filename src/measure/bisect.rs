@@ -18,6 +18,10 @@ pub struct Bracket {
 }
 
 pub const MAX_WIDENINGS: u32 = 3;
+// later points of a row: plus and minus 16 ps about the predicted value,
+// halved down to a 0.5 ps bracket
+pub const WARM_HALF_WIDTH: f64 = 16e-12;
+pub const WARM_HALVINGS: u32 = 6;
 pub const WIDEN_FACTOR: f64 = 4.0;
 // each widening by four adds two halvings, so the resolution is kept
 pub const HALVINGS_PER_WIDENING: u32 = 2;
@@ -58,6 +62,16 @@ impl Search {
             phase: Phase::CheckPass,
             done: false,
         })
+    }
+
+    // true while the next trial checks the pass end of a new bracket
+    pub fn starts_bracket(&self) -> bool {
+        !self.done && self.phase == Phase::CheckPass
+    }
+
+    // pass and fail ends of the present bracket
+    pub fn ends(&self) -> (f64, f64) {
+        (self.pass, self.fail)
     }
 
     // offset of the next trial, or None once the search has converged
@@ -146,6 +160,11 @@ pub fn run<F: FnMut(f64) -> Result<bool>>(bracket: Bracket, mut oracle: F) -> Re
 // Replay the trials that a deck logged for one point. Each logged offset must
 // be the one this machine asks for next, and the log must end at convergence.
 pub fn replay(bracket: Bracket, trials: &[Trial]) -> Result<f64> {
+    replay_checked(bracket, trials, |_, _| Ok(()))
+}
+
+// As replay, with `check` called on the search before each trial is recorded.
+pub fn replay_checked<F: FnMut(usize, &Search) -> Result<()>>(bracket: Bracket, trials: &[Trial], mut check: F) -> Result<f64> {
     let mut search = Search::new(bracket)?;
     for (number, trial) in trials.iter().enumerate() {
         let Some(expected) = search.next_offset() else {
@@ -160,10 +179,53 @@ pub fn replay(bracket: Bracket, trials: &[Trial]) -> Result<f64> {
                 expected
             );
         }
+        check(number, &search)?;
         search.record(trial.pass)?;
     }
     if search.next_offset().is_some() {
         bail!("log ends after {} trials before the search converged", trials.len());
     }
     search.result()
+}
+
+// ---------------------------------------------------------------------------
+// Warm brackets
+// ---------------------------------------------------------------------------
+
+// Factor k of the prediction v[c-1] + k (v[c-1] - v[c-2]) for column c of a
+// row: a straight line through the two points before it in the logarithm
+// of the row's index, which is k = 1 on a geometric axis.
+pub fn extrapolation(axis: &[f64], column: usize) -> Result<f64> {
+    if column < 2 || column >= axis.len() {
+        bail!("no extrapolation for column {column} of an axis of {}", axis.len());
+    }
+    let (a, b, c) = (axis[column - 2], axis[column - 1], axis[column]);
+    if !(a > 0.0 && b > a && c > b && c.is_finite()) {
+        bail!("axis {axis:?} is not positive and increasing");
+    }
+    Ok((c / b).ln() / (b / a).ln())
+}
+
+// Value predicted for column `column` from the results before it in the row.
+pub fn predict(axis: &[f64], before: &[f64], column: usize) -> Result<f64> {
+    if column == 0 || before.len() < column {
+        bail!("column {column} has {} results before it", before.len());
+    }
+    if before[..column].iter().any(|value| !value.is_finite()) {
+        bail!("a result before column {column} is not finite");
+    }
+    let last = before[column - 1];
+    if column == 1 {
+        return Ok(last);
+    }
+    let k = extrapolation(axis, column)?;
+    Ok(last + k * (last - before[column - 2]))
+}
+
+// Bracket of a later point of a row about its prediction.
+pub fn warm(prediction: f64) -> Result<Bracket> {
+    if !prediction.is_finite() {
+        bail!("prediction {prediction} is not finite");
+    }
+    Ok(Bracket { pass: prediction + WARM_HALF_WIDTH, fail: prediction - WARM_HALF_WIDTH, halvings: WARM_HALVINGS })
 }

@@ -6,7 +6,7 @@ use std::collections::BTreeMap;
 
 use anyhow::{Context, Result, bail};
 
-use super::bisect::{self, Bracket, HALVINGS_PER_WIDENING, MAX_WIDENINGS, Trial, WIDEN_FACTOR};
+use super::bisect::{self, Bracket, HALVINGS_PER_WIDENING, MAX_WIDENINGS, Search, Trial, WARM_HALF_WIDTH, WARM_HALVINGS, WIDEN_FACTOR};
 use super::delay::header;
 use super::{CellDeck, FAST, Setup, level, preset_clock, side_sources};
 use crate::cells::{CellSpec, ConstraintArc, evaluate};
@@ -14,29 +14,33 @@ use crate::deck::{self, Values, pwl, spice_number};
 use crate::ngspice::{self, Record};
 use crate::results::{Counts, Table};
 
-// The clock edge under test crosses its threshold here, late enough for the
-// relaxed run's data to settle 2 ns before it.
-const CLOCK_50: f64 = 4e-9;
-// the data's preset edge
-const PRESET_EDGE: f64 = 1.0e-9;
-const WINDOW_START: f64 = 1.1e-9;
-// Time after the clock edge. It holds the latest data edge of the first
-// brackets, and then half a nanosecond in which a late data edge can still
-// disturb the output.
-const SETUP_TAIL: f64 = 2.5e-9;
-const HOLD_TAIL: f64 = 3e-9;
-const WINDOW_END_MARGIN: f64 = 0.5e-9;
+// Stimulus times. The preset pulse of preset_clock ends at 0.72 ns. A data
+// edge or a setup table's clock edge that came sooner than about 0.5 ns after
+// it moved setup by up to 2.8 ps, so both wait until DATA_FLOOR.
+pub const DATA_FLOOR: f64 = 1.25e-9;
+pub const SETUP_CLOCK_FLOOR: f64 = 1.3e-9;
+// A hold table's data moves to its mid level at MID_EDGE and the clock
+// crosses its threshold no sooner than HOLD_CLOCK_50. The hold of D kept
+// moving by 0.2 ps a nanosecond of that lead out to 3 ns, because nodes of the
+// scan multiplexer settle slowly after D changes, so the lead stays at 3 ns.
+pub const MID_EDGE: f64 = 1.0e-9;
+pub const HOLD_CLOCK_50: f64 = 4.0e-9;
+// quiet time after the later of the checked output time and the end of the
+// data edge, in which the output must settle
+pub const SETTLE: f64 = 0.5e-9;
+// the relaxed run stops this long after its clock ramp ends
+pub const RELAXED_TAIL: f64 = 1e-9;
+// offsets beyond this fail the point
+pub const OFFSET_LIMIT: f64 = 3e-9;
 const LOAD: f64 = 5e-15;
 
 // pass criterion of a flip-flop, against the relaxed clock-to-output
 pub const PUSH_OUT: f64 = 1.10;
 pub const RELAXED_LEAD: f64 = 2e-9;
 
-// brackets: the first point of a row, then every later one from its neighbour
-pub const FIRST_SETUP: Bracket = Bracket { pass: 1.5e-9, fail: -0.5e-9, halvings: 13 };
-pub const FIRST_HOLD: Bracket = Bracket { pass: 1.0e-9, fail: -1.0e-9, halvings: 13 };
-pub const WARM_HALF_WIDTH: f64 = 64e-12;
-pub const WARM_HALVINGS: u32 = 9;
+// brackets of the first point of a row, 2 ns halved to under 0.5 ps
+pub const FIRST_SETUP: Bracket = Bracket { pass: 1.5e-9, fail: -0.5e-9, halvings: 12 };
+pub const FIRST_HOLD: Bracket = Bracket { pass: 1.0e-9, fail: -1.0e-9, halvings: 12 };
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Check {
@@ -60,8 +64,16 @@ impl Check {
         }
     }
 
+    // earliest threshold crossing of the clock edge under test
+    fn clock_floor(self, clock_before: f64) -> f64 {
+        match self {
+            Check::Setup => SETUP_CLOCK_FLOOR + clock_before,
+            Check::Hold => HOLD_CLOCK_50,
+        }
+    }
+
     // sign of the data edge's time against the clock for a growing offset
-    fn direction(self) -> f64 {
+    pub fn direction(self) -> f64 {
         match self {
             Check::Setup => -1.0,
             Check::Hold => 1.0,
@@ -121,113 +133,178 @@ pub struct PointLog {
     pub pass_end: f64,
 }
 
-pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &ConstraintArc, table: &ConstraintTable) -> Result<(String, f64)> {
+// Where the clock edge and the stop time of a bracket's trials lie. The deck
+// works them out the same way; the replay checks every trial's stop time.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Timing {
+    pub check: Check,
+    // full clock ramp and its share before the input threshold
+    pub clock_ramp: f64,
+    pub clock_before: f64,
+    pub data_ramp: f64,
+    pub data_before: f64,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Window {
+    // the clock's threshold crossing
+    pub clock_50: f64,
+    // the output must be past its threshold here
+    pub check_at: f64,
+    pub tstop: f64,
+}
+
+impl Timing {
+    // Clock and stop time shared by every trial of the bracket (pass, fail):
+    // the earliest data edge starts no sooner than DATA_FLOOR, and the run
+    // stops SETTLE after the later of the checked time and the last data edge.
+    pub fn window(&self, pass: f64, fail: f64, relaxed: f64) -> Result<Window> {
+        if !(pass.is_finite() && fail.is_finite() && relaxed.is_finite()) {
+            bail!("bracket ({pass:e}, {fail:e}) or relaxed {relaxed:e} is not finite");
+        }
+        let direction = self.check.direction();
+        let early = (direction * pass).min(direction * fail);
+        let late = (direction * pass).max(direction * fail);
+        let clock_50 = self.check.clock_floor(self.clock_before).max(DATA_FLOOR + self.data_before - early);
+        let check_at = clock_50 + PUSH_OUT * relaxed;
+        let tstop = check_at.max(clock_50 + late - self.data_before + self.data_ramp) + SETTLE;
+        Ok(Window { clock_50, check_at, tstop })
+    }
+
+    // the relaxed run: data settled RELAXED_LEAD before the clock for setup,
+    // the mid level of the preset for hold
+    pub fn relaxed(&self) -> Window {
+        let mut clock_50 = self.check.clock_floor(self.clock_before);
+        if self.check == Check::Setup {
+            clock_50 = clock_50.max(DATA_FLOOR + self.data_ramp + RELAXED_LEAD);
+        }
+        let tstop = clock_50 + (self.clock_ramp - self.clock_before) + RELAXED_TAIL;
+        Window { clock_50, check_at: f64::NAN, tstop }
+    }
+}
+
+pub fn timing(setup: &Setup, table: &ConstraintTable, row: usize, column: usize) -> Result<Timing> {
+    let clock_ramp = setup.ramp(table.clock_slews[row], true)?;
+    let data_ramp = setup.ramp(table.data_slews[column], table.data_rising)?;
+    Ok(Timing {
+        check: table.check,
+        clock_ramp,
+        clock_before: setup.input_share(true) * clock_ramp,
+        data_ramp,
+        data_before: setup.input_share(table.data_rising) * data_ramp,
+    })
+}
+
+// Prefix of a table's point ids in a deck of several tables.
+pub fn table_prefix(index: usize, count: usize) -> String {
+    if count == 1 { String::new() } else { format!("t{index} ") }
+}
+
+pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &ConstraintArc, tables: &[ConstraintTable]) -> Result<String> {
     let vdd = setup.vdd();
-    let levels = levels(cell, arc, table.check, table.data_rising)?;
     let output = deck::node(&arc.output);
     let mut sources = side_sources(&arc.side, vdd);
     sources.push(format!("vclock {} 0 pwl(0 0 1e-9 0)", deck::node(&arc.related_pin)));
     sources.push(format!("vdata {} 0 pwl(0 0 1e-9 0)", deck::node(&arc.pin)));
-    let max_clock_ramp = table
-        .clock_slews
-        .iter()
-        .map(|slew| setup.ramp(*slew, true))
-        .collect::<Result<Vec<_>>>()?
-        .into_iter()
-        .fold(0.0, f64::max);
-    let clock_share = setup.input_share(true);
-    let tail = match table.check {
-        Check::Setup => SETUP_TAIL,
-        Check::Hold => HOLD_TAIL,
-    };
-    let tstop = CLOCK_50 + (1.0 - clock_share) * max_clock_ramp + tail;
-    let data_share = setup.input_share(table.data_rising);
-    let (preset, mid, last) = (level(levels.preset, vdd), level(levels.mid, vdd), level(levels.last, vdd));
-    let head = pwl(&[(0.0, preset), (PRESET_EDGE, preset), (PRESET_EDGE + FAST, mid)])?;
-    let vmid = setup.output_mid(levels.output_rising);
-    let (compare, vsettle) = if levels.output_rising { ("gt", 0.9 * vdd) } else { ("lt", 0.1 * vdd) };
-    let mut blocks = Vec::new();
-    for (row, clock_slew) in table.clock_slews.iter().enumerate() {
-        let clock_ramp = setup.ramp(*clock_slew, true)?;
-        let clock_start = CLOCK_50 - clock_share * clock_ramp;
-        let mut clock = preset_clock(vdd);
-        clock.extend([(clock_start, 0.0), (clock_start + clock_ramp, vdd)]);
-        let clock = pwl(&clock)?;
-        for (column, data_slew) in table.data_slews.iter().enumerate() {
-            let data_ramp = setup.ramp(*data_slew, table.data_rising)?;
-            let id = format!("{row}_{column}");
-            let relaxed = if column == 0 {
-                let relaxed_pwl = match table.check {
-                    Check::Setup => {
-                        let end = CLOCK_50 - RELAXED_LEAD;
-                        pwl(&[(0.0, preset), (end - data_ramp, preset), (end, last)])?
+    let preset_pulse = pwl(&preset_clock(vdd))?;
+    // vectors the points carry over, made in the const plot so that destroy all keeps them
+    let mut blocks = vec!["let prev = 0\nlet prev2 = 0\nlet relaxed_v = 0".to_string()];
+    for (index, table) in tables.iter().enumerate() {
+        let prefix = table_prefix(index, tables.len());
+        let levels = levels(cell, arc, table.check, table.data_rising)?;
+        let (preset, mid, last) = (level(levels.preset, vdd), level(levels.mid, vdd), level(levels.last, vdd));
+        let head = pwl(&[(0.0, preset), (MID_EDGE, preset), (MID_EDGE + FAST, mid)])?;
+        let vmid = setup.output_mid(levels.output_rising);
+        let (compare, vsettle) = if levels.output_rising { ("gt", 0.9 * vdd) } else { ("lt", 0.1 * vdd) };
+        for row in 0..table.clock_slews.len() {
+            for column in 0..table.data_slews.len() {
+                let timing = timing(setup, table, row, column)?;
+                let id = format!("{prefix}{row}_{column}");
+                let relaxed = if column == 0 {
+                    let window = timing.relaxed();
+                    let clock_start = window.clock_50 - timing.clock_before;
+                    let mut clock = preset_clock(vdd);
+                    clock.extend([(clock_start, 0.0), (clock_start + timing.clock_ramp, vdd)]);
+                    let relaxed_pwl = match table.check {
+                        Check::Setup => {
+                            let end = window.clock_50 - RELAXED_LEAD;
+                            pwl(&[(0.0, preset), (end - timing.data_ramp, preset), (end, last)])?
+                        }
+                        Check::Hold => head.clone(),
+                    };
+                    let mut values = Values::new();
+                    values
+                        .set("clock_pwl", pwl(&clock)?)
+                        .set("relaxed_pwl", relaxed_pwl)
+                        .num("tstep", setup.tstep)
+                        .num("tstop", window.tstop)
+                        .set("output", output.clone())
+                        .num("vmid", vmid)
+                        .set("out_edge", if levels.output_rising { "rise" } else { "fall" })
+                        .num("clock_start", clock_start)
+                        .num("clock_50", window.clock_50)
+                        .set("id", id.clone());
+                    deck::render(deck::CONSTRAINT_RELAXED, &values)?
+                } else {
+                    String::new()
+                };
+                let (predict, pass_end, fail_end, halvings) = match column {
+                    0 => {
+                        let bracket = table.check.first_bracket();
+                        ("* first point of the row".to_string(), spice_number(bracket.pass), spice_number(bracket.fail), bracket.halvings)
                     }
-                    Check::Hold => head.clone(),
+                    1 => ("let pred = prev".to_string(), warm_end(1.0), warm_end(-1.0), WARM_HALVINGS),
+                    _ => {
+                        let k = bisect::extrapolation(&table.data_slews, column)?;
+                        (format!("let pred = prev + {} * (prev - prev2)", spice_number(k)), warm_end(1.0), warm_end(-1.0), WARM_HALVINGS)
+                    }
                 };
                 let mut values = Values::new();
                 values
-                    .set("relaxed_pwl", relaxed_pwl)
+                    .set("id", id)
+                    .num("data_ramp", timing.data_ramp)
+                    .num("ramp_before", timing.data_before)
+                    .num("clock_before", timing.clock_before)
+                    .num("clock_ramp", timing.clock_ramp)
+                    .set("relaxed", relaxed)
+                    .set("predict", predict)
+                    .set("pass_end", pass_end)
+                    .set("fail_end", fail_end)
+                    .set("halvings", halvings.to_string())
+                    .num("offset_limit", OFFSET_LIMIT)
+                    .num("direction", table.check.direction())
+                    .num("clock_floor", table.check.clock_floor(timing.clock_before))
+                    .num("data_floor", DATA_FLOOR)
+                    .num("push_out", PUSH_OUT)
+                    .num("settle", SETTLE)
+                    .set("preset_clock", preset_pulse.clone())
+                    .num("vdd", vdd)
+                    .set("data_head", head.clone())
+                    .num("data_mid", mid)
+                    .num("data_final", last)
                     .num("tstep", setup.tstep)
-                    .num("tstop", tstop)
                     .set("output", output.clone())
+                    .set("compare", compare)
                     .num("vmid", vmid)
-                    .set("out_edge", if levels.output_rising { "rise" } else { "fall" })
-                    .num("clock_start", clock_start)
-                    .set("id", id.clone())
-                    .num("push_out", PUSH_OUT);
-                deck::render(deck::CONSTRAINT_RELAXED, &values)?
-            } else {
-                String::new()
-            };
-            let (pass_end, fail_end, halvings) = if column == 0 {
-                let bracket = table.check.first_bracket();
-                (spice_number(bracket.pass), spice_number(bracket.fail), bracket.halvings)
-            } else {
-                (
-                    format!("prev + {}", spice_number(WARM_HALF_WIDTH)),
-                    format!("prev - {}", spice_number(WARM_HALF_WIDTH)),
-                    WARM_HALVINGS,
-                )
-            };
-            let mut values = Values::new();
-            values
-                .set("id", id)
-                .set("clock_pwl", clock.clone())
-                .num("clock_50", CLOCK_50)
-                .num("data_ramp", data_ramp)
-                .num("ramp_before", data_share * data_ramp)
-                .set("relaxed", relaxed)
-                .set("pass_end", pass_end)
-                .set("fail_end", fail_end)
-                .set("halvings", halvings.to_string())
-                .num("direction", table.check.direction())
-                .num("window_start", WINDOW_START)
-                .num("window_end", tstop - WINDOW_END_MARGIN)
-                .set("data_head", head.clone())
-                .num("data_mid", mid)
-                .num("data_final", last)
-                .num("tstep", setup.tstep)
-                .num("tstop", tstop)
-                .set("output", output.clone())
-                .num("settle_at", tstop - 1e-12)
-                .num("tstop_reached", tstop * (1.0 - 1e-9))
-                .set("compare", compare)
-                .num("vmid", vmid)
-                .num("vsettle", vsettle)
-                .set("max_widenings", MAX_WIDENINGS.to_string())
-                .num("widen_factor", WIDEN_FACTOR)
-                .set("halvings_per_widening", HALVINGS_PER_WIDENING.to_string());
-            blocks.push(deck::render(deck::CONSTRAINT_POINT, &values)?);
+                    .num("vsettle", vsettle)
+                    .set("max_widenings", MAX_WIDENINGS.to_string())
+                    .num("widen_factor", WIDEN_FACTOR)
+                    .set("halvings_per_widening", HALVINGS_PER_WIDENING.to_string());
+                blocks.push(deck::render(deck::CONSTRAINT_POINT, &values)?);
+            }
         }
     }
-    let text = header(setup, cell, cell_deck, "constraint", &sources.join("\n"), &format!("v({output})"), LOAD, &blocks.join("\n"))?;
-    Ok((text, tstop))
+    header(setup, cell, cell_deck, "constraint", &sources.join("\n"), &format!("v({output})"), LOAD, &blocks.join("\n"))
 }
 
-const FIGURES: [&str; 8] = ["tlast", "relaxed", "x", "pass", "ok", "state", "p", "f"];
+fn warm_end(sign: f64) -> String {
+    format!("pred {} {}", if sign > 0.0 { "+" } else { "-" }, spice_number(WARM_HALF_WIDTH))
+}
 
-// Read a table deck's log and replay every point's search.
-pub fn parse(log: &str, table: &ConstraintTable, tstop: f64) -> Result<(Vec<Vec<Result<f64>>>, u64)> {
+const FIGURES: [&str; 9] = ["tlast", "relaxed", "x", "pass", "ok", "tstop", "state", "p", "f"];
+
+// Read a deck's log and replay every point's search, table by table.
+pub fn parse_tables(log: &str, setup: &Setup, tables: &[ConstraintTable]) -> Result<(Vec<Vec<Vec<Result<f64>>>>, u64)> {
     let records = ngspice::parse(log, &FIGURES)?;
     let mut points: BTreeMap<String, Vec<&Record>> = BTreeMap::new();
     let mut transients = 0u64;
@@ -237,50 +314,77 @@ pub fn parse(log: &str, table: &ConstraintTable, tstop: f64) -> Result<(Vec<Vec<
             transients += 1;
         }
     }
+    let mut out = Vec::new();
+    for (index, table) in tables.iter().enumerate() {
+        out.push(table_values(&points, setup, table, &table_prefix(index, tables.len())));
+    }
+    Ok((out, transients))
+}
+
+// A deck of one table.
+pub fn parse(log: &str, setup: &Setup, table: &ConstraintTable) -> Result<(Vec<Vec<Result<f64>>>, u64)> {
+    let (mut values, transients) = parse_tables(log, setup, std::slice::from_ref(table))?;
+    Ok((values.remove(0), transients))
+}
+
+fn table_values(points: &BTreeMap<String, Vec<&Record>>, setup: &Setup, table: &ConstraintTable, prefix: &str) -> Vec<Vec<Result<f64>>> {
     let mut values = Vec::new();
-    let mut previous: Option<f64> = None;
     for row in 0..table.clock_slews.len() {
-        let mut row_values = Vec::new();
+        let mut row_values: Vec<Result<f64>> = Vec::new();
+        let mut relaxed = None;
         for column in 0..table.data_slews.len() {
-            let id = format!("{row}_{column}");
+            let id = format!("{prefix}{row}_{column}");
             let records = points.get(&id).map(Vec::as_slice).unwrap_or(&[]);
-            let bracket = if column == 0 {
-                table.check.first_bracket()
-            } else {
-                match previous {
-                    Some(value) => Bracket { pass: value + WARM_HALF_WIDTH, fail: value - WARM_HALF_WIDTH, halvings: WARM_HALVINGS },
-                    None => {
-                        row_values.push(Err(anyhow::anyhow!("point {id}: its neighbour failed, so its bracket is unknown")));
-                        continue;
-                    }
-                }
-            };
-            let value = point(records, bracket, tstop).with_context(|| format!("point {id}"));
-            previous = value.as_ref().ok().copied();
+            let value = (|| -> Result<f64> {
+                let timing = timing(setup, table, row, column)?;
+                let bracket = if column == 0 {
+                    table.check.first_bracket()
+                } else {
+                    let before: Vec<f64> = row_values
+                        .iter()
+                        .map(|value| value.as_ref().ok().copied())
+                        .collect::<Option<Vec<f64>>>()
+                        .ok_or_else(|| anyhow::anyhow!("a point before it in the row failed, so its bracket is unknown"))?;
+                    bisect::warm(bisect::predict(&table.data_slews, &before, column)?)?
+                };
+                let (value, row_relaxed) = point(records, bracket, &timing, relaxed)?;
+                relaxed = Some(row_relaxed);
+                Ok(value)
+            })()
+            .with_context(|| format!("point {id}"));
             row_values.push(value);
         }
         values.push(row_values);
     }
-    Ok((values, transients))
+    values
 }
 
-fn point(records: &[&Record], bracket: Bracket, tstop: f64) -> Result<f64> {
+// One point's records: its relaxed run when it opens a row, its trials and
+// its result. Returns the value and the relaxed clock-to-output of the row.
+fn point(records: &[&Record], bracket: Bracket, timing: &Timing, row_relaxed: Option<f64>) -> Result<(f64, f64)> {
     if records.first().map(|record| record.kind.as_str()) != Some("point") {
         bail!("not printed");
     }
+    let mut relaxed = row_relaxed;
     let mut trials = Vec::new();
+    let mut stops = Vec::new();
     let mut result = None;
     for record in &records[1..] {
         match record.kind.as_str() {
             "relaxed" => {
+                if row_relaxed.is_some() || relaxed.is_some() {
+                    bail!("a relaxed run where the row has one already");
+                }
+                let window = timing.relaxed();
                 let tlast = record.figure("tlast")?;
-                if tlast < tstop * (1.0 - 1e-9) {
-                    bail!("relaxed run ended at {tlast:e} before {tstop:e}");
+                if tlast < window.tstop * (1.0 - 1e-9) {
+                    bail!("relaxed run ended at {tlast:e} before {:e}", window.tstop);
                 }
-                let relaxed = record.figure("relaxed")?;
-                if !(relaxed > 0.0) {
-                    bail!("relaxed clock-to-output {relaxed:e} is not positive");
+                let value = record.figure("relaxed")?;
+                if !(value > 0.0) {
+                    bail!("relaxed clock-to-output {value:e} is not positive");
                 }
+                relaxed = Some(value);
             }
             "trial" => {
                 let ok = flag(record.figure("ok")?)?;
@@ -288,26 +392,39 @@ fn point(records: &[&Record], bracket: Bracket, tstop: f64) -> Result<f64> {
                     bail!("trial at {:e} did not reach its stop time", record.figure("x")?);
                 }
                 trials.push(Trial { offset: record.figure("x")?, pass: flag(record.figure("pass")?)? });
+                stops.push(record.figure("tstop")?);
             }
             "result" => result = Some(record),
             other => bail!("unexpected {other} record"),
         }
     }
+    let Some(relaxed) = relaxed else { bail!("the row has no relaxed run") };
     let Some(result) = result else { bail!("no result printed") };
     let state = result.figure("state")?;
     match state as i64 {
         1 => {}
         2 => bail!("a transient ended early"),
-        3 => bail!("the search left the stimulus window"),
+        3 => bail!("the search left the offset limit of {OFFSET_LIMIT:e}"),
         4 => bail!("no bracket after {MAX_WIDENINGS} widenings"),
         _ => bail!("unknown search state {state}"),
     }
-    let value = bisect::replay(bracket, &trials)?;
+    let mut window = None;
+    let value = bisect::replay_checked(bracket, &trials, |number, search: &Search| {
+        if search.starts_bracket() {
+            let (pass, fail) = search.ends();
+            window = Some(timing.window(pass, fail, relaxed)?);
+        }
+        let expected = window.ok_or_else(|| anyhow::anyhow!("trial {} before any bracket", number + 1))?.tstop;
+        if (stops[number] - expected).abs() > 1e-15 + 1e-9 * expected {
+            bail!("trial {} stopped at {:e} where its bracket asks for {expected:e}", number + 1, stops[number]);
+        }
+        Ok(())
+    })?;
     let printed = result.figure("p")?;
     if (printed - value).abs() > 1e-15 + 1e-9 * value.abs() {
         bail!("deck result {printed:e} differs from the replayed {value:e}");
     }
-    Ok(value)
+    Ok((value, relaxed))
 }
 
 fn flag(value: f64) -> Result<bool> {
@@ -320,32 +437,38 @@ fn flag(value: f64) -> Result<bool> {
     }
 }
 
-pub fn run(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &ConstraintArc, table: &ConstraintTable, name: &str) -> Result<(Result<Table>, Counts)> {
-    let (text, tstop) = render(setup, cell, cell_deck, arc, table)?;
+// Run the tables of one arc and check in one deck. Each table comes back
+// whole or with the failures of its points.
+pub fn run(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &ConstraintArc, tables: &[ConstraintTable], name: &str) -> Result<(Vec<Result<Table>>, Counts)> {
+    let text = render(setup, cell, cell_deck, arc, tables)?;
     let folder = ngspice::worker_folder(&setup.runs);
     let session = ngspice::run(&folder, name, &text, 0)?;
-    let (values, transients) = parse(&session.log, table, tstop).with_context(|| format!("deck {} in {}", name, folder.display()))?;
+    let (values, transients) = parse_tables(&session.log, setup, tables).with_context(|| format!("deck {} in {}", name, folder.display()))?;
     let mut counts = session.counts;
     counts.transients = transients;
-    let mut rows = Vec::new();
-    let mut failures = Vec::new();
-    for row in values {
-        let mut out = Vec::new();
-        for value in row {
-            match value {
-                Ok(value) => out.push(value),
-                Err(error) => {
-                    failures.push(format!("{error:#}"));
-                    out.push(f64::NAN);
+    let mut out = Vec::new();
+    for (table, values) in tables.iter().zip(values) {
+        let mut rows = Vec::new();
+        let mut failures = Vec::new();
+        for row in values {
+            let mut row_out = Vec::new();
+            for value in row {
+                match value {
+                    Ok(value) => row_out.push(value),
+                    Err(error) => {
+                        failures.push(format!("{error:#}"));
+                        row_out.push(f64::NAN);
+                    }
                 }
             }
+            rows.push(row_out);
         }
-        rows.push(out);
+        if !failures.is_empty() {
+            out.push(Err(anyhow::anyhow!("{}", failures.join("; "))));
+            continue;
+        }
+        let result = Table { index_1: table.clock_slews.clone(), index_2: table.data_slews.clone(), values: rows };
+        out.push(result.check().map(|_| result));
     }
-    if !failures.is_empty() {
-        return Ok((Err(anyhow::anyhow!("{}", failures.join("; "))), counts));
-    }
-    let table = Table { index_1: table.clock_slews.clone(), index_2: table.data_slews.clone(), values: rows };
-    table.check()?;
-    Ok((Ok(table), counts))
+    Ok((out, counts))
 }
