@@ -706,3 +706,131 @@ fn extrapolation_on_uneven_axis_in_both_directions() {
         }
     }
 }
+
+// ---------------------------------------------------------------------------
+// Decks of two tables
+// ---------------------------------------------------------------------------
+
+type TableValues = Vec<Values>;
+
+// a table's log with its ids behind a prefix
+fn prefixed(log: &Log, prefix: &str) -> Log {
+    let blocks = log.blocks.iter().map(|block| Block { id: format!("{prefix}{}", block.id), ..block.clone() }).collect();
+    Log { blocks, points: Vec::new() }
+}
+
+// one deck's log of the tables in order
+fn joined(logs: &[&Log]) -> Log {
+    let blocks = logs.iter().flat_map(|log| log.blocks.iter().cloned()).collect();
+    Log { blocks, points: Vec::new() }
+}
+
+fn parse_tables(log: &Log, setup: &Setup, tables: &[ConstraintTable]) -> (TableValues, u64) {
+    constraint::parse_tables(&log.text(), setup, tables).unwrap()
+}
+
+fn assert_table_failure(values: &Values, prefix: &str, row: usize, column: usize, words: &str) {
+    let message = failure(values, row, column);
+    assert!(message.contains(&format!("point {prefix}{row}_{column}")), "{message}");
+    assert!(message.contains(words), "point {prefix}{row}_{column}: {message}");
+}
+
+fn same_values(found: &Values, alone: &Values) {
+    for (row, (found_row, alone_row)) in found.iter().zip(alone).enumerate() {
+        for (column, (found, alone)) in found_row.iter().zip(alone_row).enumerate() {
+            assert_eq!(found.as_ref().ok(), alone.as_ref().ok(), "point {row}_{column}");
+        }
+    }
+}
+
+fn rise_and_fall() -> (Vec<ConstraintTable>, Vec<Vec<f64>>, Vec<Vec<f64>>) {
+    let tables = vec![two_row_table(Check::Setup, true), two_row_table(Check::Setup, false)];
+    let rise = vec![
+        picoseconds(&[100.0, 103.0, 108.0, 115.0]),
+        picoseconds(&[150.0, 152.0, 156.0, 162.0]),
+    ];
+    let fall = vec![
+        picoseconds(&[60.0, 50.0, 42.0, 30.0]),
+        picoseconds(&[90.0, 84.0, 75.0, 66.0]),
+    ];
+    (tables, rise, fall)
+}
+
+#[test]
+fn two_table_log_gives_both_tables() {
+    let setup = setup();
+    let (tables, rise, fall) = rise_and_fall();
+    let first = play(&setup, &tables[0], &rise);
+    let second = play(&setup, &tables[1], &fall);
+    let deck = joined(&[&prefixed(&first, "t0 "), &prefixed(&second, "t1 ")]);
+    let (values, _) = parse_tables(&deck, &setup, &tables);
+
+    assert_eq!(values.len(), 2);
+    assert_converged(&values[0], &first, &rise);
+    assert_converged(&values[1], &second, &fall);
+    same_values(&values[0], &parse(&first, &setup, &tables[0]).0);
+    same_values(&values[1], &parse(&second, &setup, &tables[1]).0);
+}
+
+#[test]
+fn failing_point_in_second_table_keeps_first() {
+    let setup = setup();
+    let tables = vec![two_row_table(Check::Hold, true), two_row_table(Check::Hold, false)];
+    let rise = vec![
+        picoseconds(&[-40.0, -38.0, -33.0, -25.0]),
+        picoseconds(&[-30.0, -27.0, -21.0, -12.0]),
+    ];
+    let first_row = picoseconds(&[10.0, 2.0, -8.0, -20.0]);
+    let probe = play(&setup, &tables[1], &[first_row.clone(), picoseconds(&[-30.0, -28.0, -20.0, -10.0])]);
+    let (_, fail_end) = widened(probe.points[1][0].pass_end, MAX_WIDENINGS);
+    let fall = vec![first_row, vec![-30.0 * PICO, fail_end - MARGIN, -20.0 * PICO, -10.0 * PICO]];
+
+    let first = play(&setup, &tables[0], &rise);
+    let second = play(&setup, &tables[1], &fall);
+    assert_eq!(second.points[1][1].state, 4);
+    let deck = joined(&[&prefixed(&first, "t0 "), &prefixed(&second, "t1 ")]);
+    let (values, _) = parse_tables(&deck, &setup, &tables);
+
+    assert_converged(&values[0], &first, &rise);
+    same_values(&values[0], &parse(&first, &setup, &tables[0]).0);
+    assert_converged(&values[1], &second, &fall[..1]);
+    assert!(values[1][1][0].is_ok());
+    assert_table_failure(&values[1], "t1 ", 1, 1, "no bracket after 3 widenings");
+    assert_table_failure(&values[1], "t1 ", 1, 2, "bracket is unknown");
+    assert_table_failure(&values[1], "t1 ", 1, 3, "bracket is unknown");
+}
+
+#[test]
+fn unprefixed_second_table_not_printed() {
+    let setup = setup();
+    let (tables, rise, fall) = rise_and_fall();
+    let first = play(&setup, &tables[0], &rise);
+    let second = play(&setup, &tables[1], &fall);
+    let deck = joined(&[&prefixed(&first, "t0 "), &second]);
+    let (values, _) = parse_tables(&deck, &setup, &tables);
+
+    assert_converged(&values[0], &first, &rise);
+    for row in 0..2 {
+        assert_table_failure(&values[1], "t1 ", row, 0, "not printed");
+        for column in 1..4 {
+            assert_table_failure(&values[1], "t1 ", row, column, "bracket is unknown");
+        }
+    }
+}
+
+#[test]
+fn transients_counted_over_both_tables() {
+    let setup = setup();
+    let (tables, rise, fall) = rise_and_fall();
+    let first = play(&setup, &tables[0], &rise);
+    let second = play(&setup, &tables[1], &fall);
+    let deck = joined(&[&prefixed(&first, "t0 "), &prefixed(&second, "t1 ")]);
+    let (_, transients) = parse_tables(&deck, &setup, &tables);
+
+    // every prediction inside its warm bracket: a relaxed run, the first
+    // bracket and three warm brackets in each of four rows
+    let row = 1 + 2 + FIRST_SETUP.halvings as u64 + 3 * (2 + WARM_HALVINGS as u64);
+    assert_eq!(transients, 4 * row);
+    assert_eq!(transients, trial_count(&first) + trial_count(&second));
+    assert_eq!(transients, trial_count(&deck));
+}

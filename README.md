@@ -33,6 +33,8 @@ The steps can be run alone once built:
 | `paceline measure` | build/kit/, cells/*.toml | build/results/LIBRARY/CORNER/CELL.json, build/runs/wN/ |
 | `paceline liberty` | build/results/, header | build/lib/CORNER/paceline_hd__CORNER.lib |
 | `paceline flow` | | all three in turn |
+| `paceline bench` | kit, cells/sdfxtp_1.toml | build/bench/: the sdfxtp_1 D setup table and the CLK to Q first pass alone, with transients a point, CPU seconds a point and transients a model load |
+| `paceline compare OLD NEW` | two Liberty files that paceline wrote | the worst difference of each table kind |
 
 ## 2. Sign-off
 
