@@ -10,8 +10,9 @@ transients, and R1 to R6 from the second review of the plan. Each row gives the 
 the test or run that covers it. A part that is not built yet says so and stands
 on signoff/pending.
 
-The runs named here are the CI run of commit 47d44b9 and the runs of the
-constraint economy change, both described in reports/budget.md.
+The runs named here are the CI run of commit 47d44b9, whose counts the plan
+quotes in its section 10, and the benchmark and CI runs of the constraint
+economy change, which reports/budget.md describes.
 
 .. list-table::
    :header-rows: 1
@@ -155,9 +156,9 @@ constraint economy change, both described in reports/budget.md.
      - serious
      - Setup data and clock edges start no sooner than 1.25 and 1.3 ns, and
        the hold tables keep a lead of 3 ns (doc/method.rst, section 4).
-     - Flow run of the constraint economy change: every setup and hold entry
-       of the committed sample within 0.25 ps of the CI run of 47d44b9
-       (reports/budget.md, section 3).
+     - CI run of 5a37e39: every setup and hold entry of the committed
+       sample within 0.25 ps of the sample of 47d44b9 (reports/budget.md,
+       section 3).
    * - D18
      - ngspice abandons the last step of a transient when rounding leaves
        less than 1e-20 s of it ("Timestep too small", then "tran
