@@ -2,13 +2,14 @@
 // warm_bracket.rs  warm brackets replayed from synthetic constraint logs
 // ---------------------------------------------------------------------------
 
+mod common;
+
 use anyhow::Result;
 
-use paceline::kit::{Corner, Header, OperatingConditions};
 use paceline::measure::bisect::{Bracket, MAX_WIDENINGS, Search, WARM_HALF_WIDTH, WARM_HALVINGS, WIDEN_FACTOR};
 use paceline::measure::constraint::{self, Check, ConstraintTable, FIRST_HOLD, FIRST_SETUP, OFFSET_LIMIT};
 use paceline::measure::grid::geometric;
-use paceline::measure::{OPTIONS, Setup, TSTEP};
+use paceline::measure::Setup;
 
 const PICO: f64       = 1e-12;
 const RELAXED: f64    = 0.2e-9;
@@ -20,54 +21,8 @@ const MARGIN: f64     = 3e-12;
 // Setup and tables
 // ---------------------------------------------------------------------------
 
-fn header() -> Header {
-    Header {
-        library:                       "paceline_case".to_string(),
-        time_unit:                     "1ns".to_string(),
-        voltage_unit:                  "1V".to_string(),
-        current_unit:                  "1mA".to_string(),
-        pulling_resistance_unit:       "1kohm".to_string(),
-        leakage_power_unit:            "1nW".to_string(),
-        capacitive_load_unit:          (1.0, "pf".to_string()),
-        input_threshold_pct_rise:      50.0,
-        input_threshold_pct_fall:      50.0,
-        output_threshold_pct_rise:     50.0,
-        output_threshold_pct_fall:     50.0,
-        slew_lower_threshold_pct_rise: 20.0,
-        slew_lower_threshold_pct_fall: 20.0,
-        slew_upper_threshold_pct_rise: 80.0,
-        slew_upper_threshold_pct_fall: 80.0,
-        slew_derate_from_library:      1.0,
-        nom_process:                   1.0,
-        nom_voltage:                   1.8,
-        nom_temperature:               25.0,
-        default_max_transition:        1.5,
-        operating_conditions: OperatingConditions {
-            name:        "tt_025C_1v80".to_string(),
-            process:     1.0,
-            voltage:     1.8,
-            temperature: 25.0,
-            tree_type:   "balanced_tree".to_string(),
-        },
-        voltage_map: vec![
-            ("VPWR".to_string(), 1.8),
-            ("VGND".to_string(), 0.0),
-            ("VPB".to_string(), 1.8),
-            ("VNB".to_string(), 0.0),
-        ],
-    }
-}
-
-// No deck is run, so the models path and the runs folder are never opened.
 fn setup() -> Setup {
-    Setup {
-        models:  "models/sky130.lib.spice".into(),
-        header:  header(),
-        corner:  Corner::parse("tt_025C_1v80").unwrap(),
-        runs:    std::env::temp_dir().join(format!("paceline-warm-{}", std::process::id())),
-        options: OPTIONS.to_string(),
-        tstep:   TSTEP,
-    }
+    common::setup("warm")
 }
 
 fn data_slews() -> Vec<f64> {
