@@ -20,9 +20,9 @@ use crate::results::{Counts, Table};
 pub const DATA_FLOOR: f64 = 1.25e-9;
 pub const SETUP_CLOCK_FLOOR: f64 = 1.3e-9;
 // A hold table's data moves to its mid level at MID_EDGE and the clock
-// crosses its threshold no sooner than HOLD_CLOCK_50. The hold of D kept
-// moving by 0.2 ps a nanosecond of that lead out to 3 ns, because nodes of the
-// scan multiplexer settle slowly after D changes, so the lead stays at 3 ns.
+// crosses its threshold no sooner than HOLD_CLOCK_50. The hold of D still
+// moved by 0.2 ps a nanosecond of that lead at 3 ns, because a node of the
+// scan multiplexer settles slowly after D changes, so the lead stays at 3 ns.
 pub const MID_EDGE: f64 = 1.0e-9;
 pub const HOLD_CLOCK_50: f64 = 4.0e-9;
 // quiet time after the later of the checked output time and the end of the
