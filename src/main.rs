@@ -117,6 +117,9 @@ fn bench(root: &std::path::Path, workers: usize) -> Result<()> {
     if !report.failures.is_empty() {
         bail!("bench: {} failures: {}", report.failures.len(), report.failures.join("; "));
     }
+    if let Some(line) = report.lines.iter().find(|line| line.points == 0 || line.counts.model_loads == 0 || line.counts.transients == 0) {
+        bail!("bench: {} counted no point, model load or transient", line.work);
+    }
     Ok(())
 }
 

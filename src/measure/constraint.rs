@@ -126,13 +126,6 @@ pub struct ConstraintTable {
     pub data_slews: Vec<f64>,
 }
 
-#[derive(Clone, Debug, PartialEq)]
-pub struct PointLog {
-    pub state: i64,
-    pub trials: Vec<Trial>,
-    pub pass_end: f64,
-}
-
 // Where the clock edge and the stop time of a bracket's trials lie. The deck
 // works them out the same way; the replay checks every trial's stop time.
 #[derive(Clone, Copy, Debug, PartialEq)]
