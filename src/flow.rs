@@ -380,7 +380,7 @@ fn measure_all(setup: &Setup, work: &mut [CellWork]) -> Result<Ledger> {
         if jobs.is_empty() {
             break;
         }
-            let outcomes = run_jobs(setup, work, jobs, &format!("centres {round}"));
+        let outcomes = run_jobs(setup, work, jobs, &format!("centres {round}"));
         book(&mut ledger, &format!("centres {round}"), &outcomes);
         absorb(work, outcomes, Pass::Centres)?;
         let mut jobs = Vec::new();
@@ -764,7 +764,7 @@ pub fn bench_step(root: &Path, kit: &Kit, workers: usize) -> Result<BenchReport>
     let outcomes = pool.install(|| run_jobs(&setup, &work, jobs, "bench"));
     let mut ledger = Ledger::new();
     book(&mut ledger, "bench", &outcomes);
-    let constraint_points = (2 * CONSTRAINT_SLEWS.2 * CONSTRAINT_SLEWS.2) as u64;
+    let constraint_points = (EDGES.len() * CONSTRAINT_SLEWS.2 * CONSTRAINT_SLEWS.2) as u64;
     absorb(&mut work, outcomes, Pass::First)?;
 
     let cell = work.remove(0);
