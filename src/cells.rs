@@ -52,7 +52,9 @@ pub struct DelayArc {
     pub sdf_cond: Option<String>,
 }
 
-// Setup and hold of one pin against the clock, under one side state.
+// Setup and hold of one pin against the clock. A condition that leaves a
+// side input free lists every state it allows in `sides`; each is measured
+// and the larger value is written.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct ConstraintArc {
@@ -62,6 +64,8 @@ pub struct ConstraintArc {
     pub output: String,
     #[serde(default)]
     pub side: BTreeMap<String, bool>,
+    #[serde(default)]
+    pub sides: Vec<BTreeMap<String, bool>>,
     #[serde(default)]
     pub when: Option<String>,
     #[serde(default)]
@@ -84,6 +88,19 @@ pub struct CellSpec {
     pub delays: Vec<DelayArc>,
     #[serde(default, rename = "constraint")]
     pub constraints: Vec<ConstraintArc>,
+}
+
+impl ConstraintArc {
+    pub fn side_states(&self) -> Vec<BTreeMap<String, bool>> {
+        if self.sides.is_empty() { vec![self.side.clone()] } else { self.sides.clone() }
+    }
+
+    // The arc under one of its side states.
+    pub fn variant(&self, index: usize) -> Result<ConstraintArc> {
+        let states = self.side_states();
+        let side = states.get(index).ok_or_else(|| anyhow::anyhow!("{} has no side state {index}", self.pin))?;
+        Ok(ConstraintArc { side: side.clone(), sides: Vec::new(), ..self.clone() })
+    }
 }
 
 impl CellSpec {
@@ -136,7 +153,24 @@ impl CellSpec {
             }
         }
         for arc in &self.constraints {
-            for pin in [&arc.related_pin, &arc.pin, &arc.output].into_iter().chain(arc.side.keys()) {
+            if !arc.sides.is_empty() && !arc.side.is_empty() {
+                bail!("constraint on {} gives both side and sides", arc.pin);
+            }
+            let states = arc.side_states();
+            for (index, state) in states.iter().enumerate() {
+                if states[..index].contains(state) {
+                    bail!("constraint on {} lists side state {state:?} twice", arc.pin);
+                }
+                if state.contains_key(&arc.pin) {
+                    bail!("constraint on {} holds its own pin in a side state", arc.pin);
+                }
+                if let Some(when) = &arc.when {
+                    if !evaluate(when, state).with_context(|| format!("when {when} of {}", arc.pin))? {
+                        bail!("side state {state:?} of {} is outside its when {when}", arc.pin);
+                    }
+                }
+            }
+            for pin in [&arc.related_pin, &arc.pin, &arc.output].into_iter().chain(states.iter().flat_map(|state| state.keys())) {
                 if !self.is_pin(pin) {
                     bail!("constraint arc names unknown pin {pin}");
                 }

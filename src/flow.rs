@@ -5,7 +5,7 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use anyhow::{Context, Result, bail};
+use anyhow::{Context, Result, bail, ensure};
 use indicatif::{ProgressBar, ProgressStyle};
 use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
@@ -17,7 +17,7 @@ use crate::measure::delay::{self, DelayFigures, DelayPoint};
 use crate::measure::grid::{self, ARC_BOUND, Centre};
 use crate::measure::{CellDeck, OPTIONS, Setup, TSTEP, capacitance};
 use crate::ngspice;
-use crate::results::{ArcResult, Between, CellResult, Counts, Table};
+use crate::results::{ArcKey, ArcResult, Between, CellResult, Counts, Table};
 
 // ---------------------------------------------------------------------------
 // Sample
@@ -141,8 +141,8 @@ pub fn load_cell(paths: &Paths, library: &str, short: &str) -> Result<(CellSpec,
 
 enum Job {
     Delay { cell: usize, arc: usize, points: Vec<(f64, f64)> },
-    // both data edges of one pin and check in one deck
-    Constraint { cell: usize, arc: usize, check: Check },
+    // tables of one pin, condition, side state and check in one deck
+    Constraint { cell: usize, arc: usize, side: usize, check: Check, tables: Vec<ConstraintTable> },
     Capacitance { cell: usize },
 }
 
@@ -167,6 +167,14 @@ struct CellWork {
     pins: Vec<crate::results::PinResult>,
     notes: Vec<String>,
     between: Vec<Between>,
+    // measured constraint values of each (arc, side state, check, data
+    // rising) by (clock slew, data slew) bits
+    constraints: BTreeMap<(usize, usize, Check, bool), BTreeMap<(u64, u64), f64>>,
+    // indices shared by a family: the constraint tables of one pin and check
+    families: BTreeMap<(String, Check), (Vec<f64>, Vec<f64>)>,
+    constraint_first_points: u64,
+    constraint_first_transients: u64,
+    constraint_refine_transients: u64,
 }
 
 fn key(slew: f64, load: f64) -> (u64, u64) {
@@ -231,16 +239,12 @@ fn run_job(setup: &Setup, work: &[CellWork], job: &Job, name: &str) -> (Outcome,
                 Err(error) => (Outcome::Delay(Err(error)), Counts::default()),
             }
         }
-        Job::Constraint { cell, arc, check } => {
+        Job::Constraint { cell, arc, side, tables, .. } => {
             let cell = &work[*cell];
-            let slews = grid::geometric(CONSTRAINT_SLEWS.0, CONSTRAINT_SLEWS.1, CONSTRAINT_SLEWS.2).expect("constraint grid");
-            let tables: Vec<ConstraintTable> = EDGES
-                .iter()
-                .map(|rising| ConstraintTable { check: *check, data_rising: *rising, clock_slews: slews.clone(), data_slews: slews.clone() })
-                .collect();
-            match constraint::run(setup, &cell.spec, &cell.deck, &cell.spec.constraints[*arc], &tables, name) {
-                Ok((tables, counts)) => (Outcome::Constraint(tables), counts),
-                Err(error) => (Outcome::Constraint(EDGES.iter().map(|_| Err(anyhow::anyhow!("{error:#}"))).collect()), Counts::default()),
+            let variant = cell.spec.constraints[*arc].variant(*side);
+            match variant.and_then(|variant| constraint::run(setup, &cell.spec, &cell.deck, &variant, tables, name)) {
+                Ok((results, counts)) => (Outcome::Constraint(results), counts),
+                Err(error) => (Outcome::Constraint(tables.iter().map(|_| Err(anyhow::anyhow!("{error:#}"))).collect()), Counts::default()),
             }
         }
         Job::Capacitance { cell } => {
@@ -257,14 +261,10 @@ fn run_job(setup: &Setup, work: &[CellWork], job: &Job, name: &str) -> (Outcome,
 const EDGES: [bool; 2] = [true, false];
 
 fn table_name(check: Check, rising: bool) -> (&'static str, &'static str) {
-    let timing_type = match check {
-        Check::Setup => "setup_rising",
-        Check::Hold => "hold_rising",
-    };
-    (timing_type, if rising { "rise_constraint" } else { "fall_constraint" })
+    (check.timing_type(), if rising { "rise_constraint" } else { "fall_constraint" })
 }
 
-fn setup_for(paths: &Paths, kit: &Kit, library: &str, corner: &str) -> Result<Setup> {
+pub fn setup_for(paths: &Paths, kit: &Kit, library: &str, corner: &str) -> Result<Setup> {
     let header = load_header(paths, library, corner)?;
     let runs = paths.build.join("runs");
     std::fs::create_dir_all(&runs)?;
@@ -278,6 +278,14 @@ fn setup_for(paths: &Paths, kit: &Kit, library: &str, corner: &str) -> Result<Se
     })
 }
 
+// A cell's description and the netlist its decks include.
+pub fn cell_deck(paths: &Paths, library: &str, short: &str) -> Result<(CellSpec, CellDeck)> {
+    let (spec, kit_cell) = load_cell(paths, library, short)?;
+    let netlist = std::fs::read_to_string(&kit_cell.netlist)?;
+    let deck = CellDeck { name: spec.name.clone(), netlist_path: kit_cell.netlist.clone(), netlist };
+    Ok((spec, deck))
+}
+
 fn cell_work(paths: &Paths, library: &str, short: &str) -> Result<CellWork> {
     let (spec, kit_cell) = load_cell(paths, library, short)?;
     let netlist = std::fs::read_to_string(&kit_cell.netlist)?;
@@ -285,6 +293,13 @@ fn cell_work(paths: &Paths, library: &str, short: &str) -> Result<CellWork> {
     let max_load = spec.outputs[0].max_capacitance * 1e-12;
     let loads = grid::geometric(DELAY_LOAD_LOW, max_load, DELAY_LOADS)?;
     let arcs = spec.delays.len();
+    let constraint_slews = grid::geometric(CONSTRAINT_SLEWS.0, CONSTRAINT_SLEWS.1, CONSTRAINT_SLEWS.2)?;
+    let mut families = BTreeMap::new();
+    for arc in &spec.constraints {
+        for timing_type in &arc.timing_types {
+            families.insert((arc.pin.clone(), Check::parse(timing_type)?), (constraint_slews.clone(), constraint_slews.clone()));
+        }
+    }
     Ok(CellWork {
         deck: CellDeck { name: spec.name.clone(), netlist_path: kit_cell.netlist.clone(), netlist },
         area: kit_cell.area,
@@ -299,6 +314,11 @@ fn cell_work(paths: &Paths, library: &str, short: &str) -> Result<CellWork> {
         pins: Vec::new(),
         notes: Vec::new(),
         between: Vec::new(),
+        constraints: BTreeMap::new(),
+        families,
+        constraint_first_points: 0,
+        constraint_first_transients: 0,
+        constraint_refine_transients: 0,
     })
 }
 
@@ -348,7 +368,10 @@ fn measure_all(setup: &Setup, work: &mut [CellWork]) -> Result<Ledger> {
         }
         for (arc, constraint_arc) in cell.spec.constraints.iter().enumerate() {
             for timing_type in &constraint_arc.timing_types {
-                jobs.push(Job::Constraint { cell: index, arc, check: Check::parse(timing_type)? });
+                let check = Check::parse(timing_type)?;
+                for side in 0..constraint_arc.side_states().len() {
+                    jobs.push(first_constraint_job(cell, index, arc, side, check)?);
+                }
             }
         }
         jobs.push(Job::Capacitance { cell: index });
@@ -376,6 +399,7 @@ fn measure_all(setup: &Setup, work: &mut [CellWork]) -> Result<Ledger> {
                     .collect();
                 jobs.extend(delay_jobs(index, arc, points));
             }
+            jobs.extend(constraint_centre_jobs(cell, index)?);
         }
         if jobs.is_empty() {
             break;
@@ -390,6 +414,7 @@ fn measure_all(setup: &Setup, work: &mut [CellWork]) -> Result<Ledger> {
                     jobs.extend(delay_jobs(index, arc, points));
                 }
             }
+            jobs.extend(refine_constraints(cell, index, round)?);
         }
         if jobs.is_empty() {
             break;
@@ -402,6 +427,7 @@ fn measure_all(setup: &Setup, work: &mut [CellWork]) -> Result<Ledger> {
     // every centre of the final grids against the arc bound
     let mut jobs = Vec::new();
     for (index, cell) in work.iter().enumerate() {
+        jobs.extend(constraint_centre_jobs(cell, index)?);
         if cell.failures.iter().any(|failure| failure.starts_with("delay")) {
             continue;
         }
@@ -413,6 +439,7 @@ fn measure_all(setup: &Setup, work: &mut [CellWork]) -> Result<Ledger> {
     book(&mut ledger, "verify", &outcomes);
     absorb(work, outcomes, Pass::Centres)?;
     for cell in work.iter_mut() {
+        verify_constraints(cell)?;
         if cell.failures.iter().any(|failure| failure.starts_with("delay")) {
             continue;
         }
@@ -421,7 +448,7 @@ fn measure_all(setup: &Setup, work: &mut [CellWork]) -> Result<Ledger> {
         }
     }
 
-    // final delay tables
+    // final delay and constraint tables
     for cell in work.iter_mut() {
         for arc in 0..cell.spec.delays.len() {
             match delay_tables(cell, arc) {
@@ -429,6 +456,7 @@ fn measure_all(setup: &Setup, work: &mut [CellWork]) -> Result<Ledger> {
                 Err(error) => cell.failures.push(format!("delay {}: {error:#}", cell.spec.delays[arc].pin)),
             }
         }
+        constraint_results(cell);
     }
     Ok(ledger)
 }
@@ -458,33 +486,32 @@ fn absorb(work: &mut [CellWork], outcomes: Vec<(Job, Outcome, Counts)>, pass: Pa
                     Err(error) => work.failures.push(format!("delay {} from {}: {error:#}", work.spec.delays[arc].pin, work.spec.delays[arc].related_pin)),
                 }
             }
-            (Job::Constraint { cell, arc, check }, Outcome::Constraint(results)) => {
+            (Job::Constraint { cell, arc, side, check, tables }, Outcome::Constraint(results)) => {
                 let work = &mut work[cell];
                 work.counts.add(&counts);
+                match pass {
+                    Pass::First => {
+                        work.constraint_first_transients += counts.transients;
+                        work.constraint_first_points += tables.iter().map(|table| (table.clock_slews.len() * table.data_slews.len()) as u64).sum::<u64>();
+                    }
+                    Pass::Refine => work.constraint_refine_transients += counts.transients,
+                    Pass::Centres => {}
+                }
                 let constraint_arc = work.spec.constraints[arc].clone();
-                for (rising, result) in EDGES.iter().zip(results) {
-                    let (timing_type, table_kind) = table_name(check, *rising);
+                for (table, result) in tables.iter().zip(results) {
                     match result {
-                        Ok(table) => {
-                            let existing = work.arcs.iter_mut().find(|result| {
-                                result.pin == constraint_arc.pin && result.timing_type == timing_type && result.when == constraint_arc.when
-                            });
-                            match existing {
-                                Some(result) => {
-                                    result.tables.insert(table_kind.to_string(), table);
+                        Ok(values) => {
+                            let measured = work.constraints.entry((arc, side, check, table.data_rising)).or_default();
+                            for (row, clock) in table.clock_slews.iter().enumerate() {
+                                for (column, data) in table.data_slews.iter().enumerate() {
+                                    measured.insert(key(*clock, *data), values.values[row][column]);
                                 }
-                                None => work.arcs.push(ArcResult {
-                                    pin: constraint_arc.pin.clone(),
-                                    related_pin: constraint_arc.related_pin.clone(),
-                                    timing_type: timing_type.to_string(),
-                                    timing_sense: None,
-                                    when: constraint_arc.when.clone(),
-                                    sdf_cond: constraint_arc.sdf_cond.clone(),
-                                    tables: BTreeMap::from([(table_kind.to_string(), table)]),
-                                }),
                             }
                         }
-                        Err(error) => work.failures.push(format!("{timing_type} {table_kind} of {}: {error:#}", constraint_arc.pin)),
+                        Err(error) => {
+                            let (timing_type, table_kind) = table_name(check, table.data_rising);
+                            work.failures.push(format!("constraint {timing_type} {table_kind} of {} side state {side}: {error:#}", describe_arc(&constraint_arc)));
+                        }
                     }
                 }
             }
@@ -665,6 +692,314 @@ fn verify(cell: &mut CellWork, arc: usize) -> Result<()> {
     Ok(())
 }
 
+// ---------------------------------------------------------------------------
+// Constraint families
+// ---------------------------------------------------------------------------
+
+fn describe_arc(arc: &crate::cells::ConstraintArc) -> String {
+    match &arc.when {
+        Some(when) => format!("{} when {when}", arc.pin),
+        None => arc.pin.clone(),
+    }
+}
+
+// Arcs of a family: the constraint descriptions of one pin that hold the check.
+fn members(spec: &CellSpec, family: &(String, Check)) -> Vec<usize> {
+    spec.constraints
+        .iter()
+        .enumerate()
+        .filter(|(_, arc)| arc.pin == family.0 && arc.timing_types.iter().any(|kind| Check::parse(kind).ok() == Some(family.1)))
+        .map(|(index, _)| index)
+        .collect()
+}
+
+fn first_constraint_job(cell: &CellWork, index: usize, arc: usize, side: usize, check: Check) -> Result<Job> {
+    let family = (cell.spec.constraints[arc].pin.clone(), check);
+    let (clocks, data) = cell.families.get(&family).with_context(|| format!("no grid for {family:?}"))?;
+    let tables = EDGES.iter().map(|rising| ConstraintTable::new(check, *rising, clocks, data)).collect();
+    Ok(Job::Constraint { cell: index, arc, side, check, tables })
+}
+
+fn side_count(cell: &CellWork, arc: usize) -> usize {
+    cell.spec.constraints[arc].side_states().len()
+}
+
+// Value of one member and edge at a point: the larger over its side states.
+fn constraint_value(cell: &CellWork, arc: usize, check: Check, rising: bool, clock: f64, slew: f64) -> Result<f64> {
+    let mut values = Vec::new();
+    for side in 0..side_count(cell, arc) {
+        let measured = cell
+            .constraints
+            .get(&(arc, side, check, rising))
+            .with_context(|| format!("no values of {} side state {side}", describe_arc(&cell.spec.constraints[arc])))?;
+        values.push(*measured.get(&key(clock, slew)).ok_or_else(|| anyhow::anyhow!("no value at clock slew {clock:e} data slew {slew:e} side state {side}"))?);
+    }
+    constraint::worst_of_sides(&values)
+}
+
+// The table of one side state, or with `side` None the written table, the
+// larger over the side states, on the family's present grid.
+fn constraint_table(cell: &CellWork, arc: usize, side: Option<usize>, check: Check, rising: bool) -> Result<Table> {
+    let family = (cell.spec.constraints[arc].pin.clone(), check);
+    let (clocks, data) = cell.families.get(&family).with_context(|| format!("no grid for {family:?}"))?;
+    let mut values = Vec::new();
+    for clock in clocks {
+        let mut row = Vec::new();
+        for slew in data {
+            row.push(match side {
+                Some(side) => *cell
+                    .constraints
+                    .get(&(arc, side, check, rising))
+                    .and_then(|measured| measured.get(&key(*clock, *slew)))
+                    .ok_or_else(|| anyhow::anyhow!("no value at clock slew {clock:e} data slew {slew:e} side state {side}"))?,
+                None => constraint_value(cell, arc, check, rising, *clock, *slew)?,
+            });
+        }
+        values.push(row);
+    }
+    let table = Table { index_1: clocks.clone(), index_2: data.clone(), values };
+    table.check()?;
+    Ok(table)
+}
+
+// A deck of the points of one member that are not measured yet, each row a
+// table of its own, every point from a warm bracket about its value in
+// `guide`, the member's table before the points were added.
+fn constraint_point_job(cell: &CellWork, index: usize, arc: usize, side: usize, check: Check, points: &[(bool, Vec<(f64, f64)>, Table)]) -> Result<Option<Job>> {
+    let mut tables = Vec::new();
+    for (rising, wanted, guide) in points {
+        let measured = cell.constraints.get(&(arc, side, check, *rising));
+        let mut rows: BTreeMap<u64, (f64, Vec<f64>)> = BTreeMap::new();
+        for (clock, data) in wanted {
+            if measured.is_some_and(|values| values.contains_key(&key(*clock, *data))) {
+                continue;
+            }
+            let row = rows.entry(clock.to_bits()).or_insert((*clock, Vec::new()));
+            if !row.1.contains(data) {
+                row.1.push(*data);
+            }
+        }
+        let mut ordered: Vec<(f64, Vec<f64>)> = rows.into_values().collect();
+        ordered.sort_by(|a, b| a.0.total_cmp(&b.0));
+        for (clock, mut data) in ordered {
+            data.sort_by(f64::total_cmp);
+            let guesses = data.iter().map(|slew| crate::interp::bilinear(guide, clock, *slew)).collect::<Result<Vec<f64>>>()?;
+            let mut table = ConstraintTable::new(check, *rising, &[clock], &data);
+            table.guesses = Some(vec![guesses]);
+            tables.push(table);
+        }
+    }
+    if tables.is_empty() {
+        return Ok(None);
+    }
+    Ok(Some(Job::Constraint { cell: index, arc, side, check, tables }))
+}
+
+fn constraint_failed(cell: &CellWork) -> bool {
+    cell.failures.iter().any(|failure| failure.starts_with("constraint"))
+}
+
+// Centres of every family's present grid that are not measured yet.
+fn constraint_centre_jobs(cell: &CellWork, index: usize) -> Result<Vec<Job>> {
+    let mut jobs = Vec::new();
+    if constraint_failed(cell) {
+        return Ok(jobs);
+    }
+    for (family, (clocks, data)) in &cell.families {
+        let centres: Vec<(f64, f64)> = grid::midpoints(clocks)
+            .iter()
+            .flat_map(|clock| grid::midpoints(data).into_iter().map(move |slew| (*clock, slew)))
+            .collect();
+        for arc in members(&cell.spec, family) {
+            for side in 0..side_count(cell, arc) {
+                let mut points = Vec::new();
+                for rising in EDGES {
+                    points.push((rising, centres.clone(), constraint_table(cell, arc, Some(side), family.1, rising)?));
+                }
+                jobs.extend(constraint_point_job(cell, index, arc, side, family.1, &points)?);
+            }
+        }
+    }
+    Ok(jobs)
+}
+
+// Errors of a written table at its centres against `bound`.
+fn constraint_centre_errors(cell: &CellWork, arc: usize, check: Check, rising: bool, bound: grid::Bound) -> Result<Vec<grid::CentreError>> {
+    let table = constraint_table(cell, arc, None, check, rising)?;
+    let mut centres = Vec::new();
+    for (i, clock) in grid::midpoints(&table.index_1).iter().enumerate() {
+        for (j, slew) in grid::midpoints(&table.index_2).iter().enumerate() {
+            let value = constraint_value(cell, arc, check, rising, *clock, *slew).with_context(|| format!("centre {clock:e} {slew:e}"))?;
+            centres.push(Centre { i, j, x: *clock, y: *slew, measured: value });
+        }
+    }
+    grid::centre_errors(&table, &centres, bound)
+}
+
+fn describe_constraint(worst: &grid::CentreError, bound: &str) -> String {
+    format!(
+        "worst centre at clock slew {:.4} ns data slew {:.4} ns, measured {:.2} ps, interpolated {:.2} ps, {:.2} of the {bound}",
+        worst.centre.x * 1e9,
+        worst.centre.y * 1e9,
+        worst.centre.measured * 1e12,
+        worst.interpolated * 1e12,
+        worst.ratio
+    )
+}
+
+// One round of family refinement: compare each member's centres with the
+// half bound, insert the worst intervals into the family's shared indices
+// within the cell's transient cap, and return the decks of the new points.
+fn refine_constraints(cell: &mut CellWork, index: usize, round: usize) -> Result<Vec<Job>> {
+    let mut jobs = Vec::new();
+    if constraint_failed(cell) {
+        return Ok(jobs);
+    }
+    let cap = cell.constraint_first_transients / 2;
+    let per_point = cell.constraint_first_transients as f64 / cell.constraint_first_points.max(1) as f64;
+    let mut planned = cell.constraint_refine_transients as f64;
+    let families: Vec<(String, Check)> = cell.families.keys().cloned().collect();
+    for family in families {
+        let (clocks, data) = cell.families[&family].clone();
+        let arcs = members(&cell.spec, &family);
+        let mut miss_i = Vec::new();
+        let mut miss_j = Vec::new();
+        let mut guides = Vec::new();
+        for &arc in &arcs {
+            for rising in EDGES {
+                let errors = constraint_centre_errors(cell, arc, family.1, rising, ARC_BOUND.half())?;
+                let (_, table_kind) = table_name(family.1, rising);
+                if let Some(worst) = grid::worst(&errors) {
+                    cell.notes.push(format!(
+                        "round {round} {} {} {table_kind}: {}",
+                        describe_arc(&cell.spec.constraints[arc]),
+                        family.1.timing_type(),
+                        describe_constraint(&worst, "half bound")
+                    ));
+                }
+                for error in errors.iter().filter(|error| error.ratio > 1.0) {
+                    miss_i.push((error.ratio, error.centre.i));
+                    miss_j.push((error.ratio, error.centre.j));
+                }
+                for side in 0..side_count(cell, arc) {
+                    guides.push((arc, side, rising, constraint_table(cell, arc, Some(side), family.1, rising)?));
+                }
+            }
+        }
+        let tables: usize = arcs.iter().map(|arc| side_count(cell, *arc) * EDGES.len()).sum();
+        if miss_i.is_empty() {
+            continue;
+        }
+        let order = |mut misses: Vec<(f64, usize)>| -> Vec<usize> {
+            misses.sort_by(|a, b| b.0.total_cmp(&a.0));
+            let mut seen = Vec::new();
+            for (_, interval) in misses {
+                if !seen.contains(&interval) {
+                    seen.push(interval);
+                }
+            }
+            seen
+        };
+        let (order_i, order_j) = (order(miss_i), order(miss_j));
+        let mut keep_i = order_i.len();
+        let mut keep_j = order_j.len();
+        let (new_clocks, new_data) = loop {
+            let new_clocks = grid::insert(&clocks, &order_i[..keep_i], MAX_INDICES);
+            let new_data = grid::insert(&data, &order_j[..keep_j], MAX_INDICES);
+            let added = (new_clocks.len() * new_data.len() - clocks.len() * data.len()) * tables;
+            if planned + added as f64 * per_point <= cap as f64 || (keep_i == 0 && keep_j == 0) {
+                break (new_clocks, new_data);
+            }
+            if keep_i >= keep_j && keep_i > 0 {
+                keep_i -= 1;
+            } else {
+                keep_j -= 1;
+            }
+        };
+        let name = format!("{} {}", family.0, family.1.timing_type());
+        if new_clocks.len() == clocks.len() && new_data.len() == data.len() {
+            cell.notes.push(format!("round {round} {name}: refinement stopped at its cap or index limit"));
+            continue;
+        }
+        let added = (new_clocks.len() * new_data.len() - clocks.len() * data.len()) * tables;
+        planned += added as f64 * per_point;
+        cell.notes.push(format!("round {round} {name}: {} clock slews and {} data slews after refinement", new_clocks.len(), new_data.len()));
+        let points: Vec<(f64, f64)> = new_clocks.iter().flat_map(|clock| new_data.iter().map(move |slew| (*clock, *slew))).collect();
+        cell.families.insert(family.clone(), (new_clocks, new_data));
+        for &arc in &arcs {
+            for side in 0..side_count(cell, arc) {
+                let wanted: Vec<(bool, Vec<(f64, f64)>, Table)> = guides
+                    .iter()
+                    .filter(|(member, state, _, _)| *member == arc && *state == side)
+                    .map(|(_, _, rising, guide)| (*rising, points.clone(), guide.clone()))
+                    .collect();
+                jobs.extend(constraint_point_job(cell, index, arc, side, family.1, &wanted)?);
+            }
+        }
+    }
+    Ok(jobs)
+}
+
+// Every centre of the final grids against the whole arc bound. A table
+// that misses is a failure of its cell.
+fn verify_constraints(cell: &mut CellWork) -> Result<()> {
+    if constraint_failed(cell) {
+        return Ok(());
+    }
+    let families: Vec<(String, Check)> = cell.families.keys().cloned().collect();
+    for family in families {
+        for arc in members(&cell.spec, &family) {
+            for rising in EDGES {
+                let errors = constraint_centre_errors(cell, arc, family.1, rising, ARC_BOUND)?;
+                let Some(worst) = grid::worst(&errors) else { continue };
+                let (timing_type, table_kind) = table_name(family.1, rising);
+                let arc_name = format!("{} {timing_type}", describe_arc(&cell.spec.constraints[arc]));
+                let percent = 100.0 * worst.error / worst.centre.measured.abs().max(1e-30);
+                cell.between.push(Between { arc: arc_name.clone(), table: table_kind.to_string(), worst_error_ps: worst.error * 1e12, worst_error_pct: percent, ratio: worst.ratio });
+                cell.notes.push(format!("final {arc_name} {table_kind}: {}", describe_constraint(&worst, "arc bound")));
+                if worst.ratio > 1.0 {
+                    cell.failures.push(format!(
+                        "constraint {arc_name} {table_kind}: between points {:.2} ps ({percent:.1} %) from ngspice after refinement, over 5 % or 2 ps",
+                        worst.error * 1e12
+                    ));
+                }
+            }
+        }
+    }
+    Ok(())
+}
+
+// Constraint arcs of the cell on their final grids.
+fn constraint_results(cell: &mut CellWork) {
+    if constraint_failed(cell) {
+        return;
+    }
+    for (arc, description) in cell.spec.constraints.clone().iter().enumerate() {
+        for timing_type in &description.timing_types {
+            let Ok(check) = Check::parse(timing_type) else { continue };
+            let mut tables = BTreeMap::new();
+            for rising in EDGES {
+                let (_, table_kind) = table_name(check, rising);
+                match constraint_table(cell, arc, None, check, rising) {
+                    Ok(table) => {
+                        tables.insert(table_kind.to_string(), table);
+                    }
+                    Err(error) => cell.failures.push(format!("constraint {timing_type} {table_kind} of {}: {error:#}", describe_arc(description))),
+                }
+            }
+            cell.arcs.push(ArcResult {
+                pin: description.pin.clone(),
+                related_pin: description.related_pin.clone(),
+                timing_type: timing_type.clone(),
+                timing_sense: None,
+                when: description.when.clone(),
+                sdf_cond: description.sdf_cond.clone(),
+                tables,
+            });
+        }
+    }
+}
+
 fn delay_tables(cell: &CellWork, arc: usize) -> Result<ArcResult> {
     let spec = &cell.spec.delays[arc];
     let mut tables = BTreeMap::new();
@@ -756,7 +1091,7 @@ pub fn bench_step(root: &Path, kit: &Kit, workers: usize) -> Result<BenchReport>
     let (slews, loads) = &cell.grids[arc];
     let delay_points: Vec<(f64, f64)> = slews.iter().flat_map(|slew| loads.iter().map(move |load| (*slew, *load))).collect();
     let mut jobs = Vec::new();
-    jobs.push(Job::Constraint { cell: 0, arc: constraint_arc, check: Check::Setup });
+    jobs.push(first_constraint_job(&work[0], 0, constraint_arc, 0, Check::Setup)?);
     let delay_count = delay_points.len() as u64;
     jobs.extend(delay_jobs(0, arc, delay_points));
 
@@ -775,7 +1110,23 @@ pub fn bench_step(root: &Path, kit: &Kit, workers: usize) -> Result<BenchReport>
     both.add(&constraint.counts);
     both.add(&delay.counts);
     let all = BenchLine { work: "both".to_string(), points: constraint_points + delay_count, counts: both };
-    let mut tables = cell.arcs.clone();
+    let mut tables = Vec::new();
+    let description = &cell.spec.constraints[constraint_arc];
+    let mut setup_tables = BTreeMap::new();
+    for rising in EDGES {
+        if let Ok(table) = constraint_table(&cell, constraint_arc, Some(0), Check::Setup, rising) {
+            setup_tables.insert(table_name(Check::Setup, rising).1.to_string(), table);
+        }
+    }
+    tables.push(ArcResult {
+        pin: description.pin.clone(),
+        related_pin: description.related_pin.clone(),
+        timing_type: Check::Setup.timing_type().to_string(),
+        timing_sense: None,
+        when: description.when.clone(),
+        sdf_cond: description.sdf_cond.clone(),
+        tables: setup_tables,
+    });
     if let Ok(result) = delay_tables(&cell, arc) {
         tables.push(result);
     }
@@ -798,13 +1149,20 @@ pub fn bench_step(root: &Path, kit: &Kit, workers: usize) -> Result<BenchReport>
 
 // Write the library of the sample's cells that measured cleanly. Every cell
 // left out is returned with its reason.
-pub fn liberty_step(paths: &Paths, sample: &Sample, generator: &str) -> Result<(PathBuf, Vec<(String, String)>)> {
+// Arcs in `left_out` are left out with their reason.
+pub fn liberty_step(paths: &Paths, sample: &Sample, generator: &str, left_out: &[(ArcKey, String)]) -> Result<(PathBuf, Vec<(String, String)>)> {
     let header = load_header(paths, sample.library, sample.corner)?;
     let mut cells = Vec::new();
     let mut omitted = Vec::new();
     for short in sample.cells {
         let (spec, _) = load_cell(paths, sample.library, short)?;
-        let result = CellResult::load(&paths.results(sample.library, sample.corner, &spec.name))?;
+        let mut result = CellResult::load(&paths.results(sample.library, sample.corner, &spec.name))?;
+        for (key, reason) in left_out.iter().filter(|(key, _)| key.cell == spec.name) {
+            let before = result.arcs.len();
+            result.arcs.retain(|arc| ArcKey::of(&spec.name, arc) != *key);
+            ensure!(result.arcs.len() + 1 == before, "{key} is not among the measured arcs");
+            omitted.push((key.to_string(), reason.clone()));
+        }
         if result.failures.is_empty() {
             cells.push((spec, result));
         } else {

@@ -12,3 +12,5 @@ pub mod liberty;
 pub mod measure;
 pub mod ngspice;
 pub mod results;
+pub mod sta;
+pub mod unseen;

@@ -10,6 +10,11 @@ use clap::{Parser, Subcommand};
 
 use paceline::flow::{self, CI_SAMPLE, Paths};
 use paceline::kit::{KIT_NAME, Kit};
+use paceline::results::ArcKey;
+use paceline::unseen::{Comparison, describe};
+
+// the fixed point list of the unseen-point gate, from the project's root
+const UNSEEN_POINTS: &str = "tests/cases/unseen/points.toml";
 
 #[derive(Parser)]
 #[command(name = "paceline", about = "Characterise sky130 sequential cells with ngspice and write Liberty")]
@@ -38,6 +43,12 @@ enum Step {
         #[arg(long)]
         full: bool,
     },
+    /// Compare OpenSTA's lookups with direct runs at the fixed unseen points
+    Unseen {
+        /// only the arcs of these pins, comma separated
+        #[arg(long, value_delimiter = ',')]
+        pins: Vec<String>,
+    },
     /// Time the sdfxtp_1 D setup table and one delay arc alone
     Bench,
     /// Worst difference of each table kind between two Liberty files
@@ -58,7 +69,13 @@ fn main() -> Result<()> {
     match cli.command {
         Step::Kit => kit(&paths)?,
         Step::Measure => measure(&paths, workers)?,
-        Step::Liberty => liberty(&paths)?,
+        Step::Liberty => liberty(&paths, &[])?,
+        Step::Unseen { pins } => {
+            let misses = unseen(&paths, &pins, workers)?;
+            if !misses.is_empty() {
+                bail!("unseen points: {} arcs missed 5 % or 2 ps", misses.len());
+            }
+        }
         Step::Bench => bench(&cli.root, workers)?,
         Step::Compare { old, new } => compare(&old, &new)?,
         Step::Flow { full } => {
@@ -67,7 +84,15 @@ fn main() -> Result<()> {
             }
             kit(&paths)?;
             measure(&paths, workers)?;
-            liberty(&paths)?;
+            liberty(&paths, &[])?;
+
+            // an arc that misses the gate is left out of the written library
+            let misses = unseen(&paths, &[], workers)?;
+            if !misses.is_empty() {
+                let left_out: Vec<(ArcKey, String)> = misses.iter().map(|miss| (miss.arc.clone(), format!("unseen points: {}", describe(miss)))).collect();
+                liberty(&paths, &left_out)?;
+                bail!("unseen points: {} arcs missed 5 % or 2 ps and were left out of the library", misses.len());
+            }
         }
     }
     eprintln!("done in {:.1} s for {} {}", started.elapsed().as_secs_f64(), sample.short, sample.corner);
@@ -129,8 +154,32 @@ fn compare(old: &std::path::Path, new: &std::path::Path) -> Result<()> {
     Ok(())
 }
 
-fn liberty(paths: &Paths) -> Result<()> {
-    let (path, omitted) = flow::liberty_step(paths, &CI_SAMPLE, "paceline flow")?;
+fn unseen(paths: &Paths, pins: &[String], workers: usize) -> Result<Vec<Comparison>> {
+    let kit = Kit::from_env(KIT_NAME)?;
+    let list = paths.cells.parent().unwrap_or(std::path::Path::new(".")).join(UNSEEN_POINTS);
+    let report = paceline::unseen::gate(paths, &kit, &CI_SAMPLE, &list, pins, workers)?;
+    println!("unseen: {} points of {}, {} transients, {:.1} CPU minutes", report.points, list.display(), report.counts.transients, report.counts.cpu_seconds / 60.0);
+    println!("| Class | Worst error, ps | Bound, ps | Share of bound | Where |");
+    println!("|---|---|---|---|---|");
+    for (class, worst) in &report.worst {
+        println!(
+            "| {class} | {:.2} | {:.2} | {:.2} | {} {} point {} |",
+            worst.error * 1e12,
+            worst.error / worst.ratio * 1e12,
+            worst.ratio,
+            worst.arc,
+            worst.table,
+            worst.point
+        );
+    }
+    for miss in &report.misses {
+        println!("unseen: miss: {}", describe(miss));
+    }
+    Ok(report.misses)
+}
+
+fn liberty(paths: &Paths, left_out: &[(ArcKey, String)]) -> Result<()> {
+    let (path, omitted) = flow::liberty_step(paths, &CI_SAMPLE, "paceline flow", left_out)?;
     eprintln!("liberty: wrote {}", path.display());
     for (cell, reason) in &omitted {
         eprintln!("liberty: left out {cell}: {reason}");

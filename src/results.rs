@@ -55,6 +55,39 @@ pub struct ArcResult {
     pub tables: BTreeMap<String, Table>,
 }
 
+// An arc by cell, pins, timing type and condition, written
+// CELL/PIN/TIMING_TYPE or CELL/PIN/TIMING_TYPE/when WHEN.
+#[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord, Serialize, Deserialize)]
+pub struct ArcKey {
+    pub cell: String,
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: String,
+    pub when: Option<String>,
+}
+
+impl ArcKey {
+    pub fn of(cell: &str, arc: &ArcResult) -> ArcKey {
+        ArcKey {
+            cell: cell.to_string(),
+            pin: arc.pin.clone(),
+            related_pin: arc.related_pin.clone(),
+            timing_type: arc.timing_type.clone(),
+            when: arc.when.clone(),
+        }
+    }
+}
+
+impl std::fmt::Display for ArcKey {
+    fn fmt(&self, formatter: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        write!(formatter, "{}/{}/{}", self.cell, self.pin, self.timing_type)?;
+        if let Some(when) = &self.when {
+            write!(formatter, "/when {when}")?;
+        }
+        Ok(())
+    }
+}
+
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct PinResult {
     pub name: String,

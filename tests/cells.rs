@@ -6,7 +6,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use paceline::cells::{CellSpec, ConstraintArc, evaluate};
-use paceline::measure::constraint::{Check, Levels, levels};
+use paceline::measure::constraint::{Check, Levels, levels, worst_of_sides};
 use paceline::measure::delay::drive;
 
 const NEXT_STATE: &str = "(D&!SCE) | (SCD&SCE)";
@@ -50,6 +50,7 @@ fn data_arc(side: &[(&str, bool)]) -> (CellSpec, ConstraintArc) {
     let spec = cell("sdfxtp_1");
     let mut arc = spec.constraints[0].clone();
     assert_eq!(arc.pin, "D");
+    arc.sides.clear();
     arc.side = values(side);
     (spec, arc)
 }
@@ -328,6 +329,87 @@ fn scan_data_under_scan_enable() {
             output_rising: true
         }
     );
+}
+
+// Every side state of every condition lets its pin reach the storage node,
+// so both data edges and both checks switch Q.
+#[test]
+fn every_side_state_reaches_the_storage_node() {
+    let spec = cell("sdfxtp_1");
+    let mut seen = Vec::new();
+    for arc in &spec.constraints {
+        for side in 0..arc.side_states().len() {
+            let variant = arc.variant(side).unwrap();
+            for check in [Check::Setup, Check::Hold] {
+                for rising in [true, false] {
+                    levels(&spec, &variant, check, rising).unwrap_or_else(|error| panic!("{} {:?}: {error:#}", arc.pin, variant.side));
+                }
+            }
+            seen.push((arc.pin.clone(), arc.when.clone().unwrap_or_default()));
+        }
+    }
+    for expected in [("D", "!SCE"), ("SCD", "SCE"), ("SCE", "D&!SCD"), ("SCE", "!D&SCD")] {
+        assert!(seen.iter().any(|(pin, when)| pin == expected.0 && when == expected.1), "{expected:?} not described");
+    }
+}
+
+// The scan enable moves Q from the D level to the SCD level, so the two must
+// differ under each of its conditions.
+#[test]
+fn scan_enable_with_equal_data_fails() {
+    let (spec, mut arc) = data_arc(&[("D", true), ("SCD", true)]);
+    arc.pin = "SCE".to_string();
+    let error = format!("{:#}", levels(&spec, &arc, Check::Setup, true).unwrap_err());
+    assert!(error.contains("storage node"), "{error}");
+}
+
+#[test]
+fn a_deck_takes_one_side_state() {
+    let spec = cell("sdfxtp_1");
+    let arc = spec.constraints.iter().find(|arc| arc.pin == "SCD").unwrap();
+    assert_eq!(arc.side_states().len(), 2);
+    assert!(levels(&spec, arc, Check::Setup, true).is_err());
+    assert!(levels(&spec, &arc.variant(1).unwrap(), Check::Setup, true).is_ok());
+    assert!(arc.variant(2).is_err());
+}
+
+#[test]
+fn side_states_must_meet_their_condition() {
+    let base = cell("sdfxtp_1");
+    let position = base.constraints.iter().position(|arc| arc.pin == "SCD").unwrap();
+
+    let mut outside = base.clone();
+    outside.constraints[position].sides[1] = values(&[("SCE", false), ("D", true)]);
+    let error = format!("{:#}", outside.check().unwrap_err());
+    assert!(error.contains("outside its when"), "{error}");
+
+    let mut unnamed = base.clone();
+    unnamed.constraints[position].sides[1] = values(&[("D", true)]);
+    assert!(unnamed.check().is_err());
+
+    let mut twice = base.clone();
+    twice.constraints[position].sides[1] = twice.constraints[position].sides[0].clone();
+    assert!(twice.check().is_err());
+
+    let mut both = base.clone();
+    both.constraints[position].side = values(&[("SCE", true), ("D", false)]);
+    assert!(both.check().is_err());
+
+    let mut own = base.clone();
+    own.constraints[position].sides[1].insert("SCD".to_string(), true);
+    assert!(own.check().is_err());
+
+    base.check().unwrap();
+}
+
+#[test]
+fn the_larger_side_state_value_is_written() {
+    assert_eq!(worst_of_sides(&[85.45e-12, 83.01e-12]).unwrap(), 85.45e-12);
+    assert_eq!(worst_of_sides(&[83.01e-12, 85.45e-12]).unwrap(), 85.45e-12);
+    assert_eq!(worst_of_sides(&[-126.46e-12, -109.86e-12]).unwrap(), -109.86e-12);
+    assert_eq!(worst_of_sides(&[-109.86e-12, -126.46e-12]).unwrap(), -109.86e-12);
+    assert!(worst_of_sides(&[]).is_err());
+    assert!(worst_of_sides(&[1e-10, f64::NAN]).is_err());
 }
 
 #[test]

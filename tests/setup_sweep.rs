@@ -2,6 +2,7 @@
 // setup_sweep.rs  product setup and hold values against offset sweeps
 // ---------------------------------------------------------------------------
 
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 
@@ -11,7 +12,7 @@ use paceline::cells::CellSpec;
 use paceline::deck::{Values, pwl, render};
 use paceline::kit::{Corner, HD, Header, Kit};
 use paceline::measure::constraint::{self, Check, ConstraintTable};
-use paceline::measure::{CellDeck, OPTIONS, Setup, TSTEP};
+use paceline::measure::{CellDeck, OPTIONS, Setup, TSTEP, side_sources};
 use paceline::ngspice;
 
 // point under test, both slews off the CI grid geometric(0.01e-9, 1.5e-9, 4)
@@ -84,30 +85,42 @@ fn bench(tag: &str) -> Result<Bench> {
     Ok(Bench { folder, setup, spec, cell_deck })
 }
 
-// Product constraint value of D at the point, and its relaxed
+// The constrained pin, its condition and the side state of the sweep.
+struct Subject {
+    pin: &'static str,
+    when: &'static str,
+    side: [(&'static str, bool); 2],
+}
+
+const D_PLAIN: Subject = Subject { pin: "D", when: "!SCE", side: [("SCE", false), ("SCD", false)] };
+// SCE rising moves the multiplexer from D low to SCD high, so Q rises
+const SCE_TO_SCD: Subject = Subject { pin: "SCE", when: "!D&SCD", side: [("D", false), ("SCD", true)] };
+
+impl Subject {
+    fn side(&self) -> BTreeMap<String, bool> {
+        self.side.iter().map(|(pin, high)| (pin.to_string(), *high)).collect()
+    }
+}
+
+// Product constraint value of the subject at the point, and its relaxed
 // clock-to-output read back from the deck's log.
-fn product(bench: &Bench, check: Check, data_rising: bool) -> Result<(f64, f64)> {
-    let (timing_type, prefix) = match check {
-        Check::Setup => ("setup_rising", "setup"),
-        Check::Hold => ("hold_rising", "hold"),
-    };
-    let arc = bench
+fn product(bench: &Bench, subject: &Subject, check: Check, data_rising: bool) -> Result<(f64, f64)> {
+    let timing_type = check.timing_type();
+    let prefix = format!("{}_{}", subject.pin.to_lowercase(), if check == Check::Setup { "setup" } else { "hold" });
+    let described = bench
         .spec
         .constraints
         .iter()
-        .find(|arc| arc.pin == "D" && arc.timing_types.iter().any(|kind| kind == timing_type))
-        .with_context(|| format!("no {timing_type} arc of D"))?;
-    ensure!(
-        arc.side.get("SCE") == Some(&false) && arc.side.get("SCD") == Some(&false),
-        "arc of D is not at SCE=0 SCD=0: {:?}",
-        arc.side
-    );
-    let table = ConstraintTable {
-        check,
-        data_rising,
-        clock_slews: vec![CLOCK_SLEW],
-        data_slews: vec![DATA_SLEW],
-    };
+        .find(|arc| arc.pin == subject.pin && arc.when.as_deref() == Some(subject.when) && arc.timing_types.iter().any(|kind| kind == timing_type))
+        .with_context(|| format!("no {timing_type} arc of {} when {}", subject.pin, subject.when))?;
+    let side = described
+        .side_states()
+        .iter()
+        .position(|state| *state == subject.side())
+        .with_context(|| format!("{} when {} has no side state {:?}", subject.pin, subject.when, subject.side))?;
+    let variant = described.variant(side)?;
+    let arc = &variant;
+    let table = ConstraintTable::new(check, data_rising, &[CLOCK_SLEW], &[DATA_SLEW]);
     let name = format!("{prefix}_{}", if data_rising { "rise" } else { "fall" });
     let (results, _) = constraint::run(&bench.setup, &bench.spec, &bench.cell_deck, arc, std::slice::from_ref(&table), &name)?;
     let value = results.into_iter().next().context("no table returned")??.values[0][0];
@@ -157,7 +170,7 @@ fn full_ramp(header: &Header, slew: f64, rising: bool) -> f64 {
 }
 
 // Values both sweep decks share. The data edge under test rises in both.
-fn sweep_values(bench: &Bench, centre: f64) -> Result<(Values, f64)> {
+fn sweep_values(bench: &Bench, subject: &Subject, centre: f64) -> Result<(Values, f64)> {
     let setup = &bench.setup;
     let header = &setup.header;
     let vdd = setup.vdd();
@@ -181,6 +194,8 @@ fn sweep_values(bench: &Bench, centre: f64) -> Result<(Values, f64)> {
     let mut values = Values::new();
     values
         .set("cell", CELL)
+        .set("pin", subject.pin.to_lowercase())
+        .set("side_sources", side_sources(&subject.side(), vdd).join("\n"))
         .set("corner", setup.corner.name.clone())
         .set("models", setup.models.display().to_string())
         .set("process", setup.corner.process.clone())
@@ -202,9 +217,9 @@ fn sweep_values(bench: &Bench, centre: f64) -> Result<(Values, f64)> {
     Ok((values, tstop))
 }
 
-fn render_setup_sweep(bench: &Bench, centre: f64) -> Result<(String, f64)> {
+fn render_setup_sweep(bench: &Bench, subject: &Subject, centre: f64) -> Result<(String, f64)> {
     let header = &bench.setup.header;
-    let (mut values, tstop) = sweep_values(bench, centre)?;
+    let (mut values, tstop) = sweep_values(bench, subject, centre)?;
     let relaxed_end = CLOCK_50 - RELAXED_LEAD;
     values
         .num("relaxed_start", relaxed_end - full_ramp(header, DATA_SLEW, true))
@@ -215,10 +230,10 @@ fn render_setup_sweep(bench: &Bench, centre: f64) -> Result<(String, f64)> {
 
 // D falls to its captured low level in every run, and in the relaxed run
 // it never rises again.
-fn render_hold_sweep(bench: &Bench, centre: f64) -> Result<(String, f64)> {
+fn render_hold_sweep(bench: &Bench, subject: &Subject, centre: f64) -> Result<(String, f64)> {
     let header = &bench.setup.header;
     let vdd = bench.setup.vdd();
-    let (mut values, tstop) = sweep_values(bench, centre)?;
+    let (mut values, tstop) = sweep_values(bench, subject, centre)?;
     let fall_end = CLOCK_50 - RELAXED_LEAD;
     values
         .num("fall_start", fall_end - full_ramp(header, DATA_SLEW, false))
@@ -366,26 +381,24 @@ fn boundary(sweep: &Sweep, centre: f64, tstop: f64, vdd: f64, q_rising: bool) ->
 
 // Product value of one rise table against the sweep, and its fall value far
 // enough away to tell an exchanged edge.
-fn compare_with_sweep(check: Check) -> Result<()> {
-    let (label, timing_type) = match check {
-        Check::Setup => ("setup", "setup_rising"),
-        Check::Hold => ("hold", "hold_rising"),
-    };
-    let bench = bench(label)?;
+fn compare_with_sweep(subject: &Subject, check: Check) -> Result<()> {
+    let timing_type = check.timing_type();
+    let label = format!("{}_{}", subject.pin.to_lowercase(), if check == Check::Setup { "setup" } else { "hold" });
+    let bench = bench(&label)?;
     let vdd = bench.setup.vdd();
 
-    let (rise, product_relaxed) = product(&bench, check, true)?;
-    let (fall, _) = product(&bench, check, false)?;
+    let (rise, product_relaxed) = product(&bench, subject, check, true)?;
+    let (fall, _) = product(&bench, subject, check, false)?;
 
     let (text, tstop) = match check {
-        Check::Setup => render_setup_sweep(&bench, rise)?,
-        Check::Hold => render_hold_sweep(&bench, rise)?,
+        Check::Setup => render_setup_sweep(&bench, subject, rise)?,
+        Check::Hold => render_hold_sweep(&bench, subject, rise)?,
     };
     let log = run_deck(&bench.folder, &format!("{label}_sweep"), &text)?;
     let sweep = read_sweep(&log)?;
     let swept = boundary(&sweep, rise, tstop, vdd, check == Check::Setup)?;
 
-    eprintln!("{timing_type} D of {CELL} at clock slew {CLOCK_SLEW:e} s, data slew {DATA_SLEW:e} s");
+    eprintln!("{timing_type} {} when {} of {CELL} at clock slew {CLOCK_SLEW:e} s, data slew {DATA_SLEW:e} s", subject.pin, subject.when);
     eprintln!("  product rise_constraint  {:8.3} ps", rise * 1e12);
     eprintln!("  product fall_constraint  {:8.3} ps", fall * 1e12);
     eprintln!("  swept rise_constraint    {:8.3} ps", swept * 1e12);
@@ -404,10 +417,15 @@ fn compare_with_sweep(check: Check) -> Result<()> {
 
 #[test]
 fn setup_rise_matches_offset_sweep() -> Result<()> {
-    compare_with_sweep(Check::Setup)
+    compare_with_sweep(&D_PLAIN, Check::Setup)
 }
 
 #[test]
 fn hold_rise_matches_offset_sweep() -> Result<()> {
-    compare_with_sweep(Check::Hold)
+    compare_with_sweep(&D_PLAIN, Check::Hold)
+}
+
+#[test]
+fn scan_enable_setup_rise_matches_offset_sweep() -> Result<()> {
+    compare_with_sweep(&SCE_TO_SCD, Check::Setup)
 }

@@ -33,7 +33,7 @@ fn cell_deck() -> CellDeck {
 }
 
 fn table(check: Check, data_rising: bool, clock_slews: &[f64], data_slews: &[f64]) -> ConstraintTable {
-    ConstraintTable { check, data_rising, clock_slews: clock_slews.to_vec(), data_slews: data_slews.to_vec() }
+    ConstraintTable::new(check, data_rising, clock_slews, data_slews)
 }
 
 // clock ramp 0.1 ns and data ramp 0.2 ns, both at 50 % thresholds
@@ -210,7 +210,7 @@ fn slews() -> Vec<f64> {
 
 fn render(tables: &[ConstraintTable]) -> String {
     let cell = cell();
-    let arc = cell.constraints.iter().find(|arc| arc.pin == "D").unwrap().clone();
+    let arc = cell.constraints.iter().find(|arc| arc.pin == "D").unwrap().variant(0).unwrap();
     constraint::render(&setup(), &cell, &cell_deck(), &arc, tables).unwrap()
 }
 

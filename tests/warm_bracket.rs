@@ -30,7 +30,7 @@ fn data_slews() -> Vec<f64> {
 }
 
 fn table(check: Check, data_rising: bool, clock_slews: &[f64], data_slews: &[f64]) -> ConstraintTable {
-    ConstraintTable { check, data_rising, clock_slews: clock_slews.to_vec(), data_slews: data_slews.to_vec() }
+    ConstraintTable::new(check, data_rising, clock_slews, data_slews)
 }
 
 fn row_table(check: Check, data_rising: bool) -> ConstraintTable {

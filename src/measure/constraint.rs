@@ -42,7 +42,7 @@ pub const RELAXED_LEAD: f64 = 2e-9;
 pub const FIRST_SETUP: Bracket = Bracket { pass: 1.5e-9, fail: -0.5e-9, halvings: 12 };
 pub const FIRST_HOLD: Bracket = Bracket { pass: 1.0e-9, fail: -1.0e-9, halvings: 12 };
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub enum Check {
     Setup,
     Hold,
@@ -73,6 +73,13 @@ impl Check {
     }
 
     // sign of the data edge's time against the clock for a growing offset
+    pub fn timing_type(self) -> &'static str {
+        match self {
+            Check::Setup => "setup_rising",
+            Check::Hold => "hold_rising",
+        }
+    }
+
     pub fn direction(self) -> f64 {
         match self {
             Check::Setup => -1.0,
@@ -95,6 +102,9 @@ pub struct Levels {
 // check that the side state lets the pin reach the storage node.
 pub fn levels(cell: &CellSpec, arc: &ConstraintArc, check: Check, data_rising: bool) -> Result<Levels> {
     let ff = cell.ff.as_ref().ok_or_else(|| anyhow::anyhow!("{} has no ff group", cell.name))?;
+    if !arc.sides.is_empty() {
+        bail!("{} lists {} side states; a deck measures one variant", arc.pin, arc.sides.len());
+    }
     let stored = |pin_high: bool| -> Result<bool> {
         let mut values: BTreeMap<String, bool> = arc.side.clone();
         values.insert(arc.pin.clone(), pin_high);
@@ -119,11 +129,46 @@ pub fn levels(cell: &CellSpec, arc: &ConstraintArc, check: Check, data_rising: b
     Ok(Levels { preset, mid, last, output_rising: after })
 }
 
+// The written value of a point measured under several side states: the
+// larger, which is the later setup or the later hold.
+pub fn worst_of_sides(values: &[f64]) -> Result<f64> {
+    if values.is_empty() {
+        bail!("no side state was measured");
+    }
+    if let Some(value) = values.iter().find(|value| !value.is_finite()) {
+        bail!("side state value {value} is not finite");
+    }
+    Ok(values.iter().copied().fold(f64::NEG_INFINITY, f64::max))
+}
+
+#[derive(Clone, Debug, PartialEq)]
 pub struct ConstraintTable {
     pub check: Check,
     pub data_rising: bool,
     pub clock_slews: Vec<f64>,
     pub data_slews: Vec<f64>,
+    // Predicted values, one a point. With them every point starts from a
+    // warm bracket about its own prediction; without them a row starts cold
+    // and its later points are predicted from the points before them.
+    pub guesses: Option<Vec<Vec<f64>>>,
+}
+
+impl ConstraintTable {
+    pub fn new(check: Check, data_rising: bool, clock_slews: &[f64], data_slews: &[f64]) -> ConstraintTable {
+        ConstraintTable { check, data_rising, clock_slews: clock_slews.to_vec(), data_slews: data_slews.to_vec(), guesses: None }
+    }
+
+    fn guess(&self, row: usize, column: usize) -> Result<Option<f64>> {
+        let Some(guesses) = &self.guesses else { return Ok(None) };
+        if guesses.len() != self.clock_slews.len() || guesses.iter().any(|line| line.len() != self.data_slews.len()) {
+            bail!("guesses do not match the table's indices");
+        }
+        let value = guesses[row][column];
+        if !value.is_finite() {
+            bail!("guess {value} at ({row}, {column}) is not finite");
+        }
+        Ok(Some(value))
+    }
 }
 
 // Where the clock edge and the stop time of a bracket's trials lie. The deck
@@ -241,13 +286,14 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &Constr
                 } else {
                     String::new()
                 };
-                let (predict, pass_end, fail_end, halvings) = match column {
-                    0 => {
+                let (predict, pass_end, fail_end, halvings) = match (table.guess(row, column)?, column) {
+                    (Some(guess), _) => (format!("let pred = {}", spice_number(guess)), warm_end(1.0), warm_end(-1.0), WARM_HALVINGS),
+                    (None, 0) => {
                         let bracket = table.check.first_bracket();
                         ("* first point of the row".to_string(), spice_number(bracket.pass), spice_number(bracket.fail), bracket.halvings)
                     }
-                    1 => ("let pred = prev".to_string(), warm_end(1.0), warm_end(-1.0), WARM_HALVINGS),
-                    _ => {
+                    (None, 1) => ("let pred = prev".to_string(), warm_end(1.0), warm_end(-1.0), WARM_HALVINGS),
+                    (None, _) => {
                         let k = bisect::extrapolation(&table.data_slews, column)?;
                         (format!("let pred = prev + {} * (prev - prev2)", spice_number(k)), warm_end(1.0), warm_end(-1.0), WARM_HALVINGS)
                     }
@@ -330,7 +376,9 @@ fn table_values(points: &BTreeMap<String, Vec<&Record>>, setup: &Setup, table: &
             let records = points.get(&id).map(Vec::as_slice).unwrap_or(&[]);
             let value = (|| -> Result<f64> {
                 let timing = timing(setup, table, row, column)?;
-                let bracket = if column == 0 {
+                let bracket = if let Some(guess) = table.guess(row, column)? {
+                    bisect::warm(guess)?
+                } else if column == 0 {
                     table.check.first_bracket()
                 } else {
                     let before: Vec<f64> = row_values

@@ -22,6 +22,16 @@ fn settle(load: f64) -> f64 {
     SETTLE_BASE + SETTLE_PER_FARAD * load
 }
 
+// The measured clock edge of a sequential arc waits for the output to settle
+// after the preset pulse's rising edge. A fixed 1.2 ns start left Q of
+// sdfxtp_1 at 0.42 V under 0.16 pF and read its clock-to-Q 322 ps early.
+const PRESET_EDGE: f64 = 0.2e-9;
+const FIRST_CLOCK: f64 = 1.2e-9;
+
+pub fn first_clock(load: f64) -> f64 {
+    FIRST_CLOCK.max(PRESET_EDGE + settle(load))
+}
+
 // How one arc is driven: the switching input starts at `start_high`, and
 // the output's first edge is rising when `first_rising`.
 #[derive(Clone, Debug, PartialEq)]
@@ -82,7 +92,7 @@ pub struct DelayFigures {
     pub fall_transition: f64,
 }
 
-const FIGURES: [&str; 7] = ["tlast", "delay_first", "slew_first", "delay_second", "slew_second", "level_first", "level_second"];
+const FIGURES: [&str; 8] = ["tlast", "delay_first", "slew_first", "delay_second", "slew_second", "level_start", "level_first", "level_second"];
 
 // Render the deck of one arc over a list of points.
 pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &DelayArc, points: &[DelayPoint]) -> Result<(String, Vec<f64>)> {
@@ -111,7 +121,7 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &DelayA
         if sequential {
             let data_low = level(drive.start_high, vdd);
             let data_high = level(!drive.start_high, vdd);
-            first_start = 1.2e-9;
+            first_start = first_clock(point.load);
             let clock_high_end = first_start + ramp_first + settle(point.load).max(2e-9);
             second_start = clock_high_end + FAST + 0.5e-9;
             tstop = second_start + ramp_second + settle(point.load);
@@ -130,8 +140,8 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &DelayA
             let data_change = first_start + ramp_first + 1.5e-9;
             let data = pwl(&[
                 (0.0, data_low),
-                (1.0e-9, data_low),
-                (1.0e-9 + FAST, data_high),
+                (first_start - 0.2e-9, data_low),
+                (first_start - 0.2e-9 + FAST, data_high),
                 (data_change, data_high),
                 (data_change + FAST, data_low),
             ])?;
@@ -161,6 +171,7 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &DelayA
             .num("tstep", setup.tstep)
             .num("tstop", tstop)
             .set("output", output.clone())
+            .num("settle_start", first_start)
             .num("settle_first", second_start)
             .num("settle_second", tstop - 1e-12)
             .num("vmid", setup.output_mid(drive.first_rising))
@@ -232,8 +243,13 @@ pub fn parse(log: &str, tstops: &[f64], first_rising: bool, setup: &Setup) -> Re
         if tlast < tstop * (1.0 - 1e-9) {
             bail!("point {number}: transient ended at {tlast:e} before its stop time {tstop:e}");
         }
-        // the output must have reached each rail before the next edge
+        // the output must rest at its rail before the first edge and reach
+        // each rail before the next edge
         let vdd = setup.vdd();
+        let start = record.figure("level_start")?;
+        if (first_rising && start > SETTLED * vdd) || (!first_rising && start < (1.0 - SETTLED) * vdd) {
+            bail!("point {number}: output at {start:.3} V before its first edge, not settled at its rail");
+        }
         let (high, low) = if first_rising {
             (record.figure("level_first")?, record.figure("level_second")?)
         } else {

@@ -1,4 +1,4 @@
-* setup sweep of {{cell}} pin D at {{corner}}
+* setup sweep of {{cell}} pin {{pin}} at {{corner}}
 * ---------------------------------------------------------------------------
 * setup_sweep.sp  setup time of sdfxtp_1 by data offset sweep
 * ---------------------------------------------------------------------------
@@ -8,20 +8,19 @@
 .temp {{temp}}
 .options {{options}}
 
-* supplies and scan pins, SCE=0 SCD=0
+* supplies and side inputs
 vsupply vpwr 0 {{vdd}}
 vground vgnd 0 0
-vscan_enable sce 0 0
-vscan_data scd 0 0
+{{side_sources}}
 
 * stimulus
 vclock clk 0 pwl({{clock_pwl}})
-vdata d 0 pwl(0 0 1e-9 0)
+vdata {{pin}} 0 pwl(0 0 1e-9 0)
 
 * cell and load
 xflop clk d scd sce vgnd vgnd vpwr vpwr q {{cell}}
 cload q 0 {{load}}
-.save v(clk) v(d) v(q)
+.save v(clk) v({{pin}}) v(q)
 
 .control
 set numdgt=12
@@ -50,7 +49,7 @@ foreach step {{steps}}
   let offset = {{centre}} + $step * {{step_size}}
   let tlast = time[length(time)-1]
   let qend = v(q)[length(time)-1]
-  meas tran applied_m trig v(d) val={{vmid}} rise=1 targ v(clk) val={{vmid}} rise=2
+  meas tran applied_m trig v({{pin}}) val={{vmid}} rise=1 targ v(clk) val={{vmid}} rise=2
   meas tran qbefore_m find v(q) at={{quiet_at}}
   let applied = applied_m
   let qbefore = qbefore_m

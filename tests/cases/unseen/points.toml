@@ -1,0 +1,188 @@
+# Points of the unseen-point gate, in ns and pF, each at 0.33 or 0.67 of an
+# interval of the written grid, which keeps it apart from the grid, from
+# the interval's midpoint and from the midpoints two refinement rounds add.
+
+# sky130_fd_sc_hd__sdfxtp_1 CLK to Q
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "Q"
+related_pin = "CLK"
+timing_type = "rising_edge"
+clock_slew = 0.2356
+load = 0.02508
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "Q"
+related_pin = "CLK"
+timing_type = "rising_edge"
+clock_slew = 0.05652
+load = 0.003696
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "Q"
+related_pin = "CLK"
+timing_type = "rising_edge"
+clock_slew = 1.247
+load = 0.14496
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "Q"
+related_pin = "CLK"
+timing_type = "rising_edge"
+clock_slew = 0.9862
+load = 0.15259
+
+# sky130_fd_sc_hd__sdfxtp_1 D setup when !SCE
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "!SCE"
+clock_slew = 0.1288
+input_slew = 0.2067
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "!SCE"
+clock_slew = 1.0982
+input_slew = 0.6841
+
+# sky130_fd_sc_hd__sdfxtp_1 D hold when !SCE
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+when = "!SCE"
+clock_slew = 0.2067
+input_slew = 0.1288
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+when = "!SCE"
+clock_slew = 0.6841
+input_slew = 1.0982
+
+# sky130_fd_sc_hd__sdfxtp_1 SCD setup when SCE
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCD"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "SCE"
+clock_slew = 0.1288
+input_slew = 0.2067
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCD"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "SCE"
+clock_slew = 1.0982
+input_slew = 0.6841
+
+# sky130_fd_sc_hd__sdfxtp_1 SCD hold when SCE
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCD"
+related_pin = "CLK"
+timing_type = "hold_rising"
+when = "SCE"
+clock_slew = 0.2067
+input_slew = 0.1288
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCD"
+related_pin = "CLK"
+timing_type = "hold_rising"
+when = "SCE"
+clock_slew = 0.6841
+input_slew = 1.0982
+
+# sky130_fd_sc_hd__sdfxtp_1 SCE setup when D&!SCD
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "D&!SCD"
+clock_slew = 0.1288
+input_slew = 0.2067
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "D&!SCD"
+clock_slew = 1.0982
+input_slew = 0.6841
+
+# sky130_fd_sc_hd__sdfxtp_1 SCE hold when D&!SCD
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+when = "D&!SCD"
+clock_slew = 0.2067
+input_slew = 0.1288
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+when = "D&!SCD"
+clock_slew = 0.6841
+input_slew = 1.0982
+
+# sky130_fd_sc_hd__sdfxtp_1 SCE setup when !D&SCD
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "!D&SCD"
+clock_slew = 0.1288
+input_slew = 0.2067
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "!D&SCD"
+clock_slew = 1.0982
+input_slew = 0.6841
+
+# sky130_fd_sc_hd__sdfxtp_1 SCE hold when !D&SCD
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+when = "!D&SCD"
+clock_slew = 0.2067
+input_slew = 0.1288
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+when = "!D&SCD"
+clock_slew = 0.6841
+input_slew = 1.0982

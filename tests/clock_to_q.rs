@@ -1,0 +1,126 @@
+// ---------------------------------------------------------------------------
+// clock_to_q.rs  product clock-to-output against a one-edge deck
+// ---------------------------------------------------------------------------
+
+use std::process::{Command, Stdio};
+
+use anyhow::{Context, Result, ensure};
+
+use paceline::cells::CellSpec;
+use paceline::deck::{Values, pwl, render};
+use paceline::kit::{Corner, HD, Kit};
+use paceline::measure::delay::{self, DelayPoint};
+use paceline::measure::{CellDeck, OPTIONS, Setup, TSTEP};
+
+// the largest load of the grid with the fastest clock, where Q takes longest
+// to settle after the preset
+const CELL: &str        = "sky130_fd_sc_hd__sdfxtp_1";
+const CORNER: &str      = "tt_025C_1v80";
+const CLOCK_SLEW: f64   = 0.01e-9;
+const LOAD: f64         = 0.16e-12;
+
+// hand deck: preset at 0.1 ns, D high at 0.5 ns, the edge at 3 ns, 1 ps steps
+const PRESET_START: f64 = 0.1e-9;
+const PRESET_END: f64   = 0.3e-9;
+const DATA_RISE: f64    = 0.5e-9;
+const EDGE_START: f64   = 3.0e-9;
+const TAIL: f64         = 10e-9;
+const FAST: f64         = 20e-12;
+const HAND_STEP: f64    = 1e-12;
+
+// the two decks agreed within 0.1 ps when Q was settled in both
+const AGREEMENT: f64    = 1e-12;
+
+const TEMPLATE: &str = include_str!("cases/clock_to_q/clock_to_q.sp");
+
+fn figure(log: &str, name: &str) -> Result<f64> {
+    let found: Vec<f64> = log
+        .lines()
+        .filter_map(|line| line.split_once('='))
+        .filter(|(key, _)| key.trim() == name)
+        .map(|(_, value)| value.trim().parse::<f64>())
+        .collect::<Result<_, _>>()
+        .with_context(|| format!("garbled {name}"))?;
+    ensure!(found.len() == 1, "{name} printed {} times", found.len());
+    ensure!(found[0].is_finite(), "{name} is not finite");
+    Ok(found[0])
+}
+
+#[test]
+fn clock_to_q_at_the_largest_load_matches_a_settled_deck() -> Result<()> {
+    let kit = Kit::from_env("sky130A").context("the test needs $PDK_ROOT")?;
+    let folder = std::env::temp_dir().join(format!("paceline-clock-to-q-{}", std::process::id()));
+    let runs = folder.join("runs");
+    std::fs::create_dir_all(&runs)?;
+    let netlist_path = folder.join(format!("{CELL}.sp"));
+    let netlist = format!("* {CELL}\n{}\n", kit.subckt(HD, CELL)?);
+    std::fs::write(&netlist_path, &netlist)?;
+    let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+    let spec = CellSpec::load(&root.join("cells/sdfxtp_1.toml"))?;
+    let setup = Setup {
+        models: kit.models(),
+        header: kit.header(HD, CORNER)?,
+        corner: Corner::parse(CORNER)?,
+        runs: runs.canonicalize()?,
+        options: OPTIONS.to_string(),
+        tstep: TSTEP,
+    };
+    let cell_deck = CellDeck { name: CELL.to_string(), netlist_path: netlist_path.canonicalize()?, netlist };
+    let arc = spec.delays.iter().find(|arc| arc.related_pin == "CLK").context("no CLK arc")?;
+
+    // product
+    let (figures, _) = delay::run(&setup, &spec, &cell_deck, arc, &[DelayPoint { slew: CLOCK_SLEW, load: LOAD }], "clock_to_q")?;
+    let product = figures[0];
+
+    // hand deck, thresholds from the header
+    let header = &setup.header;
+    let vdd = setup.vdd();
+    let ramp = CLOCK_SLEW * header.slew_derate_from_library / ((header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0);
+    let edge_50 = EDGE_START + ramp * header.input_threshold_pct_rise / 100.0;
+    let tstop = EDGE_START + TAIL;
+    let clock = pwl(&[(0.0, 0.0), (PRESET_START, 0.0), (PRESET_START + FAST, vdd), (PRESET_END, vdd), (PRESET_END + FAST, 0.0), (EDGE_START, 0.0), (EDGE_START + ramp, vdd)])?;
+    let data = pwl(&[(0.0, 0.0), (DATA_RISE, 0.0), (DATA_RISE + FAST, vdd)])?;
+    let mut values = Values::new();
+    values
+        .set("cell", CELL)
+        .set("corner", CORNER)
+        .set("models", setup.models.display().to_string())
+        .set("process", setup.corner.process.clone())
+        .set("netlist", cell_deck.netlist_path.display().to_string())
+        .num("temp", setup.corner.temp)
+        .set("options", setup.options.clone())
+        .num("vdd", vdd)
+        .set("clock_pwl", clock)
+        .set("data_pwl", data)
+        .num("load", LOAD)
+        .num("tstep", HAND_STEP)
+        .num("tstop", tstop)
+        .num("tend", tstop - 1e-12)
+        .num("edge_start", EDGE_START)
+        .num("edge_50", edge_50)
+        .num("vmid", vdd * header.output_threshold_pct_rise / 100.0)
+        .num("vlow", vdd * header.slew_lower_threshold_pct_rise / 100.0)
+        .num("vhigh", vdd * header.slew_upper_threshold_pct_rise / 100.0);
+    let deck = folder.join("hand.sp");
+    std::fs::write(&deck, render(TEMPLATE, &values)?)?;
+    let output = Command::new("ngspice").arg("-b").arg(&deck).current_dir(&folder).env("OMP_NUM_THREADS", "1").stdin(Stdio::null()).output().context("starting ngspice")?;
+    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    ensure!(output.status.success(), "ngspice exited with {}", output.status);
+    ensure!(log.contains("deck end"), "the hand deck did not reach its end");
+    ensure!(figure(&log, "tlast")? >= tstop * (1.0 - 1e-9), "the hand deck stopped early");
+    ensure!(figure(&log, "qbefore")? < 0.01 * vdd, "Q was not low before the edge");
+    ensure!(figure(&log, "qend")? > 0.99 * vdd, "Q did not settle high");
+    let delay = figure(&log, "delay")?;
+    let slew = figure(&log, "slew")? / header.slew_derate_from_library;
+
+    eprintln!("{CELL} CLK to Q at clock slew {CLOCK_SLEW:e} s, load {LOAD:e} F");
+    eprintln!("  cell_rise        product {:9.3} ps, hand deck {:9.3} ps", product.cell_rise * 1e12, delay * 1e12);
+    eprintln!("  rise_transition  product {:9.3} ps, hand deck {:9.3} ps", product.rise_transition * 1e12, slew * 1e12);
+    eprintln!("  cell_fall        product {:9.3} ps", product.cell_fall * 1e12);
+    assert!((product.cell_rise - delay).abs() <= AGREEMENT, "cell_rise {:e} against {delay:e}", product.cell_rise);
+    assert!((product.rise_transition - slew).abs() <= AGREEMENT, "rise_transition {:e} against {slew:e}", product.rise_transition);
+    assert!((product.cell_fall - delay).abs() > 10.0 * AGREEMENT, "rise and fall too close to tell an exchanged edge");
+
+    std::fs::remove_dir_all(&folder)?;
+    Ok(())
+}

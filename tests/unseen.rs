@@ -1,0 +1,214 @@
+// ---------------------------------------------------------------------------
+// unseen.rs  placement, worst pick and bound of the unseen-point gate
+// ---------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use paceline::results::{ArcResult, CellResult, Counts, Table};
+use paceline::unseen::{self, Comparison, Place, Point};
+
+const CELL: &str = "sky130_fd_sc_hd__sdfxtp_1";
+
+// 4 by 4 constraint grid of the first pass, in seconds
+fn axis() -> Vec<f64> {
+    vec![0.01e-9, 0.053133e-9, 0.282311e-9, 1.5e-9]
+}
+
+fn table() -> Table {
+    Table { index_1: axis(), index_2: axis(), values: vec![vec![1e-10; 4]; 4] }
+}
+
+fn check_point(clock_slew: f64, input_slew: f64) -> Point {
+    Point {
+        cell: CELL.to_string(),
+        pin: "SCE".to_string(),
+        related_pin: "CLK".to_string(),
+        timing_type: "setup_rising".to_string(),
+        when: Some("D&!SCD".to_string()),
+        clock_slew,
+        input_slew: Some(input_slew),
+        load: None,
+    }
+}
+
+fn result(arcs: Vec<ArcResult>) -> CellResult {
+    CellResult {
+        cell: CELL.to_string(),
+        library: "sky130_fd_sc_hd".to_string(),
+        corner: "tt_025C_1v80".to_string(),
+        area: 26.28,
+        pins: Vec::new(),
+        arcs,
+        counts: Counts::default(),
+        failures: Vec::new(),
+        between: Vec::new(),
+    }
+}
+
+fn setup_arc(when: &str) -> ArcResult {
+    ArcResult {
+        pin: "SCE".to_string(),
+        related_pin: "CLK".to_string(),
+        timing_type: "setup_rising".to_string(),
+        timing_sense: None,
+        when: Some(when.to_string()),
+        sdf_cond: Some("c".to_string()),
+        tables: BTreeMap::from([("rise_constraint".to_string(), table()), ("fall_constraint".to_string(), table())]),
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Placement
+// ---------------------------------------------------------------------------
+
+#[test]
+fn places_interior_last_and_edge_points() {
+    let table = table();
+    assert_eq!(unseen::placement(&table, 0.1288e-9, 0.2067e-9).unwrap(), Place::Interior);
+    assert_eq!(unseen::placement(&table, 1.0982e-9, 0.6841e-9).unwrap(), Place::Last);
+    assert_eq!(unseen::placement(&table, 1.0982e-9, 0.2067e-9).unwrap(), Place::Edge);
+    assert_eq!(unseen::placement(&table, 0.1288e-9, 0.6841e-9).unwrap(), Place::Edge);
+}
+
+// The interval 0.053133 to 0.282311 ns: 0.1 of it lies at 0.0760508 ns,
+// 0.4 and 0.6 at 0.144804 and 0.190640 ns.
+#[test]
+fn refuses_points_near_an_index_or_a_midpoint() {
+    let axis = axis();
+    assert!(unseen::interval(&axis, 0.0761e-9).is_ok());
+    assert!(unseen::interval(&axis, 0.0760e-9).is_err());
+    assert!(unseen::interval(&axis, 0.1448e-9).is_ok());
+    assert!(unseen::interval(&axis, 0.1449e-9).is_err());
+    assert!(unseen::interval(&axis, 0.1907e-9).is_ok());
+    assert!(unseen::interval(&axis, 0.1906e-9).is_err());
+    assert!(unseen::interval(&axis, 0.053133e-9).is_err());
+    assert!(unseen::interval(&axis, 1.6e-9).is_err());
+    assert!(unseen::interval(&axis, 0.005e-9).is_err());
+    assert!(unseen::interval(&axis, f64::NAN).is_err());
+}
+
+#[test]
+fn coverage_needs_both_places_on_every_table() {
+    let results = vec![result(vec![setup_arc("D&!SCD")])];
+    let both = vec![check_point(0.1288, 0.2067), check_point(1.0982, 0.6841)];
+    unseen::coverage(&both, &results).unwrap();
+
+    let interior_only = vec![check_point(0.1288, 0.2067), check_point(1.0982, 0.2067)];
+    let error = unseen::coverage(&interior_only, &results).unwrap_err();
+    assert!(format!("{error:#}").contains("Last"), "{error:#}");
+
+    let last_only = vec![check_point(1.0982, 0.6841)];
+    assert!(unseen::coverage(&last_only, &results).is_err());
+}
+
+#[test]
+fn coverage_refuses_a_point_of_an_unmeasured_arc() {
+    let results = vec![result(vec![setup_arc("D&!SCD")])];
+    let mut other = check_point(0.1288, 0.2067);
+    other.when = Some("!D&SCD".to_string());
+    let points = vec![check_point(0.1288, 0.2067), check_point(1.0982, 0.6841), other];
+    assert!(unseen::coverage(&points, &results).is_err());
+}
+
+#[test]
+fn coverage_refuses_an_arc_with_no_point() {
+    let results = vec![result(vec![setup_arc("D&!SCD"), setup_arc("!D&SCD")])];
+    let points = vec![check_point(0.1288, 0.2067), check_point(1.0982, 0.6841)];
+    let error = unseen::coverage(&points, &results).unwrap_err();
+    assert!(format!("{error:#}").contains("!D&SCD"), "{error:#}");
+}
+
+// ---------------------------------------------------------------------------
+// Bound and worst pick
+// ---------------------------------------------------------------------------
+
+fn comparison(point: usize, lookup: f64, direct: f64) -> Comparison {
+    unseen::compare(point, &check_point(0.1288, 0.2067), "rise_constraint", lookup, direct).unwrap()
+}
+
+// 5 % of 100 ps is 5 ps; below 40 ps the 2 ps floor holds
+#[test]
+fn bound_is_five_percent_or_two_picoseconds() {
+    assert!(comparison(1, 104.99e-12, 100e-12).ratio <= 1.0);
+    assert!(comparison(1, 105.01e-12, 100e-12).ratio > 1.0);
+    assert!(comparison(1, 11.99e-12, 10e-12).ratio <= 1.0);
+    assert!(comparison(1, 12.01e-12, 10e-12).ratio > 1.0);
+    assert!(comparison(1, -12.01e-12, -10e-12).ratio > 1.0);
+}
+
+#[test]
+fn worst_pick_takes_the_larger_ratio_in_both_orders() {
+    let small = comparison(1, 101e-12, 100e-12);
+    let large = comparison(2, 104e-12, 100e-12);
+    for list in [vec![small.clone(), large.clone()], vec![large.clone(), small.clone()]] {
+        let worst = unseen::worst_by_class(&list);
+        assert_eq!(worst["setup"].point, 2);
+    }
+}
+
+#[test]
+fn misses_keep_the_worst_of_each_arc_in_both_orders() {
+    let within = comparison(1, 104e-12, 100e-12);
+    let over = comparison(2, 106e-12, 100e-12);
+    let further = comparison(3, 110e-12, 100e-12);
+    assert!(unseen::misses(&[within.clone()]).is_empty());
+    for list in [vec![within.clone(), over.clone(), further.clone()], vec![further.clone(), over.clone(), within.clone()]] {
+        let misses = unseen::misses(&list);
+        assert_eq!(misses.len(), 1);
+        assert_eq!(misses[0].point, 3);
+    }
+}
+
+#[test]
+fn non_finite_values_fail() {
+    let point = check_point(0.1288, 0.2067);
+    assert!(unseen::compare(1, &point, "rise_constraint", f64::NAN, 1e-10).is_err());
+    assert!(unseen::compare(1, &point, "rise_constraint", 1e-10, f64::INFINITY).is_err());
+    assert!(unseen::compare(1, &point, "cell_rise", 1e-10, 1e-10).is_err());
+}
+
+#[test]
+fn classes_follow_the_timing_type() {
+    assert_eq!(unseen::class("rising_edge", "cell_fall").unwrap(), "clock-to-output delay");
+    assert_eq!(unseen::class("rising_edge", "fall_transition").unwrap(), "clock-to-output slew");
+    assert_eq!(unseen::class("setup_rising", "fall_constraint").unwrap(), "setup");
+    assert_eq!(unseen::class("hold_rising", "rise_constraint").unwrap(), "hold");
+    assert!(unseen::class("combinational", "cell_rise").is_err());
+}
+
+// ---------------------------------------------------------------------------
+// Point list
+// ---------------------------------------------------------------------------
+
+fn case(name: &str, text: &str) -> std::path::PathBuf {
+    let path = std::env::temp_dir().join(format!("paceline-unseen-{}-{name}.toml", std::process::id()));
+    std::fs::write(&path, text).unwrap();
+    path
+}
+
+#[test]
+fn the_committed_list_reads() {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/unseen/points.toml");
+    let points = unseen::load_points(&path).unwrap();
+    assert!(points.iter().any(|point| point.pin == "SCE" && point.when.as_deref() == Some("!D&SCD")));
+}
+
+#[test]
+fn garbled_lists_fail() {
+    let head = "[[point]]\ncell = \"c__x\"\npin = \"D\"\nrelated_pin = \"CLK\"\n";
+    let good = format!("{head}timing_type = \"setup_rising\"\nclock_slew = 0.1\ninput_slew = 0.2\n");
+    assert!(unseen::load_points(&case("good", &good)).is_ok());
+    let missing = format!("{head}timing_type = \"setup_rising\"\nclock_slew = 0.1\n");
+    assert!(unseen::load_points(&case("missing", &missing)).is_err());
+    let both = format!("{head}timing_type = \"setup_rising\"\nclock_slew = 0.1\ninput_slew = 0.2\nload = 0.01\n");
+    assert!(unseen::load_points(&case("both", &both)).is_err());
+    let negative = format!("{head}timing_type = \"setup_rising\"\nclock_slew = -0.1\ninput_slew = 0.2\n");
+    assert!(unseen::load_points(&case("negative", &negative)).is_err());
+    let combinational = format!("{head}timing_type = \"combinational\"\nclock_slew = 0.1\nload = 0.01\n");
+    assert!(unseen::load_points(&case("combinational", &combinational)).is_err());
+    let unknown = format!("{good}colour = \"red\"\n");
+    assert!(unseen::load_points(&case("unknown", &unknown)).is_err());
+    assert!(unseen::load_points(&case("empty", "")).is_err());
+    assert!(unseen::load_points(Path::new("/nonexistent/points.toml")).is_err());
+}
