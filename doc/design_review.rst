@@ -171,6 +171,35 @@ economy change, which reports/budget.md describes.
      - tests/parse.rs (the pair, a step at and just below the limit, an
        abort without the step line, the step line without the abort, a
        garbled step).
+   * - D19
+     - The clock-to-output deck started its measured clock edge at 1.2 ns
+       whatever the load, while Q still fell from the preset pulse. Under
+       0.16 pF at 0.01 ns clock slew Q stood at 0.42 V at the edge, and
+       sdfxtp_1 cell_rise read 1025.55 ps where a deck of one settled edge
+       gives 1347.46 ps. The table fell with load at its last index. Found
+       while building the unseen-point gate: the table of commit b1773ad
+       fell from 1033.10 to 1025.55 ps between 0.1375 and 0.16 pF.
+     - serious
+     - The measured clock edge waits 0.2 ns plus the quiet time of the load
+       (1 ns plus 20 ns a pF), no sooner than 1.2 ns, and each point checks
+       that the output rests within 5 % of its rail just before the edge.
+     - tests/clock_to_q.rs (product against a deck of one edge at 0.01 ns
+       and 0.16 pF, 1 ps step, within 1 ps; the product gave 1347.55 ps
+       against 1347.46 ps).
+   * - D20
+     - A when condition that leaves a side input free was measured at one
+       state of it. Under when "SCE" the SCD tables of sdfxtp_1 move by up to
+       16.6 ps between D low and D high (hold fall at 0.01 ns slews, -109.86
+       against -126.46 ps), and the later state differs from table to table.
+     - serious
+     - Every state the condition allows is listed in the cell description
+       and measured, and the larger value is written (D under !SCE for both
+       SCD levels, SCD under SCE for both D levels).
+     - tests/cells.rs (each side state meets its when and lets the pin reach
+       the storage node; the larger value in both orders; a state outside
+       the condition, a repeated state and the pin in its own state fail).
+       The unseen-point gate takes the larger of its direct runs the same
+       way.
    * - R1
      - Clock-gate setup and removal criteria cover one data edge only. An
        early, safe GATE fall fails and a runt clock passes; a correct removal

@@ -31,10 +31,15 @@ pub struct FlipFlop {
     pub iqn: String,
     pub clocked_on: String,
     pub next_state: String,
+    // asynchronous clear of IQ, such as "!RESET_B"
+    #[serde(default)]
+    pub clear: Option<String>,
 }
 
 // A delay arc. For a combinational arc the side inputs are held at `side`.
 // For rising_edge the new value is set up on `data` long before the clock.
+// For clear, `data` holds the level that a preset clock pulse loads, the one
+// the clear then takes the output away from.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct DelayArc {
@@ -52,9 +57,9 @@ pub struct DelayArc {
     pub sdf_cond: Option<String>,
 }
 
-// Setup and hold of one pin against the clock. A condition that leaves a
-// side input free lists every state it allows in `sides`; each is measured
-// and the larger value is written.
+// Setup and hold of one pin against the clock, or recovery and removal of
+// a clear pin. A condition that leaves a side input free lists every state
+// it allows in `sides`; each is measured and the larger value is written.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct ConstraintArc {
@@ -89,6 +94,8 @@ pub struct CellSpec {
     #[serde(default, rename = "constraint")]
     pub constraints: Vec<ConstraintArc>,
 }
+
+const DELAY_TYPES: [&str; 3] = ["combinational", "rising_edge", "clear"];
 
 impl ConstraintArc {
     pub fn side_states(&self) -> Vec<BTreeMap<String, bool>> {
@@ -136,20 +143,47 @@ impl CellSpec {
         if self.kind == CellKind::FlipFlop && (self.ff.is_none() || self.clock.is_none()) {
             bail!("flip-flop {} needs ff and clock", self.name);
         }
+        for pin in self.clear_pins()? {
+            if !self.inputs.contains(&pin) || self.clock.as_ref() == Some(&pin) {
+                bail!("clear reads {pin}, which is not a data input of {}", self.name);
+            }
+        }
         for arc in &self.delays {
-            for pin in [&arc.related_pin, &arc.pin].into_iter().chain(arc.side.keys()) {
+            for pin in [&arc.related_pin, &arc.pin].into_iter().chain(arc.side.keys()).chain(arc.data.iter()) {
                 if !self.is_pin(pin) {
                     bail!("delay arc names unknown pin {pin}");
                 }
             }
-            if !["combinational", "rising_edge"].contains(&arc.timing_type.as_str()) {
+            if !DELAY_TYPES.contains(&arc.timing_type.as_str()) {
                 bail!("unsupported delay timing_type {}", arc.timing_type);
             }
             if !["positive_unate", "negative_unate", "non_unate"].contains(&arc.timing_sense.as_str()) {
                 bail!("unknown timing_sense {}", arc.timing_sense);
             }
-            if arc.timing_type == "rising_edge" && arc.data.is_none() {
-                bail!("rising_edge arc {} needs a data pin", arc.pin);
+            match arc.timing_type.as_str() {
+                "rising_edge" => {
+                    if arc.data.is_none() {
+                        bail!("rising_edge arc {} needs a data pin", arc.pin);
+                    }
+                    self.released(&arc.side).with_context(|| format!("side state of the {} to {} arc", arc.related_pin, arc.pin))?;
+                }
+                "clear" => {
+                    let level = self.clear_level(&arc.related_pin)?;
+                    let sense = if level == self.cleared_output(&arc.pin)? { "positive_unate" } else { "negative_unate" };
+                    if arc.timing_sense != sense {
+                        bail!("clear arc {} to {} is {sense}, not {}", arc.related_pin, arc.pin, arc.timing_sense);
+                    }
+                    if arc.data.is_none() {
+                        bail!("clear arc {} to {} needs a data pin that loads the output's other level", arc.related_pin, arc.pin);
+                    }
+                    if arc.side.contains_key(&arc.related_pin) || arc.data.as_ref().is_some_and(|data| arc.side.contains_key(data)) {
+                        bail!("clear arc {} to {} holds its own pin or its data pin in its side state", arc.related_pin, arc.pin);
+                    }
+                    let mut released = arc.side.clone();
+                    released.insert(arc.related_pin.clone(), !level);
+                    self.released(&released).with_context(|| format!("side state of the {} to {} arc", arc.related_pin, arc.pin))?;
+                }
+                _ => {}
             }
         }
         for arc in &self.constraints {
@@ -175,14 +209,86 @@ impl CellSpec {
                     bail!("constraint arc names unknown pin {pin}");
                 }
             }
+            let clear_pin = self.clear_pins()?.contains(&arc.pin);
             for kind in &arc.timing_types {
-                if !["setup_rising", "hold_rising"].contains(&kind.as_str()) {
-                    bail!("unsupported constraint timing_type {kind}");
+                match kind.as_str() {
+                    "setup_rising" | "hold_rising" if clear_pin => bail!("{kind} on {}, which is a clear pin; it takes recovery and removal", arc.pin),
+                    "setup_rising" | "hold_rising" => {}
+                    "recovery_rising" | "removal_rising" if !clear_pin => bail!("{kind} on {}, which does not drive the clear", arc.pin),
+                    "recovery_rising" | "removal_rising" if self.clock.as_ref() != Some(&arc.related_pin) => {
+                        bail!("{kind} of {} is against {}, not the clock", arc.pin, arc.related_pin)
+                    }
+                    "recovery_rising" | "removal_rising" => {}
+                    other => bail!("unsupported constraint timing_type {other}"),
                 }
+            }
+            // a clear pin under test is released at the end of every trial
+            for state in &states {
+                let mut released = state.clone();
+                if clear_pin {
+                    released.insert(arc.pin.clone(), !self.clear_level(&arc.pin)?);
+                }
+                self.released(&released).with_context(|| format!("side state {state:?} of the constraint on {}", arc.pin))?;
             }
             if arc.when.is_some() != arc.sdf_cond.is_some() {
                 bail!("constraint on {} needs both when and sdf_cond", arc.pin);
             }
+        }
+        Ok(())
+    }
+
+    // Pins that the ff group's clear reads, none without a clear.
+    pub fn clear_pins(&self) -> Result<Vec<String>> {
+        let Some(clear) = self.ff.as_ref().and_then(|ff| ff.clear.as_ref()) else {
+            return Ok(Vec::new());
+        };
+        let pins = names(clear).with_context(|| format!("clear {clear}"))?;
+        let low = pins.iter().map(|pin| (pin.clone(), false)).collect();
+        evaluate(clear, &low).with_context(|| format!("clear {clear}"))?;
+        Ok(pins)
+    }
+
+    // Level of `pin` that asserts the clear. The clear must read that pin
+    // alone, as an active-low RESET_B does.
+    pub fn clear_level(&self, pin: &str) -> Result<bool> {
+        let Some(clear) = self.ff.as_ref().and_then(|ff| ff.clear.as_ref()) else {
+            bail!("{} has no clear, so {pin} cannot clear it", self.name);
+        };
+        if self.clear_pins()? != [pin] {
+            bail!("clear {clear} of {} does not read {pin} alone", self.name);
+        }
+        let asserted = |high: bool| evaluate(clear, &BTreeMap::from([(pin.to_string(), high)]));
+        match (asserted(false)?, asserted(true)?) {
+            (true, false) => Ok(false),
+            (false, true) => Ok(true),
+            _ => bail!("clear {clear} does not depend on {pin}"),
+        }
+    }
+
+    // Level of an output while the clear holds IQ low.
+    pub fn cleared_output(&self, output: &str) -> Result<bool> {
+        let ff = self.ff.as_ref().ok_or_else(|| anyhow::anyhow!("{} has no ff group", self.name))?;
+        let pin = self.outputs.iter().find(|pin| pin.name == output).ok_or_else(|| anyhow::anyhow!("{} has no output {output}", self.name))?;
+        let stored = |iq: bool| evaluate(&pin.function, &BTreeMap::from([(ff.iq.clone(), iq), (ff.iqn.clone(), !iq)]));
+        let cleared = stored(false)?;
+        if cleared == stored(true)? {
+            bail!("output {output} does not follow the stored state");
+        }
+        Ok(cleared)
+    }
+
+    // Fail unless the state holds every clear pin at its released level.
+    fn released(&self, state: &BTreeMap<String, bool>) -> Result<()> {
+        let Some(clear) = self.ff.as_ref().and_then(|ff| ff.clear.as_ref()) else {
+            return Ok(());
+        };
+        for pin in self.clear_pins()? {
+            if !state.contains_key(&pin) {
+                bail!("{pin} is not held, and the clear reads it");
+            }
+        }
+        if evaluate(clear, state)? {
+            bail!("the clear {clear} is asserted");
         }
         Ok(())
     }
@@ -202,6 +308,19 @@ pub fn evaluate(expression: &str, values: &BTreeMap<String, bool>) -> Result<boo
         bail!("unexpected {:?} in {expression}", tokens[parser.position]);
     }
     Ok(value)
+}
+
+// Pin names that a function reads, each once, in order of appearance.
+fn names(expression: &str) -> Result<Vec<String>> {
+    let mut found: Vec<String> = Vec::new();
+    for token in tokenize(expression)? {
+        if let Token::Name(name) = token {
+            if !found.contains(&name) {
+                found.push(name);
+            }
+        }
+    }
+    Ok(found)
 }
 
 #[derive(Clone, Debug, PartialEq)]

@@ -8,8 +8,11 @@ use anyhow::{Result, bail};
 
 pub const HEADER: &str = include_str!("../templates/header.sp");
 pub const DELAY_POINT: &str = include_str!("../templates/delay_point.sp");
+pub const CLEAR_POINT: &str = include_str!("../templates/clear_point.sp");
 pub const CONSTRAINT_POINT: &str = include_str!("../templates/constraint_point.sp");
 pub const CONSTRAINT_RELAXED: &str = include_str!("../templates/constraint_relaxed.sp");
+pub const CONSTRAINT_CAPTURE: &str = include_str!("../templates/constraint_capture.sp");
+pub const CONSTRAINT_REMOVAL: &str = include_str!("../templates/constraint_removal.sp");
 pub const CAPACITANCE_POINT: &str = include_str!("../templates/capacitance_point.sp");
 
 // Values for one rendering of a template.

@@ -13,11 +13,11 @@ use serde::{Deserialize, Serialize};
 use crate::cells::CellSpec;
 use crate::kit::{self, Corner, Header, Kit};
 use crate::measure::constraint::{self, Check, ConstraintTable};
-use crate::measure::delay::{self, DelayFigures, DelayPoint};
+use crate::measure::delay::{self, DelayPoint, Figures};
 use crate::measure::grid::{self, ARC_BOUND, Centre};
 use crate::measure::{CellDeck, OPTIONS, Setup, TSTEP, capacitance};
 use crate::ngspice;
-use crate::results::{ArcKey, ArcResult, Between, CellResult, Counts, Table};
+use crate::results::{ArcKey, ArcResult, Between, CellResult, Counts, LeftOut, Table};
 
 // ---------------------------------------------------------------------------
 // Sample
@@ -147,7 +147,7 @@ enum Job {
 }
 
 enum Outcome {
-    Delay(Result<Vec<DelayFigures>>),
+    Delay(Result<Vec<Figures>>),
     Constraint(Vec<Result<Table>>),
     Capacitance(Result<Vec<crate::results::PinResult>>),
 }
@@ -162,7 +162,7 @@ struct CellWork {
     failures: Vec<String>,
     arcs: Vec<ArcResult>,
     // measured delay figures of each delay arc by (slew, load) bits
-    delays: Vec<BTreeMap<(u64, u64), DelayFigures>>,
+    delays: Vec<BTreeMap<(u64, u64), Figures>>,
     grids: Vec<(Vec<f64>, Vec<f64>)>,
     pins: Vec<crate::results::PinResult>,
     notes: Vec<String>,
@@ -175,6 +175,10 @@ struct CellWork {
     constraint_first_points: u64,
     constraint_first_transients: u64,
     constraint_refine_transients: u64,
+    left_out: Vec<LeftOut>,
+    // refinement transients planned for each family, at the first pass's
+    // transients a point
+    family_transients: BTreeMap<(String, Check), f64>,
 }
 
 fn key(slew: f64, load: f64) -> (u64, u64) {
@@ -319,6 +323,8 @@ fn cell_work(paths: &Paths, library: &str, short: &str) -> Result<CellWork> {
         constraint_first_points: 0,
         constraint_first_transients: 0,
         constraint_refine_transients: 0,
+        left_out: Vec::new(),
+        family_transients: BTreeMap::new(),
     })
 }
 
@@ -347,6 +353,7 @@ pub fn measure_step(paths: &Paths, kit: &Kit, sample: &Sample, workers: usize) -
             arcs,
             counts: cell.counts,
             failures: cell.failures,
+            left_out: cell.left_out,
             between: cell.between,
         };
         result.save(&paths.results(sample.library, sample.corner, &cell.spec.name))?;
@@ -529,17 +536,6 @@ fn absorb(work: &mut [CellWork], outcomes: Vec<(Job, Outcome, Counts)>, pass: Pa
     Ok(())
 }
 
-const DELAY_TABLES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
-
-fn pick(figures: &DelayFigures, table: &str) -> f64 {
-    match table {
-        "cell_rise" => figures.cell_rise,
-        "cell_fall" => figures.cell_fall,
-        "rise_transition" => figures.rise_transition,
-        _ => figures.fall_transition,
-    }
-}
-
 fn build_table(cell: &CellWork, arc: usize, name: &str) -> Result<Table> {
     let (slews, loads) = &cell.grids[arc];
     let mut values = Vec::new();
@@ -549,7 +545,7 @@ fn build_table(cell: &CellWork, arc: usize, name: &str) -> Result<Table> {
             let figures = cell.delays[arc]
                 .get(&key(*slew, *load))
                 .ok_or_else(|| anyhow::anyhow!("no measurement at slew {slew:e} load {load:e}"))?;
-            row.push(pick(figures, name));
+            row.push(figures.get(name)?);
         }
         values.push(row);
     }
@@ -632,11 +628,11 @@ fn refine(cell: &mut CellWork, arc: usize, round: usize) -> Result<Option<Vec<(f
 }
 
 // Errors of bilinear interpolation at every centre of the arc's grid, for
-// each of its four tables.
+// each of its tables.
 fn centre_check(cell: &CellWork, arc: usize, bound: grid::Bound) -> Result<Vec<(&'static str, Vec<grid::CentreError>)>> {
     let (slews, loads) = &cell.grids[arc];
     let mut out = Vec::new();
-    for name in DELAY_TABLES {
+    for &name in delay::table_names(&cell.spec, &cell.spec.delays[arc])? {
         let table = build_table(cell, arc, name)?;
         let mut centres = Vec::new();
         for (i, slew) in grid::midpoints(slews).iter().enumerate() {
@@ -644,7 +640,7 @@ fn centre_check(cell: &CellWork, arc: usize, bound: grid::Bound) -> Result<Vec<(
                 let figures = cell.delays[arc]
                     .get(&key(*slew, *load))
                     .ok_or_else(|| anyhow::anyhow!("centre {slew:e} {load:e} not measured"))?;
-                centres.push(Centre { i, j, x: *slew, y: *load, measured: pick(figures, name) });
+                centres.push(Centre { i, j, x: *slew, y: *load, measured: figures.get(name)? });
             }
         }
         out.push((name, grid::centre_errors(&table, &centres, bound)?));
@@ -716,7 +712,8 @@ fn members(spec: &CellSpec, family: &(String, Check)) -> Vec<usize> {
 fn first_constraint_job(cell: &CellWork, index: usize, arc: usize, side: usize, check: Check) -> Result<Job> {
     let family = (cell.spec.constraints[arc].pin.clone(), check);
     let (clocks, data) = cell.families.get(&family).with_context(|| format!("no grid for {family:?}"))?;
-    let tables = EDGES.iter().map(|rising| ConstraintTable::new(check, *rising, clocks, data)).collect();
+    let edges = constraint::data_edges(&cell.spec, &cell.spec.constraints[arc], check)?;
+    let tables = edges.iter().map(|rising| ConstraintTable::new(check, *rising, clocks, data)).collect();
     Ok(Job::Constraint { cell: index, arc, side, check, tables })
 }
 
@@ -813,7 +810,7 @@ fn constraint_centre_jobs(cell: &CellWork, index: usize) -> Result<Vec<Job>> {
         for arc in members(&cell.spec, family) {
             for side in 0..side_count(cell, arc) {
                 let mut points = Vec::new();
-                for rising in EDGES {
+                for rising in constraint::data_edges(&cell.spec, &cell.spec.constraints[arc], family.1)? {
                     points.push((rising, centres.clone(), constraint_table(cell, arc, Some(side), family.1, rising)?));
                 }
                 jobs.extend(constraint_point_job(cell, index, arc, side, family.1, &points)?);
@@ -855,18 +852,19 @@ fn refine_constraints(cell: &mut CellWork, index: usize, round: usize) -> Result
     if constraint_failed(cell) {
         return Ok(jobs);
     }
-    let cap = cell.constraint_first_transients / 2;
-    let per_point = cell.constraint_first_transients as f64 / cell.constraint_first_points.max(1) as f64;
-    let mut planned = cell.constraint_refine_transients as f64;
+    // each family gets an equal share of the cell's cap over both rounds
     let families: Vec<(String, Check)> = cell.families.keys().cloned().collect();
+    let share = cell.constraint_first_transients as f64 / 2.0 / families.len().max(1) as f64;
+    let per_point = cell.constraint_first_transients as f64 / cell.constraint_first_points.max(1) as f64;
     for family in families {
+        let spent = cell.family_transients.get(&family).copied().unwrap_or(0.0);
         let (clocks, data) = cell.families[&family].clone();
         let arcs = members(&cell.spec, &family);
         let mut miss_i = Vec::new();
         let mut miss_j = Vec::new();
         let mut guides = Vec::new();
         for &arc in &arcs {
-            for rising in EDGES {
+            for rising in constraint::data_edges(&cell.spec, &cell.spec.constraints[arc], family.1)? {
                 let errors = constraint_centre_errors(cell, arc, family.1, rising, ARC_BOUND.half())?;
                 let (_, table_kind) = table_name(family.1, rising);
                 if let Some(worst) = grid::worst(&errors) {
@@ -886,43 +884,27 @@ fn refine_constraints(cell: &mut CellWork, index: usize, round: usize) -> Result
                 }
             }
         }
-        let tables: usize = arcs.iter().map(|arc| side_count(cell, *arc) * EDGES.len()).sum();
+        let mut tables = 0;
+        for &arc in &arcs {
+            tables += side_count(cell, arc) * constraint::data_edges(&cell.spec, &cell.spec.constraints[arc], family.1)?.len();
+        }
         if miss_i.is_empty() {
             continue;
         }
-        let order = |mut misses: Vec<(f64, usize)>| -> Vec<usize> {
-            misses.sort_by(|a, b| b.0.total_cmp(&a.0));
-            let mut seen = Vec::new();
-            for (_, interval) in misses {
-                if !seen.contains(&interval) {
-                    seen.push(interval);
-                }
-            }
-            seen
-        };
-        let (order_i, order_j) = (order(miss_i), order(miss_j));
-        let mut keep_i = order_i.len();
-        let mut keep_j = order_j.len();
-        let (new_clocks, new_data) = loop {
-            let new_clocks = grid::insert(&clocks, &order_i[..keep_i], MAX_INDICES);
-            let new_data = grid::insert(&data, &order_j[..keep_j], MAX_INDICES);
-            let added = (new_clocks.len() * new_data.len() - clocks.len() * data.len()) * tables;
-            if planned + added as f64 * per_point <= cap as f64 || (keep_i == 0 && keep_j == 0) {
-                break (new_clocks, new_data);
-            }
-            if keep_i >= keep_j && keep_i > 0 {
-                keep_i -= 1;
-            } else {
-                keep_j -= 1;
-            }
-        };
+        // Intervals are taken by the sum of the miss ratios along them, so an
+        // axis that misses in every row goes before one that misses in one,
+        // and each is kept while the family's share allows it.
+        let (new_clocks, new_data) = choose_insertions(&clocks, &data, &miss_i, &miss_j, |clocks, data| {
+            let added = (clocks.len() * data.len() - (cell.families[&family].0.len() * cell.families[&family].1.len())) * tables;
+            spent + added as f64 * per_point <= share
+        });
         let name = format!("{} {}", family.0, family.1.timing_type());
         if new_clocks.len() == clocks.len() && new_data.len() == data.len() {
             cell.notes.push(format!("round {round} {name}: refinement stopped at its cap or index limit"));
             continue;
         }
         let added = (new_clocks.len() * new_data.len() - clocks.len() * data.len()) * tables;
-        planned += added as f64 * per_point;
+        cell.family_transients.insert(family.clone(), spent + added as f64 * per_point);
         cell.notes.push(format!("round {round} {name}: {} clock slews and {} data slews after refinement", new_clocks.len(), new_data.len()));
         let points: Vec<(f64, f64)> = new_clocks.iter().flat_map(|clock| new_data.iter().map(move |slew| (*clock, *slew))).collect();
         cell.families.insert(family.clone(), (new_clocks, new_data));
@@ -940,6 +922,31 @@ fn refine_constraints(cell: &mut CellWork, index: usize, round: usize) -> Result
     Ok(jobs)
 }
 
+// Indices after inserting the midpoints of the missed intervals of both
+// axes, best first by the summed ratio of their misses, each kept only when
+// `fits` accepts the grid with it.
+pub fn choose_insertions(clocks: &[f64], data: &[f64], miss_i: &[(f64, usize)], miss_j: &[(f64, usize)], fits: impl Fn(&[f64], &[f64]) -> bool) -> (Vec<f64>, Vec<f64>) {
+    let score = |misses: &[(f64, usize)], axis: usize, intervals: usize| -> Vec<(f64, usize, usize)> {
+        (0..intervals)
+            .map(|interval| (misses.iter().filter(|(_, at)| *at == interval).map(|(ratio, _)| ratio).sum::<f64>(), axis, interval))
+            .filter(|(total, _, _)| *total > 0.0)
+            .collect()
+    };
+    let mut candidates = score(miss_i, 0, clocks.len().saturating_sub(1));
+    candidates.extend(score(miss_j, 1, data.len().saturating_sub(1)));
+    candidates.sort_by(|a, b| b.0.total_cmp(&a.0).then(a.1.cmp(&b.1)).then(a.2.cmp(&b.2)));
+    let (mut chosen_i, mut chosen_j) = (Vec::new(), Vec::new());
+    for (_, axis, interval) in candidates {
+        let (mut try_i, mut try_j) = (chosen_i.clone(), chosen_j.clone());
+        if axis == 0 { try_i.push(interval) } else { try_j.push(interval) }
+        let (new_clocks, new_data) = (grid::insert(clocks, &try_i, MAX_INDICES), grid::insert(data, &try_j, MAX_INDICES));
+        if fits(&new_clocks, &new_data) {
+            (chosen_i, chosen_j) = (try_i, try_j);
+        }
+    }
+    (grid::insert(clocks, &chosen_i, MAX_INDICES), grid::insert(data, &chosen_j, MAX_INDICES))
+}
+
 // Every centre of the final grids against the whole arc bound. A table
 // that misses is a failure of its cell.
 fn verify_constraints(cell: &mut CellWork) -> Result<()> {
@@ -949,7 +956,7 @@ fn verify_constraints(cell: &mut CellWork) -> Result<()> {
     let families: Vec<(String, Check)> = cell.families.keys().cloned().collect();
     for family in families {
         for arc in members(&cell.spec, &family) {
-            for rising in EDGES {
+            for rising in constraint::data_edges(&cell.spec, &cell.spec.constraints[arc], family.1)? {
                 let errors = constraint_centre_errors(cell, arc, family.1, rising, ARC_BOUND)?;
                 let Some(worst) = grid::worst(&errors) else { continue };
                 let (timing_type, table_kind) = table_name(family.1, rising);
@@ -958,10 +965,23 @@ fn verify_constraints(cell: &mut CellWork) -> Result<()> {
                 cell.between.push(Between { arc: arc_name.clone(), table: table_kind.to_string(), worst_error_ps: worst.error * 1e12, worst_error_pct: percent, ratio: worst.ratio });
                 cell.notes.push(format!("final {arc_name} {table_kind}: {}", describe_constraint(&worst, "arc bound")));
                 if worst.ratio > 1.0 {
-                    cell.failures.push(format!(
-                        "constraint {arc_name} {table_kind}: between points {:.2} ps ({percent:.1} %) from ngspice after refinement, over 5 % or 2 ps",
-                        worst.error * 1e12
-                    ));
+                    let described = &cell.spec.constraints[arc];
+                    let key = ArcKey {
+                        cell: cell.spec.name.clone(),
+                        pin: described.pin.clone(),
+                        related_pin: described.related_pin.clone(),
+                        timing_type: timing_type.to_string(),
+                        when: described.when.clone(),
+                    };
+                    let reason = format!(
+                        "{table_kind} {:.2} ps ({percent:.1} %) from ngspice between points after refinement, {:.2} of 5 % or 2 ps",
+                        worst.error * 1e12,
+                        worst.ratio
+                    );
+                    match cell.left_out.iter_mut().find(|left| left.arc == key) {
+                        Some(left) => left.reason.push_str(&format!("; {reason}")),
+                        None => cell.left_out.push(LeftOut { arc: key, reason }),
+                    }
                 }
             }
         }
@@ -977,8 +997,25 @@ fn constraint_results(cell: &mut CellWork) {
     for (arc, description) in cell.spec.constraints.clone().iter().enumerate() {
         for timing_type in &description.timing_types {
             let Ok(check) = Check::parse(timing_type) else { continue };
+            let key = ArcKey {
+                cell: cell.spec.name.clone(),
+                pin: description.pin.clone(),
+                related_pin: description.related_pin.clone(),
+                timing_type: timing_type.clone(),
+                when: description.when.clone(),
+            };
+            if cell.left_out.iter().any(|left| left.arc == key) {
+                continue;
+            }
             let mut tables = BTreeMap::new();
-            for rising in EDGES {
+            let edges = match constraint::data_edges(&cell.spec, description, check) {
+                Ok(edges) => edges,
+                Err(error) => {
+                    cell.failures.push(format!("constraint {timing_type} of {}: {error:#}", describe_arc(description)));
+                    continue;
+                }
+            };
+            for rising in edges {
                 let (_, table_kind) = table_name(check, rising);
                 match constraint_table(cell, arc, None, check, rising) {
                     Ok(table) => {
@@ -1003,7 +1040,7 @@ fn constraint_results(cell: &mut CellWork) {
 fn delay_tables(cell: &CellWork, arc: usize) -> Result<ArcResult> {
     let spec = &cell.spec.delays[arc];
     let mut tables = BTreeMap::new();
-    for name in DELAY_TABLES {
+    for name in delay::table_names(&cell.spec, spec)? {
         tables.insert(name.to_string(), build_table(cell, arc, name)?);
     }
     Ok(ArcResult {
@@ -1157,6 +1194,9 @@ pub fn liberty_step(paths: &Paths, sample: &Sample, generator: &str, left_out: &
     for short in sample.cells {
         let (spec, _) = load_cell(paths, sample.library, short)?;
         let mut result = CellResult::load(&paths.results(sample.library, sample.corner, &spec.name))?;
+        for left in &result.left_out {
+            omitted.push((left.arc.to_string(), left.reason.clone()));
+        }
         for (key, reason) in left_out.iter().filter(|(key, _)| key.cell == spec.name) {
             let before = result.arcs.len();
             result.arcs.retain(|arc| ArcKey::of(&spec.name, arc) != *key);
@@ -1178,3 +1218,26 @@ pub fn liberty_step(paths: &Paths, sample: &Sample, generator: &str, left_out: &
     std::fs::write(path.with_extension("omitted"), listing)?;
     Ok((path, omitted))
 }
+
+// Arcs left out of the written library whose key is not on the pending
+// list, with their reasons.
+pub fn unlisted(paths: &Paths, sample: &Sample, gate_misses: &[(ArcKey, String)], pending: &Path) -> Result<Vec<(String, String)>> {
+    let text = std::fs::read_to_string(pending).with_context(|| format!("reading {}", pending.display()))?;
+    let keys: Vec<&str> = text
+        .lines()
+        .map(str::trim)
+        .filter(|line| !line.is_empty() && !line.starts_with('#'))
+        .filter_map(|line| line.split_whitespace().next())
+        .collect();
+    let mut left: Vec<(ArcKey, String)> = gate_misses.to_vec();
+    for short in sample.cells {
+        let result = CellResult::load(&paths.results(sample.library, sample.corner, &format!("{}__{short}", sample.library)))?;
+        left.extend(result.left_out.into_iter().map(|item| (item.arc, item.reason)));
+    }
+    Ok(left
+        .into_iter()
+        .filter(|(key, _)| !keys.contains(&key.pending_key().as_str()))
+        .map(|(key, reason)| (key.pending_key(), reason))
+        .collect())
+}
+

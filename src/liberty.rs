@@ -373,6 +373,16 @@ fn write_cell(
             "arc names unknown related_pin {}",
             arc.related_pin
         );
+        if let Some(expected) = clear_tables(spec, arc)? {
+            let found: BTreeSet<&str> = arc.tables.keys().map(String::as_str).collect();
+            ensure!(
+                found == expected,
+                "{} arc from {} to {} holds {found:?}, where its clear pin gives {expected:?}",
+                arc.timing_type,
+                arc.related_pin,
+                arc.pin
+            );
+        }
     }
 
     text.line("");
@@ -385,6 +395,9 @@ fn write_cell(
         text.open(&format!("ff ({}, {})", quote(&ff.iq)?, quote(&ff.iqn)?));
         text.attribute("clocked_on", &quote(&ff.clocked_on)?);
         text.attribute("next_state", &quote(&ff.next_state)?);
+        if let Some(clear) = &ff.clear {
+            text.attribute("clear", &quote(clear)?);
+        }
         text.close();
     }
 
@@ -405,6 +418,22 @@ fn write_cell(
 
     text.close();
     Ok(())
+}
+
+// Tables of an arc that a clear pin drives: the output's edge to its
+// cleared level for a clear arc, the pin's release edge for recovery and
+// removal. None for any other arc.
+fn clear_tables(spec: &CellSpec, arc: &ArcResult) -> Result<Option<BTreeSet<&'static str>>> {
+    let kind = arc.timing_type.as_str();
+    let tables: &[&'static str] = if kind == "clear" {
+        spec.clear_level(&arc.related_pin)?;
+        if spec.cleared_output(&arc.pin)? { &["cell_rise", "rise_transition"] } else { &["cell_fall", "fall_transition"] }
+    } else if kind.starts_with("recovery_") || kind.starts_with("removal_") {
+        if spec.clear_level(&arc.pin)? { &["fall_constraint"] } else { &["rise_constraint"] }
+    } else {
+        return Ok(None);
+    };
+    Ok(Some(tables.iter().copied().collect()))
 }
 
 fn write_pg_pins(text: &mut Text) -> Result<()> {

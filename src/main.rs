@@ -88,10 +88,18 @@ fn main() -> Result<()> {
 
             // an arc that misses the gate is left out of the written library
             let misses = unseen(&paths, &[], workers)?;
-            if !misses.is_empty() {
-                let left_out: Vec<(ArcKey, String)> = misses.iter().map(|miss| (miss.arc.clone(), format!("unseen points: {}", describe(miss)))).collect();
+            let left_out: Vec<(ArcKey, String)> = misses.iter().map(|miss| (miss.arc.clone(), format!("unseen points: {}", describe(miss)))).collect();
+            if !left_out.is_empty() {
                 liberty(&paths, &left_out)?;
-                bail!("unseen points: {} arcs missed 5 % or 2 ps and were left out of the library", misses.len());
+            }
+
+            // every arc left out must stand on signoff/pending by name
+            let unlisted = flow::unlisted(&paths, &CI_SAMPLE, &left_out, &cli.root.join("signoff/pending"))?;
+            for (key, reason) in &unlisted {
+                eprintln!("flow: left out and not on signoff/pending: {key}  {reason}");
+            }
+            if !unlisted.is_empty() {
+                bail!("{} arcs were left out of the library and are not on signoff/pending", unlisted.len());
             }
         }
     }
@@ -171,6 +179,9 @@ fn unseen(paths: &Paths, pins: &[String], workers: usize) -> Result<Vec<Comparis
             worst.table,
             worst.point
         );
+    }
+    for skipped in &report.skipped {
+        println!("unseen: skipped, left out of the library: {skipped}");
     }
     for miss in &report.misses {
         println!("unseen: miss: {}", describe(miss));

@@ -78,6 +78,24 @@ impl ArcKey {
     }
 }
 
+impl ArcKey {
+    // the key of the arc's row in signoff/pending when it is left out
+    pub fn pending_key(&self) -> String {
+        let mut key = format!("release:arc:{}/{}/{}", self.cell, self.pin, self.timing_type);
+        if let Some(when) = &self.when {
+            key.push_str(&format!("[{}]", when.replace(' ', "")));
+        }
+        key
+    }
+}
+
+// An arc measured but left out of the written library, with its reason.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct LeftOut {
+    pub arc: ArcKey,
+    pub reason: String,
+}
+
 impl std::fmt::Display for ArcKey {
     fn fmt(&self, formatter: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
         write!(formatter, "{}/{}/{}", self.cell, self.pin, self.timing_type)?;
@@ -140,8 +158,11 @@ pub struct CellResult {
     pub pins: Vec<PinResult>,
     pub arcs: Vec<ArcResult>,
     pub counts: Counts,
-    // failed points and refinement misses; a cell with any is left out
+    // failed points and delay refinement misses; a cell with any is left out
     pub failures: Vec<String>,
+    // constraint arcs that missed between points, left out alone
+    #[serde(default)]
+    pub left_out: Vec<LeftOut>,
     #[serde(default)]
     pub between: Vec<Between>,
 }

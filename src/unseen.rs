@@ -148,8 +148,19 @@ pub fn gated(arc: &ArcResult) -> bool {
     arc.timing_type == "rising_edge" || Check::parse(&arc.timing_type).is_ok()
 }
 
+// Points on arcs that were measured and left out, which the gate skips.
+pub fn skipped(points: &[Point], results: &[CellResult]) -> Vec<usize> {
+    points
+        .iter()
+        .enumerate()
+        .filter(|(_, point)| results.iter().any(|result| result.left_out.iter().any(|left| left.arc == point.key())))
+        .map(|(index, _)| index)
+        .collect()
+}
+
 // Every table of every gated arc needs an interior point and a point in the
-// last interval, and every point must name an arc that was measured.
+// last interval, and every point must name an arc that was measured and
+// written.
 pub fn coverage(points: &[Point], results: &[CellResult]) -> Result<()> {
     let mut arcs: BTreeMap<ArcKey, &ArcResult> = BTreeMap::new();
     for result in results {
@@ -205,6 +216,8 @@ pub fn class(timing_type: &str, table: &str) -> Result<&'static str> {
         ("rising_edge", "rise_transition" | "fall_transition") => "clock-to-output slew",
         (kind, "rise_constraint" | "fall_constraint") if kind.starts_with("setup") => "setup",
         (kind, "rise_constraint" | "fall_constraint") if kind.starts_with("hold") => "hold",
+        (kind, "rise_constraint" | "fall_constraint") if kind.starts_with("recovery") => "recovery",
+        (kind, "rise_constraint" | "fall_constraint") if kind.starts_with("removal") => "removal",
         _ => bail!("no class for {timing_type} {table}"),
     })
 }
@@ -282,6 +295,8 @@ pub fn describe(comparison: &Comparison) -> String {
 pub struct Report {
     pub liberty: String,
     pub points: usize,
+    // points on arcs left out of the library before the gate ran
+    pub skipped: Vec<String>,
     pub comparisons: Vec<Comparison>,
     pub worst: BTreeMap<String, Comparison>,
     pub misses: Vec<Comparison>,
@@ -293,9 +308,6 @@ enum Work {
     Constraint { cell: usize, arc: usize, side: usize, check: Check, points: Vec<usize> },
 }
 
-// data edges of each constraint point, in table order
-const EDGES: [bool; 2] = [true, false];
-
 // Run the gate on the written Liberty of the sample. `pins` narrows it to
 // the arcs of those pins, as the fault of the scan arcs does.
 pub fn gate(paths: &Paths, kit: &Kit, sample: &Sample, list: &Path, pins: &[String], workers: usize) -> Result<Report> {
@@ -304,17 +316,23 @@ pub fn gate(paths: &Paths, kit: &Kit, sample: &Sample, list: &Path, pins: &[Stri
     let chosen = |pin: &str| pins.is_empty() || pins.iter().any(|name| name == pin);
 
     // results of the written cells, narrowed to the chosen pins
+    // a cell with failures is left out whole, so its arcs count as left out
     let mut results = Vec::new();
     for short in sample.cells {
         let mut result = CellResult::load(&paths.results(sample.library, sample.corner, &format!("{}__{short}", sample.library)))?;
         if !result.failures.is_empty() {
-            continue;
+            let reason = result.failures.join("; ");
+            for arc in result.arcs.drain(..) {
+                result.left_out.push(crate::results::LeftOut { arc: ArcKey::of(&result.cell, &arc), reason: reason.clone() });
+            }
         }
         result.arcs.retain(|arc| gated(arc) && chosen(&arc.pin));
         results.push(result);
     }
-    let points: Vec<Point> = load_points(list)?.into_iter().filter(|point| chosen(&point.pin)).collect();
-    ensure!(!points.is_empty(), "no point of {} is on the chosen pins {pins:?}", list.display());
+    let listed: Vec<Point> = load_points(list)?.into_iter().filter(|point| chosen(&point.pin)).collect();
+    let left = skipped(&listed, &results);
+    let points: Vec<Point> = listed.iter().enumerate().filter(|(index, _)| !left.contains(index)).map(|(_, point)| point.clone()).collect();
+    ensure!(!points.is_empty(), "no point of {} is on a written arc of the chosen pins {pins:?}", list.display());
     coverage(&points, &results)?;
 
     // OpenSTA's lookups
@@ -439,6 +457,7 @@ pub fn gate(paths: &Paths, kit: &Kit, sample: &Sample, list: &Path, pins: &[Stri
     let report = Report {
         liberty: liberty.display().to_string(),
         points: points.len(),
+        skipped: left.iter().map(|index| format!("point {} on {}", index + 1, listed[*index].key())).collect(),
         worst: worst_by_class(&comparisons),
         misses: misses(&comparisons),
         comparisons,
@@ -464,27 +483,27 @@ fn direct(
             let (figures, counts) = delay::run(setup, spec, deck, &spec.delays[*arc], &grid, name)?;
             ensure!(figures.len() == chosen.len(), "deck {name} gave {} of {} points", figures.len(), chosen.len());
             for (index, figure) in chosen.iter().zip(figures) {
-                out.push((*index, "cell_rise".to_string(), figure.cell_rise));
-                out.push((*index, "cell_fall".to_string(), figure.cell_fall));
-                out.push((*index, "rise_transition".to_string(), figure.rise_transition));
-                out.push((*index, "fall_transition".to_string(), figure.fall_transition));
+                for table in figure.tables() {
+                    out.push((*index, table.to_string(), figure.get(table)?));
+                }
             }
             Ok((out, counts))
         }
         Work::Constraint { cell, arc, side, check, points: chosen } => {
             let (_, spec, deck) = &cells[*cell];
             let variant = spec.constraints[*arc].variant(*side)?;
+            let edges = constraint::data_edges(spec, &variant, *check)?;
             let mut tables = Vec::new();
             for index in chosen {
-                for rising in EDGES {
-                    tables.push(ConstraintTable::new(*check, rising, &[points[*index].first()], &[points[*index].second()?]));
+                for rising in &edges {
+                    tables.push(ConstraintTable::new(*check, *rising, &[points[*index].first()], &[points[*index].second()?]));
                 }
             }
             let (results, counts) = constraint::run(setup, spec, deck, &variant, &tables, name)?;
             ensure!(results.len() == tables.len(), "deck {name} gave {} of {} tables", results.len(), tables.len());
             let mut results = results.into_iter();
             for index in chosen {
-                for rising in EDGES {
+                for rising in edges.iter().copied() {
                     let table = results.next().context("table missing")?.with_context(|| format!("point {}", index + 1))?;
                     let kind = if rising { "rise_constraint" } else { "fall_constraint" };
                     out.push((*index, kind.to_string(), table.values[0][0]));

@@ -54,16 +54,7 @@ while state = 0
   let tlast_v = time[length(time)-1]
   * $& passes six significant digits to tran
   let ok_v = tlast_v ge tstop * (1 - 1e-5)
-  meas tran vq_v find v({{output}}) at=$&tq
-  meas tran vend_v find v({{output}}) at=$&tend
-  set ok_s = "$&ok_v"
-  set vq_s = "$&vq_v"
-  set vend_s = "$&vend_v"
-  destroy all
-  let ok = $ok_s
-  let pass = ($vq_s {{compare}} {{vmid}}) & ($vend_s {{compare}} {{vsettle}})
-  echo "trial {{id}}"
-  print x pass ok tstop
+{{trial}}
   if ok = 0
     let state = 2
     break

@@ -194,7 +194,7 @@ fn every_description_loads() {
         }
     }
     names.sort();
-    assert_eq!(names, ["inv_1", "nand2_1", "sdfxtp_1"]);
+    assert_eq!(names, ["inv_1", "nand2_1", "sdfrtp_2", "sdfxtp_1"]);
 }
 
 #[test]
@@ -428,7 +428,9 @@ fn levels_without_flip_flop_fail() {
 fn check_names() {
     assert_eq!(Check::parse("setup_rising").unwrap(), Check::Setup);
     assert_eq!(Check::parse("hold_rising").unwrap(), Check::Hold);
-    assert!(Check::parse("recovery_rising").is_err());
+    assert_eq!(Check::parse("recovery_rising").unwrap(), Check::Recovery);
+    assert_eq!(Check::parse("removal_rising").unwrap(), Check::Removal);
+    assert!(Check::parse("recovery_falling").is_err());
     assert!(Check::parse("").is_err());
 }
 

@@ -70,7 +70,8 @@ fn clock_to_q_at_the_largest_load_matches_a_settled_deck() -> Result<()> {
 
     // product
     let (figures, _) = delay::run(&setup, &spec, &cell_deck, arc, &[DelayPoint { slew: CLOCK_SLEW, load: LOAD }], "clock_to_q")?;
-    let product = figures[0];
+    let product = &figures[0];
+    let (cell_rise, rise_transition, cell_fall) = (product.get("cell_rise")?, product.get("rise_transition")?, product.get("cell_fall")?);
 
     // hand deck, thresholds from the header
     let header = &setup.header;
@@ -114,12 +115,12 @@ fn clock_to_q_at_the_largest_load_matches_a_settled_deck() -> Result<()> {
     let slew = figure(&log, "slew")? / header.slew_derate_from_library;
 
     eprintln!("{CELL} CLK to Q at clock slew {CLOCK_SLEW:e} s, load {LOAD:e} F");
-    eprintln!("  cell_rise        product {:9.3} ps, hand deck {:9.3} ps", product.cell_rise * 1e12, delay * 1e12);
-    eprintln!("  rise_transition  product {:9.3} ps, hand deck {:9.3} ps", product.rise_transition * 1e12, slew * 1e12);
-    eprintln!("  cell_fall        product {:9.3} ps", product.cell_fall * 1e12);
-    assert!((product.cell_rise - delay).abs() <= AGREEMENT, "cell_rise {:e} against {delay:e}", product.cell_rise);
-    assert!((product.rise_transition - slew).abs() <= AGREEMENT, "rise_transition {:e} against {slew:e}", product.rise_transition);
-    assert!((product.cell_fall - delay).abs() > 10.0 * AGREEMENT, "rise and fall too close to tell an exchanged edge");
+    eprintln!("  cell_rise        product {:9.3} ps, hand deck {:9.3} ps", cell_rise * 1e12, delay * 1e12);
+    eprintln!("  rise_transition  product {:9.3} ps, hand deck {:9.3} ps", rise_transition * 1e12, slew * 1e12);
+    eprintln!("  cell_fall        product {:9.3} ps", cell_fall * 1e12);
+    assert!((cell_rise - delay).abs() <= AGREEMENT, "cell_rise {cell_rise:e} against {delay:e}");
+    assert!((rise_transition - slew).abs() <= AGREEMENT, "rise_transition {rise_transition:e} against {slew:e}");
+    assert!((cell_fall - delay).abs() > 10.0 * AGREEMENT, "rise and fall too close to tell an exchanged edge");
 
     std::fs::remove_dir_all(&folder)?;
     Ok(())

@@ -393,6 +393,7 @@ fn compare_with_sweep(subject: &Subject, check: Check) -> Result<()> {
     let (text, tstop) = match check {
         Check::Setup => render_setup_sweep(&bench, subject, rise)?,
         Check::Hold => render_hold_sweep(&bench, subject, rise)?,
+        other => bail!("{other:?} is swept in tests/reset.rs"),
     };
     let log = run_deck(&bench.folder, &format!("{label}_sweep"), &text)?;
     let sweep = read_sweep(&log)?;

@@ -42,6 +42,7 @@ fn result(arcs: Vec<ArcResult>) -> CellResult {
         arcs,
         counts: Counts::default(),
         failures: Vec::new(),
+        left_out: Vec::new(),
         between: Vec::new(),
     }
 }

@@ -4,10 +4,13 @@
 
 mod common;
 
+use std::path::Path;
+
 use anyhow::Result;
 
+use paceline::cells::{CellSpec, ConstraintArc};
 use paceline::measure::bisect::{Bracket, MAX_WIDENINGS, Search, WARM_HALF_WIDTH, WARM_HALVINGS, WIDEN_FACTOR};
-use paceline::measure::constraint::{self, Check, ConstraintTable, FIRST_HOLD, FIRST_SETUP, OFFSET_LIMIT};
+use paceline::measure::constraint::{self, Check, ConstraintTable, FIRST_HOLD, FIRST_RECOVERY, FIRST_REMOVAL, FIRST_SETUP, OFFSET_LIMIT};
 use paceline::measure::grid::geometric;
 use paceline::measure::Setup;
 
@@ -49,7 +52,16 @@ fn first_bracket(check: Check) -> Bracket {
     match check {
         Check::Setup => FIRST_SETUP,
         Check::Hold => FIRST_HOLD,
+        Check::Recovery => FIRST_RECOVERY,
+        Check::Removal => FIRST_REMOVAL,
     }
+}
+
+// D of sdfxtp_1 with SCE and SCD low, whose output follows D
+fn subject() -> (CellSpec, ConstraintArc) {
+    let cell = CellSpec::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/sdfxtp_1.toml")).unwrap();
+    let arc = cell.constraints.iter().find(|arc| arc.pin == "D").unwrap().variant(0).unwrap();
+    (cell, arc)
 }
 
 // ---------------------------------------------------------------------------
@@ -152,9 +164,12 @@ fn play(setup: &Setup, table: &ConstraintTable, boundaries: &[Vec<f64>]) -> Log 
                 },
             };
 
-            // trials
+            // trials, with the output at the rail of the deck's verdict at
+            // both of its checks
+            let (cell, arc) = subject();
+            let output_rising = constraint::levels(&cell, &arc, table.check, table.data_rising).unwrap().output_rising;
             let mut search = Search::new(bracket).unwrap();
-            let mut tstop = f64::NAN;
+            let mut window = None;
             let state = loop {
                 let Some(offset) = search.next_offset() else { break 1 };
                 if search.starts_bracket() {
@@ -162,14 +177,19 @@ fn play(setup: &Setup, table: &ConstraintTable, boundaries: &[Vec<f64>]) -> Log 
                     if pass.abs() > OFFSET_LIMIT || fail.abs() > OFFSET_LIMIT {
                         break 3;
                     }
-                    tstop = timing.window(pass, fail, RELAXED).unwrap().tstop;
+                    window = Some(timing.window(pass, fail, RELAXED).unwrap());
                 }
+                let window = window.unwrap();
                 let pass = offset >= boundary;
+                let output = if pass == output_rising { setup.vdd() } else { 0.0 };
                 let trial = Block::new("trial", &id)
                     .with("x", offset)
                     .with("pass", if pass { 1.0 } else { 0.0 })
                     .with("ok", 1.0)
-                    .with("tstop", tstop);
+                    .with("tstop", window.tstop)
+                    .with("tq", window.check_at)
+                    .with("vq", output)
+                    .with("vend", output);
                 blocks.push(trial);
                 if search.record(pass).is_err() {
                     assert_eq!(search.widenings(), MAX_WIDENINGS);
@@ -246,7 +266,8 @@ impl Log {
 type Values = Vec<Vec<Result<f64>>>;
 
 fn parse(log: &Log, setup: &Setup, table: &ConstraintTable) -> (Values, u64) {
-    constraint::parse(&log.text(), setup, table).unwrap()
+    let (cell, arc) = subject();
+    constraint::parse(&log.text(), setup, &cell, &arc, table).unwrap()
 }
 
 fn value(values: &Values, row: usize, column: usize) -> f64 {
@@ -528,7 +549,8 @@ fn garbled_trial_line_fails_parse() {
     let (setup, table, boundaries) = plain_row();
     let mut log = play(&setup, &table, &boundaries);
     log.block_mut("trial", "0_2", 3).set("x", "1.0e-10junk");
-    let error = constraint::parse(&log.text(), &setup, &table).unwrap_err();
+    let (cell, arc) = subject();
+    let error = constraint::parse(&log.text(), &setup, &cell, &arc, &table).unwrap_err();
     let message = format!("{error:#}");
     assert!(message.contains("garbled"), "{message}");
     assert!(message.contains("1.0e-10junk"), "{message}");
@@ -681,7 +703,8 @@ fn joined(logs: &[&Log]) -> Log {
 }
 
 fn parse_tables(log: &Log, setup: &Setup, tables: &[ConstraintTable]) -> (TableValues, u64) {
-    constraint::parse_tables(&log.text(), setup, tables).unwrap()
+    let (cell, arc) = subject();
+    constraint::parse_tables(&log.text(), setup, &cell, &arc, tables).unwrap()
 }
 
 fn assert_table_failure(values: &Values, prefix: &str, row: usize, column: usize, words: &str) {

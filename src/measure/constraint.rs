@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// constraint.rs  setup and hold by bisection on the data-to-clock offset
+// constraint.rs  setup, hold, recovery and removal by offset bisection
 // ---------------------------------------------------------------------------
 
 use std::collections::BTreeMap;
@@ -37,15 +37,23 @@ const LOAD: f64 = 5e-15;
 // pass criterion of a flip-flop, against the relaxed clock-to-output
 pub const PUSH_OUT: f64 = 1.10;
 pub const RELAXED_LEAD: f64 = 2e-9;
+// share of VDD within which an output counts as at its rail
+pub const SETTLED: f64 = 0.10;
 
 // brackets of the first point of a row, 2 ns halved to under 0.5 ps
-pub const FIRST_SETUP: Bracket = Bracket { pass: 1.5e-9, fail: -0.5e-9, halvings: 12 };
-pub const FIRST_HOLD: Bracket = Bracket { pass: 1.0e-9, fail: -1.0e-9, halvings: 12 };
+pub const FIRST_SETUP: Bracket    = Bracket { pass: 1.5e-9, fail: -0.5e-9, halvings: 12 };
+pub const FIRST_HOLD: Bracket     = Bracket { pass: 1.0e-9, fail: -1.0e-9, halvings: 12 };
+pub const FIRST_RECOVERY: Bracket = Bracket { pass: 1.5e-9, fail: -0.5e-9, halvings: 12 };
+pub const FIRST_REMOVAL: Bracket  = Bracket { pass: 1.0e-9, fail: -1.0e-9, halvings: 12 };
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub enum Check {
     Setup,
     Hold,
+    // a clear pin's release before the clock
+    Recovery,
+    // a clear pin's release after the clock
+    Removal,
 }
 
 impl Check {
@@ -53,6 +61,8 @@ impl Check {
         match timing_type {
             "setup_rising" => Ok(Check::Setup),
             "hold_rising" => Ok(Check::Hold),
+            "recovery_rising" => Ok(Check::Recovery),
+            "removal_rising" => Ok(Check::Removal),
             other => bail!("no constraint measurement for {other}"),
         }
     }
@@ -61,30 +71,47 @@ impl Check {
         match self {
             Check::Setup => FIRST_SETUP,
             Check::Hold => FIRST_HOLD,
+            Check::Recovery => FIRST_RECOVERY,
+            Check::Removal => FIRST_REMOVAL,
         }
     }
 
-    // earliest threshold crossing of the clock edge under test
+    // Earliest threshold crossing of the clock edge under test. A clear pin
+    // holds its preset level until its release, so the reset checks need
+    // none of the hold lead.
     fn clock_floor(self, clock_before: f64) -> f64 {
         match self {
-            Check::Setup => SETUP_CLOCK_FLOOR + clock_before,
+            Check::Setup | Check::Recovery | Check::Removal => SETUP_CLOCK_FLOOR + clock_before,
             Check::Hold => HOLD_CLOCK_50,
         }
     }
 
-    // sign of the data edge's time against the clock for a growing offset
     pub fn timing_type(self) -> &'static str {
         match self {
             Check::Setup => "setup_rising",
             Check::Hold => "hold_rising",
+            Check::Recovery => "recovery_rising",
+            Check::Removal => "removal_rising",
         }
     }
 
+    // sign of the data edge's time against the clock for a growing offset
     pub fn direction(self) -> f64 {
         match self {
-            Check::Setup => -1.0,
-            Check::Hold => 1.0,
+            Check::Setup | Check::Recovery => -1.0,
+            Check::Hold | Check::Removal => 1.0,
         }
+    }
+
+    // the pin under test drives the clear
+    pub fn on_clear(self) -> bool {
+        matches!(self, Check::Recovery | Check::Removal)
+    }
+
+    // The relaxed run moves the pin to its last level RELAXED_LEAD before
+    // the clock, except for hold, whose relaxed run keeps the mid level.
+    fn relaxed_lead(self) -> bool {
+        self != Check::Hold
     }
 }
 
@@ -105,6 +132,11 @@ pub fn levels(cell: &CellSpec, arc: &ConstraintArc, check: Check, data_rising: b
     if !arc.sides.is_empty() {
         bail!("{} lists {} side states; a deck measures one variant", arc.pin, arc.sides.len());
     }
+    let (preset, mid, last, captured) = match check {
+        Check::Setup => (!data_rising, !data_rising, data_rising, data_rising),
+        Check::Hold => (data_rising, !data_rising, data_rising, !data_rising),
+        Check::Recovery | Check::Removal => return clear_levels(cell, arc, check, data_rising),
+    };
     let stored = |pin_high: bool| -> Result<bool> {
         let mut values: BTreeMap<String, bool> = arc.side.clone();
         values.insert(arc.pin.clone(), pin_high);
@@ -113,20 +145,92 @@ pub fn levels(cell: &CellSpec, arc: &ConstraintArc, check: Check, data_rising: b
     if stored(false)? == stored(true)? {
         bail!("side state {:?} does not let {} reach the storage node", arc.side, arc.pin);
     }
-    let (preset, mid, last) = match check {
-        Check::Setup => (!data_rising, !data_rising, data_rising),
-        Check::Hold => (data_rising, !data_rising, data_rising),
-    };
-    let captured = match check {
-        Check::Setup => last,
-        Check::Hold => mid,
-    };
     let before = stored(preset)?;
     let after = stored(captured)?;
     if before == after {
         bail!("output would not switch for {:?} of {}", check, arc.pin);
     }
     Ok(Levels { preset, mid, last, output_rising: after })
+}
+
+// The clear pin is asserted from the start and released at the edge under
+// test. `output_rising` is the edge of the output when the clock captures
+// the side state's data, which recovery waits for and removal must not see.
+fn clear_levels(cell: &CellSpec, arc: &ConstraintArc, check: Check, data_rising: bool) -> Result<Levels> {
+    let ff = cell.ff.as_ref().ok_or_else(|| anyhow::anyhow!("{} has no ff group", cell.name))?;
+    let asserted = cell.clear_level(&arc.pin)?;
+    if data_rising == asserted {
+        bail!("{} is released by a {} edge, so {} has no {} table", arc.pin, if asserted { "falling" } else { "rising" }, check.timing_type(), if data_rising { "rise" } else { "fall" });
+    }
+    if !evaluate(&ff.next_state, &arc.side)? {
+        bail!("side state {:?} makes the clock capture the cleared level, so the release of {} cannot show", arc.side, arc.pin);
+    }
+    let output_rising = !cell.cleared_output(&arc.output)?;
+    Ok(Levels { preset: asserted, mid: asserted, last: !asserted, output_rising })
+}
+
+// Data edges that a check has tables for: both for setup and hold, the
+// release of the clear pin alone for recovery and removal.
+pub fn data_edges(cell: &CellSpec, arc: &ConstraintArc, check: Check) -> Result<Vec<bool>> {
+    if check.on_clear() { Ok(vec![!cell.clear_level(&arc.pin)?]) } else { Ok(vec![true, false]) }
+}
+
+// What a trial must show to pass. The deck judges each trial and prints
+// the figures it judged by; the replay judges them again and fails a point
+// whose deck decided otherwise.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Criterion {
+    pub check: Check,
+    // the output edge of a capture
+    pub capture_rising: bool,
+    pub vdd: f64,
+    pub vmid: f64,
+}
+
+impl Criterion {
+    pub fn new(setup: &Setup, check: Check, levels: &Levels) -> Criterion {
+        Criterion { check, capture_rising: levels.output_rising, vdd: setup.vdd(), vmid: setup.output_mid(levels.output_rising) }
+    }
+
+    // Setup, hold and recovery pass when the output is past its threshold at
+    // PUSH_OUT times the relaxed clock-to-output and within SETTLED of its
+    // new rail at the end. Removal passes when the output never leaves
+    // SETTLED of its cleared level.
+    pub fn judge(&self, record: &Record, window: &Window) -> Result<bool> {
+        let (vdd, rising) = (self.vdd, self.capture_rising);
+        if self.check == Check::Removal {
+            let peak = record.figure("peak")?;
+            return Ok(if rising { peak <= SETTLED * vdd } else { peak >= (1.0 - SETTLED) * vdd });
+        }
+        let at = record.figure("tq")?;
+        if (at - window.check_at).abs() > 1e-15 + 1e-9 * window.check_at {
+            bail!("output checked at {at:e}, where {PUSH_OUT} times the relaxed clock-to-output puts it at {:e}", window.check_at);
+        }
+        let (vq, vend) = (record.figure("vq")?, record.figure("vend")?);
+        Ok(if rising { vq > self.vmid && vend > (1.0 - SETTLED) * vdd } else { vq < self.vmid && vend < SETTLED * vdd })
+    }
+
+    // the deck's lines that judge a trial
+    fn trial(&self, id: &str, output: &str) -> Result<String> {
+        let (vdd, rising) = (self.vdd, self.capture_rising);
+        let mut values = Values::new();
+        values.set("id", id).set("output", output);
+        if self.check == Check::Removal {
+            // MID_EDGE comes before the release and the clock edge of every trial
+            values
+                .set("extreme", if rising { "max" } else { "min" })
+                .set("compare", if rising { "le" } else { "ge" })
+                .num("limit", if rising { SETTLED * vdd } else { (1.0 - SETTLED) * vdd })
+                .num("watch_from", MID_EDGE);
+            deck::render(deck::CONSTRAINT_REMOVAL, &values)
+        } else {
+            values
+                .set("compare", if rising { "gt" } else { "lt" })
+                .num("vmid", self.vmid)
+                .num("vsettle", if rising { (1.0 - SETTLED) * vdd } else { SETTLED * vdd });
+            deck::render(deck::CONSTRAINT_CAPTURE, &values)
+        }
+    }
 }
 
 // The written value of a point measured under several side states: the
@@ -187,7 +291,8 @@ pub struct Timing {
 pub struct Window {
     // the clock's threshold crossing
     pub clock_50: f64,
-    // the output must be past its threshold here
+    // the output must be past its threshold here; removal watches it at
+    // least this long
     pub check_at: f64,
     pub tstop: f64,
 }
@@ -209,11 +314,11 @@ impl Timing {
         Ok(Window { clock_50, check_at, tstop })
     }
 
-    // the relaxed run: data settled RELAXED_LEAD before the clock for setup,
-    // the mid level of the preset for hold
+    // the relaxed run: data settled RELAXED_LEAD before the clock, or for
+    // hold the mid level of the preset
     pub fn relaxed(&self) -> Window {
         let mut clock_50 = self.check.clock_floor(self.clock_before);
-        if self.check == Check::Setup {
+        if self.check.relaxed_lead() {
             clock_50 = clock_50.max(DATA_FLOOR + self.data_ramp + RELAXED_LEAD);
         }
         let tstop = clock_50 + (self.clock_ramp - self.clock_before) + RELAXED_TAIL;
@@ -250,10 +355,10 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &Constr
     for (index, table) in tables.iter().enumerate() {
         let prefix = table_prefix(index, tables.len());
         let levels = levels(cell, arc, table.check, table.data_rising)?;
+        let criterion = Criterion::new(setup, table.check, &levels);
         let (preset, mid, last) = (level(levels.preset, vdd), level(levels.mid, vdd), level(levels.last, vdd));
         let head = pwl(&[(0.0, preset), (MID_EDGE, preset), (MID_EDGE + FAST, mid)])?;
         let vmid = setup.output_mid(levels.output_rising);
-        let (compare, vsettle) = if levels.output_rising { ("gt", 0.9 * vdd) } else { ("lt", 0.1 * vdd) };
         for row in 0..table.clock_slews.len() {
             for column in 0..table.data_slews.len() {
                 let timing = timing(setup, table, row, column)?;
@@ -263,12 +368,11 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &Constr
                     let clock_start = window.clock_50 - timing.clock_before;
                     let mut clock = preset_clock(vdd);
                     clock.extend([(clock_start, 0.0), (clock_start + timing.clock_ramp, vdd)]);
-                    let relaxed_pwl = match table.check {
-                        Check::Setup => {
-                            let end = window.clock_50 - RELAXED_LEAD;
-                            pwl(&[(0.0, preset), (end - timing.data_ramp, preset), (end, last)])?
-                        }
-                        Check::Hold => head.clone(),
+                    let relaxed_pwl = if table.check.relaxed_lead() {
+                        let end = window.clock_50 - RELAXED_LEAD;
+                        pwl(&[(0.0, preset), (end - timing.data_ramp, preset), (end, last)])?
+                    } else {
+                        head.clone()
                     };
                     let mut values = Values::new();
                     values
@@ -300,6 +404,7 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &Constr
                 };
                 let mut values = Values::new();
                 values
+                    .set("trial", criterion.trial(&id, &output)?)
                     .set("id", id)
                     .num("data_ramp", timing.data_ramp)
                     .num("ramp_before", timing.data_before)
@@ -322,10 +427,6 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &Constr
                     .num("data_mid", mid)
                     .num("data_final", last)
                     .num("tstep", setup.tstep)
-                    .set("output", output.clone())
-                    .set("compare", compare)
-                    .num("vmid", vmid)
-                    .num("vsettle", vsettle)
                     .set("max_widenings", MAX_WIDENINGS.to_string())
                     .num("widen_factor", WIDEN_FACTOR)
                     .set("halvings_per_widening", HALVINGS_PER_WIDENING.to_string());
@@ -340,10 +441,10 @@ fn warm_end(sign: f64) -> String {
     format!("pred {} {}", if sign > 0.0 { "+" } else { "-" }, spice_number(WARM_HALF_WIDTH))
 }
 
-const FIGURES: [&str; 9] = ["tlast", "relaxed", "x", "pass", "ok", "tstop", "state", "p", "f"];
+const FIGURES: [&str; 13] = ["tlast", "relaxed", "x", "pass", "ok", "tstop", "tq", "vq", "vend", "peak", "state", "p", "f"];
 
 // Read a deck's log and replay every point's search, table by table.
-pub fn parse_tables(log: &str, setup: &Setup, tables: &[ConstraintTable]) -> Result<(Vec<Vec<Vec<Result<f64>>>>, u64)> {
+pub fn parse_tables(log: &str, setup: &Setup, cell: &CellSpec, arc: &ConstraintArc, tables: &[ConstraintTable]) -> Result<(Vec<Vec<Vec<Result<f64>>>>, u64)> {
     let records = ngspice::parse(log, &FIGURES)?;
     let mut points: BTreeMap<String, Vec<&Record>> = BTreeMap::new();
     let mut transients = 0u64;
@@ -355,18 +456,19 @@ pub fn parse_tables(log: &str, setup: &Setup, tables: &[ConstraintTable]) -> Res
     }
     let mut out = Vec::new();
     for (index, table) in tables.iter().enumerate() {
-        out.push(table_values(&points, setup, table, &table_prefix(index, tables.len())));
+        let criterion = Criterion::new(setup, table.check, &levels(cell, arc, table.check, table.data_rising)?);
+        out.push(table_values(&points, setup, table, &criterion, &table_prefix(index, tables.len())));
     }
     Ok((out, transients))
 }
 
 // A deck of one table.
-pub fn parse(log: &str, setup: &Setup, table: &ConstraintTable) -> Result<(Vec<Vec<Result<f64>>>, u64)> {
-    let (mut values, transients) = parse_tables(log, setup, std::slice::from_ref(table))?;
+pub fn parse(log: &str, setup: &Setup, cell: &CellSpec, arc: &ConstraintArc, table: &ConstraintTable) -> Result<(Vec<Vec<Result<f64>>>, u64)> {
+    let (mut values, transients) = parse_tables(log, setup, cell, arc, std::slice::from_ref(table))?;
     Ok((values.remove(0), transients))
 }
 
-fn table_values(points: &BTreeMap<String, Vec<&Record>>, setup: &Setup, table: &ConstraintTable, prefix: &str) -> Vec<Vec<Result<f64>>> {
+fn table_values(points: &BTreeMap<String, Vec<&Record>>, setup: &Setup, table: &ConstraintTable, criterion: &Criterion, prefix: &str) -> Vec<Vec<Result<f64>>> {
     let mut values = Vec::new();
     for row in 0..table.clock_slews.len() {
         let mut row_values: Vec<Result<f64>> = Vec::new();
@@ -388,7 +490,7 @@ fn table_values(points: &BTreeMap<String, Vec<&Record>>, setup: &Setup, table: &
                         .ok_or_else(|| anyhow::anyhow!("a point before it in the row failed, so its bracket is unknown"))?;
                     bisect::warm(bisect::predict(&table.data_slews, &before, column)?)?
                 };
-                let (value, row_relaxed) = point(records, bracket, &timing, relaxed)?;
+                let (value, row_relaxed) = point(records, bracket, &timing, criterion, relaxed)?;
                 relaxed = Some(row_relaxed);
                 Ok(value)
             })()
@@ -402,12 +504,13 @@ fn table_values(points: &BTreeMap<String, Vec<&Record>>, setup: &Setup, table: &
 
 // One point's records: its relaxed run when it opens a row, its trials and
 // its result. Returns the value and the relaxed clock-to-output of the row.
-fn point(records: &[&Record], bracket: Bracket, timing: &Timing, row_relaxed: Option<f64>) -> Result<(f64, f64)> {
+fn point(records: &[&Record], bracket: Bracket, timing: &Timing, criterion: &Criterion, row_relaxed: Option<f64>) -> Result<(f64, f64)> {
     if records.first().map(|record| record.kind.as_str()) != Some("point") {
         bail!("not printed");
     }
     let mut relaxed = row_relaxed;
     let mut trials = Vec::new();
+    let mut trial_records = Vec::new();
     let mut stops = Vec::new();
     let mut result = None;
     for record in &records[1..] {
@@ -433,6 +536,7 @@ fn point(records: &[&Record], bracket: Bracket, timing: &Timing, row_relaxed: Op
                     bail!("trial at {:e} did not reach its stop time", record.figure("x")?);
                 }
                 trials.push(Trial { offset: record.figure("x")?, pass: flag(record.figure("pass")?)? });
+                trial_records.push(*record);
                 stops.push(record.figure("tstop")?);
             }
             "result" => result = Some(record),
@@ -455,9 +559,15 @@ fn point(records: &[&Record], bracket: Bracket, timing: &Timing, row_relaxed: Op
             let (pass, fail) = search.ends();
             window = Some(timing.window(pass, fail, relaxed)?);
         }
-        let expected = window.ok_or_else(|| anyhow::anyhow!("trial {} before any bracket", number + 1))?.tstop;
+        let window = window.ok_or_else(|| anyhow::anyhow!("trial {} before any bracket", number + 1))?;
+        let expected = window.tstop;
         if (stops[number] - expected).abs() > 1e-15 + 1e-9 * expected {
             bail!("trial {} stopped at {:e} where its bracket asks for {expected:e}", number + 1, stops[number]);
+        }
+        let judged = criterion.judge(trial_records[number], &window).with_context(|| format!("trial {}", number + 1))?;
+        if judged != trials[number].pass {
+            let verdict = |pass: bool| if pass { "pass" } else { "fail" };
+            bail!("trial {} is a {} in the deck, but its figures make it a {}", number + 1, verdict(trials[number].pass), verdict(judged));
         }
         Ok(())
     })?;
@@ -484,7 +594,7 @@ pub fn run(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &Constrain
     let text = render(setup, cell, cell_deck, arc, tables)?;
     let folder = ngspice::worker_folder(&setup.runs);
     let session = ngspice::run(&folder, name, &text, 0)?;
-    let (values, transients) = parse_tables(&session.log, setup, tables).with_context(|| format!("deck {} in {}", name, folder.display()))?;
+    let (values, transients) = parse_tables(&session.log, setup, cell, arc, tables).with_context(|| format!("deck {} in {}", name, folder.display()))?;
     let mut counts = session.counts;
     counts.transients = transients;
     let mut out = Vec::new();

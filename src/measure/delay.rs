@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// delay.rs  delay and slew of combinational and clock-to-output arcs
+// delay.rs  delay and slew of combinational, clock and clear arcs
 // ---------------------------------------------------------------------------
 
 use std::collections::BTreeMap;
@@ -33,12 +33,14 @@ pub fn first_clock(load: f64) -> f64 {
 }
 
 // How one arc is driven: the switching input starts at `start_high`, and
-// the output's first edge is rising when `first_rising`.
+// the output's first edge is rising when `first_rising`. A clear drives one
+// output edge; the other arcs drive both.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Drive {
     pub input: String,
     pub start_high: bool,
     pub first_rising: bool,
+    pub both_edges: bool,
     pub side: BTreeMap<String, bool>,
 }
 
@@ -57,6 +59,7 @@ pub fn drive(cell: &CellSpec, arc: &DelayArc) -> Result<Drive> {
             let data = arc.data.clone().ok_or_else(|| anyhow::anyhow!("rising_edge arc needs data"))?;
             (data, ff.next_state.clone())
         }
+        "clear" => return clear_drive(cell, arc),
         other => bail!("no delay drive for {other}"),
     };
     let value = |input_high: bool| -> Result<bool> {
@@ -76,7 +79,47 @@ pub fn drive(cell: &CellSpec, arc: &DelayArc) -> Result<Drive> {
         }
     }
     // start the input where the output is low, so the first output edge rises
-    Ok(Drive { input, start_high: !positive, first_rising: true, side: arc.side.clone() })
+    Ok(Drive { input, start_high: !positive, first_rising: true, both_edges: true, side: arc.side.clone() })
+}
+
+// The clear pin starts released. The data pin joins the side state at the
+// level that loads the output away from its cleared level.
+fn clear_drive(cell: &CellSpec, arc: &DelayArc) -> Result<Drive> {
+    let ff = cell.ff.as_ref().ok_or_else(|| anyhow::anyhow!("{} has no ff group", cell.name))?;
+    let data = arc.data.clone().ok_or_else(|| anyhow::anyhow!("clear arc needs data"))?;
+    let asserted = cell.clear_level(&arc.related_pin)?;
+    let cleared = cell.cleared_output(&arc.pin)?;
+    let sense = if asserted == cleared { "positive_unate" } else { "negative_unate" };
+    if arc.timing_sense != sense {
+        bail!("{} to {} is declared {} but the clear gives {sense}", arc.related_pin, arc.pin, arc.timing_sense);
+    }
+    let stored = |data_high: bool| -> Result<bool> {
+        let mut values = arc.side.clone();
+        values.insert(data.clone(), data_high);
+        evaluate(&ff.next_state, &values)
+    };
+    if stored(false)? == stored(true)? {
+        bail!("side state {:?} does not let {data} reach the storage node", arc.side);
+    }
+    // the clear takes IQ low, so the preset loads IQ high
+    let data_high = stored(true)?;
+    let mut side = arc.side.clone();
+    side.insert(data, data_high);
+    Ok(Drive { input: arc.related_pin.clone(), start_high: !asserted, first_rising: cleared, both_edges: false, side })
+}
+
+// Liberty tables that an arc measures
+const BOTH_EDGES: [&str; 4] = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"];
+const RISE_ONLY: [&str; 2] = ["cell_rise", "rise_transition"];
+const FALL_ONLY: [&str; 2] = ["cell_fall", "fall_transition"];
+
+pub fn table_names(cell: &CellSpec, arc: &DelayArc) -> Result<&'static [&'static str]> {
+    let drive = drive(cell, arc)?;
+    Ok(match (drive.both_edges, drive.first_rising) {
+        (true, _) => &BOTH_EDGES,
+        (false, true) => &RISE_ONLY,
+        (false, false) => &FALL_ONLY,
+    })
 }
 
 pub struct DelayPoint {
@@ -84,19 +127,36 @@ pub struct DelayPoint {
     pub load: f64,
 }
 
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct DelayFigures {
-    pub cell_rise: f64,
-    pub rise_transition: f64,
-    pub cell_fall: f64,
-    pub fall_transition: f64,
+// Measured values of one point by Liberty table: the tables of the arc's
+// table_names and no others.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Figures {
+    values: BTreeMap<&'static str, f64>,
+}
+
+impl Figures {
+    fn new(values: &[(&'static str, f64)]) -> Figures {
+        Figures { values: values.iter().copied().collect() }
+    }
+
+    pub fn get(&self, table: &str) -> Result<f64> {
+        self.values.get(table).copied().ok_or_else(|| anyhow::anyhow!("the arc measures no {table}"))
+    }
+
+    pub fn tables(&self) -> Vec<&'static str> {
+        self.values.keys().copied().collect()
+    }
 }
 
 const FIGURES: [&str; 8] = ["tlast", "delay_first", "slew_first", "delay_second", "slew_second", "level_start", "level_first", "level_second"];
+const CLEAR_FIGURES: [&str; 5] = ["tlast", "delay", "slew", "level_before", "level_after"];
 
 // Render the deck of one arc over a list of points.
 pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &DelayArc, points: &[DelayPoint]) -> Result<(String, Vec<f64>)> {
     let drive = drive(cell, arc)?;
+    if !drive.both_edges {
+        return render_clear(setup, cell, cell_deck, arc, &drive, points);
+    }
     let vdd = setup.vdd();
     let sequential = arc.timing_type == "rising_edge";
     let mut sources = side_sources(&drive.side, vdd);
@@ -195,6 +255,49 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &DelayA
     Ok((deck_text, tstops))
 }
 
+// One transient a point: a clock pulse loads the output away from its
+// cleared level, which it reaches before the clear pin's edge as it would
+// before a first clock edge, then the clear pin asserts with the point's slew.
+fn render_clear(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &DelayArc, drive: &Drive, points: &[DelayPoint]) -> Result<(String, Vec<f64>)> {
+    let vdd = setup.vdd();
+    let clock = cell.clock.as_ref().ok_or_else(|| anyhow::anyhow!("{} has no clock", cell.name))?;
+    let mut sources = side_sources(&drive.side, vdd);
+    sources.push(format!("vclock {} 0 pwl(0 0 1e-9 0)", deck::node(clock)));
+    sources.push(format!("vinput {} 0 pwl(0 0 1e-9 0)", deck::node(&drive.input)));
+    let output = deck::node(&arc.pin);
+    let input_rising = !drive.start_high;
+    let (released, asserted) = (level(drive.start_high, vdd), level(!drive.start_high, vdd));
+    let preset = pwl(&preset_clock(vdd))?;
+    let (slew_trig, slew_targ) = setup.slew_levels(drive.first_rising);
+    let mut blocks = Vec::new();
+    let mut tstops = Vec::new();
+    for (number, point) in points.iter().enumerate() {
+        let ramp = setup.ramp(point.slew, input_rising)?;
+        let start = first_clock(point.load);
+        let tstop = start + ramp + settle(point.load);
+        let input = pwl(&[(0.0, released), (start, released), (start + ramp, asserted)])?;
+        let mut values = Values::new();
+        values
+            .set("id", number.to_string())
+            .set("alters", format!("alter @vclock[pwl] = [ {preset} ]\nalter @vinput[pwl] = [ {input} ]"))
+            .num("load", point.load)
+            .num("tstep", setup.tstep)
+            .num("tstop", tstop)
+            .set("output", output.clone())
+            .num("edge_start", start)
+            .num("edge_50", start + setup.input_share(input_rising) * ramp)
+            .num("vmid", setup.output_mid(drive.first_rising))
+            .set("out_edge", if drive.first_rising { "rise" } else { "fall" })
+            .num("slew_trig", slew_trig)
+            .num("slew_targ", slew_targ)
+            .num("settle_at", tstop - 1e-12);
+        blocks.push(deck::render(deck::CLEAR_POINT, &values)?);
+        tstops.push(tstop);
+    }
+    let deck_text = header(setup, cell, cell_deck, "clear", &sources.join("\n"), &format!("v({output})"), points.first().map(|point| point.load).unwrap_or(1e-15), &blocks.join("\n"))?;
+    Ok((deck_text, tstops))
+}
+
 #[allow(clippy::too_many_arguments)]
 pub fn header(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, kind: &str, sources: &str, saves: &str, load: f64, points: &str) -> Result<String> {
     let mut values = Values::new();
@@ -228,8 +331,8 @@ fn output_node(saves: &str) -> Result<String> {
 
 // Read the figures of every point; a point that printed a figure twice or
 // missed one fails the whole deck.
-pub fn parse(log: &str, tstops: &[f64], first_rising: bool, setup: &Setup) -> Result<Vec<DelayFigures>> {
-    let records = ngspice::parse(log, &FIGURES)?;
+pub fn parse(log: &str, tstops: &[f64], drive: &Drive, setup: &Setup) -> Result<Vec<Figures>> {
+    let records = ngspice::parse(log, if drive.both_edges { &FIGURES } else { &CLEAR_FIGURES })?;
     let points: Vec<&Record> = records.iter().filter(|record| record.kind == "point").collect();
     if points.len() != tstops.len() {
         bail!("deck printed {} points of {}", points.len(), tstops.len());
@@ -243,47 +346,78 @@ pub fn parse(log: &str, tstops: &[f64], first_rising: bool, setup: &Setup) -> Re
         if tlast < tstop * (1.0 - 1e-9) {
             bail!("point {number}: transient ended at {tlast:e} before its stop time {tstop:e}");
         }
-        // the output must rest at its rail before the first edge and reach
-        // each rail before the next edge
-        let vdd = setup.vdd();
-        let start = record.figure("level_start")?;
-        if (first_rising && start > SETTLED * vdd) || (!first_rising && start < (1.0 - SETTLED) * vdd) {
-            bail!("point {number}: output at {start:.3} V before its first edge, not settled at its rail");
-        }
-        let (high, low) = if first_rising {
-            (record.figure("level_first")?, record.figure("level_second")?)
-        } else {
-            (record.figure("level_second")?, record.figure("level_first")?)
-        };
-        if high < (1.0 - SETTLED) * vdd || low > SETTLED * vdd {
-            bail!("point {number}: output reached only {high:.3} V and {low:.3} V before the next edge");
-        }
-        // a slow input into a light load can give a negative delay, which
-        // Liberty allows; a slew must be positive
-        let slew = |name: &str| -> Result<f64> {
-            let value = record.figure(name)?;
-            if !(value > 0.0) {
-                bail!("point {number}: {name} is {value:e}, not positive");
-            }
-            Ok(setup.slew_value(value))
-        };
-        let (delay_first, slew_first) = (record.figure("delay_first")?, slew("slew_first")?);
-        let (delay_second, slew_second) = (record.figure("delay_second")?, slew("slew_second")?);
-        out.push(if first_rising {
-            DelayFigures { cell_rise: delay_first, rise_transition: slew_first, cell_fall: delay_second, fall_transition: slew_second }
-        } else {
-            DelayFigures { cell_fall: delay_first, fall_transition: slew_first, cell_rise: delay_second, rise_transition: slew_second }
-        });
+        let figures = if drive.both_edges { both_edges(record, drive.first_rising, setup) } else { one_edge(record, drive.first_rising, setup) };
+        out.push(figures.with_context(|| format!("point {number}"))?);
     }
     Ok(out)
 }
 
-pub fn run(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &DelayArc, points: &[DelayPoint], name: &str) -> Result<(Vec<DelayFigures>, Counts)> {
+// A positive 20 to 80 % time as a table value.
+fn slew(record: &Record, name: &str, setup: &Setup) -> Result<f64> {
+    let value = record.figure(name)?;
+    if !(value > 0.0) {
+        bail!("{name} is {value:e}, not positive");
+    }
+    Ok(setup.slew_value(value))
+}
+
+fn at_rail(volts: f64, high: bool, vdd: f64) -> bool {
+    if high { volts >= (1.0 - SETTLED) * vdd } else { volts <= SETTLED * vdd }
+}
+
+fn both_edges(record: &Record, first_rising: bool, setup: &Setup) -> Result<Figures> {
+    // the output must rest at its rail before the first edge and reach
+    // each rail before the next edge
+    let vdd = setup.vdd();
+    let start = record.figure("level_start")?;
+    if !at_rail(start, !first_rising, vdd) {
+        bail!("output at {start:.3} V before its first edge, not settled at its rail");
+    }
+    let (high, low) = if first_rising {
+        (record.figure("level_first")?, record.figure("level_second")?)
+    } else {
+        (record.figure("level_second")?, record.figure("level_first")?)
+    };
+    if !at_rail(high, true, vdd) || !at_rail(low, false, vdd) {
+        bail!("output reached only {high:.3} V and {low:.3} V before the next edge");
+    }
+    // a slow input into a light load can give a negative delay, which
+    // Liberty allows; a slew must be positive
+    let (delay_first, slew_first) = (record.figure("delay_first")?, slew(record, "slew_first", setup)?);
+    let (delay_second, slew_second) = (record.figure("delay_second")?, slew(record, "slew_second", setup)?);
+    Ok(if first_rising {
+        Figures::new(&[("cell_rise", delay_first), ("rise_transition", slew_first), ("cell_fall", delay_second), ("fall_transition", slew_second)])
+    } else {
+        Figures::new(&[("cell_fall", delay_first), ("fall_transition", slew_first), ("cell_rise", delay_second), ("rise_transition", slew_second)])
+    })
+}
+
+// the output must rest at its loaded rail before the edge and reach the
+// other one by the stop time
+fn one_edge(record: &Record, rising: bool, setup: &Setup) -> Result<Figures> {
+    let vdd = setup.vdd();
+    let before = record.figure("level_before")?;
+    if !at_rail(before, !rising, vdd) {
+        bail!("output at {before:.3} V before the edge, not settled at its rail");
+    }
+    let after = record.figure("level_after")?;
+    if !at_rail(after, rising, vdd) {
+        bail!("output reached only {after:.3} V by the stop time");
+    }
+    let (delay, slew) = (record.figure("delay")?, slew(record, "slew", setup)?);
+    Ok(if rising {
+        Figures::new(&[("cell_rise", delay), ("rise_transition", slew)])
+    } else {
+        Figures::new(&[("cell_fall", delay), ("fall_transition", slew)])
+    })
+}
+
+// Every table the arc measures, at each point.
+pub fn run(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &DelayArc, points: &[DelayPoint], name: &str) -> Result<(Vec<Figures>, Counts)> {
     let (deck_text, tstops) = render(setup, cell, cell_deck, arc, points)?;
     let folder = ngspice::worker_folder(&setup.runs);
     let session = ngspice::run(&folder, name, &deck_text, points.len() as u64)?;
-    let first_rising = drive(cell, arc)?.first_rising;
-    let figures = parse(&session.log, &tstops, first_rising, setup)
+    let figures = parse(&session.log, &tstops, &drive(cell, arc)?, setup)
         .with_context(|| format!("deck {} in {}", name, folder.display()))?;
     Ok((figures, session.counts))
 }

@@ -9,14 +9,14 @@ pin = "Q"
 related_pin = "CLK"
 timing_type = "rising_edge"
 clock_slew = 0.2356
-load = 0.02508
+load = 0.01100
 
 [[point]]
 cell = "sky130_fd_sc_hd__sdfxtp_1"
 pin = "Q"
 related_pin = "CLK"
 timing_type = "rising_edge"
-clock_slew = 0.05652
+clock_slew = 0.14563
 load = 0.003696
 
 [[point]]
@@ -24,8 +24,8 @@ cell = "sky130_fd_sc_hd__sdfxtp_1"
 pin = "Q"
 related_pin = "CLK"
 timing_type = "rising_edge"
-clock_slew = 1.247
-load = 0.14496
+clock_slew = 1.2470
+load = 0.09982
 
 [[point]]
 cell = "sky130_fd_sc_hd__sdfxtp_1"
@@ -33,7 +33,7 @@ pin = "Q"
 related_pin = "CLK"
 timing_type = "rising_edge"
 clock_slew = 0.9862
-load = 0.15259
+load = 0.13036
 
 # sky130_fd_sc_hd__sdfxtp_1 D setup when !SCE
 [[point]]

@@ -32,7 +32,8 @@ The steps can be run alone once built:
 | `paceline kit` | kit netlists, LEF, Liberty header | build/kit/, reports/twins.md |
 | `paceline measure` | build/kit/, cells/*.toml | build/results/LIBRARY/CORNER/CELL.json, build/runs/wN/ |
 | `paceline liberty` | build/results/, header | build/lib/CORNER/paceline_hd__CORNER.lib |
-| `paceline flow` | | all three in turn |
+| `paceline unseen [--pins P,Q]` | build/lib/, build/results/, tests/cases/unseen/points.toml | build/unseen/report.json: OpenSTA's lookup against a direct ngspice run at every listed point |
+| `paceline flow` | signoff/pending | kit, measure, liberty and the unseen-point gate in turn; an arc that misses is left out and must stand on signoff/pending |
 | `paceline bench` | kit, cells/sdfxtp_1.toml | build/bench/: the sdfxtp_1 D setup table and the CLK to Q first pass alone, with transients a point, CPU seconds a point and transients a model load |
 | `paceline compare OLD NEW` | two Liberty files that paceline wrote | the worst difference of each table kind |
 
@@ -53,7 +54,8 @@ pending list.
 
 | Path | Holds |
 |---|---|
-| src/ | command line, kit, decks, ngspice sessions, measurements, Liberty writer |
+| src/ | command line, kit, decks, ngspice sessions, measurements, Liberty writer, unseen-point gate |
+| sta/ | OpenSTA Tcl of the table lookups |
 | templates/ | SPICE deck templates |
 | cells/ | cell descriptions: pins, functions, arcs and side states |
 | signoff/ | signoff configuration and the pending list |
