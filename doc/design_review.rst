@@ -95,8 +95,12 @@ economy change, which reports/budget.md describes.
      - Built. The constraint deck reports each trial as pass or fail and ends
        a point early only on a transient that stopped short (state 2), a search
        past the offset limit of 3 ns (state 3) or no bracket after three
-       widenings (state 4). tests/bisect.rs, tests/parse.rs,
-       tests/warm_bracket.rs.
+       widenings (state 4). Each trial prints the figures it was judged by,
+       and the replay judges it again, for setup, hold, recovery and removal
+       alike. Refinement and centre points start from plus and minus 16 ps
+       about their interpolated value, and unseen points from the 2 ns first
+       bracket. tests/bisect.rs, tests/parse.rs, tests/warm_bracket.rs,
+       tests/reset.rs.
    * - D11
      - The correlation update was tested on three stages only.
      - minor
@@ -106,8 +110,9 @@ economy change, which reports/budget.md describes.
      - Unseen points and timed paths were budgeted at half their cost.
      - minor
      - Budget line of 10 CPU minutes.
-     - Not built yet. The gates come with the scan-constraint issue and the
-       pipelines.
+     - Unseen points built (src/unseen.rs, src/sta.rs, sta/lookup.tcl); their
+       cost in the CI run is in reports/budget.md. Timed paths not built yet,
+       pending row release:step:paths.
    * - D13
      - The refinement cap of half the first pass's transients is 32 for
        inv_1, less than the 49 centre checks of one round. inv_1 and nand2_1
@@ -208,8 +213,11 @@ economy change, which reports/budget.md describes.
      - Pass by expected output for each data edge: enabled, a full GCLK pulse
        with both edges within 1.10 of relaxed; disabled, GCLK below 10 % of
        VDD. Removal passes when Q stays within 10 % of its reset level.
-     - Not built yet. The rule stands in the descriptions of the pending rows
-       for sdlclkp_4 and sdfrtp_2.
+     - Removal built for sdfrtp_2 (src/measure/constraint.rs, the highest Q
+       over the window against 10 % of VDD); tests/reset.rs (a trial just
+       either side of the limit, an offset sweep that agrees with the product
+       at one point). The clock gate is not built yet, pending row for
+       sdlclkp_4.
    * - R2
      - The accuracy gates run only at tt_025C_1v80 on the CI cells, so a
        wrong table at -40 C or 125 C can be released.

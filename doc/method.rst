@@ -26,8 +26,15 @@ much as 25 delay transients.
      - one point of a delay arc: both output edges in one transient
    * - templates/constraint_point.sp
      - one point of a constraint table: the bisection loop
+   * - templates/constraint_capture.sp
+     - one trial's verdict for setup, hold and recovery: the output at 1.10
+       times the relaxed clock-to-output and at the end
+   * - templates/constraint_removal.sp
+     - one removal trial's verdict: the highest output over the window
    * - templates/constraint_relaxed.sp
      - the relaxed clock-to-output run shared by the points of one clock slew
+   * - templates/clear_point.sp
+     - one point of a clear arc: the output's fall after the clear input
    * - templates/capacitance_point.sp
      - charge drawn by one input pin over a rising and a falling edge
 
@@ -62,8 +69,18 @@ which for nand2_1 is the only sensitising one. The input rises and falls once
 in one transient and both output edges are measured. A clock-to-output arc
 presets the flip-flop with a short clock pulse, sets the data up long before
 the measured clock edge, and measures one rising and one falling output edge.
-Each output must reach within 5 % of its rail before the next edge, and the
-quiet time after an edge grows with the load (1 ns plus 20 ns per pF).
+The quiet time after an edge grows with the load (1 ns plus 20 ns per pF).
+The measured clock edge waits that long after the preset pulse rises, and no
+less than 1.2 ns, and the output must rest within 5 % of its rail just before
+it and reach within 5 % of the other rail before the next edge. A fixed start
+at 1.2 ns had left Q of sdfxtp_1 at 0.42 V under 0.16 pF and read its
+cell_rise 322 ps early (design review D19). tests/clock_to_q.rs compares the
+CLK to Q rise at 0.01 ns clock slew and 0.16 pF with a deck of one settled
+clock edge at a 1 ps step, within 1 ps.
+
+A clear arc (RESET_B to Q of sdfrtp_2) loads a 1 with a clock pulse, then
+lowers RESET_B with the table's slew, one transient a point, and writes only
+cell_fall and fall_transition.
 
 The first pass uses 8 input slews from 0.01 to 1.5 ns and 8 loads from 0.5 fF
 to the output's max_capacitance, both geometric. Each refinement round
@@ -176,9 +193,113 @@ run at a 1 ps transient step, that measures clock-to-output by trig and targ.
 They must agree within 1.5 ps, and the fall value at the same point lies over
 40 ps away, so an exchanged rise and fall is caught.
 
-The side state of each constraint is its when condition. paceline checks
-from the ff group's next_state that the side state lets the pin reach the
-storage node and that the output switches.
+The side state of each constraint comes from its when condition. A
+condition that leaves an input free lists every state it allows, and each
+state is measured and the larger value written: D under !SCE at both SCD
+levels, and SCD under SCE at both D levels (design review D20). paceline
+checks that every state meets its condition and, from the ff group's
+next_state, that it lets the pin reach the storage node and that the output
+switches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - when
+     - Side states measured
+   * - D
+     - !SCE
+     - SCE=0 with SCD=0 and with SCD=1
+   * - SCD
+     - SCE
+     - SCE=1 with D=0 and with D=1
+   * - SCE
+     - D&!SCD
+     - D=1, SCD=0 (SCE rising moves Q from 1 to 0)
+   * - SCE
+     - !D&SCD
+     - D=0, SCD=1 (SCE rising moves Q from 0 to 1)
+
+tests/setup_sweep.rs also compares the SCE setup rise under !D&SCD with an
+offset sweep at the same point (111.33 ps from both, with the fall value
+183.11 ps away), so an exchanged edge of the scan enable is caught.
+
+Recovery and removal of RESET_B against CLK (sdfrtp_2) use the same search
+on the release edge, with D high and selected. Recovery passes when Q takes
+the clocked 1 within 1.10 times the relaxed clock-to-output (RESET_B released
+2 ns before the clock). Removal passes while Q stays within 10 % of VDD of
+its reset level from 1 ns to the stop time, taken as the maximum of Q over
+that window. tests/reset.rs compares both with offset sweeps at 0.1 ns clock
+and 0.2 ns release slew (recovery -66.406 ps, removal 199.219 ps, equal in
+both simulations). Both depend on the clock having toggled while RESET_B was
+low, as it does in the decks.
+
+4.1 Constraint families
+-----------------------
+
+A family is the constraint tables of one pin and check: both data edges,
+every when condition and every side state. Its members share one pair of
+indices, which starts from 4 clock slews by 4 data slews from 0.01 to 1.5 ns,
+geometric. Each round measures every centre of the present grid, where each
+point starts from plus and minus 16 ps about its bilinear value, and compares
+the written table (the larger over the side states) with bilinear
+interpolation against half the arc bound (2.5 % or 1 ps). The intervals of
+both axes are ranked by the summed ratio of the misses along them, so an
+interval that misses in every row goes first, and each is inserted while the
+family's share of the cap allows it. New grid points start from their value
+interpolated in the table before the insertion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Rounds
+     - Cap of new points
+   * - CI sample (paceline flow)
+     - 2
+     - half the first pass's constraint transients of the cell, in equal
+       shares among its families, counted at the first pass's transients a
+       point
+   * - release (paceline --full flow)
+     - 4
+     - none besides 12 indices an axis
+
+After the last round every centre of the final grid is measured and
+compared with the whole arc bound. A table that misses leaves its arc out
+of the written Liberty, listed in build/lib/CORNER/paceline_hd__CORNER.omitted
+with its worst centre, and the flow fails unless the arc stands on
+signoff/pending under release:arc:CELL/PIN/TIMING_TYPE[WHEN].
+
+4.2 Unseen points
+-----------------
+
+The unseen-point gate compares OpenSTA's own table lookup with a direct
+ngspice run at a fixed list of points (tests/cases/unseen/points.toml for
+the CI sample, with tests/cases/unseen/release.toml in the release run).
+Every clock-to-output and constraint table of the written library needs a
+point off the grid in both axes outside the last interval and a point in the
+last interval of both axes. A point must lie at least 0.1 of its interval
+away from either index and from the interval's midpoint, where refinement
+measures, and the gate fails on a point that does not. The listed points sit
+at 0.33 or 0.67 of an interval, which also keeps them apart from the
+midpoints of two further rounds.
+
+sta/lookup.tcl reads the written library, links a netlist of one instance of
+the cell, sets the clock slew with set_clock_transition, the constrained pin's
+slew with set_input_transition and the load with set_load, and prints
+OpenSTA's delay calculation for every timing edge between the two pins, with
+its role and when condition. report_dcalc prints no condition, so the script
+walks the edges itself. src/sta.rs reads the text, matches a condition by its
+truth table, and checks that the table variables OpenSTA reports equal the
+query. The direct run is the product's measurement at that point: a delay
+deck for clock-to-output, and a constraint search from the 2 ns first bracket
+for each data edge and side state, the larger written.
+
+The bound is 5 % or 2 ps, whichever is larger, and the worst error is taken
+for each class (clock-to-output delay, clock-to-output slew, setup, hold,
+recovery, removal). An arc that misses is left out of the written library and
+must stand on signoff/pending, and a point on an arc already left out is
+skipped and named in the report (build/unseen/report.json).
 
 5. Capacitance and area
 =======================
@@ -196,6 +317,8 @@ LEF SIZE of the cell.
 ===========
 
 A point that fails leaves its table unwritten, and a cell with any failed
-table is left out of the written Liberty and listed in
-build/lib/CORNER/paceline_hd__CORNER.omitted. No default value ever stands in
-for a run.
+table, or with a delay table that misses between points, is left out of the
+written Liberty and listed in build/lib/CORNER/paceline_hd__CORNER.omitted.
+A constraint arc that misses between points or at an unseen point is left
+out alone and listed there with its error (section 4). No default value ever
+stands in for a run.

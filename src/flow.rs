@@ -28,6 +28,10 @@ pub struct Sample {
     pub short: &'static str,
     pub corner: &'static str,
     pub cells: &'static [&'static str],
+    // refinement rounds of constraint families, and whether new points are
+    // held to half the first pass's transients
+    pub constraint_rounds: usize,
+    pub constraint_cap: bool,
 }
 
 // The CI sample: three hd cells at the typical corner.
@@ -36,6 +40,20 @@ pub const CI_SAMPLE: Sample = Sample {
     short: "hd",
     corner: "tt_025C_1v80",
     cells: &["inv_1", "nand2_1", "sdfxtp_1"],
+    constraint_rounds: 2,
+    constraint_cap: true,
+};
+
+// The release run of the cells built so far. Under the CI cap every
+// sdfxtp_1 constraint table still missed between points, so the release
+// refines constraint families for four rounds with the index limit alone.
+pub const FULL_SAMPLE: Sample = Sample {
+    library: kit::HD,
+    short: "hd",
+    corner: "tt_025C_1v80",
+    cells: &["inv_1", "nand2_1", "sdfxtp_1", "sdfrtp_2"],
+    constraint_rounds: 4,
+    constraint_cap: false,
 };
 
 // delay grid of the first pass, and the constraint grid
@@ -61,6 +79,11 @@ pub struct Paths {
 impl Paths {
     pub fn new(root: &Path) -> Paths {
         Paths { build: root.join("build"), cells: root.join("cells"), reports: root.join("reports") }
+    }
+
+    // the release run keeps its results apart from the CI sample's
+    pub fn full(root: &Path) -> Paths {
+        Paths { build: root.join("build").join("full"), cells: root.join("cells"), reports: root.join("reports") }
     }
 
     pub fn kit_dir(&self, library: &str) -> PathBuf {
@@ -335,7 +358,7 @@ pub fn measure_step(paths: &Paths, kit: &Kit, sample: &Sample, workers: usize) -
         work.push(cell_work(paths, sample.library, short)?);
     }
     let pool = rayon::ThreadPoolBuilder::new().num_threads(workers).build()?;
-    let ledger = pool.install(|| measure_all(&setup, &mut work))?;
+    let ledger = pool.install(|| measure_all(&setup, sample, &mut work))?;
     let ledger_path = paths.build.join("results").join(sample.library).join(sample.corner).join("ledger.json");
     std::fs::create_dir_all(ledger_path.parent().unwrap())?;
     std::fs::write(&ledger_path, serde_json::to_string_pretty(&ledger)? + "\n")?;
@@ -363,7 +386,7 @@ pub fn measure_step(paths: &Paths, kit: &Kit, sample: &Sample, workers: usize) -
     Ok(total)
 }
 
-fn measure_all(setup: &Setup, work: &mut [CellWork]) -> Result<Ledger> {
+fn measure_all(setup: &Setup, sample: &Sample, work: &mut [CellWork]) -> Result<Ledger> {
     let mut ledger = Ledger::new();
     // first pass
     let mut jobs = Vec::new();
@@ -390,12 +413,12 @@ fn measure_all(setup: &Setup, work: &mut [CellWork]) -> Result<Ledger> {
         cell.first_pass_transients = cell.counts.transients;
     }
 
-    // refinement of delay and slew tables
-    for round in 1..=REFINE_ROUNDS {
+    // refinement of delay tables and constraint families
+    for round in 1..=REFINE_ROUNDS.max(sample.constraint_rounds) {
         let mut jobs = Vec::new();
         for (index, cell) in work.iter().enumerate() {
             for arc in 0..cell.spec.delays.len() {
-                if cell.failures.iter().any(|failure| failure.starts_with("delay")) {
+                if round > REFINE_ROUNDS || cell.failures.iter().any(|failure| failure.starts_with("delay")) {
                     continue;
                 }
                 let (slews, loads) = &cell.grids[arc];
@@ -406,7 +429,9 @@ fn measure_all(setup: &Setup, work: &mut [CellWork]) -> Result<Ledger> {
                     .collect();
                 jobs.extend(delay_jobs(index, arc, points));
             }
-            jobs.extend(constraint_centre_jobs(cell, index)?);
+            if round <= sample.constraint_rounds {
+                jobs.extend(constraint_centre_jobs(cell, index)?);
+            }
         }
         if jobs.is_empty() {
             break;
@@ -417,11 +442,16 @@ fn measure_all(setup: &Setup, work: &mut [CellWork]) -> Result<Ledger> {
         let mut jobs = Vec::new();
         for (index, cell) in work.iter_mut().enumerate() {
             for arc in 0..cell.spec.delays.len() {
+                if round > REFINE_ROUNDS {
+                    continue;
+                }
                 if let Some(points) = refine(cell, arc, round)? {
                     jobs.extend(delay_jobs(index, arc, points));
                 }
             }
-            jobs.extend(refine_constraints(cell, index, round)?);
+            if round <= sample.constraint_rounds {
+                jobs.extend(refine_constraints(cell, index, round, sample.constraint_cap)?);
+            }
         }
         if jobs.is_empty() {
             break;
@@ -847,14 +877,14 @@ fn describe_constraint(worst: &grid::CentreError, bound: &str) -> String {
 // One round of family refinement: compare each member's centres with the
 // half bound, insert the worst intervals into the family's shared indices
 // within the cell's transient cap, and return the decks of the new points.
-fn refine_constraints(cell: &mut CellWork, index: usize, round: usize) -> Result<Vec<Job>> {
+fn refine_constraints(cell: &mut CellWork, index: usize, round: usize, capped: bool) -> Result<Vec<Job>> {
     let mut jobs = Vec::new();
     if constraint_failed(cell) {
         return Ok(jobs);
     }
     // each family gets an equal share of the cell's cap over both rounds
     let families: Vec<(String, Check)> = cell.families.keys().cloned().collect();
-    let share = cell.constraint_first_transients as f64 / 2.0 / families.len().max(1) as f64;
+    let share = if capped { cell.constraint_first_transients as f64 / 2.0 / families.len().max(1) as f64 } else { f64::INFINITY };
     let per_point = cell.constraint_first_transients as f64 / cell.constraint_first_points.max(1) as f64;
     for family in families {
         let spent = cell.family_transients.get(&family).copied().unwrap_or(0.0);

@@ -8,13 +8,15 @@ use std::time::Instant;
 use anyhow::{Result, bail};
 use clap::{Parser, Subcommand};
 
-use paceline::flow::{self, CI_SAMPLE, Paths};
+use paceline::flow::{self, CI_SAMPLE, FULL_SAMPLE, Paths, Sample};
 use paceline::kit::{KIT_NAME, Kit};
 use paceline::results::ArcKey;
 use paceline::unseen::{Comparison, describe};
 
 // the fixed point list of the unseen-point gate, from the project's root
 const UNSEEN_POINTS: &str = "tests/cases/unseen/points.toml";
+// and the points of the cells that only the release run measures
+const RELEASE_POINTS: &str = "tests/cases/unseen/release.toml";
 
 #[derive(Parser)]
 #[command(name = "paceline", about = "Characterise sky130 sequential cells with ngspice and write Liberty")]
@@ -25,6 +27,9 @@ struct Cli {
     // ngspice workers; 0 takes one a core
     #[arg(long, default_value_t = 0)]
     workers: usize,
+    /// The release run: every built cell, under build/full
+    #[arg(long, global = true)]
+    full: bool,
     #[command(subcommand)]
     command: Step,
 }
@@ -37,12 +42,8 @@ enum Step {
     Measure,
     /// Write Liberty from the stored results
     Liberty,
-    /// Run the kit, measure and liberty steps in turn
-    Flow {
-        /// Every cell at every corner of the release
-        #[arg(long)]
-        full: bool,
-    },
+    /// Run the kit, measure, liberty and unseen steps in turn
+    Flow,
     /// Compare OpenSTA's lookups with direct runs at the fixed unseen points
     Unseen {
         /// only the arcs of these pins, comma separated
@@ -62,39 +63,39 @@ enum Step {
 
 fn main() -> Result<()> {
     let cli = Cli::parse();
-    let paths = Paths::new(&cli.root);
+    let (paths, sample, lists) = if cli.full {
+        (Paths::full(&cli.root), &FULL_SAMPLE, vec![cli.root.join(UNSEEN_POINTS), cli.root.join(RELEASE_POINTS)])
+    } else {
+        (Paths::new(&cli.root), &CI_SAMPLE, vec![cli.root.join(UNSEEN_POINTS)])
+    };
     let workers = if cli.workers == 0 { std::thread::available_parallelism()?.get() } else { cli.workers };
-    let sample = &CI_SAMPLE;
     let started = Instant::now();
     match cli.command {
-        Step::Kit => kit(&paths)?,
-        Step::Measure => measure(&paths, workers)?,
-        Step::Liberty => liberty(&paths, &[])?,
+        Step::Kit => kit(&paths, sample)?,
+        Step::Measure => measure(&paths, sample, workers)?,
+        Step::Liberty => liberty(&paths, sample, &[])?,
         Step::Unseen { pins } => {
-            let misses = unseen(&paths, &pins, workers)?;
+            let misses = unseen(&paths, sample, &lists, &pins, workers)?;
             if !misses.is_empty() {
                 bail!("unseen points: {} arcs missed 5 % or 2 ps", misses.len());
             }
         }
         Step::Bench => bench(&cli.root, workers)?,
         Step::Compare { old, new } => compare(&old, &new)?,
-        Step::Flow { full } => {
-            if full {
-                bail!("paceline flow --full is not built yet; it stands on signoff/pending");
-            }
-            kit(&paths)?;
-            measure(&paths, workers)?;
-            liberty(&paths, &[])?;
+        Step::Flow => {
+            kit(&paths, sample)?;
+            measure(&paths, sample, workers)?;
+            liberty(&paths, sample, &[])?;
 
             // an arc that misses the gate is left out of the written library
-            let misses = unseen(&paths, &[], workers)?;
+            let misses = unseen(&paths, sample, &lists, &[], workers)?;
             let left_out: Vec<(ArcKey, String)> = misses.iter().map(|miss| (miss.arc.clone(), format!("unseen points: {}", describe(miss)))).collect();
             if !left_out.is_empty() {
-                liberty(&paths, &left_out)?;
+                liberty(&paths, sample, &left_out)?;
             }
 
             // every arc left out must stand on signoff/pending by name
-            let unlisted = flow::unlisted(&paths, &CI_SAMPLE, &left_out, &cli.root.join("signoff/pending"))?;
+            let unlisted = flow::unlisted(&paths, sample, &left_out, &cli.root.join("signoff/pending"))?;
             for (key, reason) in &unlisted {
                 eprintln!("flow: left out and not on signoff/pending: {key}  {reason}");
             }
@@ -107,16 +108,16 @@ fn main() -> Result<()> {
     Ok(())
 }
 
-fn kit(paths: &Paths) -> Result<()> {
+fn kit(paths: &Paths, sample: &Sample) -> Result<()> {
     let kit = Kit::from_env(KIT_NAME)?;
-    flow::kit_step(paths, &kit, &CI_SAMPLE)?;
-    eprintln!("kit: {} cells of {} read", CI_SAMPLE.cells.len(), CI_SAMPLE.library);
+    flow::kit_step(paths, &kit, sample)?;
+    eprintln!("kit: {} cells of {} read", sample.cells.len(), sample.library);
     Ok(())
 }
 
-fn measure(paths: &Paths, workers: usize) -> Result<()> {
+fn measure(paths: &Paths, sample: &Sample, workers: usize) -> Result<()> {
     let kit = Kit::from_env(KIT_NAME)?;
-    let counts = flow::measure_step(paths, &kit, &CI_SAMPLE, workers)?;
+    let counts = flow::measure_step(paths, &kit, sample, workers)?;
     eprintln!(
         "measure: {} decks, {} model loads, {} transients, {:.1} CPU minutes on {} workers",
         counts.decks,
@@ -162,11 +163,10 @@ fn compare(old: &std::path::Path, new: &std::path::Path) -> Result<()> {
     Ok(())
 }
 
-fn unseen(paths: &Paths, pins: &[String], workers: usize) -> Result<Vec<Comparison>> {
+fn unseen(paths: &Paths, sample: &Sample, lists: &[PathBuf], pins: &[String], workers: usize) -> Result<Vec<Comparison>> {
     let kit = Kit::from_env(KIT_NAME)?;
-    let list = paths.cells.parent().unwrap_or(std::path::Path::new(".")).join(UNSEEN_POINTS);
-    let report = paceline::unseen::gate(paths, &kit, &CI_SAMPLE, &list, pins, workers)?;
-    println!("unseen: {} points of {}, {} transients, {:.1} CPU minutes", report.points, list.display(), report.counts.transients, report.counts.cpu_seconds / 60.0);
+    let report = paceline::unseen::gate(paths, &kit, sample, lists, pins, workers)?;
+    println!("unseen: {} points, {} transients, {:.1} CPU minutes", report.points, report.counts.transients, report.counts.cpu_seconds / 60.0);
     println!("| Class | Worst error, ps | Bound, ps | Share of bound | Where |");
     println!("|---|---|---|---|---|");
     for (class, worst) in &report.worst {
@@ -189,8 +189,9 @@ fn unseen(paths: &Paths, pins: &[String], workers: usize) -> Result<Vec<Comparis
     Ok(report.misses)
 }
 
-fn liberty(paths: &Paths, left_out: &[(ArcKey, String)]) -> Result<()> {
-    let (path, omitted) = flow::liberty_step(paths, &CI_SAMPLE, "paceline flow", left_out)?;
+fn liberty(paths: &Paths, sample: &Sample, left_out: &[(ArcKey, String)]) -> Result<()> {
+    let generator = if sample.cells.len() == CI_SAMPLE.cells.len() { "paceline flow" } else { "paceline flow --full" };
+    let (path, omitted) = flow::liberty_step(paths, sample, generator, left_out)?;
     eprintln!("liberty: wrote {}", path.display());
     for (cell, reason) in &omitted {
         eprintln!("liberty: left out {cell}: {reason}");

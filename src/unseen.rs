@@ -310,7 +310,7 @@ enum Work {
 
 // Run the gate on the written Liberty of the sample. `pins` narrows it to
 // the arcs of those pins, as the fault of the scan arcs does.
-pub fn gate(paths: &Paths, kit: &Kit, sample: &Sample, list: &Path, pins: &[String], workers: usize) -> Result<Report> {
+pub fn gate(paths: &Paths, kit: &Kit, sample: &Sample, lists: &[std::path::PathBuf], pins: &[String], workers: usize) -> Result<Report> {
     let liberty = paths.liberty(sample.short, sample.corner);
     ensure!(liberty.is_file(), "no Liberty at {} (run the liberty step first)", liberty.display());
     let chosen = |pin: &str| pins.is_empty() || pins.iter().any(|name| name == pin);
@@ -329,10 +329,13 @@ pub fn gate(paths: &Paths, kit: &Kit, sample: &Sample, list: &Path, pins: &[Stri
         result.arcs.retain(|arc| gated(arc) && chosen(&arc.pin));
         results.push(result);
     }
-    let listed: Vec<Point> = load_points(list)?.into_iter().filter(|point| chosen(&point.pin)).collect();
+    let mut listed: Vec<Point> = Vec::new();
+    for list in lists {
+        listed.extend(load_points(list)?.into_iter().filter(|point| chosen(&point.pin)));
+    }
     let left = skipped(&listed, &results);
     let points: Vec<Point> = listed.iter().enumerate().filter(|(index, _)| !left.contains(index)).map(|(_, point)| point.clone()).collect();
-    ensure!(!points.is_empty(), "no point of {} is on a written arc of the chosen pins {pins:?}", list.display());
+    ensure!(!points.is_empty(), "no listed point is on a written arc of the chosen pins {pins:?}");
     coverage(&points, &results)?;
 
     // OpenSTA's lookups

@@ -34,6 +34,7 @@ The steps can be run alone once built:
 | `paceline liberty` | build/results/, header | build/lib/CORNER/paceline_hd__CORNER.lib |
 | `paceline unseen [--pins P,Q]` | build/lib/, build/results/, tests/cases/unseen/points.toml | build/unseen/report.json: OpenSTA's lookup against a direct ngspice run at every listed point |
 | `paceline flow` | signoff/pending | kit, measure, liberty and the unseen-point gate in turn; an arc that misses is left out and must stand on signoff/pending |
+| `paceline --full flow` | as `paceline flow`, with tests/cases/unseen/release.toml | the release run of every hd cell built so far (inv_1, nand2_1, sdfxtp_1, sdfrtp_2) at tt_025C_1v80 under build/full/, outside CI |
 | `paceline bench` | kit, cells/sdfxtp_1.toml | build/bench/: the sdfxtp_1 D setup table and the CLK to Q first pass alone, with transients a point, CPU seconds a point and transients a model load |
 | `paceline compare OLD NEW` | two Liberty files that paceline wrote | the worst difference of each table kind |
 
@@ -49,6 +50,12 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
 that failed stands on signoff/pending, which also lists every part of the
 plan not built yet. CI fails on SIGNOFF FAIL or SIGNOFF ERROR and prints the
 pending list.
+
+The release run is judged by its own configuration, which also plants fault
+F3 (setup and hold of the scan pins exchanged in the writer):
+
+    target/release/paceline --full flow
+    signoff run signoff/paceline-release.toml
 
 ## 3. Layout
 
