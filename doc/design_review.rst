@@ -6,7 +6,8 @@ The table below holds every finding on the plan: D1 to D12 from the first
 review (paceline design review of the plan, findings section), D13, D14
 and D15 found while building the characterisation core, D16 from a
 measurement for R6, D17 and D18 found while shortening the constraint
-transients, and R1 to R6 from the second review of the plan. Each row gives the failing case, its severity, the fix and
+transients, D19 to D21 found while building the scan constraints and the
+unseen-point gate, and R1 to R6 from the second review of the plan. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A part that is not built yet says so and stands
 on signoff/pending.
 
@@ -76,7 +77,11 @@ economy change, which reports/budget.md describes.
        relaxed run per clock slew; both data edges of a pin and check in one
        deck; constraint transients that stop 0.5 ns after the checked time.
        tests/bisect.rs, tests/warm_bracket.rs. Benchmark and flow counts in
-       reports/budget.md.
+       reports/budget.md. With every scan arc of sdfxtp_1 (24 constraint
+       tables with the side states of D20) the CI flow took 57.9 CPU minutes,
+       over the measure line of 45 for the whole sample, and its capped
+       refinement left every constraint arc out (D21). The release run
+       refines without the cap.
    * - D8
      - The Monte Carlo gate could not fail on an unbalanced pipeline.
      - serious
@@ -196,6 +201,8 @@ economy change, which reports/budget.md describes.
        state of it. Under when "SCE" the SCD tables of sdfxtp_1 move by up to
        16.6 ps between D low and D high (hold fall at 0.01 ns slews, -109.86
        against -126.46 ps), and the later state differs from table to table.
+       Seen in a flow run made while building this change, with each D level
+       described as an arc of its own.
      - serious
      - Every state the condition allows is listed in the cell description
        and measured, and the larger value is written (D under !SCE for both
@@ -205,6 +212,21 @@ economy change, which reports/budget.md describes.
        the condition, a repeated state and the pin in its own state fail).
        The unseen-point gate takes the larger of its direct runs the same
        way.
+   * - D21
+     - Constraint tables of 4 by 4 slews from 0.01 to 1.5 ns, refined for two
+       rounds under the cap of half the first pass's transients, still miss
+       5 % or 2 ps between points on every sdfxtp_1 constraint arc (1.01 to
+       3.00 times the bound in the CI flow of this change). Setup and hold
+       bend sharply between 0.28 and 1.5 ns of clock slew, and the cap
+       allowed two inserted clock slews a family.
+     - serious
+     - The arc is left out of the CI library and stands on signoff/pending
+       with its error, and the flow fails if it does not. The release run
+       refines the families for four rounds with the 12-index limit alone.
+       Intervals are ranked by the summed ratio of their misses so that the
+       bend is split first.
+     - CI flow in reports/budget.md, section 1; pending rows
+       release:arc:sky130_fd_sc_hd__sdfxtp_1/*; release run in section 3.
    * - R1
      - Clock-gate setup and removal criteria cover one data edge only. An
        early, safe GATE fall fails and a runt clock passes; a correct removal

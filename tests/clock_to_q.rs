@@ -2,15 +2,13 @@
 // clock_to_q.rs  product clock-to-output against a one-edge deck
 // ---------------------------------------------------------------------------
 
-use std::process::{Command, Stdio};
+#[path = "common/kit_bench.rs"]
+mod kit_bench;
 
 use anyhow::{Context, Result, ensure};
 
-use paceline::cells::CellSpec;
 use paceline::deck::{Values, pwl, render};
-use paceline::kit::{Corner, HD, Kit};
 use paceline::measure::delay::{self, DelayPoint};
-use paceline::measure::{CellDeck, OPTIONS, Setup, TSTEP};
 
 // the largest load of the grid with the fastest clock, where Q takes longest
 // to settle after the preset
@@ -48,24 +46,8 @@ fn figure(log: &str, name: &str) -> Result<f64> {
 
 #[test]
 fn clock_to_q_at_the_largest_load_matches_a_settled_deck() -> Result<()> {
-    let kit = Kit::from_env("sky130A").context("the test needs $PDK_ROOT")?;
-    let folder = std::env::temp_dir().join(format!("paceline-clock-to-q-{}", std::process::id()));
-    let runs = folder.join("runs");
-    std::fs::create_dir_all(&runs)?;
-    let netlist_path = folder.join(format!("{CELL}.sp"));
-    let netlist = format!("* {CELL}\n{}\n", kit.subckt(HD, CELL)?);
-    std::fs::write(&netlist_path, &netlist)?;
-    let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
-    let spec = CellSpec::load(&root.join("cells/sdfxtp_1.toml"))?;
-    let setup = Setup {
-        models: kit.models(),
-        header: kit.header(HD, CORNER)?,
-        corner: Corner::parse(CORNER)?,
-        runs: runs.canonicalize()?,
-        options: OPTIONS.to_string(),
-        tstep: TSTEP,
-    };
-    let cell_deck = CellDeck { name: CELL.to_string(), netlist_path: netlist_path.canonicalize()?, netlist };
+    let bench = kit_bench::bench("sdfxtp_1", CORNER, "clock-to-q")?;
+    let (folder, setup, spec, cell_deck) = (&bench.folder, &bench.setup, &bench.spec, &bench.cell_deck);
     let arc = spec.delays.iter().find(|arc| arc.related_pin == "CLK").context("no CLK arc")?;
 
     // product
@@ -102,11 +84,7 @@ fn clock_to_q_at_the_largest_load_matches_a_settled_deck() -> Result<()> {
         .num("vmid", vdd * header.output_threshold_pct_rise / 100.0)
         .num("vlow", vdd * header.slew_lower_threshold_pct_rise / 100.0)
         .num("vhigh", vdd * header.slew_upper_threshold_pct_rise / 100.0);
-    let deck = folder.join("hand.sp");
-    std::fs::write(&deck, render(TEMPLATE, &values)?)?;
-    let output = Command::new("ngspice").arg("-b").arg(&deck).current_dir(&folder).env("OMP_NUM_THREADS", "1").stdin(Stdio::null()).output().context("starting ngspice")?;
-    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
-    ensure!(output.status.success(), "ngspice exited with {}", output.status);
+    let log = kit_bench::run_deck(folder, "hand", &render(TEMPLATE, &values)?)?;
     ensure!(log.contains("deck end"), "the hand deck did not reach its end");
     ensure!(figure(&log, "tlast")? >= tstop * (1.0 - 1e-9), "the hand deck stopped early");
     ensure!(figure(&log, "qbefore")? < 0.01 * vdd, "Q was not low before the edge");

@@ -3,21 +3,25 @@
 // ---------------------------------------------------------------------------
 
 mod common;
+#[path = "common/kit_bench.rs"]
+mod kit_bench;
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
+use std::process::Command;
 
 use anyhow::{Context, Result, bail, ensure};
 
 use paceline::cells::{CellSpec, ConstraintArc, DelayArc};
 use paceline::deck::{Values, pwl, render};
-use paceline::kit::{Corner, HD, Header, Kit};
+use paceline::kit::Header;
 use paceline::liberty::write_library;
 use paceline::measure::bisect::{Bracket, HALVINGS_PER_WIDENING, Search, WARM_HALVINGS, warm};
 use paceline::measure::constraint::{self, Check, ConstraintTable, Criterion, FIRST_RECOVERY, FIRST_REMOVAL, Levels, Window, data_edges, levels};
 use paceline::measure::delay::{self, DelayPoint, drive, first_clock, table_names};
-use paceline::measure::{CellDeck, OPTIONS, Setup, TSTEP};
+use paceline::measure::{CellDeck, Setup, TSTEP};
+
+use kit_bench::{Bench, run_deck};
 use paceline::ngspice::{self, Record};
 use paceline::results::{ArcResult, CellResult, PinResult, Table};
 
@@ -831,32 +835,9 @@ const RECOVERY_TEMPLATE: &str = include_str!("cases/reset/recovery_sweep.sp");
 const REMOVAL_TEMPLATE: &str  = include_str!("cases/reset/removal_sweep.sp");
 const CLEAR_TEMPLATE: &str    = include_str!("cases/reset/clear_delay.sp");
 
-struct Bench {
-    folder: PathBuf,
-    setup: Setup,
-    spec: CellSpec,
-    cell_deck: CellDeck,
-}
-
 // every test gets its own folder, removed when it passes
 fn bench(tag: &str) -> Result<Bench> {
-    let kit = Kit::from_env("sky130A").context("the reset tests need $PDK_ROOT")?;
-    let folder = std::env::temp_dir().join(format!("paceline-reset-{}-{tag}", std::process::id()));
-    let runs = folder.join("runs");
-    std::fs::create_dir_all(&runs)?;
-    let netlist_path = folder.join(format!("{CELL}.sp"));
-    let netlist = format!("* {CELL}\n{}\n", kit.subckt(HD, CELL)?);
-    std::fs::write(&netlist_path, &netlist)?;
-    let setup = Setup {
-        models: kit.models(),
-        header: kit.header(HD, CORNER)?,
-        corner: Corner::parse(CORNER)?,
-        runs: runs.canonicalize()?,
-        options: OPTIONS.to_string(),
-        tstep: TSTEP,
-    };
-    let cell_deck = CellDeck { name: CELL.to_string(), netlist_path: netlist_path.canonicalize()?, netlist };
-    Ok(Bench { folder, setup, spec: cell(), cell_deck })
+    kit_bench::bench("sdfrtp_2", CORNER, &format!("reset-{tag}"))
 }
 
 // Product value of one check at the point, and its relaxed clock-to-output.
@@ -931,34 +912,6 @@ fn sweep_values(bench: &Bench, centre: f64) -> Result<(Values, f64)> {
         .num("release_ramp", release_ramp)
         .num("vin", vdd * header.input_threshold_pct_rise / 100.0);
     Ok((values, tstop))
-}
-
-// Lines that mean ngspice went wrong. Failed measurements are among them,
-// because the decks only measure where a crossing is certain.
-const FAULTS: [&str; 7] = ["error", "failed", "abort", "timestep too small", "singular", "no such vector", "convergence"];
-
-fn run_deck(folder: &Path, name: &str, text: &str) -> Result<String> {
-    let deck = folder.join(format!("{name}.sp"));
-    let log_path = folder.join(format!("{name}.log"));
-    std::fs::write(&deck, text)?;
-    let output = Command::new("ngspice")
-        .arg("-b")
-        .arg(&deck)
-        .current_dir(folder)
-        .env("OMP_NUM_THREADS", "1")
-        .stdin(Stdio::null())
-        .output()
-        .context("starting ngspice")?;
-    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
-    std::fs::write(&log_path, &log)?;
-    ensure!(output.status.success(), "ngspice exited with {} (log {})", output.status, log_path.display());
-    for (number, line) in log.lines().enumerate() {
-        let lower = line.to_ascii_lowercase();
-        if let Some(fault) = FAULTS.iter().find(|fault| lower.contains(**fault)) {
-            bail!("{} line {}: '{}' in {}", log_path.display(), number + 1, fault, line.trim());
-        }
-    }
-    Ok(log)
 }
 
 // "name = value" figures under each marker line, in order

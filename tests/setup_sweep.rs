@@ -3,17 +3,19 @@
 // ---------------------------------------------------------------------------
 
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
+
+#[path = "common/kit_bench.rs"]
+mod kit_bench;
 
 use anyhow::{Context, Result, bail, ensure};
 
-use paceline::cells::CellSpec;
 use paceline::deck::{Values, pwl, render};
-use paceline::kit::{Corner, HD, Header, Kit};
+use paceline::kit::Header;
 use paceline::measure::constraint::{self, Check, ConstraintTable};
-use paceline::measure::{CellDeck, OPTIONS, Setup, TSTEP, side_sources};
+use paceline::measure::{TSTEP, side_sources};
 use paceline::ngspice;
+
+use kit_bench::{Bench, run_deck};
 
 // point under test, both slews off the CI grid geometric(0.01e-9, 1.5e-9, 4)
 const CELL: &str       = "sky130_fd_sc_hd__sdfxtp_1";
@@ -50,39 +52,10 @@ const HOLD_TEMPLATE: &str  = include_str!("cases/sweep/hold_sweep.sp");
 // Product value
 // ---------------------------------------------------------------------------
 
-struct Bench {
-    folder: PathBuf,
-    setup: Setup,
-    spec: CellSpec,
-    cell_deck: CellDeck,
-}
-
 // The tests run in parallel and each removes its folder at the end, so
 // every test gets its own.
 fn bench(tag: &str) -> Result<Bench> {
-    let kit = Kit::from_env("sky130A").context("the sweep test needs $PDK_ROOT")?;
-    let folder = std::env::temp_dir().join(format!("paceline-sweep-{}-{tag}", std::process::id()));
-    let runs = folder.join("runs");
-    std::fs::create_dir_all(&runs)?;
-
-    let netlist_path = folder.join(format!("{CELL}.sp"));
-    let netlist = format!("* {CELL}\n{}\n", kit.subckt(HD, CELL)?);
-    std::fs::write(&netlist_path, &netlist)?;
-
-    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let spec = CellSpec::load(&root.join("cells/sdfxtp_1.toml"))?;
-    ensure!(spec.name == CELL, "cells/sdfxtp_1.toml names {}", spec.name);
-
-    let setup = Setup {
-        models: kit.models(),
-        header: kit.header(HD, CORNER)?,
-        corner: Corner::parse(CORNER)?,
-        runs: runs.canonicalize()?,
-        options: OPTIONS.to_string(),
-        tstep: TSTEP,
-    };
-    let cell_deck = CellDeck { name: CELL.to_string(), netlist_path: netlist_path.canonicalize()?, netlist };
-    Ok(Bench { folder, setup, spec, cell_deck })
+    kit_bench::bench("sdfxtp_1", CORNER, &format!("sweep-{tag}"))
 }
 
 // The constrained pin, its condition and the side state of the sweep.
@@ -241,42 +214,6 @@ fn render_hold_sweep(bench: &Bench, subject: &Subject, centre: f64) -> Result<(S
         .num("vin", vdd * header.input_threshold_pct_rise / 100.0)
         .num("vout", vdd * header.output_threshold_pct_fall / 100.0);
     Ok((render(HOLD_TEMPLATE, &values)?, tstop))
-}
-
-// Lines that mean ngspice went wrong. Failed measurements are among them,
-// because the deck only measures where a crossing is certain.
-const FAULTS: [&str; 7] = [
-    "error",
-    "failed",
-    "abort",
-    "timestep too small",
-    "singular",
-    "no such vector",
-    "convergence",
-];
-
-fn run_deck(folder: &Path, name: &str, text: &str) -> Result<String> {
-    let deck = folder.join(format!("{name}.sp"));
-    let log_path = folder.join(format!("{name}.log"));
-    std::fs::write(&deck, text)?;
-    let output = Command::new("ngspice")
-        .arg("-b")
-        .arg(&deck)
-        .current_dir(folder)
-        .env("OMP_NUM_THREADS", "1")
-        .stdin(Stdio::null())
-        .output()
-        .context("starting ngspice")?;
-    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
-    std::fs::write(&log_path, &log)?;
-    ensure!(output.status.success(), "ngspice exited with {} (log {})", output.status, log_path.display());
-    for (number, line) in log.lines().enumerate() {
-        let lower = line.to_ascii_lowercase();
-        if let Some(fault) = FAULTS.iter().find(|fault| lower.contains(**fault)) {
-            bail!("{} line {}: '{}' in {}", log_path.display(), number + 1, fault, line.trim());
-        }
-    }
-    Ok(log)
 }
 
 type Block = (String, Vec<(String, f64)>);

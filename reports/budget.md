@@ -1,23 +1,98 @@
 # CI budget, measured
 
-The constraint economy change (commits e983e70 to 5a37e39) cut the CPU time
-of the flow from 19.8 to 8.6 minutes. The figures below come from three runs.
+The scan-constraint change added the scan arcs of sdfxtp_1 under their when
+conditions, measured every side state that a condition leaves free,
+refined the constraint tables by family and added the unseen-point gate. It
+raised the CPU time of the CI flow from 8.6 to 57.9 minutes, and every
+constraint table of sdfxtp_1 still misses 5 % or 2 ps between points after the
+two rounds that the cap allows, so the CI library carries no setup or hold.
+Sections 1 to 3 give the figures of that change, and sections 4 to 8 keep
+those of the constraint economy change before it.
 
 | Run | What | Where |
 |---|---|---|
-| benchmark before | `paceline bench` at commit 487d622 (the method of 47d44b9), three counted runs after one warm-up | this project's machine, 8 cores |
-| benchmark after | `paceline bench` at commit e983e70, three counted runs after one warm-up | same machine |
-| CI run of 5a37e39 | `.ci/run` on a fresh clone with an empty HOME | same machine, 8 cores |
+| CI flow of this change | `paceline flow` of the tree of commit 9e0a9fd on 4 workers, and `signoff run signoff/paceline.toml` on its output | this project's machine, 8 cores, beside the release run |
+| release run | `paceline --full flow` of the same tree on 8 workers | same machine |
 
-Wall and CPU seconds of each CI step were written by `/usr/bin/time` to
-build/steps.txt, and the decks, model loads, transients and ngspice CPU of
-each pass by `paceline measure` to
-build/results/sky130_fd_sc_hd/tt_025C_1v80/ledger.json. CPU is user plus
-system time of the step and its children. The machine is shared, and other
-engineers' builds ran beside both benchmarks, so single figures can move by
-a tenth. Medians are quoted.
+## 1. CI flow
 
-## 1. Benchmark
+The flow wrote 11,858 transients in 67 decks, 57.9 CPU minutes of ngspice
+against 8.6 before, and took 23 min 25 s of wall time on 4 workers while the
+release run shared the machine. signoff ended in SIGNOFF PASS (39 of 39 arcs
+items, kit median 9.05 % on plain netlists) and noted the constraint arcs that
+the library leaves out. Its passes are given below.
+
+| Pass | Decks | Transients | CPU minutes |
+|---|---|---|---|
+| first pass, constraint (24 tables) | 12 | 4,756 | 23.0 |
+| round 1, constraint centres | 12 | 1,917 | 9.4 |
+| round 1, new constraint points | 12 | 1,584 | 9.2 |
+| round 2, constraint centres | 12 | 2,619 | 13.7 |
+| round 2, new constraint points | 0 | 0 | 0 |
+| delay, capacitance, all passes | 23 | 982 | 2.6 |
+| total | 67 | 11,858 | 57.9 |
+
+The 24 constraint tables of sdfxtp_1 are setup and hold, rise and fall, of
+D and SCD at two side states each and of SCE under two conditions. The first
+pass took 12.4 transients and 3.5 CPU seconds a point. Round 1 inserted two
+clock slews in each family (0.168 and 0.891 ns), which used the cap, so round
+2 only measured centres. A centre took 9 transients, because it starts from
+plus and minus 16 ps about its interpolated value.
+
+The sdfxtp_1 tables were compared with bilinear interpolation at every
+centre of the final grid. The worst of each arc is given below with its ratio
+to 5 % or 2 ps.
+
+| Arc | rise_constraint | fall_constraint |
+|---|---|---|
+| D setup_rising, !SCE | 17.00 ps, 2.16 | 6.50 ps, 1.93 |
+| D hold_rising, !SCE | 16.50 ps, 2.47 | 6.00 ps, 3.00 |
+| SCD setup_rising, SCE | 18.50 ps, 1.84 | within |
+| SCD hold_rising, SCE | 19.50 ps, 2.23 | 21.00 ps, 1.18 |
+| SCE setup_rising, D&!SCD | 7.50 ps, 1.07 | within |
+| SCE setup_rising, !D&SCD | 19.00 ps, 2.03 | 5.50 ps, 1.40 |
+| SCE hold_rising, D&!SCD | 8.50 ps, 1.75 | 14.50 ps, 1.01 |
+| SCE hold_rising, !D&SCD | 18.00 ps, 2.31 | 5.00 ps, 2.50 |
+
+Every arc misses in one table at least, so all eight are left out of the CI
+library and stand on signoff/pending. The worst centres lie at a clock slew
+of 0.225 or 0.587 ns or at a data slew of 0.891 ns, in the intervals that the
+cap left whole. The D tables written before this change had no centre check. On the 4 by 4
+grid, in round 1 of this flow, the D tables (now the larger of both SCD
+levels) were up to 14.0 ps off at the centre of 0.891 ns clock slew and
+0.032 ns data slew (hold fall, -17.42 ps measured against -31.42 ps
+interpolated), 7.0 times the bound. The committed sample of b1773ad, measured
+at SCD low alone on the same grid, was not checked between points.
+
+The unseen-point gate ran on the written library: 4 points of CLK to Q, one
+deck of 4 transients, 0.1 CPU minutes, and one OpenSTA run. Its 16 constraint
+points were skipped, because their arcs were left out.
+
+| Class | Worst error | Share of 5 % or 2 ps | Where |
+|---|---|---|---|
+| clock-to-output delay | 1.94 ps | 0.16 | cell_fall at 0.2356 ns, 0.011 pF |
+| clock-to-output slew | 0.13 ps | 0.06 | rise_transition at 0.1456 ns, 0.0037 pF |
+
+## 2. Against the plan
+
+| CI step | Measured, CPU minutes | Budget, CPU minutes |
+|---|---|---|
+| measure (three hd cells, sdfxtp_1 with all its scan arcs) | 57.9 | 45 for the whole CI sample of six hd and two hdll cells |
+| unseen points | 0.1 with the constraint points skipped | 10 with the timed paths |
+
+The measure step is over the budget of the whole sample with three of its
+cells. At the CI flow's cost a point, refining the sdfxtp_1 families until
+they pass would take several times the first pass (section 3), which CI
+cannot hold within 60 minutes on two cores. The plan must change here, and
+the bound does not. The release run refines the families for four rounds
+without the transient cap (doc/method.rst, section 4.1), and the CI sample
+keeps the plan's cap, measures every scan arc and leaves out what misses.
+
+## 3. Release run
+
+RELEASE_RUN
+
+## 4. Constraint economy: benchmark
 
 `paceline bench` characterises the sdfxtp_1 D setup_rising table (rise and
 fall, 4 by 4) and the first pass of the CLK to Q delay arc (8 by 8) alone,
@@ -45,7 +120,7 @@ are given below.
 | | decks, transients a model load | 3, 21.3 | 1, 64.0 |
 | both | CPU seconds a point | 2.681 | 1.326 |
 
-## 2. CI flow
+## 5. Constraint economy: CI flow
 
 The CI run of 5a37e39 ended in SIGNOFF PASS with 43 of 43 arcs items passed
 and a kit median of 9.71 % on plain netlists. Its steps are listed below
@@ -87,7 +162,7 @@ setup point of the benchmark. The cells took the CPU minutes below.
 | sky130_fd_sc_hd__nand2_1 | 9 | 560 | 1.00 |
 | sky130_fd_sc_hd__sdfxtp_1 | 9 | 1,062 | 7.02 |
 
-## 3. Values before and after
+## 6. Constraint economy: values before and after
 
 `paceline compare` read every table of the committed sample of 47d44b9 and of
 the sample that the flow of e983e70 wrote, which is now committed. The worst
@@ -103,7 +178,7 @@ difference of each table kind is given below.
 Every setup and hold entry lies within 0.25 ps of its old value, inside the
 0.5 ps resolution of the new search. Pin capacitances did not change.
 
-## 4. Against the plan
+## 7. Constraint economy: against the plan
 
 The costs that plan section 10 asks each step to reach are compared below.
 
@@ -121,7 +196,7 @@ the 16 ps bracket at 27 of the 48 later points of the CI run, and each miss
 costs a widening, so a later point took 11.1 trials on average. The first
 point of each row takes 14. Each transient is cheaper than the plan's 0.35 s.
 
-## 5. Outlook
+## 8. Constraint economy: outlook
 
 Replaying the search on the committed tables (the bisection alone, not an
 ngspice run) gave 8 misses of 48 instead of 27 for a prediction that adds the
