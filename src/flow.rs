@@ -678,11 +678,23 @@ fn centre_check(cell: &CellWork, arc: usize, bound: grid::Bound) -> Result<Vec<(
     Ok(out)
 }
 
+// The worst centre of a table; a delay table's second axis is the load, a
+// constraint table's the data slew.
 fn describe(worst: &grid::CentreError, bound: &str) -> String {
+    describe_on(worst, bound, "slew", ("load", 1e12, "pF"))
+}
+
+fn describe_constraint(worst: &grid::CentreError, bound: &str) -> String {
+    describe_on(worst, bound, "clock slew", ("data slew", 1e9, "ns"))
+}
+
+fn describe_on(worst: &grid::CentreError, bound: &str, first: &str, second: (&str, f64, &str)) -> String {
     format!(
-        "worst centre at slew {:.4} ns load {:.4} pF, measured {:.2} ps, interpolated {:.2} ps, {:.2} of the {bound}",
+        "worst centre at {first} {:.4} ns {} {:.4} {}, measured {:.2} ps, interpolated {:.2} ps, {:.2} of the {bound}",
         worst.centre.x * 1e9,
-        worst.centre.y * 1e12,
+        second.0,
+        worst.centre.y * second.1,
+        second.2,
         worst.centre.measured * 1e12,
         worst.interpolated * 1e12,
         worst.ratio
@@ -863,16 +875,6 @@ fn constraint_centre_errors(cell: &CellWork, arc: usize, check: Check, rising: b
     grid::centre_errors(&table, &centres, bound)
 }
 
-fn describe_constraint(worst: &grid::CentreError, bound: &str) -> String {
-    format!(
-        "worst centre at clock slew {:.4} ns data slew {:.4} ns, measured {:.2} ps, interpolated {:.2} ps, {:.2} of the {bound}",
-        worst.centre.x * 1e9,
-        worst.centre.y * 1e9,
-        worst.centre.measured * 1e12,
-        worst.interpolated * 1e12,
-        worst.ratio
-    )
-}
 
 // One round of family refinement: compare each member's centres with the
 // half bound, insert the worst intervals into the family's shared indices
