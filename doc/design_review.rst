@@ -13,7 +13,7 @@ on signoff/pending.
 
 The runs named here are the CI run of commit 47d44b9, whose counts the plan
 quotes in its section 10, and the benchmark and CI runs of the constraint
-economy change, which reports/budget.md describes.
+economy change, which the report *CI budget, measured* describes.
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +77,7 @@ economy change, which reports/budget.md describes.
        relaxed run per clock slew; both data edges of a pin and check in one
        deck; constraint transients that stop 0.5 ns after the checked time.
        tests/bisect.rs, tests/warm_bracket.rs. Benchmark and flow counts in
-       reports/budget.md. With every scan arc of sdfxtp_1 (24 constraint
+       *CI budget, measured*. With every scan arc of sdfxtp_1 (24 constraint
        tables with the side states of D20) the CI flow took 57.9 CPU minutes,
        over the measure line of 45 for the whole sample, and its capped
        refinement left every constraint arc out (D21). The release run
@@ -116,7 +116,7 @@ economy change, which reports/budget.md describes.
      - minor
      - Budget line of 10 CPU minutes.
      - Unseen points built (src/unseen.rs, src/sta.rs, sta/lookup.tcl); their
-       cost in the CI run is in reports/budget.md. Timed paths not built yet,
+       cost in the CI run is in *CI budget, measured*. Timed paths not built yet,
        pending row release:step:paths.
    * - D13
      - The refinement cap of half the first pass's transients is 32 for
@@ -141,7 +141,7 @@ economy change, which reports/budget.md describes.
        20.9 ps at 2 ps and 1 ps alike, and setup and hold lie within 0.15 ps of
        1 ps runs.
      - tests/setup_sweep.rs (sweep at a 1 ps step, 1.5 ps agreement). The
-       signoff run of the CI run named in reports/budget.md passes arcs.
+       signoff run of the CI run named in *CI budget, measured* passes arcs.
    * - D15
      - ngspice's integ drops the first sample inside its window. A charge
        window opened on the ramp's first corner read a 3 fF test capacitor as
@@ -165,10 +165,10 @@ economy change, which reports/budget.md describes.
        clock grew from 0.5 to 3.3 ns.
      - serious
      - Setup data and clock edges start no sooner than 1.25 and 1.3 ns, and
-       the hold tables keep a lead of 3 ns (doc/method.rst, section 4).
+       the hold tables keep a lead of 3 ns (*paceline measurement method*, section 4).
      - CI run of 5a37e39: every setup and hold entry of the committed
-       sample within 0.25 ps of the sample of 47d44b9 (reports/budget.md,
-       section 3).
+       sample within 0.25 ps of the sample of 47d44b9 (*CI budget, measured*,
+       section 6).
    * - D18
      - ngspice abandons the last step of a transient when rounding leaves
        less than 1e-20 s of it ("Timestep too small", then "tran
@@ -225,7 +225,7 @@ economy change, which reports/budget.md describes.
        refines the families for four rounds with the 12-index limit alone.
        Intervals are ranked by the summed ratio of their misses so that the
        bend is split first.
-     - CI flow in reports/budget.md, section 1; pending rows
+     - CI flow in *CI budget, measured*, section 1; pending rows
        release:arc:sky130_fd_sc_hd__sdfxtp_1/*; release run in section 3.
    * - R1
      - Clock-gate setup and removal criteria cover one data edge only. An
@@ -280,4 +280,4 @@ economy change, which reports/budget.md describes.
        and a budget recomputed from measured costs.
      - Not built yet. The rule stands in the pending row
        release:step:montecarlo. Model loads of 5.0 to 6.1 s were measured
-       here (reports/budget.md).
+       here (*CI budget, measured*).

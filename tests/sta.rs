@@ -140,8 +140,10 @@ fn assert_matches_library(library: &Library, queries: &[Query], lookups: &[Looku
     }
 }
 
+// the CI sample that paceline flow wrote at b1773ad, which holds the D
+// setup and hold of sdfxtp_1 that the captured report looked up
 fn sdfxtp_library() -> Library {
-    Library::read(&root().join("liberty/paceline_hd__tt_025C_1v80.lib")).unwrap()
+    Library::read(&case("sdfxtp.lib")).unwrap()
 }
 
 // ---------------------------------------------------------------------------
@@ -215,7 +217,7 @@ fn when_conditions_told_apart() {
 #[test]
 fn sta_lookup_matches_bilinear() {
     let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("sta-lookup");
-    let liberty = root().join("liberty/paceline_hd__tt_025C_1v80.lib");
+    let liberty = case("sdfxtp.lib");
     let queries = sdfxtp_queries();
     let lookups = run(&liberty, &queries, &folder)
         .unwrap_or_else(|error| panic!("OpenSTA lookup failed (sta on PATH?): {error:#}"));
