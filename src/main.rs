@@ -42,7 +42,10 @@ enum Step {
     Measure,
     /// Write Liberty from the stored results
     Liberty,
-    /// Run the kit, measure, liberty and unseen steps in turn
+    /// Write the library from the stored results, run the unseen-point gate
+    /// and leave out what misses
+    Gate,
+    /// Run the kit, measure and gate steps in turn
     Flow,
     /// Compare OpenSTA's lookups with direct runs at the fixed unseen points
     Unseen {
@@ -85,26 +88,30 @@ fn main() -> Result<()> {
         Step::Flow => {
             kit(&paths, sample)?;
             measure(&paths, sample, workers)?;
-            liberty(&paths, sample, &[])?;
-
-            // an arc that misses the gate is left out of the written library
-            let misses = unseen(&paths, sample, &lists, &[], workers)?;
-            let left_out: Vec<(ArcKey, String)> = misses.iter().map(|miss| (miss.arc.clone(), format!("unseen points: {}", describe(miss)))).collect();
-            if !left_out.is_empty() {
-                liberty(&paths, sample, &left_out)?;
-            }
-
-            // every arc left out must stand on signoff/pending by name
-            let unlisted = flow::unlisted(&paths, sample, &left_out, &cli.root.join("signoff/pending"))?;
-            for (key, reason) in &unlisted {
-                eprintln!("flow: left out and not on signoff/pending: {key}  {reason}");
-            }
-            if !unlisted.is_empty() {
-                bail!("{} arcs were left out of the library and are not on signoff/pending", unlisted.len());
-            }
+            gate(&paths, sample, &lists, &cli.root, workers)?;
         }
+        Step::Gate => gate(&paths, sample, &lists, &cli.root, workers)?,
     }
     eprintln!("done in {:.1} s for {} {}", started.elapsed().as_secs_f64(), sample.short, sample.corner);
+    Ok(())
+}
+
+// Write the library, run the unseen-point gate, leave out what misses and
+// require every arc left out to stand on signoff/pending.
+fn gate(paths: &Paths, sample: &Sample, lists: &[PathBuf], root: &std::path::Path, workers: usize) -> Result<()> {
+    liberty(paths, sample, &[])?;
+    let misses = unseen(paths, sample, lists, &[], workers)?;
+    let left_out: Vec<(ArcKey, String)> = misses.iter().map(|miss| (miss.arc.clone(), format!("unseen points: {}", describe(miss)))).collect();
+    if !left_out.is_empty() {
+        liberty(paths, sample, &left_out)?;
+    }
+    let unlisted = flow::unlisted(paths, sample, &left_out, &root.join("signoff/pending"))?;
+    for (key, reason) in &unlisted {
+        eprintln!("flow: left out and not on signoff/pending: {key}  {reason}");
+    }
+    if !unlisted.is_empty() {
+        bail!("{} arcs were left out of the library and are not on signoff/pending", unlisted.len());
+    }
     Ok(())
 }
 

@@ -33,7 +33,8 @@ The steps can be run alone once built:
 | `paceline measure` | build/kit/, cells/*.toml | build/results/LIBRARY/CORNER/CELL.json, build/runs/wN/ |
 | `paceline liberty` | build/results/, header | build/lib/CORNER/paceline_hd__CORNER.lib |
 | `paceline unseen [--pins P,Q]` | build/lib/, build/results/, tests/cases/unseen/points.toml | build/unseen/report.json: OpenSTA's lookup against a direct ngspice run at every listed point |
-| `paceline flow` | signoff/pending | kit, measure, liberty and the unseen-point gate in turn; an arc that misses is left out and must stand on signoff/pending |
+| `paceline gate` | build/results/, signoff/pending | the library, then the unseen-point gate; an arc that misses is left out and must stand on signoff/pending |
+| `paceline flow` | | kit, measure and gate in turn |
 | `paceline --full flow` | as `paceline flow`, with tests/cases/unseen/release.toml | the release run of every hd cell built so far (inv_1, nand2_1, sdfxtp_1, sdfrtp_2) at tt_025C_1v80 under build/full/, outside CI |
 | `paceline bench` | kit, cells/sdfxtp_1.toml | build/bench/: the sdfxtp_1 D setup table and the CLK to Q first pass alone, with transients a point, CPU seconds a point and transients a model load |
 | `paceline compare OLD NEW` | two Liberty files that paceline wrote | the worst difference of each table kind |
