@@ -78,7 +78,7 @@ economy change, which the report *CI budget, measured* describes.
        deck; constraint transients that stop 0.5 ns after the checked time.
        tests/bisect.rs, tests/warm_bracket.rs. Benchmark and flow counts in
        *CI budget, measured*. With every scan arc of sdfxtp_1 (24 constraint
-       tables with the side states of D20) the CI flow took 57.9 CPU minutes,
+       tables with the side states of D20) the CI flow took 56.2 CPU minutes of ngspice,
        over the measure line of 45 for the whole sample, and its capped
        refinement left every constraint arc out (D21). The release run
        refines without the cap.

@@ -3,7 +3,7 @@
 The scan-constraint change added the scan arcs of sdfxtp_1 under their when
 conditions, measured every side state that a condition leaves free,
 refined the constraint tables by family and added the unseen-point gate. It
-raised the CPU time of the CI flow from 8.6 to 57.9 minutes, and every
+raised the CPU time of the CI flow from 8.6 to 56.3 minutes, and every
 constraint table of sdfxtp_1 still misses 5 % or 2 ps between points after the
 two rounds that the cap allows, so the CI library carries no setup or hold.
 Sections 1 to 3 give the figures of that change, and sections 4 to 8 keep
@@ -11,26 +11,35 @@ those of the constraint economy change before it.
 
 | Run | What | Where |
 |---|---|---|
-| CI flow of this change | `paceline flow` of the tree of commit 9e0a9fd on 4 workers, and `signoff run signoff/paceline.toml` on its output | this project's machine, 8 cores, beside the release run |
-| release run | `paceline --full flow` of the same tree on 8 workers | same machine |
+| CI run of c061b02 | `.ci/run` on a fresh clone with an empty HOME, 8 workers | this project's machine, 8 cores, beside the release run |
+| release run | `paceline --full flow` of the tree of commit 9e0a9fd on 8 workers | same machine |
 
 ## 1. CI flow
 
-The flow wrote 11,858 transients in 67 decks, 57.9 CPU minutes of ngspice
-against 8.6 before, and took 23 min 25 s of wall time on 4 workers while the
-release run shared the machine. signoff ended in SIGNOFF PASS (39 of 39 arcs
-items, kit median 9.05 % on plain netlists) and noted the constraint arcs that
-the library leaves out. Its passes are given below.
+The CI run ended in SIGNOFF PASS (39 of 39 arcs items, kit median 9.05 % on
+plain netlists), and signoff noted the constraint arcs that the library
+leaves out. Its steps are given below, with the plan's budget lines.
+
+| CI step | Wall | CPU minutes | Budget, CPU minutes |
+|---|---|---|---|
+| cargo build --release | 20 s | 1.2 | 3 |
+| cargo test --release (285 tests) | 2 min 8 s | 7.2 | 5 |
+| paceline flow (measure and gate, three hd cells) | 11 min 47 s | 56.3 | 45 for the whole CI sample, 10 for the gates |
+| signoff run | 5 s | 0.2 | 10 |
+
+The flow's ngspice work, 11,858 transients in 67 decks and 56.2 CPU minutes
+against 8.6 before, is given by pass below. The release run shared the
+machine, so the wall times are long.
 
 | Pass | Decks | Transients | CPU minutes |
 |---|---|---|---|
-| first pass, constraint (24 tables) | 12 | 4,756 | 23.0 |
-| round 1, constraint centres | 12 | 1,917 | 9.4 |
-| round 1, new constraint points | 12 | 1,584 | 9.2 |
-| round 2, constraint centres | 12 | 2,619 | 13.7 |
+| first pass, constraint (24 tables) | 12 | 4,756 | 22.8 |
+| round 1, constraint centres | 12 | 1,917 | 9.0 |
+| round 1, new constraint points | 12 | 1,584 | 8.6 |
+| round 2, constraint centres | 12 | 2,619 | 13.3 |
 | round 2, new constraint points | 0 | 0 | 0 |
-| delay, capacitance, all passes | 23 | 982 | 2.6 |
-| total | 67 | 11,858 | 57.9 |
+| delay, capacitance, all passes | 19 | 982 | 2.5 |
+| total | 67 | 11,858 | 56.2 |
 
 The 24 constraint tables of sdfxtp_1 are setup and hold, rise and fall, of
 D and SCD at two side states each and of SCE under two conditions. The first
@@ -77,8 +86,9 @@ points were skipped, because their arcs were left out.
 
 | CI step | Measured, CPU minutes | Budget, CPU minutes |
 |---|---|---|
-| measure (three hd cells, sdfxtp_1 with all its scan arcs) | 57.9 | 45 for the whole CI sample of six hd and two hdll cells |
+| measure (three hd cells, sdfxtp_1 with all its scan arcs) | 56.2 | 45 for the whole CI sample of six hd and two hdll cells |
 | unseen points | 0.1 with the constraint points skipped | 10 with the timed paths |
+| cargo test | 7.2, of which the second simulations of tests/setup_sweep.rs, tests/reset.rs and tests/clock_to_q.rs take most | 5 |
 
 The measure step is over the budget of the whole sample with three of its
 cells. At the CI flow's cost a point, refining the sdfxtp_1 families until
