@@ -261,7 +261,7 @@ interpolated in the table before the insertion.
        shares among its families, counted at the first pass's transients a
        point
    * - release (paceline --full flow)
-     - 4
+     - 1
      - none besides 12 indices an axis
 
 After the last round every centre of the final grid is measured and

@@ -46,13 +46,14 @@ pub const CI_SAMPLE: Sample = Sample {
 
 // The release run of the cells built so far. Under the CI cap every
 // sdfxtp_1 constraint table still missed between points, so the release
-// refines constraint families for four rounds with the index limit alone.
+// refines each family once without the cap. With four rounds the grids
+// reached 12 by 12 in the second, and the run took 358 CPU minutes.
 pub const FULL_SAMPLE: Sample = Sample {
     library: kit::HD,
     short: "hd",
     corner: "tt_025C_1v80",
     cells: &["inv_1", "nand2_1", "sdfxtp_1", "sdfrtp_2"],
-    constraint_rounds: 4,
+    constraint_rounds: 1,
     constraint_cap: false,
 };
 

@@ -54,11 +54,24 @@ while state = 0
   let tlast_v = time[length(time)-1]
   * $& passes six significant digits to tran
   let ok_v = tlast_v ge tstop * (1 - 1e-5)
-{{trial}}
-  if ok = 0
+  * ngspice gave up on a few trials whose data edge met a slow clock ramp
+  * mid-way ("Timestep too small"), so such a trial runs once more at half
+  * the step before its point fails
+  if ok_v = 0
+    tran {{retry_step}} $&tstop
+    let tlast_v = time[length(time)-1]
+    let ok_v = tlast_v ge tstop * (1 - 1e-5)
+  end
+  if ok_v = 0
+    destroy all
+    let ok = 0
+    let pass = 0
+    echo "trial {{id}}"
+    print x pass ok tstop
     let state = 2
     break
   end
+{{trial}}
   if phase < 2
     if pass = phase
       let phase = 0

@@ -635,6 +635,29 @@ fn trial_short_of_its_stop_fails_point() {
     assert_failure(&values, 0, 2, "bracket is unknown");
 }
 
+// A transient that ngspice gave up on prints its trial without the figures
+// it would have been judged by, and fails its point alone.
+#[test]
+fn trial_without_judged_figures_fails_point() {
+    let (setup, table, boundaries) = plain_row();
+    let mut log = play(&setup, &table, &boundaries);
+    let block = log.block_mut("trial", "0_1", 5);
+    block.set("ok", &printed(0.0));
+    block.set("pass", &printed(0.0));
+    block.figures.retain(|(name, _)| ["x", "pass", "ok", "tstop"].contains(name));
+    let (values, _) = parse(&log, &setup, &table);
+    assert!(values[0][0].is_ok());
+    assert_failure(&values, 0, 1, "did not reach its stop time");
+    assert_failure(&values, 0, 2, "bracket is unknown");
+
+    // and a trial that says it ran to its stop time must carry them
+    let mut bare = play(&setup, &table, &boundaries);
+    bare.block_mut("trial", "0_1", 5).figures.retain(|(name, _)| ["x", "pass", "ok", "tstop"].contains(name));
+    let (values, _) = parse(&bare, &setup, &table);
+    assert!(values[0][0].is_ok());
+    assert!(values[0][1].is_err());
+}
+
 #[test]
 fn deck_result_off_replay_fails_point() {
     let (setup, table, boundaries) = plain_row();

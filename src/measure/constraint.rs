@@ -427,6 +427,7 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &Constr
                     .num("data_mid", mid)
                     .num("data_final", last)
                     .num("tstep", setup.tstep)
+                    .num("retry_step", 0.5 * setup.tstep)
                     .set("max_widenings", MAX_WIDENINGS.to_string())
                     .num("widen_factor", WIDEN_FACTOR)
                     .set("halvings_per_widening", HALVINGS_PER_WIDENING.to_string());

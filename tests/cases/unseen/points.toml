@@ -52,7 +52,7 @@ related_pin = "CLK"
 timing_type = "setup_rising"
 when = "!SCE"
 clock_slew = 1.0982
-input_slew = 0.6841
+input_slew = 1.2985
 
 # sky130_fd_sc_hd__sdfxtp_1 D hold when !SCE
 [[point]]
@@ -70,7 +70,7 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "!SCE"
-clock_slew = 0.6841
+clock_slew = 1.2985
 input_slew = 1.0982
 
 # sky130_fd_sc_hd__sdfxtp_1 SCD setup when SCE
@@ -90,7 +90,7 @@ related_pin = "CLK"
 timing_type = "setup_rising"
 when = "SCE"
 clock_slew = 1.0982
-input_slew = 0.6841
+input_slew = 1.2985
 
 # sky130_fd_sc_hd__sdfxtp_1 SCD hold when SCE
 [[point]]
@@ -108,7 +108,7 @@ pin = "SCD"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "SCE"
-clock_slew = 0.6841
+clock_slew = 1.2985
 input_slew = 1.0982
 
 # sky130_fd_sc_hd__sdfxtp_1 SCE setup when D&!SCD
@@ -128,7 +128,7 @@ related_pin = "CLK"
 timing_type = "setup_rising"
 when = "D&!SCD"
 clock_slew = 1.0982
-input_slew = 0.6841
+input_slew = 1.2985
 
 # sky130_fd_sc_hd__sdfxtp_1 SCE hold when D&!SCD
 [[point]]
@@ -146,7 +146,7 @@ pin = "SCE"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "D&!SCD"
-clock_slew = 0.6841
+clock_slew = 1.2985
 input_slew = 1.0982
 
 # sky130_fd_sc_hd__sdfxtp_1 SCE setup when !D&SCD
@@ -166,7 +166,7 @@ related_pin = "CLK"
 timing_type = "setup_rising"
 when = "!D&SCD"
 clock_slew = 1.0982
-input_slew = 0.6841
+input_slew = 1.2985
 
 # sky130_fd_sc_hd__sdfxtp_1 SCE hold when !D&SCD
 [[point]]
@@ -184,5 +184,5 @@ pin = "SCE"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "!D&SCD"
-clock_slew = 0.6841
+clock_slew = 1.2985
 input_slew = 1.0982

@@ -52,7 +52,7 @@ related_pin = "CLK"
 timing_type = "setup_rising"
 when = "!SCE"
 clock_slew = 1.0982
-input_slew = 0.6841
+input_slew = 1.2985
 
 # sky130_fd_sc_hd__sdfrtp_2 D hold when !SCE
 [[point]]
@@ -70,7 +70,7 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "!SCE"
-clock_slew = 0.6841
+clock_slew = 1.2985
 input_slew = 1.0982
 
 # sky130_fd_sc_hd__sdfrtp_2 SCD setup when SCE
@@ -90,7 +90,7 @@ related_pin = "CLK"
 timing_type = "setup_rising"
 when = "SCE"
 clock_slew = 1.0982
-input_slew = 0.6841
+input_slew = 1.2985
 
 # sky130_fd_sc_hd__sdfrtp_2 SCD hold when SCE
 [[point]]
@@ -108,7 +108,7 @@ pin = "SCD"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "SCE"
-clock_slew = 0.6841
+clock_slew = 1.2985
 input_slew = 1.0982
 
 # sky130_fd_sc_hd__sdfrtp_2 SCE setup when D&!SCD
@@ -128,7 +128,7 @@ related_pin = "CLK"
 timing_type = "setup_rising"
 when = "D&!SCD"
 clock_slew = 1.0982
-input_slew = 0.6841
+input_slew = 1.2985
 
 # sky130_fd_sc_hd__sdfrtp_2 SCE hold when D&!SCD
 [[point]]
@@ -146,7 +146,7 @@ pin = "SCE"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "D&!SCD"
-clock_slew = 0.6841
+clock_slew = 1.2985
 input_slew = 1.0982
 
 # sky130_fd_sc_hd__sdfrtp_2 SCE setup when !D&SCD
@@ -166,7 +166,7 @@ related_pin = "CLK"
 timing_type = "setup_rising"
 when = "!D&SCD"
 clock_slew = 1.0982
-input_slew = 0.6841
+input_slew = 1.2985
 
 # sky130_fd_sc_hd__sdfrtp_2 SCE hold when !D&SCD
 [[point]]
@@ -184,7 +184,7 @@ pin = "SCE"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "!D&SCD"
-clock_slew = 0.6841
+clock_slew = 1.2985
 input_slew = 1.0982
 
 # sky130_fd_sc_hd__sdfrtp_2 RESET_B recovery
@@ -202,7 +202,7 @@ pin = "RESET_B"
 related_pin = "CLK"
 timing_type = "recovery_rising"
 clock_slew = 1.0982
-input_slew = 0.6841
+input_slew = 1.2985
 
 # sky130_fd_sc_hd__sdfrtp_2 RESET_B removal
 [[point]]
@@ -218,5 +218,5 @@ cell = "sky130_fd_sc_hd__sdfrtp_2"
 pin = "RESET_B"
 related_pin = "CLK"
 timing_type = "removal_rising"
-clock_slew = 0.6841
+clock_slew = 1.2985
 input_slew = 1.0982
