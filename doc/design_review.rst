@@ -6,7 +6,7 @@ The table below holds every finding on the plan: D1 to D12 from the first
 review (paceline design review of the plan, findings section), D13, D14
 and D15 found while building the characterisation core, D16 from a
 measurement for R6, D17 and D18 found while shortening the constraint
-transients, D19 to D21 found while building the scan constraints and the
+transients, D19 to D22 found while building the scan constraints and the
 unseen-point gate, and R1 to R6 from the second review of the plan. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A part that is not built yet says so and stands
 on signoff/pending.
@@ -222,11 +222,29 @@ economy change, which the report *CI budget, measured* describes.
      - serious
      - The arc is left out of the CI library and stands on signoff/pending
        with its error, and the flow fails if it does not. The release run
-       refines the families for four rounds with the 12-index limit alone.
-       Intervals are ranked by the summed ratio of their misses so that the
-       bend is split first.
+       refines each family once without the cap, to 7 by 7 where every
+       interval missed. A release run of four rounds reached 12 by 12 in the
+       second and took 358 CPU minutes, and was lost to D22. Intervals are
+       ranked by the summed ratio of their misses so that the bend is split
+       first.
      - CI flow in *CI budget, measured*, section 1; pending rows
        release:arc:sky130_fd_sc_hd__sdfxtp_1/*; release run in section 3.
+   * - D22
+     - ngspice gave up on a few refinement trials of the hold tables
+       ("Timestep too small", trouble with node vdata#branch, timestep
+       2.5e-24 s) and the deck's later measurements printed errors, so the
+       whole deck of up to 240 points failed and with it sdfxtp_1 and
+       sdfrtp_2 in the release run of 9e0a9fd. The failed trials had a slow
+       clock ramp (0.587 ns slew) under way at the data edge.
+     - serious
+     - A trial whose transient stops short runs once more at half the step
+       (1 ps); if that stops short too, the trial is printed without the
+       figures it would be judged by and its point alone fails. The first 41
+       points of the failed deck, run again with the retry, retried four
+       trials, and each converged at 1 ps.
+     - tests/warm_bracket.rs (a trial without its judged figures fails its
+       point and no other; a trial that claims its stop time must carry
+       them).
    * - R1
      - Clock-gate setup and removal criteria cover one data edge only. An
        early, safe GATE fall fails and a runt clock passes; a correct removal
