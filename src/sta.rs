@@ -21,6 +21,7 @@ const INSTANCE: &str = "u1";
 
 const DELAY_GROUPS: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
 const CHECK_GROUPS: [&str; 2] = ["rise_constraint", "fall_constraint"];
+const RELEASE_GROUPS: [&str; 1] = ["rise_constraint"];
 
 // OpenSTA's roles of the edges that carry a delay
 const DELAY_ROLES: [&str; 7] = [
@@ -70,6 +71,9 @@ impl Arc {
     fn groups(&self) -> &'static [&'static str] {
         match self {
             Arc::Delay { .. } => &DELAY_GROUPS,
+            // paceline measures recovery and removal on the release of the
+            // active-low clear alone
+            Arc::Check { timing_type, .. } if timing_type.starts_with("recovery") || timing_type.starts_with("removal") => &RELEASE_GROUPS,
             Arc::Check { .. } => &CHECK_GROUPS,
         }
     }
