@@ -100,33 +100,37 @@ keeps the plan's cap, measures every scan arc and leaves out what misses.
 
 ## 3. Release run
 
-`paceline --full flow` measured inv_1, nand2_1, sdfxtp_1 and sdfrtp_2 with
-one uncapped round of constraint refinement: 40,549 transients in 130 decks,
-188.8 CPU minutes of ngspice, 27 min 55 s of wall time on 8 workers. Its
-passes are given below.
+`paceline --full flow` of commit 04bRUN measured inv_1, nand2_1, sdfxtp_1 and
+sdfrtp_2 with one uncapped round of constraint refinement: 42,124 transients
+in 138 decks, 205.1 CPU minutes of ngspice, 35 min 19 s of wall time on 8
+workers, the CI run sharing the machine for its first 17 minutes. Its passes
+are given below.
 
 | Pass | Decks | Transients | CPU minutes |
 |---|---|---|---|
-| first pass, constraint (50 tables) | 26 | 9,975 | 53.0 |
-| round 1, constraint centres | 26 | 4,000 | 18.8 |
-| round 1, new constraint points | 26 | 10,498 | 48.9 |
-| every centre of the final grids, constraint | 26 | 14,700 | 62.1 |
-| delay, clear and capacitance, all passes | 26 | 1,376 | 6.0 |
-| total | 130 | 40,549 | 188.8 |
+| first pass, constraint (52 tables) | 28 | 10,380 | 59.2 |
+| round 1, constraint centres | 28 | 4,168 | 19.8 |
+| round 1, new constraint points | 28 | 10,912 | 50.9 |
+| every centre of the final grids, constraint | 28 | 15,288 | 69.5 |
+| delay, clear and capacitance, all passes | 26 | 1,376 | 5.7 |
+| total | 138 | 42,124 | 205.1 |
 
 Every family missed in every interval of round 1, so each grid went to 7 by
 7. On 7 by 7 every sdfxtp_1 constraint arc still misses, by 1.02 to 2.75 times
 the bound, and sdfrtp_2 misses on D setup and hold (up to 1.63), on SCE hold
-under !D&SCD (1.09) and on recovery (13.5 ps on a value near zero, 6.75).
+under !D&SCD (1.09) and on recovery (13.06 ps on a value near zero, 6.53).
 sdfrtp_2 writes SCD setup and hold, SCE setup under both conditions, SCE hold
-under D&!SCD and removal. The gate then passed on every written arc (the
-report signoff of the release configuration, section 4).
+under D&!SCD and removal, which is the larger of the release through D and
+through SCD. The gate then passed on every written arc (the report signoff of
+the release configuration, section 4).
 
-An earlier release run of the same tree with four uncapped rounds went to
-12 by 12 in round 2 and took 358 CPU minutes and 71 minutes of wall time
-before ngspice gave up on trials of its third round (design review D22), so
-sdfxtp_1 and sdfrtp_2 were left out whole. The release run now refines once,
-and the bend of the tables needs grids between 7 and 12 indices an axis.
+Two earlier release runs are not the recorded one. One with four uncapped
+rounds went to 12 by 12 in round 2 and took 358 CPU minutes and 71 minutes
+of wall time before ngspice gave up on trials of its third round (design
+review D22), so sdfxtp_1 and sdfrtp_2 were left out whole. One with a round
+and the retry, before removal took the release through SCD, took 188.8 CPU
+minutes and gave the same misses. The bend of the tables needs grids between
+7 and 12 indices an axis.
 
 ## 4. Constraint economy: benchmark
 
