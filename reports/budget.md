@@ -100,7 +100,7 @@ keeps the plan's cap, measures every scan arc and leaves out what misses.
 
 ## 3. Release run
 
-`paceline --full flow` of commit 04bRUN measured inv_1, nand2_1, sdfxtp_1 and
+`paceline --full flow` of commit c3065a1 measured inv_1, nand2_1, sdfxtp_1 and
 sdfrtp_2 with one uncapped round of constraint refinement: 42,124 transients
 in 138 decks, 205.1 CPU minutes of ngspice, 35 min 19 s of wall time on 8
 workers, the CI run sharing the machine for its first 17 minutes. Its passes

@@ -1,13 +1,10 @@
 # signoff of the release configuration
 
 `signoff run signoff/paceline-release.toml` (signoff 1.6c) judged the library
-that `paceline --full flow` wrote from the tree of commit 9e0a9fd with the
-retry of D22 (commit of the same day, "A trial that ngspice gives up on runs
-once more at half the step"), after `paceline --full gate` had run the
-unseen-point gate with the lookup of recovery and removal on the release edge.
-The library holds inv_1, nand2_1, sdfxtp_1 and sdfrtp_2 at tt_025C_1v80. It
-ended in SIGNOFF OPEN: every check passed but arcs, whose one failing item
-stands on signoff/pending.
+that `paceline --full flow` of commit c3065a1 wrote, with the pending list of
+commit 8087e21. The library holds inv_1, nand2_1, sdfxtp_1 and sdfrtp_2 at
+tt_025C_1v80. It ended in SIGNOFF OPEN: every check passed but arcs, whose
+one failing item stands on signoff/pending.
 
 ## 1. Checks
 
@@ -28,13 +25,18 @@ Each check of the run is given below with its result.
 ## 2. The open item
 
 signoff simulates the removal of sdfrtp_2 from the state CLK=0 D=0 RESET_B=0
-SCD=1 SCE=1 and finds the cell still failing at 386.5 ps where the table gives
-368.1 ps (CLK slew 53.13 ps, RESET_B slew 891.2 ps). paceline measures
-removal with D=1 and SCE=0 only. A release with SCE high and SCD high lets the
-clock capture a 1 through the scan path, which paceline does not measure yet,
-so the arc stands on signoff/pending as
-paceline-release:arcs:sky130_fd_sc_hd__sdfrtp_2/tt_025C_1v80/removal/CLK-RESET_B/rise.
-It is not yet left out of the release library.
+SCD=1 SCE=1 and finds the cell still failing at 388.4 ps where the table gives
+369.9 ps (CLK slew 53.13 ps, RESET_B slew 891.2 ps). The table is the larger
+of two side states, the 1 through D (SCE=0) and through SCD (SCE=1). An
+earlier run that measured through D alone gave 368.1 ps at the same point and
+the same verdict (386.5 ps), so the side state is not the cause. paceline's
+removal decks toggle the clock while RESET_B is low, and the removal of this
+cell depends on that history: at 0.1 ns clock and 0.2 ns release slew the
+product gives 199.2 ps, and a first version of the offset sweep of
+tests/reset.rs, with no clock pulse during reset, put the boundary between
+250 and 260 ps. The arc stands on signoff/pending
+as paceline-release:arcs:sky130_fd_sc_hd__sdfrtp_2/tt_025C_1v80/removal/CLK-RESET_B/rise
+and is not yet left out of the release library.
 
 ## 3. Fault F3
 
@@ -50,9 +52,9 @@ stored results.
 
 ## 4. Unseen points of the release run
 
-`paceline --full gate` compared 20 points of the written arcs (24 more lay on
-arcs left out and were skipped), in 10 decks of 458 transients and 3.5 CPU
-minutes. Every class passed.
+The gate of `paceline --full flow` compared 20 points of the written arcs (24
+more lay on arcs left out and were skipped), in 11 decks of 488 transients and
+3.3 CPU minutes. Every class passed.
 
 | Class | Worst error | Share of 5 % or 2 ps | Where |
 |---|---|---|---|
@@ -60,7 +62,7 @@ minutes. Every class passed.
 | clock-to-output slew | 0.32 ps | 0.16 | sdfrtp_2 fall_transition, point 6 |
 | setup | 2.09 ps | 0.25 | sdfrtp_2 SCD under SCE, rise_constraint, point 9 |
 | hold | 1.53 ps | 0.25 | sdfrtp_2 SCE under D&!SCD, fall_constraint, point 15 |
-| removal | 3.21 ps | 0.14 | sdfrtp_2 RESET_B, rise_constraint, point 20 |
+| removal | 3.04 ps | 0.13 | sdfrtp_2 RESET_B, rise_constraint, point 20 |
 
 Points count from 1 over tests/cases/unseen/points.toml followed by
 tests/cases/unseen/release.toml. No recovery point was compared, because the
