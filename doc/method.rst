@@ -225,7 +225,8 @@ offset sweep at the same point (111.33 ps from both, with the fall value
 183.11 ps away), so an exchanged edge of the scan enable is caught.
 
 Recovery and removal of RESET_B against CLK (sdfrtp_2) use the same search
-on the release edge, with D high and selected. Recovery passes when Q takes
+on the release edge, with a 1 for the clock to capture through D (SCE=0) and
+through SCD (SCE=1), the larger written. Recovery passes when Q takes
 the clocked 1 within 1.10 times the relaxed clock-to-output (RESET_B released
 2 ns before the clock). Removal passes while Q stays within 10 % of VDD of
 its reset level from 1 ns to the stop time, taken as the maximum of Q over
