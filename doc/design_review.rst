@@ -6,7 +6,7 @@ The table below holds every finding on the plan: D1 to D12 from the first
 review (paceline design review of the plan, findings section), D13, D14
 and D15 found while building the characterisation core, D16 from a
 measurement for R6, D17 and D18 found while shortening the constraint
-transients, D19 to D22 found while building the scan constraints and the
+transients, D19 to D23 found while building the scan constraints and the
 unseen-point gate, and R1 to R6 from the second review of the plan. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A part that is not built yet says so and stands
 on signoff/pending.
@@ -245,6 +245,28 @@ economy change, which the report *CI budget, measured* describes.
      - tests/warm_bracket.rs (a trial without its judged figures fails its
        point and no other; a trial that claims its stop time must carry
        them).
+   * - D23
+     - Removal of sdfrtp_2 depends on what the clock did while RESET_B was
+       low. The decks pulsed the clock to load the preset data, which leaves
+       two nodes between series devices (a_1187_47, a_1293_47) at about
+       1.0 V; from the operating point with the clock low they sit at about
+       0.02 V. At CLK slew 53.13 ps and RESET_B slew 891.2 ps the boundary is
+       370 ps after the pulse and 450 ps with the clock held (2 ps offset
+       sweeps run by hand for this finding, the D=0 SCD=1 SCE=1 side state),
+       and the same at a clock edge 20 ns later, so the state lasts. signoff
+       simulated removal from the operating point and found the release
+       library's 369.9 ps too short.
+     - serious
+     - Recovery and removal measure each side state under both histories,
+       the pulse and the clock held low from the operating point, and write
+       the larger (ClockHistory in src/cells.rs). Setup and hold keep the
+       pulse, which loads their preset data; whether their values also move
+       with the charge on such nodes was not measured.
+     - tests/reset.rs (the four variants of the RESET_B arc in order, the
+       held deck without the pulse, and the product under the held clock
+       against an offset sweep without the pulse: 248.535 ps from both, the
+       pulsed value 199.219 ps); release run and signoff in the report
+       *signoff of the release configuration*.
    * - R1
      - Clock-gate setup and removal criteria cover one data edge only. An
        early, safe GATE fall fails and a runt clock passes; a correct removal

@@ -232,8 +232,16 @@ the clocked 1 within 1.10 times the relaxed clock-to-output (RESET_B released
 its reset level from 1 ns to the stop time, taken as the maximum of Q over
 that window. tests/reset.rs compares both with offset sweeps at 0.1 ns clock
 and 0.2 ns release slew (recovery -66.406 ps, removal 199.219 ps, equal in
-both simulations). Both depend on the clock having toggled while RESET_B was
-low, as it does in the decks.
+both simulations). Both depend on what the clock did while RESET_B was low,
+so each side state is measured under two clock histories and the larger
+value is written: a clock pulse after the operating point, which loads the
+preset data, and the clock low from the operating point to the measured
+edge. Two nodes between series devices of the cell (a_1187_47 and
+a_1293_47) keep about 1.0 V after the pulse and sit at about 0.02 V from the
+operating point, and at the point above removal is 199.219 ps after the
+pulse and 248.535 ps with the clock held, each equal to its own offset sweep
+in tests/reset.rs (design review D23). Setup and hold are measured after the
+preset pulse alone, because they need it to load their preset data.
 
 4.1 Constraint families
 -----------------------

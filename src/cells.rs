@@ -60,6 +60,8 @@ pub struct DelayArc {
 // Setup and hold of one pin against the clock, or recovery and removal of
 // a clear pin. A condition that leaves a side input free lists every state
 // it allows in `sides`; each is measured and the larger value is written.
+// Recovery and removal are also measured under both clock histories of
+// ClockHistory, and the larger is written.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct ConstraintArc {
@@ -75,6 +77,23 @@ pub struct ConstraintArc {
     pub when: Option<String>,
     #[serde(default)]
     pub sdf_cond: Option<String>,
+    // set by variant(), never read from a description
+    #[serde(skip)]
+    pub history: ClockHistory,
+}
+
+// What the clock did while the clear held the cell. Nodes between series
+// devices that are both off keep the charge of the last clock edge: in
+// sdfrtp_2 two of them sat at 1.0 V after a clock pulse and at 0.02 V from
+// the operating point, and removal moved from 370 ps to 450 ps with them
+// (design review D23).
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
+pub enum ClockHistory {
+    // a clock pulse after the operating point, then the clock low
+    #[default]
+    Pulsed,
+    // the clock low from the operating point on
+    Held,
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -102,11 +121,26 @@ impl ConstraintArc {
         if self.sides.is_empty() { vec![self.side.clone()] } else { self.sides.clone() }
     }
 
-    // The arc under one of its side states.
+    // Clock histories measured: both for recovery and removal, the pulse
+    // that loads the preset data alone for setup and hold.
+    pub fn histories(&self) -> Vec<ClockHistory> {
+        let on_clear = self.timing_types.iter().any(|kind| kind.starts_with("recovery_") || kind.starts_with("removal_"));
+        if on_clear { vec![ClockHistory::Pulsed, ClockHistory::Held] } else { vec![ClockHistory::Pulsed] }
+    }
+
+    // Measured variants: every side state under every clock history.
+    pub fn variant_count(&self) -> usize {
+        self.side_states().len() * self.histories().len()
+    }
+
+    // The arc under one side state and clock history, side state first.
     pub fn variant(&self, index: usize) -> Result<ConstraintArc> {
-        let states = self.side_states();
-        let side = states.get(index).ok_or_else(|| anyhow::anyhow!("{} has no side state {index}", self.pin))?;
-        Ok(ConstraintArc { side: side.clone(), sides: Vec::new(), ..self.clone() })
+        let (states, histories) = (self.side_states(), self.histories());
+        if index >= states.len() * histories.len() {
+            bail!("{} has no variant {index}: {} side states under {} clock histories", self.pin, states.len(), histories.len());
+        }
+        let (side, history) = (&states[index / histories.len()], histories[index % histories.len()]);
+        Ok(ConstraintArc { side: side.clone(), sides: Vec::new(), history, ..self.clone() })
     }
 }
 

@@ -400,7 +400,7 @@ fn measure_all(setup: &Setup, sample: &Sample, work: &mut [CellWork]) -> Result<
         for (arc, constraint_arc) in cell.spec.constraints.iter().enumerate() {
             for timing_type in &constraint_arc.timing_types {
                 let check = Check::parse(timing_type)?;
-                for side in 0..constraint_arc.side_states().len() {
+                for side in 0..constraint_arc.variant_count() {
                     jobs.push(first_constraint_job(cell, index, arc, side, check)?);
                 }
             }
@@ -548,7 +548,7 @@ fn absorb(work: &mut [CellWork], outcomes: Vec<(Job, Outcome, Counts)>, pass: Pa
                         }
                         Err(error) => {
                             let (timing_type, table_kind) = table_name(check, table.data_rising);
-                            work.failures.push(format!("constraint {timing_type} {table_kind} of {} side state {side}: {error:#}", describe_arc(&constraint_arc)));
+                            work.failures.push(format!("constraint {timing_type} {table_kind} of {} variant {side}: {error:#}", describe_arc(&constraint_arc)));
                         }
                     }
                 }
@@ -760,19 +760,19 @@ fn first_constraint_job(cell: &CellWork, index: usize, arc: usize, side: usize, 
     Ok(Job::Constraint { cell: index, arc, side, check, tables })
 }
 
-fn side_count(cell: &CellWork, arc: usize) -> usize {
-    cell.spec.constraints[arc].side_states().len()
+fn variant_count(cell: &CellWork, arc: usize) -> usize {
+    cell.spec.constraints[arc].variant_count()
 }
 
 // Value of one member and edge at a point: the larger over its side states.
 fn constraint_value(cell: &CellWork, arc: usize, check: Check, rising: bool, clock: f64, slew: f64) -> Result<f64> {
     let mut values = Vec::new();
-    for side in 0..side_count(cell, arc) {
+    for side in 0..variant_count(cell, arc) {
         let measured = cell
             .constraints
             .get(&(arc, side, check, rising))
-            .with_context(|| format!("no values of {} side state {side}", describe_arc(&cell.spec.constraints[arc])))?;
-        values.push(*measured.get(&key(clock, slew)).ok_or_else(|| anyhow::anyhow!("no value at clock slew {clock:e} data slew {slew:e} side state {side}"))?);
+            .with_context(|| format!("no values of {} variant {side}", describe_arc(&cell.spec.constraints[arc])))?;
+        values.push(*measured.get(&key(clock, slew)).ok_or_else(|| anyhow::anyhow!("no value at clock slew {clock:e} data slew {slew:e} variant {side}"))?);
     }
     constraint::worst_of_sides(&values)
 }
@@ -791,7 +791,7 @@ fn constraint_table(cell: &CellWork, arc: usize, side: Option<usize>, check: Che
                     .constraints
                     .get(&(arc, side, check, rising))
                     .and_then(|measured| measured.get(&key(*clock, *slew)))
-                    .ok_or_else(|| anyhow::anyhow!("no value at clock slew {clock:e} data slew {slew:e} side state {side}"))?,
+                    .ok_or_else(|| anyhow::anyhow!("no value at clock slew {clock:e} data slew {slew:e} variant {side}"))?,
                 None => constraint_value(cell, arc, check, rising, *clock, *slew)?,
             });
         }
@@ -851,7 +851,7 @@ fn constraint_centre_jobs(cell: &CellWork, index: usize) -> Result<Vec<Job>> {
             .flat_map(|clock| grid::midpoints(data).into_iter().map(move |slew| (*clock, slew)))
             .collect();
         for arc in members(&cell.spec, family) {
-            for side in 0..side_count(cell, arc) {
+            for side in 0..variant_count(cell, arc) {
                 let mut points = Vec::new();
                 for rising in constraint::data_edges(&cell.spec, &cell.spec.constraints[arc], family.1)? {
                     points.push((rising, centres.clone(), constraint_table(cell, arc, Some(side), family.1, rising)?));
@@ -912,14 +912,14 @@ fn refine_constraints(cell: &mut CellWork, index: usize, round: usize, capped: b
                     miss_i.push((error.ratio, error.centre.i));
                     miss_j.push((error.ratio, error.centre.j));
                 }
-                for side in 0..side_count(cell, arc) {
+                for side in 0..variant_count(cell, arc) {
                     guides.push((arc, side, rising, constraint_table(cell, arc, Some(side), family.1, rising)?));
                 }
             }
         }
         let mut tables = 0;
         for &arc in &arcs {
-            tables += side_count(cell, arc) * constraint::data_edges(&cell.spec, &cell.spec.constraints[arc], family.1)?.len();
+            tables += variant_count(cell, arc) * constraint::data_edges(&cell.spec, &cell.spec.constraints[arc], family.1)?.len();
         }
         if miss_i.is_empty() {
             continue;
@@ -942,7 +942,7 @@ fn refine_constraints(cell: &mut CellWork, index: usize, round: usize, capped: b
         let points: Vec<(f64, f64)> = new_clocks.iter().flat_map(|clock| new_data.iter().map(move |slew| (*clock, *slew))).collect();
         cell.families.insert(family.clone(), (new_clocks, new_data));
         for &arc in &arcs {
-            for side in 0..side_count(cell, arc) {
+            for side in 0..variant_count(cell, arc) {
                 let wanted: Vec<(bool, Vec<(f64, f64)>, Table)> = guides
                     .iter()
                     .filter(|(member, state, _, _)| *member == arc && *state == side)

@@ -386,7 +386,7 @@ pub fn gate(paths: &Paths, kit: &Kit, sample: &Sample, lists: &[std::path::PathB
                 .iter()
                 .position(|arc| arc.pin == point.pin && arc.related_pin == point.related_pin && arc.when == point.when && arc.timing_types.contains(&point.timing_type))
                 .with_context(|| format!("{} has no description in cells/", point.key()))?;
-            for side in 0..spec.constraints[arc].side_states().len() {
+            for side in 0..spec.constraints[arc].variant_count() {
                 let found = work.iter_mut().find_map(|item| match item {
                     Work::Constraint { cell: c, arc: a, side: s, check: k, points } if *c == cell && *a == arc && *s == side && *k == check => Some(points),
                     _ => None,
@@ -436,11 +436,11 @@ pub fn gate(paths: &Paths, kit: &Kit, sample: &Sample, lists: &[std::path::PathB
         let expected = if point.is_check() {
             let (_, spec, _) = cells.iter().find(|(name, _, _)| *name == point.cell).context("cell of a point")?;
             let arc = spec.constraints.iter().find(|arc| arc.pin == point.pin && arc.when == point.when).context("arc of a point")?;
-            arc.side_states().len()
+            arc.variant_count()
         } else {
             1
         };
-        ensure!(values.len() == expected, "point {} {table} has {} values for {expected} side states", index + 1, values.len());
+        ensure!(values.len() == expected, "point {} {table} has {} values for {expected} variants", index + 1, values.len());
         direct_values.insert((index, table), constraint::worst_of_sides(&values)?);
     }
 

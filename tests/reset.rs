@@ -12,7 +12,7 @@ use std::process::Command;
 
 use anyhow::{Context, Result, bail, ensure};
 
-use paceline::cells::{CellSpec, ConstraintArc, DelayArc};
+use paceline::cells::{CellSpec, ClockHistory, ConstraintArc, DelayArc};
 use paceline::deck::{Values, pwl, render};
 use paceline::kit::Header;
 use paceline::liberty::write_library;
@@ -65,6 +65,14 @@ fn spec_from(text: &str) -> Result<CellSpec> {
 
 fn reset_arc(spec: &CellSpec) -> ConstraintArc {
     spec.constraints.iter().find(|arc| arc.pin == "RESET_B").unwrap().variant(0).unwrap()
+}
+
+// the first side state under one clock history
+fn history_arc(spec: &CellSpec, history: ClockHistory) -> ConstraintArc {
+    let arc = spec.constraints.iter().find(|arc| arc.pin == "RESET_B").unwrap();
+    let found = (0..arc.variant_count()).map(|index| arc.variant(index).unwrap()).find(|variant| variant.history == history).unwrap();
+    assert_eq!(found.side, arc.side_states()[0]);
+    found
 }
 
 fn clear_arc(spec: &CellSpec) -> DelayArc {
@@ -512,6 +520,44 @@ fn render_reset(check: Check, data_rising: bool) -> Result<String> {
     constraint::render(&setup(), &spec, &cell_deck(), &reset_arc(&spec), &[table])
 }
 
+// Recovery and removal: each side state under both clock histories, side
+// state first; setup and hold under the preset pulse alone.
+#[test]
+fn release_checks_run_under_both_clock_histories() {
+    let spec = cell();
+    let reset = spec.constraints.iter().find(|arc| arc.pin == "RESET_B").unwrap();
+    let states = reset.side_states();
+    assert_eq!(states.len(), 2);
+    assert_eq!(reset.variant_count(), 4);
+    let expected = [(0, ClockHistory::Pulsed), (0, ClockHistory::Held), (1, ClockHistory::Pulsed), (1, ClockHistory::Held)];
+    for (index, (side, history)) in expected.iter().enumerate() {
+        let variant = reset.variant(index).unwrap();
+        assert_eq!((&variant.side, variant.history), (&states[*side], *history), "variant {index}");
+        assert!(variant.sides.is_empty());
+    }
+    let error = message(reset.variant(4));
+    assert!(error.contains("no variant 4"), "{error}");
+    for arc in spec.constraints.iter().filter(|arc| arc.pin != "RESET_B") {
+        assert_eq!(arc.histories(), [ClockHistory::Pulsed], "{}", arc.pin);
+        assert_eq!(arc.variant_count(), arc.side_states().len(), "{}", arc.pin);
+    }
+}
+
+// The held deck starts from the operating point with the clock low and has
+// no pulse before the measured edge; the pulsed deck has the preset pulse.
+#[test]
+fn held_clock_decks_have_no_preset_pulse() {
+    let spec = cell();
+    let table = ConstraintTable::new(Check::Removal, true, &[0.1e-9], &[0.2e-9]);
+    let render_with = |history| constraint::render(&setup(), &spec, &cell_deck(), &history_arc(&spec, history), std::slice::from_ref(&table)).unwrap();
+    let (pulsed, held) = (render_with(ClockHistory::Pulsed), render_with(ClockHistory::Held));
+    assert!(pulsed.contains("alter @vclock[pwl] = [ 0 0 2.00000000000e-10 0 2.20000000000e-10 1.80000000000e0 7.00000000000e-10 1.80000000000e0 7.20000000000e-10 0 $&cs 0 $&ce 1.80000000000e0 ]"), "{pulsed}");
+    assert!(held.contains("alter @vclock[pwl] = [ 0 0 $&cs 0 $&ce 1.80000000000e0 ]"), "{held}");
+    assert!(held.contains("* clock history: low from the operating point to the measured edge"));
+    assert!(pulsed.contains("* clock history: a pulse loads the preset data"));
+    assert!(!held.contains("2.20000000000e-10"), "{held}");
+}
+
 #[test]
 fn reset_decks_judge_by_their_criteria() {
     let recovery = render_reset(Check::Recovery, true).unwrap();
@@ -840,9 +886,10 @@ fn bench(tag: &str) -> Result<Bench> {
     kit_bench::bench("sdfrtp_2", CORNER, &format!("reset-{tag}"))
 }
 
-// Product value of one check at the point, and its relaxed clock-to-output.
-fn product(bench: &Bench, check: Check) -> Result<(f64, f64)> {
-    let arc = reset_arc(&bench.spec);
+// Product value of one check at the point under a clock history, and its
+// relaxed clock-to-output.
+fn product(bench: &Bench, check: Check, history: ClockHistory) -> Result<(f64, f64)> {
+    let arc = history_arc(&bench.spec, history);
     let table = ConstraintTable::new(check, true, &[CLOCK_SLEW], &[RELEASE_SLEW]);
     let name = check.timing_type();
     let (results, _) = constraint::run(&bench.setup, &bench.spec, &bench.cell_deck, &arc, std::slice::from_ref(&table), name)?;
@@ -878,8 +925,10 @@ fn deck_values(bench: &Bench) -> Values {
 }
 
 // Values both sweeps share, and the stop time. The release ramp of each
-// step lies `centre` plus the step away from the clock's threshold.
-fn sweep_values(bench: &Bench, centre: f64) -> Result<(Values, f64)> {
+// step lies `centre` plus the step away from the clock's threshold. Under
+// ClockHistory::Held the clock has no preset pulse and its measured edge is
+// its first.
+fn sweep_values(bench: &Bench, centre: f64, history: ClockHistory) -> Result<(Values, f64)> {
     let header = &bench.setup.header;
     let vdd = bench.setup.vdd();
     let clock_ramp = full_ramp(header, CLOCK_SLEW, true);
@@ -888,17 +937,15 @@ fn sweep_values(bench: &Bench, centre: f64) -> Result<(Values, f64)> {
     let tstop = CLOCK_50 + centre.abs() + HALF_STEPS as f64 * STEP_SIZE + release_ramp + TAIL;
     let relaxed_end = CLOCK_50 - RELAXED_LEAD;
     let steps: Vec<String> = (-HALF_STEPS..=HALF_STEPS).map(|step| step.to_string()).collect();
+    let mut clock = vec![(0.0, 0.0)];
+    if history == ClockHistory::Pulsed {
+        clock.extend([(PRESET_RISE, 0.0), (PRESET_RISE + PRESET_EDGE, vdd), (PRESET_FALL, vdd), (PRESET_FALL + PRESET_EDGE, 0.0)]);
+    }
+    clock.extend([(clock_start, 0.0), (clock_start + clock_ramp, vdd)]);
     let mut values = deck_values(bench);
     values
-        .set("clock_pwl", pwl(&[
-            (0.0, 0.0),
-            (PRESET_RISE, 0.0),
-            (PRESET_RISE + PRESET_EDGE, vdd),
-            (PRESET_FALL, vdd),
-            (PRESET_FALL + PRESET_EDGE, 0.0),
-            (clock_start, 0.0),
-            (clock_start + clock_ramp, vdd),
-        ])?)
+        .set("clock_pwl", pwl(&clock)?)
+        .set("clock_rise", if history == ClockHistory::Pulsed { "2" } else { "1" })
         .num("load", LOAD)
         .num("tstep", SWEEP_TSTEP)
         .num("tstop", tstop)
@@ -981,7 +1028,7 @@ fn boundary(passes: &[(f64, bool)]) -> Result<f64> {
 // within 1.10 times the relaxed clock-to-Q and settle high.
 fn recovery_sweep(bench: &Bench, centre: f64) -> Result<(f64, f64)> {
     let vdd = bench.setup.vdd();
-    let (mut values, tstop) = sweep_values(bench, centre)?;
+    let (mut values, tstop) = sweep_values(bench, centre, ClockHistory::Pulsed)?;
     let vout = vdd * bench.setup.header.output_threshold_pct_rise / 100.0;
     let header = &bench.setup.header;
     let clock_start = CLOCK_50 - full_ramp(header, CLOCK_SLEW, true) * header.input_threshold_pct_rise / 100.0;
@@ -1010,9 +1057,9 @@ fn recovery_sweep(bench: &Bench, centre: f64) -> Result<(f64, f64)> {
 
 // Removal: the release comes `offset` after the clock, and Q must stay
 // within a tenth of VDD of 0 V over the whole transient.
-fn removal_sweep(bench: &Bench, centre: f64) -> Result<f64> {
+fn removal_sweep(bench: &Bench, centre: f64, history: ClockHistory) -> Result<f64> {
     let vdd = bench.setup.vdd();
-    let (values, tstop) = sweep_values(bench, centre)?;
+    let (values, tstop) = sweep_values(bench, centre, history)?;
     let log = run_deck(&bench.folder, "removal_sweep", &render(REMOVAL_TEMPLATE, &values)?)?;
     let sections = sections(&log, &["capture", "offset"], &["tlast", "offset", "applied", "qstart", "qpeak"], "sweep end")?;
     ensure!(sections.first().is_some_and(|block| block.0 == "capture"), "the capture run printed nothing");
@@ -1037,7 +1084,7 @@ fn removal_sweep(bench: &Bench, centre: f64) -> Result<f64> {
 #[test]
 fn recovery_matches_offset_sweep() -> Result<()> {
     let bench = bench("recovery")?;
-    let (value, product_relaxed) = product(&bench, Check::Recovery)?;
+    let (value, product_relaxed) = product(&bench, Check::Recovery, ClockHistory::Pulsed)?;
     let (swept, sweep_relaxed) = recovery_sweep(&bench, value)?;
     eprintln!("recovery_rising RESET_B of {CELL} at clock slew {CLOCK_SLEW:e} s, release slew {RELEASE_SLEW:e} s");
     eprintln!("  product rise_constraint  {:8.3} ps", value * 1e12);
@@ -1053,9 +1100,27 @@ fn recovery_matches_offset_sweep() -> Result<()> {
 #[test]
 fn removal_matches_offset_sweep() -> Result<()> {
     let bench = bench("removal")?;
-    let (value, _) = product(&bench, Check::Removal)?;
-    let swept = removal_sweep(&bench, value)?;
-    eprintln!("removal_rising RESET_B of {CELL} at clock slew {CLOCK_SLEW:e} s, release slew {RELEASE_SLEW:e} s");
+    let (value, _) = product(&bench, Check::Removal, ClockHistory::Pulsed)?;
+    let swept = removal_sweep(&bench, value, ClockHistory::Pulsed)?;
+    eprintln!("removal_rising RESET_B of {CELL} after a clock pulse, at clock slew {CLOCK_SLEW:e} s, release slew {RELEASE_SLEW:e} s");
+    eprintln!("  product rise_constraint  {:8.3} ps", value * 1e12);
+    eprintln!("  swept rise_constraint    {:8.3} ps", swept * 1e12);
+    assert!((value - swept).abs() <= AGREEMENT, "product {value:e} and sweep {swept:e} differ by more than {AGREEMENT:e}");
+    assert!(value.abs() > 2.0 * AGREEMENT, "removal {value:e} is too near zero to show a factor of 2");
+    std::fs::remove_dir_all(&bench.folder)?;
+    Ok(())
+}
+
+// The clock held low since the operating point leaves two nodes of the
+// cell's stacks near 0 V, where a clock pulse leaves them near 1 V, and
+// removal is longer: a deck that ignored the history would give the pulsed
+// value, more than AGREEMENT away.
+#[test]
+fn removal_with_the_clock_held_matches_offset_sweep() -> Result<()> {
+    let bench = bench("removal-held")?;
+    let (value, _) = product(&bench, Check::Removal, ClockHistory::Held)?;
+    let swept = removal_sweep(&bench, value, ClockHistory::Held)?;
+    eprintln!("removal_rising RESET_B of {CELL} with the clock held low, at clock slew {CLOCK_SLEW:e} s, release slew {RELEASE_SLEW:e} s");
     eprintln!("  product rise_constraint  {:8.3} ps", value * 1e12);
     eprintln!("  swept rise_constraint    {:8.3} ps", swept * 1e12);
     assert!((value - swept).abs() <= AGREEMENT, "product {value:e} and sweep {swept:e} differ by more than {AGREEMENT:e}");

@@ -9,7 +9,7 @@ use anyhow::{Context, Result, bail};
 use super::bisect::{self, Bracket, HALVINGS_PER_WIDENING, MAX_WIDENINGS, Search, Trial, WARM_HALF_WIDTH, WARM_HALVINGS, WIDEN_FACTOR};
 use super::delay::header;
 use super::{CellDeck, FAST, Setup, level, preset_clock, side_sources};
-use crate::cells::{CellSpec, ConstraintArc, evaluate};
+use crate::cells::{CellSpec, ClockHistory, ConstraintArc, evaluate};
 use crate::deck::{self, Values, pwl, spice_number};
 use crate::ngspice::{self, Record};
 use crate::results::{Counts, Table};
@@ -346,10 +346,15 @@ pub fn table_prefix(index: usize, count: usize) -> String {
 pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &ConstraintArc, tables: &[ConstraintTable]) -> Result<String> {
     let vdd = setup.vdd();
     let output = deck::node(&arc.output);
-    let mut sources = side_sources(&arc.side, vdd);
+    let mut sources = vec![match arc.history {
+        ClockHistory::Pulsed => "* clock history: a pulse loads the preset data".to_string(),
+        ClockHistory::Held => "* clock history: low from the operating point to the measured edge".to_string(),
+    }];
+    sources.extend(side_sources(&arc.side, vdd));
     sources.push(format!("vclock {} 0 pwl(0 0 1e-9 0)", deck::node(&arc.related_pin)));
     sources.push(format!("vdata {} 0 pwl(0 0 1e-9 0)", deck::node(&arc.pin)));
-    let preset_pulse = pwl(&preset_clock(vdd))?;
+    let clock_head = history_clock(arc.history, vdd);
+    let preset_pulse = pwl(&clock_head)?;
     // vectors the points carry over, made in the const plot so that destroy all keeps them
     let mut blocks = vec!["let prev = 0\nlet prev2 = 0\nlet relaxed_v = 0".to_string()];
     for (index, table) in tables.iter().enumerate() {
@@ -366,7 +371,7 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &Constr
                 let relaxed = if column == 0 {
                     let window = timing.relaxed();
                     let clock_start = window.clock_50 - timing.clock_before;
-                    let mut clock = preset_clock(vdd);
+                    let mut clock = clock_head.clone();
                     clock.extend([(clock_start, 0.0), (clock_start + timing.clock_ramp, vdd)]);
                     let relaxed_pwl = if table.check.relaxed_lead() {
                         let end = window.clock_50 - RELAXED_LEAD;
@@ -436,6 +441,14 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &Constr
         }
     }
     header(setup, cell, cell_deck, "constraint", &sources.join("\n"), &format!("v({output})"), LOAD, &blocks.join("\n"))
+}
+
+// The clock before the measured edge under a clock history.
+pub fn history_clock(history: ClockHistory, vdd: f64) -> Vec<(f64, f64)> {
+    match history {
+        ClockHistory::Pulsed => preset_clock(vdd),
+        ClockHistory::Held => vec![(0.0, 0.0)],
+    }
 }
 
 fn warm_end(sign: f64) -> String {

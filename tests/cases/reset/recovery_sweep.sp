@@ -33,7 +33,7 @@ tran {{tstep}} {{tstop}}
 let tlast = time[length(time)-1]
 let qend = v(q)[length(time)-1]
 meas tran qbefore_m find v(q) at={{quiet_at}}
-meas tran clock_q_m trig v(clk) val={{vin}} rise=2 targ v(q) val={{vout}} rise=1 td={{quiet_at}}
+meas tran clock_q_m trig v(clk) val={{vin}} rise={{clock_rise}} targ v(q) val={{vout}} rise=1 td={{quiet_at}}
 let qbefore = qbefore_m
 let clock_q = clock_q_m
 echo "relaxed"
@@ -51,13 +51,13 @@ foreach step {{steps}}
   let offset = {{centre}} + $step * {{step_size}}
   let tlast = time[length(time)-1]
   let qend = v(q)[length(time)-1]
-  meas tran applied_m trig v(reset_b) val={{vin}} rise=1 targ v(clk) val={{vin}} rise=2
+  meas tran applied_m trig v(reset_b) val={{vin}} rise=1 targ v(clk) val={{vin}} rise={{clock_rise}}
   meas tran qbefore_m find v(q) at={{quiet_at}}
   let applied = applied_m
   let qbefore = qbefore_m
   let clock_q = -1
   if (qbefore lt {{vout}}) & (qend gt {{vout}})
-    meas tran clock_q_m trig v(clk) val={{vin}} rise=2 targ v(q) val={{vout}} rise=1 td={{quiet_at}}
+    meas tran clock_q_m trig v(clk) val={{vin}} rise={{clock_rise}} targ v(q) val={{vout}} rise=1 td={{quiet_at}}
     let clock_q = clock_q_m
   end
   echo "offset $step"

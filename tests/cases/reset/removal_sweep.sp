@@ -15,7 +15,8 @@ vdata d 0 {{vdd}}
 vscan_enable sce 0 0
 vscan_data scd 0 0
 
-* a preset pulse and the edge under test; RESET_B holds Q low until its release
+* the clock's history (a preset pulse, or none) and the edge under test;
+* RESET_B holds Q low until its release
 vclock clk 0 pwl({{clock_pwl}})
 vreset reset_b 0 pwl(0 0 1e-9 0)
 
@@ -46,7 +47,7 @@ foreach step {{steps}}
   let tlast = time[length(time)-1]
   let qstart = v(q)[0]
   let qpeak = vecmax(v(q))
-  meas tran applied_m trig v(clk) val={{vin}} rise=2 targ v(reset_b) val={{vin}} rise=1
+  meas tran applied_m trig v(clk) val={{vin}} rise={{clock_rise}} targ v(reset_b) val={{vin}} rise=1
   let applied = applied_m
   echo "offset $step"
   print offset applied tlast qstart qpeak
