@@ -100,30 +100,35 @@ keeps the plan's cap, measures every scan arc and leaves out what misses.
 
 ## 3. Release run
 
-`paceline --full flow` of commit c3065a1 measured inv_1, nand2_1, sdfxtp_1 and
-sdfrtp_2 with one uncapped round of constraint refinement: 42,124 transients
-in 138 decks, 205.1 CPU minutes of ngspice, 35 min 19 s of wall time on 8
-workers, the CI run sharing the machine for its first 17 minutes. Its passes
-are given below.
+`paceline --full flow` of commit d6f44cd measured inv_1, nand2_1, sdfxtp_1 and
+sdfrtp_2 with one uncapped round of constraint refinement: 45,304 transients
+in 154 decks, 212.1 CPU minutes of ngspice, 31 min 55 s of wall time on 8
+workers with the machine to itself. Recovery and removal of sdfrtp_2 were
+measured under both clock histories (design review D23). Its passes are
+given below.
 
 | Pass | Decks | Transients | CPU minutes |
 |---|---|---|---|
-| first pass, constraint (52 tables) | 28 | 10,380 | 59.2 |
-| round 1, constraint centres | 28 | 4,168 | 19.8 |
-| round 1, new constraint points | 28 | 10,912 | 50.9 |
-| every centre of the final grids, constraint | 28 | 15,288 | 69.5 |
-| delay, clear and capacitance, all passes | 26 | 1,376 | 5.7 |
-| total | 138 | 42,124 | 205.1 |
+| first pass, constraint | 32 | 11,196 | 60.0 |
+| round 1, constraint centres | 32 | 4,510 | 20.8 |
+| round 1, new constraint points | 32 | 11,758 | 51.6 |
+| every centre of the final grids, constraint | 32 | 16,464 | 74.2 |
+| delay, clear and capacitance, all passes | 26 | 1,376 | 5.5 |
+| total | 154 | 45,304 | 212.1 |
 
 Every family missed in every interval of round 1, so each grid went to 7 by
 7. On 7 by 7 every sdfxtp_1 constraint arc still misses, by 1.02 to 2.75 times
 the bound, and sdfrtp_2 misses on D setup and hold (up to 1.63), on SCE hold
-under !D&SCD (1.09) and on recovery (13.06 ps on a value near zero, 6.53).
+under !D&SCD (1.09) and on recovery (13.07 ps on a value near zero, 6.54).
 sdfrtp_2 writes SCD setup and hold, SCE setup under both conditions, SCE hold
-under D&!SCD and removal, which is the larger of the release through D and
-through SCD. The gate then passed on every written arc (the report signoff of
-the release configuration, section 4).
+under D&!SCD and removal, the largest of the release through D and through
+SCD, each after a clock pulse and with the clock held low. The gate then
+passed on every written arc (the report signoff of the release configuration,
+section 4).
 
+The run of commit c3065a1 measured removal after a clock pulse alone: 42,124
+transients in 138 decks, 205.1 CPU minutes and 35 min 19 s of wall time with
+the CI run sharing the machine for its first 17 minutes, and the same misses.
 Two earlier release runs are not the recorded one. One with four uncapped
 rounds went to 12 by 12 in round 2 and took 358 CPU minutes and 71 minutes
 of wall time before ngspice gave up on trials of its third round (design
