@@ -31,8 +31,17 @@ economy change, which the report *CI budget, measured* describes.
      - serious
      - Keep every declared parameter and m, give m above 1 the value mult=m,
        fail on anything unmapped.
-     - Not built yet. `Kit::subckt` fails for hdll with "not built yet".
-       Pending rows release:cell:sky130_fd_sc_hdll__*.
+     - Built in src/kit.rs (parse_cdl_subckt, x_card). The model names are
+       checked against the subcircuits that the combined models define, and
+       every kept parameter against what the model declares. The CDL's
+       mult=1 beside m=4 becomes mult=4. CDL values are bare microns, which
+       the models' scale reads as hd's 650000u, and a unit suffix is refused.
+       tests/kit.rs: the sum of w times m on every net of hdll sdlclkp_4
+       against the CDL (GCLK 6.6, VPWR 9.34), sa, sb and sd kept on inv_1,
+       m=4 with mult=4, an unknown model, an unknown parameter, a garbled
+       value and a missing .ENDS failing, and an operating point of the
+       converted inv_1 in ngspice. hdll inv_1 and nand2_1 run in CI, and
+       hdll sdfxtp_1, sdfrtp_2 and a21oi_1 in the release run.
    * - D2
      - One pass criterion cannot measure latch and clock-gate constraints.
      - serious

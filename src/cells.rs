@@ -37,6 +37,8 @@ pub struct FlipFlop {
 }
 
 // A delay arc. For a combinational arc the side inputs are held at `side`.
+// An arc that several side states sensitise lists them in `sides`; each is
+// measured and the slower value of each table is written.
 // For rising_edge the new value is set up on `data` long before the clock.
 // For clear, `data` holds the level that a preset clock pulse loads, the one
 // the clear then takes the output away from.
@@ -49,6 +51,8 @@ pub struct DelayArc {
     pub timing_sense: String,
     #[serde(default)]
     pub side: BTreeMap<String, bool>,
+    #[serde(default)]
+    pub sides: Vec<BTreeMap<String, bool>>,
     #[serde(default)]
     pub data: Option<String>,
     #[serde(default)]
@@ -115,6 +119,21 @@ pub struct CellSpec {
 }
 
 const DELAY_TYPES: [&str; 3] = ["combinational", "rising_edge", "clear"];
+
+impl DelayArc {
+    pub fn side_states(&self) -> Vec<BTreeMap<String, bool>> {
+        if self.sides.is_empty() { vec![self.side.clone()] } else { self.sides.clone() }
+    }
+
+    // The arc under one side state.
+    pub fn variant(&self, index: usize) -> Result<DelayArc> {
+        let states = self.side_states();
+        let Some(side) = states.get(index) else {
+            bail!("{} to {} has no variant {index}: {} side states", self.related_pin, self.pin, states.len());
+        };
+        Ok(DelayArc { side: side.clone(), sides: Vec::new(), ..self.clone() })
+    }
+}
 
 impl ConstraintArc {
     pub fn side_states(&self) -> Vec<BTreeMap<String, bool>> {
@@ -183,7 +202,11 @@ impl CellSpec {
             }
         }
         for arc in &self.delays {
-            for pin in [&arc.related_pin, &arc.pin].into_iter().chain(arc.side.keys()).chain(arc.data.iter()) {
+            if !arc.sides.is_empty() && !arc.side.is_empty() {
+                bail!("delay arc {} to {} gives both side and sides", arc.related_pin, arc.pin);
+            }
+            let states = arc.side_states();
+            for pin in [&arc.related_pin, &arc.pin].into_iter().chain(states.iter().flat_map(|state| state.keys())).chain(arc.data.iter()) {
                 if !self.is_pin(pin) {
                     bail!("delay arc names unknown pin {pin}");
                 }
@@ -199,7 +222,6 @@ impl CellSpec {
                     if arc.data.is_none() {
                         bail!("rising_edge arc {} needs a data pin", arc.pin);
                     }
-                    self.released(&arc.side).with_context(|| format!("side state of the {} to {} arc", arc.related_pin, arc.pin))?;
                 }
                 "clear" => {
                     let level = self.clear_level(&arc.related_pin)?;
@@ -210,14 +232,32 @@ impl CellSpec {
                     if arc.data.is_none() {
                         bail!("clear arc {} to {} needs a data pin that loads the output's other level", arc.related_pin, arc.pin);
                     }
-                    if arc.side.contains_key(&arc.related_pin) || arc.data.as_ref().is_some_and(|data| arc.side.contains_key(data)) {
-                        bail!("clear arc {} to {} holds its own pin or its data pin in its side state", arc.related_pin, arc.pin);
-                    }
-                    let mut released = arc.side.clone();
-                    released.insert(arc.related_pin.clone(), !level);
-                    self.released(&released).with_context(|| format!("side state of the {} to {} arc", arc.related_pin, arc.pin))?;
                 }
                 _ => {}
+            }
+            for (index, state) in states.iter().enumerate() {
+                let named = || format!("side state {state:?} of the {} to {} arc", arc.related_pin, arc.pin);
+                if states[..index].contains(state) {
+                    bail!("{} is listed twice", named());
+                }
+                if [&arc.related_pin, &arc.pin].into_iter().chain(arc.data.iter()).any(|pin| state.contains_key(pin)) {
+                    bail!("{} holds the arc's own pin, output or data pin", named());
+                }
+                if let Some(when) = &arc.when {
+                    if !evaluate(when, state).with_context(|| format!("when {when} of the {} to {} arc", arc.related_pin, arc.pin))? {
+                        bail!("{} is outside its when {when}", named());
+                    }
+                }
+                match arc.timing_type.as_str() {
+                    "combinational" => self.sensitised(arc, state).with_context(named)?,
+                    "rising_edge" => self.released(state).with_context(named)?,
+                    "clear" => {
+                        let mut released = state.clone();
+                        released.insert(arc.related_pin.clone(), !self.clear_level(&arc.related_pin)?);
+                        self.released(&released).with_context(named)?;
+                    }
+                    _ => {}
+                }
             }
         }
         for arc in &self.constraints {
@@ -309,6 +349,22 @@ impl CellSpec {
             bail!("output {output} does not follow the stored state");
         }
         Ok(cleared)
+    }
+
+    // Fail unless toggling the related pin under the state moves the output
+    // of a combinational arc.
+    fn sensitised(&self, arc: &DelayArc, state: &BTreeMap<String, bool>) -> Result<()> {
+        let output = self.outputs.iter().find(|pin| pin.name == arc.pin).ok_or_else(|| anyhow::anyhow!("{} is not an output of {}", arc.pin, self.name))?;
+        let function = &output.function;
+        let value = |high: bool| {
+            let mut values = state.clone();
+            values.insert(arc.related_pin.clone(), high);
+            evaluate(function, &values).with_context(|| format!("function {function}"))
+        };
+        if value(false)? == value(true)? {
+            bail!("{function} does not change when {} toggles, so the state does not sensitise the arc", arc.related_pin);
+        }
+        Ok(())
     }
 
     // Fail unless the state holds every clear pin at its released level.

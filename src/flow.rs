@@ -34,7 +34,8 @@ pub struct Sample {
     pub constraint_cap: bool,
 }
 
-// The CI sample: three hd cells at the typical corner.
+// The CI sample: three hd cells and the two hdll twins that carry the CDL
+// conversion and the hdll header on every landing, at the typical corner.
 pub const CI_SAMPLE: Sample = Sample {
     library: kit::HD,
     short: "hd",
@@ -43,6 +44,17 @@ pub const CI_SAMPLE: Sample = Sample {
     constraint_rounds: 2,
     constraint_cap: true,
 };
+
+pub const CI_HDLL: Sample = Sample {
+    library: kit::HDLL,
+    short: "hdll",
+    corner: "tt_025C_1v80",
+    cells: &["inv_1", "nand2_1"],
+    constraint_rounds: 2,
+    constraint_cap: true,
+};
+
+pub const CI_SAMPLES: [Sample; 2] = [CI_SAMPLE, CI_HDLL];
 
 // The release run of the cells built so far. Under the CI cap every
 // sdfxtp_1 constraint table still missed between points, so the release
@@ -56,6 +68,17 @@ pub const FULL_SAMPLE: Sample = Sample {
     constraint_rounds: 1,
     constraint_cap: false,
 };
+
+pub const FULL_HDLL: Sample = Sample {
+    library: kit::HDLL,
+    short: "hdll",
+    corner: "tt_025C_1v80",
+    cells: &["inv_1", "nand2_1", "sdfxtp_1", "sdfrtp_2", "a21oi_1"],
+    constraint_rounds: 1,
+    constraint_cap: false,
+};
+
+pub const FULL_SAMPLES: [Sample; 2] = [FULL_SAMPLE, FULL_HDLL];
 
 // delay grid of the first pass, and the constraint grid
 pub const DELAY_SLEWS: (f64, f64, usize) = (0.01e-9, 1.5e-9, 8);
@@ -359,7 +382,7 @@ pub fn measure_step(paths: &Paths, kit: &Kit, sample: &Sample, workers: usize) -
         work.push(cell_work(paths, sample.library, short)?);
     }
     let pool = rayon::ThreadPoolBuilder::new().num_threads(workers).build()?;
-    let ledger = pool.install(|| measure_all(&setup, sample, &mut work))?;
+    let ledger = pool.install(|| measure_all(&setup, sample, &mut work, true))?;
     let ledger_path = paths.build.join("results").join(sample.library).join(sample.corner).join("ledger.json");
     std::fs::create_dir_all(ledger_path.parent().unwrap())?;
     std::fs::write(&ledger_path, serde_json::to_string_pretty(&ledger)? + "\n")?;
@@ -387,7 +410,44 @@ pub fn measure_step(paths: &Paths, kit: &Kit, sample: &Sample, workers: usize) -
     Ok(total)
 }
 
-fn measure_all(setup: &Setup, sample: &Sample, work: &mut [CellWork]) -> Result<Ledger> {
+// Measure and refine every arc of the cells, and their pin capacitances
+// where `capacitance` asks for them.
+// Read one cell from the kit again, measure its delay arcs alone and put
+// their tables in place of the stored ones. Its constraints and pin
+// capacitances are kept as stored. A fault that changes a netlist rebuilds
+// this much and no more.
+pub fn remeasure_delays(paths: &Paths, kit: &Kit, sample: &Sample, short: &str, workers: usize) -> Result<Counts> {
+    ensure!(sample.cells.contains(&short), "{short} is not in the {} sample at {}", sample.short, sample.corner);
+    let path = paths.results(sample.library, sample.corner, &format!("{}__{short}", sample.library));
+    let mut result = CellResult::load(&path).with_context(|| format!("{short} has no stored results to update"))?;
+    kit_cell(paths, kit, sample.library, short)?;
+    let setup = setup_for(paths, kit, sample.library, sample.corner)?;
+    let mut cell = cell_work(paths, sample.library, short)?;
+    ensure!(!cell.spec.delays.is_empty(), "{short} has no delay arc");
+    cell.spec.constraints.clear();
+    cell.families.clear();
+
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(workers).build()?;
+    pool.install(|| measure_all(&setup, sample, std::slice::from_mut(&mut cell), false))?;
+
+    // swap the delay arcs
+    let remeasured = |arc: &ArcResult| cell.spec.delays.iter().any(|delay| delay.pin == arc.pin && delay.related_pin == arc.related_pin && delay.timing_type == arc.timing_type && delay.when == arc.when);
+    let before = result.arcs.len();
+    result.arcs.retain(|arc| !remeasured(arc));
+    ensure!(before - result.arcs.len() == cell.spec.delays.len(), "{short} stored {} delay arcs for {} described", before - result.arcs.len(), cell.spec.delays.len());
+    ensure!(cell.arcs.iter().all(|arc| remeasured(arc)), "{short}: the delay pass returned an arc that is not a delay");
+    result.arcs.extend(cell.arcs.iter().cloned());
+    result.arcs.sort_by(|a, b| (a.pin.clone(), a.timing_type.clone()).cmp(&(b.pin.clone(), b.timing_type.clone())));
+    let arcs: Vec<String> = cell.between.iter().map(|item| item.arc.clone()).collect();
+    result.between.retain(|item| !arcs.contains(&item.arc));
+    result.between.extend(cell.between.iter().cloned());
+    result.failures.extend(cell.failures.iter().cloned());
+    result.counts.add(&cell.counts);
+    result.save(&path)?;
+    Ok(cell.counts)
+}
+
+fn measure_all(setup: &Setup, sample: &Sample, work: &mut [CellWork], capacitance: bool) -> Result<Ledger> {
     let mut ledger = Ledger::new();
     // first pass
     let mut jobs = Vec::new();
@@ -405,7 +465,9 @@ fn measure_all(setup: &Setup, sample: &Sample, work: &mut [CellWork]) -> Result<
                 }
             }
         }
-        jobs.push(Job::Capacitance { cell: index });
+        if capacitance {
+            jobs.push(Job::Capacitance { cell: index });
+        }
     }
     let outcomes = run_jobs(setup, work, jobs, "first pass");
     book(&mut ledger, "first pass", &outcomes);

@@ -2,7 +2,7 @@
 // kit.rs  kit paths, netlists, LEF sizes and Liberty headers
 // ---------------------------------------------------------------------------
 
-use std::collections::BTreeSet;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fs::File;
 use std::io::{BufRead, BufReader, Read};
 use std::path::{Path, PathBuf};
@@ -808,6 +808,487 @@ fn parse_size(words: &[&str]) -> Result<f64> {
 }
 
 // ---------------------------------------------------------------------------
+// CDL conversion
+// ---------------------------------------------------------------------------
+
+// layout parameters that only the CDL carries
+const CDL_ONLY: [&str; 3] = ["topography", "area", "perim"];
+
+// ngspice's own instance multiplier, declared by no model subcircuit
+const MULTIPLIER: &str = "m";
+
+// Length and width range of one model bin, in metres
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Bin {
+    pub lmin: f64,
+    pub lmax: f64,
+    pub wmin: f64,
+    pub wmax: f64,
+}
+
+impl Bin {
+    // ngspice's own bin test, with room for the last digit of the limits
+    pub fn holds(&self, length: f64, width: f64) -> bool {
+        let slack = |limit: f64| 1e-6 * limit.abs();
+        length >= self.lmin - slack(self.lmin)
+            && length <= self.lmax + slack(self.lmax)
+            && width >= self.wmin - slack(self.wmin)
+            && width <= self.wmax + slack(self.wmax)
+    }
+}
+
+// What a model subcircuit declares, and the bins of its .model cards
+#[derive(Clone, Debug, PartialEq)]
+pub struct Model {
+    pub parameters: BTreeSet<String>,
+    pub bins: Vec<Bin>,
+}
+
+// by full model name
+pub type ModelParameters = BTreeMap<String, Model>;
+
+// CDL sizes are microns
+const MICRON: f64 = 1e-6;
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct CdlDevice {
+    pub name: String,
+    pub line: usize,
+    // drain, gate, source, body
+    pub nodes: Vec<String>,
+    // CDL model name, e.g. nfet_01v8
+    pub model: String,
+    // card order, names in lower case, values as written
+    pub parameters: Vec<(String, String)>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct CdlSubckt {
+    pub name: String,
+    pub pins: Vec<String>,
+    pub devices: Vec<CdlDevice>,
+}
+
+impl CdlDevice {
+    fn value(&self, parameter: &str) -> Option<&str> {
+        self.parameters.iter().find(|(name, _)| name == parameter).map(|(_, value)| value.as_str())
+    }
+
+    fn number(&self, parameter: &str) -> Result<Option<f64>> {
+        self.value(parameter)
+            .map(|value| cdl_number(value).ok_or_else(|| anyhow!("garbled value {parameter}={value}")))
+            .transpose()
+    }
+}
+
+// Cards with their `+` lines joined, as (first line number, text). Comment
+// and blank lines are dropped first, so a `+` line after a comment still
+// continues the card above it; the fet models rely on that.
+fn statements(text: &str) -> Result<Vec<(usize, String)>> {
+    let mut cards: Vec<(usize, String)> = Vec::new();
+    for (index, line) in text.lines().enumerate() {
+        let trimmed = line.trim();
+        if trimmed.is_empty() || trimmed.starts_with('*') {
+            continue;
+        }
+        match trimmed.strip_prefix('+') {
+            Some(rest) => {
+                let (_, card) = cards
+                    .last_mut()
+                    .ok_or_else(|| anyhow!("line {}: continuation line without a card", index + 1))?;
+                card.push(' ');
+                card.push_str(rest.trim());
+            }
+            None => cards.push((index + 1, trimmed.to_string())),
+        }
+    }
+    Ok(cards)
+}
+
+// A bare decimal number. CDL sizes are microns, and the models' scale=1u
+// makes w=0.65 the width that hd writes as 650000u. A value with a unit
+// suffix would be scaled a second time, so it is refused.
+fn cdl_number(text: &str) -> Option<f64> {
+    if text.is_empty() || !text.chars().all(|c| c.is_ascii_digit() || ".+-eE".contains(c)) {
+        return None;
+    }
+    text.parse::<f64>().ok().filter(|value| value.is_finite())
+}
+
+// One `.SUBCKT NAME ... .ENDS` block of a CDL file, parsed and checked.
+pub fn parse_cdl_subckt(cdl: &str, name: &str) -> Result<CdlSubckt> {
+    let cards = statements(cdl)?;
+
+    // the one definition
+    let opens_block = |text: &str| {
+        let (card, subckt) = first_two(text);
+        is_card(card, ".subckt") && subckt == Some(name)
+    };
+    let starts: Vec<usize> =
+        cards.iter().enumerate().filter(|(_, (_, text))| opens_block(text)).map(|(index, _)| index).collect();
+    let start = match starts.as_slice() {
+        [start] => *start,
+        [] => bail!("cell {name} is not in the CDL"),
+        [_, second, ..] => bail!("cell {name} is defined twice (again on line {})", cards[*second].0),
+    };
+
+    let pins: Vec<String> = cards[start].1.split_whitespace().skip(2).map(str::to_string).collect();
+    if pins.is_empty() || pins.iter().any(|pin| pin.contains('=')) {
+        bail!("line {}: cell {name} has a garbled pin list", cards[start].0);
+    }
+
+    // body up to .ENDS
+    let mut devices: Vec<CdlDevice> = Vec::new();
+    let mut closed = false;
+    for (line, text) in &cards[start + 1..] {
+        let (card, ends_name) = first_two(text);
+        if is_card(card, ".ends") {
+            if let Some(other) = ends_name.filter(|ends_name| *ends_name != name) {
+                bail!("line {line}: cell {name} is closed by .ENDS {other}");
+            }
+            closed = true;
+            break;
+        }
+        if is_card(card, ".subckt") {
+            bail!("cell {name} has no .ENDS before line {line}");
+        }
+        let device = parse_cdl_device(*line, text).with_context(|| format!("cell {name}, line {line}"))?;
+        if devices.iter().any(|known| known.name.eq_ignore_ascii_case(&device.name)) {
+            bail!("cell {name}, line {line}: device {} appears twice", device.name);
+        }
+        devices.push(device);
+    }
+    if !closed {
+        bail!("cell {name} has no .ENDS");
+    }
+    if devices.is_empty() {
+        bail!("cell {name} has no devices");
+    }
+    Ok(CdlSubckt { name: name.to_string(), pins, devices })
+}
+
+fn parse_cdl_device(line: usize, text: &str) -> Result<CdlDevice> {
+    let words: Vec<&str> = text.split_whitespace().collect();
+    let name = words[0];
+    if !name.starts_with(['M', 'm']) {
+        bail!("card {name} is not an M card, and only MOSFETs are converted");
+    }
+
+    // name, drain, gate, source, body, model
+    let fields = words.iter().take_while(|word| !word.contains('=')).count();
+    if fields != 6 {
+        bail!("device {name} has {fields} fields before its parameters, not name, four nodes and model");
+    }
+
+    let mut parameters: Vec<(String, String)> = Vec::new();
+    for word in &words[fields..] {
+        let (parameter, value) = word
+            .split_once('=')
+            .filter(|(parameter, value)| !parameter.is_empty() && !value.is_empty())
+            .ok_or_else(|| anyhow!("device {name} has a garbled parameter {word:?}"))?;
+        let parameter = parameter.to_ascii_lowercase();
+        if parameters.iter().any(|(known, _)| *known == parameter) {
+            bail!("device {name} sets {parameter} twice");
+        }
+
+        // values, topography being a word
+        let numeric = parameter != "topography";
+        let number = cdl_number(value);
+        if numeric && number.is_none() {
+            bail!("device {name} has a garbled value {parameter}={value}");
+        }
+        let positive = ["w", "l", "nf", "m", "mult"].contains(&parameter.as_str());
+        if number.is_some_and(|number| number < 0.0 || (positive && number <= 0.0)) {
+            bail!("device {name} has an out-of-range value {parameter}={value}");
+        }
+        parameters.push((parameter, value.to_string()));
+    }
+
+    let device = CdlDevice {
+        name: name.to_string(),
+        line,
+        nodes: words[1..5].iter().map(|node| node.to_string()).collect(),
+        model: words[5].to_string(),
+        parameters,
+    };
+    for required in ["w", "l", MULTIPLIER] {
+        if device.value(required).is_none() {
+            bail!("device {name} lacks {required}");
+        }
+    }
+    Ok(device)
+}
+
+impl CdlSubckt {
+    // sky130_fd_pr__ names of the models that the devices may map to
+    pub fn models(&self) -> BTreeSet<String> {
+        self.devices.iter().flat_map(|device| candidates(&device.model)).collect()
+    }
+
+    // `.subckt NAME pins`, one X card per device and `.ends`, in the form
+    // that find_subckt returns for hd
+    pub fn to_spice(&self, models: &ModelParameters) -> Result<String> {
+        let mut text = format!(".subckt {} {}\n", self.name, self.pins.join(" "));
+        for device in &self.devices {
+            let card = x_card(device, models)
+                .with_context(|| format!("cell {}, line {}: device {}", self.name, device.line, device.name))?;
+            text.push_str(&card);
+            text.push('\n');
+        }
+        text.push_str(".ends\n");
+        Ok(text)
+    }
+}
+
+fn model_name(cdl_model: &str) -> String {
+    format!("sky130_fd_pr__{cdl_model}")
+}
+
+// The model of the CDL name first, then its special_ variant. The hdll CDL
+// calls its 0.36 um nfets nfet_01v8, whose bins start at 0.42 um, so ngspice
+// finds no model for them; the kit's hd netlists give such devices
+// special_nfet_01v8, whose bins hold 0.36 to 0.42 um.
+fn candidates(cdl_model: &str) -> [String; 2] {
+    [model_name(cdl_model), model_name(&format!("special_{cdl_model}"))]
+}
+
+// The first candidate with a bin that holds the device's length and width.
+fn binned_model<'a>(device: &CdlDevice, models: &'a ModelParameters) -> Result<(String, &'a Model)> {
+    let [base, special] = candidates(&device.model);
+    if !models.contains_key(&base) {
+        bail!("unknown model {}: the combined models define no {base}", device.model);
+    }
+    let size = |name: &str| -> Result<f64> {
+        device.number(name)?.filter(|value| *value > 0.0).ok_or_else(|| anyhow!("no positive {name}"))
+    };
+    let (length, width) = (size("l")? * MICRON, size("w")? * MICRON);
+    for name in [base.clone(), special.clone()] {
+        if let Some(model) = models.get(&name)
+            && model.bins.iter().any(|bin| bin.holds(length, width))
+        {
+            return Ok((name, model));
+        }
+    }
+    bail!("no bin of {base} or {special} holds l={length:e} m, w={width:e} m")
+}
+
+fn x_card(device: &CdlDevice, models: &ModelParameters) -> Result<String> {
+    let (model, found) = binned_model(device, models)?;
+    let declared = &found.parameters;
+
+    // m scales the devices; mult scales only the mismatch term
+    let multiplier_text = device.value(MULTIPLIER).ok_or_else(|| anyhow!("no {MULTIPLIER}"))?;
+    let multiplier = cdl_number(multiplier_text)
+        .ok_or_else(|| anyhow!("garbled value {MULTIPLIER}={multiplier_text}"))?;
+    let scaled = multiplier > 1.0;
+
+    // The CDL writes mult=1 beside m=4, so mult=1 or mult=m both read as m.
+    // Any other mult would be a second multiplier whose meaning the CDL does
+    // not state, so the device fails rather than guess.
+    if let Some(mult) = device.number("mult")?
+        && mult != 1.0
+        && mult != multiplier
+    {
+        bail!("mult={mult} is neither 1 nor m={multiplier_text}");
+    }
+
+    let mut words: Vec<String> = vec![format!("X{}", device.name)];
+    words.extend(device.nodes.iter().cloned());
+    words.push(model.clone());
+    for (parameter, value) in &device.parameters {
+        if CDL_ONLY.contains(&parameter.as_str()) {
+            continue;
+        }
+        if parameter != MULTIPLIER && !declared.contains(parameter) {
+            bail!("unknown parameter {parameter}: {model} does not declare it");
+        }
+        let value = if parameter == "mult" && scaled { multiplier_text } else { value.as_str() };
+        words.push(format!("{parameter}={value}"));
+    }
+    if scaled && device.value("mult").is_none() {
+        if !declared.contains("mult") {
+            bail!("{model} does not declare mult, so m={multiplier_text} cannot scale its mismatch");
+        }
+        words.push(format!("mult={multiplier_text}"));
+    }
+    Ok(words.join(" "))
+}
+
+// Parameter names that a model subcircuit declares: those of its .subckt
+// card and of the .param cards right after it. None when the text does not
+// define the subcircuit.
+pub fn subckt_parameters(models: &str, name: &str) -> Result<Option<BTreeSet<String>>> {
+    let cards = statements(models)?;
+    let defines = |text: &str| {
+        let (card, subckt) = first_two(text);
+        is_card(card, ".subckt") && subckt == Some(name)
+    };
+    let starts: Vec<usize> =
+        cards.iter().enumerate().filter(|(_, (_, text))| defines(text)).map(|(index, _)| index).collect();
+    let start = match starts.as_slice() {
+        [start] => *start,
+        [] => return Ok(None),
+        [_, second, ..] => bail!("subcircuit {name} is defined twice (again on line {})", cards[*second].0),
+    };
+
+    let mut parameters = BTreeSet::new();
+    for (line, text) in cards[start..].iter().take_while(|(_, text)| {
+        defines(text) || is_card(text.split_whitespace().next(), ".param")
+    }) {
+        let names = assigned_names(text).with_context(|| format!("line {line}: subcircuit {name}"))?;
+        parameters.extend(names.into_iter().map(|name| name.to_ascii_lowercase()));
+    }
+    Ok(Some(parameters))
+}
+
+// Bins of the .model cards inside a model subcircuit. A card with none of
+// lmin, lmax, wmin and wmax holds every size; one with some of them fails.
+pub fn subckt_bins(models: &str, name: &str) -> Result<Option<Vec<Bin>>> {
+    let cards = statements(models)?;
+    let Some(start) = cards.iter().position(|(_, text)| {
+        let (card, subckt) = first_two(text);
+        is_card(card, ".subckt") && subckt == Some(name)
+    }) else {
+        return Ok(None);
+    };
+
+    let mut bins = Vec::new();
+    let mut closed = false;
+    for (line, text) in &cards[start + 1..] {
+        let (card, _) = first_two(text);
+        if is_card(card, ".ends") {
+            closed = true;
+            break;
+        }
+        if !is_card(card, ".model") {
+            continue;
+        }
+        let limits = model_limits(text).with_context(|| format!("line {line}: subcircuit {name}"))?;
+        bins.push(limits);
+    }
+    if !closed {
+        bail!("subcircuit {name} has no .ends");
+    }
+    if bins.is_empty() {
+        bail!("subcircuit {name} has no .model card");
+    }
+    Ok(Some(bins))
+}
+
+fn model_limits(card: &str) -> Result<Bin> {
+    let text = card.replace(" = ", "=").replace("= ", "=").replace(" =", "=");
+    let mut found: BTreeMap<&str, f64> = BTreeMap::new();
+    for word in text.split_whitespace() {
+        let Some((key, value)) = word.split_once('=') else { continue };
+        let key = key.to_ascii_lowercase();
+        if let Some(limit) = ["lmin", "lmax", "wmin", "wmax"].into_iter().find(|limit| *limit == key) {
+            let number: f64 = value.parse().map_err(|_| anyhow!("garbled {limit}={value}"))?;
+            if !number.is_finite() || found.insert(limit, number).is_some() {
+                bail!("{limit} is given twice or is not finite");
+            }
+        }
+    }
+    match found.len() {
+        0 => Ok(Bin { lmin: 0.0, lmax: f64::INFINITY, wmin: 0.0, wmax: f64::INFINITY }),
+        4 => Ok(Bin { lmin: found["lmin"], lmax: found["lmax"], wmin: found["wmin"], wmax: found["wmax"] }),
+        _ => bail!("a .model card gives only {:?} of lmin, lmax, wmin and wmax", found.keys().collect::<Vec<_>>()),
+    }
+}
+
+// Names left of each `=` outside braces, parentheses and quotes, whether
+// written `w=1` or `w = 1`.
+fn assigned_names(text: &str) -> Result<Vec<String>> {
+    let mut names = Vec::new();
+    let mut depth = 0usize;
+    let mut quoted = false;
+    let mut word = String::new();
+    let mut previous = String::new();
+    for c in text.chars() {
+        if quoted {
+            quoted = c != '\'';
+            continue;
+        }
+        match c {
+            '{' | '(' | '\'' => {
+                word.clear();
+                previous = c.to_string();
+                if c == '\'' {
+                    quoted = true;
+                } else {
+                    depth += 1;
+                }
+            }
+            '}' | ')' => depth = depth.checked_sub(1).ok_or_else(|| anyhow!("unbalanced {c:?}"))?,
+            _ if depth > 0 => {}
+            '=' => {
+                if !word.is_empty() {
+                    previous = std::mem::take(&mut word);
+                }
+                let identifier = previous.starts_with(|c: char| c.is_ascii_alphabetic() || c == '_')
+                    && previous.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
+                if !identifier {
+                    bail!("'=' follows {previous:?}, not a parameter name");
+                }
+                names.push(std::mem::take(&mut previous));
+            }
+            c if c.is_whitespace() => {
+                if !word.is_empty() {
+                    previous = std::mem::take(&mut word);
+                }
+            }
+            _ => word.push(c),
+        }
+    }
+    if depth != 0 || quoted {
+        bail!("unbalanced braces, parentheses or quotes");
+    }
+    Ok(names)
+}
+
+// `.include` files of a model file, as written
+fn file_includes(text: &str) -> Result<Vec<String>> {
+    let mut includes = Vec::new();
+    for (index, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            [card, path] if is_card(Some(card), ".include") => includes.push(path.trim_matches('"').to_string()),
+            [card, ..] if is_card(Some(card), ".include") => bail!("line {}: garbled .include", index + 1),
+            _ => {}
+        }
+    }
+    Ok(includes)
+}
+
+// `.include` files of one `.lib SECTION ... .endl` block, as written
+fn section_includes(library: &str, section: &str) -> Result<Vec<String>> {
+    let mut includes = Vec::new();
+    let mut inside = false;
+    for (index, line) in library.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            [card, name] if is_card(Some(card), ".lib") && *name == section => inside = true,
+            [card, ..] if inside && is_card(Some(card), ".endl") => {
+                if includes.is_empty() {
+                    bail!("section {section} includes no files");
+                }
+                return Ok(includes);
+            }
+            [card, path] if inside && is_card(Some(card), ".include") => {
+                includes.push(path.trim_matches('"').to_string());
+            }
+            [card, ..] if inside && is_card(Some(card), ".include") => {
+                bail!("line {}: garbled .include", index + 1);
+            }
+            _ => {}
+        }
+    }
+    if inside {
+        bail!("section {section} has no .endl");
+    }
+    bail!("there is no section {section}")
+}
+
+// ---------------------------------------------------------------------------
 // Kit
 // ---------------------------------------------------------------------------
 
@@ -894,15 +1375,67 @@ impl Kit {
 
     // --- netlists ----------------------------------------------------------
 
+    // hd netlists are ngspice already; the hdll CDL is converted to X cards
+    // of the combined models
     pub fn subckt(&self, library: &str, cell: &str) -> Result<String> {
         let parsed = Library::parse(library)?;
         let full_name = parsed.full_name(cell)?;
-        if parsed == Library::Hdll {
-            bail!("{full_name}: the hdll CDL conversion to X cards is not built yet");
-        }
         let path = self.netlist_path(library)?;
-        find_subckt(&self.read(&path)?, &full_name)
-            .with_context(|| format!("in {}", self.relative(&path)))
+        let text = self.read(&path)?;
+        let subckt = match parsed {
+            Library::Hd => find_subckt(&text, &full_name),
+            Library::Hdll => self.convert_cdl(&text, &full_name),
+        };
+        subckt.with_context(|| format!("in {}", self.relative(&path)))
+    }
+
+    pub fn convert_cdl(&self, cdl: &str, name: &str) -> Result<String> {
+        let subckt = parse_cdl_subckt(cdl, name)?;
+        let models = self.model_parameters(&subckt.models())?;
+        subckt.to_spice(&models)
+    }
+
+    // Declared parameters of the named model subcircuits, from the files that
+    // the tt section of the combined models includes. Every section includes
+    // the same continuous/models_fet.spice, so tt stands for all corners.
+    // Names that no file defines are left out of the map.
+    pub fn model_parameters(&self, names: &BTreeSet<String>) -> Result<ModelParameters> {
+        let library = self.models();
+        let folder = library.parent().ok_or_else(|| anyhow!("models path has no folder"))?;
+        let includes = section_includes(&self.read(&library)?, "tt")
+            .with_context(|| format!("in {}", self.relative(&library)))?;
+
+        // depth first in include order, until every name is found
+        let mut pending: Vec<PathBuf> = includes.iter().rev().map(|include| folder.join(include)).collect();
+        let mut read: BTreeSet<PathBuf> = BTreeSet::new();
+        let mut found = ModelParameters::new();
+        while let Some(path) = pending.pop() {
+            if found.len() == names.len() {
+                break;
+            }
+            if !read.insert(path.clone()) {
+                continue;
+            }
+            let text = self.read(&path)?;
+            for name in names {
+                let Some(parameters) = subckt_parameters(&text, name)
+                    .with_context(|| format!("in {}", self.relative(&path)))?
+                else {
+                    continue;
+                };
+                let bins = subckt_bins(&text, name)
+                    .with_context(|| format!("in {}", self.relative(&path)))?
+                    .ok_or_else(|| anyhow!("model {name} in {} has no body", self.relative(&path)))?;
+                if found.insert(name.clone(), Model { parameters, bins }).is_some() {
+                    bail!("model {name} is defined again in {}", self.relative(&path));
+                }
+            }
+            let here = path.parent().ok_or_else(|| anyhow!("{} has no folder", path.display()))?;
+            for include in file_includes(&text).with_context(|| format!("in {}", self.relative(&path)))?.iter().rev() {
+                pending.push(here.join(include));
+            }
+        }
+        Ok(found)
     }
 
     pub fn netlist_names(&self, library: &str) -> Result<BTreeSet<String>> {
@@ -1021,23 +1554,32 @@ fn twins_document(kit: &Kit, cells: &[&str], command: Option<&str>) -> Result<St
 
     // table rows
     let yes_no = |present: bool| if present { "yes" } else { "no" };
-    let mut rows: Vec<[String; 4]> = Vec::new();
+    let mut rows: Vec<[String; 5]> = Vec::new();
     let mut orphans: Vec<&str> = Vec::new();
+    let mut twins: BTreeMap<&str, Vec<&str>> = BTreeMap::new();
     for cell in cells {
         let kind = cell_kind(cell)?;
         let in_hd = hd_names.contains(&Library::Hd.full_name(cell)?);
         let in_hdll = hdll_names.contains(&Library::Hdll.full_name(cell)?);
-        if !in_hdll {
+        let devices = if in_hdll {
+            let netlist = kit.subckt(HDLL, &Library::Hdll.full_name(cell)?)?;
+            netlist.lines().filter(|line| line.starts_with('X')).count().to_string()
+        } else {
             orphans.push(cell);
+            "-".to_string()
+        };
+        if in_hdll {
+            twins.entry(kind).or_default().push(cell);
         }
         rows.push([
             cell.to_string(),
             kind.to_string(),
             yes_no(in_hd).to_string(),
             yes_no(in_hdll).to_string(),
+            devices,
         ]);
     }
-    let table = markdown_table(["Cell", "Kind", "hd netlist present", "hdll twin present"], &rows);
+    let table = markdown_table(["Cell", "Kind", "hd netlist present", "hdll twin present", "hdll devices converted"], &rows);
 
     let mut text = String::from("# hdll twins of the hd cells\n\n");
     if let Some(command) = command {
@@ -1054,9 +1596,16 @@ fn twins_document(kit: &Kit, cells: &[&str], command: Option<&str>) -> Result<St
         hd_names.len(),
         kit.relative(&hd_path),
     ));
-    text.push_str("The table below lists the cells that paceline characterises.\n\n");
+    text.push_str(
+        "The table below lists the cells that paceline characterises. Each twin's CDL block \
+         was converted to X cards for the combined models, and the count of its converted \
+         devices is given.\n\n",
+    );
     text.push_str(&table);
     text.push('\n');
+    for (kind, names) in &twins {
+        text.push_str(&format!("The {kind} cells with an hdll twin are {}.\n", names.join(", ")));
+    }
     match orphans.as_slice() {
         [] => text.push_str("Every listed cell has an hdll twin.\n"),
         [cell] => text.push_str(&format!(

@@ -8,7 +8,7 @@ use std::time::Instant;
 use anyhow::{Result, bail};
 use clap::{Parser, Subcommand};
 
-use paceline::flow::{self, CI_SAMPLE, FULL_SAMPLE, Paths, Sample};
+use paceline::flow::{self, CI_SAMPLES, FULL_SAMPLES, Paths, Sample};
 use paceline::kit::{KIT_NAME, Kit};
 use paceline::results::ArcKey;
 use paceline::unseen::{Comparison, describe};
@@ -30,6 +30,9 @@ struct Cli {
     /// The release run: every built cell, under build/full
     #[arg(long, global = true)]
     full: bool,
+    /// Only the samples of this library, e.g. sky130_fd_sc_hdll
+    #[arg(long, global = true)]
+    library: Option<String>,
     #[command(subcommand)]
     command: Step,
 }
@@ -53,6 +56,12 @@ enum Step {
         #[arg(long, value_delimiter = ',')]
         pins: Vec<String>,
     },
+    /// Read one cell from the kit again and measure its delay arcs alone,
+    /// keeping its stored constraints and capacitances
+    Remeasure {
+        /// cell name without its library prefix, e.g. sdfxtp_1
+        cell: String,
+    },
     /// Time the sdfxtp_1 D setup table and one delay arc alone
     Bench,
     /// Worst difference of each table kind between two Liberty files
@@ -66,44 +75,69 @@ enum Step {
 
 fn main() -> Result<()> {
     let cli = Cli::parse();
-    let (paths, sample, lists) = if cli.full {
-        (Paths::full(&cli.root), &FULL_SAMPLE, vec![cli.root.join(UNSEEN_POINTS), cli.root.join(RELEASE_POINTS)])
+    let (paths, samples, lists, generator) = if cli.full {
+        (Paths::full(&cli.root), &FULL_SAMPLES[..], vec![cli.root.join(UNSEEN_POINTS), cli.root.join(RELEASE_POINTS)], "paceline flow --full")
     } else {
-        (Paths::new(&cli.root), &CI_SAMPLE, vec![cli.root.join(UNSEEN_POINTS)])
+        (Paths::new(&cli.root), &CI_SAMPLES[..], vec![cli.root.join(UNSEEN_POINTS)], "paceline flow")
     };
+    let chosen: Vec<&Sample> = samples.iter().filter(|sample| cli.library.as_deref().is_none_or(|library| sample.library == library)).collect();
+    if chosen.is_empty() {
+        bail!("no sample of library {}", cli.library.as_deref().unwrap_or_default());
+    }
+    let samples = chosen;
     let workers = if cli.workers == 0 { std::thread::available_parallelism()?.get() } else { cli.workers };
     let started = Instant::now();
     match cli.command {
-        Step::Kit => kit(&paths, sample)?,
-        Step::Measure => measure(&paths, sample, workers)?,
-        Step::Liberty => liberty(&paths, sample, &[])?,
+        Step::Kit => samples.iter().try_for_each(|sample| kit(&paths, sample))?,
+        Step::Measure => samples.iter().try_for_each(|sample| measure(&paths, sample, workers))?,
+        Step::Liberty => samples.iter().try_for_each(|sample| liberty(&paths, sample, &[], generator))?,
         Step::Unseen { pins } => {
-            let misses = unseen(&paths, sample, &lists, &pins, workers)?;
-            if !misses.is_empty() {
-                bail!("unseen points: {} arcs missed 5 % or 2 ps", misses.len());
+            let mut misses = 0;
+            let mut points = 0;
+            for sample in &samples {
+                let (count, missed) = unseen(&paths, sample, &lists, &pins, workers)?;
+                points += count;
+                misses += missed.len();
             }
+            if points == 0 {
+                bail!("no listed point is on a written arc of the chosen pins {pins:?}");
+            }
+            if misses > 0 {
+                bail!("unseen points: {misses} arcs missed 5 % or 2 ps");
+            }
+        }
+        Step::Remeasure { cell } => {
+            let Some(library) = cli.library.as_deref() else { bail!("remeasure needs --library") };
+            let sample = samples.iter().find(|sample| sample.cells.contains(&cell.as_str()));
+            let Some(sample) = sample else { bail!("no sample of {library} holds {cell}") };
+            let kit = Kit::from_env(KIT_NAME)?;
+            let counts = flow::remeasure_delays(&paths, &kit, sample, &cell, workers)?;
+            eprintln!("remeasure: {cell} delay arcs, {} transients, {:.1} CPU minutes", counts.transients, counts.cpu_seconds / 60.0);
         }
         Step::Bench => bench(&cli.root, workers)?,
         Step::Compare { old, new } => compare(&old, &new)?,
         Step::Flow => {
-            kit(&paths, sample)?;
-            measure(&paths, sample, workers)?;
-            gate(&paths, sample, &lists, &cli.root, workers)?;
+            for sample in &samples {
+                kit(&paths, sample)?;
+                measure(&paths, sample, workers)?;
+                gate(&paths, sample, &lists, &cli.root, workers, generator)?;
+            }
         }
-        Step::Gate => gate(&paths, sample, &lists, &cli.root, workers)?,
+        Step::Gate => samples.iter().try_for_each(|sample| gate(&paths, sample, &lists, &cli.root, workers, generator))?,
     }
-    eprintln!("done in {:.1} s for {} {}", started.elapsed().as_secs_f64(), sample.short, sample.corner);
+    let names: Vec<String> = samples.iter().map(|sample| format!("{} {}", sample.short, sample.corner)).collect();
+    eprintln!("done in {:.1} s for {}", started.elapsed().as_secs_f64(), names.join(", "));
     Ok(())
 }
 
 // Write the library, run the unseen-point gate, leave out what misses and
 // require every arc left out to stand on signoff/pending.
-fn gate(paths: &Paths, sample: &Sample, lists: &[PathBuf], root: &std::path::Path, workers: usize) -> Result<()> {
-    liberty(paths, sample, &[])?;
-    let misses = unseen(paths, sample, lists, &[], workers)?;
+fn gate(paths: &Paths, sample: &Sample, lists: &[PathBuf], root: &std::path::Path, workers: usize, generator: &str) -> Result<()> {
+    liberty(paths, sample, &[], generator)?;
+    let (_, misses) = unseen(paths, sample, lists, &[], workers)?;
     let left_out: Vec<(ArcKey, String)> = misses.iter().map(|miss| (miss.arc.clone(), format!("unseen points: {}", describe(miss)))).collect();
     if !left_out.is_empty() {
-        liberty(paths, sample, &left_out)?;
+        liberty(paths, sample, &left_out, generator)?;
     }
     let unlisted = flow::unlisted(paths, sample, &left_out, &root.join("signoff/pending"))?;
     for (key, reason) in &unlisted {
@@ -170,10 +204,15 @@ fn compare(old: &std::path::Path, new: &std::path::Path) -> Result<()> {
     Ok(())
 }
 
-fn unseen(paths: &Paths, sample: &Sample, lists: &[PathBuf], pins: &[String], workers: usize) -> Result<Vec<Comparison>> {
+// Points compared and the misses of one sample.
+fn unseen(paths: &Paths, sample: &Sample, lists: &[PathBuf], pins: &[String], workers: usize) -> Result<(usize, Vec<Comparison>)> {
     let kit = Kit::from_env(KIT_NAME)?;
     let report = paceline::unseen::gate(paths, &kit, sample, lists, pins, workers)?;
-    println!("unseen: {} points, {} transients, {:.1} CPU minutes", report.points, report.counts.transients, report.counts.cpu_seconds / 60.0);
+    println!("unseen: {} {}: {} points, {} transients, {:.1} CPU minutes", sample.short, sample.corner, report.points, report.counts.transients, report.counts.cpu_seconds / 60.0);
+    if report.points == 0 {
+        println!("unseen: {} {} writes no clock-to-output or constraint arc of the chosen pins", sample.short, sample.corner);
+        return Ok((0, report.misses));
+    }
     println!("| Class | Worst error, ps | Bound, ps | Share of bound | Where |");
     println!("|---|---|---|---|---|");
     for (class, worst) in &report.worst {
@@ -193,11 +232,10 @@ fn unseen(paths: &Paths, sample: &Sample, lists: &[PathBuf], pins: &[String], wo
     for miss in &report.misses {
         println!("unseen: miss: {}", describe(miss));
     }
-    Ok(report.misses)
+    Ok((report.points, report.misses))
 }
 
-fn liberty(paths: &Paths, sample: &Sample, left_out: &[(ArcKey, String)]) -> Result<()> {
-    let generator = if sample.cells.len() == CI_SAMPLE.cells.len() { "paceline flow" } else { "paceline flow --full" };
+fn liberty(paths: &Paths, sample: &Sample, left_out: &[(ArcKey, String)], generator: &str) -> Result<()> {
     let (path, omitted) = flow::liberty_step(paths, sample, generator, left_out)?;
     eprintln!("liberty: wrote {}", path.display());
     for (cell, reason) in &omitted {

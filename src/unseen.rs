@@ -329,18 +329,29 @@ pub fn gate(paths: &Paths, kit: &Kit, sample: &Sample, lists: &[std::path::PathB
         result.arcs.retain(|arc| gated(arc) && chosen(&arc.pin));
         results.push(result);
     }
+    // points of this sample's library
+    let prefix = format!("{}__", sample.library);
     let mut listed: Vec<Point> = Vec::new();
     for list in lists {
-        listed.extend(load_points(list)?.into_iter().filter(|point| chosen(&point.pin)));
+        listed.extend(load_points(list)?.into_iter().filter(|point| chosen(&point.pin) && point.cell.starts_with(&prefix)));
     }
     let left = skipped(&listed, &results);
     let points: Vec<Point> = listed.iter().enumerate().filter(|(index, _)| !left.contains(index)).map(|(_, point)| point.clone()).collect();
-    ensure!(!points.is_empty(), "no listed point is on a written arc of the chosen pins {pins:?}");
     coverage(&points, &results)?;
+    let folder = paths.build.join("unseen").join(sample.library).join(sample.corner);
+    std::fs::create_dir_all(&folder)?;
+    let skipped_points: Vec<String> = left.iter().map(|index| format!("point {} on {}", index + 1, listed[*index].key())).collect();
+
+    // a sample with no clock-to-output or constraint arc written has nothing to compare
+    if results.iter().all(|result| result.arcs.is_empty()) {
+        ensure!(points.is_empty(), "{} points are listed on {} arcs that are not written", points.len(), sample.library);
+        let report = Report { liberty: liberty.display().to_string(), points: 0, skipped: skipped_points, worst: BTreeMap::new(), misses: Vec::new(), comparisons: Vec::new(), counts: Counts::default() };
+        std::fs::write(folder.join("report.json"), serde_json::to_string_pretty(&report)? + "\n")?;
+        return Ok(report);
+    }
+    ensure!(!points.is_empty(), "no listed point is on a written arc of the chosen pins {pins:?}");
 
     // OpenSTA's lookups
-    let folder = paths.build.join("unseen");
-    std::fs::create_dir_all(&folder)?;
     let queries: Vec<sta::Query> = points
         .iter()
         .enumerate()
@@ -460,7 +471,7 @@ pub fn gate(paths: &Paths, kit: &Kit, sample: &Sample, lists: &[std::path::PathB
     let report = Report {
         liberty: liberty.display().to_string(),
         points: points.len(),
-        skipped: left.iter().map(|index| format!("point {} on {}", index + 1, listed[*index].key())).collect(),
+        skipped: skipped_points,
         worst: worst_by_class(&comparisons),
         misses: misses(&comparisons),
         comparisons,

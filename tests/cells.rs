@@ -7,7 +7,7 @@ use std::path::{Path, PathBuf};
 
 use paceline::cells::{CellSpec, ConstraintArc, evaluate};
 use paceline::measure::constraint::{Check, Levels, levels, worst_of_sides};
-use paceline::measure::delay::drive;
+use paceline::measure::delay::{drive, table_names};
 
 const NEXT_STATE: &str = "(D&!SCE) | (SCD&SCE)";
 
@@ -194,7 +194,7 @@ fn every_description_loads() {
         }
     }
     names.sort();
-    assert_eq!(names, ["inv_1", "nand2_1", "sdfrtp_2", "sdfxtp_1"]);
+    assert_eq!(names, ["a21oi_1", "inv_1", "nand2_1", "sdfrtp_2", "sdfxtp_1"]);
 }
 
 #[test]
@@ -236,6 +236,98 @@ fn bad_descriptions_fail() {
         let text = changed_cell("sdfxtp_1", from, to);
         assert!(spec_from(&text).is_err(), "{from:?} to {to:?} was accepted");
     }
+}
+
+// ---------------------------------------------------------------------------
+// Delay side states of a21oi_1
+// ---------------------------------------------------------------------------
+
+const B1_SIDES: &str = "sides = [{ A1 = false, A2 = false }, { A1 = false, A2 = true }, { A1 = true, A2 = false }]";
+const B1_THIRD: &str = "{ A1 = true, A2 = false }]";
+
+// the a21oi_1 text with one substitution must fail its check with `reason`
+fn a21oi_fails(from: &str, to: &str, reason: &str) {
+    let error = format!("{:#}", spec_from(&changed_cell("a21oi_1", from, to)).unwrap_err());
+    assert!(error.contains(reason), "{from:?} to {to:?}: {error}");
+}
+
+#[test]
+fn a21oi_description_checks() {
+    let spec = spec_from(&std::fs::read_to_string(cell_path("a21oi_1")).unwrap()).unwrap();
+    assert_eq!(spec.outputs[0].function, "!((A1&A2)|B1)");
+    let b1 = spec.delays.iter().find(|arc| arc.related_pin == "B1").unwrap();
+    assert_eq!(
+        b1.side_states(),
+        [
+            values(&[("A1", false), ("A2", false)]),
+            values(&[("A1", false), ("A2", true)]),
+            values(&[("A1", true), ("A2", false)]),
+        ]
+    );
+    for arc in &spec.delays {
+        assert_eq!((arc.timing_type.as_str(), arc.timing_sense.as_str()), ("combinational", "negative_unate"));
+    }
+}
+
+#[test]
+fn delay_side_and_sides_together_fail() {
+    a21oi_fails(B1_SIDES, &format!("side = {{ A1 = false, A2 = false }}\n{B1_SIDES}"), "both side and sides");
+}
+
+#[test]
+fn repeated_delay_side_state_fails() {
+    a21oi_fails(B1_THIRD, "{ A2 = false, A1 = false }]", "listed twice");
+}
+
+#[test]
+fn delay_side_state_holding_the_related_pin_fails() {
+    a21oi_fails(B1_THIRD, "{ A1 = true, A2 = false, B1 = false }]", "own pin");
+}
+
+#[test]
+fn delay_side_state_holding_the_output_fails() {
+    a21oi_fails(B1_THIRD, "{ A1 = true, A2 = false, Y = true }]", "own pin");
+}
+
+#[test]
+fn delay_side_state_naming_no_pin_fails() {
+    a21oi_fails(B1_THIRD, "{ A1 = true, A3 = false }]", "unknown pin A3");
+}
+
+#[test]
+fn delay_side_state_that_does_not_sensitise_fails() {
+    a21oi_fails(B1_THIRD, "{ A1 = true, A2 = true }]", "does not sensitise");
+    a21oi_fails("side = { A2 = true, B1 = false }", "side = { A2 = true, B1 = true }", "does not sensitise");
+}
+
+#[test]
+fn delay_side_state_missing_an_input_fails() {
+    a21oi_fails("side = { A1 = true, B1 = false }", "side = { A1 = true }", "no value for B1");
+}
+
+#[test]
+fn delay_side_state_outside_its_when_fails() {
+    a21oi_fails(B1_SIDES, &format!("when = \"!A1\"\n{B1_SIDES}"), "outside its when");
+    spec_from(&changed_cell("a21oi_1", B1_SIDES, &format!("when = \"!(A1&A2)\"\n{B1_SIDES}"))).unwrap();
+}
+
+// a deck measures one side state; every variant drives B1 from high
+#[test]
+fn a21oi_variants_drive_one_state_each() {
+    let spec = cell("a21oi_1");
+    let b1 = spec.delays.iter().find(|arc| arc.related_pin == "B1").unwrap();
+    assert!(format!("{:#}", drive(&spec, b1).unwrap_err()).contains("one variant"));
+    for (index, state) in b1.side_states().iter().enumerate() {
+        let found = drive(&spec, &b1.variant(index).unwrap()).unwrap();
+        assert_eq!((found.input.as_str(), found.start_high, found.first_rising, found.both_edges), ("B1", true, true, true));
+        assert_eq!(&found.side, state);
+    }
+    assert!(b1.variant(3).is_err());
+    assert_eq!(table_names(&spec, b1).unwrap(), ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]);
+
+    let a1 = &spec.delays[0];
+    assert_eq!(a1.variant(0).unwrap(), *a1);
+    assert!(a1.variant(1).is_err());
 }
 
 #[test]

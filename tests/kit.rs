@@ -2,11 +2,13 @@
 // kit.rs  tests of kit paths, netlists, LEF sizes and headers
 // ---------------------------------------------------------------------------
 
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
 
 use paceline::kit::{
-    Corner, HD, HDLL, Header, Kit, RELEASE_CELLS, TYPICAL_CORNER, find_subckt, macro_area,
-    subckt_names, subckt_pins, twins_report, unit_scale,
+    Bin, Corner, HD, HDLL, Header, Kit, RELEASE_CELLS, TYPICAL_CORNER, find_subckt, macro_area,
+    subckt_bins, subckt_names, subckt_pins, twins_report, unit_scale,
 };
 
 
@@ -370,8 +372,8 @@ fn kit_nand2_1_subckt() {
 fn kit_subckt_faults_fail() {
     let kit = kit();
     assert!(kit.subckt(HD, "sky130_fd_sc_hd__nosuchcell_1").is_err());
-    let message = error_text(kit.subckt(HDLL, "sky130_fd_sc_hdll__inv_1"));
-    assert!(message.contains("not built yet"), "{message}");
+    let message = error_text(kit.subckt(HDLL, "sky130_fd_sc_hdll__nosuchcell_1"));
+    assert!(message.contains("sky130_fd_sc_hdll__nosuchcell_1 is not in the CDL"), "{message}");
 }
 
 #[test]
@@ -393,11 +395,309 @@ fn kit_hdll_twins() {
             .unwrap_or_else(|| panic!("no row for {cell}"));
         line.split('|').map(|field| field.trim().to_string()).filter(|field| !field.is_empty()).collect()
     };
-    assert_eq!(row("sdfxtp_1"), ["sdfxtp_1", "sequential", "yes", "yes"]);
-    assert_eq!(row("sdfrtp_2"), ["sdfrtp_2", "sequential", "yes", "yes"]);
-    assert_eq!(row("dlxtp_1"), ["dlxtp_1", "sequential", "yes", "no"]);
-    assert_eq!(row("sdlclkp_4"), ["sdlclkp_4", "sequential", "yes", "yes"]);
-    assert_eq!(row("nand2_1"), ["nand2_1", "combinational", "yes", "yes"]);
+    assert_eq!(row("sdfxtp_1"), ["sdfxtp_1", "sequential", "yes", "yes", "32"]);
+    assert_eq!(row("sdfrtp_2"), ["sdfrtp_2", "sequential", "yes", "yes", "36"]);
+    assert_eq!(row("dlxtp_1"), ["dlxtp_1", "sequential", "yes", "no", "-"]);
+    assert_eq!(row("sdlclkp_4"), ["sdlclkp_4", "sequential", "yes", "yes", "22"]);
+    assert_eq!(row("nand2_1"), ["nand2_1", "combinational", "yes", "yes", "4"]);
+
+    // the device counts are those of the CDL's M cards
+    assert!(report.contains("The combinational cells with an hdll twin are nand2_1, a21oi_1, inv_1.\n"), "{report}");
+    assert!(report.contains("The sequential cells with an hdll twin are sdfxtp_1, sdfrtp_2, sdlclkp_4.\n"), "{report}");
+    assert!(report.contains("dlxtp_1 has no hdll twin"), "{report}");
 
     assert!(twins_report(&kit, &["nosuchcell_1"]).is_err());
 }
+
+// ---------------------------------------------------------------------------
+// hdll CDL conversion
+// ---------------------------------------------------------------------------
+
+// Cards of one block with `+` lines joined, comments dropped, split in words.
+fn cards(block: &str) -> Vec<Vec<String>> {
+    let mut cards: Vec<Vec<String>> = Vec::new();
+    for line in block.lines().filter(|line| !line.trim().is_empty() && !line.starts_with('*')) {
+        let words = line.split_whitespace().map(str::to_string);
+        match line.strip_prefix('+') {
+            Some(_) => cards.last_mut().unwrap().extend(words.skip(1)),
+            None => cards.push(words.collect()),
+        }
+    }
+    cards
+}
+
+fn parameter<'a>(card: &'a [String], name: &str) -> Option<&'a str> {
+    card.iter().find_map(|word| word.strip_prefix(name)?.strip_prefix('='))
+}
+
+// sum of w times m over every device terminal on each net
+fn width_per_net(devices: &[Vec<String>]) -> BTreeMap<String, f64> {
+    let mut widths = BTreeMap::new();
+    for card in devices {
+        let w: f64 = parameter(card, "w").unwrap().parse().unwrap();
+        let m: f64 = parameter(card, "m").unwrap().parse().unwrap();
+        for net in &card[1..5] {
+            *widths.entry(net.clone()).or_insert(0.0) += w * m;
+        }
+    }
+    widths
+}
+
+fn hdll_block(cell: &str) -> String {
+    let cdl = std::fs::read_to_string(kit().netlist_path(HDLL).unwrap()).unwrap();
+    let start = cdl.find(&format!(".SUBCKT {cell} ")).unwrap();
+    let end = start + cdl[start..].find(".ENDS").unwrap();
+    cdl[start..end].to_string()
+}
+
+fn converted(cell: &str) -> Vec<Vec<String>> {
+    let text = kit().subckt(HDLL, cell).unwrap();
+    cards(&text).into_iter().filter(|card| card[0].starts_with('X')).collect()
+}
+
+fn case_fault(cell: &str) -> String {
+    error_text(kit().convert_cdl(&read_case("cells.cdl"), cell))
+}
+
+#[test]
+fn kit_models_declare_the_kept_parameters() {
+    let kit = kit();
+    let names = ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__nfet_99v9"];
+    let models = kit.model_parameters(&names.iter().map(|name| name.to_string()).collect()).unwrap();
+    assert!(!models.contains_key("sky130_fd_pr__nfet_99v9"));
+    for name in &names[..2] {
+        let declared = &models[*name].parameters;
+        for kept in ["w", "l", "nf", "sa", "sb", "sd", "mult"] {
+            assert!(declared.contains(kept), "{name} lacks {kept}");
+        }
+        for dropped in ["m", "topography", "area", "perim"] {
+            assert!(!declared.contains(dropped), "{name} declares {dropped}");
+        }
+    }
+}
+
+#[test]
+fn kit_hdll_sdlclkp_4_keeps_width_per_net() {
+    let cell = "sky130_fd_sc_hdll__sdlclkp_4";
+    let block = hdll_block(cell);
+    let cdl: Vec<Vec<String>> = cards(&block).into_iter().filter(|card| card[0].starts_with('M')).collect();
+    let expected = width_per_net(&cdl);
+    let found = width_per_net(&converted(cell));
+
+    assert_eq!(found.keys().collect::<Vec<_>>(), expected.keys().collect::<Vec<_>>());
+    for (net, width) in &expected {
+        assert!(close(found[net], *width), "{net}: {} against {width}", found[net]);
+    }
+
+    // GCLK: 4 x 1.0 p and 4 x 0.65 n; VPWR: seven p sources and 4 x 1.0
+    assert!(close(found["GCLK"], 6.6), "{}", found["GCLK"]);
+    assert!(close(found["VPWR"], 9.34), "{}", found["VPWR"]);
+}
+
+#[test]
+fn kit_hdll_inv_1_keeps_stress_terms() {
+    let cell = "sky130_fd_sc_hdll__inv_1";
+    let text = kit().subckt(HDLL, cell).unwrap();
+    assert_eq!(find_subckt(&text, cell).unwrap(), text);
+    assert_eq!(subckt_pins(&text).unwrap(), ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]);
+
+    let devices = converted(cell);
+    let names: Vec<(&str, &str)> = devices.iter().map(|card| (card[0].as_str(), card[5].as_str())).collect();
+    assert_eq!(names, [("XMMIN1", "sky130_fd_pr__nfet_01v8"), ("XMMIP1", "sky130_fd_pr__pfet_01v8_hvt")]);
+    assert_eq!(devices[0][1..5].join(" "), "Y A VGND VNB");
+    for card in &devices {
+        assert_eq!((parameter(card, "sa"), parameter(card, "sb"), parameter(card, "sd")), (Some("0.265"), Some("0.265"), Some("0.28")));
+        for dropped in ["topography", "area", "perim"] {
+            assert_eq!(parameter(card, dropped), None, "{} keeps {dropped}", card[0]);
+        }
+    }
+    assert_eq!(parameter(&devices[0], "w"), Some("0.65"));
+}
+
+#[test]
+fn kit_hdll_multiplier_sets_mult() {
+    let devices = converted("sky130_fd_sc_hdll__sdlclkp_4");
+    let device = |name: &str| devices.iter().find(|card| card[0] == name).unwrap();
+    let multipliers = |name: &str| (parameter(device(name), "m"), parameter(device(name), "mult"));
+    assert_eq!(multipliers("XMI660"), (Some("4"), Some("4")));
+    assert_eq!(multipliers("XMI653"), (Some("4"), Some("4")));
+    assert_eq!(multipliers("XMI662"), (Some("1"), Some("1")));
+
+    // m=2 without mult gains one
+    let text = kit().convert_cdl(&read_case("cells.cdl"), "paceline_case__multiplier_1").unwrap();
+    let case_cards = cards(&text);
+    assert_eq!(parameter(&case_cards[1], "mult"), Some("4"));
+    assert_eq!(parameter(&case_cards[2], "mult"), Some("1"));
+    assert_eq!((parameter(&case_cards[3], "m"), parameter(&case_cards[3], "mult")), (Some("2"), Some("2")));
+}
+
+#[test]
+fn cdl_unknown_model_fails() {
+    let message = case_fault("paceline_case__model_1");
+    assert!(message.contains("paceline_case__model_1") && message.contains("MMN1"), "{message}");
+    assert!(message.contains("unknown model nfet_99v9"), "{message}");
+}
+
+#[test]
+fn cdl_unknown_parameter_fails() {
+    let message = case_fault("paceline_case__parameter_1");
+    assert!(message.contains("paceline_case__parameter_1") && message.contains("MMN1"), "{message}");
+    assert!(message.contains("unknown parameter pitch"), "{message}");
+}
+
+#[test]
+fn cdl_garbled_number_fails() {
+    for (cell, value) in [("paceline_case__number_1", "w=0.6S5"), ("paceline_case__suffix_1", "w=0.65u")] {
+        let message = case_fault(cell);
+        assert!(message.contains(cell) && message.contains("MMN1"), "{message}");
+        assert!(message.contains(&format!("garbled value {value}")), "{message}");
+    }
+}
+
+#[test]
+fn cdl_missing_ends_fails() {
+    let message = case_fault("paceline_case__unended_1");
+    assert!(message.contains("paceline_case__unended_1 has no .ENDS"), "{message}");
+}
+
+#[test]
+fn cdl_other_faults_fail() {
+    for (cell, reason) in [
+        ("paceline_case__fields_1", "fields before its parameters"),
+        ("paceline_case__mult_1", "mult=2 is neither 1 nor m=4"),
+        ("paceline_case__resistor_1", "not an M card"),
+        ("paceline_case__width_1", "lacks w"),
+        ("paceline_case__nosuchcell_1", "not in the CDL"),
+    ] {
+        let message = case_fault(cell);
+        assert!(message.contains(cell) && message.contains(reason), "{message}");
+    }
+}
+
+// The converted inv_1 with its input high, and the CDL device beside hd's
+// form of it, in one operating point.
+#[test]
+fn kit_hdll_inv_1_runs_in_ngspice() {
+    let kit = kit();
+    let cell = "sky130_fd_sc_hdll__inv_1";
+    let inverter = kit.subckt(HDLL, cell).unwrap();
+    let nodes: Vec<&str> = subckt_pins(&inverter)
+        .unwrap()
+        .iter()
+        .map(|pin| match pin.as_str() {
+            "A" => "a",
+            "Y" => "y",
+            "VPWR" | "VPB" => "vpwr",
+            "VGND" | "VNB" => "0",
+            other => panic!("inv_1 has an unexpected pin {other}"),
+        })
+        .collect();
+    let cdl_device = kit.convert_cdl(&read_case("units.cdl"), "paceline_case__nfet_1").unwrap();
+
+    let folder = std::env::temp_dir().join(format!("paceline-kit-inv-{}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    let deck = folder.join("inv_1.sp");
+    std::fs::write(&deck, format!(
+        "* converted hdll inv_1 and CDL units\n\
+         .lib \"{}\" tt\n\
+         {inverter}{cdl_device}{}\n\
+         vpwr vpwr 0 1.8\n\
+         va   a    0 1.8\n\
+         xinv {} {cell}\n\
+         vcdl vpwr dcdl 0\n\
+         vhd  vpwr dhd  0\n\
+         xcdl dcdl vpwr 0 0 paceline_case__nfet_1\n\
+         xhd  dhd  vpwr 0 0 paceline_case__hd_nfet_1\n\
+         .control\nop\nprint v(y) i(vcdl) i(vhd)\n.endc\n.end\n",
+        kit.models().display(),
+        read_case("units.spice"),
+        nodes.join(" "),
+    )).unwrap();
+
+    let output = Command::new("ngspice")
+        .arg("-b")
+        .arg(&deck)
+        .current_dir(&folder)
+        .env("OMP_NUM_THREADS", "1")
+        .stdin(Stdio::null())
+        .output()
+        .expect("starting ngspice");
+    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    std::fs::remove_dir_all(&folder).unwrap();
+    assert!(output.status.success(), "{log}");
+    assert!(!log.to_ascii_lowercase().contains("error"), "{log}");
+
+    let value = |name: &str| -> f64 {
+        let line = log.lines().find(|line| line.trim_start().starts_with(&format!("{name} ="))).unwrap_or_else(|| panic!("no {name} in {log}"));
+        line.split('=').nth(1).unwrap().trim().parse().unwrap()
+    };
+    assert!(value("v(y)").abs() < 0.01, "{log}");
+
+    // w=0.65 in the CDL is hd's 650000u, so the two currents agree
+    let (cdl, hd) = (value("i(vcdl)"), value("i(vhd)"));
+    assert!(cdl.abs() > 1e-5 && ((cdl - hd) / hd).abs() < 1e-9, "{cdl} against {hd}");
+}
+
+// ---------------------------------------------------------------------------
+// Model bins
+// ---------------------------------------------------------------------------
+
+fn model_of(text: &str, device: &str) -> String {
+    let card = cards(text).into_iter().find(|card| card[0] == device).unwrap_or_else(|| panic!("no {device} in\n{text}"));
+    card[5].clone()
+}
+
+// nfet_01v8 bins start at 0.42 um; the hd netlists give narrower nfets
+// special_nfet_01v8, whose bins hold 0.36 to 0.42 um
+#[test]
+fn kit_narrow_nfets_take_the_special_model() {
+    let text = kit().convert_cdl(&read_case("cells.cdl"), "paceline_case__narrow_1").unwrap();
+    assert_eq!(model_of(&text, "XMMN1"), "sky130_fd_pr__special_nfet_01v8");
+    assert_eq!(model_of(&text, "XMMN2"), "sky130_fd_pr__nfet_01v8");
+    assert_eq!(model_of(&text, "XMMN3"), "sky130_fd_pr__special_nfet_01v8");
+    assert!(text.contains("XMMN1 Y A VGND VNB sky130_fd_pr__special_nfet_01v8 m=1 w=0.36 l=0.15 mult=1 sa=0.265 sb=0.265 sd=0.28"), "{text}");
+}
+
+#[test]
+fn kit_device_outside_every_bin_fails() {
+    let message = case_fault("paceline_case__unbinned_1");
+    assert!(message.contains("no bin of sky130_fd_pr__nfet_01v8 or sky130_fd_pr__special_nfet_01v8"), "{message}");
+}
+
+// hdll sdfxtp_1 holds four 0.36 um nfets, as hd sdfxtp_1 does
+#[test]
+fn kit_hdll_sdfxtp_1_models_match_hd_widths() {
+    let hdll = converted("sky130_fd_sc_hdll__sdfxtp_1");
+    let special: Vec<&Vec<String>> = hdll.iter().filter(|card| card[5] == "sky130_fd_pr__special_nfet_01v8").collect();
+    assert_eq!(special.len(), 4);
+    assert!(special.iter().all(|card| card.iter().any(|word| word == "w=0.36")));
+    let hd = kit().subckt(HD, "sky130_fd_sc_hd__sdfxtp_1").unwrap();
+    let hd_special = hd.lines().filter(|line| line.contains("sky130_fd_pr__special_nfet_01v8")).count();
+    assert!(hd_special > 0, "hd sdfxtp_1 has no special nfet");
+}
+
+#[test]
+fn kit_bin_edges() {
+    let bin = Bin { lmin: 1.5e-7, lmax: 1.8e-7, wmin: 3.6e-7, wmax: 3.9e-7 };
+    assert!(bin.holds(1.5e-7, 3.6e-7));
+    assert!(bin.holds(1.8e-7, 3.9e-7));
+    assert!(!bin.holds(1.5e-7, 3.59e-7));
+    assert!(!bin.holds(1.5e-7, 3.91e-7));
+    assert!(!bin.holds(1.49e-7, 3.7e-7));
+    assert!(!bin.holds(1.81e-7, 3.7e-7));
+}
+
+#[test]
+fn kit_model_card_limits() {
+    let model = ".subckt sky130_fd_pr__case_nfet d g s b\n.param l = 1 w = 1\nmcase d g s b case_model l = {l} w = {w}\n.model case_model.0 nmos\n+ level = 54 lmin = 1.5e-07 lmax = 1.8e-07 wmin = 3.9e-07 wmax = 4.2e-7\n.ends\n";
+    let bins = subckt_bins(model, "sky130_fd_pr__case_nfet").unwrap().unwrap();
+    assert_eq!(bins, [Bin { lmin: 1.5e-7, lmax: 1.8e-7, wmin: 3.9e-7, wmax: 4.2e-7 }]);
+    assert!(subckt_bins(model, "sky130_fd_pr__other").unwrap().is_none());
+
+    // one limit missing, a garbled limit, no .ends
+    for (from, to) in [(" wmax = 4.2e-7", ""), ("wmin = 3.9e-07", "wmin = 3.9x-07"), (".ends\n", "")] {
+        let changed = model.replace(from, to);
+        assert!(subckt_bins(&changed, "sky130_fd_pr__case_nfet").is_err(), "{to:?} was accepted");
+    }
+}
+

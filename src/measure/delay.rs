@@ -6,6 +6,7 @@ use std::collections::BTreeMap;
 
 use anyhow::{Context, Result, bail};
 
+use super::constraint::worst_of_sides;
 use super::{CellDeck, FAST, Setup, level, preset_clock, side_sources};
 use crate::cells::{CellSpec, DelayArc, evaluate};
 use crate::deck::{self, Values, pwl};
@@ -47,6 +48,9 @@ pub struct Drive {
 // Find the input level that makes the output's first edge a rise, and check
 // that the side state sensitises the arc with the declared sense.
 pub fn drive(cell: &CellSpec, arc: &DelayArc) -> Result<Drive> {
+    if !arc.sides.is_empty() {
+        bail!("{} to {} lists {} side states; a deck measures one variant", arc.related_pin, arc.pin, arc.sides.len());
+    }
     let output = cell
         .outputs
         .iter()
@@ -113,13 +117,22 @@ const BOTH_EDGES: [&str; 4] = ["cell_rise", "rise_transition", "cell_fall", "fal
 const RISE_ONLY: [&str; 2] = ["cell_rise", "rise_transition"];
 const FALL_ONLY: [&str; 2] = ["cell_fall", "fall_transition"];
 
+// Every side state of the arc must measure the same tables.
 pub fn table_names(cell: &CellSpec, arc: &DelayArc) -> Result<&'static [&'static str]> {
-    let drive = drive(cell, arc)?;
-    Ok(match (drive.both_edges, drive.first_rising) {
-        (true, _) => &BOTH_EDGES,
-        (false, true) => &RISE_ONLY,
-        (false, false) => &FALL_ONLY,
-    })
+    let mut found: Option<&'static [&'static str]> = None;
+    for index in 0..arc.side_states().len() {
+        let drive = drive(cell, &arc.variant(index)?)?;
+        let names: &'static [&'static str] = match (drive.both_edges, drive.first_rising) {
+            (true, _) => &BOTH_EDGES,
+            (false, true) => &RISE_ONLY,
+            (false, false) => &FALL_ONLY,
+        };
+        if let Some(earlier) = found.filter(|earlier| *earlier != names) {
+            bail!("side state {:?} of {} to {} measures {names:?}, an earlier one {earlier:?}", drive.side, arc.related_pin, arc.pin);
+        }
+        found = Some(names);
+    }
+    found.ok_or_else(|| anyhow::anyhow!("{} to {} has no side state", arc.related_pin, arc.pin))
 }
 
 pub struct DelayPoint {
@@ -135,7 +148,7 @@ pub struct Figures {
 }
 
 impl Figures {
-    fn new(values: &[(&'static str, f64)]) -> Figures {
+    pub fn new(values: &[(&'static str, f64)]) -> Figures {
         Figures { values: values.iter().copied().collect() }
     }
 
@@ -412,8 +425,59 @@ fn one_edge(record: &Record, rising: bool, setup: &Setup) -> Result<Figures> {
     })
 }
 
-// Every table the arc measures, at each point.
+// The written figures of a point measured under several side states: each
+// table's larger value on its own, which is the slower delay or slew.
+pub fn slowest_of_sides(states: &[Figures]) -> Result<Figures> {
+    let Some(first) = states.first() else {
+        bail!("no side state was measured");
+    };
+    let tables = first.tables();
+    for (index, figures) in states.iter().enumerate() {
+        if figures.tables() != tables {
+            bail!("side state {index} measured {:?}, side state 0 {tables:?}", figures.tables());
+        }
+    }
+    let mut values = BTreeMap::new();
+    for table in tables {
+        let each = states.iter().map(|figures| figures.get(table)).collect::<Result<Vec<f64>>>()?;
+        values.insert(table, worst_of_sides(&each).with_context(|| format!("{table} under {} side states", states.len()))?);
+    }
+    Ok(Figures { values })
+}
+
+// Every table the arc measures, at each point. An arc with several side
+// states runs one deck a state, named after the state's index so that
+// their logs stay apart.
 pub fn run(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &DelayArc, points: &[DelayPoint], name: &str) -> Result<(Vec<Figures>, Counts)> {
+    let states = arc.side_states();
+    if states.len() == 1 {
+        return run_one(setup, cell, cell_deck, &arc.variant(0)?, points, name);
+    }
+
+    // one deck a side state
+    let mut measured = Vec::new();
+    let mut counts = Counts::default();
+    for index in 0..states.len() {
+        let deck_name = format!("{name}_side{index}");
+        let (figures, deck_counts) = run_one(setup, cell, cell_deck, &arc.variant(index)?, points, &deck_name)
+            .with_context(|| format!("side state {:?} of {} to {}", states[index], arc.related_pin, arc.pin))?;
+        if figures.len() != points.len() {
+            bail!("deck {deck_name} gave {} of {} points", figures.len(), points.len());
+        }
+        measured.push(figures);
+        counts.add(&deck_counts);
+    }
+
+    // slowest state of each table at each point
+    let mut out = Vec::new();
+    for number in 0..points.len() {
+        let at_point: Vec<Figures> = measured.iter().map(|figures| figures[number].clone()).collect();
+        out.push(slowest_of_sides(&at_point).with_context(|| format!("point {number} of {} to {}", arc.related_pin, arc.pin))?);
+    }
+    Ok((out, counts))
+}
+
+fn run_one(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &DelayArc, points: &[DelayPoint], name: &str) -> Result<(Vec<Figures>, Counts)> {
     let (deck_text, tstops) = render(setup, cell, cell_deck, arc, points)?;
     let folder = ngspice::worker_folder(&setup.runs);
     let session = ngspice::run(&folder, name, &deck_text, points.len() as u64)?;

@@ -2,13 +2,16 @@
 // kit_bench.rs  kit cell setups and plain ngspice runs for tests
 // ---------------------------------------------------------------------------
 
+// Each test crate that includes this file uses only part of it.
+#![allow(dead_code)]
+
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 
 use anyhow::{Context, Result, bail, ensure};
 
 use paceline::cells::CellSpec;
-use paceline::kit::{Corner, HD, Kit};
+use paceline::kit::{Corner, HD, Kit, Library};
 use paceline::measure::{CellDeck, OPTIONS, Setup, TSTEP};
 
 pub struct Bench {
@@ -21,20 +24,34 @@ pub struct Bench {
 // An hd cell of the kit with its description, in a folder of its own for
 // each test, because the tests run in parallel and each removes its folder.
 pub fn bench(short: &str, corner: &str, tag: &str) -> Result<Bench> {
+    bench_in(HD, short, corner, tag)
+}
+
+// A cell of either library under that library's header. The descriptions
+// name the hd cell, so the name takes the library's prefix as the flow's
+// load_cell does; hdll netlists come converted from the CDL.
+pub fn bench_in(library: &str, short: &str, corner: &str, tag: &str) -> Result<Bench> {
     let kit = Kit::from_env("sky130A").context("the test needs $PDK_ROOT")?;
-    let cell = format!("{HD}__{short}");
+    let cell = Library::parse(library)?.full_name(short)?;
     let folder = std::env::temp_dir().join(format!("paceline-{tag}-{}", std::process::id()));
     let runs = folder.join("runs");
     std::fs::create_dir_all(&runs)?;
+
+    // netlist as the kit step writes it
     let netlist_path = folder.join(format!("{cell}.sp"));
-    let netlist = format!("* {cell}\n{}\n", kit.subckt(HD, &cell)?);
+    let source = kit.relative(&kit.netlist_path(library)?);
+    let netlist = format!("* {cell} from {source}\n{}\n", kit.subckt(library, &cell)?);
     std::fs::write(&netlist_path, &netlist)?;
+
+    // description
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let spec = CellSpec::load(&root.join(format!("cells/{short}.toml")))?;
-    ensure!(spec.name == cell, "cells/{short}.toml names {}", spec.name);
+    let mut spec = CellSpec::load(&root.join(format!("cells/{short}.toml")))?;
+    ensure!(spec.name == format!("{HD}__{short}"), "cells/{short}.toml names {}", spec.name);
+    spec.name = cell.clone();
+
     let setup = Setup {
         models: kit.models(),
-        header: kit.header(HD, corner)?,
+        header: kit.header(library, corner)?,
         corner: Corner::parse(corner)?,
         runs: runs.canonicalize()?,
         options: OPTIONS.to_string(),

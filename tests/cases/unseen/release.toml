@@ -220,3 +220,410 @@ related_pin = "CLK"
 timing_type = "removal_rising"
 clock_slew = 1.2985
 input_slew = 1.0982
+
+# The hdll twins take the points of their hd cells. Their grids start from
+# the same indices, and placement is checked against the grid each writes.
+
+# sky130_fd_sc_hdll__sdfxtp_1 CLK to Q
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfxtp_1"
+pin = "Q"
+related_pin = "CLK"
+timing_type = "rising_edge"
+clock_slew = 0.2356
+load = 0.01100
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfxtp_1"
+pin = "Q"
+related_pin = "CLK"
+timing_type = "rising_edge"
+clock_slew = 0.14563
+load = 0.003696
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfxtp_1"
+pin = "Q"
+related_pin = "CLK"
+timing_type = "rising_edge"
+clock_slew = 1.2470
+load = 0.09982
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfxtp_1"
+pin = "Q"
+related_pin = "CLK"
+timing_type = "rising_edge"
+clock_slew = 0.9862
+load = 0.13036
+
+# sky130_fd_sc_hdll__sdfxtp_1 D setup when !SCE
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "!SCE"
+clock_slew = 0.1288
+input_slew = 0.2067
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "!SCE"
+clock_slew = 1.0982
+input_slew = 1.2985
+
+# sky130_fd_sc_hdll__sdfxtp_1 D hold when !SCE
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+when = "!SCE"
+clock_slew = 0.2067
+input_slew = 0.1288
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+when = "!SCE"
+clock_slew = 1.2985
+input_slew = 1.0982
+
+# sky130_fd_sc_hdll__sdfxtp_1 SCD setup when SCE
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfxtp_1"
+pin = "SCD"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "SCE"
+clock_slew = 0.1288
+input_slew = 0.2067
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfxtp_1"
+pin = "SCD"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "SCE"
+clock_slew = 1.0982
+input_slew = 1.2985
+
+# sky130_fd_sc_hdll__sdfxtp_1 SCD hold when SCE
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfxtp_1"
+pin = "SCD"
+related_pin = "CLK"
+timing_type = "hold_rising"
+when = "SCE"
+clock_slew = 0.2067
+input_slew = 0.1288
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfxtp_1"
+pin = "SCD"
+related_pin = "CLK"
+timing_type = "hold_rising"
+when = "SCE"
+clock_slew = 1.2985
+input_slew = 1.0982
+
+# sky130_fd_sc_hdll__sdfxtp_1 SCE setup when D&!SCD
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "D&!SCD"
+clock_slew = 0.1288
+input_slew = 0.2067
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "D&!SCD"
+clock_slew = 1.0982
+input_slew = 1.2985
+
+# sky130_fd_sc_hdll__sdfxtp_1 SCE hold when D&!SCD
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+when = "D&!SCD"
+clock_slew = 0.2067
+input_slew = 0.1288
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+when = "D&!SCD"
+clock_slew = 1.2985
+input_slew = 1.0982
+
+# sky130_fd_sc_hdll__sdfxtp_1 SCE setup when !D&SCD
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "!D&SCD"
+clock_slew = 0.1288
+input_slew = 0.2067
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "!D&SCD"
+clock_slew = 1.0982
+input_slew = 1.2985
+
+# sky130_fd_sc_hdll__sdfxtp_1 SCE hold when !D&SCD
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+when = "!D&SCD"
+clock_slew = 0.2067
+input_slew = 0.1288
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+when = "!D&SCD"
+clock_slew = 1.2985
+input_slew = 1.0982
+
+# sky130_fd_sc_hdll__sdfrtp_2 CLK to Q
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfrtp_2"
+pin = "Q"
+related_pin = "CLK"
+timing_type = "rising_edge"
+clock_slew = 0.2356
+load = 0.04054
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfrtp_2"
+pin = "Q"
+related_pin = "CLK"
+timing_type = "rising_edge"
+clock_slew = 0.14563
+load = 0.004758
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfrtp_2"
+pin = "Q"
+related_pin = "CLK"
+timing_type = "rising_edge"
+clock_slew = 1.247
+load = 0.19096
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfrtp_2"
+pin = "Q"
+related_pin = "CLK"
+timing_type = "rising_edge"
+clock_slew = 0.9862
+load = 0.25644
+
+# sky130_fd_sc_hdll__sdfrtp_2 D setup when !SCE
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfrtp_2"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "!SCE"
+clock_slew = 0.1288
+input_slew = 0.2067
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfrtp_2"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "!SCE"
+clock_slew = 1.0982
+input_slew = 1.2985
+
+# sky130_fd_sc_hdll__sdfrtp_2 D hold when !SCE
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfrtp_2"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+when = "!SCE"
+clock_slew = 0.2067
+input_slew = 0.1288
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfrtp_2"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+when = "!SCE"
+clock_slew = 1.2985
+input_slew = 1.0982
+
+# sky130_fd_sc_hdll__sdfrtp_2 SCD setup when SCE
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfrtp_2"
+pin = "SCD"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "SCE"
+clock_slew = 0.1288
+input_slew = 0.2067
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfrtp_2"
+pin = "SCD"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "SCE"
+clock_slew = 1.0982
+input_slew = 1.2985
+
+# sky130_fd_sc_hdll__sdfrtp_2 SCD hold when SCE
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfrtp_2"
+pin = "SCD"
+related_pin = "CLK"
+timing_type = "hold_rising"
+when = "SCE"
+clock_slew = 0.2067
+input_slew = 0.1288
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfrtp_2"
+pin = "SCD"
+related_pin = "CLK"
+timing_type = "hold_rising"
+when = "SCE"
+clock_slew = 1.2985
+input_slew = 1.0982
+
+# sky130_fd_sc_hdll__sdfrtp_2 SCE setup when D&!SCD
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfrtp_2"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "D&!SCD"
+clock_slew = 0.1288
+input_slew = 0.2067
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfrtp_2"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "D&!SCD"
+clock_slew = 1.0982
+input_slew = 1.2985
+
+# sky130_fd_sc_hdll__sdfrtp_2 SCE hold when D&!SCD
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfrtp_2"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+when = "D&!SCD"
+clock_slew = 0.2067
+input_slew = 0.1288
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfrtp_2"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+when = "D&!SCD"
+clock_slew = 1.2985
+input_slew = 1.0982
+
+# sky130_fd_sc_hdll__sdfrtp_2 SCE setup when !D&SCD
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfrtp_2"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "!D&SCD"
+clock_slew = 0.1288
+input_slew = 0.2067
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfrtp_2"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "!D&SCD"
+clock_slew = 1.0982
+input_slew = 1.2985
+
+# sky130_fd_sc_hdll__sdfrtp_2 SCE hold when !D&SCD
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfrtp_2"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+when = "!D&SCD"
+clock_slew = 0.2067
+input_slew = 0.1288
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfrtp_2"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+when = "!D&SCD"
+clock_slew = 1.2985
+input_slew = 1.0982
+
+# sky130_fd_sc_hdll__sdfrtp_2 RESET_B recovery
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfrtp_2"
+pin = "RESET_B"
+related_pin = "CLK"
+timing_type = "recovery_rising"
+clock_slew = 0.1288
+input_slew = 0.2067
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfrtp_2"
+pin = "RESET_B"
+related_pin = "CLK"
+timing_type = "recovery_rising"
+clock_slew = 1.0982
+input_slew = 1.2985
+
+# sky130_fd_sc_hdll__sdfrtp_2 RESET_B removal
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfrtp_2"
+pin = "RESET_B"
+related_pin = "CLK"
+timing_type = "removal_rising"
+clock_slew = 0.2067
+input_slew = 0.1288
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdfrtp_2"
+pin = "RESET_B"
+related_pin = "CLK"
+timing_type = "removal_rising"
+clock_slew = 1.2985
+input_slew = 1.0982

@@ -10,7 +10,8 @@ program. ngspice, OpenSTA and Yosys run as child processes.
 ## 1. Use
 
 On a fresh machine of this project's kind, one command does all set-up and
-runs the main job on the fixed sample (three hd cells at tt_025C_1v80):
+runs the main job on the fixed sample (hd inv_1, nand2_1 and sdfxtp_1 and
+hdll inv_1 and nand2_1, at tt_025C_1v80):
 
     make flow
 
@@ -25,17 +26,19 @@ the Debian packages it needs where they are missing, builds with
 machine image (cargo, sta, signoff) is missing. CI runs `.ci/run`, which calls
 `make test`.
 
-The steps can be run alone once built:
+The steps can be run alone once built. Each runs over every sample of the
+run (hd, then hdll), or over one library's with `--library LIB`:
 
 | Command | Reads | Writes |
 |---|---|---|
-| `paceline kit` | kit netlists, LEF, Liberty header | build/kit/, reports/twins.md |
+| `paceline kit` | kit netlists (hd spice, hdll CDL converted to X cards), LEF, Liberty header | build/kit/LIBRARY/, reports/twins.md |
 | `paceline measure` | build/kit/, cells/*.toml | build/results/LIBRARY/CORNER/CELL.json, build/runs/wN/ |
-| `paceline liberty` | build/results/, header | build/lib/CORNER/paceline_hd__CORNER.lib |
-| `paceline unseen [--pins P,Q]` | build/lib/, build/results/, tests/cases/unseen/points.toml | build/unseen/report.json: OpenSTA's lookup against a direct ngspice run at every listed point |
+| `paceline liberty` | build/results/, header | build/lib/CORNER/paceline_hd__CORNER.lib and paceline_hdll__CORNER.lib |
+| `paceline unseen [--pins P,Q]` | build/lib/, build/results/, tests/cases/unseen/points.toml | build/unseen/LIBRARY/CORNER/report.json: OpenSTA's lookup against a direct ngspice run at every listed point |
 | `paceline gate` | build/results/, signoff/pending | the library, then the unseen-point gate; an arc that misses is left out and must stand on signoff/pending |
 | `paceline flow` | | kit, measure and gate in turn |
-| `paceline --full flow` | as `paceline flow`, with tests/cases/unseen/release.toml | the release run of every hd cell built so far (inv_1, nand2_1, sdfxtp_1, sdfrtp_2) at tt_025C_1v80 under build/full/, outside CI |
+| `paceline --full flow` | as `paceline flow`, with tests/cases/unseen/release.toml | the release run of every cell built so far at tt_025C_1v80 under build/full/, outside CI: hd inv_1, nand2_1, sdfxtp_1 and sdfrtp_2, and hdll inv_1, nand2_1, sdfxtp_1, sdfrtp_2 and a21oi_1 |
+| `paceline --library LIB remeasure CELL` | kit, build/results/ | the cell's netlist read again and its delay arcs alone measured again into its stored results; fault F4 builds with it |
 | `paceline bench` | kit, cells/sdfxtp_1.toml | build/bench/: the sdfxtp_1 D setup table and the CLK to Q first pass alone, with transients a point, CPU seconds a point and transients a model load |
 | `paceline compare OLD NEW` | two Liberty files that paceline wrote | the worst difference of each table kind |
 
@@ -52,8 +55,9 @@ that failed stands on signoff/pending, which also lists every part of the
 plan not built yet. CI fails on SIGNOFF FAIL or SIGNOFF ERROR and prints the
 pending list.
 
-The release run is judged by its own configuration, which also plants fault
-F3 (setup and hold of the scan pins exchanged in the writer):
+The CI configuration plants fault F4 (the hdll sdfxtp_1 netlist read for hd
+sdfxtp_1). The release run is judged by its own configuration, which plants
+fault F3 (setup and hold of the scan pins exchanged in the writer):
 
     target/release/paceline --full flow
     signoff run signoff/paceline-release.toml
@@ -67,7 +71,7 @@ F3 (setup and hold of the scan pins exchanged in the writer):
 | templates/ | SPICE deck templates |
 | cells/ | cell descriptions: pins, functions, arcs and side states |
 | signoff/ | signoff configuration and the pending list |
-| liberty/ | committed Liberty sample, compared with the fresh build by signoff |
+| liberty/ | committed Liberty samples of the CI run, hd and hdll, compared with the fresh build by signoff |
 | reports/ | short reports, each naming its run |
 | doc/ | method and the design review table |
 | tests/ | Rust tests; tests/cases holds inputs the project writes |
