@@ -7,7 +7,7 @@ review (paceline design review of the plan, findings section), D13, D14
 and D15 found while building the characterisation core, D16 from a
 measurement for R6, D17 and D18 found while shortening the constraint
 transients, D19 to D23 found while building the scan constraints and the
-unseen-point gate, and R1 to R6 from the second review of the plan. Each row gives the failing case, its severity, the fix and
+unseen-point gate, D24 found in the release run of the hdll twins, and R1 to R6 from the second review of the plan. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A part that is not built yet says so and stands
 on signoff/pending.
 
@@ -276,6 +276,20 @@ economy change, which the report *CI budget, measured* describes.
        against an offset sweep without the pulse: 248.535 ps from both, the
        pulsed value 199.219 ps); release run and signoff in the report
        *signoff of the release configuration*.
+   * - D24
+     - The release run of 319e0ba lost hdll sdfxtp_1 and sdfrtp_2 whole:
+       ngspice gave up part-way through the last CLK to Q point of a first
+       pass deck (1.5 ns slew, 0.16 pF, "Timestep too small" on
+       vdata#branch), and the delay deck had no retry. hdll a21oi_1 was lost
+       too, because 1 ns plus 20 ns per pF of quiet time left its output at
+       1.617 V under 75 fF before the next edge.
+     - serious
+     - A delay point whose transient stops short runs once more at half the
+       step, and fails alone if that stops short too. The quiet time is 1 ns
+       plus 40 ns per pF.
+     - tests/clock_to_q.rs (the hdll point must retry and complete);
+       tests/reset.rs (clear deck times under the new quiet time); release
+       run recorded in *signoff of the release configuration*.
    * - R1
      - Clock-gate setup and removal criteria cover one data edge only. An
        early, safe GATE fall fails and a runt clock passes; a correct removal

@@ -7,8 +7,7 @@ paceline measurement method
 
 Every deck is one ngspice batch session. It loads
 ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`` once at the
-corner's process section, includes the cell's subcircuit from the kit's hd
-SPICE netlist, and loops over its points in a ``.control`` block with
+corner's process section, includes the cell's subcircuit (section 1.1), and loops over its points in a ``.control`` block with
 ``alter`` on sources and the load. It never uses ``reset``. ngspice runs on one
 thread, in the folder of its worker (build/runs/wN), with as many workers as
 cores. Decks are rendered from the templates below. A pass of a delay arc
@@ -50,6 +49,43 @@ which also bounds ngspice's internal step. A 10 ps step read a 20.9 ps
 clock-to-output slew of sdfxtp_1 as 24.3 ps and put a hold value 1.6 ps on the
 unsafe side (design review D14).
 
+1.1 Netlists
+------------
+
+hd cells are taken from the kit's hd SPICE netlist as they stand. hdll cells
+come from the hdll CDL, whose M cards name short models (nfet_01v8,
+pfet_01v8_hvt) and carry CDL-only parameters. The kit step writes each device
+as an X card of the combined models, with these rules.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CDL
+     - X card
+   * - model nfet_01v8, pfet_01v8_hvt
+     - sky130_fd_pr__ with the same name, or its special\_ variant where no
+       bin of the first holds the device's length and width
+   * - w, l, nf, sa, sb, sd
+     - kept as bare numbers in microns, which the models' scale reads as hd's
+       650000u form
+   * - m
+     - kept; where it is above 1, mult is set to m so that the mismatch term
+       scales with the whole width
+   * - mult
+     - 1 or equal to m; any other value fails
+   * - topography, area, perim
+     - dropped
+   * - anything else
+     - fails, as does a model that the combined models do not define
+
+The hdll CDL names its 0.36 um nfets nfet_01v8, whose bins start at
+0.42 um. The hd netlists give such devices special_nfet_01v8, whose bins hold
+0.36 to 0.42 um, and the conversion does the same (four devices each in
+sdfxtp_1 and sdfrtp_2, two in sdlclkp_4). The models are found by following
+the ``.include`` cards of the tt section, because the special models are
+included one level down. tests/kit.rs checks the sum of w times m on every
+net of the converted sdlclkp_4 against the CDL.
+
 2. Thresholds and inputs
 ========================
 
@@ -59,17 +95,28 @@ written into paceline's header. Inputs are straight ramps. A table index s is
 a 20 to 80 % time of s times the derate, so the full ramp lasts s times the
 derate divided by 0.6. A measured 20 to 80 % output time is written divided
 by the derate. Delay runs from the input's 50 % point, which lies at a known
-time on the ramp, to the output's 50 % crossing.
+time on the ramp, to the output's 50 % crossing. hd has a derate of 1.0 and
+hdll 0.75. tests/derate.rs measures hdll inv_1 at index 0.2 ns and 10 fF with
+a second deck whose ramp is worked out from the header: a 150 ps input ramp,
+and a rise transition of 143.257 ps from the product against 143.236 ps from
+the deck's 20 to 80 % time over 0.75 (107.4 ps without the derate, 191.0 ps
+with it applied twice).
 
 3. Delay and slew
 =================
 
 A combinational arc holds the side inputs at the state in cells/CELL.toml,
-which for nand2_1 is the only sensitising one. The input rises and falls once
+which for nand2_1 is the only sensitising one. Where several states
+sensitise the arc and no when condition picks one, the description lists
+them all, each is measured in its own deck, and each table entry takes the
+largest value, the slowest state's. For B1 to Y of hd a21oi_1 at 0.1 ns and
+10 fF the state A1=1 A2=0 was slowest in all four tables (cell_rise 234.8 ps
+against 172.1 ps with both low), in tests/delay_sides.rs. The input rises and falls once
 in one transient and both output edges are measured. A clock-to-output arc
 presets the flip-flop with a short clock pulse, sets the data up long before
 the measured clock edge, and measures one rising and one falling output edge.
-The quiet time after an edge grows with the load (1 ns plus 20 ns per pF).
+The quiet time after an edge grows with the load (1 ns plus 40 ns per pF;
+20 ns per pF left the rise of hdll a21oi_1 at 1.617 V under 75 fF).
 The measured clock edge waits that long after the preset pulse rises, and no
 less than 1.2 ns, and the output must rest within 5 % of its rail just before
 it and reach within 5 % of the other rail before the next edge. A fixed start
@@ -81,6 +128,14 @@ clock edge at a 1 ps step, within 1 ps.
 A clear arc (RESET_B to Q of sdfrtp_2) loads a 1 with a clock pulse, then
 lowers RESET_B with the table's slew, one transient a point, and writes only
 cell_fall and fall_transition.
+
+A delay point whose transient stops short of its stop time runs once more at
+half the step (1 ps) before its deck fails, as constraint trials do (design
+review D22). ngspice gave up at 7.775 ns on the last point of the first hdll
+sdfxtp_1 CLK to Q deck (1.5 ns slew, 0.16 pF) with "Timestep too small" on
+node vdata#branch, and took the deck and the cell with it.
+tests/clock_to_q.rs runs that point and requires the retry to have run and
+the point to complete. The retried transient is not counted in the ledger.
 
 The first pass uses 8 input slews from 0.01 to 1.5 ns and 8 loads from 0.5 fF
 to the output's max_capacitance, both geometric. Each refinement round

@@ -112,7 +112,7 @@ fn main() -> Result<()> {
             let Some(sample) = sample else { bail!("no sample of {library} holds {cell}") };
             let kit = Kit::from_env(KIT_NAME)?;
             let counts = flow::remeasure_delays(&paths, &kit, sample, &cell, workers)?;
-            eprintln!("remeasure: {cell} delay arcs, {} transients, {:.1} CPU minutes", counts.transients, counts.cpu_seconds / 60.0);
+            eprintln!("remeasure: {cell} delay arcs, {} decks, {} transients, {:.1} CPU minutes", counts.decks, counts.transients, counts.cpu_seconds / 60.0);
         }
         Step::Bench => bench(&cli.root, workers)?,
         Step::Compare { old, new } => compare(&old, &new)?,

@@ -4,6 +4,13 @@ echo "point {{id}}"
 alter cload = {{load}}
 tran {{tstep}} {{tstop}}
 let tlast = time[length(time)-1]
+* ngspice gave up part-way through the slowest clock ramp of the hdll
+* flip-flops ("Timestep too small", node vdata#branch), so such a point runs
+* once more at half the step; the point fails if that stops short too
+if tlast lt {{tstop}} * (1 - 1e-5)
+  tran {{retry_step}} {{tstop}}
+  let tlast = time[length(time)-1]
+end
 meas tran delay_first_m trig at={{first_50}} targ v({{output}}) val={{vmid}} {{first_out}}=1 td={{first_start}}
 meas tran slew_first_m trig v({{output}}) val={{first_trig}} {{first_out}}=1 td={{first_start}} targ v({{output}}) val={{first_targ}} {{first_out}}=1 td={{first_start}}
 meas tran delay_second_m trig at={{second_50}} targ v({{output}}) val={{vmid}} {{second_out}}=1 td={{second_start}}

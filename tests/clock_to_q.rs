@@ -103,3 +103,22 @@ fn clock_to_q_at_the_largest_load_matches_a_settled_deck() -> Result<()> {
     std::fs::remove_dir_all(&folder)?;
     Ok(())
 }
+
+// The first pass of the release run of 319e0ba lost its whole hdll sdfxtp_1
+// deck when ngspice gave up on this point part-way ("Timestep too small" on
+// vdata#branch at 7.775 ns). The point must now complete, through the retry
+// at half the step where ngspice gives up again.
+#[test]
+fn hdll_slowest_clock_point_completes() -> Result<()> {
+    let bench = kit_bench::bench_in(paceline::kit::HDLL, "sdfxtp_1", CORNER, "clock-to-q-hdll")?;
+    let arc = bench.spec.delays.iter().find(|arc| arc.related_pin == "CLK").context("no CLK arc")?;
+    let points = [DelayPoint { slew: 1.5e-9, load: 0.16e-12 }];
+    let (figures, counts) = delay::run(&bench.setup, &bench.spec, &bench.cell_deck, arc, &points, "slowest")?;
+    ensure!(figures.len() == 1 && counts.transients == 1, "one point, one counted transient");
+    let log = std::fs::read_to_string(paceline::ngspice::worker_folder(&bench.setup.runs).join("slowest.log"))?;
+    let retried = log.to_ascii_lowercase().contains("timestep too small");
+    eprintln!("hdll sdfxtp_1 CLK to Q at 1.5 ns, 0.16 pF: cell_rise {:.3} ps, cell_fall {:.3} ps, retried {retried}", figures[0].get("cell_rise")? * 1e12, figures[0].get("cell_fall")? * 1e12);
+    ensure!(retried, "ngspice no longer gives up at this point, so the retry went untested");
+    std::fs::remove_dir_all(&bench.folder)?;
+    Ok(())
+}

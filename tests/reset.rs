@@ -605,14 +605,14 @@ fn clear_deck_waits_for_q_to_settle() {
 
     // RESET_B falls once Q has settled after the preset, later for the larger load
     let points = clear_points();
-    for (point, start) in points.iter().zip([1.21e-9, 7.6e-9]) {
-        assert!((first_clock(point.load) - start).abs() < 1e-20, "{:e}", first_clock(point.load));
+    for (point, start) in points.iter().zip([1.22e-9, 14.0e-9]) {
+        assert!((first_clock(point.load) - start).abs() < 1e-12 * start, "{:e}", first_clock(point.load));
     }
-    assert!(text.contains("alter @vinput[pwl] = [ 0 1.80000000000e0 1.21000000000e-9 1.80000000000e0 1.22666666667e-9 0 ]"), "{text}");
-    assert!(text.contains("alter @vinput[pwl] = [ 0 1.80000000000e0 7.60000000000e-9 1.80000000000e0 8.43333333333e-9 0 ]"), "{text}");
-    assert!(text.contains("meas tran level_before_m find v(q) at=7.60000000000e-9"));
-    assert!(text.contains("fall=1 td=7.60000000000e-9"));
-    assert!((tstops[1] - (7.6e-9 + 0.5e-9 / 0.6 + 7.4e-9)).abs() < 1e-20);
+    assert!(text.contains("alter @vinput[pwl] = [ 0 1.80000000000e0 1.22000000000e-9 1.80000000000e0 1.23666666667e-9 0 ]"), "{text}");
+    assert!(text.contains("alter @vinput[pwl] = [ 0 1.80000000000e0 1.40000000000e-8 1.80000000000e0 1.48333333333e-8 0 ]"), "{text}");
+    assert!(text.contains("meas tran level_before_m find v(q) at=1.40000000000e-8"));
+    assert!(text.contains("fall=1 td=1.40000000000e-8"));
+    assert!((tstops[1] - (14.0e-9 + 0.5e-9 / 0.6 + 13.8e-9)).abs() < 1e-12 * tstops[1]);
 }
 
 fn clear_log(points: &[[f64; 5]]) -> String {

@@ -14,9 +14,10 @@ use crate::ngspice::{self, Record};
 use crate::results::Counts;
 
 // Quiet time after an output edge, grown with the load so that the slowest
-// edge settles; every point checks that it did.
+// edge settles; every point checks that it did. 20 ns a pF left the rise of
+// hdll a21oi_1 at 1.617 V under 75 fF, short of 95 % of the rail.
 const SETTLE_BASE: f64 = 1e-9;
-const SETTLE_PER_FARAD: f64 = 20e-9 / 1e-12;
+const SETTLE_PER_FARAD: f64 = 40e-9 / 1e-12;
 const SETTLED: f64 = 0.05;
 
 fn settle(load: f64) -> f64 {
@@ -242,6 +243,7 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &DelayA
             .set("alters", alters)
             .num("load", point.load)
             .num("tstep", setup.tstep)
+            .num("retry_step", 0.5 * setup.tstep)
             .num("tstop", tstop)
             .set("output", output.clone())
             .num("settle_start", first_start)

@@ -6,8 +6,9 @@ refined the constraint tables by family and added the unseen-point gate. It
 raised the CPU time of the CI flow from 8.6 to 56.3 minutes, and every
 constraint table of sdfxtp_1 still misses 5 % or 2 ps between points after the
 two rounds that the cap allows, so the CI library carries no setup or hold.
-Sections 1 to 3 give the figures of that change, and sections 4 to 8 keep
-those of the constraint economy change before it.
+Sections 1 to 3 give the figures of that change, sections 4 to 8 keep
+those of the constraint economy change before it, and section 9 gives the
+cost of the hdll twins.
 
 | Run | What | Where |
 |---|---|---|
@@ -253,3 +254,23 @@ inside the measure line of 45 with about 7 left for the 26 delay tables,
 which the CI run measured at about 1.0 CPU minute for each arc of 4 tables.
 The measure line will then be tight, and the hold lead is the largest single
 cost left.
+
+## 9. hdll twins
+
+The hdll change added hdll inv_1 and nand2_1 to the CI sample, fault F4 to
+the CI configuration and hdll sdfxtp_1, sdfrtp_2 and a21oi_1 to the release
+run. The CI figures below come from `paceline flow` of the tree of commit
+319e0ba on 8 workers and from `signoff run signoff/paceline.toml` on its
+output.
+
+| Work | Transients | CPU minutes |
+|---|---|---|
+| hdll inv_1 and nand2_1, all passes (16 decks) | 834 | 1.2 |
+| F4 build: hd sdfxtp_1 CLK to Q measured again | 113 | 0.9 |
+
+signoff's faults check took 75 s of wall time with F4, against none before,
+and the hdll conversion adds no ngspice run of its own. The new tests
+(tests/derate.rs, tests/twins.rs, tests/delay_sides.rs and the bins and
+conversion cases of tests/kit.rs) took 6.4, 11.1 and a few seconds of wall
+time alone.
+
