@@ -268,9 +268,24 @@ output.
 | hdll inv_1 and nand2_1, all passes (16 decks) | 834 | 1.2 |
 | F4 build: hd sdfxtp_1 CLK to Q measured again | 113 | 0.9 |
 
+The CI run of 4c4892f (a clean clone, an empty HOME, 8 workers, with the
+hdll release run and two helpers' tests sharing the machine) ended in SIGNOFF
+PASS with 325 tests: cargo test 478 s of wall time and 17.9 CPU minutes,
+`paceline flow` 1,035 s and 52.4 CPU minutes (51.4 of ngspice for hd and 1.0
+for hdll), signoff 97 s. The machine was shared, so these wall and CPU times
+are long; the run of 319e0ba alone measured the figures below.
+
 signoff's faults check took 75 s of wall time with F4, against none before,
 and the hdll conversion adds no ngspice run of its own. The new tests
 (tests/derate.rs, tests/twins.rs, tests/delay_sides.rs and the bins and
 conversion cases of tests/kit.rs) took 6.4, 11.1 and a few seconds of wall
 time alone.
+
+The release run of the hdll cells (`paceline --full --library
+sky130_fd_sc_hdll flow` of commit 4c4892f on 6 workers, beside the CI run and
+two helpers' tests) measured hdll inv_1, nand2_1, a21oi_1, sdfxtp_1 and
+sdfrtp_2 in 175 decks: 45,897 transients and 204.2 CPU minutes of ngspice,
+55 min 49 s of wall time, and 4.9 CPU minutes more for its unseen points.
+The first hdll release run, of 319e0ba, lost sdfxtp_1, sdfrtp_2 and a21oi_1
+(design review D24) after 44,199 transients and 195.7 CPU minutes.
 
