@@ -49,8 +49,14 @@ economy change, which the report *CI budget, measured* describes.
      - Flip-flop criterion built (src/measure/constraint.rs): output past its
        threshold at 1.10 times the relaxed clock-to-output and settled within
        10 % of the rail. Tests: tests/cells.rs (levels of every D table),
-       tests/setup_sweep.rs (second simulation). Latch and clock gate not
-       built yet, pending rows for dlxtp_1 and sdlclkp_4.
+       tests/setup_sweep.rs (second simulation). Latch criterion built
+       (src/measure/latch.rs): setup on D-to-Q push-out against the
+       transparent D-to-Q of its own point and holding after close, hold on a
+       10 % of VDD excursion from the held value. tests/latch.rs (each data
+       edge in both orders of pass and fail, cases just past 1.10 times and
+       10 % of VDD, a garbled latch log, and all four D values against offset
+       sweeps, equal). Clock-gate criterion built (src/measure/gate.rs),
+       tests/clock_gate.rs.
    * - D3
      - reset and setseed draw new mismatch within a sample.
      - serious
@@ -301,8 +307,12 @@ economy change, which the report *CI budget, measured* describes.
      - Removal built for sdfrtp_2 (src/measure/constraint.rs, the highest Q
        over the window against 10 % of VDD); tests/reset.rs (a trial just
        either side of the limit, an offset sweep that agrees with the product
-       at one point). The clock gate is not built yet, pending row for
-       sdlclkp_4.
+       at one point). The clock gate judges each trial by the output that is
+       right for its data edge (src/measure/gate.rs); tests/clock_gate.rs (a
+       runt GCLK pulse fails, an early safe disabling edge passes, each data
+       edge in both orders, a statetable with a missing row fails, and GATE
+       setup against an offset sweep: 114.746 ps in both for the enabling
+       edge, 178.223 against 177.223 ps for the disabling edge).
    * - R2
      - The accuracy gates run only at tt_025C_1v80 on the CI cells, so a
        wrong table at -40 C or 125 C can be released.

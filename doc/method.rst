@@ -32,6 +32,14 @@ much as 25 delay transients.
      - one removal trial's verdict: the highest output over the window
    * - templates/constraint_relaxed.sp
      - the relaxed clock-to-output run shared by the points of one clock slew
+   * - templates/constraint_edge.sp
+     - a flip-flop bracket's clock edge and stop time
+   * - templates/latch_edge.sp, latch_setup.sp, latch_hold.sp
+     - a latch bracket's closing edge and stop time, and one setup or hold
+       trial's verdict
+   * - templates/gate_pulse.sp, gate_relaxed.sp, gate_trial.sp
+     - a clock gate bracket's whole clock pulse, its relaxed run, and one
+       trial's verdict on GCLK
    * - templates/clear_point.sp
      - one point of a clear arc: the output's fall after the clear input
    * - templates/capacitance_point.sp
@@ -363,7 +371,73 @@ The bound is 5 % or 2 ps, whichever is larger, and the worst error is taken
 for each class (clock-to-output delay, clock-to-output slew, setup, hold,
 recovery, removal). An arc that misses is left out of the written library and
 must stand on signoff/pending, and a point on an arc already left out is
-skipped and named in the report (build/unseen/report.json).
+skipped and named in the report (build/unseen/LIBRARY/CORNER/report.json).
+The latch's GATE to Q and its D setup_falling and hold_falling are gated
+like a flip-flop's arcs. CLK to GCLK of the clock gate and D to Q of the
+latch are combinational and have no unseen class.
+
+4.3 Latches
+-----------
+
+dlxtp_1 is transparent while GATE is high, and its D setup_falling and
+hold_falling are searched against the closing GATE edge with the same
+bisection as the flip-flop's. Each point has its own relaxed run, because
+the transparent D-to-Q depends on the data slew: D changes while the latch is
+well open, and its D-to-Q is the reference. The criterion is the latch row
+of plan section 4.4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - A trial passes when
+   * - setup_falling
+     - Q reaches the new value with D-to-Q at most 1.10 times the transparent
+       D-to-Q, and is still within 10 % of that rail after the closing ramp
+   * - hold_falling
+     - Q moves less than 10 % of VDD from its held value after D changes
+
+GATE is high from the operating point, and a trial stops only after the
+closing ramp has ended. tests/latch.rs compares all four values at 0.1 ns
+GATE slew and 0.2 ns D slew with offset sweeps of 1 ps steps: setup rise
+146.973 ps, setup fall 71.289 ps, hold rise -139.648 ps and hold fall
+-65.430 ps, equal in both simulations, with rise and fall 76 ps apart.
+
+GATE to Q is measured as a clock-to-output arc: D is set while GATE is low
+and the latch opens. D to Q is a combinational arc with GATE held high.
+
+4.4 Clock gates
+---------------
+
+sdlclkp_4 latches the OR of GATE and SCE while CLK is low and gives
+GCLK = CLK & M0. Its Liberty carries clock_gating_integrated_cell
+"latch_posedge_precontrol", the statetable on the internal pin M0, and the
+clock gate pin roles. The setup and hold of GATE and of SCE are searched
+against the rising CLK edge with the other enable input low. A trial clocks
+one whole pulse (CLK high for 1 ns) and is judged by the output that is
+right for its data edge (plan section 4.4, design review R1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Data edge
+     - Setup passes when
+     - Hold passes when
+   * - enabling (rises)
+     - GCLK gives a full pulse, both edges within 1.10 times the relaxed
+       CLK-to-GCLK
+     - GCLK stays below 10 % of VDD through the pulse
+   * - disabling (falls)
+     - GCLK stays below 10 % of VDD through the pulse
+     - GCLK gives a full pulse, both edges within 1.10 times the relaxed
+       CLK-to-GCLK
+
+A runt pulse fails and an early, safe disabling edge passes, which
+tests/clock_gate.rs checks on synthetic records. It also compares the GATE
+setup at 0.1 ns CLK slew and 0.2 ns GATE slew with an offset sweep of 1 ps
+steps: 114.746 ps against 114.746 ps for the enabling edge and 178.223 ps
+against 177.223 ps for the disabling edge. CLK to GCLK is measured with the
+gate enabled, as a combinational arc with both edges.
 
 5. Capacitance and area
 =======================
@@ -386,3 +460,23 @@ written Liberty and listed in build/lib/CORNER/paceline_hd__CORNER.omitted.
 A constraint arc that misses between points or at an unseen point is left
 out alone and listed there with its error (section 4). No default value ever
 stands in for a run.
+
+7. Mapping gate
+===============
+
+Yosys maps tests/cases/mapping/mapping.v with every library written at a
+corner, and OpenSTA links and times each mapped netlist with the same
+libraries (src/mapping.rs). mapping_top holds inferred NAND and AND-OR-INVERT
+logic and an inferred latch, and instantiates two sdfxtp_1 and one
+sdlclkp_4. It is mapped to all libraries read together. mapping_logic holds
+only inferred logic and is mapped to each library alone, so every library is
+used. The libraries hold no plain D flip-flop, so a register cannot be
+inferred, and the clock gate is instantiated.
+
+A run fails on an unmapped or unknown cell, on any Yosys or OpenSTA warning,
+on a failed link, and on a missing report. ABC's default script crashes on a
+library without a buffer cell, so logic is mapped with amap, and the one
+warning excused is ABC's note that the library has no buffer. ABC refuses a
+library of fewer than three logic cells, which is why hdll a21oi_1 is in the
+CI sample beside inv_1 and nand2_1.
+

@@ -13,6 +13,8 @@ use serde::{Deserialize, Serialize};
 pub enum CellKind {
     Combinational,
     FlipFlop,
+    ClockGate,
+    Latch,
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -34,6 +36,18 @@ pub struct FlipFlop {
     // asynchronous clear of IQ, such as "!RESET_B"
     #[serde(default)]
     pub clear: Option<String>,
+}
+
+// A level-sensitive latch: IQ follows data_in while enable is true, and
+// keeps its value once enable goes false.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Latch {
+    pub iq: String,
+    pub iqn: String,
+    // one pin or its inverse, such as "GATE"
+    pub enable: String,
+    pub data_in: String,
 }
 
 // A delay arc. For a combinational arc the side inputs are held at `side`.
@@ -116,6 +130,38 @@ pub struct CellSpec {
     pub delays: Vec<DelayArc>,
     #[serde(default, rename = "constraint")]
     pub constraints: Vec<ConstraintArc>,
+    #[serde(default)]
+    pub clock_gate: Option<ClockGate>,
+    #[serde(default)]
+    pub statetable: Option<Statetable>,
+    #[serde(default)]
+    pub latch: Option<Latch>,
+}
+
+// Pins of an integrated clock gate and its Liberty type.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ClockGate {
+    pub integrated: String,
+    pub clock_pin: String,
+    pub enable_pin: String,
+    pub test_pin: String,
+    pub out_pin: String,
+}
+
+// The only clock gate type described: enable and test pin are ORed before a
+// latch that is open while the clock is low.
+pub const LATCH_POSEDGE_PRECONTROL: &str = "latch_posedge_precontrol";
+
+// A Liberty statetable. Each row reads "INPUTS : NODES : NEXT", with L, H
+// or - for every input and present node value, and L, H or N (no change)
+// for every next node value.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Statetable {
+    pub inputs: Vec<String>,
+    pub internal: Vec<String>,
+    pub table: Vec<String>,
 }
 
 const DELAY_TYPES: [&str; 3] = ["combinational", "rising_edge", "clear"];
@@ -195,6 +241,16 @@ impl CellSpec {
         }
         if self.kind == CellKind::FlipFlop && (self.ff.is_none() || self.clock.is_none()) {
             bail!("flip-flop {} needs ff and clock", self.name);
+        }
+        if self.kind == CellKind::ClockGate {
+            self.check_clock_gate().with_context(|| format!("clock gate {}", self.name))?;
+        } else if self.clock_gate.is_some() || self.statetable.is_some() {
+            bail!("{} is no clock gate, so it takes no clock_gate or statetable", self.name);
+        }
+        if self.kind == CellKind::Latch {
+            self.check_latch().with_context(|| format!("latch {}", self.name))?;
+        } else if self.latch.is_some() {
+            bail!("{} is no latch, so it takes no latch group", self.name);
         }
         for pin in self.clear_pins()? {
             if !self.inputs.contains(&pin) || self.clock.as_ref() == Some(&pin) {
@@ -288,6 +344,8 @@ impl CellSpec {
                 match kind.as_str() {
                     "setup_rising" | "hold_rising" if clear_pin => bail!("{kind} on {}, which is a clear pin; it takes recovery and removal", arc.pin),
                     "setup_rising" | "hold_rising" => {}
+                    "setup_falling" | "hold_falling" if self.kind != CellKind::Latch => bail!("{kind} on {}: only a latch is measured against a falling edge", arc.pin),
+                    "setup_falling" | "hold_falling" => {}
                     "recovery_rising" | "removal_rising" if !clear_pin => bail!("{kind} on {}, which does not drive the clear", arc.pin),
                     "recovery_rising" | "removal_rising" if self.clock.as_ref() != Some(&arc.related_pin) => {
                         bail!("{kind} of {} is against {}, not the clock", arc.pin, arc.related_pin)
@@ -354,10 +412,15 @@ impl CellSpec {
     // Fail unless toggling the related pin under the state moves the output
     // of a combinational arc.
     fn sensitised(&self, arc: &DelayArc, state: &BTreeMap<String, bool>) -> Result<()> {
+        if self.latch.is_some() {
+            return self.open_sense(arc, state).map(|_| ());
+        }
         let output = self.outputs.iter().find(|pin| pin.name == arc.pin).ok_or_else(|| anyhow::anyhow!("{} is not an output of {}", arc.pin, self.name))?;
         let function = &output.function;
+        let nodes = self.latched_nodes(state)?;
         let value = |high: bool| {
             let mut values = state.clone();
+            values.extend(nodes.clone());
             values.insert(arc.related_pin.clone(), high);
             evaluate(function, &values).with_context(|| format!("function {function}"))
         };
@@ -385,6 +448,392 @@ impl CellSpec {
 }
 
 // ---------------------------------------------------------------------------
+// Clock gates
+// ---------------------------------------------------------------------------
+
+impl CellSpec {
+    // Internal nodes of the statetable as the inputs of `state` set them
+    // while the clock is low, which a latch_posedge_precontrol gate keeps
+    // once the clock rises. Empty for a cell without a statetable.
+    pub fn latched_nodes(&self, state: &BTreeMap<String, bool>) -> Result<BTreeMap<String, bool>> {
+        let Some(table) = &self.statetable else {
+            return Ok(BTreeMap::new());
+        };
+        let gate = self.clock_gate.as_ref().ok_or_else(|| anyhow::anyhow!("{} has a statetable but no clock_gate", self.name))?;
+        let mut inputs = state.clone();
+        inputs.insert(gate.clock_pin.clone(), false);
+        table.forced(&inputs).with_context(|| format!("{} with the clock low", gate.clock_pin))
+    }
+
+    // Whether the latched enable is set once the inputs of `state` have
+    // held while the clock was low.
+    pub fn gate_enabled(&self, state: &BTreeMap<String, bool>) -> Result<bool> {
+        let table = self.statetable.as_ref().ok_or_else(|| anyhow::anyhow!("{} has no statetable", self.name))?;
+        let [node] = table.internal.as_slice() else {
+            bail!("the statetable of {} holds {} nodes, not one", self.name, table.internal.len());
+        };
+        Ok(self.latched_nodes(state)?[node])
+    }
+
+    fn check_clock_gate(&self) -> Result<()> {
+        let gate = self.clock_gate.as_ref().ok_or_else(|| anyhow::anyhow!("no clock_gate group"))?;
+        let table = self.statetable.as_ref().ok_or_else(|| anyhow::anyhow!("no statetable"))?;
+        if gate.integrated != LATCH_POSEDGE_PRECONTROL {
+            bail!("clock_gating_integrated_cell {} is not supported, only {LATCH_POSEDGE_PRECONTROL}", gate.integrated);
+        }
+
+        // pins
+        if self.clock.as_deref() != Some(gate.clock_pin.as_str()) {
+            bail!("clock_gate_clock_pin {} is not the cell's clock", gate.clock_pin);
+        }
+        for (role, pin) in [("clock", &gate.clock_pin), ("enable", &gate.enable_pin), ("test", &gate.test_pin)] {
+            if !self.inputs.contains(pin) {
+                bail!("clock_gate_{role}_pin {pin} is not an input");
+            }
+        }
+        if gate.enable_pin == gate.clock_pin || gate.test_pin == gate.clock_pin || gate.enable_pin == gate.test_pin {
+            bail!("clock, enable and test pins must differ: {}, {}, {}", gate.clock_pin, gate.enable_pin, gate.test_pin);
+        }
+        let output = self
+            .outputs
+            .iter()
+            .find(|pin| pin.name == gate.out_pin)
+            .ok_or_else(|| anyhow::anyhow!("clock_gate_out_pin {} is not an output", gate.out_pin))?;
+
+        // statetable of the latch
+        table.check(self)?;
+        let [node] = table.internal.as_slice() else {
+            bail!("a {LATCH_POSEDGE_PRECONTROL} statetable holds one node, not {}", table.internal.len());
+        };
+        for pin in [&gate.clock_pin, &gate.enable_pin, &gate.test_pin] {
+            if !table.inputs.contains(pin) {
+                bail!("the statetable does not read {pin}");
+            }
+        }
+        for values in assignments(table.inputs.iter().chain([node])) {
+            let next = table.next(&values)?[node];
+            let expected = if values[&gate.clock_pin] { values[node] } else { values[&gate.enable_pin] || values[&gate.test_pin] };
+            if next != expected {
+                bail!("the statetable gives {node} {next} under {values:?}, where a {LATCH_POSEDGE_PRECONTROL} gate gives {expected}");
+            }
+        }
+
+        // gated clock
+        for values in assignments(self.inputs.iter().chain([node])) {
+            let gated = evaluate(&output.function, &values).with_context(|| format!("function {} of {}", output.function, output.name))?;
+            if gated != (values[&gate.clock_pin] && values[node]) {
+                bail!("{} = {} is not {} gated by {node}", output.name, output.function, gate.clock_pin);
+            }
+        }
+
+        // arcs
+        for arc in &self.delays {
+            if arc.timing_type != "combinational" || arc.related_pin != gate.clock_pin || arc.pin != gate.out_pin {
+                bail!("delay arc {} to {} ({}) is not the combinational arc from {} to {}", arc.related_pin, arc.pin, arc.timing_type, gate.clock_pin, gate.out_pin);
+            }
+        }
+        for arc in &self.constraints {
+            if arc.pin != gate.enable_pin && arc.pin != gate.test_pin {
+                bail!("constraint on {}, which is neither the enable nor the test pin", arc.pin);
+            }
+            if arc.related_pin != gate.clock_pin || arc.output != gate.out_pin {
+                bail!("constraint on {} is against {} at {}, not {} at {}", arc.pin, arc.related_pin, arc.output, gate.clock_pin, gate.out_pin);
+            }
+            for state in arc.side_states() {
+                let enabled = |high: bool| {
+                    let mut values = state.clone();
+                    values.insert(arc.pin.clone(), high);
+                    self.gate_enabled(&values)
+                };
+                if enabled(false)? == enabled(true)? {
+                    bail!("side state {state:?} of the constraint on {} leaves the latched enable the same at both levels of the pin", arc.pin);
+                }
+            }
+        }
+        Ok(())
+    }
+}
+
+// Every assignment of the names, each once, in binary order.
+fn assignments<'a>(names: impl Iterator<Item = &'a String>) -> Vec<BTreeMap<String, bool>> {
+    let mut unique: Vec<&String> = Vec::new();
+    for name in names {
+        if !unique.contains(&name) {
+            unique.push(name);
+        }
+    }
+    (0..1usize << unique.len())
+        .map(|bits| unique.iter().enumerate().map(|(k, name)| ((*name).clone(), bits >> k & 1 == 1)).collect())
+        .collect()
+}
+
+// ---------------------------------------------------------------------------
+// Statetables
+// ---------------------------------------------------------------------------
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Entry {
+    Low,
+    High,
+    Any,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum NextState {
+    Low,
+    High,
+    Keep,
+}
+
+struct Row {
+    inputs: Vec<Entry>,
+    nodes: Vec<Entry>,
+    next: Vec<NextState>,
+}
+
+impl Entry {
+    fn matches(self, value: bool) -> bool {
+        match self {
+            Entry::Low => !value,
+            Entry::High => value,
+            Entry::Any => true,
+        }
+    }
+}
+
+impl Statetable {
+    // The Liberty header of the group, as in statetable ("CLK GATE SCE", "M0").
+    pub fn header(&self) -> (String, String) {
+        (self.inputs.join(" "), self.internal.join(" "))
+    }
+
+    fn rows(&self) -> Result<Vec<Row>> {
+        let mut rows = Vec::new();
+        for text in &self.table {
+            let fields: Vec<&str> = text.split(':').collect();
+            let [inputs, nodes, next] = fields.as_slice() else {
+                bail!("statetable row {text:?} does not hold three fields");
+            };
+            let words = |field: &str, count: usize, part: &str| -> Result<Vec<String>> {
+                let found: Vec<String> = field.split_whitespace().map(str::to_string).collect();
+                if found.len() != count {
+                    bail!("statetable row {text:?} gives {} {part} values for {count}", found.len());
+                }
+                Ok(found)
+            };
+            let entry = |word: &String| match word.as_str() {
+                "L" => Ok(Entry::Low),
+                "H" => Ok(Entry::High),
+                "-" => Ok(Entry::Any),
+                other => Err(anyhow::anyhow!("statetable row {text:?} holds {other}, not L, H or -")),
+            };
+            let next_state = |word: &String| match word.as_str() {
+                "L" => Ok(NextState::Low),
+                "H" => Ok(NextState::High),
+                "N" => Ok(NextState::Keep),
+                other => Err(anyhow::anyhow!("statetable row {text:?} gives next state {other}, not L, H or N")),
+            };
+            rows.push(Row {
+                inputs: words(inputs, self.inputs.len(), "input")?.iter().map(entry).collect::<Result<_>>()?,
+                nodes: words(nodes, self.internal.len(), "node")?.iter().map(entry).collect::<Result<_>>()?,
+                next: words(next, self.internal.len(), "next state")?.iter().map(next_state).collect::<Result<_>>()?,
+            });
+        }
+        Ok(rows)
+    }
+
+    // Next node values from `values`, which holds every input and node of
+    // the table. Exactly one row must match.
+    pub fn next(&self, values: &BTreeMap<String, bool>) -> Result<BTreeMap<String, bool>> {
+        let value = |name: &String| values.get(name).copied().ok_or_else(|| anyhow::anyhow!("no value for {name}"));
+        let inputs = self.inputs.iter().map(value).collect::<Result<Vec<bool>>>()?;
+        let nodes = self.internal.iter().map(value).collect::<Result<Vec<bool>>>()?;
+        let rows = self.rows()?;
+        let matching: Vec<&Row> = rows
+            .iter()
+            .filter(|row| row.inputs.iter().zip(&inputs).all(|(entry, level)| entry.matches(*level)))
+            .filter(|row| row.nodes.iter().zip(&nodes).all(|(entry, level)| entry.matches(*level)))
+            .collect();
+        let row = match matching.as_slice() {
+            [row] => row,
+            [] => bail!("no statetable row covers {values:?}"),
+            _ => bail!("{} statetable rows cover {values:?}", matching.len()),
+        };
+        Ok(self
+            .internal
+            .iter()
+            .zip(&row.next)
+            .zip(&nodes)
+            .map(|((name, next), present)| {
+                let level = match next {
+                    NextState::Low => false,
+                    NextState::High => true,
+                    NextState::Keep => *present,
+                };
+                (name.clone(), level)
+            })
+            .collect())
+    }
+
+    // Node values that the inputs set whatever the nodes held before. Inputs
+    // that leave a node holding its value fail.
+    pub fn forced(&self, inputs: &BTreeMap<String, bool>) -> Result<BTreeMap<String, bool>> {
+        let mut found: Option<BTreeMap<String, bool>> = None;
+        for present in assignments(self.internal.iter()) {
+            let mut values = inputs.clone();
+            values.extend(present);
+            let next = self.next(&values)?;
+            if found.as_ref().is_some_and(|earlier| *earlier != next) {
+                bail!("the inputs {inputs:?} leave {} holding its value", self.internal.join(" "));
+            }
+            found = Some(next);
+        }
+        found.ok_or_else(|| anyhow::anyhow!("the statetable has no node"))
+    }
+
+    // Inputs are pins of the cell, nodes are not, and every assignment of
+    // inputs and nodes matches exactly one row.
+    fn check(&self, cell: &CellSpec) -> Result<()> {
+        for (index, name) in self.inputs.iter().enumerate() {
+            if !cell.inputs.contains(name) {
+                bail!("statetable input {name} is not an input of the cell");
+            }
+            if self.inputs[..index].contains(name) {
+                bail!("statetable lists input {name} twice");
+            }
+        }
+        for (index, name) in self.internal.iter().enumerate() {
+            if cell.is_pin(name) || self.internal[..index].contains(name) {
+                bail!("statetable node {name} is a pin or listed twice");
+            }
+        }
+        if self.internal.is_empty() {
+            bail!("statetable has no node");
+        }
+        self.rows()?;
+        for values in assignments(self.inputs.iter().chain(&self.internal)) {
+            self.next(&values)?;
+        }
+        Ok(())
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Latches
+// ---------------------------------------------------------------------------
+
+impl CellSpec {
+    // The pin that the latch's enable reads and the level that opens it.
+    // The enable must read that pin alone, as "GATE" or "!GATE_N" do.
+    pub fn latch_enable(&self) -> Result<(String, bool)> {
+        let latch = self.latch.as_ref().ok_or_else(|| anyhow::anyhow!("{} has no latch group", self.name))?;
+        let pins = names(&latch.enable).with_context(|| format!("enable {}", latch.enable))?;
+        let [pin] = pins.as_slice() else {
+            bail!("enable {} reads {} pins, not one", latch.enable, pins.len());
+        };
+        if !self.inputs.contains(pin) {
+            bail!("enable {} reads {pin}, which is not an input of {}", latch.enable, self.name);
+        }
+        let open = |high: bool| evaluate(&latch.enable, &BTreeMap::from([(pin.clone(), high)]));
+        match (open(false)?, open(true)?) {
+            (false, true) => Ok((pin.clone(), true)),
+            (true, false) => Ok((pin.clone(), false)),
+            _ => bail!("enable {} does not depend on {pin}", latch.enable),
+        }
+    }
+
+    // An output of the open latch, where IQ takes data_in. `values` must
+    // hold the enable's pin, data_in and every other pin the output reads.
+    pub fn transparent_output(&self, output: &str, values: &BTreeMap<String, bool>) -> Result<bool> {
+        let latch = self.latch.as_ref().ok_or_else(|| anyhow::anyhow!("{} has no latch group", self.name))?;
+        let pin = self.outputs.iter().find(|pin| pin.name == output).ok_or_else(|| anyhow::anyhow!("{} has no output {output}", self.name))?;
+        if !evaluate(&latch.enable, values).with_context(|| format!("enable {}", latch.enable))? {
+            bail!("the latch is closed under {values:?}, so {} does not reach {output}", latch.data_in);
+        }
+        let data = *values.get(&latch.data_in).ok_or_else(|| anyhow::anyhow!("no value for {}", latch.data_in))?;
+        let mut stored = values.clone();
+        stored.insert(latch.iq.clone(), data);
+        stored.insert(latch.iqn.clone(), !data);
+        evaluate(&pin.function, &stored).with_context(|| format!("function {} of {output}", pin.function))
+    }
+
+    // The sense of an arc through the open latch under the state. Fails
+    // unless toggling the related pin moves the output.
+    fn open_sense(&self, arc: &DelayArc, state: &BTreeMap<String, bool>) -> Result<&'static str> {
+        let value = |high: bool| {
+            let mut values = state.clone();
+            values.insert(arc.related_pin.clone(), high);
+            self.transparent_output(&arc.pin, &values)
+        };
+        let (low, high) = (value(false)?, value(true)?);
+        if low == high {
+            bail!("{} does not change when {} toggles through the open latch", arc.pin, arc.related_pin);
+        }
+        Ok(if high { "positive_unate" } else { "negative_unate" })
+    }
+
+    fn check_latch(&self) -> Result<()> {
+        let latch = self.latch.as_ref().ok_or_else(|| anyhow::anyhow!("no latch group"))?;
+        if self.ff.is_some() {
+            bail!("a latch takes no ff group");
+        }
+
+        // storage and pins
+        if latch.iq == latch.iqn || self.is_pin(&latch.iq) || self.is_pin(&latch.iqn) {
+            bail!("state names {} and {} must differ from each other and from every pin", latch.iq, latch.iqn);
+        }
+        let (enable, open_high) = self.latch_enable()?;
+        if self.clock.as_deref() != Some(enable.as_str()) {
+            bail!("the enable reads {enable}, which must be the cell's clock");
+        }
+        if !self.inputs.contains(&latch.data_in) || latch.data_in == enable {
+            bail!("data_in {} is not a data input", latch.data_in);
+        }
+        for output in &self.outputs {
+            let stored = |iq: bool| evaluate(&output.function, &BTreeMap::from([(latch.iq.clone(), iq), (latch.iqn.clone(), !iq)]));
+            if stored(false).with_context(|| format!("function {} of {}", output.function, output.name))? == stored(true)? {
+                bail!("output {} does not follow the stored state", output.name);
+            }
+        }
+
+        // The enable opens the latch onto a settled D, and D reaches Q
+        // while it is open.
+        for arc in &self.delays {
+            match arc.timing_type.as_str() {
+                "rising_edge" if arc.related_pin == enable && open_high && arc.data.as_ref() == Some(&latch.data_in) => {}
+                "rising_edge" => bail!("rising_edge arc from {} is not the opening edge of {enable} onto {}", arc.related_pin, latch.data_in),
+                "combinational" if arc.related_pin == latch.data_in => {
+                    for state in arc.side_states() {
+                        let sense = self.open_sense(arc, &state)?;
+                        if arc.timing_sense != sense {
+                            bail!("{} to {} is {sense} through the open latch, not {}", arc.related_pin, arc.pin, arc.timing_sense);
+                        }
+                    }
+                }
+                other => bail!("{other} arc from {} to {} is neither D through the open latch nor its opening edge", arc.related_pin, arc.pin),
+            }
+        }
+
+        // setup and hold of data_in against the closing edge
+        let closing = if open_high { "falling" } else { "rising" };
+        for arc in &self.constraints {
+            if arc.pin != latch.data_in {
+                bail!("constraint on {}, which is not the latch's data_in {}", arc.pin, latch.data_in);
+            }
+            if arc.related_pin != enable {
+                bail!("constraint on {} is against {}, not the enable {enable}", arc.pin, arc.related_pin);
+            }
+            for kind in &arc.timing_types {
+                if *kind != format!("setup_{closing}") && *kind != format!("hold_{closing}") {
+                    bail!("{kind} on {}: {enable} closes the latch on its {closing} edge", arc.pin);
+                }
+            }
+        }
+        Ok(())
+    }
+}
+
+// ---------------------------------------------------------------------------
 // Boolean functions
 // ---------------------------------------------------------------------------
 
@@ -401,7 +850,7 @@ pub fn evaluate(expression: &str, values: &BTreeMap<String, bool>) -> Result<boo
 }
 
 // Pin names that a function reads, each once, in order of appearance.
-fn names(expression: &str) -> Result<Vec<String>> {
+pub fn names(expression: &str) -> Result<Vec<String>> {
     let mut found: Vec<String> = Vec::new();
     for token in tokenize(expression)? {
         if let Token::Name(name) = token {

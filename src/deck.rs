@@ -13,6 +13,13 @@ pub const CONSTRAINT_POINT: &str = include_str!("../templates/constraint_point.s
 pub const CONSTRAINT_RELAXED: &str = include_str!("../templates/constraint_relaxed.sp");
 pub const CONSTRAINT_CAPTURE: &str = include_str!("../templates/constraint_capture.sp");
 pub const CONSTRAINT_REMOVAL: &str = include_str!("../templates/constraint_removal.sp");
+pub const CONSTRAINT_EDGE: &str = include_str!("../templates/constraint_edge.sp");
+pub const GATE_PULSE: &str = include_str!("../templates/gate_pulse.sp");
+pub const GATE_RELAXED: &str = include_str!("../templates/gate_relaxed.sp");
+pub const GATE_TRIAL: &str = include_str!("../templates/gate_trial.sp");
+pub const LATCH_EDGE: &str = include_str!("../templates/latch_edge.sp");
+pub const LATCH_SETUP: &str = include_str!("../templates/latch_setup.sp");
+pub const LATCH_HOLD: &str = include_str!("../templates/latch_hold.sp");
 pub const CAPACITANCE_POINT: &str = include_str!("../templates/capacitance_point.sp");
 
 // Values for one rendering of a template.

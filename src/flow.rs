@@ -34,13 +34,14 @@ pub struct Sample {
     pub constraint_cap: bool,
 }
 
-// The CI sample: three hd cells and the two hdll twins that carry the CDL
-// conversion and the hdll header on every landing, at the typical corner.
+// The CI sample at the typical corner: the hd cells of the pipelines, and
+// the hdll twins of the logic cells, which carry the CDL conversion and the
+// hdll header on every landing and give the mapping gate three logic cells.
 pub const CI_SAMPLE: Sample = Sample {
     library: kit::HD,
     short: "hd",
     corner: "tt_025C_1v80",
-    cells: &["inv_1", "nand2_1", "sdfxtp_1"],
+    cells: &["inv_1", "nand2_1", "a21oi_1", "sdfxtp_1", "dlxtp_1", "sdlclkp_4"],
     constraint_rounds: 2,
     constraint_cap: true,
 };
@@ -49,7 +50,7 @@ pub const CI_HDLL: Sample = Sample {
     library: kit::HDLL,
     short: "hdll",
     corner: "tt_025C_1v80",
-    cells: &["inv_1", "nand2_1"],
+    cells: &["inv_1", "nand2_1", "a21oi_1"],
     constraint_rounds: 2,
     constraint_cap: true,
 };
@@ -64,7 +65,7 @@ pub const FULL_SAMPLE: Sample = Sample {
     library: kit::HD,
     short: "hd",
     corner: "tt_025C_1v80",
-    cells: &["inv_1", "nand2_1", "sdfxtp_1", "sdfrtp_2"],
+    cells: &["inv_1", "nand2_1", "a21oi_1", "sdfxtp_1", "sdfrtp_2", "dlxtp_1", "sdlclkp_4"],
     constraint_rounds: 1,
     constraint_cap: false,
 };
@@ -73,7 +74,7 @@ pub const FULL_HDLL: Sample = Sample {
     library: kit::HDLL,
     short: "hdll",
     corner: "tt_025C_1v80",
-    cells: &["inv_1", "nand2_1", "sdfxtp_1", "sdfrtp_2", "a21oi_1"],
+    cells: &["inv_1", "nand2_1", "a21oi_1", "sdfxtp_1", "sdfrtp_2", "sdlclkp_4"],
     constraint_rounds: 1,
     constraint_cap: false,
 };

@@ -6,7 +6,7 @@ use std::collections::{BTreeMap, BTreeSet};
 
 use anyhow::{Context, Result, bail, ensure};
 
-use crate::cells::{CellSpec, OutputPin};
+use crate::cells::{CellSpec, OutputPin, names};
 use crate::kit::{Header, unit_scale};
 use crate::results::{ArcResult, CellResult, PinResult, Table};
 
@@ -387,6 +387,9 @@ fn write_cell(
 
     text.line("");
     text.open(&format!("cell ({})", quote(&spec.name)?));
+    if let Some(gate) = &spec.clock_gate {
+        text.attribute("clock_gating_integrated_cell", &quote(&gate.integrated)?);
+    }
     text.attribute("area", &plain(result.area)?);
     write_pg_pins(text)?;
 
@@ -400,6 +403,18 @@ fn write_cell(
         }
         text.close();
     }
+    if let Some(latch) = &spec.latch {
+        text.open(&format!("latch ({}, {})", quote(&latch.iq)?, quote(&latch.iqn)?));
+        text.attribute("enable", &quote(&latch.enable)?);
+        text.attribute("data_in", &quote(&latch.data_in)?);
+        text.close();
+    }
+    if let Some(table) = &spec.statetable {
+        let (inputs, nodes) = table.header();
+        text.open(&format!("statetable ({}, {})", quote(&inputs)?, quote(&nodes)?));
+        text.attribute("table", &quote(&table.table.join(", "))?);
+        text.close();
+    }
 
     for name in &inputs {
         let capacitance = result
@@ -408,11 +423,19 @@ fn write_cell(
             .find(|pin| pin.name == *name)
             .with_context(|| format!("no capacitance for input {name}"))?;
         let is_clock = spec.clock.as_deref() == Some(*name);
-        write_input(text, templates, units, capacitance, is_clock, &result.arcs)
+        write_input(text, templates, units, capacitance, is_clock, gate_role(spec, name), &result.arcs)
             .with_context(|| format!("pin {name}"))?;
     }
+    for node in spec.statetable.iter().flat_map(|table| &table.internal) {
+        text.open(&format!("pin ({})", quote(node)?));
+        text.attribute("direction", "internal");
+        text.attribute("internal_node", &quote(node)?);
+        text.attribute("related_power_pin", &quote(POWER)?);
+        text.attribute("related_ground_pin", &quote(GROUND)?);
+        text.close();
+    }
     for output in &spec.outputs {
-        write_output(text, templates, units, output, &result.arcs)
+        write_output(text, templates, units, spec, output, &result.arcs)
             .with_context(|| format!("pin {}", output.name))?;
     }
 
@@ -434,6 +457,20 @@ fn clear_tables(spec: &CellSpec, arc: &ArcResult) -> Result<Option<BTreeSet<&'st
         return Ok(None);
     };
     Ok(Some(tables.iter().copied().collect()))
+}
+
+// The clock gate attribute of a pin, if it has one.
+fn gate_role(spec: &CellSpec, pin: &str) -> Option<&'static str> {
+    let gate = spec.clock_gate.as_ref()?;
+    [
+        (&gate.clock_pin, "clock_gate_clock_pin"),
+        (&gate.enable_pin, "clock_gate_enable_pin"),
+        (&gate.test_pin, "clock_gate_test_pin"),
+        (&gate.out_pin, "clock_gate_out_pin"),
+    ]
+    .into_iter()
+    .find(|(name, _)| name.as_str() == pin)
+    .map(|(_, role)| role)
 }
 
 fn write_pg_pins(text: &mut Text) -> Result<()> {
@@ -462,12 +499,16 @@ fn write_input(
     units: &Units,
     pin: &PinResult,
     is_clock: bool,
+    gate_role: Option<&str>,
     arcs: &[ArcResult],
 ) -> Result<()> {
     text.open(&format!("pin ({})", quote(&pin.name)?));
     text.attribute("direction", "input");
     if is_clock {
         text.attribute("clock", "true");
+    }
+    if let Some(role) = gate_role {
+        text.attribute(role, "true");
     }
     text.attribute("capacitance", &units.capacitance.format(pin.capacitance())?);
     text.attribute("rise_capacitance", &units.capacitance.format(pin.rise_capacitance)?);
@@ -486,6 +527,7 @@ fn write_output(
     text: &mut Text,
     templates: &mut Templates,
     units: &Units,
+    spec: &CellSpec,
     pin: &OutputPin,
     arcs: &[ArcResult],
 ) -> Result<()> {
@@ -498,7 +540,14 @@ fn write_output(
 
     text.open(&format!("pin ({})", quote(&pin.name)?));
     text.attribute("direction", "output");
-    text.attribute("function", &quote(&pin.function)?);
+    if let Some(role) = gate_role(spec, &pin.name) {
+        text.attribute(role, "true");
+    }
+
+    // an output that reads a statetable node takes state_function
+    let nodes: Vec<String> = spec.statetable.iter().flat_map(|table| table.internal.clone()).collect();
+    let reads_node = names(&pin.function)?.iter().any(|name| nodes.contains(name));
+    text.attribute(if reads_node { "state_function" } else { "function" }, &quote(&pin.function)?);
     text.attribute("max_capacitance", &units.capacitance.format(max_capacitance)?);
     text.attribute("related_power_pin", &quote(POWER)?);
     text.attribute("related_ground_pin", &quote(GROUND)?);

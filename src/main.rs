@@ -15,6 +15,8 @@ use paceline::unseen::{Comparison, describe};
 
 // the fixed point list of the unseen-point gate, from the project's root
 const UNSEEN_POINTS: &str = "tests/cases/unseen/points.toml";
+// the design of the mapping gate
+const MAPPING_DESIGN: &str = "tests/cases/mapping/mapping.v";
 // and the points of the cells that only the release run measures
 const RELEASE_POINTS: &str = "tests/cases/unseen/release.toml";
 
@@ -48,8 +50,11 @@ enum Step {
     /// Write the library from the stored results, run the unseen-point gate
     /// and leave out what misses
     Gate,
-    /// Run the kit, measure and gate steps in turn
+    /// Run the kit, measure and gate steps in turn, then the mapping gate
     Flow,
+    /// Map the mapping design with Yosys to every library written at a
+    /// corner, then link and time it with OpenSTA
+    Map,
     /// Compare OpenSTA's lookups with direct runs at the fixed unseen points
     Unseen {
         /// only the arcs of these pins, comma separated
@@ -122,7 +127,9 @@ fn main() -> Result<()> {
                 measure(&paths, sample, workers)?;
                 gate(&paths, sample, &lists, &cli.root, workers, generator)?;
             }
+            map(&paths, &samples, &cli.root)?;
         }
+        Step::Map => map(&paths, &samples, &cli.root)?,
         Step::Gate => samples.iter().try_for_each(|sample| gate(&paths, sample, &lists, &cli.root, workers, generator))?,
     }
     let names: Vec<String> = samples.iter().map(|sample| format!("{} {}", sample.short, sample.corner)).collect();
@@ -145,6 +152,29 @@ fn gate(paths: &Paths, sample: &Sample, lists: &[PathBuf], root: &std::path::Pat
     }
     if !unlisted.is_empty() {
         bail!("{} arcs were left out of the library and are not on signoff/pending", unlisted.len());
+    }
+    Ok(())
+}
+
+// The mapping gate on the libraries of each corner, read together.
+fn map(paths: &Paths, samples: &[&Sample], root: &std::path::Path) -> Result<()> {
+    let mut corners: Vec<&str> = samples.iter().map(|sample| sample.corner).collect();
+    corners.dedup();
+    for corner in corners {
+        let libraries: Vec<PathBuf> = samples.iter().filter(|sample| sample.corner == corner).map(|sample| paths.liberty(sample.short, corner)).collect();
+        let folder = paths.build.join("mapping").join(corner);
+        let report = paceline::mapping::run(&libraries, &root.join(MAPPING_DESIGN), &folder)?;
+        for run in &report.runs {
+            let cells: usize = run.cells.iter().map(|cell| cell.count).sum();
+            let verdict = if run.passed() { "pass" } else { "FAIL" };
+            println!("mapping: {corner} {} on {} libraries: {cells} cells, {} Yosys warnings excused, {verdict}", run.module, run.libraries.len(), run.yosys_excused.len());
+        }
+        for failure in report.failures() {
+            println!("mapping: miss: {failure}");
+        }
+        if !report.passed() {
+            bail!("mapping gate at {corner}: {} runs failed", report.runs.iter().filter(|run| !run.passed()).count());
+        }
     }
     Ok(())
 }

@@ -194,7 +194,7 @@ fn every_description_loads() {
         }
     }
     names.sort();
-    assert_eq!(names, ["a21oi_1", "inv_1", "nand2_1", "sdfrtp_2", "sdfxtp_1"]);
+    assert_eq!(names, ["a21oi_1", "dlxtp_1", "inv_1", "nand2_1", "sdfrtp_2", "sdfxtp_1", "sdlclkp_4"]);
 }
 
 #[test]

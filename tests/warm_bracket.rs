@@ -50,8 +50,8 @@ fn picoseconds(values: &[f64]) -> Vec<f64> {
 
 fn first_bracket(check: Check) -> Bracket {
     match check {
-        Check::Setup => FIRST_SETUP,
-        Check::Hold => FIRST_HOLD,
+        Check::Setup | Check::SetupFalling => FIRST_SETUP,
+        Check::Hold | Check::HoldFalling => FIRST_HOLD,
         Check::Recovery => FIRST_RECOVERY,
         Check::Removal => FIRST_REMOVAL,
     }

@@ -8,8 +8,10 @@ use anyhow::{Context, Result, bail};
 
 use super::bisect::{self, Bracket, HALVINGS_PER_WIDENING, MAX_WIDENINGS, Search, Trial, WARM_HALF_WIDTH, WARM_HALVINGS, WIDEN_FACTOR};
 use super::delay::header;
+use super::gate;
+use super::latch;
 use super::{CellDeck, FAST, Setup, level, preset_clock, side_sources};
-use crate::cells::{CellSpec, ClockHistory, ConstraintArc, evaluate};
+use crate::cells::{CellKind, CellSpec, ClockHistory, ConstraintArc, evaluate};
 use crate::deck::{self, Values, pwl, spice_number};
 use crate::ngspice::{self, Record};
 use crate::results::{Counts, Table};
@@ -54,6 +56,9 @@ pub enum Check {
     Recovery,
     // a clear pin's release after the clock
     Removal,
+    // a latch's data against its closing edge, when that edge falls
+    SetupFalling,
+    HoldFalling,
 }
 
 impl Check {
@@ -63,25 +68,28 @@ impl Check {
             "hold_rising" => Ok(Check::Hold),
             "recovery_rising" => Ok(Check::Recovery),
             "removal_rising" => Ok(Check::Removal),
+            "setup_falling" => Ok(Check::SetupFalling),
+            "hold_falling" => Ok(Check::HoldFalling),
             other => bail!("no constraint measurement for {other}"),
         }
     }
 
     fn first_bracket(self) -> Bracket {
         match self {
-            Check::Setup => FIRST_SETUP,
-            Check::Hold => FIRST_HOLD,
+            Check::Setup | Check::SetupFalling => FIRST_SETUP,
+            Check::Hold | Check::HoldFalling => FIRST_HOLD,
             Check::Recovery => FIRST_RECOVERY,
             Check::Removal => FIRST_REMOVAL,
         }
     }
 
     // Earliest threshold crossing of the clock edge under test. A clear pin
-    // holds its preset level until its release, so the reset checks need
-    // none of the hold lead.
-    fn clock_floor(self, clock_before: f64) -> f64 {
+    // holds its preset level until its release, and a latch's data rests at
+    // its first level from the operating point, so neither needs the hold
+    // lead.
+    pub fn clock_floor(self, clock_before: f64) -> f64 {
         match self {
-            Check::Setup | Check::Recovery | Check::Removal => SETUP_CLOCK_FLOOR + clock_before,
+            Check::Setup | Check::Recovery | Check::Removal | Check::SetupFalling | Check::HoldFalling => SETUP_CLOCK_FLOOR + clock_before,
             Check::Hold => HOLD_CLOCK_50,
         }
     }
@@ -92,14 +100,16 @@ impl Check {
             Check::Hold => "hold_rising",
             Check::Recovery => "recovery_rising",
             Check::Removal => "removal_rising",
+            Check::SetupFalling => "setup_falling",
+            Check::HoldFalling => "hold_falling",
         }
     }
 
     // sign of the data edge's time against the clock for a growing offset
     pub fn direction(self) -> f64 {
         match self {
-            Check::Setup | Check::Recovery => -1.0,
-            Check::Hold | Check::Removal => 1.0,
+            Check::Setup | Check::Recovery | Check::SetupFalling => -1.0,
+            Check::Hold | Check::Removal | Check::HoldFalling => 1.0,
         }
     }
 
@@ -128,6 +138,12 @@ pub struct Levels {
 // Work out the data levels and the output edge the criterion expects, and
 // check that the side state lets the pin reach the storage node.
 pub fn levels(cell: &CellSpec, arc: &ConstraintArc, check: Check, data_rising: bool) -> Result<Levels> {
+    if cell.kind == CellKind::ClockGate {
+        return gate::levels(cell, arc, check, data_rising);
+    }
+    if cell.kind == CellKind::Latch {
+        return latch::levels(cell, arc, check, data_rising);
+    }
     let ff = cell.ff.as_ref().ok_or_else(|| anyhow::anyhow!("{} has no ff group", cell.name))?;
     if !arc.sides.is_empty() {
         bail!("{} lists {} side states; a deck measures one variant", arc.pin, arc.sides.len());
@@ -136,6 +152,7 @@ pub fn levels(cell: &CellSpec, arc: &ConstraintArc, check: Check, data_rising: b
         Check::Setup => (!data_rising, !data_rising, data_rising, data_rising),
         Check::Hold => (data_rising, !data_rising, data_rising, !data_rising),
         Check::Recovery | Check::Removal => return clear_levels(cell, arc, check, data_rising),
+        Check::SetupFalling | Check::HoldFalling => bail!("{} is a flip-flop and has no {}", cell.name, check.timing_type()),
     };
     let stored = |pin_high: bool| -> Result<bool> {
         let mut values: BTreeMap<String, bool> = arc.side.clone();
@@ -181,15 +198,66 @@ pub fn data_edges(cell: &CellSpec, arc: &ConstraintArc, check: Check) -> Result<
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Criterion {
     pub check: Check,
-    // the output edge of a capture
+    // the output edge of a capture; for a clock gate, whether GCLK pulses
     pub capture_rising: bool,
     pub vdd: f64,
     pub vmid: f64,
+    pub kind: CellKind,
+}
+
+// Delays of a row's relaxed run: clock to output, and for a clock gate also
+// GCLK's fall after the clock's.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Relaxed {
+    pub delay: f64,
+    pub fall: Option<f64>,
 }
 
 impl Criterion {
     pub fn new(setup: &Setup, check: Check, levels: &Levels) -> Criterion {
-        Criterion { check, capture_rising: levels.output_rising, vdd: setup.vdd(), vmid: setup.output_mid(levels.output_rising) }
+        Criterion { check, capture_rising: levels.output_rising, vdd: setup.vdd(), vmid: setup.output_mid(levels.output_rising), kind: CellKind::FlipFlop }
+    }
+
+    // The criterion of the cell's kind.
+    pub fn for_cell(cell: &CellSpec, setup: &Setup, check: Check, levels: &Levels) -> Result<Criterion> {
+        if cell.kind == CellKind::ClockGate {
+            gate::check_thresholds(setup)?;
+        }
+        Ok(Criterion { kind: cell.kind, ..Criterion::new(setup, check, levels) })
+    }
+
+    // Clock and stop time of the trials of the bracket (pass, fail).
+    pub fn window(&self, timing: &Timing, pass: f64, fail: f64, relaxed: Relaxed) -> Result<Window> {
+        match self.kind {
+            CellKind::ClockGate => gate::window(timing, pass, fail, relaxed),
+            CellKind::Latch => latch::window(timing, pass, fail, relaxed),
+            _ => timing.window(pass, fail, relaxed.delay),
+        }
+    }
+
+    // A latch's transparent D-to-Q depends on the data slew, so each of its
+    // points has a relaxed run of its own; a row shares one otherwise.
+    pub fn relaxed_each_point(&self) -> bool {
+        self.kind == CellKind::Latch
+    }
+
+    pub fn relaxed_window(&self, timing: &Timing) -> Window {
+        match self.kind {
+            CellKind::ClockGate => gate::relaxed_window(timing),
+            _ => timing.relaxed(),
+        }
+    }
+
+    // A relaxed run's delays as its record prints them.
+    pub fn read_relaxed(&self, record: &Record) -> Result<Relaxed> {
+        if self.kind == CellKind::ClockGate {
+            return self.read_pulse_relaxed(record);
+        }
+        let value = record.figure("relaxed")?;
+        if !(value > 0.0) {
+            bail!("relaxed clock-to-output {value:e} is not positive");
+        }
+        Ok(Relaxed { delay: value, fall: None })
     }
 
     // Setup, hold and recovery pass when the output is past its threshold at
@@ -197,6 +265,12 @@ impl Criterion {
     // new rail at the end. Removal passes when the output never leaves
     // SETTLED of its cleared level.
     pub fn judge(&self, record: &Record, window: &Window) -> Result<bool> {
+        if self.kind == CellKind::ClockGate {
+            return self.judge_pulse(record, window);
+        }
+        if self.kind == CellKind::Latch {
+            return self.judge_latch(record, window);
+        }
         let (vdd, rising) = (self.vdd, self.capture_rising);
         if self.check == Check::Removal {
             let peak = record.figure("peak")?;
@@ -212,6 +286,12 @@ impl Criterion {
 
     // the deck's lines that judge a trial
     fn trial(&self, id: &str, output: &str) -> Result<String> {
+        if self.kind == CellKind::ClockGate {
+            return self.pulse_trial(id, output);
+        }
+        if self.kind == CellKind::Latch {
+            return self.latch_trial(id, output);
+        }
         let (vdd, rising) = (self.vdd, self.capture_rising);
         let mut values = Values::new();
         values.set("id", id).set("output", output);
@@ -295,6 +375,8 @@ pub struct Window {
     // least this long
     pub check_at: f64,
     pub tstop: f64,
+    // a clock gate's trial clocks a whole pulse
+    pub fall: Option<gate::Fall>,
 }
 
 impl Timing {
@@ -311,7 +393,7 @@ impl Timing {
         let clock_50 = self.check.clock_floor(self.clock_before).max(DATA_FLOOR + self.data_before - early);
         let check_at = clock_50 + PUSH_OUT * relaxed;
         let tstop = check_at.max(clock_50 + late - self.data_before + self.data_ramp) + SETTLE;
-        Ok(Window { clock_50, check_at, tstop })
+        Ok(Window { clock_50, check_at, tstop, fall: None })
     }
 
     // the relaxed run: data settled RELAXED_LEAD before the clock, or for
@@ -322,7 +404,7 @@ impl Timing {
             clock_50 = clock_50.max(DATA_FLOOR + self.data_ramp + RELAXED_LEAD);
         }
         let tstop = clock_50 + (self.clock_ramp - self.clock_before) + RELAXED_TAIL;
-        Window { clock_50, check_at: f64::NAN, tstop }
+        Window { clock_50, check_at: f64::NAN, tstop, fall: None }
     }
 }
 
@@ -346,21 +428,30 @@ pub fn table_prefix(index: usize, count: usize) -> String {
 pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &ConstraintArc, tables: &[ConstraintTable]) -> Result<String> {
     let vdd = setup.vdd();
     let output = deck::node(&arc.output);
-    let mut sources = vec![match arc.history {
-        ClockHistory::Pulsed => "* clock history: a pulse loads the preset data".to_string(),
-        ClockHistory::Held => "* clock history: low from the operating point to the measured edge".to_string(),
+    let mut sources = vec![match (cell.kind, arc.history) {
+        (CellKind::Latch, _) => "* the latch is open from the operating point to its closing edge".to_string(),
+        (_, ClockHistory::Pulsed) => "* clock history: a pulse loads the preset data".to_string(),
+        (_, ClockHistory::Held) => "* clock history: low from the operating point to the measured edge".to_string(),
     }];
     sources.extend(side_sources(&arc.side, vdd));
     sources.push(format!("vclock {} 0 pwl(0 0 1e-9 0)", deck::node(&arc.related_pin)));
     sources.push(format!("vdata {} 0 pwl(0 0 1e-9 0)", deck::node(&arc.pin)));
-    let clock_head = history_clock(arc.history, vdd);
+    let clock_head = if cell.kind == CellKind::Latch { latch::open_clock(cell, vdd)? } else { history_clock(arc.history, vdd) };
     let preset_pulse = pwl(&clock_head)?;
+    let window = match cell.kind {
+        CellKind::ClockGate => gate::pulse_lines(&preset_pulse, vdd)?,
+        CellKind::Latch => latch::edge_lines(cell, &preset_pulse, vdd)?,
+        _ => edge_lines(&preset_pulse, vdd)?,
+    };
     // vectors the points carry over, made in the const plot so that destroy all keeps them
     let mut blocks = vec!["let prev = 0\nlet prev2 = 0\nlet relaxed_v = 0".to_string()];
+    if cell.kind == CellKind::ClockGate {
+        blocks.push("let relaxed_fall_v = 0".to_string());
+    }
     for (index, table) in tables.iter().enumerate() {
         let prefix = table_prefix(index, tables.len());
         let levels = levels(cell, arc, table.check, table.data_rising)?;
-        let criterion = Criterion::new(setup, table.check, &levels);
+        let criterion = Criterion::for_cell(cell, setup, table.check, &levels)?;
         let (preset, mid, last) = (level(levels.preset, vdd), level(levels.mid, vdd), level(levels.last, vdd));
         let head = pwl(&[(0.0, preset), (MID_EDGE, preset), (MID_EDGE + FAST, mid)])?;
         let vmid = setup.output_mid(levels.output_rising);
@@ -368,7 +459,11 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &Constr
             for column in 0..table.data_slews.len() {
                 let timing = timing(setup, table, row, column)?;
                 let id = format!("{prefix}{row}_{column}");
-                let relaxed = if column == 0 {
+                let relaxed = if criterion.relaxed_each_point() {
+                    latch::relaxed_block(setup, cell, &timing, &levels, &clock_head, &output, &id)?
+                } else if column == 0 && cell.kind == CellKind::ClockGate {
+                    gate::relaxed_block(setup, cell, arc, &timing, &levels, &clock_head, &output, &id)?
+                } else if column == 0 {
                     let window = timing.relaxed();
                     let clock_start = window.clock_50 - timing.clock_before;
                     let mut clock = clock_head.clone();
@@ -424,10 +519,7 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &Constr
                     .num("direction", table.check.direction())
                     .num("clock_floor", table.check.clock_floor(timing.clock_before))
                     .num("data_floor", DATA_FLOOR)
-                    .num("push_out", PUSH_OUT)
-                    .num("settle", SETTLE)
-                    .set("preset_clock", preset_pulse.clone())
-                    .num("vdd", vdd)
+                    .set("window", window.clone())
                     .set("data_head", head.clone())
                     .num("data_mid", mid)
                     .num("data_final", last)
@@ -451,11 +543,18 @@ pub fn history_clock(history: ClockHistory, vdd: f64) -> Vec<(f64, f64)> {
     }
 }
 
+// The point template's lines that place a bracket's clock edge and stop time.
+fn edge_lines(preset_clock: &str, vdd: f64) -> Result<String> {
+    let mut values = Values::new();
+    values.num("push_out", PUSH_OUT).num("settle", SETTLE).set("preset_clock", preset_clock).num("vdd", vdd);
+    Ok(deck::render(deck::CONSTRAINT_EDGE, &values)?.trim_end().to_string())
+}
+
 fn warm_end(sign: f64) -> String {
     format!("pred {} {}", if sign > 0.0 { "+" } else { "-" }, spice_number(WARM_HALF_WIDTH))
 }
 
-const FIGURES: [&str; 13] = ["tlast", "relaxed", "x", "pass", "ok", "tstop", "tq", "vq", "vend", "peak", "state", "p", "f"];
+const FIGURES: [&str; 18] = ["tlast", "relaxed", "relaxed_fall", "x", "pass", "ok", "tstop", "tq", "tfall", "tcheck", "vq", "vfall", "vend", "vheld", "peak", "state", "p", "f"];
 
 // Read a deck's log and replay every point's search, table by table.
 pub fn parse_tables(log: &str, setup: &Setup, cell: &CellSpec, arc: &ConstraintArc, tables: &[ConstraintTable]) -> Result<(Vec<Vec<Vec<Result<f64>>>>, u64)> {
@@ -470,7 +569,7 @@ pub fn parse_tables(log: &str, setup: &Setup, cell: &CellSpec, arc: &ConstraintA
     }
     let mut out = Vec::new();
     for (index, table) in tables.iter().enumerate() {
-        let criterion = Criterion::new(setup, table.check, &levels(cell, arc, table.check, table.data_rising)?);
+        let criterion = Criterion::for_cell(cell, setup, table.check, &levels(cell, arc, table.check, table.data_rising)?)?;
         out.push(table_values(&points, setup, table, &criterion, &table_prefix(index, tables.len())));
     }
     Ok((out, transients))
@@ -505,7 +604,7 @@ fn table_values(points: &BTreeMap<String, Vec<&Record>>, setup: &Setup, table: &
                     bisect::warm(bisect::predict(&table.data_slews, &before, column)?)?
                 };
                 let (value, row_relaxed) = point(records, bracket, &timing, criterion, relaxed)?;
-                relaxed = Some(row_relaxed);
+                relaxed = (!criterion.relaxed_each_point()).then_some(row_relaxed);
                 Ok(value)
             })()
             .with_context(|| format!("point {id}"));
@@ -518,7 +617,7 @@ fn table_values(points: &BTreeMap<String, Vec<&Record>>, setup: &Setup, table: &
 
 // One point's records: its relaxed run when it opens a row, its trials and
 // its result. Returns the value and the relaxed clock-to-output of the row.
-fn point(records: &[&Record], bracket: Bracket, timing: &Timing, criterion: &Criterion, row_relaxed: Option<f64>) -> Result<(f64, f64)> {
+fn point(records: &[&Record], bracket: Bracket, timing: &Timing, criterion: &Criterion, row_relaxed: Option<Relaxed>) -> Result<(f64, Relaxed)> {
     if records.first().map(|record| record.kind.as_str()) != Some("point") {
         bail!("not printed");
     }
@@ -533,16 +632,12 @@ fn point(records: &[&Record], bracket: Bracket, timing: &Timing, criterion: &Cri
                 if row_relaxed.is_some() || relaxed.is_some() {
                     bail!("a relaxed run where the row has one already");
                 }
-                let window = timing.relaxed();
+                let window = criterion.relaxed_window(timing);
                 let tlast = record.figure("tlast")?;
                 if tlast < window.tstop * (1.0 - 1e-9) {
                     bail!("relaxed run ended at {tlast:e} before {:e}", window.tstop);
                 }
-                let value = record.figure("relaxed")?;
-                if !(value > 0.0) {
-                    bail!("relaxed clock-to-output {value:e} is not positive");
-                }
-                relaxed = Some(value);
+                relaxed = Some(criterion.read_relaxed(record)?);
             }
             "trial" => {
                 let ok = flag(record.figure("ok")?)?;
@@ -571,7 +666,7 @@ fn point(records: &[&Record], bracket: Bracket, timing: &Timing, criterion: &Cri
     let value = bisect::replay_checked(bracket, &trials, |number, search: &Search| {
         if search.starts_bracket() {
             let (pass, fail) = search.ends();
-            window = Some(timing.window(pass, fail, relaxed)?);
+            window = Some(criterion.window(timing, pass, fail, relaxed)?);
         }
         let window = window.ok_or_else(|| anyhow::anyhow!("trial {} before any bracket", number + 1))?;
         let expected = window.tstop;

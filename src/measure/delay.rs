@@ -8,7 +8,7 @@ use anyhow::{Context, Result, bail};
 
 use super::constraint::worst_of_sides;
 use super::{CellDeck, FAST, Setup, level, preset_clock, side_sources};
-use crate::cells::{CellSpec, DelayArc, evaluate};
+use crate::cells::{CellKind, CellSpec, DelayArc, evaluate};
 use crate::deck::{self, Values, pwl};
 use crate::ngspice::{self, Record};
 use crate::results::Counts;
@@ -49,6 +49,9 @@ pub struct Drive {
 // Find the input level that makes the output's first edge a rise, and check
 // that the side state sensitises the arc with the declared sense.
 pub fn drive(cell: &CellSpec, arc: &DelayArc) -> Result<Drive> {
+    if cell.kind == CellKind::Latch {
+        return super::latch::drive(cell, arc);
+    }
     if !arc.sides.is_empty() {
         bail!("{} to {} lists {} side states; a deck measures one variant", arc.related_pin, arc.pin, arc.sides.len());
     }
@@ -67,8 +70,10 @@ pub fn drive(cell: &CellSpec, arc: &DelayArc) -> Result<Drive> {
         "clear" => return clear_drive(cell, arc),
         other => bail!("no delay drive for {other}"),
     };
+    let nodes = cell.latched_nodes(&arc.side)?;
     let value = |input_high: bool| -> Result<bool> {
         let mut values = arc.side.clone();
+        values.extend(nodes.clone());
         values.insert(input.clone(), input_high);
         evaluate(&function, &values)
     };
@@ -210,8 +215,10 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &DelayA
             ]);
             let clock = pwl(&clock)?;
             // data changes well inside the clock's high phase, far from both
-            // measured edges
-            let data_change = first_start + ramp_first + 1.5e-9;
+            // measured edges; an open latch would pass it on, so a latch's
+            // data changes while its enable is low, as long before the
+            // second edge as before the first
+            let data_change = if cell.kind == CellKind::Latch { second_start - 0.2e-9 } else { first_start + ramp_first + 1.5e-9 };
             let data = pwl(&[
                 (0.0, data_low),
                 (first_start - 0.2e-9, data_low),

@@ -6,7 +6,9 @@ pub mod bisect;
 pub mod capacitance;
 pub mod constraint;
 pub mod delay;
+pub mod gate;
 pub mod grid;
+pub mod latch;
 
 use std::path::PathBuf;
 

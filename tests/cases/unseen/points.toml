@@ -186,3 +186,138 @@ timing_type = "hold_rising"
 when = "!D&SCD"
 clock_slew = 1.2985
 input_slew = 1.0982
+
+# sky130_fd_sc_hd__dlxtp_1 GATE to Q
+[[point]]
+cell = "sky130_fd_sc_hd__dlxtp_1"
+pin = "Q"
+related_pin = "GATE"
+timing_type = "rising_edge"
+clock_slew = 0.2356
+load = 0.01100
+
+[[point]]
+cell = "sky130_fd_sc_hd__dlxtp_1"
+pin = "Q"
+related_pin = "GATE"
+timing_type = "rising_edge"
+clock_slew = 0.14563
+load = 0.003696
+
+[[point]]
+cell = "sky130_fd_sc_hd__dlxtp_1"
+pin = "Q"
+related_pin = "GATE"
+timing_type = "rising_edge"
+clock_slew = 1.2470
+load = 0.09982
+
+[[point]]
+cell = "sky130_fd_sc_hd__dlxtp_1"
+pin = "Q"
+related_pin = "GATE"
+timing_type = "rising_edge"
+clock_slew = 0.9862
+load = 0.13036
+
+# sky130_fd_sc_hd__dlxtp_1 D setup, closing GATE edge
+[[point]]
+cell = "sky130_fd_sc_hd__dlxtp_1"
+pin = "D"
+related_pin = "GATE"
+timing_type = "setup_falling"
+clock_slew = 0.1288
+input_slew = 0.2067
+
+[[point]]
+cell = "sky130_fd_sc_hd__dlxtp_1"
+pin = "D"
+related_pin = "GATE"
+timing_type = "setup_falling"
+clock_slew = 1.0982
+input_slew = 1.2985
+
+# sky130_fd_sc_hd__dlxtp_1 D hold, closing GATE edge
+[[point]]
+cell = "sky130_fd_sc_hd__dlxtp_1"
+pin = "D"
+related_pin = "GATE"
+timing_type = "hold_falling"
+clock_slew = 0.2067
+input_slew = 0.1288
+
+[[point]]
+cell = "sky130_fd_sc_hd__dlxtp_1"
+pin = "D"
+related_pin = "GATE"
+timing_type = "hold_falling"
+clock_slew = 1.2985
+input_slew = 1.0982
+
+# sky130_fd_sc_hd__sdlclkp_4 GATE setup
+[[point]]
+cell = "sky130_fd_sc_hd__sdlclkp_4"
+pin = "GATE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+clock_slew = 0.1288
+input_slew = 0.2067
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdlclkp_4"
+pin = "GATE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+clock_slew = 1.0982
+input_slew = 1.2985
+
+# sky130_fd_sc_hd__sdlclkp_4 GATE hold
+[[point]]
+cell = "sky130_fd_sc_hd__sdlclkp_4"
+pin = "GATE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+clock_slew = 0.2067
+input_slew = 0.1288
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdlclkp_4"
+pin = "GATE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+clock_slew = 1.2985
+input_slew = 1.0982
+
+# sky130_fd_sc_hd__sdlclkp_4 SCE setup
+[[point]]
+cell = "sky130_fd_sc_hd__sdlclkp_4"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+clock_slew = 0.1288
+input_slew = 0.2067
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdlclkp_4"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+clock_slew = 1.0982
+input_slew = 1.2985
+
+# sky130_fd_sc_hd__sdlclkp_4 SCE hold
+[[point]]
+cell = "sky130_fd_sc_hd__sdlclkp_4"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+clock_slew = 0.2067
+input_slew = 0.1288
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdlclkp_4"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+clock_slew = 1.2985
+input_slew = 1.0982

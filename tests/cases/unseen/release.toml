@@ -627,3 +627,71 @@ related_pin = "CLK"
 timing_type = "removal_rising"
 clock_slew = 1.2985
 input_slew = 1.0982
+
+# sky130_fd_sc_hdll__sdlclkp_4 GATE setup
+[[point]]
+cell = "sky130_fd_sc_hdll__sdlclkp_4"
+pin = "GATE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+clock_slew = 0.1288
+input_slew = 0.2067
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdlclkp_4"
+pin = "GATE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+clock_slew = 1.0982
+input_slew = 1.2985
+
+# sky130_fd_sc_hdll__sdlclkp_4 GATE hold
+[[point]]
+cell = "sky130_fd_sc_hdll__sdlclkp_4"
+pin = "GATE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+clock_slew = 0.2067
+input_slew = 0.1288
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdlclkp_4"
+pin = "GATE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+clock_slew = 1.2985
+input_slew = 1.0982
+
+# sky130_fd_sc_hdll__sdlclkp_4 SCE setup
+[[point]]
+cell = "sky130_fd_sc_hdll__sdlclkp_4"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+clock_slew = 0.1288
+input_slew = 0.2067
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdlclkp_4"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+clock_slew = 1.0982
+input_slew = 1.2985
+
+# sky130_fd_sc_hdll__sdlclkp_4 SCE hold
+[[point]]
+cell = "sky130_fd_sc_hdll__sdlclkp_4"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+clock_slew = 0.2067
+input_slew = 0.1288
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdlclkp_4"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+clock_slew = 1.2985
+input_slew = 1.0982

@@ -1,0 +1,13 @@
+alter @vclock[pwl] = [ {{clock_pwl}} ]
+alter @vdata[pwl] = [ {{relaxed_pwl}} ]
+tran {{tstep}} {{tstop}}
+let tlast = time[length(time)-1]
+meas tran relaxed_at when v({{output}})={{vmid}} rise=1 td={{clock_start}}
+meas tran relaxed_fall_at when v({{output}})={{vmid}} fall=1 td={{fall_start}}
+let relaxed = relaxed_at - {{clock_50}}
+let relaxed_fall = relaxed_fall_at - {{fall_50}}
+echo "relaxed {{id}}"
+print tlast relaxed relaxed_fall
+let const.relaxed_v = relaxed
+let const.relaxed_fall_v = relaxed_fall
+destroy all

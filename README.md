@@ -10,8 +10,8 @@ program. ngspice, OpenSTA and Yosys run as child processes.
 ## 1. Use
 
 On a fresh machine of this project's kind, one command does all set-up and
-runs the main job on the fixed sample (hd inv_1, nand2_1 and sdfxtp_1 and
-hdll inv_1 and nand2_1, at tt_025C_1v80):
+runs the main job on the fixed sample (hd inv_1, nand2_1, a21oi_1, sdfxtp_1,
+dlxtp_1 and sdlclkp_4 and hdll inv_1, nand2_1 and a21oi_1, at tt_025C_1v80):
 
     make flow
 
@@ -36,8 +36,9 @@ run (hd, then hdll), or over one library's with `--library LIB`:
 | `paceline liberty` | build/results/, header | build/lib/CORNER/paceline_hd__CORNER.lib and paceline_hdll__CORNER.lib |
 | `paceline unseen [--pins P,Q]` | build/lib/, build/results/, tests/cases/unseen/points.toml | build/unseen/LIBRARY/CORNER/report.json: OpenSTA's lookup against a direct ngspice run at every listed point |
 | `paceline gate` | build/results/, signoff/pending | the library, then the unseen-point gate; an arc that misses is left out and must stand on signoff/pending |
-| `paceline flow` | | kit, measure and gate in turn |
-| `paceline --full flow` | as `paceline flow`, with tests/cases/unseen/release.toml | the release run of every cell built so far at tt_025C_1v80 under build/full/, outside CI: hd inv_1, nand2_1, sdfxtp_1 and sdfrtp_2, and hdll inv_1, nand2_1, sdfxtp_1, sdfrtp_2 and a21oi_1 |
+| `paceline flow` | | kit, measure and gate of each sample in turn, then the mapping gate |
+| `paceline map` | build/lib/, tests/cases/mapping/mapping.v | build/mapping/CORNER/: the design mapped by Yosys to the libraries of each corner read together, and its logic module to each library alone, each netlist linked and timed by OpenSTA; fails on an unmapped or unknown cell or any warning |
+| `paceline --full flow` | as `paceline flow`, with tests/cases/unseen/release.toml | the release run of every cell built so far at tt_025C_1v80 under build/full/, outside CI: hd inv_1, nand2_1, a21oi_1, sdfxtp_1, sdfrtp_2, dlxtp_1 and sdlclkp_4, and hdll inv_1, nand2_1, a21oi_1, sdfxtp_1, sdfrtp_2 and sdlclkp_4 |
 | `paceline --library LIB remeasure CELL` | kit, build/results/ | the cell's netlist read again and its delay arcs alone measured again into its stored results; fault F4 builds with it |
 | `paceline bench` | kit, cells/sdfxtp_1.toml | build/bench/: the sdfxtp_1 D setup table and the CLK to Q first pass alone, with transients a point, CPU seconds a point and transients a model load |
 | `paceline compare OLD NEW` | two Liberty files that paceline wrote | the worst difference of each table kind |
@@ -66,7 +67,7 @@ fault F3 (setup and hold of the scan pins exchanged in the writer):
 
 | Path | Holds |
 |---|---|
-| src/ | command line, kit, decks, ngspice sessions, measurements, Liberty writer, unseen-point gate |
+| src/ | command line, kit, decks, ngspice sessions, measurements, Liberty writer, unseen-point gate, mapping gate |
 | sta/ | OpenSTA Tcl of the table lookups |
 | templates/ | SPICE deck templates |
 | cells/ | cell descriptions: pins, functions, arcs and side states |

@@ -7,8 +7,9 @@ raised the CPU time of the CI flow from 8.6 to 56.3 minutes, and every
 constraint table of sdfxtp_1 still misses 5 % or 2 ps between points after the
 two rounds that the cap allows, so the CI library carries no setup or hold.
 Sections 1 to 3 give the figures of that change, sections 4 to 8 keep
-those of the constraint economy change before it, and section 9 gives the
-cost of the hdll twins.
+those of the constraint economy change before it, section 9 gives the cost
+of the hdll twins and section 10 that of the latch, the clock gate and the
+mapping gate.
 
 | Run | What | Where |
 |---|---|---|
@@ -288,4 +289,27 @@ sdfrtp_2 in 175 decks: 45,897 transients and 204.2 CPU minutes of ngspice,
 55 min 49 s of wall time, and 4.9 CPU minutes more for its unseen points.
 The first hdll release run, of 319e0ba, lost sdfxtp_1, sdfrtp_2 and a21oi_1
 (design review D24) after 44,199 transients and 195.7 CPU minutes.
+
+## 10. Latch, clock gate and mapping gate
+
+The CI sample gained hd a21oi_1, dlxtp_1 and sdlclkp_4 and hdll a21oi_1, and
+the flow gained the mapping gate. `paceline flow` of the tree that became the
+commit of this section, on 8 workers with the machine to itself, measured as
+below.
+
+| Step | Decks | Transients | CPU minutes | Wall |
+|---|---|---|---|---|
+| hd: inv_1, nand2_1, a21oi_1, sdfxtp_1, dlxtp_1, sdlclkp_4 | 124 | 19,259 | 77.3 | 13 min 30 s |
+| hdll: inv_1, nand2_1, a21oi_1 | 37 | 2,181 | 2.5 | under 1 min |
+| unseen points, hd (8 points) | | 8 | 0.2 | |
+| mapping gate (three Yosys and OpenSTA runs) | | | | 0.3 s |
+
+The hd figure was 51.4 CPU minutes for three cells in the CI run of
+4c4892f, so the latch and the clock gate with their constraint searches
+added about 26 CPU minutes. Under the CI cap every constraint arc of dlxtp_1
+(2.39 to 5.75 times the bound between points) and of sdlclkp_4 (1.08 to
+2.97 times) is left out and listed on signoff/pending, as are those of
+sdfxtp_1. signoff ended in SIGNOFF PASS on this output: logic 9 of 9 (dlxtp_1
+18 steps, sdlclkp_4 55 steps), arcs 149 of 149, kit median 9.79 % on plain
+netlists, and F4 caught.
 
