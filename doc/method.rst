@@ -368,13 +368,16 @@ deck for clock-to-output, and a constraint search from the 2 ns first bracket
 for each data edge and side state, the larger written.
 
 The bound is 5 % or 2 ps, whichever is larger, and the worst error is taken
-for each class (clock-to-output delay, clock-to-output slew, setup, hold,
-recovery, removal). An arc that misses is left out of the written library and
+for each class (clock-to-output delay, clock-to-output slew, through delay,
+through slew, setup, hold, recovery, removal). An arc that misses is left out of the written library and
 must stand on signoff/pending, and a point on an arc already left out is
 skipped and named in the report (build/unseen/LIBRARY/CORNER/report.json).
 The latch's GATE to Q and its D setup_falling and hold_falling are gated
-like a flip-flop's arcs. CLK to GCLK of the clock gate and D to Q of the
-latch are combinational and have no unseen class.
+like a flip-flop's arcs. D to Q of the latch while transparent and CLK to
+GCLK of the clock gate are combinational arcs that the pipelines time as
+they do a clock-to-output arc, so the gate covers them too, in the classes
+through delay and through slew. A combinational arc of a logic cell is not
+gated.
 
 4.3 Latches
 -----------

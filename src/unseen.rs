@@ -9,6 +9,7 @@ use anyhow::{Context, Result, bail, ensure};
 use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
 
+use crate::cells::CellKind;
 use crate::flow::{self, Paths, Sample};
 use crate::kit::Kit;
 use crate::measure::constraint::{self, Check, ConstraintTable};
@@ -78,8 +79,8 @@ impl Point {
     }
 
     fn check(&self) -> Result<()> {
-        if !self.is_check() && self.timing_type != "rising_edge" {
-            bail!("{}: the gate covers clock-to-output and constraint arcs, not {}", self.key(), self.timing_type);
+        if !self.is_check() && !["rising_edge", "combinational"].contains(&self.timing_type.as_str()) {
+            bail!("{}: the gate covers clock-to-output, through and constraint arcs, not {}", self.key(), self.timing_type);
         }
         let second = self.second()?;
         for value in [self.first(), second] {
@@ -144,8 +145,13 @@ pub fn placement(table: &Table, first: f64, second: f64) -> Result<Place> {
 }
 
 // Tables of the gate's arcs: clock-to-output and constraints.
-pub fn gated(arc: &ArcResult) -> bool {
-    arc.timing_type == "rising_edge" || Check::parse(&arc.timing_type).is_ok()
+// Clock-to-output and constraint arcs of every cell, and the arcs through a
+// latch (D to Q while transparent) or a clock gate (CLK to GCLK), which the
+// pipelines time as they do a clock-to-output arc.
+pub fn gated(arc: &ArcResult, kind: CellKind) -> bool {
+    arc.timing_type == "rising_edge"
+        || Check::parse(&arc.timing_type).is_ok()
+        || (arc.timing_type == "combinational" && matches!(kind, CellKind::Latch | CellKind::ClockGate))
 }
 
 // Points on arcs that were measured and left out, which the gate skips.
@@ -158,13 +164,13 @@ pub fn skipped(points: &[Point], results: &[CellResult]) -> Vec<usize> {
         .collect()
 }
 
-// Every table of every gated arc needs an interior point and a point in the
-// last interval, and every point must name an arc that was measured and
-// written.
+// Every table of every arc given, which the caller has narrowed to the
+// gated ones, needs an interior point and a point in the last interval, and
+// every point must name an arc that was measured and written.
 pub fn coverage(points: &[Point], results: &[CellResult]) -> Result<()> {
     let mut arcs: BTreeMap<ArcKey, &ArcResult> = BTreeMap::new();
     for result in results {
-        for arc in result.arcs.iter().filter(|arc| gated(arc)) {
+        for arc in &result.arcs {
             ensure!(arcs.insert(ArcKey::of(&result.cell, arc), arc).is_none(), "{} is measured twice", ArcKey::of(&result.cell, arc));
         }
     }
@@ -214,6 +220,8 @@ pub fn class(timing_type: &str, table: &str) -> Result<&'static str> {
     Ok(match (timing_type, table) {
         ("rising_edge", "cell_rise" | "cell_fall") => "clock-to-output delay",
         ("rising_edge", "rise_transition" | "fall_transition") => "clock-to-output slew",
+        ("combinational", "cell_rise" | "cell_fall") => "through delay",
+        ("combinational", "rise_transition" | "fall_transition") => "through slew",
         (kind, "rise_constraint" | "fall_constraint") if kind.starts_with("setup") => "setup",
         (kind, "rise_constraint" | "fall_constraint") if kind.starts_with("hold") => "hold",
         (kind, "rise_constraint" | "fall_constraint") if kind.starts_with("recovery") => "recovery",
@@ -326,7 +334,8 @@ pub fn gate(paths: &Paths, kit: &Kit, sample: &Sample, lists: &[std::path::PathB
                 result.left_out.push(crate::results::LeftOut { arc: ArcKey::of(&result.cell, &arc), reason: reason.clone() });
             }
         }
-        result.arcs.retain(|arc| gated(arc) && chosen(&arc.pin));
+        let (spec, _) = flow::load_cell(paths, sample.library, short)?;
+        result.arcs.retain(|arc| gated(arc, spec.kind) && chosen(&arc.pin));
         results.push(result);
     }
     // points of this sample's library

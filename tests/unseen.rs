@@ -5,6 +5,7 @@
 use std::collections::BTreeMap;
 use std::path::Path;
 
+use paceline::cells::CellKind;
 use paceline::results::{ArcResult, CellResult, Counts, Table};
 use paceline::unseen::{self, Comparison, Place, Point};
 
@@ -175,7 +176,26 @@ fn classes_follow_the_timing_type() {
     assert_eq!(unseen::class("rising_edge", "fall_transition").unwrap(), "clock-to-output slew");
     assert_eq!(unseen::class("setup_rising", "fall_constraint").unwrap(), "setup");
     assert_eq!(unseen::class("hold_rising", "rise_constraint").unwrap(), "hold");
-    assert!(unseen::class("combinational", "cell_rise").is_err());
+    assert_eq!(unseen::class("combinational", "cell_rise").unwrap(), "through delay");
+    assert_eq!(unseen::class("combinational", "rise_transition").unwrap(), "through slew");
+    assert!(unseen::class("clear", "cell_fall").is_err());
+    assert!(unseen::class("combinational", "rise_constraint").is_err());
+}
+
+// a combinational arc is gated through a latch or a clock gate only
+#[test]
+fn gated_arcs_by_cell_kind() {
+    let mut arc = setup_arc("!SCE");
+    assert!(unseen::gated(&arc, CellKind::FlipFlop));
+    arc.timing_type = "combinational".to_string();
+    assert!(!unseen::gated(&arc, CellKind::Combinational));
+    assert!(!unseen::gated(&arc, CellKind::FlipFlop));
+    assert!(unseen::gated(&arc, CellKind::Latch));
+    assert!(unseen::gated(&arc, CellKind::ClockGate));
+    arc.timing_type = "clear".to_string();
+    assert!(!unseen::gated(&arc, CellKind::FlipFlop));
+    arc.timing_type = "rising_edge".to_string();
+    assert!(unseen::gated(&arc, CellKind::Latch));
 }
 
 // ---------------------------------------------------------------------------
@@ -207,7 +227,9 @@ fn garbled_lists_fail() {
     let negative = format!("{head}timing_type = \"setup_rising\"\nclock_slew = -0.1\ninput_slew = 0.2\n");
     assert!(unseen::load_points(&case("negative", &negative)).is_err());
     let combinational = format!("{head}timing_type = \"combinational\"\nclock_slew = 0.1\nload = 0.01\n");
-    assert!(unseen::load_points(&case("combinational", &combinational)).is_err());
+    assert!(unseen::load_points(&case("combinational", &combinational)).is_ok());
+    let clear = format!("{head}timing_type = \"clear\"\nclock_slew = 0.1\nload = 0.01\n");
+    assert!(unseen::load_points(&case("clear", &clear)).is_err());
     let unknown = format!("{good}colour = \"red\"\n");
     assert!(unseen::load_points(&case("unknown", &unknown)).is_err());
     assert!(unseen::load_points(&case("empty", "")).is_err());

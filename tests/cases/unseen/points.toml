@@ -321,3 +321,69 @@ related_pin = "CLK"
 timing_type = "hold_rising"
 clock_slew = 1.2985
 input_slew = 1.0982
+
+# sky130_fd_sc_hd__dlxtp_1 D to Q while transparent
+[[point]]
+cell = "sky130_fd_sc_hd__dlxtp_1"
+pin = "Q"
+related_pin = "D"
+timing_type = "combinational"
+clock_slew = 0.2356
+load = 0.01100
+
+[[point]]
+cell = "sky130_fd_sc_hd__dlxtp_1"
+pin = "Q"
+related_pin = "D"
+timing_type = "combinational"
+clock_slew = 0.14563
+load = 0.003696
+
+[[point]]
+cell = "sky130_fd_sc_hd__dlxtp_1"
+pin = "Q"
+related_pin = "D"
+timing_type = "combinational"
+clock_slew = 1.2470
+load = 0.09982
+
+[[point]]
+cell = "sky130_fd_sc_hd__dlxtp_1"
+pin = "Q"
+related_pin = "D"
+timing_type = "combinational"
+clock_slew = 0.9862
+load = 0.13036
+
+# sky130_fd_sc_hd__sdlclkp_4 CLK to GCLK, enabled
+[[point]]
+cell = "sky130_fd_sc_hd__sdlclkp_4"
+pin = "GCLK"
+related_pin = "CLK"
+timing_type = "combinational"
+clock_slew = 0.11518
+load = 0.017126
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdlclkp_4"
+pin = "GCLK"
+related_pin = "CLK"
+timing_type = "combinational"
+clock_slew = 0.60951
+load = 0.047328
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdlclkp_4"
+pin = "GCLK"
+related_pin = "CLK"
+timing_type = "combinational"
+clock_slew = 1.24312
+load = 0.504799
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdlclkp_4"
+pin = "GCLK"
+related_pin = "CLK"
+timing_type = "combinational"
+clock_slew = 1.37348
+load = 0.3655

@@ -301,7 +301,7 @@ below.
 |---|---|---|---|---|
 | hd: inv_1, nand2_1, a21oi_1, sdfxtp_1, dlxtp_1, sdlclkp_4 | 124 | 19,259 | 77.3 | 13 min 30 s |
 | hdll: inv_1, nand2_1, a21oi_1 | 37 | 2,181 | 2.5 | under 1 min |
-| unseen points, hd (8 points) | | 8 | 0.2 | |
+| unseen points, hd (16 points, with D to Q and CLK to GCLK) | | 16 | 0.3 | 6 s |
 | mapping gate (three Yosys and OpenSTA runs) | | | | 0.3 s |
 
 The hd figure was 51.4 CPU minutes for three cells in the CI run of
