@@ -322,7 +322,9 @@ fn map(
     // yosys
     let log_path = folder.join(YOSYS_LOG);
     let status = logged(
-        Command::new("yosys").args(["-s", SCRIPT]).env("TMPDIR", &temporary),
+        // With TERM unset or dumb, as under CI's bare environment, this Yosys
+        // waits forever in its ABC pass; with TERM=xterm it runs through.
+        Command::new("yosys").args(["-s", SCRIPT]).env("TMPDIR", &temporary).env("TERM", "xterm"),
         folder,
         &log_path,
     )

@@ -3,6 +3,8 @@
 // ---------------------------------------------------------------------------
 
 mod common;
+#[path = "common/hand_deck.rs"]
+mod hand_deck;
 #[path = "common/kit_bench.rs"]
 mod kit_bench;
 
@@ -10,19 +12,19 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use anyhow::{Context, Result, bail, ensure};
+use anyhow::{Context, Result, ensure};
 
 use paceline::cells::{CellKind, CellSpec, ConstraintArc};
-use paceline::deck::{Values, pwl, render};
-use paceline::kit::Header;
+use paceline::deck::{pwl, render};
 use paceline::liberty::write_library;
 use paceline::measure::bisect::{Bracket, Search};
 use paceline::measure::constraint::{self, Check, ConstraintTable, Criterion, FIRST_HOLD, FIRST_SETUP, Levels, Relaxed, Window, levels};
 use paceline::measure::delay::{drive, table_names};
-use paceline::measure::{CellDeck, Setup, TSTEP, gate};
+use paceline::measure::{CellDeck, Setup, gate};
 use paceline::ngspice::{self, Record};
 use paceline::results::{ArcResult, CellResult, PinResult, Table};
 
+use hand_deck::{AGREEMENT, STEP_SIZE, SWEEP_TSTEP, Section, boundary, deck_values, figure, full_ramp, sections, step_list, steps};
 use kit_bench::{Bench, run_deck};
 
 const CELL: &str    = "sky130_fd_sc_hd__sdlclkp_4";
@@ -798,12 +800,6 @@ const LOAD: f64       = 5e-15;
 const CLOCK_50: f64    = 5e-9;
 const CLOCK_HIGH: f64  = 2e-9;
 const TAIL: f64        = 2e-9;
-const STEP_SIZE: f64   = 1e-12;
-const HALF_STEPS: i32  = 12;
-const SWEEP_TSTEP: f64 = 0.5 * TSTEP;
-
-// sweep step plus the bisection's resolution
-const AGREEMENT: f64 = 1.5e-12;
 
 const SWEEP_TEMPLATE: &str = include_str!("cases/clock_gate/gate_setup_sweep.sp");
 
@@ -825,16 +821,6 @@ fn product(bench: &Bench, rising: bool) -> Result<(f64, f64, f64)> {
     Ok((value, relaxed.figure("relaxed")?, relaxed.figure("relaxed_fall")?))
 }
 
-// Full ramp of a slew index, worked out from the header's own numbers.
-fn full_ramp(header: &Header, slew: f64, rising: bool) -> f64 {
-    let share = if rising {
-        header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise
-    } else {
-        header.slew_upper_threshold_pct_fall - header.slew_lower_threshold_pct_fall
-    };
-    slew * header.slew_derate_from_library / (share / 100.0)
-}
-
 // GCLK in one run of the sweep
 struct Run {
     tlast: f64,
@@ -843,15 +829,6 @@ struct Run {
     rise: f64,
     fall: f64,
     end: f64,
-}
-
-type Section = (String, Vec<(String, f64)>);
-
-fn figure(block: &Section, name: &str) -> Result<f64> {
-    let found: Vec<f64> = block.1.iter().filter(|(key, _)| key == name).map(|(_, value)| *value).collect();
-    ensure!(found.len() == 1, "{} printed {} {} figures", block.0, found.len(), name);
-    ensure!(found[0].is_finite(), "{} printed a non-finite {}", block.0, name);
-    Ok(found[0])
 }
 
 fn run_figures(block: &Section) -> Result<Run> {
@@ -863,34 +840,6 @@ fn run_figures(block: &Section) -> Result<Run> {
         fall: figure(block, "fall")?,
         end: figure(block, "gend")?,
     })
-}
-
-fn sections(log: &str) -> Result<Vec<Section>> {
-    let names = ["tlast", "offset", "applied", "gbefore", "peak", "rise", "fall", "gend"];
-    let mut found: Vec<Section> = Vec::new();
-    let mut ended = false;
-    for line in log.lines() {
-        let text = line.trim();
-        if text == "relaxed" || (text.starts_with("offset ") && !text.contains('=')) {
-            ensure!(!ended, "output after the sweep's end: {text}");
-            found.push((text.to_string(), Vec::new()));
-            continue;
-        }
-        if text == "sweep end" {
-            ended = true;
-            continue;
-        }
-        let Some((name, value)) = text.split_once('=') else { continue };
-        let name = name.trim();
-        if !names.contains(&name) {
-            continue;
-        }
-        let value: f64 = value.trim().parse().with_context(|| format!("garbled figure: {text}"))?;
-        let Some((_, figures)) = found.last_mut() else { bail!("figure before any marker: {text}") };
-        figures.push((name.to_string(), value));
-    }
-    ensure!(ended, "the sweep deck did not reach its end");
-    Ok(found)
 }
 
 // Sweep GATE's edge in 1 ps steps about `centre` before one clock pulse
@@ -910,19 +859,10 @@ fn sweep(bench: &Bench, rising: bool, centre: f64) -> Result<(f64, f64, f64)> {
     let gate_share = gate_ramp * if rising { header.input_threshold_pct_rise / 100.0 } else { 1.0 - header.input_threshold_pct_fall / 100.0 };
     let relaxed_end = CLOCK_50 - RELAXED_LEAD;
     let (before, after) = if rising { (0.0, vdd) } else { (vdd, 0.0) };
-    let steps: Vec<String> = (-HALF_STEPS..=HALF_STEPS).map(|step| step.to_string()).collect();
     let clock = pwl(&[(0.0, 0.0), (clock_start, 0.0), (clock_start + clock_ramp, vdd), (fall_start, vdd), (fall_start + full_ramp(header, CLOCK_SLEW, false), 0.0)])?;
 
-    let mut values = Values::new();
+    let mut values = deck_values(bench);
     values
-        .set("cell", bench.cell_deck.name.clone())
-        .set("corner", setup.corner.name.clone())
-        .set("models", setup.models.display().to_string())
-        .set("process", setup.corner.process.clone())
-        .set("netlist", bench.cell_deck.netlist_path.display().to_string())
-        .num("temp", setup.corner.temp)
-        .set("options", setup.options.clone())
-        .num("vdd", vdd)
         .set("clock_pwl", clock)
         .num("gate_before", before)
         .num("gate_after", after)
@@ -934,7 +874,7 @@ fn sweep(bench: &Bench, rising: bool, centre: f64) -> Result<(f64, f64, f64)> {
         .num("fall_start", fall_start)
         .num("relaxed_start", relaxed_end - full_ramp(header, GATE_SLEW, true))
         .num("relaxed_end", relaxed_end)
-        .set("steps", steps.join(" "))
+        .set("steps", step_list())
         .num("clock_50", CLOCK_50)
         .num("centre", centre)
         .num("step_size", STEP_SIZE)
@@ -943,7 +883,8 @@ fn sweep(bench: &Bench, rising: bool, centre: f64) -> Result<(f64, f64, f64)> {
         .num("vin", vdd * header.input_threshold_pct_rise / 100.0)
         .num("vout", vdd * header.output_threshold_pct_rise / 100.0);
     let log = run_deck(&bench.folder, &format!("sweep_{}", if rising { "rise" } else { "fall" }), &render(SWEEP_TEMPLATE, &values)?)?;
-    let sections = sections(&log)?;
+    let names = ["tlast", "offset", "applied", "gbefore", "peak", "rise", "fall", "gend"];
+    let sections = sections(&log, &["relaxed", "offset"], &names, "sweep end")?;
     ensure!(sections.first().is_some_and(|block| block.0 == "relaxed"), "the relaxed run printed nothing");
 
     // the relaxed run gives a full pulse
@@ -954,17 +895,9 @@ fn sweep(bench: &Bench, rising: bool, centre: f64) -> Result<(f64, f64, f64)> {
     ensure!(relaxed.rise > 0.0 && relaxed.fall > 0.0, "relaxed delays {:e} and {:e}", relaxed.rise, relaxed.fall);
 
     let mut passes = Vec::new();
-    ensure!(sections.len() == 1 + steps.len(), "sweep printed {} steps", sections.len() - 1);
-    for (step, block) in (-HALF_STEPS..=HALF_STEPS).zip(&sections[1..]) {
-        ensure!(block.0 == format!("offset {step}"), "step {step} printed as {}", block.0);
-        let nominal = centre + step as f64 * STEP_SIZE;
-        ensure!((figure(block, "offset")? - nominal).abs() < 1e-15, "step {step}: deck offset differs from {nominal:e}");
-        // alter reads $& values to six digits, a few fs at these times
-        let applied = figure(block, "applied")?;
-        ensure!((applied - nominal).abs() < 0.05e-12, "step {step}: GATE measured {applied:e} before the clock, not {nominal:e}");
+    for (offset, block) in steps(&sections[1..], centre, tstop, "GATE before the clock")? {
         let run = run_figures(block)?;
-        ensure!(run.tlast >= tstop * (1.0 - 1e-9), "step {step}: transient stopped early");
-        ensure!(run.before < SETTLED * vdd, "step {step}: GCLK was {:.3} V before the clock", run.before);
+        ensure!(run.before < SETTLED * vdd, "offset {offset:e}: GCLK was {:.3} V before the clock", run.before);
         let pass = if rising {
             run.rise > 0.0 && run.rise <= PUSH_OUT * relaxed.rise && run.fall > 0.0 && run.fall <= PUSH_OUT * relaxed.fall && run.peak >= (1.0 - SETTLED) * vdd && run.end < SETTLED * vdd
         } else {
@@ -973,18 +906,15 @@ fn sweep(bench: &Bench, rising: bool, centre: f64) -> Result<(f64, f64, f64)> {
         let delay = |value: f64| if value > 0.0 { format!("{:8.3} ps", value * 1e12) } else { "    none   ".to_string() };
         eprintln!(
             "  offset {:8.3} ps  rise {}  fall {}  peak {:.3} V  {}",
-            nominal * 1e12,
+            offset * 1e12,
             delay(run.rise),
             delay(run.fall),
             run.peak,
             if pass { "pass" } else { "fail" }
         );
-        passes.push((nominal, pass));
+        passes.push((offset, pass));
     }
-    ensure!(!passes[0].1, "the sweep's smallest offset passes, so the boundary lies below it");
-    ensure!(passes[passes.len() - 1].1, "the sweep's largest offset fails, so the boundary lies above it");
-    let first_of_run = passes.iter().rposition(|(_, pass)| !pass).unwrap() + 1;
-    Ok((passes[first_of_run].0, relaxed.rise, relaxed.fall))
+    Ok((boundary(&passes)?, relaxed.rise, relaxed.fall))
 }
 
 // Both GATE setup values against their own sweeps. The two edges lie far

@@ -2,13 +2,17 @@
 // clock_to_q.rs  product clock-to-output against a one-edge deck
 // ---------------------------------------------------------------------------
 
+#[path = "common/hand_deck.rs"]
+mod hand_deck;
 #[path = "common/kit_bench.rs"]
 mod kit_bench;
 
 use anyhow::{Context, Result, ensure};
 
-use paceline::deck::{Values, pwl, render};
+use paceline::deck::{pwl, render};
 use paceline::measure::delay::{self, DelayPoint};
+
+use hand_deck::{deck_values, full_ramp, log_figure};
 
 // the largest load of the grid with the fastest clock, where Q takes longest
 // to settle after the preset
@@ -31,19 +35,6 @@ const AGREEMENT: f64    = 1e-12;
 
 const TEMPLATE: &str = include_str!("cases/clock_to_q/clock_to_q.sp");
 
-fn figure(log: &str, name: &str) -> Result<f64> {
-    let found: Vec<f64> = log
-        .lines()
-        .filter_map(|line| line.split_once('='))
-        .filter(|(key, _)| key.trim() == name)
-        .map(|(_, value)| value.trim().parse::<f64>())
-        .collect::<Result<_, _>>()
-        .with_context(|| format!("garbled {name}"))?;
-    ensure!(found.len() == 1, "{name} printed {} times", found.len());
-    ensure!(found[0].is_finite(), "{name} is not finite");
-    Ok(found[0])
-}
-
 #[test]
 fn clock_to_q_at_the_largest_load_matches_a_settled_deck() -> Result<()> {
     let bench = kit_bench::bench("sdfxtp_1", CORNER, "clock-to-q")?;
@@ -58,21 +49,13 @@ fn clock_to_q_at_the_largest_load_matches_a_settled_deck() -> Result<()> {
     // hand deck, thresholds from the header
     let header = &setup.header;
     let vdd = setup.vdd();
-    let ramp = CLOCK_SLEW * header.slew_derate_from_library / ((header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0);
+    let ramp = full_ramp(header, CLOCK_SLEW, true);
     let edge_50 = EDGE_START + ramp * header.input_threshold_pct_rise / 100.0;
     let tstop = EDGE_START + TAIL;
     let clock = pwl(&[(0.0, 0.0), (PRESET_START, 0.0), (PRESET_START + FAST, vdd), (PRESET_END, vdd), (PRESET_END + FAST, 0.0), (EDGE_START, 0.0), (EDGE_START + ramp, vdd)])?;
     let data = pwl(&[(0.0, 0.0), (DATA_RISE, 0.0), (DATA_RISE + FAST, vdd)])?;
-    let mut values = Values::new();
+    let mut values = deck_values(&bench);
     values
-        .set("cell", CELL)
-        .set("corner", CORNER)
-        .set("models", setup.models.display().to_string())
-        .set("process", setup.corner.process.clone())
-        .set("netlist", cell_deck.netlist_path.display().to_string())
-        .num("temp", setup.corner.temp)
-        .set("options", setup.options.clone())
-        .num("vdd", vdd)
         .set("clock_pwl", clock)
         .set("data_pwl", data)
         .num("load", LOAD)
@@ -86,11 +69,11 @@ fn clock_to_q_at_the_largest_load_matches_a_settled_deck() -> Result<()> {
         .num("vhigh", vdd * header.slew_upper_threshold_pct_rise / 100.0);
     let log = kit_bench::run_deck(folder, "hand", &render(TEMPLATE, &values)?)?;
     ensure!(log.contains("deck end"), "the hand deck did not reach its end");
-    ensure!(figure(&log, "tlast")? >= tstop * (1.0 - 1e-9), "the hand deck stopped early");
-    ensure!(figure(&log, "qbefore")? < 0.01 * vdd, "Q was not low before the edge");
-    ensure!(figure(&log, "qend")? > 0.99 * vdd, "Q did not settle high");
-    let delay = figure(&log, "delay")?;
-    let slew = figure(&log, "slew")? / header.slew_derate_from_library;
+    ensure!(log_figure(&log, "tlast")? >= tstop * (1.0 - 1e-9), "the hand deck stopped early");
+    ensure!(log_figure(&log, "qbefore")? < 0.01 * vdd, "Q was not low before the edge");
+    ensure!(log_figure(&log, "qend")? > 0.99 * vdd, "Q did not settle high");
+    let delay = log_figure(&log, "delay")?;
+    let slew = log_figure(&log, "slew")? / header.slew_derate_from_library;
 
     eprintln!("{CELL} CLK to Q at clock slew {CLOCK_SLEW:e} s, load {LOAD:e} F");
     eprintln!("  cell_rise        product {:9.3} ps, hand deck {:9.3} ps", cell_rise * 1e12, delay * 1e12);

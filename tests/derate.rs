@@ -2,14 +2,18 @@
 // derate.rs  hdll slew derate against a hand deck
 // ---------------------------------------------------------------------------
 
+#[path = "common/hand_deck.rs"]
+mod hand_deck;
 #[path = "common/kit_bench.rs"]
 mod kit_bench;
 
 use anyhow::{Context, Result, ensure};
 
-use paceline::deck::{Values, pwl, render};
+use paceline::deck::{pwl, render};
 use paceline::kit::{HDLL, Header};
 use paceline::measure::delay::{self, DelayPoint};
+
+use hand_deck::{deck_values, log_figure};
 
 // point under test
 const SHORT: &str      = "inv_1";
@@ -40,19 +44,6 @@ const TEMPLATE: &str = include_str!("cases/derate/inv_edges.sp");
 // ---------------------------------------------------------------------------
 // Helpers
 // ---------------------------------------------------------------------------
-
-fn figure(log: &str, name: &str) -> Result<f64> {
-    let found: Vec<f64> = log
-        .lines()
-        .filter_map(|line| line.split_once('='))
-        .filter(|(key, _)| key.trim() == name)
-        .map(|(_, value)| value.trim().parse::<f64>())
-        .collect::<Result<_, _>>()
-        .with_context(|| format!("garbled {name}"))?;
-    ensure!(found.len() == 1, "{name} printed {} times", found.len());
-    ensure!(found[0].is_finite(), "{name} is not finite");
-    Ok(found[0])
-}
 
 // 20 to 80 % share of a full ramp, from the header's thresholds
 fn slew_share(header: &Header, rising: bool) -> f64 {
@@ -102,16 +93,8 @@ fn hdll_transitions_are_measured_over_the_derate() -> Result<()> {
 
     // hand deck
     let percent = |pct: f64| vdd * pct / 100.0;
-    let mut values = Values::new();
+    let mut values = deck_values(&bench);
     values
-        .set("cell", cell_deck.name.clone())
-        .set("corner", CORNER)
-        .set("models", setup.models.display().to_string())
-        .set("process", setup.corner.process.clone())
-        .set("netlist", cell_deck.netlist_path.display().to_string())
-        .num("temp", setup.corner.temp)
-        .set("options", setup.options.clone())
-        .num("vdd", vdd)
         .set("input_pwl", input)
         .num("load", LOAD)
         .num("tstep", HAND_STEP)
@@ -129,19 +112,19 @@ fn hdll_transitions_are_measured_over_the_derate() -> Result<()> {
         .num("vhigh_fall", percent(header.slew_upper_threshold_pct_fall));
     let log = kit_bench::run_deck(&bench.folder, "hand", &render(TEMPLATE, &values)?)?;
     ensure!(log.contains("deck end"), "the hand deck did not reach its end");
-    ensure!(figure(&log, "tlast")? >= TSTOP * (1.0 - 1e-9), "the hand deck stopped early");
-    ensure!(figure(&log, "ybefore_fall")? > 0.99 * vdd, "Y was not high before A rose");
-    ensure!(figure(&log, "ybefore_rise")? < 0.01 * vdd, "Y was not low before A fell");
-    ensure!(figure(&log, "yend")? > 0.99 * vdd, "Y did not settle high");
+    ensure!(log_figure(&log, "tlast")? >= TSTOP * (1.0 - 1e-9), "the hand deck stopped early");
+    ensure!(log_figure(&log, "ybefore_fall")? > 0.99 * vdd, "Y was not high before A rose");
+    ensure!(log_figure(&log, "ybefore_rise")? < 0.01 * vdd, "Y was not low before A fell");
+    ensure!(log_figure(&log, "yend")? > 0.99 * vdd, "Y did not settle high");
 
     // the ramps as applied
-    let (input_rise, input_fall) = (figure(&log, "input_rise")?, figure(&log, "input_fall")?);
+    let (input_rise, input_fall) = (log_figure(&log, "input_rise")?, log_figure(&log, "input_fall")?);
     ensure!((input_rise - input_time).abs() <= RAMP_READ, "A rose in {input_rise:e} s from 20 to 80 %, not {input_time:e}");
     ensure!((input_fall - input_time).abs() <= RAMP_READ, "A fell in {input_fall:e} s from 80 to 20 %, not {input_time:e}");
 
     // hand figures
-    let (delay_rise, delay_fall) = (figure(&log, "delay_rise")?, figure(&log, "delay_fall")?);
-    let (slew_rise, slew_fall) = (figure(&log, "slew_rise")?, figure(&log, "slew_fall")?);
+    let (delay_rise, delay_fall) = (log_figure(&log, "delay_rise")?, log_figure(&log, "delay_fall")?);
+    let (slew_rise, slew_fall) = (log_figure(&log, "slew_rise")?, log_figure(&log, "slew_fall")?);
     ensure!(delay_rise > 0.0 && delay_fall > 0.0 && slew_rise > 0.0 && slew_fall > 0.0, "hand figures not all positive");
 
     eprintln!("{} A to Y at slew index {:.1} ps, load {:.1} fF, derate {HDLL_DERATE}", cell_deck.name, SLEW * 1e12, LOAD * 1e15);

@@ -3,6 +3,8 @@
 // ---------------------------------------------------------------------------
 
 mod common;
+#[path = "common/hand_deck.rs"]
+mod hand_deck;
 #[path = "common/kit_bench.rs"]
 mod kit_bench;
 
@@ -10,7 +12,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
-use anyhow::{Context, Result, bail, ensure};
+use anyhow::{Context, Result, ensure};
 
 use paceline::cells::{CellKind, CellSpec, ConstraintArc};
 use paceline::deck::{Values, pwl, render};
@@ -20,10 +22,11 @@ use paceline::measure::bisect::{self, Bracket, Search};
 use paceline::measure::constraint::{self, Check, ConstraintTable, Criterion, FIRST_HOLD, FIRST_SETUP, Levels, Relaxed, Timing, Window, data_edges, levels};
 use paceline::measure::delay::{self, DelayPoint, drive, table_names};
 use paceline::measure::latch::{self, after_closing, closing_checks};
-use paceline::measure::{CellDeck, Setup, TSTEP, level};
+use paceline::measure::{CellDeck, Setup, level};
 use paceline::ngspice::{self, Record};
 use paceline::results::CellResult;
 
+use hand_deck::{AGREEMENT, STEP_SIZE, SWEEP_TSTEP, boundary, deck_values, figure, full_ramp, sections, step_list, steps};
 use kit_bench::{Bench, run_deck};
 
 const CELL: &str    = "sky130_fd_sc_hd__dlxtp_1";
@@ -810,12 +813,6 @@ const LOAD: f64      = 5e-15;
 const GATE_50: f64     = 5e-9;
 const QUIET_AT: f64    = 1e-9;
 const TAIL: f64        = 3e-9;
-const STEP_SIZE: f64   = 1e-12;
-const HALF_STEPS: i32  = 12;
-const SWEEP_TSTEP: f64 = 0.5 * TSTEP;
-
-// sweep step plus the bisection's resolution
-const AGREEMENT: f64 = 1.5e-12;
 
 const SETUP_TEMPLATE: &str = include_str!("cases/latch/setup_sweep.sp");
 const HOLD_TEMPLATE: &str  = include_str!("cases/latch/hold_sweep.sp");
@@ -846,15 +843,10 @@ fn product(bench: &Bench, check: Check) -> Result<([f64; 2], [f64; 2])> {
     Ok((values, relaxed))
 }
 
-// Full ramp of a slew index and its share before the input threshold,
-// worked out from the header's own numbers.
+// Full ramp of a slew index and its share before the input threshold.
 fn ramp(header: &Header, slew: f64, rising: bool) -> (f64, f64) {
-    let (lower, upper, threshold) = if rising {
-        (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise, header.input_threshold_pct_rise)
-    } else {
-        (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall, 100.0 - header.input_threshold_pct_fall)
-    };
-    let full = slew * header.slew_derate_from_library / ((upper - lower) / 100.0);
+    let threshold = if rising { header.input_threshold_pct_rise } else { 100.0 - header.input_threshold_pct_fall };
+    let full = full_ramp(header, slew, rising);
     (full, full * threshold / 100.0)
 }
 
@@ -868,18 +860,9 @@ fn sweep_values(bench: &Bench, rising: bool, centre: f64) -> Result<(Values, f64
     let gate_start = GATE_50 - gate_before;
     let tstop = GATE_50 + gate_ramp + TAIL;
     let relaxed_end = GATE_50 - RELAXED_LEAD;
-    let steps: Vec<String> = (-HALF_STEPS..=HALF_STEPS).map(|step| step.to_string()).collect();
     let input_pct = if rising { header.input_threshold_pct_rise } else { header.input_threshold_pct_fall };
-    let mut values = Values::new();
+    let mut values = deck_values(bench);
     values
-        .set("cell", CELL)
-        .set("corner", setup.corner.name.clone())
-        .set("models", setup.models.display().to_string())
-        .set("process", setup.corner.process.clone())
-        .set("netlist", bench.cell_deck.netlist_path.display().to_string())
-        .num("temp", setup.corner.temp)
-        .set("options", setup.options.clone())
-        .num("vdd", vdd)
         .set("gate_pwl", pwl(&[(0.0, vdd), (gate_start, vdd), (gate_start + gate_ramp, 0.0)])?)
         .num("d_old", level(!rising, vdd))
         .num("d_new", level(rising, vdd))
@@ -888,7 +871,7 @@ fn sweep_values(bench: &Bench, rising: bool, centre: f64) -> Result<(Values, f64
         .num("tstop", tstop)
         .num("relaxed_start", relaxed_end - data_ramp)
         .num("relaxed_end", relaxed_end)
-        .set("steps", steps.join(" "))
+        .set("steps", step_list())
         .num("gate_50", GATE_50)
         .num("centre", centre)
         .num("step_size", STEP_SIZE)
@@ -898,69 +881,6 @@ fn sweep_values(bench: &Bench, rising: bool, centre: f64) -> Result<(Values, f64
         .num("vgate", vdd * header.input_threshold_pct_fall / 100.0)
         .set("d_edge", if rising { "rise" } else { "fall" });
     Ok((values, tstop))
-}
-
-// "name = value" figures under each marker line, in order
-type Section = (String, Vec<(String, f64)>);
-
-fn sections(log: &str, markers: &[&str], names: &[&str]) -> Result<Vec<Section>> {
-    let mut found: Vec<Section> = Vec::new();
-    let mut ended = false;
-    for line in log.lines() {
-        let text = line.trim();
-        if !text.contains('=') && markers.iter().any(|marker| text == *marker || text.starts_with(&format!("{marker} "))) {
-            ensure!(!ended, "output after the sweep's end: {text}");
-            found.push((text.to_string(), Vec::new()));
-            continue;
-        }
-        if text == "sweep end" {
-            ended = true;
-            continue;
-        }
-        let Some((name, value)) = text.split_once('=') else { continue };
-        let name = name.trim();
-        if !names.contains(&name) {
-            continue;
-        }
-        let value: f64 = value.trim().parse().with_context(|| format!("garbled figure: {text}"))?;
-        let Some((_, figures)) = found.last_mut() else { bail!("figure before any marker: {text}") };
-        figures.push((name.to_string(), value));
-    }
-    ensure!(ended, "the sweep deck did not reach its end");
-    Ok(found)
-}
-
-fn figure(block: &Section, name: &str) -> Result<f64> {
-    let found: Vec<f64> = block.1.iter().filter(|(key, _)| key == name).map(|(_, value)| *value).collect();
-    ensure!(found.len() == 1, "{} printed {} {} figures", block.0, found.len(), name);
-    ensure!(found[0].is_finite(), "{} printed a non-finite {}", block.0, name);
-    Ok(found[0])
-}
-
-// Steps of a sweep in order, each with its offset checked against the
-// nominal one and against the edges measured in the waveform.
-fn steps(sections: &[Section], centre: f64, tstop: f64) -> Result<Vec<(f64, &Section)>> {
-    ensure!(sections.len() == (2 * HALF_STEPS + 1) as usize, "sweep printed {} steps", sections.len());
-    let mut out = Vec::new();
-    for (step, block) in (-HALF_STEPS..=HALF_STEPS).zip(sections) {
-        ensure!(block.0 == format!("offset {step}"), "step {step} printed as {}", block.0);
-        let nominal = centre + step as f64 * STEP_SIZE;
-        ensure!((figure(block, "offset")? - nominal).abs() < 1e-15, "step {step}: deck offset differs from {nominal:e}");
-        // alter reads $& values to six digits, a few fs at these times
-        let applied = figure(block, "applied")?;
-        ensure!((applied - nominal).abs() < 0.05e-12, "step {step}: D measured {applied:e} from GATE, not {nominal:e}");
-        ensure!(figure(block, "tlast")? >= tstop * (1.0 - 1e-9), "step {step}: transient stopped early");
-        out.push((nominal, block));
-    }
-    Ok(out)
-}
-
-// Smallest offset that passes, with every larger offset passing too.
-fn boundary(passes: &[(f64, bool)]) -> Result<f64> {
-    ensure!(!passes[0].1, "the sweep's smallest offset passes, so the boundary lies below it");
-    ensure!(passes[passes.len() - 1].1, "the sweep's largest offset fails, so the boundary lies above it");
-    let first_of_run = passes.iter().rposition(|(_, pass)| !pass).unwrap() + 1;
-    Ok(passes[first_of_run].0)
 }
 
 fn near(volts: f64, high: bool, vdd: f64) -> bool {
@@ -983,7 +903,7 @@ fn setup_sweep(bench: &Bench, rising: bool, centre: f64) -> Result<(f64, f64)> {
         .num("quiet_at", QUIET_AT);
     let name = format!("setup_sweep_{}", if rising { "rise" } else { "fall" });
     let log = run_deck(&bench.folder, &name, &render(SETUP_TEMPLATE, &values)?)?;
-    let sections = sections(&log, &["relaxed", "offset"], &["tlast", "offset", "applied", "qbefore", "d_q", "qend"])?;
+    let sections = sections(&log, &["relaxed", "offset"], &["tlast", "offset", "applied", "qbefore", "d_q", "qend"], "sweep end")?;
     ensure!(sections.first().is_some_and(|block| block.0 == "relaxed"), "the relaxed run printed nothing");
 
     let relaxed = &sections[0];
@@ -994,7 +914,7 @@ fn setup_sweep(bench: &Bench, rising: bool, centre: f64) -> Result<(f64, f64)> {
     ensure!(relaxed_d_q > 0.0, "transparent D-to-Q {relaxed_d_q:e}");
 
     let mut passes = Vec::new();
-    for (offset, block) in steps(&sections[1..], centre, tstop)? {
+    for (offset, block) in steps(&sections[1..], centre, tstop, "D from GATE")? {
         ensure!(near(figure(block, "qbefore")?, !rising, vdd), "offset {offset:e}: Q was not at its old rail before D moved");
         let d_q = figure(block, "d_q")?;
         let pass = d_q > 0.0 && d_q <= PUSH_OUT * relaxed_d_q && near(figure(block, "qend")?, rising, vdd);
@@ -1013,7 +933,7 @@ fn hold_sweep(bench: &Bench, rising: bool, centre: f64) -> Result<f64> {
     values.set("extreme", if rising { "vecmax" } else { "vecmin" });
     let name = format!("hold_sweep_{}", if rising { "rise" } else { "fall" });
     let log = run_deck(&bench.folder, &name, &render(HOLD_TEMPLATE, &values)?)?;
-    let sections = sections(&log, &["capture", "offset"], &["tlast", "offset", "applied", "qheld", "qpeak", "qend"])?;
+    let sections = sections(&log, &["capture", "offset"], &["tlast", "offset", "applied", "qheld", "qpeak", "qend"], "sweep end")?;
     ensure!(sections.first().is_some_and(|block| block.0 == "capture"), "the capture run printed nothing");
 
     // D moved long before GATE fell, so Q takes it
@@ -1023,7 +943,7 @@ fn hold_sweep(bench: &Bench, rising: bool, centre: f64) -> Result<f64> {
     ensure!(near(figure(capture, "qend")?, rising, vdd), "the capture run never took the new level");
 
     let mut passes = Vec::new();
-    for (offset, block) in steps(&sections[1..], centre, tstop)? {
+    for (offset, block) in steps(&sections[1..], centre, tstop, "D from GATE")? {
         let held = figure(block, "qheld")?;
         ensure!(near(held, !rising, vdd), "offset {offset:e}: Q did not start at its old rail");
         let peak = figure(block, "qpeak")?;

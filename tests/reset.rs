@@ -3,6 +3,8 @@
 // ---------------------------------------------------------------------------
 
 mod common;
+#[path = "common/hand_deck.rs"]
+mod hand_deck;
 #[path = "common/kit_bench.rs"]
 mod kit_bench;
 
@@ -10,17 +12,17 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use anyhow::{Context, Result, bail, ensure};
+use anyhow::{Context, Result, ensure};
 
 use paceline::cells::{CellSpec, ClockHistory, ConstraintArc, DelayArc};
 use paceline::deck::{Values, pwl, render};
-use paceline::kit::Header;
 use paceline::liberty::write_library;
 use paceline::measure::bisect::{Bracket, HALVINGS_PER_WIDENING, Search, WARM_HALVINGS, warm};
 use paceline::measure::constraint::{self, Check, ConstraintTable, Criterion, FIRST_RECOVERY, FIRST_REMOVAL, Levels, Window, data_edges, levels};
 use paceline::measure::delay::{self, DelayPoint, drive, first_clock, table_names};
-use paceline::measure::{CellDeck, Setup, TSTEP};
+use paceline::measure::{CellDeck, Setup};
 
+use hand_deck::{AGREEMENT, HALF_STEPS, STEP_SIZE, SWEEP_TSTEP, boundary, deck_values, figure, full_ramp, sections, step_list, steps};
 use kit_bench::{Bench, run_deck};
 use paceline::ngspice::{self, Record};
 use paceline::results::{ArcResult, CellResult, PinResult, Table};
@@ -861,12 +863,6 @@ const PRESET_FALL: f64  = 1.5e-9;
 const PRESET_EDGE: f64  = 50e-12;
 const CLOCK_50: f64     = 5e-9;
 const TAIL: f64         = 3e-9;
-const STEP_SIZE: f64    = 1e-12;
-const HALF_STEPS: i32   = 12;
-const SWEEP_TSTEP: f64  = 0.5 * TSTEP;
-
-// sweep step plus the bisection's resolution
-const AGREEMENT: f64    = 1.5e-12;
 
 // clear point: the largest load, where Q settles slowest after the preset;
 // the hand deck takes the sweeps' preset pulse and 1 ps steps
@@ -899,31 +895,6 @@ fn product(bench: &Bench, check: Check, history: ClockHistory) -> Result<(f64, f
     Ok((value, relaxed))
 }
 
-// Full ramp of a slew index, worked out from the header's own numbers.
-fn full_ramp(header: &Header, slew: f64, rising: bool) -> f64 {
-    let share = if rising {
-        header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise
-    } else {
-        header.slew_upper_threshold_pct_fall - header.slew_lower_threshold_pct_fall
-    };
-    slew * header.slew_derate_from_library / (share / 100.0)
-}
-
-fn deck_values(bench: &Bench) -> Values {
-    let setup = &bench.setup;
-    let mut values = Values::new();
-    values
-        .set("cell", CELL)
-        .set("corner", setup.corner.name.clone())
-        .set("models", setup.models.display().to_string())
-        .set("process", setup.corner.process.clone())
-        .set("netlist", bench.cell_deck.netlist_path.display().to_string())
-        .num("temp", setup.corner.temp)
-        .set("options", setup.options.clone())
-        .num("vdd", setup.vdd());
-    values
-}
-
 // Values both sweeps share, and the stop time. The release ramp of each
 // step lies `centre` plus the step away from the clock's threshold. Under
 // ClockHistory::Held the clock has no preset pulse and its measured edge is
@@ -936,7 +907,6 @@ fn sweep_values(bench: &Bench, centre: f64, history: ClockHistory) -> Result<(Va
     let clock_start = CLOCK_50 - clock_ramp * header.input_threshold_pct_rise / 100.0;
     let tstop = CLOCK_50 + centre.abs() + HALF_STEPS as f64 * STEP_SIZE + release_ramp + TAIL;
     let relaxed_end = CLOCK_50 - RELAXED_LEAD;
-    let steps: Vec<String> = (-HALF_STEPS..=HALF_STEPS).map(|step| step.to_string()).collect();
     let mut clock = vec![(0.0, 0.0)];
     if history == ClockHistory::Pulsed {
         clock.extend([(PRESET_RISE, 0.0), (PRESET_RISE + PRESET_EDGE, vdd), (PRESET_FALL, vdd), (PRESET_FALL + PRESET_EDGE, 0.0)]);
@@ -951,7 +921,7 @@ fn sweep_values(bench: &Bench, centre: f64, history: ClockHistory) -> Result<(Va
         .num("tstop", tstop)
         .num("relaxed_start", relaxed_end - release_ramp)
         .num("relaxed_end", relaxed_end)
-        .set("steps", steps.join(" "))
+        .set("steps", step_list())
         .num("clock_50", CLOCK_50)
         .num("centre", centre)
         .num("step_size", STEP_SIZE)
@@ -959,69 +929,6 @@ fn sweep_values(bench: &Bench, centre: f64, history: ClockHistory) -> Result<(Va
         .num("release_ramp", release_ramp)
         .num("vin", vdd * header.input_threshold_pct_rise / 100.0);
     Ok((values, tstop))
-}
-
-// "name = value" figures under each marker line, in order
-type Section = (String, Vec<(String, f64)>);
-
-fn sections(log: &str, markers: &[&str], names: &[&str], end: &str) -> Result<Vec<Section>> {
-    let mut found: Vec<Section> = Vec::new();
-    let mut ended = false;
-    for line in log.lines() {
-        let text = line.trim();
-        if !text.contains('=') && markers.iter().any(|marker| text == *marker || text.starts_with(&format!("{marker} "))) {
-            ensure!(!ended, "output after the deck's end: {text}");
-            found.push((text.to_string(), Vec::new()));
-            continue;
-        }
-        if text == end {
-            ended = true;
-            continue;
-        }
-        let Some((name, value)) = text.split_once('=') else { continue };
-        let name = name.trim();
-        if !names.contains(&name) {
-            continue;
-        }
-        let value: f64 = value.trim().parse().with_context(|| format!("garbled figure: {text}"))?;
-        let Some((_, figures)) = found.last_mut() else { bail!("figure before any marker: {text}") };
-        figures.push((name.to_string(), value));
-    }
-    ensure!(ended, "the deck did not reach its end");
-    Ok(found)
-}
-
-fn figure(block: &Section, name: &str) -> Result<f64> {
-    let found: Vec<f64> = block.1.iter().filter(|(key, _)| key == name).map(|(_, value)| *value).collect();
-    ensure!(found.len() == 1, "{} printed {} {} figures", block.0, found.len(), name);
-    ensure!(found[0].is_finite(), "{} printed a non-finite {}", block.0, name);
-    Ok(found[0])
-}
-
-// Steps of a sweep in order, each with its offset checked against the
-// nominal one and against the edges measured in the waveform.
-fn steps(sections: &[Section], centre: f64, tstop: f64) -> Result<Vec<(f64, &Section)>> {
-    let mut out = Vec::new();
-    for (step, block) in (-HALF_STEPS..=HALF_STEPS).zip(sections) {
-        ensure!(block.0 == format!("offset {step}"), "step {step} printed as {}", block.0);
-        let nominal = centre + step as f64 * STEP_SIZE;
-        ensure!((figure(block, "offset")? - nominal).abs() < 1e-15, "step {step}: deck offset differs from {nominal:e}");
-        // alter reads $& values to six digits, a few fs at these times
-        let applied = figure(block, "applied")?;
-        ensure!((applied - nominal).abs() < 0.05e-12, "step {step}: release measured {applied:e} from the clock, not {nominal:e}");
-        ensure!(figure(block, "tlast")? >= tstop * (1.0 - 1e-9), "step {step}: transient stopped early");
-        out.push((nominal, block));
-    }
-    ensure!(out.len() == sections.len() && out.len() == (2 * HALF_STEPS + 1) as usize, "sweep printed {} steps", sections.len());
-    Ok(out)
-}
-
-// Smallest offset that passes, with every larger offset passing too.
-fn boundary(passes: &[(f64, bool)]) -> Result<f64> {
-    ensure!(!passes[0].1, "the sweep's smallest offset passes, so the boundary lies below it");
-    ensure!(passes[passes.len() - 1].1, "the sweep's largest offset fails, so the boundary lies above it");
-    let first_of_run = passes.iter().rposition(|(_, pass)| !pass).unwrap() + 1;
-    Ok(passes[first_of_run].0)
 }
 
 // Recovery: the release comes `offset` before the clock, and Q must rise
@@ -1045,7 +952,7 @@ fn recovery_sweep(bench: &Bench, centre: f64) -> Result<(f64, f64)> {
     ensure!(relaxed_q > 0.0, "relaxed clock-to-Q {relaxed_q:e}");
 
     let mut passes = Vec::new();
-    for (offset, block) in steps(&sections[1..], centre, tstop)? {
+    for (offset, block) in steps(&sections[1..], centre, tstop, "release from the clock")? {
         ensure!(figure(block, "qbefore")? < SETTLED * vdd, "offset {offset:e}: Q was not low before the clock");
         let clock_q = figure(block, "clock_q")?;
         let pass = clock_q > 0.0 && clock_q <= PUSH_OUT * relaxed_q && figure(block, "qend")? > (1.0 - SETTLED) * vdd;
@@ -1071,7 +978,7 @@ fn removal_sweep(bench: &Bench, centre: f64, history: ClockHistory) -> Result<f6
     ensure!(figure(capture, "qpeak")? > (1.0 - SETTLED) * vdd, "the capture run never took the 1");
 
     let mut passes = Vec::new();
-    for (offset, block) in steps(&sections[1..], centre, tstop)? {
+    for (offset, block) in steps(&sections[1..], centre, tstop, "release from the clock")? {
         ensure!(figure(block, "qstart")? < SETTLED * vdd, "offset {offset:e}: Q did not start low");
         let peak = figure(block, "qpeak")?;
         let pass = peak <= SETTLED * vdd;

@@ -4,17 +4,19 @@
 
 use std::collections::BTreeMap;
 
+#[path = "common/hand_deck.rs"]
+mod hand_deck;
 #[path = "common/kit_bench.rs"]
 mod kit_bench;
 
 use anyhow::{Context, Result, bail, ensure};
 
 use paceline::deck::{Values, pwl, render};
-use paceline::kit::Header;
 use paceline::measure::constraint::{self, Check, ConstraintTable};
-use paceline::measure::{TSTEP, side_sources};
+use paceline::measure::side_sources;
 use paceline::ngspice;
 
+use hand_deck::{AGREEMENT, STEP_SIZE, SWEEP_TSTEP, Section, boundary, deck_values, figure, full_ramp, sections, step_list, steps};
 use kit_bench::{Bench, run_deck};
 
 // point under test, both slews off the CI grid geometric(0.01e-9, 1.5e-9, 4)
@@ -35,15 +37,9 @@ const PRESET_RISE: f64 = 0.5e-9;
 const PRESET_FALL: f64 = 1.5e-9;
 const PRESET_EDGE: f64 = 50e-12;
 const TAIL: f64        = 3e-9;
-const STEP_SIZE: f64   = 1e-12;
-const HALF_STEPS: i32  = 12;
 
-// The sweeps run at half the product's transient step.
-const SWEEP_TSTEP: f64 = 0.5 * TSTEP;
-
-// sweep step plus the bisection's resolution
-const AGREEMENT: f64 = 1.5e-12;
-const EDGE_GAP: f64  = 5e-12;
+// rise and fall values at least this far apart
+const EDGE_GAP: f64    = 5e-12;
 
 const SETUP_TEMPLATE: &str = include_str!("cases/sweep/setup_sweep.sp");
 const HOLD_TEMPLATE: &str  = include_str!("cases/sweep/hold_sweep.sp");
@@ -120,26 +116,10 @@ struct Run {
     end: f64,
 }
 
-struct Step {
-    step: i32,
-    offset: f64,
-    applied: f64,
-    run: Run,
-}
-
+// the relaxed run, and each step's nominal offset with its run
 struct Sweep {
     relaxed: Run,
-    steps: Vec<Step>,
-}
-
-// Full ramp of a slew index, worked out from the header's own numbers.
-fn full_ramp(header: &Header, slew: f64, rising: bool) -> f64 {
-    let share = if rising {
-        header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise
-    } else {
-        header.slew_upper_threshold_pct_fall - header.slew_lower_threshold_pct_fall
-    };
-    slew * header.slew_derate_from_library / (share / 100.0)
+    steps: Vec<(f64, Run)>,
 }
 
 // Values both sweep decks share. The data edge under test rises in both.
@@ -162,26 +142,17 @@ fn sweep_values(bench: &Bench, subject: &Subject, centre: f64) -> Result<(Values
         (clock_start, 0.0),
         (clock_start + clock_ramp, vdd),
     ])?;
-    let steps: Vec<String> = (-HALF_STEPS..=HALF_STEPS).map(|step| step.to_string()).collect();
 
-    let mut values = Values::new();
+    let mut values = deck_values(bench);
     values
-        .set("cell", CELL)
         .set("pin", subject.pin.to_lowercase())
         .set("side_sources", side_sources(&subject.side(), vdd).join("\n"))
-        .set("corner", setup.corner.name.clone())
-        .set("models", setup.models.display().to_string())
-        .set("process", setup.corner.process.clone())
-        .set("netlist", bench.cell_deck.netlist_path.display().to_string())
-        .num("temp", setup.corner.temp)
-        .set("options", setup.options.clone())
-        .num("vdd", vdd)
         .set("clock_pwl", clock)
         .num("load", LOAD)
         .num("tstep", SWEEP_TSTEP)
         .num("tstop", tstop)
         .num("quiet_at", clock_start)
-        .set("steps", steps.join(" "))
+        .set("steps", step_list())
         .num("clock_50", CLOCK_50)
         .num("centre", centre)
         .num("step_size", STEP_SIZE)
@@ -216,16 +187,7 @@ fn render_hold_sweep(bench: &Bench, subject: &Subject, centre: f64) -> Result<(S
     Ok((render(HOLD_TEMPLATE, &values)?, tstop))
 }
 
-type Block = (String, Vec<(String, f64)>);
-
-fn figure(block: &Block, name: &str) -> Result<f64> {
-    let found: Vec<f64> = block.1.iter().filter(|(key, _)| key == name).map(|(_, value)| *value).collect();
-    ensure!(found.len() == 1, "{} printed {} {} figures", block.0, found.len(), name);
-    ensure!(found[0].is_finite(), "{} printed a non-finite {}", block.0, name);
-    Ok(found[0])
-}
-
-fn run_figures(block: &Block) -> Result<Run> {
+fn run_figures(block: &Section) -> Result<Run> {
     Ok(Run {
         tlast: figure(block, "tlast")?,
         before: figure(block, "qbefore")?,
@@ -234,49 +196,21 @@ fn run_figures(block: &Block) -> Result<Run> {
     })
 }
 
-fn read_sweep(log: &str) -> Result<Sweep> {
-    // "name = value" lines under each echoed marker
-    let mut blocks: Vec<Block> = Vec::new();
-    let mut ended = false;
-    for line in log.lines() {
-        let text = line.trim();
-        if text == "relaxed" || (text.starts_with("offset ") && !text.contains('=')) {
-            ensure!(!ended, "output after the sweep's end: {text}");
-            blocks.push((text.to_string(), Vec::new()));
-            continue;
-        }
-        if text == "sweep end" {
-            ended = true;
-            continue;
-        }
-        let Some((name, value)) = text.split_once('=') else { continue };
-        let name = name.trim();
-        if !["tlast", "offset", "applied", "qbefore", "clock_q", "qend"].contains(&name) {
-            continue;
-        }
-        let value: f64 = value.trim().parse().with_context(|| format!("garbled figure: {text}"))?;
-        let Some((_, figures)) = blocks.last_mut() else { bail!("figure before any marker: {text}") };
-        figures.push((name.to_string(), value));
-    }
-    ensure!(ended, "the sweep deck did not reach its end");
-
+fn read_sweep(log: &str, centre: f64, tstop: f64) -> Result<Sweep> {
+    let names = ["tlast", "offset", "applied", "qbefore", "clock_q", "qend"];
+    let blocks = sections(log, &["relaxed", "offset"], &names, "sweep end")?;
     ensure!(blocks.first().is_some_and(|block| block.0 == "relaxed"), "the relaxed run printed nothing");
     let relaxed = run_figures(&blocks[0])?;
-    let mut steps = Vec::new();
-    for block in &blocks[1..] {
-        let step: i32 = block.0["offset ".len()..].trim().parse().with_context(|| format!("marker {}", block.0))?;
-        steps.push(Step { step, offset: figure(block, "offset")?, applied: figure(block, "applied")?, run: run_figures(block)? });
+    let mut runs = Vec::new();
+    for (offset, block) in steps(&blocks[1..], centre, tstop, "data edge from the clock")? {
+        runs.push((offset, run_figures(block)?));
     }
-    let expected: Vec<i32> = (-HALF_STEPS..=HALF_STEPS).collect();
-    let printed: Vec<i32> = steps.iter().map(|step| step.step).collect();
-    ensure!(printed == expected, "sweep printed steps {printed:?}");
-    Ok(Sweep { relaxed, steps })
+    Ok(Sweep { relaxed, steps: runs })
 }
 
-// Smallest offset that passes, with every larger offset passing too. Q
-// starts near one rail and must settle near the other, the high one when
-// `q_rising`.
-fn boundary(sweep: &Sweep, centre: f64, tstop: f64, vdd: f64, q_rising: bool) -> Result<f64> {
+// Boundary of the sweep. Q starts near one rail and must settle near the
+// other, the high one when `q_rising`.
+fn sweep_boundary(sweep: &Sweep, tstop: f64, vdd: f64, q_rising: bool) -> Result<f64> {
     let near = |volts: f64, high: bool| if high { volts > (1.0 - SETTLED) * vdd } else { volts < SETTLED * vdd };
     let started = |volts: f64| near(volts, !q_rising);
     let settled = |volts: f64| near(volts, q_rising);
@@ -289,27 +223,19 @@ fn boundary(sweep: &Sweep, centre: f64, tstop: f64, vdd: f64, q_rising: bool) ->
     ensure!(relaxed.clock_q > 0.0, "relaxed clock-to-output {:e}", relaxed.clock_q);
 
     let mut passes = Vec::new();
-    for Step { step, offset, applied, run } in &sweep.steps {
-        let nominal = centre + *step as f64 * STEP_SIZE;
-        ensure!((offset - nominal).abs() < 1e-15, "step {step}: deck offset {offset:e}, expected {nominal:e}");
-        // alter reads $& values to six digits, a few fs at these times
-        ensure!((applied - nominal).abs() < 0.05e-12, "step {step}: data edge measured {applied:e} from the clock, not {nominal:e}");
-        ensure!(run.tlast >= tstop * (1.0 - 1e-9), "step {step}: transient stopped at {:e}", run.tlast);
-        ensure!(started(run.before), "step {step}: Q was {:.3} V before the clock", run.before);
+    for (offset, run) in &sweep.steps {
+        ensure!(started(run.before), "offset {offset:e}: Q was {:.3} V before the clock", run.before);
         let pass = run.clock_q > 0.0 && run.clock_q <= PUSH_OUT * relaxed.clock_q && settled(run.end);
         let clock_q = if run.clock_q > 0.0 { format!("{:8.3} ps", run.clock_q * 1e12) } else { "    none   ".to_string() };
         eprintln!(
             "  offset {:8.3} ps  clock-to-Q {clock_q}  final Q {:.3} V  {}",
-            nominal * 1e12,
+            offset * 1e12,
             run.end,
             if pass { "pass" } else { "fail" }
         );
-        passes.push((nominal, pass));
+        passes.push((*offset, pass));
     }
-    ensure!(!passes[0].1, "the sweep's smallest offset passes, so the boundary lies below it");
-    ensure!(passes[passes.len() - 1].1, "the sweep's largest offset fails, so the boundary lies above it");
-    let first_of_run = passes.iter().rposition(|(_, pass)| !pass).unwrap() + 1;
-    Ok(passes[first_of_run].0)
+    boundary(&passes)
 }
 
 // ---------------------------------------------------------------------------
@@ -333,8 +259,8 @@ fn compare_with_sweep(subject: &Subject, check: Check) -> Result<()> {
         other => bail!("{other:?} is swept in tests/reset.rs"),
     };
     let log = run_deck(&bench.folder, &format!("{label}_sweep"), &text)?;
-    let sweep = read_sweep(&log)?;
-    let swept = boundary(&sweep, rise, tstop, vdd, check == Check::Setup)?;
+    let sweep = read_sweep(&log, rise, tstop)?;
+    let swept = sweep_boundary(&sweep, tstop, vdd, check == Check::Setup)?;
 
     eprintln!("{timing_type} {} when {} of {CELL} at clock slew {CLOCK_SLEW:e} s, data slew {DATA_SLEW:e} s", subject.pin, subject.when);
     eprintln!("  product rise_constraint  {:8.3} ps", rise * 1e12);
