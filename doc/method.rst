@@ -481,5 +481,7 @@ on a failed link, and on a missing report. ABC's default script crashes on a
 library without a buffer cell, so logic is mapped with amap, and the one
 warning excused is ABC's note that the library has no buffer. ABC refuses a
 library of fewer than three logic cells, which is why hdll a21oi_1 is in the
-CI sample beside inv_1 and nand2_1.
+CI sample beside inv_1 and nand2_1. Under CI's bare environment, with TERM
+unset, this Yosys waited without end in its ABC pass (TERM=dumb did the
+same), so the gate runs Yosys with TERM=xterm.
 
