@@ -313,3 +313,13 @@ sdfxtp_1. signoff ended in SIGNOFF PASS on this output: logic 9 of 9 (dlxtp_1
 18 steps, sdlclkp_4 55 steps), arcs 149 of 149, kit median 9.79 % on plain
 netlists, and F4 caught.
 
+The CI run of bc4cdc2 (a clean clone, an empty HOME, 8 workers, the machine
+to itself) ended in SIGNOFF PASS with 379 tests. Its steps are given below.
+
+| CI step | Wall | CPU minutes | Budget, CPU minutes |
+|---|---|---|---|
+| cargo build --release | 15 s | 1.1 | 3 |
+| cargo test --release (379 tests) | 3 min 9 s | 10.0 | 5 |
+| paceline flow (nine cells, unseen points, mapping gate) | 13 min 23 s | 74.6 (ngspice 72.4 hd, 2.7 hdll) | 45 for the whole CI sample, 10 for the gates |
+| signoff verdict | 68 s | 1.7 | 10 |
+
