@@ -9,7 +9,7 @@ mod hand_deck;
 mod kit_bench;
 
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::process::Command;
 
 use anyhow::{Context, Result, ensure};
@@ -26,6 +26,7 @@ use paceline::results::{ArcResult, CellResult, PinResult, Table};
 
 use hand_deck::{AGREEMENT, STEP_SIZE, SWEEP_TSTEP, Section, boundary, deck_values, figure, full_ramp, sections, step_list, steps};
 use kit_bench::{Bench, run_deck};
+use common::{cell_path, message, printed, record, spec_from};
 
 const CELL: &str    = "sky130_fd_sc_hd__sdlclkp_4";
 const CORNER: &str  = "tt_025C_1v80";
@@ -45,10 +46,6 @@ const RELAXED_FALL: f64 = 0.155e-9;
 // Helpers
 // ---------------------------------------------------------------------------
 
-fn cell_path(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("cells").join(format!("{name}.toml"))
-}
-
 fn cell() -> CellSpec {
     CellSpec::load(&cell_path("sdlclkp_4")).unwrap()
 }
@@ -59,15 +56,7 @@ fn text() -> String {
 
 // description text with one substitution, checked to have taken place
 fn changed(from: &str, to: &str) -> String {
-    let text = text();
-    assert!(text.contains(from), "sdlclkp_4 has no {from:?}");
-    text.replacen(from, to, 1)
-}
-
-fn spec_from(text: &str) -> Result<CellSpec> {
-    let spec: CellSpec = toml::from_str(text)?;
-    spec.check()?;
-    Ok(spec)
+    common::changed("sdlclkp_4", from, to)
 }
 
 fn enable_arc(spec: &CellSpec, pin: &str) -> ConstraintArc {
@@ -80,10 +69,6 @@ fn cell_deck() -> CellDeck {
 
 fn setup() -> Setup {
     common::setup("gate")
-}
-
-fn message<T: std::fmt::Debug>(result: Result<T>) -> String {
-    format!("{:#}", result.unwrap_err())
 }
 
 fn state(pairs: &[(&str, bool)]) -> BTreeMap<String, bool> {
@@ -264,10 +249,6 @@ fn first_window(check: Check, rising: bool) -> Window {
     criterion(check, rising).window(&timing, bracket.pass, bracket.fail, relaxed()).unwrap()
 }
 
-fn record(figures: &[(&str, f64)]) -> Record {
-    Record { kind: "trial".to_string(), id: "0_0".to_string(), figures: figures.iter().map(|(name, value)| (name.to_string(), *value)).collect() }
-}
-
 // GCLK at the rise check, at the fall check, its peak and its end
 #[derive(Clone, Copy)]
 struct Shape {
@@ -422,14 +403,6 @@ fn gate_window_clocks_a_whole_pulse() {
 struct Block {
     kind: &'static str,
     figures: Vec<(&'static str, String)>,
-}
-
-// as ngspice prints a vector (1.008652343750e-10)
-fn printed(value: f64) -> String {
-    let text = format!("{value:.12e}");
-    let (mantissa, exponent) = text.split_once('e').unwrap();
-    let exponent: i32 = exponent.parse().unwrap();
-    format!("{mantissa}e{}{:02}", if exponent < 0 { '-' } else { '+' }, exponent.abs())
 }
 
 impl Block {

@@ -23,11 +23,12 @@ use paceline::measure::constraint::{self, Check, ConstraintTable, Criterion, FIR
 use paceline::measure::delay::{self, DelayPoint, drive, table_names};
 use paceline::measure::latch::{self, after_closing, closing_checks};
 use paceline::measure::{CellDeck, Setup, level};
-use paceline::ngspice::{self, Record};
+use paceline::ngspice;
 use paceline::results::CellResult;
 
 use hand_deck::{AGREEMENT, STEP_SIZE, SWEEP_TSTEP, boundary, deck_values, figure, full_ramp, sections, step_list, steps};
 use kit_bench::{Bench, run_deck};
+use common::{cell_path, changed, message, printed, record, spec_from};
 
 const CELL: &str    = "sky130_fd_sc_hd__dlxtp_1";
 const CORNER: &str  = "tt_025C_1v80";
@@ -47,25 +48,8 @@ const RELAXED: f64 = 0.28e-9;
 // Helpers
 // ---------------------------------------------------------------------------
 
-fn cell_path(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("cells").join(format!("{name}.toml"))
-}
-
 fn cell() -> CellSpec {
     CellSpec::load(&cell_path("dlxtp_1")).unwrap()
-}
-
-// description text with one substitution, checked to have taken place
-fn changed(name: &str, from: &str, to: &str) -> String {
-    let text = std::fs::read_to_string(cell_path(name)).unwrap();
-    assert!(text.contains(from), "{name} has no {from:?}");
-    text.replacen(from, to, 1)
-}
-
-fn spec_from(text: &str) -> Result<CellSpec> {
-    let spec: CellSpec = toml::from_str(text)?;
-    spec.check()?;
-    Ok(spec)
 }
 
 fn data_arc() -> ConstraintArc {
@@ -78,10 +62,6 @@ fn cell_deck() -> CellDeck {
 
 fn setup() -> Setup {
     common::setup("latch")
-}
-
-fn message<T: std::fmt::Debug>(result: Result<T>) -> String {
-    format!("{:#}", result.unwrap_err())
 }
 
 // ---------------------------------------------------------------------------
@@ -280,13 +260,6 @@ struct Block {
     figures: Vec<(&'static str, String)>,
 }
 
-fn printed(value: f64) -> String {
-    let text = format!("{value:.12e}");
-    let (mantissa, exponent) = text.split_once('e').unwrap();
-    let exponent: i32 = exponent.parse().unwrap();
-    format!("{mantissa}e{}{:02}", if exponent < 0 { '-' } else { '+' }, exponent.abs())
-}
-
 impl Block {
     fn new(kind: &'static str, id: &str) -> Block {
         Block { kind, id: id.to_string(), figures: Vec::new() }
@@ -455,10 +428,6 @@ fn every_point_takes_its_own_relaxed_run() {
 fn criterion(check: Check, rising: bool) -> Criterion {
     let spec = cell();
     Criterion::for_cell(&spec, &setup(), check, &levels(&spec, &data_arc(), check, rising).unwrap()).unwrap()
-}
-
-fn record(figures: &[(&str, f64)]) -> Record {
-    Record { kind: "trial".to_string(), id: "0_0".to_string(), figures: figures.iter().map(|(name, value)| (name.to_string(), *value)).collect() }
 }
 
 fn first_window(check: Check) -> Window {

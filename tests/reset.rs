@@ -9,7 +9,7 @@ mod hand_deck;
 mod kit_bench;
 
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::process::Command;
 
 use anyhow::{Context, Result, ensure};
@@ -24,8 +24,9 @@ use paceline::measure::{CellDeck, Setup};
 
 use hand_deck::{AGREEMENT, HALF_STEPS, STEP_SIZE, SWEEP_TSTEP, boundary, deck_values, figure, full_ramp, sections, step_list, steps};
 use kit_bench::{Bench, run_deck};
-use paceline::ngspice::{self, Record};
+use paceline::ngspice;
 use paceline::results::{ArcResult, CellResult, PinResult, Table};
+use common::{cell_path, changed, message, printed, record, spec_from};
 
 const CELL: &str    = "sky130_fd_sc_hd__sdfrtp_2";
 const CORNER: &str  = "tt_025C_1v80";
@@ -44,25 +45,8 @@ const RELAXED: f64 = 0.25e-9;
 // Helpers
 // ---------------------------------------------------------------------------
 
-fn cell_path(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("cells").join(format!("{name}.toml"))
-}
-
 fn cell() -> CellSpec {
     CellSpec::load(&cell_path("sdfrtp_2")).unwrap()
-}
-
-// description text with one substitution, checked to have taken place
-fn changed(name: &str, from: &str, to: &str) -> String {
-    let text = std::fs::read_to_string(cell_path(name)).unwrap();
-    assert!(text.contains(from), "{name} has no {from:?}");
-    text.replacen(from, to, 1)
-}
-
-fn spec_from(text: &str) -> Result<CellSpec> {
-    let spec: CellSpec = toml::from_str(text)?;
-    spec.check()?;
-    Ok(spec)
 }
 
 fn reset_arc(spec: &CellSpec) -> ConstraintArc {
@@ -87,10 +71,6 @@ fn cell_deck() -> CellDeck {
 
 fn setup() -> Setup {
     common::setup("reset")
-}
-
-fn message<T: std::fmt::Debug>(result: Result<T>) -> String {
-    format!("{:#}", result.unwrap_err())
 }
 
 // ---------------------------------------------------------------------------
@@ -245,10 +225,6 @@ fn criterion(check: Check) -> Criterion {
     Criterion::new(&setup(), check, &levels(&spec, &reset_arc(&spec), check, true).unwrap())
 }
 
-fn record(figures: &[(&str, f64)]) -> Record {
-    Record { kind: "trial".to_string(), id: "0_0".to_string(), figures: figures.iter().map(|(name, value)| (name.to_string(), *value)).collect() }
-}
-
 fn first_window(check: Check) -> Window {
     let setup = setup();
     let bracket = first_bracket(check);
@@ -307,13 +283,6 @@ fn first_bracket(check: Check) -> Bracket {
 struct Block {
     kind: &'static str,
     figures: Vec<(&'static str, String)>,
-}
-
-fn printed(value: f64) -> String {
-    let text = format!("{value:.12e}");
-    let (mantissa, exponent) = text.split_once('e').unwrap();
-    let exponent: i32 = exponent.parse().unwrap();
-    format!("{mantissa}e{}{:02}", if exponent < 0 { '-' } else { '+' }, exponent.abs())
 }
 
 impl Block {

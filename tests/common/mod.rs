@@ -2,10 +2,17 @@
 // common/mod.rs  setup for constraint tests that run no deck
 // ---------------------------------------------------------------------------
 
-use std::path::Path;
+// each test file takes the helpers it needs
+#![allow(dead_code)]
 
+use std::path::{Path, PathBuf};
+
+use anyhow::Result;
+
+use paceline::cells::CellSpec;
 use paceline::kit::{Corner, Header};
 use paceline::measure::{OPTIONS, Setup, TSTEP};
+use paceline::ngspice::Record;
 
 // hd thresholds: 50 % delay, 20 to 80 % slew, derate 1
 pub fn header() -> Header {
@@ -24,3 +31,42 @@ pub fn setup(tag: &str) -> Setup {
         tstep:   TSTEP,
     }
 }
+
+// ---------------------------------------------------------------------------
+// Descriptions and synthetic logs
+// ---------------------------------------------------------------------------
+
+pub fn cell_path(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("cells").join(format!("{name}.toml"))
+}
+
+// description text with one substitution, checked to have taken place
+pub fn changed(name: &str, from: &str, to: &str) -> String {
+    let text = std::fs::read_to_string(cell_path(name)).unwrap();
+    assert!(text.contains(from), "{name} has no {from:?}");
+    text.replacen(from, to, 1)
+}
+
+pub fn spec_from(text: &str) -> Result<CellSpec> {
+    let spec: CellSpec = toml::from_str(text)?;
+    spec.check()?;
+    Ok(spec)
+}
+
+pub fn message<T: std::fmt::Debug>(result: Result<T>) -> String {
+    format!("{:#}", result.unwrap_err())
+}
+
+// one trial's record with the given figures
+pub fn record(figures: &[(&str, f64)]) -> Record {
+    Record { kind: "trial".to_string(), id: "0_0".to_string(), figures: figures.iter().map(|(name, value)| (name.to_string(), *value)).collect() }
+}
+
+// a figure as ngspice prints it
+pub fn printed(value: f64) -> String {
+    let text = format!("{value:.12e}");
+    let (mantissa, exponent) = text.split_once('e').unwrap();
+    let exponent: i32 = exponent.parse().unwrap();
+    format!("{mantissa}e{}{:02}", if exponent < 0 { '-' } else { '+' }, exponent.abs())
+}
+
