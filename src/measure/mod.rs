@@ -9,6 +9,7 @@ pub mod delay;
 pub mod gate;
 pub mod grid;
 pub mod latch;
+pub mod surface;
 
 use std::path::PathBuf;
 

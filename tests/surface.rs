@@ -1,0 +1,241 @@
+// ---------------------------------------------------------------------------
+// surface.rs  tests of fitted constraint surfaces and written grids
+// ---------------------------------------------------------------------------
+
+use paceline::interp::bilinear;
+use paceline::measure::surface::{self, MEASURED_CLOCKS, MEASURED_DATA, Spline, Surface, Trials};
+use paceline::results::Table;
+
+const PS: f64 = 1e-12;
+
+fn on_grid(clocks: &[f64], data: &[f64], value: impl Fn(f64, f64) -> f64) -> Table {
+    Table {
+        index_1: clocks.to_vec(),
+        index_2: data.to_vec(),
+        values: clocks.iter().map(|x| data.iter().map(|y| value(*x, *y)).collect()).collect(),
+    }
+}
+
+// A cubic in the logarithm of each slew, with a cross term, which a
+// not-a-knot spline reproduces exactly. Every measured value differs.
+fn cubic(x: f64, y: f64) -> f64 {
+    let (u, v) = ((x / 1e-10).ln(), (y / 1e-10).ln());
+    (60.0 + 2.0 * u + 0.5 * u * u + 0.3 * u * u * u + 1.5 * v + 0.3 * v * v - 0.1 * v * v * v + 0.3 * u * v) * PS
+}
+
+fn measured(value: impl Fn(f64, f64) -> f64) -> Table {
+    on_grid(&MEASURED_CLOCKS, &MEASURED_DATA, value)
+}
+
+// ---------------------------------------------------------------------------
+// Fit
+// ---------------------------------------------------------------------------
+
+#[test]
+fn fit_reproduces_every_measured_value_exactly() {
+    // a surface no cubic describes, so the spline rings between its knots
+    let table = measured(|x, y| (50.0 + 30.0 * (x / 1e-9).sqrt() - 12.0 * (y * 3e9).sin()) * PS);
+    let fit = Surface::fit(&table).unwrap();
+    for (i, clock) in table.index_1.iter().enumerate() {
+        for (j, data) in table.index_2.iter().enumerate() {
+            assert_eq!(fit.value(*clock, *data).unwrap(), table.values[i][j]);
+        }
+    }
+}
+
+#[test]
+fn fit_follows_a_known_surface_off_its_grid() {
+    let fit = Surface::fit(&measured(cubic)).unwrap();
+    // off the grid in both axes, in an interior cell and in the last
+    // interval of both axes
+    for (x, y) in [(0.02e-9, 0.07e-9), (0.3e-9, 0.05e-9), (1.2e-9, 1.1e-9), (0.9e-9, 0.6e-9), (1.49e-9, 1.45e-9)] {
+        let error = (fit.value(x, y).unwrap() - cubic(x, y)).abs();
+        assert!(error <= 0.1 * PS, "error {:.4} ps at ({x:e}, {y:e})", error / PS);
+    }
+}
+
+#[test]
+fn one_dimensional_spline_matches_a_hand_cubic() {
+    // four knots give the one cubic through them: y = t^3 - 2 t at t = 1.5
+    let knots = [0.0, 1.0, 2.0, 4.0];
+    let values: Vec<f64> = knots.iter().map(|t| t * t * t - 2.0 * t).collect();
+    let spline = Spline::new(&knots, &values).unwrap();
+    assert!((spline.value(1.5).unwrap() - 0.375).abs() < 1e-12);
+    assert!((spline.value(3.0).unwrap() - 21.0).abs() < 1e-12);
+}
+
+#[test]
+fn fit_never_extrapolates() {
+    let fit = Surface::fit(&measured(cubic)).unwrap();
+    assert!(fit.value(0.009e-9, 0.1e-9).is_err());
+    assert!(fit.value(0.1e-9, 1.6e-9).is_err());
+    assert!(fit.value(1.6e-9, 0.1e-9).is_err());
+}
+
+#[test]
+fn axis_of_three_measured_indices_fails() {
+    let table = on_grid(&MEASURED_CLOCKS[..3], &MEASURED_DATA, cubic);
+    let error = Surface::fit(&table).unwrap_err().to_string();
+    assert!(error.contains("clock slew axis has 3"), "{error}");
+    let table = on_grid(&MEASURED_CLOCKS, &MEASURED_DATA[..3], cubic);
+    assert!(Surface::fit(&table).is_err());
+    // four is enough
+    let table = on_grid(&MEASURED_CLOCKS[..4], &MEASURED_DATA[..4], cubic);
+    assert!(Surface::fit(&table).is_ok());
+}
+
+#[test]
+fn missing_or_non_finite_value_fails() {
+    let mut table = measured(cubic);
+    table.values[2].pop();
+    assert!(Surface::fit(&table).is_err());
+    let mut table = measured(cubic);
+    table.values[3][1] = f64::NAN;
+    assert!(Surface::fit(&table).is_err());
+    let mut table = measured(cubic);
+    table.values[0][4] = f64::INFINITY;
+    assert!(Surface::fit(&table).is_err());
+}
+
+#[test]
+fn non_finite_fitted_value_fails() {
+    // finite knots whose values overflow between them
+    let table = measured(|x, y| if x > 0.4e-9 && y > 0.1e-9 { 1e308 } else { -1e308 });
+    let error = Surface::fit(&table).and_then(|fit| surface::larger(&[fit], 0.6e-9, 0.8e-9));
+    assert!(error.is_err(), "{error:?}");
+}
+
+// ---------------------------------------------------------------------------
+// Written grid
+// ---------------------------------------------------------------------------
+
+#[test]
+fn written_grid_gains_indices_at_a_bend_and_none_where_flat() {
+    // state A is flat at 50 ps; state B is 30 ps at the smallest clock slew
+    // and a cubic in log clock slew that crosses A near 0.2 ns, so the larger
+    // bends there and is flat below it
+    let bend = |x: f64| 30.0 + 20.0 * ((x / 0.01e-9).ln() / (20.0f64).ln()).powi(3);
+    let flat = Surface::fit(&measured(|_, _| 50.0 * PS)).unwrap();
+    let rising = Surface::fit(&measured(|x, _| bend(x) * PS)).unwrap();
+    let table = surface::written(&[flat, rising]).unwrap();
+    let crossing = 0.2e-9;
+    assert!(bend(crossing) > 49.0 && bend(crossing) < 51.0, "{}", bend(crossing));
+    // no index on the data axis and none in the flat clock intervals
+    assert_eq!(table.index_2, MEASURED_DATA.to_vec());
+    let inserted: Vec<f64> = table.index_1.iter().copied().filter(|x| !MEASURED_CLOCKS.iter().any(|m| (m - x).abs() < 1e-20)).collect();
+    assert!(inserted.iter().all(|x| *x > 0.122e-9), "{inserted:?}");
+    assert!(inserted.iter().any(|x| *x > 0.122e-9 && *x < 0.429e-9), "{inserted:?}");
+}
+
+#[test]
+fn written_grid_follows_the_fit_within_a_tenth_of_a_picosecond() {
+    let fits = [Surface::fit(&measured(cubic)).unwrap()];
+    let table = surface::written(&fits).unwrap();
+    for k in 0..40 {
+        let x = 0.01e-9 * (150.0f64).powf((k as f64 + 0.37) / 40.0);
+        let y = 0.01e-9 * (150.0f64).powf(((k * 7 % 40) as f64 + 0.61) / 40.0);
+        let departure = (bilinear(&table, x, y).unwrap() - fits[0].value(x, y).unwrap()).abs();
+        assert!(departure <= 0.1 * PS, "{:.4} ps at ({x:e}, {y:e})", departure / PS);
+    }
+}
+
+#[test]
+fn written_value_is_the_larger_of_crossing_states_in_both_orders() {
+    // A falls and B rises along the clock slew, and they cross on the data axis too
+    let a = Surface::fit(&measured(|x, y| (70.0 - 1.0 * (x / 1e-10).ln() + 0.3 * (y / 1e-10).ln()) * PS)).unwrap();
+    let b = Surface::fit(&measured(|x, y| (69.0 + 0.8 * (x / 1e-10).ln() - 0.2 * (y / 1e-10).ln()) * PS)).unwrap();
+    let first = surface::written(&[a.clone(), b.clone()]).unwrap();
+    let second = surface::written(&[b.clone(), a.clone()]).unwrap();
+    assert_eq!(first, second);
+    let mut a_wins = 0;
+    let mut b_wins = 0;
+    for (i, x) in first.index_1.iter().enumerate() {
+        for (j, y) in first.index_2.iter().enumerate() {
+            let (va, vb) = (a.value(*x, *y).unwrap(), b.value(*x, *y).unwrap());
+            assert_eq!(first.values[i][j], va.max(vb));
+            if va > vb { a_wins += 1 } else { b_wins += 1 }
+        }
+    }
+    assert!(a_wins > 0 && b_wins > 0, "{a_wins} {b_wins}");
+}
+
+#[test]
+fn written_grid_that_cannot_follow_the_fit_fails() {
+    // a step between two measured clock slews that no 24 indices follow
+    // within 0.1 ps
+    let steep = Surface::fit(&measured(|x, _| if x > 0.2e-9 { 400.0 * PS } else { 0.0 })).unwrap();
+    let error = surface::written(&[steep]).unwrap_err().to_string();
+    assert!(error.contains("24 indices"), "{error}");
+}
+
+// ---------------------------------------------------------------------------
+// Centres
+// ---------------------------------------------------------------------------
+
+// A side state whose true value is `truth` tried at written plus and less
+// the allowed error; larger offsets pass for every check.
+fn tried(written: f64, allowed: f64, truth: f64) -> Trials {
+    let upper = written + allowed >= truth;
+    Trials { upper, lower: upper.then_some(written - allowed >= truth) }
+}
+
+#[test]
+fn allowed_error_is_the_bound_less_the_margin() {
+    // setup of 150 ps: 5 % is 7.5 ps, less 0.6
+    assert!((surface::allowed(150.0 * PS).unwrap() - 6.9 * PS).abs() < 1e-18);
+    // hold of -17 ps: 2 ps, less 0.6
+    assert!((surface::allowed(-17.0 * PS).unwrap() - 1.4 * PS).abs() < 1e-18);
+    assert!(surface::allowed(f64::NAN).is_err());
+}
+
+#[test]
+fn centre_just_past_the_allowed_error_fails_and_just_inside_passes() {
+    let delta = 0.01 * PS;
+    // setup at 150 ps and hold at -17 ps
+    for written in [150.0 * PS, -17.0 * PS] {
+        let allowed = surface::allowed(written).unwrap();
+        for (truth, expected) in [
+            (written + allowed - delta, true),
+            (written + allowed + delta, false),
+            (written - allowed + delta, true),
+            (written - allowed - delta, false),
+        ] {
+            let states = [tried(written, allowed, truth)];
+            assert_eq!(surface::centre_passes(&states).unwrap(), expected, "written {written:e} truth {truth:e}");
+        }
+    }
+}
+
+#[test]
+fn centre_judges_the_larger_side_state_in_both_orders() {
+    let written = 100.0 * PS;
+    let allowed = surface::allowed(written).unwrap();
+    // the larger state lies inside, the other far below: a pass
+    let inside = tried(written, allowed, written - 1.0 * PS);
+    let below = tried(written, allowed, written - 40.0 * PS);
+    assert!(surface::centre_passes(&[inside, below]).unwrap());
+    assert!(surface::centre_passes(&[below, inside]).unwrap());
+    // one state above the upper trial fails the centre whatever the other
+    let above = tried(written, allowed, written + allowed + 1.0 * PS);
+    assert!(!surface::centre_passes(&[above, inside]).unwrap());
+    assert!(!surface::centre_passes(&[inside, above]).unwrap());
+    // every state below the lower trial fails the centre
+    assert!(!surface::centre_passes(&[below, below]).unwrap());
+}
+
+#[test]
+fn centre_with_missing_trials_fails() {
+    assert!(surface::centre_passes(&[]).is_err());
+    assert!(surface::centre_passes(&[Trials { upper: true, lower: None }]).is_err());
+}
+
+#[test]
+fn bracket_is_the_larger_of_eight_picoseconds_and_the_bound() {
+    assert_eq!(surface::half_width(40.0 * PS).unwrap(), 8.0 * PS);
+    assert!((surface::half_width(-300.0 * PS).unwrap() - 15.0 * PS).abs() < 1e-18);
+    // 16 ps halved five times is 0.5 ps; 30 ps needs six
+    assert_eq!(surface::halvings(8.0 * PS), 5);
+    assert_eq!(surface::halvings(15.0 * PS), 6);
+    assert!(surface::half_width(f64::INFINITY).is_err());
+}
+
