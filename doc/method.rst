@@ -190,18 +190,24 @@ clock slew.
      - falls after the clock
      - rises
 
-Both data edges of one pin and check run in one deck, row by row. The first
-point of a row brackets 2 ns (setup from -0.5 to 1.5 ns, hold from -1 to 1
-ns) with 12 halvings. Every later point starts from plus and minus 16 ps
-about a predicted value with 6 halvings, so every search ends at a bracket of
-0.5 ps or less. The second point of a row is predicted by its neighbour, and
-every later point by a straight line through the two points before it in
-the logarithm of the data slew. Both ends are checked first. A bracket that
-does not bracket is widened four times about its centre, at most three
-times, and each widening adds two halvings to keep the resolution. The
-result is the passing end of the final bracket. paceline replays every
-point's logged trials through the same search (src/measure/bisect.rs) and
-rejects a log that differs from it.
+A table runs in one deck, row by row from the smallest clock slew. The
+first point of the first row brackets 2 ns (setup from -0.5 to 1.5 ns, hold
+from -1 to 1 ns) with 12 halvings. Each later point of that row starts from
+plus and minus 16 ps about a value predicted from the row with 6 halvings:
+its neighbour for the second point, and a straight line through the two
+points before it in the logarithm of the data slew after that. The first
+point of every later row starts from plus and minus 16 ps about the first
+point of the row before it. Every other point of a later row starts from its
+neighbour in the row before, shifted by the difference between the two rows'
+first points, so no prediction extrapolates a fit. A point predicted this way
+or by a fit takes plus and minus the larger of 8 ps and its bound (5 % of
+the predicted value), halved to 0.5 ps. Both ends are checked first. A
+bracket that does not bracket is widened four times about its centre, at
+most three times, and each widening adds two halvings to keep the
+resolution. The result is the passing end of the final bracket. paceline
+replays every point's logged trials through the same search
+(src/measure/bisect.rs), with each bracket worked out again from the values
+before it, and rejects a log that differs from it.
 
 Each transient starts from a short preset and stops once the output has
 settled. A clock pulse from 0.2 to 0.7 ns loads the preset level. The
@@ -306,41 +312,71 @@ pulse and 248.535 ps with the clock held, each equal to its own offset sweep
 in tests/reset.rs (design review D23). Setup and hold are measured after the
 preset pulse alone, because they need it to load their preset data.
 
-4.1 Constraint families
+4.1 Constraint surfaces
 -----------------------
 
-A family is the constraint tables of one pin and check: both data edges,
-every when condition and every side state. Its members share one pair of
-indices, which starts from 4 clock slews by 4 data slews from 0.01 to 1.5 ns,
-geometric. Each round measures every centre of the present grid, where each
-point starts from plus and minus 16 ps about its bilinear value, and compares
-the written table (the larger over the side states) with bilinear
-interpolation against half the arc bound (2.5 % or 1 ps). The intervals of
-both axes are ranked by the summed ratio of the misses along them, so an
-interval that misses in every row goes first, and each is inserted while the
-family's share of the cap allows it. New grid points start from their value
-interpolated in the table before the insertion.
+A constraint table is not refined by bilinear interpolation. Each side state
+of a table is measured on a coarse grid, fitted with a smooth surface, and
+the table is written on a dense grid taken from the fits (design review D25).
+The measured grid has the clock slews and data slews below, in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis
+     - Measured indices
+   * - clock slew
+     - 0.01, 0.035, 0.122, 0.429, 0.802, 1.5
+   * - data slew
+     - 0.01, 0.035, 0.122, 0.429, 1.5
+
+The fit is a not-a-knot cubic spline in the logarithm of each slew, taken
+along the data slew and then along the clock slew through every measured
+value of one side state (src/measure/surface.rs). It covers exactly the
+measured span, never extrapolates, and needs 4 measured indices an axis.
+The written indices start from the measured indices of every side state. A
+written table is looked up bilinearly in the slews themselves, so an index
+is inserted wherever that lookup departs from the fits by more than 0.1 ps
+on a mesh of 8 sub-intervals an interval. Each insertion halves an interval
+in the logarithm, in the cell of the largest departure first and on the axis
+along which the fits bend most there, up to 48 indices an axis (design
+review D26). At every written index the value is the larger of the side
+states, each from its own fit, and at a measured index that is the measured
+value.
+
+Every cell of every side state's measured grid is then checked at its
+centre in the logarithm of both slews, which no fit has seen. Each side
+state runs two trials there, at the written value plus and at it less the
+allowed error, which is 5 % or 2 ps less 0.6 ps (the 0.1 ps of the written
+grid and the 0.5 ps of a measured point). The centre passes when every side
+state passes the upper trial and at least one fails the lower, which places
+the larger true value within the allowed error (design review S5). A centre
+that misses is bisected at every side state from that state's own fit. A
+state whose own fit missed there by more than the allowed error takes the
+centre's slews as measured indices on both axes, and every state does when
+none did. The new rows and columns are measured from the state's fit before
+the insertion, the surfaces are fitted again, and every centre of the
+refined table is checked again, because a new knot moves the whole fit.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Rounds
-     - Cap of new points
+     - Refinement rounds
+     - Measured indices an axis
    * - CI sample (paceline flow)
-     - 2
-     - half the first pass's constraint transients of the cell, in equal
-       shares among its families, counted at the first pass's transients a
-       point
-   * - release (paceline --full flow)
      - 1
-     - none besides 12 indices an axis
+     - 2 new (8 clock by 7 data slews at most)
+   * - release (paceline --full flow)
+     - 2
+     - 9
 
-After the last round every centre of the final grid is measured and
-compared with the whole arc bound. A table that misses leaves its arc out
-of the written Liberty, listed in build/lib/CORNER/paceline_hd__CORNER.omitted
-with its worst centre, and the flow fails unless the arc stands on
-signoff/pending under release:arc:CELL/PIN/TIMING_TYPE[WHEN].
+A table with a centre that still misses leaves its arc out of the written
+Liberty, listed in build/lib/CORNER/paceline_LIBRARY__CORNER.omitted with its
+worst centre, and the flow fails unless the arc stands on signoff/pending
+under release:arc:CELL/PIN/TIMING_TYPE[WHEN]. The D setup tables of sdfxtp_1
+are needed by the timed paths and its SCD tables by fault F3, so the CI flow
+fails when any of them is left out at the CI corner (design review S4).
 
 4.2 Unseen points
 -----------------
@@ -350,11 +386,16 @@ ngspice run at a fixed list of points (tests/cases/unseen/points.toml for
 the CI sample, with tests/cases/unseen/release.toml in the release run).
 Every clock-to-output and constraint table of the written library needs a
 point off the grid in both axes outside the last interval and a point in the
-last interval of both axes. A point must lie at least 0.1 of its interval
-away from either index and from the interval's midpoint, where refinement
-measures, and the gate fails on a point that does not. The listed points sit
-at 0.33 or 0.67 of an interval, which also keeps them apart from the
-midpoints of two further rounds.
+last interval of both axes. A delay point must lie at least 0.1 of its
+interval away from either index and from the interval's midpoint, where
+refinement measures, and sits at 0.33 or 0.67 of an interval. A constraint
+point must lie at least 0.1 of an interval of every side state's measured
+grid away from its indices and its centre, in the logarithm, and on no
+written index. It is placed by the measured grid that every side state
+starts from. The listed constraint points lie at a third or two thirds of
+a measured interval in the logarithm, which every halving that refinement
+or the written grid makes keeps at a third or two thirds of a smaller
+interval. The gate fails on a point that breaks its rule.
 
 sta/lookup.tcl reads the written library, links a netlist of one instance of
 the cell, sets the clock slew with set_clock_transition, the constrained pin's

@@ -15,9 +15,10 @@ use crate::kit::{self, Corner, Header, Kit};
 use crate::measure::constraint::{self, Check, ConstraintTable};
 use crate::measure::delay::{self, DelayPoint, Figures};
 use crate::measure::grid::{self, ARC_BOUND, Centre};
+use crate::measure::surface::{self, Caps, SurfaceTable};
 use crate::measure::{CellDeck, OPTIONS, Setup, TSTEP, capacitance};
 use crate::ngspice;
-use crate::results::{ArcKey, ArcResult, Between, CellResult, Counts, LeftOut, Table};
+use crate::results::{ArcKey, ArcResult, Between, BisectedCentre, CellResult, Counts, LeftOut, SurfaceSummary, Table};
 
 // ---------------------------------------------------------------------------
 // Sample
@@ -28,22 +29,34 @@ pub struct Sample {
     pub short: &'static str,
     pub corner: &'static str,
     pub cells: &'static [&'static str],
-    // refinement rounds of constraint families, and whether new points are
-    // held to half the first pass's transients
-    pub constraint_rounds: usize,
-    pub constraint_cap: bool,
+    // refinement rounds of constraint surfaces and their index caps
+    pub surface_rounds: usize,
+    pub caps: Caps,
+    // constraint pins measured in the full run only, by cell
+    pub later: &'static [(&'static str, &'static str)],
+    // constraint arcs whose miss fails the run (cell, pin, timing type),
+    // with the check that needs each
+    pub needed: &'static [(&'static str, &'static str, &'static str, &'static str)],
 }
 
 // The CI sample at the typical corner: the hd cells of the pipelines, and
 // the hdll twins of the logic cells, which carry the CDL conversion and the
 // hdll header on every landing and give the mapping gate three logic cells.
+// The SCE arcs wait for the full run, and the D setup and SCD tables of
+// sdfxtp_1 are needed by the timed paths and by fault F3.
 pub const CI_SAMPLE: Sample = Sample {
     library: kit::HD,
     short: "hd",
     corner: "tt_025C_1v80",
     cells: &["inv_1", "nand2_1", "a21oi_1", "sdfxtp_1", "dlxtp_1", "sdlclkp_4"],
-    constraint_rounds: 2,
-    constraint_cap: true,
+    surface_rounds: 1,
+    caps: Caps::CI,
+    later: &[("sdfxtp_1", "SCE"), ("sdlclkp_4", "SCE")],
+    needed: &[
+        ("sdfxtp_1", "D", "setup_rising", "the timed paths"),
+        ("sdfxtp_1", "SCD", "setup_rising", "fault F3"),
+        ("sdfxtp_1", "SCD", "hold_rising", "fault F3"),
+    ],
 };
 
 pub const CI_HDLL: Sample = Sample {
@@ -51,23 +64,24 @@ pub const CI_HDLL: Sample = Sample {
     short: "hdll",
     corner: "tt_025C_1v80",
     cells: &["inv_1", "nand2_1", "a21oi_1"],
-    constraint_rounds: 2,
-    constraint_cap: true,
+    surface_rounds: 1,
+    caps: Caps::CI,
+    later: &[],
+    needed: &[],
 };
 
 pub const CI_SAMPLES: [Sample; 2] = [CI_SAMPLE, CI_HDLL];
 
-// The release run of the cells built so far. Under the CI cap every
-// sdfxtp_1 constraint table still missed between points, so the release
-// refines each family once without the cap. With four rounds the grids
-// reached 12 by 12 in the second, and the run took 358 CPU minutes.
+// The release run of the cells built so far.
 pub const FULL_SAMPLE: Sample = Sample {
     library: kit::HD,
     short: "hd",
     corner: "tt_025C_1v80",
     cells: &["inv_1", "nand2_1", "a21oi_1", "sdfxtp_1", "sdfrtp_2", "dlxtp_1", "sdlclkp_4"],
-    constraint_rounds: 1,
-    constraint_cap: false,
+    surface_rounds: 2,
+    caps: Caps::FULL,
+    later: &[],
+    needed: &[],
 };
 
 pub const FULL_HDLL: Sample = Sample {
@@ -75,8 +89,10 @@ pub const FULL_HDLL: Sample = Sample {
     short: "hdll",
     corner: "tt_025C_1v80",
     cells: &["inv_1", "nand2_1", "a21oi_1", "sdfxtp_1", "sdfrtp_2", "sdlclkp_4"],
-    constraint_rounds: 1,
-    constraint_cap: false,
+    surface_rounds: 2,
+    caps: Caps::FULL,
+    later: &[],
+    needed: &[],
 };
 
 pub const FULL_SAMPLES: [Sample; 2] = [FULL_SAMPLE, FULL_HDLL];
@@ -85,7 +101,6 @@ pub const FULL_SAMPLES: [Sample; 2] = [FULL_SAMPLE, FULL_HDLL];
 pub const DELAY_SLEWS: (f64, f64, usize) = (0.01e-9, 1.5e-9, 8);
 pub const DELAY_LOAD_LOW: f64 = 0.5e-15;
 pub const DELAY_LOADS: usize = 8;
-pub const CONSTRAINT_SLEWS: (f64, f64, usize) = (0.01e-9, 1.5e-9, 4);
 pub const REFINE_ROUNDS: usize = 2;
 // A model load costs about as much as 25 delay transients, so a pass of an
 // arc is split into decks of no fewer than this many points.
@@ -215,19 +230,16 @@ struct CellWork {
     pins: Vec<crate::results::PinResult>,
     notes: Vec<String>,
     between: Vec<Between>,
-    // measured constraint values of each (arc, side state, check, data
-    // rising) by (clock slew, data slew) bits
-    constraints: BTreeMap<(usize, usize, Check, bool), BTreeMap<(u64, u64), f64>>,
-    // indices shared by a family: the constraint tables of one pin and check
-    families: BTreeMap<(String, Check), (Vec<f64>, Vec<f64>)>,
-    constraint_first_points: u64,
-    constraint_first_transients: u64,
-    constraint_refine_transients: u64,
+    // the side states of each constraint table by (arc, check, data rising)
+    surfaces: BTreeMap<SurfaceKey, SurfaceTable>,
+    surface_failures: BTreeMap<SurfaceKey, String>,
+    surfaces_summary: Vec<crate::results::SurfaceSummary>,
+    // constraint work of each check
+    check_counts: BTreeMap<Check, Counts>,
     left_out: Vec<LeftOut>,
-    // refinement transients planned for each family, at the first pass's
-    // transients a point
-    family_transients: BTreeMap<(String, Check), f64>,
 }
+
+type SurfaceKey = (usize, Check, bool);
 
 fn key(slew: f64, load: f64) -> (u64, u64) {
     (slew.to_bits(), load.to_bits())
@@ -309,9 +321,6 @@ fn run_job(setup: &Setup, work: &[CellWork], job: &Job, name: &str) -> (Outcome,
     }
 }
 
-// data edges of a constraint deck, in table order
-const EDGES: [bool; 2] = [true, false];
-
 fn table_name(check: Check, rising: bool) -> (&'static str, &'static str) {
     (check.timing_type(), if rising { "rise_constraint" } else { "fall_constraint" })
 }
@@ -338,18 +347,22 @@ pub fn cell_deck(paths: &Paths, library: &str, short: &str) -> Result<(CellSpec,
     Ok((spec, deck))
 }
 
-fn cell_work(paths: &Paths, library: &str, short: &str) -> Result<CellWork> {
-    let (spec, kit_cell) = load_cell(paths, library, short)?;
+// A cell's work, without the constraint pins in `later`.
+fn cell_work(paths: &Paths, library: &str, short: &str, later: &[(&str, &str)]) -> Result<CellWork> {
+    let (mut spec, kit_cell) = load_cell(paths, library, short)?;
+    spec.constraints.retain(|arc| !later.contains(&(short, arc.pin.as_str())));
     let netlist = std::fs::read_to_string(&kit_cell.netlist)?;
     let slews = grid::geometric(DELAY_SLEWS.0, DELAY_SLEWS.1, DELAY_SLEWS.2)?;
     let max_load = spec.outputs[0].max_capacitance * 1e-12;
     let loads = grid::geometric(DELAY_LOAD_LOW, max_load, DELAY_LOADS)?;
     let arcs = spec.delays.len();
-    let constraint_slews = grid::geometric(CONSTRAINT_SLEWS.0, CONSTRAINT_SLEWS.1, CONSTRAINT_SLEWS.2)?;
-    let mut families = BTreeMap::new();
-    for arc in &spec.constraints {
-        for timing_type in &arc.timing_types {
-            families.insert((arc.pin.clone(), Check::parse(timing_type)?), (constraint_slews.clone(), constraint_slews.clone()));
+    let mut surfaces = BTreeMap::new();
+    for (arc, description) in spec.constraints.iter().enumerate() {
+        for timing_type in &description.timing_types {
+            let check = Check::parse(timing_type)?;
+            for rising in constraint::data_edges(&spec, description, check)? {
+                surfaces.insert((arc, check, rising), SurfaceTable::new(description.variant_count()));
+            }
         }
     }
     Ok(CellWork {
@@ -366,13 +379,11 @@ fn cell_work(paths: &Paths, library: &str, short: &str) -> Result<CellWork> {
         pins: Vec::new(),
         notes: Vec::new(),
         between: Vec::new(),
-        constraints: BTreeMap::new(),
-        families,
-        constraint_first_points: 0,
-        constraint_first_transients: 0,
-        constraint_refine_transients: 0,
+        surfaces,
+        surface_failures: BTreeMap::new(),
+        surfaces_summary: Vec::new(),
+        check_counts: BTreeMap::new(),
         left_out: Vec::new(),
-        family_transients: BTreeMap::new(),
     })
 }
 
@@ -380,7 +391,7 @@ pub fn measure_step(paths: &Paths, kit: &Kit, sample: &Sample, workers: usize) -
     let setup = setup_for(paths, kit, sample.library, sample.corner)?;
     let mut work = Vec::new();
     for short in sample.cells {
-        work.push(cell_work(paths, sample.library, short)?);
+        work.push(cell_work(paths, sample.library, short, sample.later)?);
     }
     let pool = rayon::ThreadPoolBuilder::new().num_threads(workers).build()?;
     let ledger = pool.install(|| measure_all(&setup, sample, &mut work, true))?;
@@ -403,6 +414,7 @@ pub fn measure_step(paths: &Paths, kit: &Kit, sample: &Sample, workers: usize) -
             failures: cell.failures,
             left_out: cell.left_out,
             between: cell.between,
+            surfaces: cell.surfaces_summary,
         };
         result.save(&paths.results(sample.library, sample.corner, &cell.spec.name))?;
         let notes = paths.results(sample.library, sample.corner, &cell.spec.name).with_extension("notes.txt");
@@ -423,10 +435,10 @@ pub fn remeasure_delays(paths: &Paths, kit: &Kit, sample: &Sample, short: &str, 
     let mut result = CellResult::load(&path).with_context(|| format!("{short} has no stored results to update"))?;
     kit_cell(paths, kit, sample.library, short)?;
     let setup = setup_for(paths, kit, sample.library, sample.corner)?;
-    let mut cell = cell_work(paths, sample.library, short)?;
+    let mut cell = cell_work(paths, sample.library, short, sample.later)?;
     ensure!(!cell.spec.delays.is_empty(), "{short} has no delay arc");
     cell.spec.constraints.clear();
-    cell.families.clear();
+    cell.surfaces.clear();
 
     let pool = rayon::ThreadPoolBuilder::new().num_threads(workers).build()?;
     pool.install(|| measure_all(&setup, sample, std::slice::from_mut(&mut cell), false))?;
@@ -450,6 +462,15 @@ pub fn remeasure_delays(paths: &Paths, kit: &Kit, sample: &Sample, short: &str, 
 
 fn measure_all(setup: &Setup, sample: &Sample, work: &mut [CellWork], capacitance: bool) -> Result<Ledger> {
     let mut ledger = Ledger::new();
+    let pass = |work: &mut [CellWork], jobs: Vec<Job>, label: &str, kind: Pass, ledger: &mut Ledger| -> Result<()> {
+        if jobs.is_empty() {
+            return Ok(());
+        }
+        let outcomes = run_jobs(setup, work, jobs, label);
+        book(ledger, label, &outcomes);
+        absorb(work, outcomes, kind)
+    };
+
     // first pass
     let mut jobs = Vec::new();
     for (index, cell) in work.iter().enumerate() {
@@ -458,77 +479,69 @@ fn measure_all(setup: &Setup, sample: &Sample, work: &mut [CellWork], capacitanc
             let points = slews.iter().flat_map(|slew| loads.iter().map(move |load| (*slew, *load))).collect();
             jobs.extend(delay_jobs(index, arc, points));
         }
-        for (arc, constraint_arc) in cell.spec.constraints.iter().enumerate() {
-            for timing_type in &constraint_arc.timing_types {
-                let check = Check::parse(timing_type)?;
-                for side in 0..constraint_arc.variant_count() {
-                    jobs.push(first_constraint_job(cell, index, arc, side, check)?);
-                }
-            }
-        }
+        jobs.extend(surface_first_jobs(cell, index));
         if capacitance {
             jobs.push(Job::Capacitance { cell: index });
         }
     }
-    let outcomes = run_jobs(setup, work, jobs, "first pass");
-    book(&mut ledger, "first pass", &outcomes);
-    absorb(work, outcomes, Pass::First)?;
+    pass(work, jobs, "first pass", Pass::First, &mut ledger)?;
     for cell in work.iter_mut() {
         cell.first_pass_transients = cell.counts.transients;
     }
 
-    // refinement of delay tables and constraint families
-    for round in 1..=REFINE_ROUNDS.max(sample.constraint_rounds) {
-        let mut jobs = Vec::new();
-        for (index, cell) in work.iter().enumerate() {
-            for arc in 0..cell.spec.delays.len() {
-                if round > REFINE_ROUNDS || cell.failures.iter().any(|failure| failure.starts_with("delay")) {
-                    continue;
-                }
-                let (slews, loads) = &cell.grids[arc];
-                let points: Vec<(f64, f64)> = grid::midpoints(slews)
-                    .iter()
-                    .flat_map(|slew| grid::midpoints(loads).into_iter().map(move |load| (*slew, load)))
-                    .filter(|(slew, load)| !cell.delays[arc].contains_key(&key(*slew, *load)))
-                    .collect();
-                jobs.extend(delay_jobs(index, arc, points));
-            }
-            if round <= sample.constraint_rounds {
-                jobs.extend(constraint_centre_jobs(cell, index)?);
-            }
-        }
-        if jobs.is_empty() {
-            break;
-        }
-        let outcomes = run_jobs(setup, work, jobs, &format!("centres {round}"));
-        book(&mut ledger, &format!("centres {round}"), &outcomes);
-        absorb(work, outcomes, Pass::Centres)?;
+    // refinement of delay tables, and centre checks and refinement of
+    // constraint surfaces
+    for round in 1..=REFINE_ROUNDS.max(sample.surface_rounds) {
+        let delays = round <= REFINE_ROUNDS;
+        let surfaces = round <= sample.surface_rounds;
         let mut jobs = Vec::new();
         for (index, cell) in work.iter_mut().enumerate() {
-            for arc in 0..cell.spec.delays.len() {
-                if round > REFINE_ROUNDS {
-                    continue;
-                }
-                if let Some(points) = refine(cell, arc, round)? {
+            if delays && !cell.failures.iter().any(|failure| failure.starts_with("delay")) {
+                for arc in 0..cell.spec.delays.len() {
+                    let (slews, loads) = &cell.grids[arc];
+                    let points: Vec<(f64, f64)> = grid::midpoints(slews)
+                        .iter()
+                        .flat_map(|slew| grid::midpoints(loads).into_iter().map(move |load| (*slew, load)))
+                        .filter(|(slew, load)| !cell.delays[arc].contains_key(&key(*slew, *load)))
+                        .collect();
                     jobs.extend(delay_jobs(index, arc, points));
                 }
             }
-            if round <= sample.constraint_rounds {
-                jobs.extend(refine_constraints(cell, index, round, sample.constraint_cap)?);
+            if surfaces {
+                jobs.extend(surface_centre_jobs(cell, index));
             }
         }
-        if jobs.is_empty() {
-            break;
+        pass(work, jobs, &format!("centres {round}"), Pass::Centres, &mut ledger)?;
+        if surfaces {
+            let mut jobs = Vec::new();
+            for (index, cell) in work.iter_mut().enumerate() {
+                surface_update(cell, false);
+                jobs.extend(surface_bisect_jobs(cell, index));
+            }
+            pass(work, jobs, &format!("bisect {round}"), Pass::Centres, &mut ledger)?;
+            work.iter_mut().for_each(|cell| surface_update(cell, true));
         }
-        let outcomes = run_jobs(setup, work, jobs, &format!("refine {round}"));
-        book(&mut ledger, &format!("refine {round}"), &outcomes);
-        absorb(work, outcomes, Pass::Refine)?;
+        let mut jobs = Vec::new();
+        for (index, cell) in work.iter_mut().enumerate() {
+            if delays {
+                for arc in 0..cell.spec.delays.len() {
+                    if let Some(points) = refine(cell, arc, round)? {
+                        jobs.extend(delay_jobs(index, arc, points));
+                    }
+                }
+            }
+            if surfaces {
+                jobs.extend(surface_refine_jobs(cell, index, sample.caps, round));
+            }
+        }
+        pass(work, jobs, &format!("refine {round}"), Pass::Refine, &mut ledger)?;
     }
 
-    // every centre of the final grids against the arc bound
+    // every centre of the final grids: delay centres against the arc bound,
+    // constraint centres by two trials, and a bisection of each miss
     let mut jobs = Vec::new();
-    for (index, cell) in work.iter().enumerate() {
-        jobs.extend(constraint_centre_jobs(cell, index)?);
+    for (index, cell) in work.iter_mut().enumerate() {
+        jobs.extend(surface_centre_jobs(cell, index));
         if cell.failures.iter().any(|failure| failure.starts_with("delay")) {
             continue;
         }
@@ -536,11 +549,15 @@ fn measure_all(setup: &Setup, sample: &Sample, work: &mut [CellWork], capacitanc
             jobs.extend(delay_jobs(index, arc, unmeasured_centres(cell, arc)));
         }
     }
-    let outcomes = run_jobs(setup, work, jobs, "verify");
-    book(&mut ledger, "verify", &outcomes);
-    absorb(work, outcomes, Pass::Centres)?;
+    pass(work, jobs, "verify", Pass::Centres, &mut ledger)?;
+    let mut jobs = Vec::new();
+    for (index, cell) in work.iter_mut().enumerate() {
+        surface_update(cell, false);
+        jobs.extend(surface_bisect_jobs(cell, index));
+    }
+    pass(work, jobs, "verify bisect", Pass::Centres, &mut ledger)?;
     for cell in work.iter_mut() {
-        verify_constraints(cell)?;
+        surface_update(cell, true);
         if cell.failures.iter().any(|failure| failure.starts_with("delay")) {
             continue;
         }
@@ -590,29 +607,25 @@ fn absorb(work: &mut [CellWork], outcomes: Vec<(Job, Outcome, Counts)>, pass: Pa
             (Job::Constraint { cell, arc, side, check, tables }, Outcome::Constraint(results)) => {
                 let work = &mut work[cell];
                 work.counts.add(&counts);
-                match pass {
-                    Pass::First => {
-                        work.constraint_first_transients += counts.transients;
-                        work.constraint_first_points += tables.iter().map(|table| (table.clock_slews.len() * table.data_slews.len()) as u64).sum::<u64>();
-                    }
-                    Pass::Refine => work.constraint_refine_transients += counts.transients,
-                    Pass::Centres => {}
-                }
-                let constraint_arc = work.spec.constraints[arc].clone();
+                work.check_counts.entry(check).or_default().add(&counts);
                 for (table, result) in tables.iter().zip(results) {
-                    match result {
-                        Ok(values) => {
-                            let measured = work.constraints.entry((arc, side, check, table.data_rising)).or_default();
-                            for (row, clock) in table.clock_slews.iter().enumerate() {
-                                for (column, data) in table.data_slews.iter().enumerate() {
-                                    measured.insert(key(*clock, *data), values.values[row][column]);
+                    let key = (arc, check, table.data_rising);
+                    let stored = result.and_then(|values| {
+                        let surface = work.surfaces.get_mut(&key).ok_or_else(|| anyhow::anyhow!("no surface for the table"))?;
+                        for (row, clock) in values.index_1.iter().enumerate() {
+                            for (column, data) in values.index_2.iter().enumerate() {
+                                let value = values.values[row][column];
+                                if table.allowed.is_some() {
+                                    surface.record_trials(side, *clock, *data, constraint::trials_of(value)?)?;
+                                } else {
+                                    surface.record(side, *clock, *data, value)?;
                                 }
                             }
                         }
-                        Err(error) => {
-                            let (timing_type, table_kind) = table_name(check, table.data_rising);
-                            work.failures.push(format!("constraint {timing_type} {table_kind} of {} variant {side}: {error:#}", describe_arc(&constraint_arc)));
-                        }
+                        Ok(())
+                    });
+                    if let Err(error) = stored {
+                        fail_surface(work, key, error.context(format!("side state {side}")));
                     }
                 }
             }
@@ -748,10 +761,6 @@ fn describe(worst: &grid::CentreError, bound: &str) -> String {
     describe_on(worst, bound, "slew", ("load", 1e12, "pF"))
 }
 
-fn describe_constraint(worst: &grid::CentreError, bound: &str) -> String {
-    describe_on(worst, bound, "clock slew", ("data slew", 1e9, "ns"))
-}
-
 fn describe_on(worst: &grid::CentreError, bound: &str, first: &str, second: (&str, f64, &str)) -> String {
     format!(
         "worst centre at {first} {:.4} ns {} {:.4} {}, measured {:.2} ps, interpolated {:.2} ps, {:.2} of the {bound}",
@@ -795,7 +804,7 @@ fn verify(cell: &mut CellWork, arc: usize) -> Result<()> {
 }
 
 // ---------------------------------------------------------------------------
-// Constraint families
+// Constraint surfaces
 // ---------------------------------------------------------------------------
 
 fn describe_arc(arc: &crate::cells::ConstraintArc) -> String {
@@ -805,290 +814,279 @@ fn describe_arc(arc: &crate::cells::ConstraintArc) -> String {
     }
 }
 
-// Arcs of a family: the constraint descriptions of one pin that hold the check.
-fn members(spec: &CellSpec, family: &(String, Check)) -> Vec<usize> {
-    spec.constraints
-        .iter()
-        .enumerate()
-        .filter(|(_, arc)| arc.pin == family.0 && arc.timing_types.iter().any(|kind| Check::parse(kind).ok() == Some(family.1)))
-        .map(|(index, _)| index)
-        .collect()
+fn surface_name(cell: &CellWork, key: &SurfaceKey) -> String {
+    let (arc, check, rising) = *key;
+    let (timing_type, table_kind) = table_name(check, rising);
+    format!("{} {timing_type} {table_kind}", describe_arc(&cell.spec.constraints[arc]))
 }
 
-fn first_constraint_job(cell: &CellWork, index: usize, arc: usize, side: usize, check: Check) -> Result<Job> {
-    let family = (cell.spec.constraints[arc].pin.clone(), check);
-    let (clocks, data) = cell.families.get(&family).with_context(|| format!("no grid for {family:?}"))?;
-    let edges = constraint::data_edges(&cell.spec, &cell.spec.constraints[arc], check)?;
-    let tables = edges.iter().map(|rising| ConstraintTable::new(check, *rising, clocks, data)).collect();
-    Ok(Job::Constraint { cell: index, arc, side, check, tables })
+fn surface_failed(cell: &CellWork, key: &SurfaceKey) -> bool {
+    cell.surface_failures.contains_key(key)
 }
 
-fn variant_count(cell: &CellWork, arc: usize) -> usize {
-    cell.spec.constraints[arc].variant_count()
+fn fail_surface(cell: &mut CellWork, key: SurfaceKey, error: anyhow::Error) {
+    let name = surface_name(cell, &key);
+    cell.failures.push(format!("constraint {name}: {error:#}"));
+    cell.surface_failures.entry(key).or_insert(format!("{error:#}"));
 }
 
-// Value of one member and edge at a point: the larger over its side states.
-fn constraint_value(cell: &CellWork, arc: usize, check: Check, rising: bool, clock: f64, slew: f64) -> Result<f64> {
-    let mut values = Vec::new();
-    for side in 0..variant_count(cell, arc) {
-        let measured = cell
-            .constraints
-            .get(&(arc, side, check, rising))
-            .with_context(|| format!("no values of {} variant {side}", describe_arc(&cell.spec.constraints[arc])))?;
-        values.push(*measured.get(&key(clock, slew)).ok_or_else(|| anyhow::anyhow!("no value at clock slew {clock:e} data slew {slew:e} variant {side}"))?);
+// A point of a deck: its slews, its predicted or written value, and for a
+// two-trial check its allowed error.
+type DeckPoint = ((f64, f64), Option<f64>, Option<f64>);
+
+// Points of one side state and edge as decks' tables, one a clock slew.
+fn row_tables(check: Check, rising: bool, points: &[DeckPoint]) -> Vec<ConstraintTable> {
+    let mut rows: BTreeMap<u64, Vec<DeckPoint>> = BTreeMap::new();
+    for point in points {
+        rows.entry(point.0.0.to_bits()).or_default().push(*point);
     }
-    constraint::worst_of_sides(&values)
-}
-
-// The table of one side state, or with `side` None the written table, the
-// larger over the side states, on the family's present grid.
-fn constraint_table(cell: &CellWork, arc: usize, side: Option<usize>, check: Check, rising: bool) -> Result<Table> {
-    let family = (cell.spec.constraints[arc].pin.clone(), check);
-    let (clocks, data) = cell.families.get(&family).with_context(|| format!("no grid for {family:?}"))?;
-    let mut values = Vec::new();
-    for clock in clocks {
-        let mut row = Vec::new();
-        for slew in data {
-            row.push(match side {
-                Some(side) => *cell
-                    .constraints
-                    .get(&(arc, side, check, rising))
-                    .and_then(|measured| measured.get(&key(*clock, *slew)))
-                    .ok_or_else(|| anyhow::anyhow!("no value at clock slew {clock:e} data slew {slew:e} variant {side}"))?,
-                None => constraint_value(cell, arc, check, rising, *clock, *slew)?,
-            });
-        }
-        values.push(row);
-    }
-    let table = Table { index_1: clocks.clone(), index_2: data.clone(), values };
-    table.check()?;
-    Ok(table)
-}
-
-// A deck of the points of one member that are not measured yet, each row a
-// table of its own, every point from a warm bracket about its value in
-// `guide`, the member's table before the points were added.
-fn constraint_point_job(cell: &CellWork, index: usize, arc: usize, side: usize, check: Check, points: &[(bool, Vec<(f64, f64)>, Table)]) -> Result<Option<Job>> {
+    let mut ordered: Vec<Vec<DeckPoint>> = rows.into_values().collect();
+    ordered.sort_by(|a, b| a[0].0.0.total_cmp(&b[0].0.0));
     let mut tables = Vec::new();
-    for (rising, wanted, guide) in points {
-        let measured = cell.constraints.get(&(arc, side, check, *rising));
-        let mut rows: BTreeMap<u64, (f64, Vec<f64>)> = BTreeMap::new();
-        for (clock, data) in wanted {
-            if measured.is_some_and(|values| values.contains_key(&key(*clock, *data))) {
+    for mut row in ordered {
+        row.sort_by(|a, b| a.0.1.total_cmp(&b.0.1));
+        let data: Vec<f64> = row.iter().map(|point| point.0.1).collect();
+        let mut table = ConstraintTable::new(check, rising, &[row[0].0.0], &data);
+        if row.iter().all(|point| point.1.is_some()) {
+            table.guesses = Some(vec![row.iter().map(|point| point.1.unwrap()).collect()]);
+        }
+        if row.iter().all(|point| point.2.is_some()) {
+            table.allowed = Some(vec![row.iter().map(|point| point.2.unwrap()).collect()]);
+        }
+        tables.push(table);
+    }
+    tables
+}
+
+// Decks of the points gathered for each arc, side state and check, both
+// data edges in one deck.
+fn point_jobs(index: usize, gathered: BTreeMap<(usize, usize, Check), Vec<(bool, Vec<DeckPoint>)>>) -> Vec<Job> {
+    let mut jobs = Vec::new();
+    for ((arc, side, check), edges) in gathered {
+        let mut tables = Vec::new();
+        for (rising, points) in edges {
+            tables.extend(row_tables(check, rising, &points));
+        }
+        if !tables.is_empty() {
+            jobs.push(Job::Constraint { cell: index, arc, side, check, tables });
+        }
+    }
+    jobs
+}
+
+// The measured grid of every side state, one deck a state and edge.
+fn surface_first_jobs(cell: &CellWork, index: usize) -> Vec<Job> {
+    let mut jobs = Vec::new();
+    for (&(arc, check, rising), table) in &cell.surfaces {
+        for (side, grid) in table.states.iter().enumerate() {
+            jobs.push(Job::Constraint { cell: index, arc, side, check, tables: vec![ConstraintTable::new(check, rising, &grid.clocks, &grid.data)] });
+        }
+    }
+    jobs
+}
+
+// Two trials at every centre not checked yet, at every side state.
+fn surface_centre_jobs(cell: &mut CellWork, index: usize) -> Vec<Job> {
+    let mut gathered: BTreeMap<(usize, usize, Check), Vec<(bool, Vec<DeckPoint>)>> = BTreeMap::new();
+    let keys: Vec<SurfaceKey> = cell.surfaces.keys().copied().collect();
+    for key in keys {
+        if surface_failed(cell, &key) {
+            continue;
+        }
+        let centres = match cell.surfaces[&key].unchecked() {
+            Ok(centres) => centres,
+            Err(error) => {
+                fail_surface(cell, key, error);
                 continue;
             }
-            let row = rows.entry(clock.to_bits()).or_insert((*clock, Vec::new()));
-            if !row.1.contains(data) {
-                row.1.push(*data);
+        };
+        if centres.is_empty() {
+            continue;
+        }
+        let points: Vec<DeckPoint> = centres.iter().map(|centre| ((centre.clock, centre.data), Some(centre.written), Some(centre.allowed))).collect();
+        let (arc, check, rising) = key;
+        for side in 0..cell.surfaces[&key].states.len() {
+            gathered.entry((arc, side, check)).or_default().push((rising, points.clone()));
+        }
+        cell.surfaces.get_mut(&key).unwrap().start_check(centres);
+    }
+    point_jobs(index, gathered)
+}
+
+// A bisection of every side state at each missed centre, from its own fit.
+fn surface_bisect_jobs(cell: &mut CellWork, index: usize) -> Vec<Job> {
+    let mut gathered: BTreeMap<(usize, usize, Check), Vec<(bool, Vec<DeckPoint>)>> = BTreeMap::new();
+    let keys: Vec<SurfaceKey> = cell.surfaces.keys().copied().collect();
+    for key in keys {
+        if surface_failed(cell, &key) {
+            continue;
+        }
+        let table = &cell.surfaces[&key];
+        let missed = table.to_bisect();
+        if missed.is_empty() {
+            continue;
+        }
+        let fits = match table.fits() {
+            Ok(fits) => fits,
+            Err(error) => {
+                fail_surface(cell, key, error);
+                continue;
             }
+        };
+        let (arc, check, rising) = key;
+        let mut failed = None;
+        for (side, fit) in fits.iter().enumerate() {
+            let mut points = Vec::new();
+            for centre in &missed {
+                match fit.value(centre.clock, centre.data) {
+                    Ok(value) => points.push(((centre.clock, centre.data), Some(value), None)),
+                    Err(error) => failed = Some(error),
+                }
+            }
+            gathered.entry((arc, side, check)).or_default().push((rising, points));
         }
-        let mut ordered: Vec<(f64, Vec<f64>)> = rows.into_values().collect();
-        ordered.sort_by(|a, b| a.0.total_cmp(&b.0));
-        for (clock, mut data) in ordered {
-            data.sort_by(f64::total_cmp);
-            let guesses = data.iter().map(|slew| crate::interp::bilinear(guide, clock, *slew)).collect::<Result<Vec<f64>>>()?;
-            let mut table = ConstraintTable::new(check, *rising, &[clock], &data);
-            table.guesses = Some(vec![guesses]);
-            tables.push(table);
+        if let Some(error) = failed {
+            fail_surface(cell, key, error);
         }
     }
-    if tables.is_empty() {
-        return Ok(None);
-    }
-    Ok(Some(Job::Constraint { cell: index, arc, side, check, tables }))
+    point_jobs(index, gathered)
 }
 
-fn constraint_failed(cell: &CellWork) -> bool {
-    cell.failures.iter().any(|failure| failure.starts_with("constraint"))
+// New measured indices at the missed centres, within the caps, and their
+// points from each state's present fit.
+fn surface_refine_jobs(cell: &mut CellWork, index: usize, caps: surface::Caps, round: usize) -> Vec<Job> {
+    let mut gathered: BTreeMap<(usize, usize, Check), Vec<(bool, Vec<DeckPoint>)>> = BTreeMap::new();
+    let keys: Vec<SurfaceKey> = cell.surfaces.keys().copied().collect();
+    for key in keys {
+        if surface_failed(cell, &key) || cell.surfaces[&key].misses().is_empty() {
+            continue;
+        }
+        let name = surface_name(cell, &key);
+        let before: Vec<(usize, usize)> = cell.surfaces[&key].states.iter().map(|grid| (grid.clocks.len(), grid.data.len())).collect();
+        let points = match cell.surfaces.get_mut(&key).unwrap().refine(caps) {
+            Ok(points) => points,
+            Err(error) => {
+                fail_surface(cell, key, error);
+                continue;
+            }
+        };
+        let after: Vec<(usize, usize)> = cell.surfaces[&key].states.iter().map(|grid| (grid.clocks.len(), grid.data.len())).collect();
+        if before == after {
+            cell.notes.push(format!("round {round} {name}: refinement stopped at its caps"));
+            continue;
+        }
+        cell.notes.push(format!("round {round} {name}: measured grids {after:?} after refinement"));
+        let (arc, check, rising) = key;
+        for (side, predicted) in points {
+            let points = predicted.into_iter().map(|(point, value)| (point, Some(value), None)).collect();
+            gathered.entry((arc, side, check)).or_default().push((rising, points));
+        }
+    }
+    point_jobs(index, gathered)
 }
 
-// Centres of every family's present grid that are not measured yet.
-fn constraint_centre_jobs(cell: &CellWork, index: usize) -> Result<Vec<Job>> {
-    let mut jobs = Vec::new();
-    if constraint_failed(cell) {
-        return Ok(jobs);
+// Judge the centres whose trials came back, or take the larger bisected
+// value at each missed one.
+fn surface_update(cell: &mut CellWork, bisected: bool) {
+    let keys: Vec<SurfaceKey> = cell.surfaces.keys().copied().collect();
+    for key in keys {
+        if surface_failed(cell, &key) {
+            continue;
+        }
+        let table = cell.surfaces.get_mut(&key).unwrap();
+        let result = if bisected { table.settle() } else { table.judge() };
+        if let Err(error) = result {
+            fail_surface(cell, key, error);
+        }
     }
-    for (family, (clocks, data)) in &cell.families {
-        let centres: Vec<(f64, f64)> = grid::midpoints(clocks)
+}
+
+fn summary(arc: ArcKey, table_kind: &str, table: &SurfaceTable, written: Option<&Table>) -> SurfaceSummary {
+    SurfaceSummary {
+        arc,
+        table: table_kind.to_string(),
+        clock_slews: table.states.iter().map(|grid| grid.clocks.clone()).collect(),
+        data_slews: table.states.iter().map(|grid| grid.data.clone()).collect(),
+        written: written.map(|table| (table.index_1.len(), table.index_2.len())),
+        rounds: table.rounds,
+        centres: table.centres.len(),
+        missed: table.centres.iter().filter(|centre| centre.passed == Some(false)).count(),
+        bisected: table
+            .bisected
             .iter()
-            .flat_map(|clock| grid::midpoints(data).into_iter().map(move |slew| (*clock, slew)))
-            .collect();
-        for arc in members(&cell.spec, family) {
-            for side in 0..variant_count(cell, arc) {
-                let mut points = Vec::new();
-                for rising in constraint::data_edges(&cell.spec, &cell.spec.constraints[arc], family.1)? {
-                    points.push((rising, centres.clone(), constraint_table(cell, arc, Some(side), family.1, rising)?));
-                }
-                jobs.extend(constraint_point_job(cell, index, arc, side, family.1, &points)?);
-            }
-        }
+            .map(|(round, centre)| BisectedCentre {
+                round: *round,
+                clock_slew: centre.clock,
+                data_slew: centre.data,
+                written: centre.written,
+                measured: centre.measured.unwrap_or(f64::NAN),
+                allowed: centre.allowed,
+            })
+            .collect(),
     }
-    Ok(jobs)
 }
 
-// Errors of a written table at its centres against `bound`.
-fn constraint_centre_errors(cell: &CellWork, arc: usize, check: Check, rising: bool, bound: grid::Bound) -> Result<Vec<grid::CentreError>> {
-    let table = constraint_table(cell, arc, None, check, rising)?;
-    let mut centres = Vec::new();
-    for (i, clock) in grid::midpoints(&table.index_1).iter().enumerate() {
-        for (j, slew) in grid::midpoints(&table.index_2).iter().enumerate() {
-            let value = constraint_value(cell, arc, check, rising, *clock, *slew).with_context(|| format!("centre {clock:e} {slew:e}"))?;
-            centres.push(Centre { i, j, x: *clock, y: *slew, measured: value });
-        }
-    }
-    grid::centre_errors(&table, &centres, bound)
+fn describe_centre(centre: &surface::CentreCheck) -> String {
+    let error = centre.error().unwrap_or(f64::NAN);
+    format!(
+        "centre at clock slew {:.4} ns data slew {:.4} ns: written {:.2} ps, ngspice {:.2} ps, error {:.2} ps against {:.2} ps allowed ({:.2} of it)",
+        centre.clock * 1e9,
+        centre.data * 1e9,
+        centre.written * 1e12,
+        centre.measured.unwrap_or(f64::NAN) * 1e12,
+        error * 1e12,
+        centre.allowed * 1e12,
+        error / centre.allowed
+    )
 }
 
-
-// One round of family refinement: compare each member's centres with the
-// half bound, insert the worst intervals into the family's shared indices
-// within the cell's transient cap, and return the decks of the new points.
-fn refine_constraints(cell: &mut CellWork, index: usize, round: usize, capped: bool) -> Result<Vec<Job>> {
-    let mut jobs = Vec::new();
-    if constraint_failed(cell) {
-        return Ok(jobs);
-    }
-    // each family gets an equal share of the cell's cap over both rounds
-    let families: Vec<(String, Check)> = cell.families.keys().cloned().collect();
-    let share = if capped { cell.constraint_first_transients as f64 / 2.0 / families.len().max(1) as f64 } else { f64::INFINITY };
-    let per_point = cell.constraint_first_transients as f64 / cell.constraint_first_points.max(1) as f64;
-    for family in families {
-        let spent = cell.family_transients.get(&family).copied().unwrap_or(0.0);
-        let (clocks, data) = cell.families[&family].clone();
-        let arcs = members(&cell.spec, &family);
-        let mut miss_i = Vec::new();
-        let mut miss_j = Vec::new();
-        let mut guides = Vec::new();
-        for &arc in &arcs {
-            for rising in constraint::data_edges(&cell.spec, &cell.spec.constraints[arc], family.1)? {
-                let errors = constraint_centre_errors(cell, arc, family.1, rising, ARC_BOUND.half())?;
-                let (_, table_kind) = table_name(family.1, rising);
-                if let Some(worst) = grid::worst(&errors) {
-                    cell.notes.push(format!(
-                        "round {round} {} {} {table_kind}: {}",
-                        describe_arc(&cell.spec.constraints[arc]),
-                        family.1.timing_type(),
-                        describe_constraint(&worst, "half bound")
-                    ));
-                }
-                for error in errors.iter().filter(|error| error.ratio > 1.0) {
-                    miss_i.push((error.ratio, error.centre.i));
-                    miss_j.push((error.ratio, error.centre.j));
-                }
-                for side in 0..variant_count(cell, arc) {
-                    guides.push((arc, side, rising, constraint_table(cell, arc, Some(side), family.1, rising)?));
-                }
-            }
-        }
-        let mut tables = 0;
-        for &arc in &arcs {
-            tables += variant_count(cell, arc) * constraint::data_edges(&cell.spec, &cell.spec.constraints[arc], family.1)?.len();
-        }
-        if miss_i.is_empty() {
-            continue;
-        }
-        // Intervals are taken by the sum of the miss ratios along them, so an
-        // axis that misses in every row goes before one that misses in one,
-        // and each is kept while the family's share allows it.
-        let (new_clocks, new_data) = choose_insertions(&clocks, &data, &miss_i, &miss_j, |clocks, data| {
-            let added = (clocks.len() * data.len() - (cell.families[&family].0.len() * cell.families[&family].1.len())) * tables;
-            spent + added as f64 * per_point <= share
-        });
-        let name = format!("{} {}", family.0, family.1.timing_type());
-        if new_clocks.len() == clocks.len() && new_data.len() == data.len() {
-            cell.notes.push(format!("round {round} {name}: refinement stopped at its cap or index limit"));
-            continue;
-        }
-        let added = (new_clocks.len() * new_data.len() - clocks.len() * data.len()) * tables;
-        cell.family_transients.insert(family.clone(), spent + added as f64 * per_point);
-        cell.notes.push(format!("round {round} {name}: {} clock slews and {} data slews after refinement", new_clocks.len(), new_data.len()));
-        let points: Vec<(f64, f64)> = new_clocks.iter().flat_map(|clock| new_data.iter().map(move |slew| (*clock, *slew))).collect();
-        cell.families.insert(family.clone(), (new_clocks, new_data));
-        for &arc in &arcs {
-            for side in 0..variant_count(cell, arc) {
-                let wanted: Vec<(bool, Vec<(f64, f64)>, Table)> = guides
-                    .iter()
-                    .filter(|(member, state, _, _)| *member == arc && *state == side)
-                    .map(|(_, _, rising, guide)| (*rising, points.clone(), guide.clone()))
-                    .collect();
-                jobs.extend(constraint_point_job(cell, index, arc, side, family.1, &wanted)?);
-            }
-        }
-    }
-    Ok(jobs)
-}
-
-// Indices after inserting the midpoints of the missed intervals of both
-// axes, best first by the summed ratio of their misses, each kept only when
-// `fits` accepts the grid with it.
-pub fn choose_insertions(clocks: &[f64], data: &[f64], miss_i: &[(f64, usize)], miss_j: &[(f64, usize)], fits: impl Fn(&[f64], &[f64]) -> bool) -> (Vec<f64>, Vec<f64>) {
-    let score = |misses: &[(f64, usize)], axis: usize, intervals: usize| -> Vec<(f64, usize, usize)> {
-        (0..intervals)
-            .map(|interval| (misses.iter().filter(|(_, at)| *at == interval).map(|(ratio, _)| ratio).sum::<f64>(), axis, interval))
-            .filter(|(total, _, _)| *total > 0.0)
-            .collect()
-    };
-    let mut candidates = score(miss_i, 0, clocks.len().saturating_sub(1));
-    candidates.extend(score(miss_j, 1, data.len().saturating_sub(1)));
-    candidates.sort_by(|a, b| b.0.total_cmp(&a.0).then(a.1.cmp(&b.1)).then(a.2.cmp(&b.2)));
-    let (mut chosen_i, mut chosen_j) = (Vec::new(), Vec::new());
-    for (_, axis, interval) in candidates {
-        let (mut try_i, mut try_j) = (chosen_i.clone(), chosen_j.clone());
-        if axis == 0 { try_i.push(interval) } else { try_j.push(interval) }
-        let (new_clocks, new_data) = (grid::insert(clocks, &try_i, MAX_INDICES), grid::insert(data, &try_j, MAX_INDICES));
-        if fits(&new_clocks, &new_data) {
-            (chosen_i, chosen_j) = (try_i, try_j);
-        }
-    }
-    (grid::insert(clocks, &chosen_i, MAX_INDICES), grid::insert(data, &chosen_j, MAX_INDICES))
-}
-
-// Every centre of the final grids against the whole arc bound. A table
-// that misses is a failure of its cell.
-fn verify_constraints(cell: &mut CellWork) -> Result<()> {
-    if constraint_failed(cell) {
-        return Ok(());
-    }
-    let families: Vec<(String, Check)> = cell.families.keys().cloned().collect();
-    for family in families {
-        for arc in members(&cell.spec, &family) {
-            for rising in constraint::data_edges(&cell.spec, &cell.spec.constraints[arc], family.1)? {
-                let errors = constraint_centre_errors(cell, arc, family.1, rising, ARC_BOUND)?;
-                let Some(worst) = grid::worst(&errors) else { continue };
-                let (timing_type, table_kind) = table_name(family.1, rising);
-                let arc_name = format!("{} {timing_type}", describe_arc(&cell.spec.constraints[arc]));
-                let percent = 100.0 * worst.error / worst.centre.measured.abs().max(1e-30);
-                cell.between.push(Between { arc: arc_name.clone(), table: table_kind.to_string(), worst_error_ps: worst.error * 1e12, worst_error_pct: percent, ratio: worst.ratio });
-                cell.notes.push(format!("final {arc_name} {table_kind}: {}", describe_constraint(&worst, "arc bound")));
-                if worst.ratio > 1.0 {
-                    let described = &cell.spec.constraints[arc];
-                    let key = ArcKey {
-                        cell: cell.spec.name.clone(),
-                        pin: described.pin.clone(),
-                        related_pin: described.related_pin.clone(),
-                        timing_type: timing_type.to_string(),
-                        when: described.when.clone(),
-                    };
-                    let reason = format!(
-                        "{table_kind} {:.2} ps ({percent:.1} %) from ngspice between points after refinement, {:.2} of 5 % or 2 ps",
-                        worst.error * 1e12,
-                        worst.ratio
-                    );
-                    match cell.left_out.iter_mut().find(|left| left.arc == key) {
-                        Some(left) => left.reason.push_str(&format!("; {reason}")),
-                        None => cell.left_out.push(LeftOut { arc: key, reason }),
-                    }
-                }
-            }
-        }
-    }
-    Ok(())
-}
-
-// Constraint arcs of the cell on their final grids.
+// Written tables of every constraint arc whose surfaces passed their
+// centres; an arc with a missed table is left out with its worst centre.
 fn constraint_results(cell: &mut CellWork) {
-    if constraint_failed(cell) {
+    if cell.failures.iter().any(|failure| failure.starts_with("constraint")) {
         return;
+    }
+    let mut written: BTreeMap<SurfaceKey, Table> = BTreeMap::new();
+    let keys: Vec<SurfaceKey> = cell.surfaces.keys().copied().collect();
+    for key in keys {
+        let name = surface_name(cell, &key);
+        let table = &cell.surfaces[&key];
+        let (arc, check, rising) = key;
+        let (timing_type, table_kind) = table_name(check, rising);
+        let outcome = table.passes().and_then(|passes| Ok((passes, table.written()?)));
+        let described = &cell.spec.constraints[arc];
+        let arc_key = ArcKey {
+            cell: cell.spec.name.clone(),
+            pin: described.pin.clone(),
+            related_pin: described.related_pin.clone(),
+            timing_type: timing_type.to_string(),
+            when: described.when.clone(),
+        };
+        let summary = summary(arc_key.clone(), table_kind, table, outcome.as_ref().ok().map(|(_, table)| table));
+        cell.surfaces_summary.push(summary);
+        match outcome {
+            Ok((true, table)) => {
+                cell.notes.push(format!("final {name}: every centre within the allowed error, written {} by {}", table.index_1.len(), table.index_2.len()));
+                written.insert(key, table);
+            }
+            Ok((false, _)) => {
+                let misses = cell.surfaces[&key].misses();
+                let worst = misses.iter().max_by(|a, b| (a.error().unwrap_or(f64::INFINITY) / a.allowed).total_cmp(&(b.error().unwrap_or(f64::INFINITY) / b.allowed)));
+                let reason = match worst {
+                    Some(centre) => format!("{table_kind}: {} of {} centres missed after {} rounds, worst {}", misses.len(), cell.surfaces[&key].centres.len(), cell.surfaces[&key].rounds, describe_centre(centre)),
+                    None => format!("{table_kind}: missed with no centre recorded"),
+                };
+                cell.notes.push(format!("final {name}: {reason}"));
+                match cell.left_out.iter_mut().find(|left| left.arc == arc_key) {
+                    Some(left) => left.reason.push_str(&format!("; {reason}")),
+                    None => cell.left_out.push(LeftOut { arc: arc_key, reason }),
+                }
+            }
+            Err(error) => {
+                cell.failures.push(format!("constraint {name}: {error:#}"));
+                return;
+            }
+        }
     }
     for (arc, description) in cell.spec.constraints.clone().iter().enumerate() {
         for timing_type in &description.timing_types {
@@ -1104,20 +1102,9 @@ fn constraint_results(cell: &mut CellWork) {
                 continue;
             }
             let mut tables = BTreeMap::new();
-            let edges = match constraint::data_edges(&cell.spec, description, check) {
-                Ok(edges) => edges,
-                Err(error) => {
-                    cell.failures.push(format!("constraint {timing_type} of {}: {error:#}", describe_arc(description)));
-                    continue;
-                }
-            };
-            for rising in edges {
-                let (_, table_kind) = table_name(check, rising);
-                match constraint_table(cell, arc, None, check, rising) {
-                    Ok(table) => {
-                        tables.insert(table_kind.to_string(), table);
-                    }
-                    Err(error) => cell.failures.push(format!("constraint {timing_type} {table_kind} of {}: {error:#}", describe_arc(description))),
+            for (&(table_arc, table_check, rising), table) in &written {
+                if table_arc == arc && table_check == check {
+                    tables.insert(table_name(check, rising).1.to_string(), table.clone());
                 }
             }
             cell.arcs.push(ArcResult {
@@ -1194,86 +1181,91 @@ pub struct BenchReport {
     pub failures: Vec<String>,
 }
 
-// Characterise the benchmark's tables alone, under build/bench, and count
-// the work as the flow does.
+// One side state of sdfxtp_1 D (SCE and SCD low), its setup and hold rise
+// tables, through the CI's surface method under build/bench, counted as
+// the flow counts them.
 pub fn bench_step(root: &Path, kit: &Kit, workers: usize) -> Result<BenchReport> {
-    let sample = &CI_SAMPLE;
+    let sample = Sample { surface_rounds: 1, caps: Caps::CI, later: &[], needed: &[], ..CI_SAMPLE };
     let paths = Paths { build: root.join("build").join("bench"), cells: root.join("cells"), reports: root.join("build").join("bench") };
     kit_cell(&paths, kit, sample.library, BENCH_CELL)?;
     kit_header(&paths, kit, sample.library, sample.corner)?;
     let setup = setup_for(&paths, kit, sample.library, sample.corner)?;
-    let mut work = vec![cell_work(&paths, sample.library, BENCH_CELL)?];
+    let mut cell = cell_work(&paths, sample.library, BENCH_CELL, &[])?;
 
     // one session that loads the models and runs nothing
-    let cell = &work[0];
     let empty = delay::header(&setup, &cell.spec, &cell.deck, "load", "", "v(q)", 1e-15, "")?;
     let load = ngspice::run(&setup.runs.join("load"), "load", &empty, 0)?;
 
-    let arc = cell
-        .spec
-        .delays
-        .iter()
-        .position(|arc| arc.related_pin == "CLK")
-        .ok_or_else(|| anyhow::anyhow!("{} has no CLK arc", cell.spec.name))?;
-    let constraint_arc = cell
-        .spec
-        .constraints
-        .iter()
-        .position(|arc| arc.pin == "D")
-        .ok_or_else(|| anyhow::anyhow!("{} has no D constraint", cell.spec.name))?;
-    let (slews, loads) = &cell.grids[arc];
-    let delay_points: Vec<(f64, f64)> = slews.iter().flat_map(|slew| loads.iter().map(move |load| (*slew, *load))).collect();
-    let mut jobs = Vec::new();
-    jobs.push(first_constraint_job(&work[0], 0, constraint_arc, 0, Check::Setup)?);
-    let delay_count = delay_points.len() as u64;
-    jobs.extend(delay_jobs(0, arc, delay_points));
+    let mut arc = cell.spec.constraints.iter().find(|arc| arc.pin == "D").cloned().ok_or_else(|| anyhow::anyhow!("{} has no D constraint", cell.spec.name))?;
+    arc.sides.truncate(1);
+    cell.spec.delays.clear();
+    cell.spec.constraints = vec![arc];
+    cell.surfaces = [Check::Setup, Check::Hold].into_iter().map(|check| ((0, check, true), SurfaceTable::new(1))).collect();
 
     let pool = rayon::ThreadPoolBuilder::new().num_threads(workers).build()?;
-    let outcomes = pool.install(|| run_jobs(&setup, &work, jobs, "bench"));
-    let mut ledger = Ledger::new();
-    book(&mut ledger, "bench", &outcomes);
-    let constraint_points = (EDGES.len() * CONSTRAINT_SLEWS.2 * CONSTRAINT_SLEWS.2) as u64;
-    absorb(&mut work, outcomes, Pass::First)?;
-
+    let mut work = vec![cell];
+    let ledger = pool.install(|| measure_all(&setup, &sample, &mut work, false))?;
+    std::fs::write(paths.build.join("ledger.json"), serde_json::to_string_pretty(&ledger)? + "\n")?;
     let cell = work.remove(0);
-    let pick = |kind: &str| ledger.get(&format!("bench, {kind}")).cloned().unwrap_or_default();
-    let constraint = BenchLine { work: "D setup_rising, rise and fall".to_string(), points: constraint_points, counts: pick("constraint") };
-    let delay = BenchLine { work: "CLK to Q, first pass".to_string(), points: delay_count, counts: pick("delay") };
-    let mut both = Counts::default();
-    both.add(&constraint.counts);
-    both.add(&delay.counts);
-    let all = BenchLine { work: "both".to_string(), points: constraint_points + delay_count, counts: both };
-    let mut tables = Vec::new();
-    let description = &cell.spec.constraints[constraint_arc];
-    let mut setup_tables = BTreeMap::new();
-    for rising in EDGES {
-        if let Ok(table) = constraint_table(&cell, constraint_arc, Some(0), Check::Setup, rising) {
-            setup_tables.insert(table_name(Check::Setup, rising).1.to_string(), table);
-        }
-    }
-    tables.push(ArcResult {
-        pin: description.pin.clone(),
-        related_pin: description.related_pin.clone(),
-        timing_type: Check::Setup.timing_type().to_string(),
-        timing_sense: None,
-        when: description.when.clone(),
-        sdf_cond: description.sdf_cond.clone(),
-        tables: setup_tables,
-    });
-    if let Ok(result) = delay_tables(&cell, arc) {
-        tables.push(result);
+    let measured: BTreeMap<String, Vec<Table>> = cell
+        .surfaces
+        .iter()
+        .map(|(key, table)| (surface_name(&cell, key), table.states.iter().filter_map(|grid| grid.table().ok()).collect()))
+        .collect();
+    std::fs::write(paths.build.join("measured.json"), serde_json::to_string_pretty(&measured)? + "\n")?;
+    let mut lines = Vec::new();
+    for check in [Check::Setup, Check::Hold] {
+        let table = &cell.surfaces[&(0, check, true)];
+        lines.push(BenchLine {
+            work: format!("D {} rise_constraint, SCE and SCD low", check.timing_type()),
+            points: table.states[0].values.len() as u64,
+            counts: cell.check_counts.get(&check).cloned().unwrap_or_default(),
+        });
     }
     let report = BenchReport {
         cell: cell.spec.name.clone(),
         corner: sample.corner.to_string(),
         workers,
         load_seconds: load.counts.cpu_seconds,
-        lines: vec![constraint, delay, all],
-        tables,
-        failures: cell.failures,
+        lines,
+        tables: cell.arcs,
+        failures: cell.failures.into_iter().chain(cell.left_out.iter().map(|left| format!("{} left out: {}", left.arc, left.reason))).collect(),
     };
     std::fs::write(paths.build.join("bench.json"), serde_json::to_string_pretty(&report)? + "\n")?;
     Ok(report)
+}
+
+// ---------------------------------------------------------------------------
+// Needed arcs
+// ---------------------------------------------------------------------------
+
+// Needed arcs that the written library lacks, each with the check that
+// cannot run without it and the reason it is missing. An arc counts when
+// its cell has no failure, it is measured with every table, and neither
+// the measurement nor the gate left it out.
+pub fn missing_needed(sample: &Sample, results: &[CellResult], gate_misses: &[ArcKey]) -> Vec<String> {
+    let mut missing = Vec::new();
+    for (short, pin, timing_type, check) in sample.needed {
+        let cell = format!("{}__{short}", sample.library);
+        let reason = match results.iter().find(|result| result.cell == cell) {
+            None => "its cell has no results".to_string(),
+            Some(result) if !result.failures.is_empty() => format!("its cell failed: {}", result.failures.join("; ")),
+            Some(result) => {
+                let matches = |key: &ArcKey| key.cell == cell && key.pin == *pin && key.timing_type == *timing_type;
+                if let Some(left) = result.left_out.iter().find(|left| matches(&left.arc)) {
+                    format!("left out: {}", left.reason)
+                } else if let Some(key) = gate_misses.iter().find(|key| matches(key)) {
+                    format!("{key} missed the unseen-point gate")
+                } else if !result.arcs.iter().any(|arc| arc.pin == *pin && arc.timing_type == *timing_type && arc.tables.len() == 2) {
+                    "not measured".to_string()
+                } else {
+                    continue;
+                }
+            }
+        };
+        missing.push(format!("{cell} {pin} {timing_type} is needed by {check}, which cannot run: {reason}"));
+    }
+    missing
 }
 
 // ---------------------------------------------------------------------------

@@ -153,6 +153,18 @@ fn gate(paths: &Paths, sample: &Sample, lists: &[PathBuf], root: &std::path::Pat
     if !unlisted.is_empty() {
         bail!("{} arcs were left out of the library and are not on signoff/pending", unlisted.len());
     }
+    let mut results = Vec::new();
+    for short in sample.cells {
+        results.push(paceline::results::CellResult::load(&paths.results(sample.library, sample.corner, &format!("{}__{short}", sample.library)))?);
+    }
+    let gate_misses: Vec<ArcKey> = misses.iter().map(|miss| miss.arc.clone()).collect();
+    let missing = flow::missing_needed(sample, &results, &gate_misses);
+    for line in &missing {
+        eprintln!("flow: {line}");
+    }
+    if !missing.is_empty() {
+        bail!("{} needed arcs are not in the {} library", missing.len(), sample.short);
+    }
     Ok(())
 }
 

@@ -148,6 +148,33 @@ pub struct Between {
     pub ratio: f64,
 }
 
+// A missed centre of a constraint surface, bisected at every side state.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct BisectedCentre {
+    pub round: usize,
+    pub clock_slew: f64,
+    pub data_slew: f64,
+    pub written: f64,
+    pub measured: f64,
+    pub allowed: f64,
+}
+
+// How one constraint table's surfaces ended: measured indices per side
+// state, the written grid, the centres of the final check and every
+// bisection.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct SurfaceSummary {
+    pub arc: ArcKey,
+    pub table: String,
+    pub clock_slews: Vec<Vec<f64>>,
+    pub data_slews: Vec<Vec<f64>>,
+    pub written: Option<(usize, usize)>,
+    pub rounds: usize,
+    pub centres: usize,
+    pub missed: usize,
+    pub bisected: Vec<BisectedCentre>,
+}
+
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct CellResult {
     pub cell: String,
@@ -165,6 +192,8 @@ pub struct CellResult {
     pub left_out: Vec<LeftOut>,
     #[serde(default)]
     pub between: Vec<Between>,
+    #[serde(default)]
+    pub surfaces: Vec<SurfaceSummary>,
 }
 
 impl CellResult {

@@ -15,7 +15,8 @@ use crate::kit::Kit;
 use crate::measure::constraint::{self, Check, ConstraintTable};
 use crate::measure::delay::{self, DelayPoint};
 use crate::measure::grid::ARC_BOUND;
-use crate::results::{ArcKey, ArcResult, CellResult, Counts, Table};
+use crate::measure::surface::{MEASURED_CLOCKS, MEASURED_DATA};
+use crate::results::{ArcKey, ArcResult, CellResult, Counts, SurfaceSummary, Table};
 use crate::sta;
 
 // ---------------------------------------------------------------------------
@@ -134,6 +135,48 @@ pub fn interval(axis: &[f64], value: f64) -> Result<(usize, bool)> {
     Ok((index, index == last))
 }
 
+// Interval of a measured axis that holds `value`, and whether it is the
+// last. Its share of the interval is taken in the logarithm, where the
+// centres and every refinement lie, and must keep APART from both ends and
+// from the centre.
+pub fn log_interval(axis: &[f64], value: f64) -> Result<(usize, bool)> {
+    ensure!(axis.len() >= 2, "an axis of {} indices has no interval", axis.len());
+    ensure!(value.is_finite() && value > 0.0, "value {value} is not finite and positive");
+    let last = axis.len() - 2;
+    let Some(index) = axis.windows(2).position(|pair| value > pair[0] && value < pair[1]) else {
+        bail!("{value:e} is not strictly inside an interval of {:e} to {:e}", axis[0], axis[axis.len() - 1]);
+    };
+    let (low, high) = (axis[index], axis[index + 1]);
+    let share = (value / low).ln() / (high / low).ln();
+    if share < APART || share > 1.0 - APART || (share - 0.5).abs() < APART {
+        bail!("{value:e} lies at {share:.3} of the measured interval {low:e} to {high:e} in the logarithm, too near an index or the centre");
+    }
+    Ok((index, index == last))
+}
+
+// A point of a constraint table: apart from every side state's measured
+// indices and centres, on no written index, and placed by the measured
+// grid that every side state starts from.
+pub fn surface_placement(table: &Table, surface: &SurfaceSummary, first: f64, second: f64) -> Result<Place> {
+    ensure!(surface.clock_slews.len() == surface.data_slews.len() && !surface.clock_slews.is_empty(), "the surface record holds no measured grid");
+    for (clocks, data) in surface.clock_slews.iter().zip(&surface.data_slews) {
+        log_interval(clocks, first).context("measured clock slews")?;
+        log_interval(data, second).context("measured data slews")?;
+    }
+    for (axis, value, name) in [(&table.index_1, first, "clock"), (&table.index_2, second, "data")] {
+        if let Some(index) = axis.iter().find(|index| (*index - value).abs() <= 1e-6 * value.abs()) {
+            bail!("{value:e} lies on the written {name} slew index {index:e}");
+        }
+    }
+    let (_, first_last) = log_interval(&MEASURED_CLOCKS, first).context("first measured clock slews")?;
+    let (_, second_last) = log_interval(&MEASURED_DATA, second).context("first measured data slews")?;
+    Ok(match (first_last, second_last) {
+        (false, false) => Place::Interior,
+        (true, true) => Place::Last,
+        _ => Place::Edge,
+    })
+}
+
 pub fn placement(table: &Table, first: f64, second: f64) -> Result<Place> {
     let (_, first_last) = interval(&table.index_1, first).context("first axis")?;
     let (_, second_last) = interval(&table.index_2, second).context("second axis")?;
@@ -174,13 +217,24 @@ pub fn coverage(points: &[Point], results: &[CellResult]) -> Result<()> {
             ensure!(arcs.insert(ArcKey::of(&result.cell, arc), arc).is_none(), "{} is measured twice", ArcKey::of(&result.cell, arc));
         }
     }
+    let mut surfaces: BTreeMap<(ArcKey, String), &SurfaceSummary> = BTreeMap::new();
+    for result in results {
+        for surface in &result.surfaces {
+            surfaces.insert((surface.arc.clone(), surface.table.clone()), surface);
+        }
+    }
     let mut places: BTreeMap<(ArcKey, String), Vec<Place>> = BTreeMap::new();
     for (number, point) in points.iter().enumerate() {
         let key = point.key();
         let arc = arcs.get(&key).with_context(|| format!("point {} names {key}, which has no measured arc", number + 1))?;
         for (name, table) in &arc.tables {
-            let place = placement(table, point.first(), point.second()?)
-                .with_context(|| format!("point {} on {key} {name}", number + 1))?;
+            let place = if name.ends_with("_constraint") {
+                let surface = surfaces.get(&(key.clone(), name.clone())).with_context(|| format!("point {} on {key} {name}: the table has no surface record", number + 1))?;
+                surface_placement(table, surface, point.first(), point.second()?)
+            } else {
+                placement(table, point.first(), point.second()?)
+            }
+            .with_context(|| format!("point {} on {key} {name}", number + 1))?;
             places.entry((key.clone(), name.clone())).or_default().push(place);
         }
     }

@@ -17,7 +17,7 @@ use anyhow::{Context, Result, ensure};
 use paceline::cells::{CellSpec, ClockHistory, ConstraintArc, DelayArc};
 use paceline::deck::{Values, pwl, render};
 use paceline::liberty::write_library;
-use paceline::measure::bisect::{Bracket, HALVINGS_PER_WIDENING, Search, WARM_HALVINGS, warm};
+use paceline::measure::bisect::{Bracket, HALVINGS_PER_WIDENING, Search, about};
 use paceline::measure::constraint::{self, Check, ConstraintTable, Criterion, FIRST_RECOVERY, FIRST_REMOVAL, Levels, Window, data_edges, levels};
 use paceline::measure::delay::{self, DelayPoint, drive, first_clock, table_names};
 use paceline::measure::{CellDeck, Setup};
@@ -384,24 +384,26 @@ fn reset_logs_replay_to_their_boundaries() {
     }
 }
 
-// A warm bracket 30 ps short of the boundary fails at its pass end and
-// widens, and the widened bracket's trials stop later, as for setup and hold.
+// A bracket about a fitted value 30 ps short of the boundary fails at its
+// pass end and widens, and the widened bracket's trials stop later, as for
+// setup and hold.
 #[test]
 fn warm_reset_brackets_widen() {
     for (check, boundary) in [(Check::Recovery, RECOVERY_BOUNDARY), (Check::Removal, REMOVAL_BOUNDARY)] {
         let mut table = table(check);
         table.guesses = Some(vec![vec![boundary - 30e-12]]);
-        let log = play_table(&table, warm(boundary - 30e-12).unwrap(), boundary);
+        let bracket = about(boundary - 30e-12).unwrap();
+        let log = play_table(&table, bracket, boundary);
         let found = parse_table(&table, &log).unwrap();
         assert!(found >= boundary && found - boundary <= 0.5e-12, "{check:?}: {found:e} against {boundary:e}");
 
         let trials: Vec<&Block> = log.blocks.iter().filter(|block| block.kind == "trial").collect();
-        assert_eq!(trials.len(), 3 + (WARM_HALVINGS + HALVINGS_PER_WIDENING) as usize, "{check:?}");
+        assert_eq!(trials.len(), 3 + (bracket.halvings + HALVINGS_PER_WIDENING) as usize, "{check:?}");
         assert_eq!([trials[0].value("pass"), trials[1].value("pass"), trials[2].value("pass")], [0.0, 1.0, 0.0], "{check:?}");
         assert!(trials[1].value("tstop") > trials[0].value("tstop"), "{check:?}");
 
         // a widened trial that kept the first bracket's stop time
-        let mut stale = play_table(&table, warm(boundary - 30e-12).unwrap(), boundary);
+        let mut stale = play_table(&table, bracket, boundary);
         let first_stop = printed(trials[0].value("tstop"));
         stale.blocks.iter_mut().filter(|block| block.kind == "trial").nth(1).unwrap().set("tstop", &first_stop);
         let error = message(parse_table(&table, &stale));

@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 
 use paceline::interp::bilinear;
-use paceline::measure::surface::{self, MEASURED_CLOCKS, MEASURED_DATA, Spline, Surface, Trials};
+use paceline::measure::surface::{self, MEASURED_CLOCKS, MEASURED_DATA, Spline, Surface, SurfaceTable, Trials};
 use paceline::results::Table;
 
 const PS: f64 = 1e-12;
@@ -165,7 +165,7 @@ fn written_grid_that_cannot_follow_the_fit_fails() {
     // within 0.1 ps
     let steep = Surface::fit(&measured(|x, _| if x > 0.2e-9 { 400.0 * PS } else { 0.0 })).unwrap();
     let error = surface::written(&[steep]).unwrap_err().to_string();
-    assert!(error.contains("24 indices"), "{error}");
+    assert!(error.contains("48 indices"), "{error}");
 }
 
 // ---------------------------------------------------------------------------
@@ -239,3 +239,148 @@ fn bracket_is_the_larger_of_eight_picoseconds_and_the_bound() {
     assert!(surface::half_width(f64::INFINITY).is_err());
 }
 
+
+// ---------------------------------------------------------------------------
+// Side-state tables
+// ---------------------------------------------------------------------------
+
+// Two side states measured on the 6 by 5 grid from the given surfaces.
+fn measured_states(surfaces: &[&dyn Fn(f64, f64) -> f64]) -> SurfaceTable {
+    let mut table = SurfaceTable::new(surfaces.len());
+    for (state, value) in surfaces.iter().enumerate() {
+        for clock in MEASURED_CLOCKS {
+            for data in MEASURED_DATA {
+                table.record(state, clock, data, value(clock, data)).unwrap();
+            }
+        }
+    }
+    table
+}
+
+// Trials of every state at every unchecked centre from the true surfaces.
+fn try_centres(table: &mut SurfaceTable, truths: &[&dyn Fn(f64, f64) -> f64]) {
+    let centres = table.unchecked().unwrap();
+    for centre in &centres {
+        for (state, truth) in truths.iter().enumerate() {
+            table.record_trials(state, centre.clock, centre.data, tried(centre.written, centre.allowed, truth(centre.clock, centre.data))).unwrap();
+        }
+    }
+    table.start_check(centres);
+    table.judge().unwrap();
+}
+
+fn bisect_misses(table: &mut SurfaceTable, truths: &[&dyn Fn(f64, f64) -> f64]) {
+    for centre in table.to_bisect() {
+        for (state, truth) in truths.iter().enumerate() {
+            table.record(state, centre.clock, centre.data, truth(centre.clock, centre.data)).unwrap();
+        }
+    }
+    table.settle().unwrap();
+}
+
+#[test]
+fn surface_table_passes_when_every_centre_lies_within() {
+    let low = |x: f64, y: f64| cubic(x, y) - 5.0 * PS;
+    let mut table = measured_states(&[&cubic, &low]);
+    assert_eq!(table.unchecked().unwrap().len(), 5 * 4);
+    try_centres(&mut table, &[&cubic, &low]);
+    assert!(table.misses().is_empty());
+    assert!(table.passes().unwrap());
+}
+
+#[test]
+fn surface_table_with_unchecked_centres_cannot_pass() {
+    let table = measured_states(&[&cubic]);
+    assert!(table.passes().is_err());
+    let mut table = measured_states(&[&cubic]);
+    let centres = table.unchecked().unwrap();
+    table.start_check(centres);
+    assert!(table.judge().is_err(), "a centre without trials must not be judged");
+}
+
+#[test]
+fn surface_table_missing_a_measured_value_fails() {
+    let mut table = SurfaceTable::new(1);
+    for clock in MEASURED_CLOCKS {
+        for data in &MEASURED_DATA[..4] {
+            table.record(0, clock, *data, cubic(clock, *data)).unwrap();
+        }
+    }
+    assert!(table.written().is_err());
+    assert!(table.record(0, 0.1e-9, 0.1e-9, f64::NAN).is_err());
+    assert!(table.record(2, 0.1e-9, 0.1e-9, 1e-12).is_err());
+}
+
+// The second state's truth bulges between the measured points of one cell
+// of its grid, so its fit misses there and the first state's does not.
+fn bulge(x: f64, y: f64) -> f64 {
+    let (u, v) = ((x / 0.23e-9).ln(), (y / 0.23e-9).ln());
+    cubic(x, y) - 10.0 * PS + 14.0 * PS * (-(u * u + v * v) / 0.08).exp()
+}
+
+#[test]
+fn missed_centre_becomes_measured_indices_of_the_state_that_missed() {
+    for order in [false, true] {
+        let truths: Vec<&dyn Fn(f64, f64) -> f64> = if order { vec![&bulge, &cubic] } else { vec![&cubic, &bulge] };
+        let bulging = usize::from(!order);
+        let mut table = measured_states(&truths);
+        try_centres(&mut table, &truths);
+        let misses = table.misses();
+        assert!(!misses.is_empty(), "order {order}");
+        bisect_misses(&mut table, &truths);
+        let worst = table.misses()[0];
+        assert!(worst.error().unwrap() > worst.allowed);
+
+        let points = table.refine(surface::Caps::CI).unwrap();
+        // only the bulging state gains indices, within 2 an axis
+        assert_eq!(points.len(), 1, "order {order}");
+        assert_eq!(points[0].0, bulging);
+        let grid = &table.states[bulging];
+        assert!(grid.clocks.len() > 6 && grid.clocks.len() <= 8);
+        assert!(grid.data.len() > 5 && grid.data.len() <= 7);
+        assert_eq!(table.states[1 - bulging].clocks.len(), 6);
+        assert!(grid.clocks.iter().any(|x| (x - worst.clock).abs() < 1e-20));
+        // new points come with the state's fit before refinement
+        for ((clock, data), predicted) in &points[0].1 {
+            assert!(predicted.is_finite() && !grid.values.contains_key(&(clock.to_bits(), data.to_bits())));
+        }
+        assert_eq!(table.rounds, 1);
+        assert!(table.centres.is_empty());
+    }
+}
+
+#[test]
+fn refinement_at_its_caps_leaves_the_miss() {
+    let truths: Vec<&dyn Fn(f64, f64) -> f64> = vec![&bulge];
+    let mut table = measured_states(&truths);
+    try_centres(&mut table, &truths);
+    bisect_misses(&mut table, &truths);
+    // caps already reached: nothing is added and the table misses
+    let caps = surface::Caps { clocks: 6, data: 5 };
+    assert!(table.refine(caps).unwrap().is_empty());
+    assert_eq!(table.rounds, 0);
+    assert!(!table.passes().unwrap());
+}
+
+#[test]
+fn missed_centre_takes_the_larger_bisected_state() {
+    let low = |x: f64, y: f64| bulge(x, y) - 20.0 * PS;
+    for truths in [vec![&bulge as &dyn Fn(f64, f64) -> f64, &low], vec![&low as &dyn Fn(f64, f64) -> f64, &bulge]] {
+        let mut table = measured_states(&truths);
+        try_centres(&mut table, &truths);
+        bisect_misses(&mut table, &truths);
+        for centre in table.misses() {
+            assert_eq!(centre.measured.unwrap(), bulge(centre.clock, centre.data));
+        }
+    }
+}
+
+#[test]
+fn settling_without_every_state_bisected_fails() {
+    let truths: Vec<&dyn Fn(f64, f64) -> f64> = vec![&cubic, &bulge];
+    let mut table = measured_states(&truths);
+    try_centres(&mut table, &truths);
+    let centre = table.to_bisect()[0];
+    table.record(1, centre.clock, centre.data, bulge(centre.clock, centre.data)).unwrap();
+    assert!(table.settle().is_err());
+}

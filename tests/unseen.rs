@@ -6,7 +6,8 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 use paceline::cells::CellKind;
-use paceline::results::{ArcResult, CellResult, Counts, Table};
+use paceline::measure::surface::{MEASURED_CLOCKS, MEASURED_DATA};
+use paceline::results::{ArcKey, ArcResult, CellResult, Counts, SurfaceSummary, Table};
 use paceline::unseen::{self, Comparison, Place, Point};
 
 const CELL: &str = "sky130_fd_sc_hd__sdfxtp_1";
@@ -33,7 +34,23 @@ fn check_point(clock_slew: f64, input_slew: f64) -> Point {
     }
 }
 
+// The record of a constraint table measured on the first grid alone.
+fn surface(arc: &ArcResult, table: &str) -> SurfaceSummary {
+    SurfaceSummary {
+        arc: ArcKey::of(CELL, arc),
+        table: table.to_string(),
+        clock_slews: vec![MEASURED_CLOCKS.to_vec()],
+        data_slews: vec![MEASURED_DATA.to_vec()],
+        written: None,
+        rounds: 0,
+        centres: 20,
+        missed: 0,
+        bisected: Vec::new(),
+    }
+}
+
 fn result(arcs: Vec<ArcResult>) -> CellResult {
+    let surfaces = arcs.iter().flat_map(|arc| arc.tables.keys().map(|name| surface(arc, name)).collect::<Vec<_>>()).collect();
     CellResult {
         cell: CELL.to_string(),
         library: "sky130_fd_sc_hd".to_string(),
@@ -45,6 +62,7 @@ fn result(arcs: Vec<ArcResult>) -> CellResult {
         failures: Vec::new(),
         left_out: Vec::new(),
         between: Vec::new(),
+        surfaces,
     }
 }
 
@@ -90,35 +108,107 @@ fn refuses_points_near_an_index_or_a_midpoint() {
     assert!(unseen::interval(&axis, f64::NAN).is_err());
 }
 
+// Constraint points at a third and two thirds of measured intervals in the
+// logarithm: clock 0.1856 ns and data 0.2822 ns inside, clock 1.2177 ns and
+// data 0.9888 ns in the last interval of both axes.
+const INSIDE: (f64, f64) = (0.1856, 0.2822);
+const LAST: (f64, f64) = (1.2177, 0.9888);
+
+fn at(place: (f64, f64)) -> Point {
+    check_point(place.0, place.1)
+}
+
 #[test]
 fn coverage_needs_both_places_on_every_table() {
     let results = vec![result(vec![setup_arc("D&!SCD")])];
-    let both = vec![check_point(0.1288, 0.2067), check_point(1.0982, 0.6841)];
+    let both = vec![at(INSIDE), at(LAST)];
     unseen::coverage(&both, &results).unwrap();
 
-    let interior_only = vec![check_point(0.1288, 0.2067), check_point(1.0982, 0.2067)];
+    let interior_only = vec![at(INSIDE), check_point(LAST.0, INSIDE.1)];
     let error = unseen::coverage(&interior_only, &results).unwrap_err();
     assert!(format!("{error:#}").contains("Last"), "{error:#}");
 
-    let last_only = vec![check_point(1.0982, 0.6841)];
+    let last_only = vec![at(LAST)];
     assert!(unseen::coverage(&last_only, &results).is_err());
 }
 
 #[test]
 fn coverage_refuses_a_point_of_an_unmeasured_arc() {
     let results = vec![result(vec![setup_arc("D&!SCD")])];
-    let mut other = check_point(0.1288, 0.2067);
+    let mut other = at(INSIDE);
     other.when = Some("!D&SCD".to_string());
-    let points = vec![check_point(0.1288, 0.2067), check_point(1.0982, 0.6841), other];
+    let points = vec![at(INSIDE), at(LAST), other];
     assert!(unseen::coverage(&points, &results).is_err());
 }
 
 #[test]
 fn coverage_refuses_an_arc_with_no_point() {
     let results = vec![result(vec![setup_arc("D&!SCD"), setup_arc("!D&SCD")])];
-    let points = vec![check_point(0.1288, 0.2067), check_point(1.0982, 0.6841)];
+    let points = vec![at(INSIDE), at(LAST)];
     let error = unseen::coverage(&points, &results).unwrap_err();
     assert!(format!("{error:#}").contains("!D&SCD"), "{error:#}");
+}
+
+#[test]
+fn coverage_of_a_constraint_table_without_its_surface_record_fails() {
+    let mut results = vec![result(vec![setup_arc("D&!SCD")])];
+    results[0].surfaces.retain(|surface| surface.table != "fall_constraint");
+    let error = unseen::coverage(&[at(INSIDE), at(LAST)], &results).unwrap_err();
+    assert!(format!("{error:#}").contains("no surface record"), "{error:#}");
+}
+
+// ---------------------------------------------------------------------------
+// Constraint points against their surfaces
+// ---------------------------------------------------------------------------
+
+fn measured_surface(clocks: Vec<f64>, data: Vec<f64>) -> SurfaceSummary {
+    SurfaceSummary { clock_slews: vec![clocks], data_slews: vec![data], ..surface(&setup_arc("D&!SCD"), "rise_constraint") }
+}
+
+fn nanoseconds(values: &[f64]) -> Vec<f64> {
+    values.iter().map(|value| value * 1e-9).collect()
+}
+
+#[test]
+fn constraint_points_are_placed_by_the_first_measured_grid() {
+    let first = measured_surface(MEASURED_CLOCKS.to_vec(), MEASURED_DATA.to_vec());
+    let table = table();
+    assert_eq!(unseen::surface_placement(&table, &first, INSIDE.0 * 1e-9, INSIDE.1 * 1e-9).unwrap(), Place::Interior);
+    assert_eq!(unseen::surface_placement(&table, &first, LAST.0 * 1e-9, LAST.1 * 1e-9).unwrap(), Place::Last);
+    assert_eq!(unseen::surface_placement(&table, &first, LAST.0 * 1e-9, INSIDE.1 * 1e-9).unwrap(), Place::Edge);
+}
+
+// A third of an interval in the logarithm stays a third or two thirds of
+// every half that refinement makes, so a refined grid keeps it apart.
+#[test]
+fn constraint_point_stays_apart_from_refined_indices() {
+    let refined_clocks = nanoseconds(&[0.01, 0.035, 0.122, (0.122f64 * 0.429).sqrt(), 0.429, 0.802, (0.802f64 * 1.5).sqrt(), 1.5]);
+    let refined_data = nanoseconds(&[0.01, 0.035, 0.122, 0.429, (0.429f64 * 1.5).sqrt(), 1.5]);
+    let refined = measured_surface(refined_clocks, refined_data);
+    assert_eq!(unseen::surface_placement(&table(), &refined, INSIDE.0 * 1e-9, INSIDE.1 * 1e-9).unwrap(), Place::Interior);
+    assert_eq!(unseen::surface_placement(&table(), &refined, LAST.0 * 1e-9, LAST.1 * 1e-9).unwrap(), Place::Last);
+}
+
+#[test]
+fn constraint_point_near_a_measured_centre_or_on_a_written_index_fails() {
+    let first = measured_surface(MEASURED_CLOCKS.to_vec(), MEASURED_DATA.to_vec());
+    // the centre of 0.122 to 0.429 ns in the logarithm is 0.2288 ns
+    let centre = (0.122f64 * 0.429).sqrt() * 1e-9;
+    let error = unseen::surface_placement(&table(), &first, centre * 1.01, INSIDE.1 * 1e-9).unwrap_err();
+    assert!(format!("{error:#}").contains("centre"), "{error:#}");
+    // a tenth of the interval from a measured index, in the logarithm, just inside and just past
+    let near = 0.122e-9 * (0.429f64 / 0.122).powf(0.1);
+    assert!(unseen::surface_placement(&table(), &first, near * 1.001, INSIDE.1 * 1e-9).is_ok());
+    assert!(unseen::surface_placement(&table(), &first, near * 0.999, INSIDE.1 * 1e-9).is_err());
+    // a written index that refinement put on the point
+    let mut written = table();
+    written.index_1[1] = INSIDE.0 * 1e-9;
+    let error = unseen::surface_placement(&written, &first, INSIDE.0 * 1e-9, INSIDE.1 * 1e-9).unwrap_err();
+    assert!(format!("{error:#}").contains("written clock slew index"), "{error:#}");
+    // every side state's measured grid counts
+    let other = measured_surface(nanoseconds(&[0.01, 0.035, 0.122, 0.1856 * 0.999, 0.429, 0.802, 1.5]), MEASURED_DATA.to_vec());
+    let both = SurfaceSummary { clock_slews: [first.clock_slews.clone(), other.clock_slews.clone()].concat(), data_slews: [first.data_slews.clone(), other.data_slews].concat(), ..first };
+    assert!(unseen::surface_placement(&table(), &both, INSIDE.0 * 1e-9, INSIDE.1 * 1e-9).is_err());
 }
 
 // ---------------------------------------------------------------------------
@@ -126,7 +216,7 @@ fn coverage_refuses_an_arc_with_no_point() {
 // ---------------------------------------------------------------------------
 
 fn comparison(point: usize, lookup: f64, direct: f64) -> Comparison {
-    unseen::compare(point, &check_point(0.1288, 0.2067), "rise_constraint", lookup, direct).unwrap()
+    unseen::compare(point, &at(INSIDE), "rise_constraint", lookup, direct).unwrap()
 }
 
 // 5 % of 100 ps is 5 ps; below 40 ps the 2 ps floor holds
@@ -234,4 +324,59 @@ fn garbled_lists_fail() {
     assert!(unseen::load_points(&case("unknown", &unknown)).is_err());
     assert!(unseen::load_points(&case("empty", "")).is_err());
     assert!(unseen::load_points(Path::new("/nonexistent/points.toml")).is_err());
+}
+
+// ---------------------------------------------------------------------------
+// Needed arcs
+// ---------------------------------------------------------------------------
+
+fn needing(needed: &'static [(&'static str, &'static str, &'static str, &'static str)]) -> paceline::flow::Sample {
+    paceline::flow::Sample { needed, ..paceline::flow::CI_SAMPLE }
+}
+
+fn scan_arc(timing_type: &str) -> ArcResult {
+    ArcResult { pin: "SCD".to_string(), timing_type: timing_type.to_string(), when: Some("SCE".to_string()), ..setup_arc("SCE") }
+}
+
+const SCAN: &[(&str, &str, &str, &str)] = &[("sdfxtp_1", "SCD", "setup_rising", "fault F3"), ("sdfxtp_1", "SCD", "hold_rising", "fault F3")];
+
+#[test]
+fn needed_arcs_written_leave_nothing_missing() {
+    let results = vec![result(vec![scan_arc("setup_rising"), scan_arc("hold_rising")])];
+    assert!(paceline::flow::missing_needed(&needing(SCAN), &results, &[]).is_empty());
+}
+
+#[test]
+fn needed_arc_left_out_or_missed_is_named_in_both_orders() {
+    for order in [false, true] {
+        let mut arcs = vec![scan_arc("setup_rising"), scan_arc("hold_rising")];
+        if order {
+            arcs.reverse();
+        }
+        let mut results = vec![result(arcs)];
+        let hold = ArcKey::of(CELL, &scan_arc("hold_rising"));
+        results[0].left_out.push(paceline::results::LeftOut { arc: hold.clone(), reason: "rise_constraint: 3 of 30 centres missed".to_string() });
+        let missing = paceline::flow::missing_needed(&needing(SCAN), &results, &[]);
+        assert_eq!(missing.len(), 1, "{missing:?}");
+        assert!(missing[0].contains("hold_rising") && missing[0].contains("fault F3") && missing[0].contains("3 of 30"), "{missing:?}");
+
+        let results = vec![result(vec![scan_arc("setup_rising"), scan_arc("hold_rising")])];
+        let setup = ArcKey::of(CELL, &scan_arc("setup_rising"));
+        let missing = paceline::flow::missing_needed(&needing(SCAN), &results, &[setup]);
+        assert_eq!(missing.len(), 1);
+        assert!(missing[0].contains("setup_rising") && missing[0].contains("unseen-point gate"), "{missing:?}");
+    }
+}
+
+#[test]
+fn needed_arc_of_a_failed_absent_or_half_measured_cell_is_missing() {
+    let mut failed = result(vec![scan_arc("setup_rising"), scan_arc("hold_rising")]);
+    failed.failures.push("constraint SCD: point 0_0: a transient ended early".to_string());
+    assert_eq!(paceline::flow::missing_needed(&needing(SCAN), &[failed], &[]).len(), 2);
+    assert_eq!(paceline::flow::missing_needed(&needing(SCAN), &[], &[]).len(), 2);
+    let mut half = scan_arc("hold_rising");
+    half.tables.remove("fall_constraint");
+    let missing = paceline::flow::missing_needed(&needing(SCAN), &[result(vec![scan_arc("setup_rising"), half])], &[]);
+    assert_eq!(missing.len(), 1);
+    assert!(missing[0].contains("not measured"), "{missing:?}");
 }

@@ -9,9 +9,10 @@ use std::path::Path;
 use anyhow::Result;
 
 use paceline::cells::{CellSpec, ConstraintArc};
-use paceline::measure::bisect::{Bracket, MAX_WIDENINGS, Search, WARM_HALF_WIDTH, WARM_HALVINGS, WIDEN_FACTOR};
+use paceline::measure::bisect::{Bracket, MAX_WIDENINGS, Search, WARM_HALF_WIDTH, WARM_HALVINGS, WIDEN_FACTOR, about};
 use paceline::measure::constraint::{self, Check, ConstraintTable, FIRST_HOLD, FIRST_RECOVERY, FIRST_REMOVAL, FIRST_SETUP, OFFSET_LIMIT};
 use paceline::measure::grid::geometric;
+use paceline::measure::surface;
 use paceline::measure::Setup;
 
 const PICO: f64       = 1e-12;
@@ -109,6 +110,7 @@ impl Block {
 #[derive(Clone, Debug)]
 struct PointRun {
     centre: Option<f64>,
+    bracket: Bracket,
     state: i64,
     pass_end: f64,
 }
@@ -137,7 +139,7 @@ fn deck_prediction(axis: &[f64], previous: &[f64], column: usize) -> Option<f64>
 fn play(setup: &Setup, table: &ConstraintTable, boundaries: &[Vec<f64>]) -> Log {
     assert_eq!(boundaries.len(), table.clock_slews.len());
     let mut blocks = Vec::new();
-    let mut points = Vec::new();
+    let mut points: Vec<Vec<PointRun>> = Vec::new();
     for (row, row_boundaries) in boundaries.iter().enumerate() {
         assert_eq!(row_boundaries.len(), table.data_slews.len());
         let mut previous = Vec::new();
@@ -153,15 +155,24 @@ fn play(setup: &Setup, table: &ConstraintTable, boundaries: &[Vec<f64>]) -> Log 
                 blocks.push(relaxed);
             }
 
-            // bracket
-            let centre = deck_prediction(&table.data_slews, &previous, column);
-            let bracket = match centre {
-                None => first_bracket(table.check),
-                Some(centre) => Bracket {
-                    pass:     centre + WARM_HALF_WIDTH,
-                    fail:     centre - WARM_HALF_WIDTH,
-                    halvings: WARM_HALVINGS,
-                },
+            // bracket: the first row's rule, then each row from the one before
+            let (centre, bracket) = if row == 0 {
+                let centre = deck_prediction(&table.data_slews, &previous, column);
+                let bracket = match centre {
+                    None => first_bracket(table.check),
+                    Some(centre) => Bracket {
+                        pass:     centre + WARM_HALF_WIDTH,
+                        fail:     centre - WARM_HALF_WIDTH,
+                        halvings: WARM_HALVINGS,
+                    },
+                };
+                (centre, bracket)
+            } else if column == 0 {
+                let centre = points[row - 1][0].pass_end;
+                (Some(centre), Bracket { pass: centre + WARM_HALF_WIDTH, fail: centre - WARM_HALF_WIDTH, halvings: WARM_HALVINGS })
+            } else {
+                let centre = points[row - 1][column].pass_end + previous[0] - points[row - 1][0].pass_end;
+                (Some(centre), about(centre).unwrap())
             };
 
             // trials, with the output at the rail of the deck's verdict at
@@ -205,7 +216,7 @@ fn play(setup: &Setup, table: &ConstraintTable, boundaries: &[Vec<f64>]) -> Log 
                 .with("f", fail_end);
             blocks.push(result);
             previous.push(pass_end);
-            runs.push(PointRun { centre, state, pass_end });
+            runs.push(PointRun { centre, bracket, state, pass_end });
         }
         points.push(runs);
     }
@@ -311,6 +322,13 @@ fn trial_count(log: &Log) -> u64 {
 // ends of a warm bracket after `count` widenings
 fn widened(centre: f64, count: u32) -> (f64, f64) {
     let half = WARM_HALF_WIDTH * WIDEN_FACTOR.powi(count as i32);
+    (centre + half, centre - half)
+}
+
+// ends of a point's own bracket after `count` widenings
+fn widened_run(run: &PointRun, count: u32) -> (f64, f64) {
+    let centre = 0.5 * (run.bracket.pass + run.bracket.fail);
+    let half = 0.5 * (run.bracket.pass - run.bracket.fail) * WIDEN_FACTOR.powi(count as i32);
     (centre + half, centre - half)
 }
 
@@ -439,14 +457,15 @@ fn prediction_low_widens_from_pass_end() {
     assert!(values[0][1].is_ok());
 }
 
+// In a later row a failed point fails itself alone, because the points
+// after it are predicted from the row before.
 #[test]
-fn boundary_past_last_widening_fails_rest_of_row() {
+fn boundary_past_last_widening_fails_its_point() {
     let setup = setup();
     let table = two_row_table(Check::Hold, false);
     let first_row = picoseconds(&[-40.0, -38.0, -33.0, -25.0]);
     let probe = play(&setup, &table, &[first_row.clone(), picoseconds(&[-30.0, -28.0, -20.0, -10.0])]);
-    let centre = probe.points[1][0].pass_end;
-    let (pass_end, fail_end) = widened(centre, MAX_WIDENINGS);
+    let (pass_end, fail_end) = widened_run(&probe.points[1][1], MAX_WIDENINGS);
 
     // fail end passes at every width, then the pass end fails at every width
     let cases = [(fail_end - MARGIN, 2 * (MAX_WIDENINGS + 1)), (pass_end + MARGIN, MAX_WIDENINGS + 1)];
@@ -462,8 +481,10 @@ fn boundary_past_last_widening_fails_rest_of_row() {
         let found = value(&values, 1, 0);
         assert!(found >= boundaries[1][0] && found - boundaries[1][0] <= RESOLUTION);
         assert_failure(&values, 1, 1, "no bracket after 3 widenings");
-        assert_failure(&values, 1, 2, "bracket is unknown");
-        assert_failure(&values, 1, 3, "bracket is unknown");
+        for column in 2..4 {
+            let found = value(&values, 1, column);
+            assert!(found >= boundaries[1][column] && found - boundaries[1][column] <= RESOLUTION);
+        }
     }
 }
 
@@ -521,19 +542,24 @@ fn row_of_two_points() {
 fn rows_of_one_point() {
     let setup = setup();
     let table = table(Check::Hold, true, &[0.01e-9, 1.5e-9], &[0.1e-9]);
-    let boundaries = vec![picoseconds(&[-40.0]), picoseconds(&[25.0])];
+    let boundaries = vec![picoseconds(&[-40.0]), picoseconds(&[-31.0])];
     let log = play(&setup, &table, &boundaries);
     let (values, transients) = parse(&log, &setup, &table);
     assert_converged(&values, &log, &boundaries);
 
+    // the first row starts cold, the second about the first row's value
+    let trials = log.blocks_of("trial", "0_0");
+    assert_eq!(trials.len(), 2 + FIRST_HOLD.halvings as usize);
+    assert_eq!(trials[0].value("x"), FIRST_HOLD.pass);
+    assert_eq!(trials[1].value("x"), FIRST_HOLD.fail);
+    let above = value(&values, 0, 0);
+    let trials = log.blocks_of("trial", "1_0");
+    assert_close(trials[0].value("x"), above + WARM_HALF_WIDTH, "pass end");
+    assert_close(trials[1].value("x"), above - WARM_HALF_WIDTH, "fail end");
     for id in ["0_0", "1_0"] {
-        let trials = log.blocks_of("trial", id);
-        assert_eq!(trials.len(), 2 + FIRST_HOLD.halvings as usize);
-        assert_eq!(trials[0].value("x"), FIRST_HOLD.pass);
-        assert_eq!(trials[1].value("x"), FIRST_HOLD.fail);
         assert_eq!(log.blocks_of("relaxed", id).len(), 1);
     }
-    assert_eq!(transients, 2 * (1 + 2 + FIRST_HOLD.halvings as u64));
+    assert_eq!(transients, trial_count(&log));
 }
 
 // ---------------------------------------------------------------------------
@@ -688,13 +714,13 @@ fn extrapolation_on_uneven_axis_in_both_directions() {
     let (values, _) = parse(&log, &setup, &table);
     assert_converged(&values, &log, &boundaries);
 
-    for row in 0..2 {
+    for row in 0..1 {
         let found: Vec<f64> = (0..4).map(|column| value(&values, row, column)).collect();
         let hand = [
             found[1] + 2.0 * (found[1] - found[0]),
             found[2] + 0.5 * (found[2] - found[1]),
         ];
-        let rough = if row == 0 { [130.0, 140.0] } else { [110.0, 100.0] };
+        let rough = [130.0, 140.0];
         for (column, (expected, near)) in [2, 3].into_iter().zip(hand.into_iter().zip(rough)) {
             let id = format!("{row}_{column}");
             let trials = log.blocks_of("trial", &id);
@@ -704,6 +730,19 @@ fn extrapolation_on_uneven_axis_in_both_directions() {
             assert!((centre - near * PICO).abs() <= 2e-12, "{id}: centre {centre:e} far from {near} ps");
             assert_close(trials[0].value("x") - trials[1].value("x"), 2.0 * WARM_HALF_WIDTH, &id);
         }
+    }
+
+    // a later row: each point about its neighbour in the row before,
+    // shifted as the first point moved, plus and minus 8 ps or its bound
+    let shift = value(&values, 1, 0) - value(&values, 0, 0);
+    for column in 1..4 {
+        let id = format!("1_{column}");
+        let expected = value(&values, 0, column) + shift;
+        let trials = log.blocks_of("trial", &id);
+        let centre = 0.5 * (trials[0].value("x") + trials[1].value("x"));
+        let half = (0.05 * expected.abs()).max(8.0 * PICO);
+        assert!((centre - expected).abs() <= 1e-18, "{id}: centre {centre:e} against {expected:e}");
+        assert!((0.5 * (trials[0].value("x") - trials[1].value("x")) - half).abs() <= 1e-18, "{id}");
     }
 }
 
@@ -748,11 +787,11 @@ fn rise_and_fall() -> (Vec<ConstraintTable>, Vec<Vec<f64>>, Vec<Vec<f64>>) {
     let tables = vec![two_row_table(Check::Setup, true), two_row_table(Check::Setup, false)];
     let rise = vec![
         picoseconds(&[100.0, 103.0, 108.0, 115.0]),
-        picoseconds(&[150.0, 152.0, 156.0, 162.0]),
+        picoseconds(&[110.0, 112.0, 117.0, 125.0]),
     ];
     let fall = vec![
         picoseconds(&[60.0, 50.0, 42.0, 30.0]),
-        picoseconds(&[90.0, 84.0, 75.0, 66.0]),
+        picoseconds(&[68.0, 58.0, 50.0, 37.0]),
     ];
     (tables, rise, fall)
 }
@@ -783,7 +822,7 @@ fn failing_point_in_second_table_keeps_first() {
     ];
     let first_row = picoseconds(&[10.0, 2.0, -8.0, -20.0]);
     let probe = play(&setup, &tables[1], &[first_row.clone(), picoseconds(&[-30.0, -28.0, -20.0, -10.0])]);
-    let (_, fail_end) = widened(probe.points[1][0].pass_end, MAX_WIDENINGS);
+    let (_, fail_end) = widened_run(&probe.points[1][1], MAX_WIDENINGS);
     let fall = vec![first_row, vec![-30.0 * PICO, fail_end - MARGIN, -20.0 * PICO, -10.0 * PICO]];
 
     let first = play(&setup, &tables[0], &rise);
@@ -797,8 +836,7 @@ fn failing_point_in_second_table_keeps_first() {
     assert_converged(&values[1], &second, &fall[..1]);
     assert!(values[1][1][0].is_ok());
     assert_table_failure(&values[1], "t1 ", 1, 1, "no bracket after 3 widenings");
-    assert_table_failure(&values[1], "t1 ", 1, 2, "bracket is unknown");
-    assert_table_failure(&values[1], "t1 ", 1, 3, "bracket is unknown");
+    assert!(values[1][1][2].is_ok() && values[1][1][3].is_ok());
 }
 
 #[test]
@@ -811,9 +849,10 @@ fn unprefixed_second_table_not_printed() {
     let (values, _) = parse_tables(&deck, &setup, &tables);
 
     assert_converged(&values[0], &first, &rise);
+    // the first point is not printed, and every other point is predicted from it
+    assert_table_failure(&values[1], "t1 ", 0, 0, "not printed");
     for row in 0..2 {
-        assert_table_failure(&values[1], "t1 ", row, 0, "not printed");
-        for column in 1..4 {
+        for column in usize::from(row == 0)..4 {
             assert_table_failure(&values[1], "t1 ", row, column, "bracket is unknown");
         }
     }
@@ -828,10 +867,12 @@ fn transients_counted_over_both_tables() {
     let deck = joined(&[&prefixed(&first, "t0 "), &prefixed(&second, "t1 ")]);
     let (_, transients) = parse_tables(&deck, &setup, &tables);
 
-    // every prediction inside its warm bracket: a relaxed run, the first
-    // bracket and three warm brackets in each of four rows
-    let row = 1 + 2 + FIRST_SETUP.halvings as u64 + 3 * (2 + WARM_HALVINGS as u64);
-    assert_eq!(transients, 4 * row);
+    // every prediction inside its bracket: a relaxed run a row, the first
+    // bracket and three warm brackets in the first row, and in the second
+    // a 16 ps bracket and three of 8 ps
+    let first_row = 1 + 2 + FIRST_SETUP.halvings as u64 + 3 * (2 + WARM_HALVINGS as u64);
+    let second_row = 1 + 2 + WARM_HALVINGS as u64 + 3 * (2 + surface::halvings(8.0 * PICO) as u64);
+    assert_eq!(transients, 2 * (first_row + second_row));
     assert_eq!(transients, trial_count(&first) + trial_count(&second));
     assert_eq!(transients, trial_count(&deck));
 }

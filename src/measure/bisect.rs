@@ -222,7 +222,14 @@ pub fn predict(axis: &[f64], before: &[f64], column: usize) -> Result<f64> {
     Ok(last + k * (last - before[column - 2]))
 }
 
-// Bracket of a later point of a row about its prediction.
+// Bracket about a value predicted by a fit or by the row before: plus and
+// minus the larger of 8 ps and the point's bound, halved down to 0.5 ps.
+pub fn about(prediction: f64) -> Result<Bracket> {
+    let half = crate::measure::surface::half_width(prediction)?;
+    Ok(Bracket { pass: prediction + half, fail: prediction - half, halvings: crate::measure::surface::halvings(half) })
+}
+
+// Bracket of a later point of the first row about its prediction.
 pub fn warm(prediction: f64) -> Result<Bracket> {
     if !prediction.is_finite() {
         bail!("prediction {prediction} is not finite");

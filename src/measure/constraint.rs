@@ -7,6 +7,7 @@ use std::collections::BTreeMap;
 use anyhow::{Context, Result, bail};
 
 use super::bisect::{self, Bracket, HALVINGS_PER_WIDENING, MAX_WIDENINGS, Search, Trial, WARM_HALF_WIDTH, WARM_HALVINGS, WIDEN_FACTOR};
+use super::surface;
 use super::delay::header;
 use super::gate;
 use super::latch;
@@ -332,14 +333,34 @@ pub struct ConstraintTable {
     pub clock_slews: Vec<f64>,
     pub data_slews: Vec<f64>,
     // Predicted values, one a point. With them every point starts from a
-    // warm bracket about its own prediction; without them a row starts cold
-    // and its later points are predicted from the points before them.
+    // bracket about its own prediction; without them the first row starts
+    // cold and every later row is predicted from the row before it.
     pub guesses: Option<Vec<Vec<f64>>>,
+    // With allowed errors, each point runs two trials at its guess plus and
+    // less its allowed error instead of a search.
+    pub allowed: Option<Vec<Vec<f64>>>,
+}
+
+// Outcome of a point's two trials, in the table of a trial deck.
+pub const UPPER_FAILED: f64 = 0.0;
+pub const WITHIN: f64 = 1.0;
+pub const LOWER_PASSED: f64 = 2.0;
+
+pub fn trials_of(code: f64) -> Result<surface::Trials> {
+    if code == UPPER_FAILED {
+        Ok(surface::Trials { upper: false, lower: None })
+    } else if code == WITHIN {
+        Ok(surface::Trials { upper: true, lower: Some(false) })
+    } else if code == LOWER_PASSED {
+        Ok(surface::Trials { upper: true, lower: Some(true) })
+    } else {
+        bail!("{code} is no trial outcome")
+    }
 }
 
 impl ConstraintTable {
     pub fn new(check: Check, data_rising: bool, clock_slews: &[f64], data_slews: &[f64]) -> ConstraintTable {
-        ConstraintTable { check, data_rising, clock_slews: clock_slews.to_vec(), data_slews: data_slews.to_vec(), guesses: None }
+        ConstraintTable { check, data_rising, clock_slews: clock_slews.to_vec(), data_slews: data_slews.to_vec(), guesses: None, allowed: None }
     }
 
     fn guess(&self, row: usize, column: usize) -> Result<Option<f64>> {
@@ -353,6 +374,45 @@ impl ConstraintTable {
         }
         Ok(Some(value))
     }
+
+    // the trials' written value and allowed error
+    fn trial_ends(&self, row: usize, column: usize) -> Result<Option<(f64, f64)>> {
+        let Some(allowed) = &self.allowed else { return Ok(None) };
+        let Some(written) = self.guess(row, column)? else { bail!("trials without written values") };
+        if allowed.len() != self.clock_slews.len() || allowed.iter().any(|line| line.len() != self.data_slews.len()) {
+            bail!("allowed errors do not match the table's indices");
+        }
+        let error = allowed[row][column];
+        if !(error > 0.0 && error.is_finite()) {
+            bail!("allowed error {error} at ({row}, {column}) is not positive");
+        }
+        Ok(Some((written, error)))
+    }
+}
+
+// Bracket of a point from the points measured before it: a given guess,
+// the first row's rule, or for a later row its first point about the first
+// point of the row before and every other point about its neighbour in the
+// row before, shifted as the row's first point moved.
+pub fn bracket(table: &ConstraintTable, row: usize, column: usize, before: &[Vec<Option<f64>>], this_row: &[Option<f64>]) -> Result<Bracket> {
+    if let Some(guess) = table.guess(row, column)? {
+        return bisect::about(guess);
+    }
+    let known = |value: Option<f64>| value.ok_or_else(|| anyhow::anyhow!("a point it is predicted from failed, so its bracket is unknown"));
+    if row == 0 {
+        if column == 0 {
+            return Ok(table.check.first_bracket());
+        }
+        let values = this_row[..column].iter().map(|value| known(*value)).collect::<Result<Vec<f64>>>()?;
+        return bisect::warm(bisect::predict(&table.data_slews, &values, column)?);
+    }
+    let above = before.get(row - 1).ok_or_else(|| anyhow::anyhow!("row {row} has no row before it"))?;
+    let first_above = known(above[0])?;
+    if column == 0 {
+        return bisect::warm(first_above);
+    }
+    let first = known(this_row[0])?;
+    bisect::about(known(above[column])? + first - first_above)
 }
 
 // Where the clock edge and the stop time of a bracket's trials lie. The deck
@@ -445,6 +505,13 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &Constr
     };
     // vectors the points carry over, made in the const plot so that destroy all keeps them
     let mut blocks = vec!["let prev = 0\nlet prev2 = 0\nlet relaxed_v = 0".to_string()];
+    for (index, table) in tables.iter().enumerate() {
+        for row in 0..table.clock_slews.len() {
+            for column in 0..table.data_slews.len() {
+                blocks.push(format!("let {} = 0", stored(index, row, column)));
+            }
+        }
+    }
     if cell.kind == CellKind::ClockGate {
         blocks.push("let relaxed_fall_v = 0".to_string());
     }
@@ -490,17 +557,34 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &Constr
                 } else {
                     String::new()
                 };
-                let (predict, pass_end, fail_end, halvings) = match (table.guess(row, column)?, column) {
-                    (Some(guess), _) => (format!("let pred = {}", spice_number(guess)), warm_end(1.0), warm_end(-1.0), WARM_HALVINGS),
-                    (None, 0) => {
-                        let bracket = table.check.first_bracket();
-                        ("* first point of the row".to_string(), spice_number(bracket.pass), spice_number(bracket.fail), bracket.halvings)
+                let (predict, pass_end, fail_end, halvings, widenings) = if let Some((written, error)) = table.trial_ends(row, column)? {
+                    ("* two trials about the written value".to_string(), spice_number(written + error), spice_number(written - error), "0".to_string(), 0)
+                } else if let Some(guess) = table.guess(row, column)? {
+                    let bracket = bisect::about(guess)?;
+                    ("* bracket about a fitted value".to_string(), spice_number(bracket.pass), spice_number(bracket.fail), bracket.halvings.to_string(), MAX_WIDENINGS)
+                } else if row == 0 {
+                    match column {
+                        0 => {
+                            let bracket = table.check.first_bracket();
+                            ("* first point of the table".to_string(), spice_number(bracket.pass), spice_number(bracket.fail), bracket.halvings.to_string(), MAX_WIDENINGS)
+                        }
+                        1 => ("let pred = prev".to_string(), warm_end(1.0), warm_end(-1.0), WARM_HALVINGS.to_string(), MAX_WIDENINGS),
+                        _ => {
+                            let k = bisect::extrapolation(&table.data_slews, column)?;
+                            (format!("let pred = prev + {} * (prev - prev2)", spice_number(k)), warm_end(1.0), warm_end(-1.0), WARM_HALVINGS.to_string(), MAX_WIDENINGS)
+                        }
                     }
-                    (None, 1) => ("let pred = prev".to_string(), warm_end(1.0), warm_end(-1.0), WARM_HALVINGS),
-                    (None, _) => {
-                        let k = bisect::extrapolation(&table.data_slews, column)?;
-                        (format!("let pred = prev + {} * (prev - prev2)", spice_number(k)), warm_end(1.0), warm_end(-1.0), WARM_HALVINGS)
-                    }
+                } else if column == 0 {
+                    (format!("let pred = {}", stored(index, row - 1, 0)), warm_end(1.0), warm_end(-1.0), WARM_HALVINGS.to_string(), MAX_WIDENINGS)
+                } else {
+                    let predict = format!(
+                        "let pred = {} + {} - {}\n{}",
+                        stored(index, row - 1, column),
+                        stored(index, row, 0),
+                        stored(index, row - 1, 0),
+                        about_lines()
+                    );
+                    (predict, "pred + hw".to_string(), "pred - hw".to_string(), "nh".to_string(), MAX_WIDENINGS)
                 };
                 let mut values = Values::new();
                 values
@@ -514,7 +598,8 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &Constr
                     .set("predict", predict)
                     .set("pass_end", pass_end)
                     .set("fail_end", fail_end)
-                    .set("halvings", halvings.to_string())
+                    .set("halvings", halvings)
+                    .set("store", format!("let {} = p", stored(index, row, column)))
                     .num("offset_limit", OFFSET_LIMIT)
                     .num("direction", table.check.direction())
                     .num("clock_floor", table.check.clock_floor(timing.clock_before))
@@ -525,7 +610,7 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &Constr
                     .num("data_final", last)
                     .num("tstep", setup.tstep)
                     .num("retry_step", 0.5 * setup.tstep)
-                    .set("max_widenings", MAX_WIDENINGS.to_string())
+                    .set("max_widenings", widenings.to_string())
                     .num("widen_factor", WIDEN_FACTOR)
                     .set("halvings_per_widening", HALVINGS_PER_WIDENING.to_string());
                 blocks.push(deck::render(deck::CONSTRAINT_POINT, &values)?);
@@ -548,6 +633,21 @@ fn edge_lines(preset_clock: &str, vdd: f64) -> Result<String> {
     let mut values = Values::new();
     values.num("push_out", PUSH_OUT).num("settle", SETTLE).set("preset_clock", preset_clock).num("vdd", vdd);
     Ok(deck::render(deck::CONSTRAINT_EDGE, &values)?.trim_end().to_string())
+}
+
+// the deck's copy of a point's result, for the rows after it
+fn stored(table: usize, row: usize, column: usize) -> String {
+    format!("val_{table}_{row}_{column}")
+}
+
+// The deck's bracket about `pred`, as bisect::about works it out.
+fn about_lines() -> String {
+    format!(
+        "let hw = {min}\nif abs(pred) * {fraction} gt hw\n  let hw = abs(pred) * {fraction}\nend\nlet nh = 0\nlet wd = 2 * hw\nwhile wd gt {resolution}\n  let wd = wd / 2\n  let nh = nh + 1\nend",
+        min = spice_number(surface::MIN_HALF_WIDTH),
+        fraction = spice_number(crate::measure::grid::ARC_BOUND.fraction),
+        resolution = spice_number(surface::RESOLUTION * (1.0 + 1e-6)),
+    )
 }
 
 fn warm_end(sign: f64) -> String {
@@ -591,18 +691,14 @@ fn table_values(points: &BTreeMap<String, Vec<&Record>>, setup: &Setup, table: &
             let records = points.get(&id).map(Vec::as_slice).unwrap_or(&[]);
             let value = (|| -> Result<f64> {
                 let timing = timing(setup, table, row, column)?;
-                let bracket = if let Some(guess) = table.guess(row, column)? {
-                    bisect::warm(guess)?
-                } else if column == 0 {
-                    table.check.first_bracket()
-                } else {
-                    let before: Vec<f64> = row_values
-                        .iter()
-                        .map(|value| value.as_ref().ok().copied())
-                        .collect::<Option<Vec<f64>>>()
-                        .ok_or_else(|| anyhow::anyhow!("a point before it in the row failed, so its bracket is unknown"))?;
-                    bisect::warm(bisect::predict(&table.data_slews, &before, column)?)?
-                };
+                if let Some((written, error)) = table.trial_ends(row, column)? {
+                    let (code, row_relaxed) = trial_point(records, written, error, &timing, criterion, relaxed)?;
+                    relaxed = (!criterion.relaxed_each_point()).then_some(row_relaxed);
+                    return Ok(code);
+                }
+                let known = |row: &Vec<Result<f64>>| row.iter().map(|value| value.as_ref().ok().copied()).collect::<Vec<Option<f64>>>();
+                let before: Vec<Vec<Option<f64>>> = values.iter().map(known).collect();
+                let bracket = bracket(table, row, column, &before, &known(&row_values))?;
                 let (value, row_relaxed) = point(records, bracket, &timing, criterion, relaxed)?;
                 relaxed = (!criterion.relaxed_each_point()).then_some(row_relaxed);
                 Ok(value)
@@ -615,9 +711,18 @@ fn table_values(points: &BTreeMap<String, Vec<&Record>>, setup: &Setup, table: &
     values
 }
 
-// One point's records: its relaxed run when it opens a row, its trials and
-// its result. Returns the value and the relaxed clock-to-output of the row.
-fn point(records: &[&Record], bracket: Bracket, timing: &Timing, criterion: &Criterion, row_relaxed: Option<Relaxed>) -> Result<(f64, Relaxed)> {
+// What a point logged: the row's relaxed run, its trials with their
+// records and stop times, and its result.
+struct Logged<'a> {
+    relaxed: Relaxed,
+    trials: Vec<Trial>,
+    records: Vec<&'a Record>,
+    stops: Vec<f64>,
+    state: f64,
+    result: &'a Record,
+}
+
+fn logged<'a>(records: &[&'a Record], timing: &Timing, criterion: &Criterion, row_relaxed: Option<Relaxed>) -> Result<Logged<'a>> {
     if records.first().map(|record| record.kind.as_str()) != Some("point") {
         bail!("not printed");
     }
@@ -648,43 +753,88 @@ fn point(records: &[&Record], bracket: Bracket, timing: &Timing, criterion: &Cri
                 trial_records.push(*record);
                 stops.push(record.figure("tstop")?);
             }
-            "result" => result = Some(record),
+            "result" => result = Some(*record),
             other => bail!("unexpected {other} record"),
         }
     }
     let Some(relaxed) = relaxed else { bail!("the row has no relaxed run") };
     let Some(result) = result else { bail!("no result printed") };
     let state = result.figure("state")?;
+    if state == 2.0 {
+        bail!("a transient ended early");
+    }
+    Ok(Logged { relaxed, trials, records: trial_records, stops, state, result })
+}
+
+// Check one logged trial against its window: its stop time and the deck's
+// verdict, judged again from its figures.
+fn judged(logged: &Logged, number: usize, window: &Window, criterion: &Criterion) -> Result<()> {
+    let expected = window.tstop;
+    if (logged.stops[number] - expected).abs() > 1e-15 + 1e-9 * expected {
+        bail!("trial {} stopped at {:e} where its bracket asks for {expected:e}", number + 1, logged.stops[number]);
+    }
+    let verdict = criterion.judge(logged.records[number], window).with_context(|| format!("trial {}", number + 1))?;
+    if verdict != logged.trials[number].pass {
+        let word = |pass: bool| if pass { "pass" } else { "fail" };
+        bail!("trial {} is a {} in the deck, but its figures make it a {}", number + 1, word(logged.trials[number].pass), word(verdict));
+    }
+    Ok(())
+}
+
+// A point of two trials at the written value plus and less the allowed
+// error. Returns its outcome code and the row's relaxed run.
+fn trial_point(records: &[&Record], written: f64, error: f64, timing: &Timing, criterion: &Criterion, row_relaxed: Option<Relaxed>) -> Result<(f64, Relaxed)> {
+    let logged = logged(records, timing, criterion, row_relaxed)?;
+    let (upper, lower) = (written + error, written - error);
+    let window = criterion.window(timing, upper, lower, logged.relaxed)?;
+    let expected_count = if logged.trials.first().is_some_and(|trial| trial.pass) { 2 } else { 1 };
+    if logged.trials.len() != expected_count {
+        bail!("{} trials logged where the two-trial check runs {expected_count}", logged.trials.len());
+    }
+    for (number, (trial, offset)) in logged.trials.iter().zip([upper, lower]).enumerate() {
+        if (trial.offset - offset).abs() > 1e-6 * (2.0 * error).max(offset.abs()) {
+            bail!("trial {} ran at {:e} where the check asks for {offset:e}", number + 1, trial.offset);
+        }
+        judged(&logged, number, &window, criterion)?;
+    }
+    let code = match (logged.trials[0].pass, logged.trials.get(1).map(|trial| trial.pass)) {
+        (false, _) => UPPER_FAILED,
+        (true, Some(false)) => WITHIN,
+        (true, Some(true)) => LOWER_PASSED,
+        (true, None) => bail!("the lower trial is missing"),
+    };
+    let state = if code == WITHIN { 1.0 } else { 4.0 };
+    if logged.state != state {
+        bail!("deck state {} where its trials give {state}", logged.state);
+    }
+    Ok((code, logged.relaxed))
+}
+
+// One point's records: its relaxed run when it opens a row, its trials and
+// its result. Returns the value and the relaxed clock-to-output of the row.
+fn point(records: &[&Record], bracket: Bracket, timing: &Timing, criterion: &Criterion, row_relaxed: Option<Relaxed>) -> Result<(f64, Relaxed)> {
+    let logged = logged(records, timing, criterion, row_relaxed)?;
+    let state = logged.state;
     match state as i64 {
         1 => {}
-        2 => bail!("a transient ended early"),
         3 => bail!("the search left the offset limit of {OFFSET_LIMIT:e}"),
         4 => bail!("no bracket after {MAX_WIDENINGS} widenings"),
         _ => bail!("unknown search state {state}"),
     }
     let mut window = None;
-    let value = bisect::replay_checked(bracket, &trials, |number, search: &Search| {
+    let value = bisect::replay_checked(bracket, &logged.trials, |number, search: &Search| {
         if search.starts_bracket() {
             let (pass, fail) = search.ends();
-            window = Some(criterion.window(timing, pass, fail, relaxed)?);
+            window = Some(criterion.window(timing, pass, fail, logged.relaxed)?);
         }
         let window = window.ok_or_else(|| anyhow::anyhow!("trial {} before any bracket", number + 1))?;
-        let expected = window.tstop;
-        if (stops[number] - expected).abs() > 1e-15 + 1e-9 * expected {
-            bail!("trial {} stopped at {:e} where its bracket asks for {expected:e}", number + 1, stops[number]);
-        }
-        let judged = criterion.judge(trial_records[number], &window).with_context(|| format!("trial {}", number + 1))?;
-        if judged != trials[number].pass {
-            let verdict = |pass: bool| if pass { "pass" } else { "fail" };
-            bail!("trial {} is a {} in the deck, but its figures make it a {}", number + 1, verdict(trials[number].pass), verdict(judged));
-        }
-        Ok(())
+        judged(&logged, number, &window, criterion)
     })?;
-    let printed = result.figure("p")?;
+    let printed = logged.result.figure("p")?;
     if (printed - value).abs() > 1e-15 + 1e-9 * value.abs() {
         bail!("deck result {printed:e} differs from the replayed {value:e}");
     }
-    Ok((value, relaxed))
+    Ok((value, logged.relaxed))
 }
 
 fn flag(value: f64) -> Result<bool> {

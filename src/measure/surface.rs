@@ -20,7 +20,7 @@ pub const MIN_INDICES: usize = 4;
 // the written grid follows the fit this closely
 pub const WRITTEN_DEPARTURE: f64 = 0.1e-12;
 pub const MESH: usize = 8;
-pub const MAX_WRITTEN: usize = 24;
+pub const MAX_WRITTEN: usize = 48;
 // resolution of a measured point and the written grid's departure, taken
 // from the arc bound at a centre
 pub const CENTRE_MARGIN: f64 = 0.6e-12;
@@ -192,10 +192,28 @@ fn mesh(low: f64, high: f64) -> Vec<f64> {
     (0..=MESH).map(|k| if k == MESH { high } else { low * (ratio * k as f64 / MESH as f64).exp() }).collect()
 }
 
-fn table_on(fits: &[Surface], clocks: &[f64], data: &[f64]) -> Result<Table> {
+// The larger of the fits, kept for every point asked once, because the
+// mesh of a cell that no insertion touched is asked again each round.
+struct Larger<'a> {
+    fits: &'a [Surface],
+    known: std::collections::HashMap<(u64, u64), f64>,
+}
+
+impl Larger<'_> {
+    fn value(&mut self, clock: f64, data: f64) -> Result<f64> {
+        if let Some(value) = self.known.get(&bits(clock, data)) {
+            return Ok(*value);
+        }
+        let value = larger(self.fits, clock, data)?;
+        self.known.insert(bits(clock, data), value);
+        Ok(value)
+    }
+}
+
+fn table_on(fits: &mut Larger, clocks: &[f64], data: &[f64]) -> Result<Table> {
     let mut values = Vec::new();
     for clock in clocks {
-        values.push(data.iter().map(|slew| larger(fits, *clock, *slew)).collect::<Result<Vec<f64>>>()?);
+        values.push(data.iter().map(|slew| fits.value(*clock, *slew)).collect::<Result<Vec<f64>>>()?);
     }
     Ok(Table { index_1: clocks.to_vec(), index_2: data.to_vec(), values })
 }
@@ -212,7 +230,7 @@ struct Departure {
     along_data: f64,
 }
 
-fn worst_cell(table: &Table, fits: &[Surface]) -> Result<Departure> {
+fn worst_cell(table: &Table, fits: &mut Larger) -> Result<Departure> {
     let (clocks, data) = (&table.index_1, &table.index_2);
     let mut worst = Departure { clock_interval: 0, data_interval: 0, lookup: -1.0, along_clock: 0.0, along_data: 0.0 };
     for i in 0..clocks.len() - 1 {
@@ -221,7 +239,7 @@ fn worst_cell(table: &Table, fits: &[Surface]) -> Result<Departure> {
             let data_mesh = mesh(data[j], data[j + 1]);
             let mut surface = Vec::with_capacity(clock_mesh.len());
             for clock in &clock_mesh {
-                surface.push(data_mesh.iter().map(|slew| larger(fits, *clock, *slew)).collect::<Result<Vec<f64>>>()?);
+                surface.push(data_mesh.iter().map(|slew| fits.value(*clock, *slew)).collect::<Result<Vec<f64>>>()?);
             }
             let mut cell = Departure { clock_interval: i, data_interval: j, lookup: 0.0, along_clock: 0.0, along_data: 0.0 };
             for (a, clock) in clock_mesh.iter().enumerate() {
@@ -233,7 +251,9 @@ fn worst_cell(table: &Table, fits: &[Surface]) -> Result<Departure> {
                     let straight_data = (1.0 - v) * surface[a][0] + v * surface[a][MESH];
                     cell.along_clock = cell.along_clock.max((fitted - straight_clock).abs());
                     cell.along_data = cell.along_data.max((fitted - straight_data).abs());
-                    cell.lookup = cell.lookup.max((bilinear(table, *clock, *slew)? - fitted).abs());
+                    let corners = &table.values;
+                    let lookup = (1.0 - u) * (1.0 - v) * corners[i][j] + u * (1.0 - v) * corners[i + 1][j] + (1.0 - u) * v * corners[i][j + 1] + u * v * corners[i + 1][j + 1];
+                    cell.lookup = cell.lookup.max((lookup - fitted).abs());
                 }
             }
             if cell.lookup > worst.lookup {
@@ -251,6 +271,7 @@ fn worst_cell(table: &Table, fits: &[Surface]) -> Result<Departure> {
 // indices an axis fails.
 pub fn written(fits: &[Surface]) -> Result<Table> {
     ensure!(!fits.is_empty(), "no side state to write");
+    let mut larger = Larger { fits, known: std::collections::HashMap::new() };
     let mut clocks: Vec<f64> = Vec::new();
     let mut data: Vec<f64> = Vec::new();
     for fit in fits {
@@ -262,8 +283,8 @@ pub fn written(fits: &[Surface]) -> Result<Table> {
         axis.dedup_by(|a, b| (*a - *b).abs() <= 1e-9 * b.abs());
     }
     loop {
-        let table = table_on(fits, &clocks, &data)?;
-        let worst = worst_cell(&table, fits)?;
+        let table = table_on(&mut larger, &clocks, &data)?;
+        let worst = worst_cell(&table, &mut larger)?;
         if worst.lookup <= WRITTEN_DEPARTURE {
             return Ok(table);
         }
@@ -352,4 +373,271 @@ pub fn halvings(half_width: f64) -> u32 {
         count += 1;
     }
     count
+}
+
+// ---------------------------------------------------------------------------
+// Side-state tables of one written table
+// ---------------------------------------------------------------------------
+
+fn bits(clock: f64, data: f64) -> (u64, u64) {
+    (clock.to_bits(), data.to_bits())
+}
+
+fn holds(axis: &[f64], value: f64) -> bool {
+    axis.iter().any(|index| (index - value).abs() <= 1e-9 * value.abs())
+}
+
+// Measured indices and values of one side state.
+#[derive(Clone, Debug, Default)]
+pub struct StateGrid {
+    pub clocks: Vec<f64>,
+    pub data: Vec<f64>,
+    pub values: std::collections::BTreeMap<(u64, u64), f64>,
+    // trial outcomes at the centres of the present check
+    pub trials: std::collections::BTreeMap<(u64, u64), Trials>,
+}
+
+impl StateGrid {
+    pub fn table(&self) -> Result<Table> {
+        let mut values = Vec::new();
+        for clock in &self.clocks {
+            let mut row = Vec::new();
+            for data in &self.data {
+                let value = self
+                    .values
+                    .get(&bits(*clock, *data))
+                    .ok_or_else(|| anyhow::anyhow!("no measured value at clock slew {clock:e} data slew {data:e}"))?;
+                row.push(*value);
+            }
+            values.push(row);
+        }
+        let table = Table { index_1: self.clocks.clone(), index_2: self.data.clone(), values };
+        table.check()?;
+        Ok(table)
+    }
+
+    // grid points without a value
+    pub fn unmeasured(&self) -> Vec<(f64, f64)> {
+        let mut out = Vec::new();
+        for clock in &self.clocks {
+            for data in &self.data {
+                if !self.values.contains_key(&bits(*clock, *data)) {
+                    out.push((*clock, *data));
+                }
+            }
+        }
+        out
+    }
+}
+
+// A centre of the present check, with the written value and the allowed
+// error that its trials ran at, and once bisected the larger true value.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct CentreCheck {
+    pub clock: f64,
+    pub data: f64,
+    pub written: f64,
+    pub allowed: f64,
+    pub passed: Option<bool>,
+    pub measured: Option<f64>,
+}
+
+impl CentreCheck {
+    pub fn error(&self) -> Option<f64> {
+        self.measured.map(|measured| (self.written - measured).abs())
+    }
+}
+
+// Refinement allowed: at most this many measured indices on each axis.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Caps {
+    pub clocks: usize,
+    pub data: usize,
+}
+
+impl Caps {
+    // the CI run: 2 new indices an axis
+    pub const CI: Caps = Caps { clocks: MEASURED_CLOCKS.len() + 2, data: MEASURED_DATA.len() + 2 };
+    // the full run: 9 measured indices an axis
+    pub const FULL: Caps = Caps { clocks: 9, data: 9 };
+}
+
+// The side states of one check and data edge, and the centres checked on
+// their grids.
+#[derive(Clone, Debug)]
+pub struct SurfaceTable {
+    pub states: Vec<StateGrid>,
+    pub centres: Vec<CentreCheck>,
+    pub rounds: usize,
+    // every missed centre bisected, with the refinement round it was in
+    pub bisected: Vec<(usize, CentreCheck)>,
+    // the written table of the present values, once worked out
+    cached: std::sync::OnceLock<Table>,
+}
+
+impl SurfaceTable {
+    pub fn new(states: usize) -> SurfaceTable {
+        let grid = StateGrid { clocks: MEASURED_CLOCKS.to_vec(), data: MEASURED_DATA.to_vec(), ..StateGrid::default() };
+        SurfaceTable { states: vec![grid; states], centres: Vec::new(), rounds: 0, bisected: Vec::new(), cached: std::sync::OnceLock::new() }
+    }
+
+    pub fn fits(&self) -> Result<Vec<Surface>> {
+        self.states
+            .iter()
+            .enumerate()
+            .map(|(state, grid)| grid.table().and_then(|table| Surface::fit(&table)).map_err(|error| anyhow::anyhow!("side state {state}: {error:#}")))
+            .collect()
+    }
+
+    pub fn written(&self) -> Result<Table> {
+        if let Some(table) = self.cached.get() {
+            return Ok(table.clone());
+        }
+        let table = written(&self.fits()?)?;
+        let _ = self.cached.set(table.clone());
+        Ok(table)
+    }
+
+    pub fn record(&mut self, state: usize, clock: f64, data: f64, value: f64) -> Result<()> {
+        ensure!(value.is_finite(), "measured value {value} is not finite");
+        let grid = self.states.get_mut(state).ok_or_else(|| anyhow::anyhow!("no side state {state}"))?;
+        grid.values.insert(bits(clock, data), value);
+        self.cached = std::sync::OnceLock::new();
+        Ok(())
+    }
+
+    pub fn record_trials(&mut self, state: usize, clock: f64, data: f64, trials: Trials) -> Result<()> {
+        let grid = self.states.get_mut(state).ok_or_else(|| anyhow::anyhow!("no side state {state}"))?;
+        grid.trials.insert(bits(clock, data), trials);
+        Ok(())
+    }
+
+    // Centres of every state's grid, each once, that the present check has
+    // not tried yet, with their written values and allowed errors.
+    pub fn unchecked(&self) -> Result<Vec<CentreCheck>> {
+        let table = self.written()?;
+        let mut out: Vec<CentreCheck> = Vec::new();
+        for grid in &self.states {
+            for (clock, data) in centres(&grid.clocks, &grid.data) {
+                let seen = |check: &CentreCheck| bits(check.clock, check.data) == bits(clock, data);
+                if self.centres.iter().any(seen) || out.iter().any(seen) {
+                    continue;
+                }
+                let written = bilinear(&table, clock, data)?;
+                out.push(CentreCheck { clock, data, written, allowed: allowed(written)?, passed: None, measured: None });
+            }
+        }
+        Ok(out)
+    }
+
+    pub fn start_check(&mut self, centres: Vec<CentreCheck>) {
+        self.centres.extend(centres);
+    }
+
+    // Judge every centre whose trials have all come back.
+    pub fn judge(&mut self) -> Result<()> {
+        for centre in self.centres.iter_mut().filter(|centre| centre.passed.is_none()) {
+            let key = bits(centre.clock, centre.data);
+            let trials = self
+                .states
+                .iter()
+                .enumerate()
+                .map(|(state, grid)| grid.trials.get(&key).copied().ok_or_else(|| anyhow::anyhow!("side state {state} has no trials at centre ({:e}, {:e})", centre.clock, centre.data)))
+                .collect::<Result<Vec<Trials>>>()?;
+            centre.passed = Some(centre_passes(&trials)?);
+        }
+        Ok(())
+    }
+
+    // Missed centres that are not bisected yet.
+    pub fn to_bisect(&self) -> Vec<CentreCheck> {
+        self.centres.iter().filter(|centre| centre.passed == Some(false) && centre.measured.is_none()).copied().collect()
+    }
+
+    // Take the larger of the states' bisected values at each missed centre.
+    pub fn settle(&mut self) -> Result<()> {
+        for centre in self.centres.iter_mut().filter(|centre| centre.passed == Some(false) && centre.measured.is_none()) {
+            let key = bits(centre.clock, centre.data);
+            let mut values = Vec::new();
+            for (state, grid) in self.states.iter().enumerate() {
+                values.push(*grid.values.get(&key).ok_or_else(|| anyhow::anyhow!("side state {state} has no bisected value at centre ({:e}, {:e})", centre.clock, centre.data))?);
+            }
+            centre.measured = Some(values.into_iter().fold(f64::NEG_INFINITY, f64::max));
+            self.bisected.push((self.rounds, *centre));
+        }
+        Ok(())
+    }
+
+    // The missed centres of the present check, worst first.
+    pub fn misses(&self) -> Vec<CentreCheck> {
+        let mut out: Vec<CentreCheck> = self.centres.iter().filter(|centre| centre.passed == Some(false)).copied().collect();
+        out.sort_by(|a, b| b.error().unwrap_or(f64::INFINITY).total_cmp(&a.error().unwrap_or(f64::INFINITY)));
+        out
+    }
+
+    // Make the bisected missed centres measured indices of the states whose
+    // own fit missed there by more than the allowed error, or of every state
+    // where none did, worst centre first and within the caps. Returns the new
+    // points of each state with the values its present fit predicts, and
+    // starts a new check when any index was added.
+    pub fn refine(&mut self, caps: Caps) -> Result<Vec<(usize, Vec<((f64, f64), f64)>)>> {
+        let fits = self.fits()?;
+        let misses = self.misses();
+        let mut grids = self.states.clone();
+        for centre in &misses {
+            let key = bits(centre.clock, centre.data);
+            let mut blamed = Vec::new();
+            for (state, grid) in self.states.iter().enumerate() {
+                let value = grid.values.get(&key).ok_or_else(|| anyhow::anyhow!("side state {state} has no bisected value at a missed centre"))?;
+                if (fits[state].value(centre.clock, centre.data)? - value).abs() > centre.allowed {
+                    blamed.push(state);
+                }
+            }
+            if blamed.is_empty() {
+                blamed = (0..self.states.len()).collect();
+            }
+            for state in blamed {
+                let grid = &mut grids[state];
+                if !holds(&grid.clocks, centre.clock) && grid.clocks.len() < caps.clocks {
+                    grid.clocks.push(centre.clock);
+                    grid.clocks.sort_by(f64::total_cmp);
+                }
+                if !holds(&grid.data, centre.data) && grid.data.len() < caps.data {
+                    grid.data.push(centre.data);
+                    grid.data.sort_by(f64::total_cmp);
+                }
+            }
+        }
+        let mut out = Vec::new();
+        for (state, grid) in grids.iter().enumerate() {
+            let points = grid.unmeasured();
+            if points.is_empty() {
+                continue;
+            }
+            let mut predicted = Vec::new();
+            for (clock, data) in points {
+                predicted.push(((clock, data), fits[state].value(clock, data)?));
+            }
+            out.push((state, predicted));
+        }
+        let added = grids.iter().zip(&self.states).any(|(new, old)| new.clocks.len() != old.clocks.len() || new.data.len() != old.data.len());
+        if added {
+            for grid in grids.iter_mut() {
+                grid.trials.clear();
+            }
+            self.states = grids;
+            self.cached = std::sync::OnceLock::new();
+            self.centres.clear();
+            self.rounds += 1;
+        }
+        Ok(out)
+    }
+
+    // Every centre of the final grids passed its check.
+    pub fn passes(&self) -> Result<bool> {
+        let unchecked = self.unchecked()?;
+        ensure!(unchecked.is_empty(), "{} centres of the final grids were not checked", unchecked.len());
+        ensure!(self.centres.iter().all(|centre| centre.passed.is_some()), "a centre of the final grids has no verdict");
+        Ok(self.centres.iter().all(|centre| centre.passed == Some(true)))
+    }
 }

@@ -1,6 +1,9 @@
-# Points of the unseen-point gate, in ns and pF, each at 0.33 or 0.67 of an
-# interval of the written grid, which keeps it apart from the grid, from
-# the interval's midpoint and from the midpoints two refinement rounds add.
+# Points of the unseen-point gate, in ns and pF. A delay point lies at
+# 0.33 or 0.67 of an interval of the written grid. A constraint point lies
+# at a third or two thirds of an interval of the measured grid in the
+# logarithm of both slews, which keeps it apart from every measured index,
+# every centre and every index that refinement or the written grid adds,
+# because each of those halves an interval in the logarithm.
 
 # sky130_fd_sc_hd__sdfxtp_1 CLK to Q
 [[point]]
@@ -42,8 +45,8 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "setup_rising"
 when = "!SCE"
-clock_slew = 0.1288
-input_slew = 0.2067
+clock_slew = 0.1856
+input_slew = 0.2822
 
 [[point]]
 cell = "sky130_fd_sc_hd__sdfxtp_1"
@@ -51,8 +54,8 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "setup_rising"
 when = "!SCE"
-clock_slew = 1.0982
-input_slew = 1.2985
+clock_slew = 1.2177
+input_slew = 0.9888
 
 # sky130_fd_sc_hd__sdfxtp_1 D hold when !SCE
 [[point]]
@@ -61,8 +64,8 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "!SCE"
-clock_slew = 0.2067
-input_slew = 0.1288
+clock_slew = 0.2822
+input_slew = 0.1856
 
 [[point]]
 cell = "sky130_fd_sc_hd__sdfxtp_1"
@@ -70,8 +73,8 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "!SCE"
-clock_slew = 1.2985
-input_slew = 1.0982
+clock_slew = 0.9882
+input_slew = 0.6513
 
 # sky130_fd_sc_hd__sdfxtp_1 SCD setup when SCE
 [[point]]
@@ -80,8 +83,8 @@ pin = "SCD"
 related_pin = "CLK"
 timing_type = "setup_rising"
 when = "SCE"
-clock_slew = 0.1288
-input_slew = 0.2067
+clock_slew = 0.1856
+input_slew = 0.2822
 
 [[point]]
 cell = "sky130_fd_sc_hd__sdfxtp_1"
@@ -89,8 +92,8 @@ pin = "SCD"
 related_pin = "CLK"
 timing_type = "setup_rising"
 when = "SCE"
-clock_slew = 1.0982
-input_slew = 1.2985
+clock_slew = 1.2177
+input_slew = 0.9888
 
 # sky130_fd_sc_hd__sdfxtp_1 SCD hold when SCE
 [[point]]
@@ -99,8 +102,8 @@ pin = "SCD"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "SCE"
-clock_slew = 0.2067
-input_slew = 0.1288
+clock_slew = 0.2822
+input_slew = 0.1856
 
 [[point]]
 cell = "sky130_fd_sc_hd__sdfxtp_1"
@@ -108,84 +111,8 @@ pin = "SCD"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "SCE"
-clock_slew = 1.2985
-input_slew = 1.0982
-
-# sky130_fd_sc_hd__sdfxtp_1 SCE setup when D&!SCD
-[[point]]
-cell = "sky130_fd_sc_hd__sdfxtp_1"
-pin = "SCE"
-related_pin = "CLK"
-timing_type = "setup_rising"
-when = "D&!SCD"
-clock_slew = 0.1288
-input_slew = 0.2067
-
-[[point]]
-cell = "sky130_fd_sc_hd__sdfxtp_1"
-pin = "SCE"
-related_pin = "CLK"
-timing_type = "setup_rising"
-when = "D&!SCD"
-clock_slew = 1.0982
-input_slew = 1.2985
-
-# sky130_fd_sc_hd__sdfxtp_1 SCE hold when D&!SCD
-[[point]]
-cell = "sky130_fd_sc_hd__sdfxtp_1"
-pin = "SCE"
-related_pin = "CLK"
-timing_type = "hold_rising"
-when = "D&!SCD"
-clock_slew = 0.2067
-input_slew = 0.1288
-
-[[point]]
-cell = "sky130_fd_sc_hd__sdfxtp_1"
-pin = "SCE"
-related_pin = "CLK"
-timing_type = "hold_rising"
-when = "D&!SCD"
-clock_slew = 1.2985
-input_slew = 1.0982
-
-# sky130_fd_sc_hd__sdfxtp_1 SCE setup when !D&SCD
-[[point]]
-cell = "sky130_fd_sc_hd__sdfxtp_1"
-pin = "SCE"
-related_pin = "CLK"
-timing_type = "setup_rising"
-when = "!D&SCD"
-clock_slew = 0.1288
-input_slew = 0.2067
-
-[[point]]
-cell = "sky130_fd_sc_hd__sdfxtp_1"
-pin = "SCE"
-related_pin = "CLK"
-timing_type = "setup_rising"
-when = "!D&SCD"
-clock_slew = 1.0982
-input_slew = 1.2985
-
-# sky130_fd_sc_hd__sdfxtp_1 SCE hold when !D&SCD
-[[point]]
-cell = "sky130_fd_sc_hd__sdfxtp_1"
-pin = "SCE"
-related_pin = "CLK"
-timing_type = "hold_rising"
-when = "!D&SCD"
-clock_slew = 0.2067
-input_slew = 0.1288
-
-[[point]]
-cell = "sky130_fd_sc_hd__sdfxtp_1"
-pin = "SCE"
-related_pin = "CLK"
-timing_type = "hold_rising"
-when = "!D&SCD"
-clock_slew = 1.2985
-input_slew = 1.0982
+clock_slew = 0.9882
+input_slew = 0.6513
 
 # sky130_fd_sc_hd__dlxtp_1 GATE to Q
 [[point]]
@@ -226,16 +153,16 @@ cell = "sky130_fd_sc_hd__dlxtp_1"
 pin = "D"
 related_pin = "GATE"
 timing_type = "setup_falling"
-clock_slew = 0.1288
-input_slew = 0.2067
+clock_slew = 0.1856
+input_slew = 0.2822
 
 [[point]]
 cell = "sky130_fd_sc_hd__dlxtp_1"
 pin = "D"
 related_pin = "GATE"
 timing_type = "setup_falling"
-clock_slew = 1.0982
-input_slew = 1.2985
+clock_slew = 1.2177
+input_slew = 0.9888
 
 # sky130_fd_sc_hd__dlxtp_1 D hold, closing GATE edge
 [[point]]
@@ -243,16 +170,16 @@ cell = "sky130_fd_sc_hd__dlxtp_1"
 pin = "D"
 related_pin = "GATE"
 timing_type = "hold_falling"
-clock_slew = 0.2067
-input_slew = 0.1288
+clock_slew = 0.2822
+input_slew = 0.1856
 
 [[point]]
 cell = "sky130_fd_sc_hd__dlxtp_1"
 pin = "D"
 related_pin = "GATE"
 timing_type = "hold_falling"
-clock_slew = 1.2985
-input_slew = 1.0982
+clock_slew = 0.9882
+input_slew = 0.6513
 
 # sky130_fd_sc_hd__sdlclkp_4 GATE setup
 [[point]]
@@ -260,16 +187,16 @@ cell = "sky130_fd_sc_hd__sdlclkp_4"
 pin = "GATE"
 related_pin = "CLK"
 timing_type = "setup_rising"
-clock_slew = 0.1288
-input_slew = 0.2067
+clock_slew = 0.1856
+input_slew = 0.2822
 
 [[point]]
 cell = "sky130_fd_sc_hd__sdlclkp_4"
 pin = "GATE"
 related_pin = "CLK"
 timing_type = "setup_rising"
-clock_slew = 1.0982
-input_slew = 1.2985
+clock_slew = 1.2177
+input_slew = 0.9888
 
 # sky130_fd_sc_hd__sdlclkp_4 GATE hold
 [[point]]
@@ -277,50 +204,16 @@ cell = "sky130_fd_sc_hd__sdlclkp_4"
 pin = "GATE"
 related_pin = "CLK"
 timing_type = "hold_rising"
-clock_slew = 0.2067
-input_slew = 0.1288
+clock_slew = 0.2822
+input_slew = 0.1856
 
 [[point]]
 cell = "sky130_fd_sc_hd__sdlclkp_4"
 pin = "GATE"
 related_pin = "CLK"
 timing_type = "hold_rising"
-clock_slew = 1.2985
-input_slew = 1.0982
-
-# sky130_fd_sc_hd__sdlclkp_4 SCE setup
-[[point]]
-cell = "sky130_fd_sc_hd__sdlclkp_4"
-pin = "SCE"
-related_pin = "CLK"
-timing_type = "setup_rising"
-clock_slew = 0.1288
-input_slew = 0.2067
-
-[[point]]
-cell = "sky130_fd_sc_hd__sdlclkp_4"
-pin = "SCE"
-related_pin = "CLK"
-timing_type = "setup_rising"
-clock_slew = 1.0982
-input_slew = 1.2985
-
-# sky130_fd_sc_hd__sdlclkp_4 SCE hold
-[[point]]
-cell = "sky130_fd_sc_hd__sdlclkp_4"
-pin = "SCE"
-related_pin = "CLK"
-timing_type = "hold_rising"
-clock_slew = 0.2067
-input_slew = 0.1288
-
-[[point]]
-cell = "sky130_fd_sc_hd__sdlclkp_4"
-pin = "SCE"
-related_pin = "CLK"
-timing_type = "hold_rising"
-clock_slew = 1.2985
-input_slew = 1.0982
+clock_slew = 0.9882
+input_slew = 0.6513
 
 # sky130_fd_sc_hd__dlxtp_1 D to Q while transparent
 [[point]]

@@ -1,6 +1,118 @@
-# Points of the unseen-point gate for the cells that only the release run
-# measures, in ns and pF, each at 0.33 or 0.67 of an interval of the
-# written grid.
+# Points of the unseen-point gate for the arcs that only the release run
+# measures, in ns and pF, placed as in the CI list.
+
+# The SCE arcs of the CI cells, which the CI sample leaves to the
+# release run.
+
+# sky130_fd_sc_hd__sdfxtp_1 SCE setup when D&!SCD
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "D&!SCD"
+clock_slew = 0.1856
+input_slew = 0.2822
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "D&!SCD"
+clock_slew = 1.2177
+input_slew = 0.9888
+
+# sky130_fd_sc_hd__sdfxtp_1 SCE hold when D&!SCD
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+when = "D&!SCD"
+clock_slew = 0.2822
+input_slew = 0.1856
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+when = "D&!SCD"
+clock_slew = 0.9882
+input_slew = 0.6513
+
+# sky130_fd_sc_hd__sdfxtp_1 SCE setup when !D&SCD
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "!D&SCD"
+clock_slew = 0.1856
+input_slew = 0.2822
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "!D&SCD"
+clock_slew = 1.2177
+input_slew = 0.9888
+
+# sky130_fd_sc_hd__sdfxtp_1 SCE hold when !D&SCD
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+when = "!D&SCD"
+clock_slew = 0.2822
+input_slew = 0.1856
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+when = "!D&SCD"
+clock_slew = 0.9882
+input_slew = 0.6513
+
+# sky130_fd_sc_hd__sdlclkp_4 SCE setup
+[[point]]
+cell = "sky130_fd_sc_hd__sdlclkp_4"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+clock_slew = 0.1856
+input_slew = 0.2822
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdlclkp_4"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+clock_slew = 1.2177
+input_slew = 0.9888
+
+# sky130_fd_sc_hd__sdlclkp_4 SCE hold
+[[point]]
+cell = "sky130_fd_sc_hd__sdlclkp_4"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+clock_slew = 0.2822
+input_slew = 0.1856
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdlclkp_4"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+clock_slew = 0.9882
+input_slew = 0.6513
 
 # sky130_fd_sc_hd__sdfrtp_2 CLK to Q
 [[point]]
@@ -42,8 +154,8 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "setup_rising"
 when = "!SCE"
-clock_slew = 0.1288
-input_slew = 0.2067
+clock_slew = 0.1856
+input_slew = 0.2822
 
 [[point]]
 cell = "sky130_fd_sc_hd__sdfrtp_2"
@@ -51,8 +163,8 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "setup_rising"
 when = "!SCE"
-clock_slew = 1.0982
-input_slew = 1.2985
+clock_slew = 1.2177
+input_slew = 0.9888
 
 # sky130_fd_sc_hd__sdfrtp_2 D hold when !SCE
 [[point]]
@@ -61,8 +173,8 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "!SCE"
-clock_slew = 0.2067
-input_slew = 0.1288
+clock_slew = 0.2822
+input_slew = 0.1856
 
 [[point]]
 cell = "sky130_fd_sc_hd__sdfrtp_2"
@@ -70,8 +182,8 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "!SCE"
-clock_slew = 1.2985
-input_slew = 1.0982
+clock_slew = 0.9882
+input_slew = 0.6513
 
 # sky130_fd_sc_hd__sdfrtp_2 SCD setup when SCE
 [[point]]
@@ -80,8 +192,8 @@ pin = "SCD"
 related_pin = "CLK"
 timing_type = "setup_rising"
 when = "SCE"
-clock_slew = 0.1288
-input_slew = 0.2067
+clock_slew = 0.1856
+input_slew = 0.2822
 
 [[point]]
 cell = "sky130_fd_sc_hd__sdfrtp_2"
@@ -89,8 +201,8 @@ pin = "SCD"
 related_pin = "CLK"
 timing_type = "setup_rising"
 when = "SCE"
-clock_slew = 1.0982
-input_slew = 1.2985
+clock_slew = 1.2177
+input_slew = 0.9888
 
 # sky130_fd_sc_hd__sdfrtp_2 SCD hold when SCE
 [[point]]
@@ -99,8 +211,8 @@ pin = "SCD"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "SCE"
-clock_slew = 0.2067
-input_slew = 0.1288
+clock_slew = 0.2822
+input_slew = 0.1856
 
 [[point]]
 cell = "sky130_fd_sc_hd__sdfrtp_2"
@@ -108,8 +220,8 @@ pin = "SCD"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "SCE"
-clock_slew = 1.2985
-input_slew = 1.0982
+clock_slew = 0.9882
+input_slew = 0.6513
 
 # sky130_fd_sc_hd__sdfrtp_2 SCE setup when D&!SCD
 [[point]]
@@ -118,8 +230,8 @@ pin = "SCE"
 related_pin = "CLK"
 timing_type = "setup_rising"
 when = "D&!SCD"
-clock_slew = 0.1288
-input_slew = 0.2067
+clock_slew = 0.1856
+input_slew = 0.2822
 
 [[point]]
 cell = "sky130_fd_sc_hd__sdfrtp_2"
@@ -127,8 +239,8 @@ pin = "SCE"
 related_pin = "CLK"
 timing_type = "setup_rising"
 when = "D&!SCD"
-clock_slew = 1.0982
-input_slew = 1.2985
+clock_slew = 1.2177
+input_slew = 0.9888
 
 # sky130_fd_sc_hd__sdfrtp_2 SCE hold when D&!SCD
 [[point]]
@@ -137,8 +249,8 @@ pin = "SCE"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "D&!SCD"
-clock_slew = 0.2067
-input_slew = 0.1288
+clock_slew = 0.2822
+input_slew = 0.1856
 
 [[point]]
 cell = "sky130_fd_sc_hd__sdfrtp_2"
@@ -146,8 +258,8 @@ pin = "SCE"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "D&!SCD"
-clock_slew = 1.2985
-input_slew = 1.0982
+clock_slew = 0.9882
+input_slew = 0.6513
 
 # sky130_fd_sc_hd__sdfrtp_2 SCE setup when !D&SCD
 [[point]]
@@ -156,8 +268,8 @@ pin = "SCE"
 related_pin = "CLK"
 timing_type = "setup_rising"
 when = "!D&SCD"
-clock_slew = 0.1288
-input_slew = 0.2067
+clock_slew = 0.1856
+input_slew = 0.2822
 
 [[point]]
 cell = "sky130_fd_sc_hd__sdfrtp_2"
@@ -165,8 +277,8 @@ pin = "SCE"
 related_pin = "CLK"
 timing_type = "setup_rising"
 when = "!D&SCD"
-clock_slew = 1.0982
-input_slew = 1.2985
+clock_slew = 1.2177
+input_slew = 0.9888
 
 # sky130_fd_sc_hd__sdfrtp_2 SCE hold when !D&SCD
 [[point]]
@@ -175,8 +287,8 @@ pin = "SCE"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "!D&SCD"
-clock_slew = 0.2067
-input_slew = 0.1288
+clock_slew = 0.2822
+input_slew = 0.1856
 
 [[point]]
 cell = "sky130_fd_sc_hd__sdfrtp_2"
@@ -184,8 +296,8 @@ pin = "SCE"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "!D&SCD"
-clock_slew = 1.2985
-input_slew = 1.0982
+clock_slew = 0.9882
+input_slew = 0.6513
 
 # sky130_fd_sc_hd__sdfrtp_2 RESET_B recovery
 [[point]]
@@ -193,16 +305,16 @@ cell = "sky130_fd_sc_hd__sdfrtp_2"
 pin = "RESET_B"
 related_pin = "CLK"
 timing_type = "recovery_rising"
-clock_slew = 0.1288
-input_slew = 0.2067
+clock_slew = 0.1856
+input_slew = 0.2822
 
 [[point]]
 cell = "sky130_fd_sc_hd__sdfrtp_2"
 pin = "RESET_B"
 related_pin = "CLK"
 timing_type = "recovery_rising"
-clock_slew = 1.0982
-input_slew = 1.2985
+clock_slew = 1.2177
+input_slew = 0.9888
 
 # sky130_fd_sc_hd__sdfrtp_2 RESET_B removal
 [[point]]
@@ -210,16 +322,16 @@ cell = "sky130_fd_sc_hd__sdfrtp_2"
 pin = "RESET_B"
 related_pin = "CLK"
 timing_type = "removal_rising"
-clock_slew = 0.2067
-input_slew = 0.1288
+clock_slew = 0.2822
+input_slew = 0.1856
 
 [[point]]
 cell = "sky130_fd_sc_hd__sdfrtp_2"
 pin = "RESET_B"
 related_pin = "CLK"
 timing_type = "removal_rising"
-clock_slew = 1.2985
-input_slew = 1.0982
+clock_slew = 0.9882
+input_slew = 0.6513
 
 # The hdll twins take the points of their hd cells. Their grids start from
 # the same indices, and placement is checked against the grid each writes.
@@ -264,8 +376,8 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "setup_rising"
 when = "!SCE"
-clock_slew = 0.1288
-input_slew = 0.2067
+clock_slew = 0.1856
+input_slew = 0.2822
 
 [[point]]
 cell = "sky130_fd_sc_hdll__sdfxtp_1"
@@ -273,8 +385,8 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "setup_rising"
 when = "!SCE"
-clock_slew = 1.0982
-input_slew = 1.2985
+clock_slew = 1.2177
+input_slew = 0.9888
 
 # sky130_fd_sc_hdll__sdfxtp_1 D hold when !SCE
 [[point]]
@@ -283,8 +395,8 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "!SCE"
-clock_slew = 0.2067
-input_slew = 0.1288
+clock_slew = 0.2822
+input_slew = 0.1856
 
 [[point]]
 cell = "sky130_fd_sc_hdll__sdfxtp_1"
@@ -292,8 +404,8 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "!SCE"
-clock_slew = 1.2985
-input_slew = 1.0982
+clock_slew = 0.9882
+input_slew = 0.6513
 
 # sky130_fd_sc_hdll__sdfxtp_1 SCD setup when SCE
 [[point]]
@@ -302,8 +414,8 @@ pin = "SCD"
 related_pin = "CLK"
 timing_type = "setup_rising"
 when = "SCE"
-clock_slew = 0.1288
-input_slew = 0.2067
+clock_slew = 0.1856
+input_slew = 0.2822
 
 [[point]]
 cell = "sky130_fd_sc_hdll__sdfxtp_1"
@@ -311,8 +423,8 @@ pin = "SCD"
 related_pin = "CLK"
 timing_type = "setup_rising"
 when = "SCE"
-clock_slew = 1.0982
-input_slew = 1.2985
+clock_slew = 1.2177
+input_slew = 0.9888
 
 # sky130_fd_sc_hdll__sdfxtp_1 SCD hold when SCE
 [[point]]
@@ -321,8 +433,8 @@ pin = "SCD"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "SCE"
-clock_slew = 0.2067
-input_slew = 0.1288
+clock_slew = 0.2822
+input_slew = 0.1856
 
 [[point]]
 cell = "sky130_fd_sc_hdll__sdfxtp_1"
@@ -330,8 +442,8 @@ pin = "SCD"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "SCE"
-clock_slew = 1.2985
-input_slew = 1.0982
+clock_slew = 0.9882
+input_slew = 0.6513
 
 # sky130_fd_sc_hdll__sdfxtp_1 SCE setup when D&!SCD
 [[point]]
@@ -340,8 +452,8 @@ pin = "SCE"
 related_pin = "CLK"
 timing_type = "setup_rising"
 when = "D&!SCD"
-clock_slew = 0.1288
-input_slew = 0.2067
+clock_slew = 0.1856
+input_slew = 0.2822
 
 [[point]]
 cell = "sky130_fd_sc_hdll__sdfxtp_1"
@@ -349,8 +461,8 @@ pin = "SCE"
 related_pin = "CLK"
 timing_type = "setup_rising"
 when = "D&!SCD"
-clock_slew = 1.0982
-input_slew = 1.2985
+clock_slew = 1.2177
+input_slew = 0.9888
 
 # sky130_fd_sc_hdll__sdfxtp_1 SCE hold when D&!SCD
 [[point]]
@@ -359,8 +471,8 @@ pin = "SCE"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "D&!SCD"
-clock_slew = 0.2067
-input_slew = 0.1288
+clock_slew = 0.2822
+input_slew = 0.1856
 
 [[point]]
 cell = "sky130_fd_sc_hdll__sdfxtp_1"
@@ -368,8 +480,8 @@ pin = "SCE"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "D&!SCD"
-clock_slew = 1.2985
-input_slew = 1.0982
+clock_slew = 0.9882
+input_slew = 0.6513
 
 # sky130_fd_sc_hdll__sdfxtp_1 SCE setup when !D&SCD
 [[point]]
@@ -378,8 +490,8 @@ pin = "SCE"
 related_pin = "CLK"
 timing_type = "setup_rising"
 when = "!D&SCD"
-clock_slew = 0.1288
-input_slew = 0.2067
+clock_slew = 0.1856
+input_slew = 0.2822
 
 [[point]]
 cell = "sky130_fd_sc_hdll__sdfxtp_1"
@@ -387,8 +499,8 @@ pin = "SCE"
 related_pin = "CLK"
 timing_type = "setup_rising"
 when = "!D&SCD"
-clock_slew = 1.0982
-input_slew = 1.2985
+clock_slew = 1.2177
+input_slew = 0.9888
 
 # sky130_fd_sc_hdll__sdfxtp_1 SCE hold when !D&SCD
 [[point]]
@@ -397,8 +509,8 @@ pin = "SCE"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "!D&SCD"
-clock_slew = 0.2067
-input_slew = 0.1288
+clock_slew = 0.2822
+input_slew = 0.1856
 
 [[point]]
 cell = "sky130_fd_sc_hdll__sdfxtp_1"
@@ -406,8 +518,8 @@ pin = "SCE"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "!D&SCD"
-clock_slew = 1.2985
-input_slew = 1.0982
+clock_slew = 0.9882
+input_slew = 0.6513
 
 # sky130_fd_sc_hdll__sdfrtp_2 CLK to Q
 [[point]]
@@ -449,8 +561,8 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "setup_rising"
 when = "!SCE"
-clock_slew = 0.1288
-input_slew = 0.2067
+clock_slew = 0.1856
+input_slew = 0.2822
 
 [[point]]
 cell = "sky130_fd_sc_hdll__sdfrtp_2"
@@ -458,8 +570,8 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "setup_rising"
 when = "!SCE"
-clock_slew = 1.0982
-input_slew = 1.2985
+clock_slew = 1.2177
+input_slew = 0.9888
 
 # sky130_fd_sc_hdll__sdfrtp_2 D hold when !SCE
 [[point]]
@@ -468,8 +580,8 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "!SCE"
-clock_slew = 0.2067
-input_slew = 0.1288
+clock_slew = 0.2822
+input_slew = 0.1856
 
 [[point]]
 cell = "sky130_fd_sc_hdll__sdfrtp_2"
@@ -477,8 +589,8 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "!SCE"
-clock_slew = 1.2985
-input_slew = 1.0982
+clock_slew = 0.9882
+input_slew = 0.6513
 
 # sky130_fd_sc_hdll__sdfrtp_2 SCD setup when SCE
 [[point]]
@@ -487,8 +599,8 @@ pin = "SCD"
 related_pin = "CLK"
 timing_type = "setup_rising"
 when = "SCE"
-clock_slew = 0.1288
-input_slew = 0.2067
+clock_slew = 0.1856
+input_slew = 0.2822
 
 [[point]]
 cell = "sky130_fd_sc_hdll__sdfrtp_2"
@@ -496,8 +608,8 @@ pin = "SCD"
 related_pin = "CLK"
 timing_type = "setup_rising"
 when = "SCE"
-clock_slew = 1.0982
-input_slew = 1.2985
+clock_slew = 1.2177
+input_slew = 0.9888
 
 # sky130_fd_sc_hdll__sdfrtp_2 SCD hold when SCE
 [[point]]
@@ -506,8 +618,8 @@ pin = "SCD"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "SCE"
-clock_slew = 0.2067
-input_slew = 0.1288
+clock_slew = 0.2822
+input_slew = 0.1856
 
 [[point]]
 cell = "sky130_fd_sc_hdll__sdfrtp_2"
@@ -515,8 +627,8 @@ pin = "SCD"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "SCE"
-clock_slew = 1.2985
-input_slew = 1.0982
+clock_slew = 0.9882
+input_slew = 0.6513
 
 # sky130_fd_sc_hdll__sdfrtp_2 SCE setup when D&!SCD
 [[point]]
@@ -525,8 +637,8 @@ pin = "SCE"
 related_pin = "CLK"
 timing_type = "setup_rising"
 when = "D&!SCD"
-clock_slew = 0.1288
-input_slew = 0.2067
+clock_slew = 0.1856
+input_slew = 0.2822
 
 [[point]]
 cell = "sky130_fd_sc_hdll__sdfrtp_2"
@@ -534,8 +646,8 @@ pin = "SCE"
 related_pin = "CLK"
 timing_type = "setup_rising"
 when = "D&!SCD"
-clock_slew = 1.0982
-input_slew = 1.2985
+clock_slew = 1.2177
+input_slew = 0.9888
 
 # sky130_fd_sc_hdll__sdfrtp_2 SCE hold when D&!SCD
 [[point]]
@@ -544,8 +656,8 @@ pin = "SCE"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "D&!SCD"
-clock_slew = 0.2067
-input_slew = 0.1288
+clock_slew = 0.2822
+input_slew = 0.1856
 
 [[point]]
 cell = "sky130_fd_sc_hdll__sdfrtp_2"
@@ -553,8 +665,8 @@ pin = "SCE"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "D&!SCD"
-clock_slew = 1.2985
-input_slew = 1.0982
+clock_slew = 0.9882
+input_slew = 0.6513
 
 # sky130_fd_sc_hdll__sdfrtp_2 SCE setup when !D&SCD
 [[point]]
@@ -563,8 +675,8 @@ pin = "SCE"
 related_pin = "CLK"
 timing_type = "setup_rising"
 when = "!D&SCD"
-clock_slew = 0.1288
-input_slew = 0.2067
+clock_slew = 0.1856
+input_slew = 0.2822
 
 [[point]]
 cell = "sky130_fd_sc_hdll__sdfrtp_2"
@@ -572,8 +684,8 @@ pin = "SCE"
 related_pin = "CLK"
 timing_type = "setup_rising"
 when = "!D&SCD"
-clock_slew = 1.0982
-input_slew = 1.2985
+clock_slew = 1.2177
+input_slew = 0.9888
 
 # sky130_fd_sc_hdll__sdfrtp_2 SCE hold when !D&SCD
 [[point]]
@@ -582,8 +694,8 @@ pin = "SCE"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "!D&SCD"
-clock_slew = 0.2067
-input_slew = 0.1288
+clock_slew = 0.2822
+input_slew = 0.1856
 
 [[point]]
 cell = "sky130_fd_sc_hdll__sdfrtp_2"
@@ -591,8 +703,8 @@ pin = "SCE"
 related_pin = "CLK"
 timing_type = "hold_rising"
 when = "!D&SCD"
-clock_slew = 1.2985
-input_slew = 1.0982
+clock_slew = 0.9882
+input_slew = 0.6513
 
 # sky130_fd_sc_hdll__sdfrtp_2 RESET_B recovery
 [[point]]
@@ -600,16 +712,16 @@ cell = "sky130_fd_sc_hdll__sdfrtp_2"
 pin = "RESET_B"
 related_pin = "CLK"
 timing_type = "recovery_rising"
-clock_slew = 0.1288
-input_slew = 0.2067
+clock_slew = 0.1856
+input_slew = 0.2822
 
 [[point]]
 cell = "sky130_fd_sc_hdll__sdfrtp_2"
 pin = "RESET_B"
 related_pin = "CLK"
 timing_type = "recovery_rising"
-clock_slew = 1.0982
-input_slew = 1.2985
+clock_slew = 1.2177
+input_slew = 0.9888
 
 # sky130_fd_sc_hdll__sdfrtp_2 RESET_B removal
 [[point]]
@@ -617,16 +729,16 @@ cell = "sky130_fd_sc_hdll__sdfrtp_2"
 pin = "RESET_B"
 related_pin = "CLK"
 timing_type = "removal_rising"
-clock_slew = 0.2067
-input_slew = 0.1288
+clock_slew = 0.2822
+input_slew = 0.1856
 
 [[point]]
 cell = "sky130_fd_sc_hdll__sdfrtp_2"
 pin = "RESET_B"
 related_pin = "CLK"
 timing_type = "removal_rising"
-clock_slew = 1.2985
-input_slew = 1.0982
+clock_slew = 0.9882
+input_slew = 0.6513
 
 # sky130_fd_sc_hdll__sdlclkp_4 GATE setup
 [[point]]
@@ -634,16 +746,16 @@ cell = "sky130_fd_sc_hdll__sdlclkp_4"
 pin = "GATE"
 related_pin = "CLK"
 timing_type = "setup_rising"
-clock_slew = 0.1288
-input_slew = 0.2067
+clock_slew = 0.1856
+input_slew = 0.2822
 
 [[point]]
 cell = "sky130_fd_sc_hdll__sdlclkp_4"
 pin = "GATE"
 related_pin = "CLK"
 timing_type = "setup_rising"
-clock_slew = 1.0982
-input_slew = 1.2985
+clock_slew = 1.2177
+input_slew = 0.9888
 
 # sky130_fd_sc_hdll__sdlclkp_4 GATE hold
 [[point]]
@@ -651,16 +763,16 @@ cell = "sky130_fd_sc_hdll__sdlclkp_4"
 pin = "GATE"
 related_pin = "CLK"
 timing_type = "hold_rising"
-clock_slew = 0.2067
-input_slew = 0.1288
+clock_slew = 0.2822
+input_slew = 0.1856
 
 [[point]]
 cell = "sky130_fd_sc_hdll__sdlclkp_4"
 pin = "GATE"
 related_pin = "CLK"
 timing_type = "hold_rising"
-clock_slew = 1.2985
-input_slew = 1.0982
+clock_slew = 0.9882
+input_slew = 0.6513
 
 # sky130_fd_sc_hdll__sdlclkp_4 SCE setup
 [[point]]
@@ -668,16 +780,16 @@ cell = "sky130_fd_sc_hdll__sdlclkp_4"
 pin = "SCE"
 related_pin = "CLK"
 timing_type = "setup_rising"
-clock_slew = 0.1288
-input_slew = 0.2067
+clock_slew = 0.1856
+input_slew = 0.2822
 
 [[point]]
 cell = "sky130_fd_sc_hdll__sdlclkp_4"
 pin = "SCE"
 related_pin = "CLK"
 timing_type = "setup_rising"
-clock_slew = 1.0982
-input_slew = 1.2985
+clock_slew = 1.2177
+input_slew = 0.9888
 
 # sky130_fd_sc_hdll__sdlclkp_4 SCE hold
 [[point]]
@@ -685,13 +797,13 @@ cell = "sky130_fd_sc_hdll__sdlclkp_4"
 pin = "SCE"
 related_pin = "CLK"
 timing_type = "hold_rising"
-clock_slew = 0.2067
-input_slew = 0.1288
+clock_slew = 0.2822
+input_slew = 0.1856
 
 [[point]]
 cell = "sky130_fd_sc_hdll__sdlclkp_4"
 pin = "SCE"
 related_pin = "CLK"
 timing_type = "hold_rising"
-clock_slew = 1.2985
-input_slew = 1.0982
+clock_slew = 0.9882
+input_slew = 0.6513
