@@ -14,4 +14,5 @@ pub mod measure;
 pub mod ngspice;
 pub mod results;
 pub mod sta;
+pub mod study;
 pub mod unseen;

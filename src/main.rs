@@ -69,6 +69,8 @@ enum Step {
     },
     /// Time the sdfxtp_1 D setup table and one delay arc alone
     Bench,
+    /// Measure the dense constraint tables of the surface study
+    Study,
     /// Worst difference of each table kind between two Liberty files
     Compare {
         /// Liberty written before the change
@@ -120,6 +122,7 @@ fn main() -> Result<()> {
             eprintln!("remeasure: {cell} delay arcs, {} decks, {} transients, {:.1} CPU minutes", counts.decks, counts.transients, counts.cpu_seconds / 60.0);
         }
         Step::Bench => bench(&cli.root, workers)?,
+        Step::Study => study(&cli.root, workers)?,
         Step::Compare { old, new } => compare(&old, &new)?,
         Step::Flow => {
             for sample in &samples {
@@ -225,6 +228,22 @@ fn bench(root: &std::path::Path, workers: usize) -> Result<()> {
     if let Some(line) = report.lines.iter().find(|line| line.points == 0 || line.counts.model_loads == 0 || line.counts.transients == 0) {
         bail!("bench: {} counted no point, model load or transient", line.work);
     }
+    Ok(())
+}
+
+fn study(root: &std::path::Path, workers: usize) -> Result<()> {
+    let kit = Kit::from_env(KIT_NAME)?;
+    let commit = paceline::study::Commit::of(root)?;
+    let (_, record) = paceline::study::measure(root, &kit, workers, &commit)?;
+    let counts = &record.counts;
+    println!(
+        "study: {} decks, {} transients, {:.1} CPU minutes, {:.1} wall minutes on {} workers",
+        counts.decks,
+        counts.transients,
+        counts.cpu_seconds / 60.0,
+        record.wall_seconds / 60.0,
+        record.workers
+    );
     Ok(())
 }
 
