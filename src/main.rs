@@ -69,8 +69,13 @@ enum Step {
     },
     /// Time the sdfxtp_1 D setup table and one delay arc alone
     Bench,
-    /// Measure the dense constraint tables of the surface study
-    Study,
+    /// Measure the dense constraint tables of the surface study, fit their
+    /// subsets and write reports/constraint-surfaces.md
+    Study {
+        /// write the report from the tables stored in this folder, with no new runs
+        #[arg(long)]
+        from: Option<PathBuf>,
+    },
     /// Worst difference of each table kind between two Liberty files
     Compare {
         /// Liberty written before the change
@@ -122,7 +127,7 @@ fn main() -> Result<()> {
             eprintln!("remeasure: {cell} delay arcs, {} decks, {} transients, {:.1} CPU minutes", counts.decks, counts.transients, counts.cpu_seconds / 60.0);
         }
         Step::Bench => bench(&cli.root, workers)?,
-        Step::Study => study(&cli.root, workers)?,
+        Step::Study { from } => study(&cli.root, from.as_deref(), workers)?,
         Step::Compare { old, new } => compare(&old, &new)?,
         Step::Flow => {
             for sample in &samples {
@@ -231,10 +236,13 @@ fn bench(root: &std::path::Path, workers: usize) -> Result<()> {
     Ok(())
 }
 
-fn study(root: &std::path::Path, workers: usize) -> Result<()> {
-    let kit = Kit::from_env(KIT_NAME)?;
-    let commit = paceline::study::Commit::of(root)?;
-    let (_, record) = paceline::study::measure(root, &kit, workers, &commit)?;
+fn study(root: &std::path::Path, from: Option<&std::path::Path>, workers: usize) -> Result<()> {
+    use paceline::study::{self, Commit, RUN_FILE, RunRecord};
+    let commit = Commit::of(root)?;
+    let (tables, record) = match from {
+        Some(folder) => (study::load_folder(folder)?, RunRecord::load(&folder.join(RUN_FILE))?),
+        None => study::measure(root, &Kit::from_env(KIT_NAME)?, workers, &commit)?,
+    };
     let counts = &record.counts;
     println!(
         "study: {} decks, {} transients, {:.1} CPU minutes, {:.1} wall minutes on {} workers",
@@ -244,6 +252,8 @@ fn study(root: &std::path::Path, workers: usize) -> Result<()> {
         record.wall_seconds / 60.0,
         record.workers
     );
+    let path = study::write_report(root, &tables, &record, &commit, from)?;
+    println!("study: wrote {}", path.display());
     Ok(())
 }
 
