@@ -69,6 +69,13 @@ enum Step {
     },
     /// Time the sdfxtp_1 D setup table and one delay arc alone
     Bench,
+    /// Measure the dense constraint tables of the surface study, fit their
+    /// subsets and write reports/constraint-surfaces.md
+    Study {
+        /// write the report from the tables stored in this folder, with no new runs
+        #[arg(long)]
+        from: Option<PathBuf>,
+    },
     /// Worst difference of each table kind between two Liberty files
     Compare {
         /// Liberty written before the change
@@ -120,6 +127,7 @@ fn main() -> Result<()> {
             eprintln!("remeasure: {cell} delay arcs, {} decks, {} transients, {:.1} CPU minutes", counts.decks, counts.transients, counts.cpu_seconds / 60.0);
         }
         Step::Bench => bench(&cli.root, workers)?,
+        Step::Study { from } => study(&cli.root, from.as_deref(), workers)?,
         Step::Compare { old, new } => compare(&old, &new)?,
         Step::Flow => {
             for sample in &samples {
@@ -237,6 +245,27 @@ fn bench(root: &std::path::Path, workers: usize) -> Result<()> {
     if let Some(line) = report.lines.iter().find(|line| line.points == 0 || line.counts.model_loads == 0 || line.counts.transients == 0) {
         bail!("bench: {} counted no point, model load or transient", line.work);
     }
+    Ok(())
+}
+
+fn study(root: &std::path::Path, from: Option<&std::path::Path>, workers: usize) -> Result<()> {
+    use paceline::study::{self, Commit, RUN_FILE, RunRecord};
+    let commit = Commit::of(root)?;
+    let (tables, record) = match from {
+        Some(folder) => (study::load_folder(folder)?, RunRecord::load(&folder.join(RUN_FILE))?),
+        None => study::measure(root, &Kit::from_env(KIT_NAME)?, workers, &commit)?,
+    };
+    let counts = &record.counts;
+    println!(
+        "study: {} decks, {} transients, {:.1} CPU minutes, {:.1} wall minutes on {} workers",
+        counts.decks,
+        counts.transients,
+        counts.cpu_seconds / 60.0,
+        record.wall_seconds / 60.0,
+        record.workers
+    );
+    let path = study::write_report(root, &tables, &record, &commit, from)?;
+    println!("study: wrote {}", path.display());
     Ok(())
 }
 
