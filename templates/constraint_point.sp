@@ -94,3 +94,4 @@ echo "result {{id}}"
 print state p f
 let prev2 = prev
 let prev = p
+{{store}}
