@@ -7,7 +7,7 @@ review (paceline design review of the plan, findings section), D13, D14
 and D15 found while building the characterisation core, D16 from a
 measurement for R6, D17 and D18 found while shortening the constraint
 transients, D19 to D23 found while building the scan constraints and the
-unseen-point gate, D24 found in the release run of the hdll twins, and R1 to R6 from the second review of the plan. Each row gives the failing case, its severity, the fix and
+unseen-point gate, D24 found in the release run of the hdll twins, D25 and S1 to S6 from the third round of the review (Design review of the paceline plan, section Third round: constraint surfaces), D26 found while building those surfaces, and R1 to R6 from the second review of the plan. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A part that is not built yet says so and stands
 on signoff/pending.
 
@@ -296,6 +296,97 @@ economy change, which the report *CI budget, measured* describes.
      - tests/clock_to_q.rs (the hdll point must retry and complete);
        tests/reset.rs (clear deck times under the new quiet time); release
        run recorded in *signoff of the release configuration*.
+   * - D25
+     - Bilinear refinement of constraint tables cannot reach 5 % or 2 ps at
+       CI cost. The release run of d6f44cd refined every sdfxtp_1 family to
+       7 by 7 and every arc still missed at the centres by 1.02 to 2.75
+       times the bound, and the CI library of f68fc95 held no constraint.
+     - serious
+     - Each side state is measured on 6 clock by 5 data slews, fitted by a
+       not-a-knot spline in the logarithm of both slews, written on a grid
+       taken from the fits, and checked at every centre by two trials at the
+       bound less 0.6 ps (src/measure/surface.rs, doc/method.rst section
+       4.1).
+     - tests/surface.rs (the fit through every measured value exactly, a
+       cubic surface within 0.1 ps off its grid and in the last interval,
+       a bend that gains indices only where it bends, the larger of two
+       crossing states in both orders, centres just inside and just past
+       the allowed error for setup and hold, fewer than 4 indices, a missing
+       and a non-finite value, and a fitted value at an inserted index
+       against a direct bisection); the dense study of
+       *Constraint surfaces, dense study*; the CI run in *CI budget,
+       measured*, section 11.
+   * - D26
+     - The written grid cannot follow the fits within 0.1 ps in 24 indices
+       an axis. On sdfxtp_1 D (SCE and SCD low) the written grid reached
+       39 by 38 for setup rise and 37 by 39 for hold rise, and at 24 indices
+       it stayed 0.338 and 0.158 ps from the fits. At 48 indices D setup
+       fall still stopped 0.100 ps from its fit (CI flow of the working
+       tree of d2fe8cf). A spline through a setup that grows almost in
+       proportion to the data slew bends between its knots in the slew
+       itself, and bilinear lookup follows such a bend only slowly.
+     - serious
+     - 48 indices an axis. A grid that stops at the cap keeps its
+       departure, and the centres of that table take it from their allowed
+       error in place of 0.1 ps, so the bound is still met at the centres.
+       A departure that leaves no allowed error is a miss of the table, not
+       a failed measurement.
+     - tests/surface.rs (a grid at its cap keeps its departure, the
+       allowance with 0.05, 0.3, 1.49 and 1.51 ps of departure, a spike
+       that leaves no allowed error as a miss).
+   * - S1
+     - The constraint budget was miscounted: 40 side-state tables at 75 CPU
+       s are 50 CPU minutes, and the first point of a row takes 14
+       transients.
+     - serious
+     - Costs recounted per row, D hold at the automotive corners moved to
+       the full run, budget lines at the expected count and at the caps.
+     - The benchmark and the CI run in *CI budget, measured*, section 11,
+       which count transients and CPU seconds a side-state table. A
+       transient there cost 0.4 to 0.7 CPU s, not the 0.17 and 0.30 of the
+       plan, and the budget row release:budget:constraint-table says so.
+   * - S2
+     - Bracket prediction needed the extrapolation that the fit forbids.
+     - serious
+     - Later rows are predicted from the row before shifted by their own
+       first point, a centre from its own state's fit, each bracket plus and
+       minus the larger of 8 ps and the point's bound.
+     - tests/warm_bracket.rs (a later row about the row before, a failed
+       point of a later row failing alone, the transients of two rows);
+       tests/surface.rs (the bracket half width and its halvings);
+       tests/reset.rs (a fitted bracket that widens).
+   * - S3
+     - The refinement caps allowed about three times the budget.
+     - serious
+     - CI allows 1 round and 2 new measured indices an axis, the full run 2
+       rounds and 9 indices an axis.
+     - tests/surface.rs (a missed centre becomes measured indices of the
+       state that missed, in both orders of two states and within 2 an
+       axis; a table at its caps keeps its miss); tables at their caps are
+       counted in *CI budget, measured*, section 11.
+   * - S4
+     - A left-out table broke F3 and the timed paths.
+     - serious
+     - The CI flow fails when sdfxtp_1 D setup or an SCD table is missing
+       from the CI library, naming the check that cannot run, and F3 is back
+       in signoff/paceline.toml.
+     - tests/unseen.rs (needed arcs written, left out, missed by the gate in
+       both orders, of a failed, absent or half-measured cell); F3 in the CI
+       run of *CI budget, measured*, section 11.
+   * - S5
+     - Verification at the full bound did not secure the unseen points.
+     - serious
+     - The written grid follows the fits within 0.1 ps and a centre must be
+       within the bound less 0.6 ps.
+     - tests/surface.rs (allowed error of a setup and a hold value, centres
+       just inside and just past, the larger state judged in both orders);
+       the unseen-point gate of the CI run.
+   * - S6
+     - One signoff configuration could not hold the CI corners.
+     - minor
+     - A second CI configuration, signoff/paceline-corners.toml.
+     - Not built yet: it comes with the automotive corners and stands in
+       the pending row release:config:paceline-corners.
    * - R1
      - Clock-gate setup and removal criteria cover one data edge only. An
        early, safe GATE fall fails and a runt clock passes; a correct removal

@@ -339,16 +339,18 @@ written table is looked up bilinearly in the slews themselves, so an index
 is inserted wherever that lookup departs from the fits by more than 0.1 ps
 on a mesh of 8 sub-intervals an interval. Each insertion halves an interval
 in the logarithm, in the cell of the largest departure first and on the axis
-along which the fits bend most there, up to 48 indices an axis (design
-review D26). At every written index the value is the larger of the side
-states, each from its own fit, and at a measured index that is the measured
-value.
+along which the fits bend most there, up to 48 indices an axis. A grid that
+stops at that cap keeps its departure, and the centres take it from their
+allowed error in place of 0.1 ps (design review D26). At every written index
+the value is the larger of the side states, each from its own fit, and at a
+measured index that is the measured value.
 
 Every cell of every side state's measured grid is then checked at its
 centre in the logarithm of both slews, which no fit has seen. Each side
 state runs two trials there, at the written value plus and at it less the
 allowed error, which is 5 % or 2 ps less 0.6 ps (the 0.1 ps of the written
-grid and the 0.5 ps of a measured point). The centre passes when every side
+grid and the 0.5 ps of a measured point). A table whose departure leaves no
+allowed error at a centre misses. The centre passes when every side
 state passes the upper trial and at least one fails the lower, which places
 the larger true value within the allowed error (design review S5). A centre
 that misses is bisected at every side state from that state's own fit. A

@@ -824,9 +824,13 @@ fn surface_failed(cell: &CellWork, key: &SurfaceKey) -> bool {
     cell.surface_failures.contains_key(key)
 }
 
+// A failed measurement fails the cell; a written grid that cannot follow
+// its fits is a miss of the table alone.
 fn fail_surface(cell: &mut CellWork, key: SurfaceKey, error: anyhow::Error) {
     let name = surface_name(cell, &key);
-    cell.failures.push(format!("constraint {name}: {error:#}"));
+    if error.downcast_ref::<surface::GridMiss>().is_none() {
+        cell.failures.push(format!("constraint {name}: {error:#}"));
+    }
     cell.surface_failures.entry(key).or_insert(format!("{error:#}"));
 }
 
@@ -1007,7 +1011,9 @@ fn summary(arc: ArcKey, table_kind: &str, table: &SurfaceTable, written: Option<
         table: table_kind.to_string(),
         clock_slews: table.states.iter().map(|grid| grid.clocks.clone()).collect(),
         data_slews: table.states.iter().map(|grid| grid.data.clone()).collect(),
+        measured: table.states.iter().map(|grid| grid.table().map(|table| table.values).unwrap_or_default()).collect(),
         written: written.map(|table| (table.index_1.len(), table.index_2.len())),
+        departure: table.written().map(|written| written.departure).unwrap_or(f64::NAN),
         rounds: table.rounds,
         centres: table.centres.len(),
         missed: table.centres.iter().filter(|centre| centre.passed == Some(false)).count(),
@@ -1053,7 +1059,16 @@ fn constraint_results(cell: &mut CellWork) {
         let table = &cell.surfaces[&key];
         let (arc, check, rising) = key;
         let (timing_type, table_kind) = table_name(check, rising);
-        let outcome = table.passes().and_then(|passes| Ok((passes, table.written()?)));
+        let outcome = match cell.surface_failures.get(&key) {
+            Some(reason) => Err(anyhow::anyhow!("{reason}")),
+            None => table.passes().and_then(|passes| Ok((passes, table.written()?))),
+        };
+        if let Ok((_, written)) = &outcome {
+            if written.capped {
+                cell.notes.push(format!("final {name}: written grid stopped at {} indices an axis, {:.3} ps from the fit, taken from the allowed error", surface::MAX_WRITTEN, written.departure * 1e12));
+            }
+        }
+        let outcome = outcome.map(|(passes, written)| (passes, written.table));
         let described = &cell.spec.constraints[arc];
         let arc_key = ArcKey {
             cell: cell.spec.name.clone(),
@@ -1083,8 +1098,12 @@ fn constraint_results(cell: &mut CellWork) {
                 }
             }
             Err(error) => {
-                cell.failures.push(format!("constraint {name}: {error:#}"));
-                return;
+                let reason = format!("{table_kind}: {error:#}");
+                cell.notes.push(format!("final {name}: {reason}"));
+                match cell.left_out.iter_mut().find(|left| left.arc == arc_key) {
+                    Some(left) => left.reason.push_str(&format!("; {reason}")),
+                    None => cell.left_out.push(LeftOut { arc: arc_key, reason }),
+                }
             }
         }
     }

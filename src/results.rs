@@ -168,7 +168,13 @@ pub struct SurfaceSummary {
     pub table: String,
     pub clock_slews: Vec<Vec<f64>>,
     pub data_slews: Vec<Vec<f64>>,
+    // measured values of each side state on its own indices
+    #[serde(default)]
+    pub measured: Vec<Vec<Vec<f64>>>,
     pub written: Option<(usize, usize)>,
+    // largest departure of the written grid from the fits
+    #[serde(default)]
+    pub departure: f64,
     pub rounds: usize,
     pub centres: usize,
     pub missed: usize,

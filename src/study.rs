@@ -497,17 +497,10 @@ impl Monotone {
     }
 
     pub fn value(&self, t: f64) -> Result<f64> {
-        let n = self.knots.len();
-        let (first, last) = (self.knots[0], self.knots[n - 1]);
-        let slack = 1e-12 * (last - first).abs().max(1.0);
-        if !t.is_finite() || t < first - slack || t > last + slack {
-            bail!("{t} lies outside the fitted span {first} to {last}");
-        }
-        if let Some(k) = self.knots.iter().position(|knot| *knot == t) {
-            return Ok(self.values[k]);
-        }
-        let t = t.clamp(first, last);
-        let k = self.knots.windows(2).position(|pair| t <= pair[1]).unwrap_or(n - 2);
+        let (k, t) = match crate::measure::surface::locate(&self.knots, &self.values, t)? {
+            crate::measure::surface::Located::Knot(value) => return Ok(value),
+            crate::measure::surface::Located::Interval(k, t) => (k, t),
+        };
         let h = self.knots[k + 1] - self.knots[k];
         let s = (t - self.knots[k]) / h;
         let (s2, s3) = (s * s, s * s * s);

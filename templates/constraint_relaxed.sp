@@ -2,6 +2,13 @@ alter @vclock[pwl] = [ {{clock_pwl}} ]
 alter @vdata[pwl] = [ {{relaxed_pwl}} ]
 tran {{tstep}} {{tstop}}
 let tlast = time[length(time)-1]
+* a slow clock ramp can stop ngspice part-way ("Timestep too small"), so the
+* run goes once more at half the step; the replay fails it if that stops
+* short too
+if tlast lt {{tstop}} * (1 - 1e-5)
+  tran {{retry_step}} {{tstop}}
+  let tlast = time[length(time)-1]
+end
 meas tran relaxed_at when v({{output}})={{vmid}} {{out_edge}}=1 td={{clock_start}}
 let relaxed = relaxed_at - {{clock_50}}
 echo "relaxed {{id}}"

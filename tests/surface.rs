@@ -2,7 +2,11 @@
 // surface.rs  tests of fitted constraint surfaces and written grids
 // ---------------------------------------------------------------------------
 
+#[path = "common/kit_bench.rs"]
+mod kit_bench;
+
 use paceline::interp::bilinear;
+use paceline::measure::constraint::{self, Check, ConstraintTable};
 use paceline::measure::surface::{self, MEASURED_CLOCKS, MEASURED_DATA, Spline, Surface, SurfaceTable, Trials};
 use paceline::results::Table;
 
@@ -117,7 +121,7 @@ fn written_grid_gains_indices_at_a_bend_and_none_where_flat() {
     let bend = |x: f64| 30.0 + 20.0 * ((x / 0.01e-9).ln() / (20.0f64).ln()).powi(3);
     let flat = Surface::fit(&measured(|_, _| 50.0 * PS)).unwrap();
     let rising = Surface::fit(&measured(|x, _| bend(x) * PS)).unwrap();
-    let table = surface::written(&[flat, rising]).unwrap();
+    let table = surface::written(&[flat, rising]).unwrap().table;
     let crossing = 0.2e-9;
     assert!(bend(crossing) > 49.0 && bend(crossing) < 51.0, "{}", bend(crossing));
     // no index on the data axis and none in the flat clock intervals
@@ -130,7 +134,7 @@ fn written_grid_gains_indices_at_a_bend_and_none_where_flat() {
 #[test]
 fn written_grid_follows_the_fit_within_a_tenth_of_a_picosecond() {
     let fits = [Surface::fit(&measured(cubic)).unwrap()];
-    let table = surface::written(&fits).unwrap();
+    let table = surface::written(&fits).unwrap().table;
     for k in 0..40 {
         let x = 0.01e-9 * (150.0f64).powf((k as f64 + 0.37) / 40.0);
         let y = 0.01e-9 * (150.0f64).powf(((k * 7 % 40) as f64 + 0.61) / 40.0);
@@ -144,8 +148,8 @@ fn written_value_is_the_larger_of_crossing_states_in_both_orders() {
     // A falls and B rises along the clock slew, and they cross on the data axis too
     let a = Surface::fit(&measured(|x, y| (70.0 - 1.0 * (x / 1e-10).ln() + 0.3 * (y / 1e-10).ln()) * PS)).unwrap();
     let b = Surface::fit(&measured(|x, y| (69.0 + 0.8 * (x / 1e-10).ln() - 0.2 * (y / 1e-10).ln()) * PS)).unwrap();
-    let first = surface::written(&[a.clone(), b.clone()]).unwrap();
-    let second = surface::written(&[b.clone(), a.clone()]).unwrap();
+    let first = surface::written(&[a.clone(), b.clone()]).unwrap().table;
+    let second = surface::written(&[b.clone(), a.clone()]).unwrap().table;
     assert_eq!(first, second);
     let mut a_wins = 0;
     let mut b_wins = 0;
@@ -159,13 +163,32 @@ fn written_value_is_the_larger_of_crossing_states_in_both_orders() {
     assert!(a_wins > 0 && b_wins > 0, "{a_wins} {b_wins}");
 }
 
+// A step between two measured clock slews that no 48 indices follow within
+// 0.1 ps: the grid stops at its cap with its departure, which the centres
+// then take from their allowed error.
 #[test]
-fn written_grid_that_cannot_follow_the_fit_fails() {
-    // a step between two measured clock slews that no 24 indices follow
-    // within 0.1 ps
+fn written_grid_at_its_cap_keeps_its_departure() {
     let steep = Surface::fit(&measured(|x, _| if x > 0.2e-9 { 400.0 * PS } else { 0.0 })).unwrap();
-    let error = surface::written(&[steep]).unwrap_err().to_string();
-    assert!(error.contains("48 indices"), "{error}");
+    let written = surface::written(&[steep]).unwrap();
+    assert!(written.capped);
+    assert!(written.departure > 0.1 * PS);
+    assert!(written.table.index_1.len() == surface::MAX_WRITTEN || written.table.index_2.len() == surface::MAX_WRITTEN);
+    let smooth = surface::written(&[Surface::fit(&measured(cubic)).unwrap()]).unwrap();
+    assert!(!smooth.capped && smooth.departure <= 0.1 * PS);
+}
+
+#[test]
+fn departure_past_the_bound_leaves_the_table_a_miss() {
+    let mut table = SurfaceTable::new(1);
+    for clock in MEASURED_CLOCKS {
+        for data in MEASURED_DATA {
+            // one spike among zeros, where the bound is 2 ps
+            let spike = (clock / 0.122e-9 - 1.0).abs() < 0.01 && (data / 0.122e-9 - 1.0).abs() < 0.01;
+            table.record(0, clock, data, if spike { 300.0 * PS } else { 0.0 }).unwrap();
+        }
+    }
+    let error = table.unchecked().unwrap_err();
+    assert!(error.downcast_ref::<surface::GridMiss>().is_some(), "{error:#}");
 }
 
 // ---------------------------------------------------------------------------
@@ -186,6 +209,13 @@ fn allowed_error_is_the_bound_less_the_margin() {
     // hold of -17 ps: 2 ps, less 0.6
     assert!((surface::allowed(-17.0 * PS).unwrap() - 1.4 * PS).abs() < 1e-18);
     assert!(surface::allowed(f64::NAN).is_err());
+    // a written grid 0.3 ps from its fits takes that instead of 0.1 ps
+    let bound = paceline::measure::grid::ARC_BOUND;
+    assert!((surface::allowed_by(150.0 * PS, 0.3 * PS, bound).unwrap() - 6.7 * PS).abs() < 1e-18);
+    assert!((surface::allowed_by(150.0 * PS, 0.05 * PS, bound).unwrap() - 6.9 * PS).abs() < 1e-18);
+    // just past and just inside the whole 2 ps bound
+    assert!(surface::allowed_by(-17.0 * PS, 1.51 * PS, bound).is_err());
+    assert!(surface::allowed_by(-17.0 * PS, 1.49 * PS, bound).is_ok());
 }
 
 #[test]
@@ -383,4 +413,53 @@ fn settling_without_every_state_bisected_fails() {
     let centre = table.to_bisect()[0];
     table.record(1, centre.clock, centre.data, bulge(centre.clock, centre.data)).unwrap();
     assert!(table.settle().is_err());
+}
+
+// ---------------------------------------------------------------------------
+// A fitted value at an inserted index against a direct bisection
+// ---------------------------------------------------------------------------
+
+// The dense SCD hold table of sdfxtp_1 (SCE high, D low) holds direct
+// bisections on 9 geometric slews, and the measured grid's indices lie on
+// them. The written grid of its 6 by 5 subset inserts log midpoints, which
+// are dense points too, so the fitted fall value at clock 0.0655 ns and data
+// 0.2291 ns is compared with the bisection there. The rise table and the
+// other side state (D high), bisected now by the product's own search, lie
+// outside the allowed error, so a value taken from either would fail.
+#[test]
+fn fitted_value_at_an_inserted_index_matches_a_direct_bisection() {
+    let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/surfaces/sdfxtp_1_SCD_hold_rising.json");
+    let dense = paceline::study::StudyTable::load(&path).unwrap();
+    assert_eq!(dense.side, [("D".to_string(), false), ("SCE".to_string(), true)].into_iter().collect());
+    let near = |axis: &[f64], value: f64| axis.iter().position(|index| (index / value - 1.0).abs() < 0.01).unwrap();
+    let fall = dense.table("fall_constraint").unwrap();
+    let rise = dense.table("rise_constraint").unwrap();
+    let clocks: Vec<usize> = MEASURED_CLOCKS.iter().map(|value| near(&fall.index_1, *value)).collect();
+    let data: Vec<usize> = MEASURED_DATA.iter().map(|value| near(&fall.index_2, *value)).collect();
+    let subset = Table {
+        index_1: clocks.iter().map(|i| fall.index_1[*i]).collect(),
+        index_2: data.iter().map(|j| fall.index_2[*j]).collect(),
+        values: clocks.iter().map(|i| data.iter().map(|j| fall.values[*i][*j]).collect()).collect(),
+    };
+    let written = surface::written(&[Surface::fit(&subset).unwrap()]).unwrap().table;
+
+    // dense indices 3 and 5, inserted between measured ones on both axes
+    let (clock, slew) = (fall.index_1[3], fall.index_2[5]);
+    assert!(!clocks.contains(&3) && !data.contains(&5));
+    let at = |axis: &[f64], value: f64| axis.iter().position(|index| (index / value - 1.0).abs() < 1e-9).expect("an inserted index");
+    let fitted = written.values[at(&written.index_1, clock)][at(&written.index_2, slew)];
+    let direct = fall.values[3][5];
+    let allowed = surface::allowed(direct).unwrap();
+    assert!((fitted - direct).abs() <= allowed, "fitted {:.2} ps against {:.2} ps", fitted / PS, direct / PS);
+    assert!((fitted - rise.values[3][5]).abs() > 4.0 * allowed, "rise {:.2} ps", rise.values[3][5] / PS);
+
+    let bench = kit_bench::bench("sdfxtp_1", "tt_025C_1v80", "surface-state").unwrap();
+    let described = bench.spec.constraints.iter().find(|arc| arc.pin == "SCD").unwrap();
+    let other = [("D".to_string(), true), ("SCE".to_string(), true)].into_iter().collect();
+    let side = described.side_states().iter().position(|state| *state == other).unwrap();
+    let table = ConstraintTable::new(Check::Hold, false, &[clock], &[slew]);
+    let (results, _) = constraint::run(&bench.setup, &bench.spec, &bench.cell_deck, &described.variant(side).unwrap(), &[table], "other_state").unwrap();
+    let high = results.into_iter().next().unwrap().unwrap().values[0][0];
+    std::fs::remove_dir_all(&bench.folder).ok();
+    assert!((fitted - high).abs() > allowed, "D high {:.2} ps against the fit {:.2} ps", high / PS, fitted / PS);
 }

@@ -546,6 +546,7 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &Constr
                         .set("clock_pwl", pwl(&clock)?)
                         .set("relaxed_pwl", relaxed_pwl)
                         .num("tstep", setup.tstep)
+                        .num("retry_step", 0.5 * setup.tstep)
                         .num("tstop", window.tstop)
                         .set("output", output.clone())
                         .num("vmid", vmid)

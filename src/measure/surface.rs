@@ -21,9 +21,6 @@ pub const MIN_INDICES: usize = 4;
 pub const WRITTEN_DEPARTURE: f64 = 0.1e-12;
 pub const MESH: usize = 8;
 pub const MAX_WRITTEN: usize = 48;
-// resolution of a measured point and the written grid's departure, taken
-// from the arc bound at a centre
-pub const CENTRE_MARGIN: f64 = 0.6e-12;
 // a bracket about a predicted value is at least this wide on each side,
 // and is halved down to RESOLUTION
 pub const MIN_HALF_WIDTH: f64 = 8e-12;
@@ -73,17 +70,10 @@ impl Spline {
     }
 
     pub fn value(&self, t: f64) -> Result<f64> {
-        let n = self.knots.len();
-        let (first, last) = (self.knots[0], self.knots[n - 1]);
-        let slack = 1e-12 * (last - first).abs().max(1.0);
-        if !t.is_finite() || t < first - slack || t > last + slack {
-            bail!("{t} lies outside the fitted span {first} to {last}");
-        }
-        if let Some(i) = self.knots.iter().position(|knot| *knot == t) {
-            return Ok(self.values[i]);
-        }
-        let t = t.clamp(first, last);
-        let i = self.knots.windows(2).position(|pair| t <= pair[1]).unwrap_or(n - 2);
+        let (i, t) = match locate(&self.knots, &self.values, t)? {
+            Located::Knot(value) => return Ok(value),
+            Located::Interval(i, t) => (i, t),
+        };
         let h = self.knots[i + 1] - self.knots[i];
         let (a, b) = (self.knots[i + 1] - t, t - self.knots[i]);
         let (m0, m1) = (self.curvature[i], self.curvature[i + 1]);
@@ -92,6 +82,29 @@ impl Spline {
             + (self.values[i] / h - m0 * h / 6.0) * a
             + (self.values[i + 1] / h - m1 * h / 6.0) * b)
     }
+}
+
+// Where `t` lies among the knots of a one-dimensional fit: on a knot, whose
+// value is returned as it was measured, or in the interval from knot i,
+// with `t` clamped into the span against rounding.
+pub enum Located {
+    Knot(f64),
+    Interval(usize, f64),
+}
+
+pub fn locate(knots: &[f64], values: &[f64], t: f64) -> Result<Located> {
+    let n = knots.len();
+    ensure!(n >= 2 && values.len() == n, "a fit of {n} knots and {} values", values.len());
+    let (first, last) = (knots[0], knots[n - 1]);
+    let slack = 1e-12 * (last - first).abs().max(1.0);
+    if !t.is_finite() || t < first - slack || t > last + slack {
+        bail!("{t} lies outside the fitted span {first} to {last}");
+    }
+    if let Some(i) = knots.iter().position(|knot| *knot == t) {
+        return Ok(Located::Knot(values[i]));
+    }
+    let t = t.clamp(first, last);
+    Ok(Located::Interval(knots.windows(2).position(|pair| t <= pair[1]).unwrap_or(n - 2), t))
 }
 
 // Gaussian elimination with partial pivoting on a small dense system.
@@ -264,12 +277,43 @@ fn worst_cell(table: &Table, fits: &mut Larger) -> Result<Departure> {
     Ok(worst)
 }
 
+// A written grid whose departure from the fits leaves no allowed error at a
+// centre, which is a miss of its table and not a failed measurement.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct GridMiss {
+    pub departure: f64,
+    pub at: f64,
+}
+
+impl std::fmt::Display for GridMiss {
+    fn fmt(&self, formatter: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        write!(
+            formatter,
+            "written grid departs {:.3} ps from the fit at {MAX_WRITTEN} indices an axis, which leaves no allowed error at a centre of {:.2} ps",
+            self.departure * 1e12,
+            self.at * 1e12
+        )
+    }
+}
+
+impl std::error::Error for GridMiss {}
+
+// A written table and the largest departure of its bilinear lookup from the
+// fits on the mesh, which is within WRITTEN_DEPARTURE unless the index cap
+// stopped the insertions.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Written {
+    pub table: Table,
+    pub departure: f64,
+    pub capped: bool,
+}
+
 // The written table of a check and edge: the measured indices of all side
 // states, plus log midpoints inserted in the cell of the largest departure
 // first until bilinear lookup follows the larger of the fits within
-// WRITTEN_DEPARTURE. A table that cannot get there within MAX_WRITTEN
-// indices an axis fails.
-pub fn written(fits: &[Surface]) -> Result<Table> {
+// WRITTEN_DEPARTURE, or until an insertion would pass MAX_WRITTEN indices on
+// its axis.
+pub fn written(fits: &[Surface]) -> Result<Written> {
     ensure!(!fits.is_empty(), "no side state to write");
     let mut larger = Larger { fits, known: std::collections::HashMap::new() };
     let mut clocks: Vec<f64> = Vec::new();
@@ -286,17 +330,12 @@ pub fn written(fits: &[Surface]) -> Result<Table> {
         let table = table_on(&mut larger, &clocks, &data)?;
         let worst = worst_cell(&table, &mut larger)?;
         if worst.lookup <= WRITTEN_DEPARTURE {
-            return Ok(table);
+            return Ok(Written { table, departure: worst.lookup, capped: false });
         }
         let on_clock = worst.along_clock >= worst.along_data;
         let (axis, at) = if on_clock { (&mut clocks, worst.clock_interval) } else { (&mut data, worst.data_interval) };
         if axis.len() >= MAX_WRITTEN {
-            bail!(
-                "written grid departs {:.3} ps from the fit with {} indices on the {} slew axis",
-                worst.lookup * 1e12,
-                axis.len(),
-                if on_clock { "clock" } else { "data" }
-            );
+            return Ok(Written { table, departure: worst.lookup, capped: true });
         }
         let mid = log_mid(axis[at], axis[at + 1]);
         axis.insert(at + 1, mid);
@@ -318,15 +357,19 @@ pub fn centres(clocks: &[f64], data: &[f64]) -> Vec<(f64, f64)> {
     out
 }
 
-// Error allowed at a centre whose written value is `written`.
+// Error allowed at a centre whose written value is `written`: the arc
+// bound less the resolution of a measured point and the written grid's
+// departure from the fits, at least WRITTEN_DEPARTURE.
 pub fn allowed(written: f64) -> Result<f64> {
-    allowed_by(written, ARC_BOUND)
+    allowed_by(written, WRITTEN_DEPARTURE, ARC_BOUND)
 }
 
-pub fn allowed_by(written: f64, bound: Bound) -> Result<f64> {
-    ensure!(written.is_finite(), "written value {written} is not finite");
-    let allowed = bound.allows(written) - CENTRE_MARGIN;
-    ensure!(allowed > 0.0, "bound leaves no error at {written:e}");
+pub fn allowed_by(written: f64, departure: f64, bound: Bound) -> Result<f64> {
+    ensure!(written.is_finite() && departure.is_finite(), "written value {written} or departure {departure} is not finite");
+    let allowed = bound.allows(written) - RESOLUTION - departure.max(WRITTEN_DEPARTURE);
+    if !(allowed > 0.0) {
+        return Err(GridMiss { departure, at: written }.into());
+    }
     Ok(allowed)
 }
 
@@ -472,7 +515,7 @@ pub struct SurfaceTable {
     // every missed centre bisected, with the refinement round it was in
     pub bisected: Vec<(usize, CentreCheck)>,
     // the written table of the present values, once worked out
-    cached: std::sync::OnceLock<Table>,
+    cached: std::sync::OnceLock<Written>,
 }
 
 impl SurfaceTable {
@@ -489,7 +532,7 @@ impl SurfaceTable {
             .collect()
     }
 
-    pub fn written(&self) -> Result<Table> {
+    pub fn written(&self) -> Result<Written> {
         if let Some(table) = self.cached.get() {
             return Ok(table.clone());
         }
@@ -515,7 +558,7 @@ impl SurfaceTable {
     // Centres of every state's grid, each once, that the present check has
     // not tried yet, with their written values and allowed errors.
     pub fn unchecked(&self) -> Result<Vec<CentreCheck>> {
-        let table = self.written()?;
+        let written = self.written()?;
         let mut out: Vec<CentreCheck> = Vec::new();
         for grid in &self.states {
             for (clock, data) in centres(&grid.clocks, &grid.data) {
@@ -523,8 +566,9 @@ impl SurfaceTable {
                 if self.centres.iter().any(seen) || out.iter().any(seen) {
                     continue;
                 }
-                let written = bilinear(&table, clock, data)?;
-                out.push(CentreCheck { clock, data, written, allowed: allowed(written)?, passed: None, measured: None });
+                let value = bilinear(&written.table, clock, data)?;
+                let allowed = allowed_by(value, written.departure, ARC_BOUND)?;
+                out.push(CentreCheck { clock, data, written: value, allowed, passed: None, measured: None });
             }
         }
         Ok(out)

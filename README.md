@@ -40,7 +40,7 @@ run (hd, then hdll), or over one library's with `--library LIB`:
 | `paceline map` | build/lib/, tests/cases/mapping/mapping.v | build/mapping/CORNER/: the design mapped by Yosys to the libraries of each corner read together, and its logic module to each library alone, each netlist linked and timed by OpenSTA; fails on an unmapped or unknown cell or any warning |
 | `paceline --full flow` | as `paceline flow`, with tests/cases/unseen/release.toml | the release run of every cell built so far at tt_025C_1v80 under build/full/, outside CI: hd inv_1, nand2_1, a21oi_1, sdfxtp_1, sdfrtp_2, dlxtp_1 and sdlclkp_4, and hdll inv_1, nand2_1, a21oi_1, sdfxtp_1, sdfrtp_2 and sdlclkp_4 |
 | `paceline --library LIB remeasure CELL` | kit, build/results/ | the cell's netlist read again and its delay arcs alone measured again into its stored results; fault F4 builds with it |
-| `paceline bench` | kit, cells/sdfxtp_1.toml | build/bench/: the sdfxtp_1 D setup table and the CLK to Q first pass alone, with transients a point, CPU seconds a point and transients a model load |
+| `paceline bench` | kit, cells/sdfxtp_1.toml | build/bench/: one side state of sdfxtp_1 D (SCE and SCD low), its setup and hold rise tables through the CI's surface method alone, with their transients, CPU seconds and transients a model load |
 | `paceline study [--from FOLDER]` | kit, cells/sdfxtp_1.toml, dlxtp_1.toml, sdlclkp_4.toml | build/study/ (five dense constraint tables at hd tt_025C_1v80, one deck a row), tests/cases/surfaces/ and reports/constraint-surfaces.md, which compares fits on subsets with every dense point they did not use. With `--from` the report is written again from stored tables, with no new runs |
 | `paceline compare OLD NEW` | two Liberty files that paceline wrote | the worst difference of each table kind |
 
