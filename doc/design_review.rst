@@ -253,7 +253,8 @@ economy change, which the report *CI budget, measured* describes.
        clock ramp (0.587 ns slew) under way at the data edge.
      - serious
      - A trial whose transient stops short runs once more at half the step
-       (1 ps); if that stops short too, the trial is printed without the
+       (1 ps, now 0.999 ps, because a breakpoint that met the 1 ps grid stopped
+       a sdlclkp_4 relaxed run again); if that stops short too, the trial is printed without the
        figures it would be judged by and its point alone fails. The first 41
        points of the failed deck, run again with the retry, retried four
        trials, and each converged at 1 ps.

@@ -138,8 +138,10 @@ lowers RESET_B with the table's slew, one transient a point, and writes only
 cell_fall and fall_transition.
 
 A delay point whose transient stops short of its stop time runs once more at
-half the step (1 ps) before its deck fails, as constraint trials do (design
-review D22). ngspice gave up at 7.775 ns on the last point of the first hdll
+0.999 ps, just off half the step, before its deck fails, as constraint
+trials and relaxed runs do (design review D22). ngspice stopped a sdlclkp_4
+relaxed run at a clock breakpoint that met the step grid, at 2 ps and again
+at 1 ps, while 0.999, 1.5 and 2.1 ps ran through. ngspice gave up at 7.775 ns on the last point of the first hdll
 sdfxtp_1 CLK to Q deck (1.5 ns slew, 0.16 pF) with "Timestep too small" on
 node vdata#branch, and took the deck and the cell with it.
 tests/clock_to_q.rs runs that point and requires the retry to have run and

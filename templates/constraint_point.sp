@@ -46,8 +46,8 @@ while state = 0
   * $& passes six significant digits to tran
   let ok_v = tlast_v ge tstop * (1 - 1e-5)
   * ngspice gave up on a few trials whose data edge met a slow clock ramp
-  * mid-way ("Timestep too small"), so such a trial runs once more at half
-  * the step before its point fails
+  * mid-way ("Timestep too small"), so such a trial runs once more at a step
+  * just off half the step before its point fails
   if ok_v = 0
     tran {{retry_step}} $&tstop
     let tlast_v = time[length(time)-1]

@@ -2,9 +2,9 @@ alter @vclock[pwl] = [ {{clock_pwl}} ]
 alter @vdata[pwl] = [ {{relaxed_pwl}} ]
 tran {{tstep}} {{tstop}}
 let tlast = time[length(time)-1]
-* a slow clock ramp can stop ngspice part-way ("Timestep too small"), so the
-* run goes once more at half the step; the replay fails it if that stops
-* short too
+* ngspice can stop part-way where a breakpoint meets the step grid
+* ("Timestep too small"), so the run goes once more at a step just off half
+* the step; the replay fails it if that stops short too
 if tlast lt {{tstop}} * (1 - 1e-5)
   tran {{retry_step}} {{tstop}}
   let tlast = time[length(time)-1]

@@ -6,7 +6,8 @@ tran {{tstep}} {{tstop}}
 let tlast = time[length(time)-1]
 * ngspice gave up part-way through the slowest clock ramp of the hdll
 * flip-flops ("Timestep too small", node vdata#branch), so such a point runs
-* once more at half the step; the point fails if that stops short too
+* once more at a step just off half the step; the point fails if that
+* stops short too
 if tlast lt {{tstop}} * (1 - 1e-5)
   tran {{retry_step}} {{tstop}}
   let tlast = time[length(time)-1]

@@ -90,7 +90,7 @@ fn clock_to_q_at_the_largest_load_matches_a_settled_deck() -> Result<()> {
 // The first pass of the release run of 319e0ba lost its whole hdll sdfxtp_1
 // deck when ngspice gave up on this point part-way ("Timestep too small" on
 // vdata#branch at 7.775 ns). The point must now complete, through the retry
-// at half the step where ngspice gives up again.
+// at a step just off half the step where ngspice gives up again.
 #[test]
 fn hdll_slowest_clock_point_completes() -> Result<()> {
     let bench = kit_bench::bench_in(paceline::kit::HDLL, "sdfxtp_1", CORNER, "clock-to-q-hdll")?;

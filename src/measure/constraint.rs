@@ -546,7 +546,7 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &Constr
                         .set("clock_pwl", pwl(&clock)?)
                         .set("relaxed_pwl", relaxed_pwl)
                         .num("tstep", setup.tstep)
-                        .num("retry_step", 0.5 * setup.tstep)
+                        .num("retry_step", setup.retry_step())
                         .num("tstop", window.tstop)
                         .set("output", output.clone())
                         .num("vmid", vmid)
@@ -610,7 +610,7 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &Constr
                     .num("data_mid", mid)
                     .num("data_final", last)
                     .num("tstep", setup.tstep)
-                    .num("retry_step", 0.5 * setup.tstep)
+                    .num("retry_step", setup.retry_step())
                     .set("max_widenings", widenings.to_string())
                     .num("widen_factor", WIDEN_FACTOR)
                     .set("halvings_per_widening", HALVINGS_PER_WIDENING.to_string());

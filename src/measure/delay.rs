@@ -250,7 +250,7 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &DelayA
             .set("alters", alters)
             .num("load", point.load)
             .num("tstep", setup.tstep)
-            .num("retry_step", 0.5 * setup.tstep)
+            .num("retry_step", setup.retry_step())
             .num("tstop", tstop)
             .set("output", output.clone())
             .num("settle_start", first_start)

@@ -140,7 +140,7 @@ pub fn relaxed_block(setup: &Setup, cell: &CellSpec, arc: &ConstraintArc, timing
         .set("clock_pwl", pwl(&clock)?)
         .set("relaxed_pwl", pwl(&[(0.0, preset), (end - timing.data_ramp, preset), (end, enabled)])?)
         .num("tstep", setup.tstep)
-        .num("retry_step", 0.5 * setup.tstep)
+        .num("retry_step", setup.retry_step())
         .num("tstop", window.tstop)
         .set("output", output)
         .num("vmid", setup.output_mid(true))

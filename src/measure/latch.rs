@@ -113,7 +113,7 @@ pub fn relaxed_block(setup: &Setup, cell: &CellSpec, timing: &Timing, levels: &L
         .set("clock_pwl", pwl(&clock)?)
         .set("relaxed_pwl", pwl(&[(0.0, preset), (data_start, preset), (data_end, last)])?)
         .num("tstep", setup.tstep)
-        .num("retry_step", 0.5 * setup.tstep)
+        .num("retry_step", setup.retry_step())
         .num("tstop", window.tstop)
         .set("output", output)
         .num("vmid", setup.output_mid(levels.output_rising))

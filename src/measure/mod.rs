@@ -41,6 +41,15 @@ impl Setup {
         self.corner.vdd
     }
 
+    // Step of a transient run again after it stopped short. ngspice gave up
+    // ("Timestep too small") where a source breakpoint met the step grid: a
+    // sdlclkp_4 relaxed run at 2 ps and again at 1 ps, while 0.999, 1.5 and
+    // 2.1 ps all ran through. The retry therefore takes a step just off half
+    // the step, which no breakpoint printed to 12 digits lands on.
+    pub fn retry_step(&self) -> f64 {
+        0.4995 * self.tstep
+    }
+
     // Full 0 to 100 % time of a straight ramp whose table index is `slew`.
     // The index is the 20 to 80 % time divided by the derate.
     pub fn ramp(&self, slew: f64, rising: bool) -> Result<f64> {

@@ -57,9 +57,12 @@ that failed stands on signoff/pending, which also lists every part of the
 plan not built yet. CI fails on SIGNOFF FAIL or SIGNOFF ERROR and prints the
 pending list.
 
-The CI configuration plants fault F4 (the hdll sdfxtp_1 netlist read for hd
-sdfxtp_1). The release run is judged by its own configuration, which plants
-fault F3 (setup and hold of the scan pins exchanged in the writer):
+The CI configuration plants faults F3 (setup and hold of the scan pins
+exchanged in the writer, which signoff's arcs check and the unseen-point
+gate on SCD must catch) and F4 (the hdll sdfxtp_1 netlist read for hd
+sdfxtp_1). The CI flow fails when the D setup or SCD tables of sdfxtp_1 are
+missing from its library, because the timed paths and F3 need them. The
+release run is judged by its own configuration, which plants F3 as well:
 
     target/release/paceline --full flow
     signoff run signoff/paceline-release.toml
