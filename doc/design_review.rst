@@ -321,9 +321,10 @@ economy change, which the report *CI budget, measured* describes.
      - The written grid cannot follow the fits within 0.1 ps in 24 indices
        an axis. On sdfxtp_1 D (SCE and SCD low) the written grid reached
        39 by 38 for setup rise and 37 by 39 for hold rise, and at 24 indices
-       it stayed 0.338 and 0.158 ps from the fits. At 48 indices D setup
-       fall still stopped 0.100 ps from its fit (CI flow of the working
-       tree of d2fe8cf). A spline through a setup that grows almost in
+       it stayed 0.338 and 0.158 ps from the fits (benchmark of the working
+       tree of 556a47f). At 48 indices D setup fall still stopped just over
+       0.100 ps from its fit (CI flow of the working tree of d2fe8cf) and
+       reached 0.100 ps at 41 by 48 in the CI flow of 4146695. A spline through a setup that grows almost in
        proportion to the data slew bends between its knots in the slew
        itself, and bilinear lookup follows such a bend only slowly.
      - serious

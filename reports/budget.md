@@ -8,8 +8,9 @@ constraint table of sdfxtp_1 still misses 5 % or 2 ps between points after the
 two rounds that the cap allows, so the CI library carries no setup or hold.
 Sections 1 to 3 give the figures of that change, sections 4 to 8 keep
 those of the constraint economy change before it, section 9 gives the cost
-of the hdll twins and section 10 that of the latch, the clock gate and the
-mapping gate.
+of the hdll twins, section 10 that of the latch, the clock gate and the
+mapping gate, and section 11 that of the constraint surfaces, which put
+setup and hold back into the CI library.
 
 | Run | What | Where |
 |---|---|---|
@@ -323,3 +324,78 @@ to itself) ended in SIGNOFF PASS with 379 tests. Its steps are given below.
 | paceline flow (nine cells, unseen points, mapping gate) | 13 min 23 s | 74.6 (ngspice 72.4 hd, 2.7 hdll) | 45 for the whole CI sample, 10 for the gates |
 | signoff verdict | 68 s | 1.7 | 10 |
 
+
+## 11. Constraint surfaces
+
+Every constraint table of the CI sample is now measured on 6 by 5 slews per
+side state, fitted, written from the fits and checked at its centres. The
+runs below were made on this machine with nothing else running, except
+where a line says so.
+
+| Run | What |
+|---|---|
+| benchmark | `paceline --workers 2 bench` of commit c8bb5c0, timed whole by the operating system over 3 runs after one warm-up; one side state of sdfxtp_1 D (SCE and SCD low), setup and hold rise, through the CI's surface method |
+| benchmark before | `paceline --workers 2 bench` of f68fc95, timed the same way; its D setup rise and fall first pass on 4 by 4 slews and the CLK to Q first pass |
+| CI flow | `paceline --workers 8` kit and measure of commit 4146695 for hd, then gate of hd and kit, measure and gate of hdll with the retry step of the commit after it |
+
+The benchmark gave the figures below for one side-state table. CPU seconds
+are ngspice's own, model load included, as medians of the three runs; the
+transients were the same in every run. The whole process took a median of
+443 CPU s and 261 s wall for both tables together.
+
+| Table | Transients | CPU s | CPU s a transient | Must reach (plan section 10) |
+|---|---|---|---|---|
+| D setup_rising rise_constraint | 299 | 187 | 0.62 | 280 transients, 48 CPU s |
+| D hold_rising rise_constraint | 290 | 251 | 0.87 | 280 transients, 84 CPU s |
+
+The benchmark of f68fc95 measured 381 transients for its D setup rise and
+fall first pass on 4 by 4 slews, 190 a side-state table, at a median of
+6.52 CPU s a point, 104 CPU s a table (0.53 CPU s a transient). That first
+pass had no centre check, and the two refinement rounds that followed it in
+the CI flow of f68fc95 still left every such table missing between points
+(section 10). A side-state table now costs 1.8 times that first pass and
+passes at every centre. The whole process took a median of 324 CPU s and
+215 s wall.
+
+The transients reach the plan's count with every centre passing on the
+first check: 254 (setup) and 245 (hold) for the measured grid with its
+relaxed runs, and 45 for the centre trials with theirs. The CPU seconds do not. A transient cost 0.51 to 0.57 CPU s
+for setup and 0.77 to 0.88 for hold in these runs, against the 0.17 and 0.30
+of the plan, and the same deck cost 0.39 and 0.58 under a full machine an
+hour and a half earlier, so this machine's speed moves by about half between
+runs. The budget row release:budget:constraint-table stands on
+signoff/pending.
+
+The CI flow wrote every constraint table of the CI sample. Its measure step
+is given below by work, from the ledger of the run.
+
+| Work | Decks | Transients | CPU minutes |
+|---|---|---|---|
+| first pass, constraint (24 side-state tables) | 24 | 6,386 | 62.0 |
+| centre trials, first check | 12 | 1,138 | 11.5 |
+| bisection of missed centres (dlxtp_1) | 2 | 48 | 0.4 |
+| refinement, constraint (dlxtp_1) | 2 | 427 | 2.1 |
+| centre trials after refinement | 2 | 321 | 1.8 |
+| delay, all rounds | 46 | 2,780 | 19.4 |
+| capacitance | 6 | 65 | 1.1 |
+| hd in all | 94 | 11,165 | 98.2 |
+| hdll in all (inv_1, nand2_1, a21oi_1) | 37 | 2,181 | 9.0 |
+| unseen points, hd (32 points) | 16 | 736 | 11.9 |
+
+The 24 side-state tables took 8,320 transients and 77.7 CPU minutes, 347
+transients and 194 CPU s a table. The plan expects 33 CPU minutes for its 32
+tables at the expected count. Of the 16 written tables, 13 passed every
+centre on the first check. The three D tables of dlxtp_1 that missed were
+refined once, and two of them reached the CI caps (setup_falling
+fall_constraint at 8 clock slews, hold_falling fall_constraint at 8 by 7).
+Every table passed its centres after that, and no arc was left out. The hd
+measure step took 17.5 minutes wall on 8 workers. The hdll step measured
+the same work as in section 10 at 9.0 CPU minutes against 2.5 there, which
+is again this machine's speed between runs. The budget row
+release:budget:ci-measure stands on signoff/pending.
+
+The written grids hold 27 to 48 indices an axis, because the fits bend in
+the slews themselves between their knots (design review D26), and the CI
+library of hd grew from 89 to 409 kB. signoff ended in SIGNOFF PASS on this
+output: arcs 165 of 165, logic 9 of 9, and faults F3 (caught by arcs on SCD
+setup fall, and by the unseen-point gate on SCD) and F4 caught.
