@@ -276,23 +276,39 @@ fn one_table_deck_has_no_prefix() {
     assert!(!text.contains("\"point t"), "{text}");
 }
 
+// The first row predicts along itself; every later row from the row before
+// it, shifted by its own first point, about the larger of 8 ps and 5 %.
 #[test]
 fn warm_predictions_in_deck() {
     let (_, points) = points(&render(&two_tables()));
     for (id, lines) in &points {
-        let column: usize = id.rsplit('_').next().unwrap().parse().unwrap();
+        let (table, place) = id.split_once(' ').map(|(table, place)| (table.trim_start_matches('t'), place)).unwrap();
+        let (row, column) = place.split_once('_').unwrap();
+        let (row, column): (usize, usize) = (row.parse().unwrap(), column.parse().unwrap());
         let predictions: Vec<&String> = lines.iter().filter(|line| line.starts_with("let pred =")).collect();
-        match column {
-            0 => {
+        let has = |wanted: &str| lines.iter().any(|line| line == wanted);
+        match (row, column) {
+            (0, 0) => {
                 assert!(predictions.is_empty(), "{id}: {predictions:?}");
-                assert!(lines.iter().any(|line| line == "* first point of the row"), "{id}");
-                assert!(lines.iter().any(|line| line == "let p = 1.50000000000e-9"), "{id}");
-                assert!(lines.iter().any(|line| line == "let f = -5.00000000000e-10"), "{id}");
+                assert!(has("* first point of the table"), "{id}");
+                assert!(has("let p = 1.50000000000e-9"), "{id}");
+                assert!(has("let f = -5.00000000000e-10"), "{id}");
             }
-            1 => assert_eq!(predictions, ["let pred = prev"], "{id}"),
+            (0, 1) => assert_eq!(predictions, ["let pred = prev"], "{id}"),
             // ln(r) / ln(r) on a geometric axis
-            _ => assert_eq!(predictions, ["let pred = prev + 1.00000000000e0 * (prev - prev2)"], "{id}"),
+            (0, _) => assert_eq!(predictions, ["let pred = prev + 1.00000000000e0 * (prev - prev2)"], "{id}"),
+            (_, 0) => {
+                assert_eq!(predictions, [&format!("let pred = val_{table}_{}_0", row - 1)], "{id}");
+                assert!(has("let p = pred + 1.60000000000e-11") && has("let n = 6"), "{id}");
+            }
+            (_, _) => {
+                let above = format!("val_{table}_{}", row - 1);
+                assert_eq!(predictions, [&format!("let pred = {above}_{column} + val_{table}_{row}_0 - {above}_0")], "{id}");
+                assert!(has("let hw = 8.00000000000e-12") && has("  let hw = abs(pred) * 5.00000000000e-2"), "{id}");
+                assert!(has("let p = pred + hw") && has("let f = pred - hw") && has("let n = nh"), "{id}");
+            }
         }
+        assert!(has(&format!("let val_{table}_{row}_{column} = p")), "{id}");
     }
 }
 
@@ -317,5 +333,9 @@ fn deck_opens_with_carried_vectors() {
     let (opening, _) = points(&text);
     let control = opening.split_once(".control\n").unwrap().1;
     let lines: Vec<&str> = control.lines().filter(|line| line.starts_with("let ")).collect();
-    assert_eq!(lines, ["let prev = 0", "let prev2 = 0", "let relaxed_v = 0"]);
+    let mut expected = vec!["let prev = 0".to_string(), "let prev2 = 0".to_string(), "let relaxed_v = 0".to_string()];
+    for table in 0..2 {
+        expected.extend(ids("", 2, 4).iter().map(|place| format!("let val_{table}_{place} = 0")));
+    }
+    assert_eq!(lines, expected);
 }

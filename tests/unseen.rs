@@ -301,10 +301,13 @@ fn case(name: &str, text: &str) -> std::path::PathBuf {
 }
 
 #[test]
-fn the_committed_list_reads() {
-    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/unseen/points.toml");
-    let points = unseen::load_points(&path).unwrap();
-    assert!(points.iter().any(|point| point.pin == "SCE" && point.when.as_deref() == Some("!D&SCD")));
+fn the_committed_lists_read() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let points = unseen::load_points(&root.join("tests/cases/unseen/points.toml")).unwrap();
+    assert!(points.iter().any(|point| point.pin == "SCD" && point.when.as_deref() == Some("SCE")));
+    assert!(!points.iter().any(|point| point.pin == "SCE"), "the CI list holds an SCE point, which the CI sample leaves to the full run");
+    let release = unseen::load_points(&root.join("tests/cases/unseen/release.toml")).unwrap();
+    assert!(release.iter().any(|point| point.cell == "sky130_fd_sc_hd__sdfxtp_1" && point.pin == "SCE" && point.when.as_deref() == Some("!D&SCD")));
 }
 
 #[test]
