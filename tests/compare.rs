@@ -370,3 +370,24 @@ fn released_library_matches_itself() {
         assert_eq!(summary.worst.absolute.as_ref().unwrap().absolute(), 0.0);
     }
 }
+
+// Two entries of cell_rise that tie on percent, 1/512 on 0.125 and 1/256 on
+// 0.25 (1.5625 % each, exact in binary), in both orders of the two. The
+// percent worst keeps the first entry of the table in both, while the
+// absolute worst follows the larger change.
+#[test]
+fn tie_on_percent_keeps_the_first_entry_in_both_orders() {
+    let base = text("base.lib");
+    for (first, last) in [("0.125", "0.25"), ("0.25", "0.125")] {
+        let grow = |value: &str| if value == "0.125" { "0.126953125" } else { "0.25390625" };
+        let old = changed(&base, &[("0.161234", first), ("0.487223", last)]);
+        let new = changed(&base, &[("0.161234", grow(first)), ("0.487223", grow(last))]);
+        let report = compare_texts(&old, &new);
+        let summary = report.kind("cell_rise").unwrap();
+        let relative = summary.worst.relative.as_ref().unwrap();
+        assert_eq!(relative.relative(), 1.5625);
+        assert_place(relative, "Q", "rising_edge", "cell_rise", (0.01, 0.0005));
+        let larger = if first == "0.25" { (0.01, 0.0005) } else { (1.5, 0.075) };
+        assert_place(worst(&report, "cell_rise"), "Q", "rising_edge", "cell_rise", larger);
+    }
+}

@@ -120,6 +120,18 @@ fn at(place: (f64, f64)) -> Point {
     check_point(place.0, place.1)
 }
 
+// An axis of two indices has one interval, which is also its last.
+#[test]
+fn two_index_axis_places_a_point_inside_its_one_interval() {
+    let axis = [0.05e-9, 0.5e-9];
+    assert_eq!(unseen::interval(&axis, 0.2e-9).unwrap(), (0, true));
+    assert_eq!(unseen::log_interval(&axis, 0.1e-9).unwrap(), (0, true));
+    assert!(unseen::interval(&axis[..1], 0.2e-9).is_err());
+    assert!(unseen::log_interval(&axis[..1], 0.1e-9).is_err());
+    let table = Table { index_1: axis.to_vec(), index_2: axis.to_vec(), values: vec![vec![1e-10; 2]; 2] };
+    assert_eq!(unseen::placement(&table, 0.2e-9, 0.35e-9).unwrap(), Place::Last);
+}
+
 #[test]
 fn coverage_needs_both_places_on_every_table() {
     let results = vec![result(vec![setup_arc("D&!SCD")])];
@@ -321,6 +333,15 @@ fn garbled_lists_fail() {
     assert!(unseen::load_points(&case("both", &both)).is_err());
     let negative = format!("{head}timing_type = \"setup_rising\"\nclock_slew = -0.1\ninput_slew = 0.2\n");
     assert!(unseen::load_points(&case("negative", &negative)).is_err());
+    // exactly zero in each field
+    for (name, fields) in [
+        ("zero_clock", "timing_type = \"setup_rising\"\nclock_slew = 0.0\ninput_slew = 0.2\n"),
+        ("zero_input", "timing_type = \"setup_rising\"\nclock_slew = 0.1\ninput_slew = 0.0\n"),
+        ("zero_load", "timing_type = \"rising_edge\"\nclock_slew = 0.1\nload = 0.0\n"),
+    ] {
+        let error = unseen::load_points(&case(name, &format!("{head}{fields}"))).unwrap_err();
+        assert!(format!("{error:#}").contains("not positive"), "{name}: {error:#}");
+    }
     let combinational = format!("{head}timing_type = \"combinational\"\nclock_slew = 0.1\nload = 0.01\n");
     assert!(unseen::load_points(&case("combinational", &combinational)).is_ok());
     let clear = format!("{head}timing_type = \"clear\"\nclock_slew = 0.1\nload = 0.01\n");
