@@ -4,9 +4,9 @@
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
+use std::sync::Mutex;
 
 use anyhow::{Context, Result, bail, ensure};
-use indicatif::{ProgressBar, ProgressStyle};
 use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
 
@@ -18,6 +18,7 @@ use crate::measure::grid::{self, ARC_BOUND, Centre};
 use crate::measure::surface::{self, Caps, SurfaceTable};
 use crate::measure::{CellDeck, OPTIONS, Setup, TSTEP, capacitance};
 use crate::ngspice;
+use crate::progress::{self, Progress};
 use crate::results::{ArcKey, ArcResult, Between, BisectedCentre, CellResult, Counts, LeftOut, SurfaceSummary, Table};
 
 // ---------------------------------------------------------------------------
@@ -209,6 +210,14 @@ enum Job {
     Capacitance { cell: usize },
 }
 
+impl Job {
+    fn cell(&self) -> usize {
+        match self {
+            Job::Delay { cell, .. } | Job::Constraint { cell, .. } | Job::Capacitance { cell } => *cell,
+        }
+    }
+}
+
 enum Outcome {
     Delay(Result<Vec<Figures>>),
     Constraint(Vec<Result<Table>>),
@@ -276,21 +285,16 @@ fn book(ledger: &mut Ledger, label: &str, outcomes: &[(Job, Outcome, Counts)]) {
     }
 }
 
-fn run_jobs(setup: &Setup, work: &[CellWork], jobs: Vec<Job>, label: &str) -> Vec<(Job, Outcome, Counts)> {
-    let bar = ProgressBar::new(jobs.len() as u64);
-    bar.set_style(ProgressStyle::with_template("{prefix:>12} [{bar:30}] {pos}/{len} decks {elapsed}").unwrap().progress_chars("=> "));
-    bar.set_prefix(label.to_string());
-    let results: Vec<(Job, Outcome, Counts)> = jobs
-        .into_par_iter()
+fn run_jobs(setup: &Setup, work: &[CellWork], jobs: Vec<Job>, label: &str, progress: &Mutex<Progress>) -> Vec<(Job, Outcome, Counts)> {
+    progress.lock().unwrap().start(label, jobs.len());
+    jobs.into_par_iter()
         .enumerate()
         .map(|(number, job)| {
             let (outcome, counts) = run_job(setup, work, &job, &format!("{}_{number}", label.replace(' ', "_")));
-            bar.inc(1);
+            progress::report(progress, &work[job.cell()].spec.name, &counts);
             (job, outcome, counts)
         })
-        .collect();
-    bar.finish();
-    results
+        .collect()
 }
 
 fn run_job(setup: &Setup, work: &[CellWork], job: &Job, name: &str) -> (Outcome, Counts) {
@@ -462,11 +466,12 @@ pub fn remeasure_delays(paths: &Paths, kit: &Kit, sample: &Sample, short: &str, 
 
 fn measure_all(setup: &Setup, sample: &Sample, work: &mut [CellWork], capacitance: bool) -> Result<Ledger> {
     let mut ledger = Ledger::new();
+    let progress = Mutex::new(Progress::new("measure", sample.library));
     let pass = |work: &mut [CellWork], jobs: Vec<Job>, label: &str, kind: Pass, ledger: &mut Ledger| -> Result<()> {
         if jobs.is_empty() {
             return Ok(());
         }
-        let outcomes = run_jobs(setup, work, jobs, label);
+        let outcomes = run_jobs(setup, work, jobs, label, &progress);
         book(ledger, label, &outcomes);
         absorb(work, outcomes, kind)
     };

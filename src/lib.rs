@@ -12,6 +12,7 @@ pub mod liberty;
 pub mod mapping;
 pub mod measure;
 pub mod ngspice;
+pub mod progress;
 pub mod results;
 pub mod sta;
 pub mod study;

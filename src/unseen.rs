@@ -4,6 +4,7 @@
 
 use std::collections::BTreeMap;
 use std::path::Path;
+use std::sync::Mutex;
 
 use anyhow::{Context, Result, bail, ensure};
 use rayon::prelude::*;
@@ -16,6 +17,7 @@ use crate::measure::constraint::{self, Check, ConstraintTable};
 use crate::measure::delay::{self, DelayPoint};
 use crate::measure::grid::ARC_BOUND;
 use crate::measure::surface::{MEASURED_CLOCKS, MEASURED_DATA};
+use crate::progress::{self, Progress};
 use crate::results::{ArcKey, ArcResult, CellResult, Counts, SurfaceSummary, Table};
 use crate::sta;
 
@@ -370,6 +372,14 @@ enum Work {
     Constraint { cell: usize, arc: usize, side: usize, check: Check, points: Vec<usize> },
 }
 
+impl Work {
+    fn cell(&self) -> usize {
+        match self {
+            Work::Delay { cell, .. } | Work::Constraint { cell, .. } => *cell,
+        }
+    }
+}
+
 // Run the gate on the written Liberty of the sample. `pins` narrows it to
 // the arcs of those pins, as the fault of the scan arcs does.
 pub fn gate(paths: &Paths, kit: &Kit, sample: &Sample, lists: &[std::path::PathBuf], pins: &[String], workers: usize) -> Result<Report> {
@@ -488,10 +498,18 @@ pub fn gate(paths: &Paths, kit: &Kit, sample: &Sample, lists: &[std::path::PathB
     }
 
     let pool = rayon::ThreadPoolBuilder::new().num_threads(workers).build()?;
+    let mut progress = Progress::new("unseen", sample.library);
+    progress.start("direct runs", work.len());
+    let progress = Mutex::new(progress);
     let outcomes: Vec<Result<(Vec<(usize, String, f64)>, Counts)>> = pool.install(|| {
         work.par_iter()
             .enumerate()
-            .map(|(number, item)| direct(&setup, &cells, &points, item, &format!("unseen_{number}")))
+            .map(|(number, item)| {
+                let outcome = direct(&setup, &cells, &points, item, &format!("unseen_{number}"));
+                let counts = outcome.as_ref().map(|(_, counts)| counts.clone()).unwrap_or_default();
+                progress::report(&progress, &cells[item.cell()].0, &counts);
+                outcome
+            })
             .collect()
     });
     // a constraint under several side states takes the larger value

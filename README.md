@@ -44,6 +44,11 @@ run (hd, then hdll), or over one library's with `--library LIB`:
 | `paceline study [--from FOLDER]` | kit, cells/sdfxtp_1.toml, dlxtp_1.toml, sdlclkp_4.toml | build/study/ (five dense constraint tables at hd tt_025C_1v80, one deck a row), tests/cases/surfaces/ and reports/constraint-surfaces.md, which compares fits on subsets with every dense point they did not use. With `--from` the report is written again from stored tables, with no new runs |
 | `paceline compare OLD NEW` | two Liberty files that paceline wrote | the worst difference of each table kind |
 
+As each deck of `paceline measure` or the unseen-point gate ends, one line on
+standard error names the library, the pass, the decks done of the pass's
+total, the cell, and the transients and ngspice CPU minutes of the step so
+far, so a CI log of `paceline flow` shows the measure step as it runs.
+
 ## 2. Sign-off
 
 The project needs `signoff`, the tested sign-off command of this machine. It
