@@ -11,7 +11,8 @@ use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
 
 use crate::cells::CellSpec;
-use crate::kit::{self, Corner, Header, Kit};
+use crate::kit::{self, Corner, Kit};
+use crate::liberty_read::Header;
 use crate::measure::constraint::{self, Check, ConstraintTable};
 use crate::measure::delay::{self, DelayPoint, Figures};
 use crate::measure::grid::{self, ARC_BOUND, Centre};

@@ -9,6 +9,7 @@ pub mod flow;
 pub mod interp;
 pub mod kit;
 pub mod liberty;
+pub mod liberty_read;
 pub mod mapping;
 pub mod measure;
 pub mod ngspice;

@@ -7,7 +7,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use anyhow::{Context, Result, bail, ensure};
 
 use crate::cells::{CellSpec, OutputPin, names};
-use crate::kit::{Header, unit_scale};
+use crate::liberty_read::{Header, unit_scale};
 use crate::results::{ArcResult, CellResult, PinResult, Table};
 
 // ---------------------------------------------------------------------------

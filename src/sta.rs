@@ -9,7 +9,7 @@ use std::process::{Command, Stdio};
 
 use anyhow::{Context, Result, anyhow, bail, ensure};
 
-use crate::kit::unit_scale;
+use crate::liberty_read::unit_scale;
 
 // The Tcl is built into the binary, so that a run needs no checkout. Each
 // run writes it into its folder beside the report for inspection.

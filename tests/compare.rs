@@ -5,11 +5,9 @@
 use std::path::{Path, PathBuf};
 
 use paceline::cells::CellSpec;
-use paceline::compare::{
-    CAPACITANCE_KINDS, Difference, Library, Report, TABLE_KINDS, TablePlace, compare, compare_files,
-};
-use paceline::kit::Header;
+use paceline::compare::{Difference, Report, TablePlace, compare, compare_files};
 use paceline::liberty::write_library;
+use paceline::liberty_read::{CAPACITANCE_KINDS, Header, Library, TABLE_KINDS};
 use paceline::results::CellResult;
 
 const CELL: &str = "case_sdfxtp_1";

@@ -10,7 +10,8 @@ mod kit_bench;
 use anyhow::{Context, Result, ensure};
 
 use paceline::deck::{pwl, render};
-use paceline::kit::{HDLL, Header};
+use paceline::kit::HDLL;
+use paceline::liberty_read::Header;
 use paceline::measure::delay::{self, DelayPoint};
 
 use hand_deck::{deck_values, log_figure};

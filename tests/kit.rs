@@ -7,9 +7,10 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 
 use paceline::kit::{
-    Bin, Corner, HD, HDLL, Header, Kit, RELEASE_CELLS, TYPICAL_CORNER, find_subckt, macro_area,
-    subckt_bins, subckt_names, subckt_pins, twins_report, unit_scale,
+    Bin, Corner, HD, HDLL, Kit, RELEASE_CELLS, TYPICAL_CORNER, find_subckt, macro_area, subckt_bins,
+    subckt_names, subckt_pins, twins_report,
 };
+use paceline::liberty_read::{Header, unit_scale};
 
 
 fn case(name: &str) -> PathBuf {

@@ -16,8 +16,8 @@ use anyhow::{Context, Result, ensure};
 
 use paceline::cells::{CellKind, CellSpec, ConstraintArc};
 use paceline::deck::{Values, pwl, render};
-use paceline::kit::Header;
 use paceline::liberty::write_library;
+use paceline::liberty_read::Header;
 use paceline::measure::bisect::{self, Bracket, Search};
 use paceline::measure::constraint::{self, Check, ConstraintTable, Criterion, FIRST_HOLD, FIRST_SETUP, Levels, Relaxed, Timing, Window, data_edges, levels};
 use paceline::measure::delay::{self, DelayPoint, drive, table_names};

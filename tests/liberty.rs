@@ -7,8 +7,8 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 use paceline::cells::CellSpec;
-use paceline::kit::Header;
 use paceline::liberty::write_library;
+use paceline::liberty_read::Header;
 use paceline::results::CellResult;
 
 const LIBRARY: &str = "paceline_case__tt_025C_1v80";

@@ -4,8 +4,8 @@
 
 use std::path::{Path, PathBuf};
 
-use paceline::compare::{Library, TableKey};
 use paceline::interp::bilinear;
+use paceline::liberty_read::{Library, TableKey};
 use paceline::results::Table;
 use paceline::sta::{Arc, Lookup, Query, parse, run};
 

@@ -15,7 +15,8 @@ use std::path::PathBuf;
 
 use anyhow::{Result, bail};
 
-use crate::kit::{Corner, Header};
+use crate::kit::Corner;
+use crate::liberty_read::Header;
 
 // Everything a deck needs besides the cell.
 #[derive(Clone, Debug)]

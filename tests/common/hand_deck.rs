@@ -8,7 +8,7 @@
 use anyhow::{Context, Result, bail, ensure};
 
 use paceline::deck::Values;
-use paceline::kit::Header;
+use paceline::liberty_read::Header;
 use paceline::measure::TSTEP;
 
 use crate::kit_bench::Bench;

@@ -10,7 +10,8 @@ use std::path::{Path, PathBuf};
 use anyhow::Result;
 
 use paceline::cells::CellSpec;
-use paceline::kit::{Corner, Header};
+use paceline::kit::Corner;
+use paceline::liberty_read::Header;
 use paceline::measure::{OPTIONS, Setup, TSTEP};
 use paceline::ngspice::Record;
 

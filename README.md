@@ -71,7 +71,7 @@ release run is judged by its own configuration, which plants F3 as well:
 
 | Path | Holds |
 |---|---|
-| src/ | command line, kit, decks, ngspice sessions, measurements, Liberty writer, unseen-point gate, mapping gate |
+| src/ | command line, kit, decks, ngspice sessions, measurements, Liberty writer and reader, unseen-point gate, mapping gate |
 | sta/ | OpenSTA Tcl of the table lookups |
 | templates/ | SPICE deck templates |
 | cells/ | cell descriptions: pins, functions, arcs and side states |
