@@ -12,7 +12,8 @@ use serde::{Deserialize, Serialize};
 
 use crate::cells::CellSpec;
 use crate::kit::{self, Corner, Header, Kit};
-use crate::measure::constraint::{self, Check, ConstraintTable};
+use crate::measure::constraint::{self, ConstraintTable};
+use crate::measure::criterion::Check;
 use crate::measure::delay::{self, DelayPoint, Figures};
 use crate::measure::grid::{self, ARC_BOUND, Centre};
 use crate::measure::surface::{self, Caps, SurfaceTable};

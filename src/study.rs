@@ -15,7 +15,8 @@ use serde::{Deserialize, Serialize};
 use crate::cells::{CellSpec, ConstraintArc};
 use crate::flow::{self, CI_SAMPLE, Paths};
 use crate::kit::Kit;
-use crate::measure::constraint::{self, Check, ConstraintTable};
+use crate::measure::constraint::{self, ConstraintTable};
+use crate::measure::criterion::Check;
 use crate::measure::grid;
 use crate::results::{Counts, Table};
 

@@ -6,7 +6,8 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use paceline::cells::{CellSpec, ConstraintArc, evaluate};
-use paceline::measure::constraint::{Check, Levels, levels, worst_of_sides};
+use paceline::measure::constraint::{levels, worst_of_sides};
+use paceline::measure::criterion::{Check, Levels};
 use paceline::measure::delay::{drive, table_names};
 
 const NEXT_STATE: &str = "(D&!SCE) | (SCD&SCE)";

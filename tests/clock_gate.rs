@@ -18,7 +18,8 @@ use paceline::cells::{CellKind, CellSpec, ConstraintArc};
 use paceline::deck::{pwl, render};
 use paceline::liberty::write_library;
 use paceline::measure::bisect::{Bracket, Search};
-use paceline::measure::constraint::{self, Check, ConstraintTable, Criterion, FIRST_HOLD, FIRST_SETUP, Levels, Relaxed, Window, levels};
+use paceline::measure::constraint::{self, ConstraintTable, FIRST_HOLD, FIRST_SETUP, levels};
+use paceline::measure::criterion::{self, Check, Criterion, Levels, Relaxed, Window};
 use paceline::measure::delay::{drive, table_names};
 use paceline::measure::{CellDeck, Setup, gate};
 use paceline::ngspice::{self, Record};
@@ -383,11 +384,11 @@ fn gate_window_clocks_a_whole_pulse() {
     let rest = timing.clock_ramp - timing.clock_before;
     assert_eq!((window.clock_50, window.check_at), (edge.clock_50, edge.check_at));
     assert!((fall.clock_50 - (edge.clock_50 + 2.0 * rest + gate::FLAT)).abs() < 1e-21);
-    assert!((window.tstop - (fall.check_at + constraint::SETTLE)).abs() < 1e-21);
+    assert!((window.tstop - (fall.check_at + criterion::SETTLE)).abs() < 1e-21);
 
     // the relaxed run has the same pulse, its enable settled 2 ns ahead
     let relaxed_window = gate::relaxed_window(&timing);
-    assert!(relaxed_window.clock_50 >= constraint::DATA_FLOOR + timing.data_ramp + RELAXED_LEAD);
+    assert!(relaxed_window.clock_50 >= criterion::DATA_FLOOR + timing.data_ramp + RELAXED_LEAD);
     assert!(relaxed_window.tstop > relaxed_window.fall.unwrap().clock_50 + rest);
 
     // a run without the relaxed fall has no window

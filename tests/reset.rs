@@ -18,7 +18,8 @@ use paceline::cells::{CellSpec, ClockHistory, ConstraintArc, DelayArc};
 use paceline::deck::{Values, pwl, render};
 use paceline::liberty::write_library;
 use paceline::measure::bisect::{Bracket, HALVINGS_PER_WIDENING, Search, about};
-use paceline::measure::constraint::{self, Check, ConstraintTable, Criterion, FIRST_RECOVERY, FIRST_REMOVAL, Levels, Window, data_edges, levels};
+use paceline::measure::constraint::{self, ConstraintTable, FIRST_RECOVERY, FIRST_REMOVAL, data_edges, levels};
+use paceline::measure::criterion::{Check, Criterion, Levels, Window};
 use paceline::measure::delay::{self, DelayPoint, drive, first_clock, table_names};
 use paceline::measure::{CellDeck, Setup};
 

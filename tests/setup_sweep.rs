@@ -12,7 +12,8 @@ mod kit_bench;
 use anyhow::{Context, Result, bail, ensure};
 
 use paceline::deck::{Values, pwl, render};
-use paceline::measure::constraint::{self, Check, ConstraintTable};
+use paceline::measure::constraint::{self, ConstraintTable};
+use paceline::measure::criterion::Check;
 use paceline::measure::side_sources;
 use paceline::ngspice;
 

@@ -6,7 +6,8 @@
 mod kit_bench;
 
 use paceline::interp::bilinear;
-use paceline::measure::constraint::{self, Check, ConstraintTable};
+use paceline::measure::constraint::{self, ConstraintTable};
+use paceline::measure::criterion::Check;
 use paceline::measure::surface::{self, MEASURED_CLOCKS, MEASURED_DATA, Spline, Surface, SurfaceTable, Trials};
 use paceline::results::Table;
 

@@ -7,7 +7,8 @@ mod common;
 use std::path::Path;
 
 use paceline::cells::CellSpec;
-use paceline::measure::constraint::{self, Check, ConstraintTable, Timing, Window};
+use paceline::measure::constraint::{self, ConstraintTable};
+use paceline::measure::criterion::{Check, Timing, Window};
 use paceline::measure::grid::geometric;
 use paceline::measure::{CellDeck, Setup};
 

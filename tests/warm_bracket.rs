@@ -10,7 +10,8 @@ use anyhow::Result;
 
 use paceline::cells::{CellSpec, ConstraintArc};
 use paceline::measure::bisect::{Bracket, MAX_WIDENINGS, Search, WARM_HALF_WIDTH, WARM_HALVINGS, WIDEN_FACTOR, about};
-use paceline::measure::constraint::{self, Check, ConstraintTable, FIRST_HOLD, FIRST_RECOVERY, FIRST_REMOVAL, FIRST_SETUP, OFFSET_LIMIT};
+use paceline::measure::constraint::{self, ConstraintTable, FIRST_HOLD, FIRST_RECOVERY, FIRST_REMOVAL, FIRST_SETUP, OFFSET_LIMIT};
+use paceline::measure::criterion::Check;
 use paceline::measure::grid::geometric;
 use paceline::measure::surface;
 use paceline::measure::Setup;

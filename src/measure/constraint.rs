@@ -7,41 +7,18 @@ use std::collections::BTreeMap;
 use anyhow::{Context, Result, bail};
 
 use super::bisect::{self, Bracket, HALVINGS_PER_WIDENING, MAX_WIDENINGS, Search, Trial, WARM_HALF_WIDTH, WARM_HALVINGS, WIDEN_FACTOR};
-use super::surface;
+use super::criterion::{Check, Criterion, DATA_FLOOR, Levels, Relaxed, Timing, Window, data_head};
 use super::delay::header;
-use super::gate;
-use super::latch;
-use super::{CellDeck, FAST, Setup, level, preset_clock, side_sources};
-use crate::cells::{CellKind, CellSpec, ClockHistory, ConstraintArc, evaluate};
+use super::surface;
+use super::{CellDeck, Setup, level, pass_rule, side_sources};
+use crate::cells::{CellSpec, ConstraintArc};
 use crate::deck::{self, Values, pwl, spice_number};
 use crate::ngspice::{self, Record};
 use crate::results::{Counts, Table};
 
-// Stimulus times. The preset pulse of preset_clock ends at 0.72 ns. A data
-// edge or a setup table's clock edge that came sooner than about 0.5 ns after
-// it moved setup by up to 2.8 ps, so both wait until DATA_FLOOR.
-pub const DATA_FLOOR: f64 = 1.25e-9;
-pub const SETUP_CLOCK_FLOOR: f64 = 1.3e-9;
-// A hold table's data moves to its mid level at MID_EDGE and the clock
-// crosses its threshold no sooner than HOLD_CLOCK_50. The hold of D still
-// moved by 0.2 ps a nanosecond of that lead at 3 ns, because a node of the
-// scan multiplexer settles slowly after D changes, so the lead stays at 3 ns.
-pub const MID_EDGE: f64 = 1.0e-9;
-pub const HOLD_CLOCK_50: f64 = 4.0e-9;
-// quiet time after the later of the checked output time and the end of the
-// data edge, in which the output must settle
-pub const SETTLE: f64 = 0.5e-9;
-// the relaxed run stops this long after its clock ramp ends
-pub const RELAXED_TAIL: f64 = 1e-9;
 // offsets beyond this fail the point
 pub const OFFSET_LIMIT: f64 = 3e-9;
 const LOAD: f64 = 5e-15;
-
-// pass criterion of a flip-flop, against the relaxed clock-to-output
-pub const PUSH_OUT: f64 = 1.10;
-pub const RELAXED_LEAD: f64 = 2e-9;
-// share of VDD within which an output counts as at its rail
-pub const SETTLED: f64 = 0.10;
 
 // brackets of the first point of a row, 2 ns halved to under 0.5 ps
 pub const FIRST_SETUP: Bracket    = Bracket { pass: 1.5e-9, fail: -0.5e-9, halvings: 12 };
@@ -49,32 +26,7 @@ pub const FIRST_HOLD: Bracket     = Bracket { pass: 1.0e-9, fail: -1.0e-9, halvi
 pub const FIRST_RECOVERY: Bracket = Bracket { pass: 1.5e-9, fail: -0.5e-9, halvings: 12 };
 pub const FIRST_REMOVAL: Bracket  = Bracket { pass: 1.0e-9, fail: -1.0e-9, halvings: 12 };
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
-pub enum Check {
-    Setup,
-    Hold,
-    // a clear pin's release before the clock
-    Recovery,
-    // a clear pin's release after the clock
-    Removal,
-    // a latch's data against its closing edge, when that edge falls
-    SetupFalling,
-    HoldFalling,
-}
-
 impl Check {
-    pub fn parse(timing_type: &str) -> Result<Check> {
-        match timing_type {
-            "setup_rising" => Ok(Check::Setup),
-            "hold_rising" => Ok(Check::Hold),
-            "recovery_rising" => Ok(Check::Recovery),
-            "removal_rising" => Ok(Check::Removal),
-            "setup_falling" => Ok(Check::SetupFalling),
-            "hold_falling" => Ok(Check::HoldFalling),
-            other => bail!("no constraint measurement for {other}"),
-        }
-    }
-
     fn first_bracket(self) -> Bracket {
         match self {
             Check::Setup | Check::SetupFalling => FIRST_SETUP,
@@ -83,235 +35,18 @@ impl Check {
             Check::Removal => FIRST_REMOVAL,
         }
     }
-
-    // Earliest threshold crossing of the clock edge under test. A clear pin
-    // holds its preset level until its release, and a latch's data rests at
-    // its first level from the operating point, so neither needs the hold
-    // lead.
-    pub fn clock_floor(self, clock_before: f64) -> f64 {
-        match self {
-            Check::Setup | Check::Recovery | Check::Removal | Check::SetupFalling | Check::HoldFalling => SETUP_CLOCK_FLOOR + clock_before,
-            Check::Hold => HOLD_CLOCK_50,
-        }
-    }
-
-    pub fn timing_type(self) -> &'static str {
-        match self {
-            Check::Setup => "setup_rising",
-            Check::Hold => "hold_rising",
-            Check::Recovery => "recovery_rising",
-            Check::Removal => "removal_rising",
-            Check::SetupFalling => "setup_falling",
-            Check::HoldFalling => "hold_falling",
-        }
-    }
-
-    // sign of the data edge's time against the clock for a growing offset
-    pub fn direction(self) -> f64 {
-        match self {
-            Check::Setup | Check::Recovery | Check::SetupFalling => -1.0,
-            Check::Hold | Check::Removal | Check::HoldFalling => 1.0,
-        }
-    }
-
-    // the pin under test drives the clear
-    pub fn on_clear(self) -> bool {
-        matches!(self, Check::Recovery | Check::Removal)
-    }
-
-    // The relaxed run moves the pin to its last level RELAXED_LEAD before
-    // the clock, except for hold, whose relaxed run keeps the mid level.
-    fn relaxed_lead(self) -> bool {
-        self != Check::Hold
-    }
-}
-
-// Levels of the constrained pin in one table: preset before the first clock
-// pulse, then `mid`, then `last` at the edge under test.
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Levels {
-    pub preset: bool,
-    pub mid: bool,
-    pub last: bool,
-    pub output_rising: bool,
 }
 
 // Work out the data levels and the output edge the criterion expects, and
 // check that the side state lets the pin reach the storage node.
 pub fn levels(cell: &CellSpec, arc: &ConstraintArc, check: Check, data_rising: bool) -> Result<Levels> {
-    if cell.kind == CellKind::ClockGate {
-        return gate::levels(cell, arc, check, data_rising);
-    }
-    if cell.kind == CellKind::Latch {
-        return latch::levels(cell, arc, check, data_rising);
-    }
-    let ff = cell.ff.as_ref().ok_or_else(|| anyhow::anyhow!("{} has no ff group", cell.name))?;
-    if !arc.sides.is_empty() {
-        bail!("{} lists {} side states; a deck measures one variant", arc.pin, arc.sides.len());
-    }
-    let (preset, mid, last, captured) = match check {
-        Check::Setup => (!data_rising, !data_rising, data_rising, data_rising),
-        Check::Hold => (data_rising, !data_rising, data_rising, !data_rising),
-        Check::Recovery | Check::Removal => return clear_levels(cell, arc, check, data_rising),
-        Check::SetupFalling | Check::HoldFalling => bail!("{} is a flip-flop and has no {}", cell.name, check.timing_type()),
-    };
-    let stored = |pin_high: bool| -> Result<bool> {
-        let mut values: BTreeMap<String, bool> = arc.side.clone();
-        values.insert(arc.pin.clone(), pin_high);
-        evaluate(&ff.next_state, &values)
-    };
-    if stored(false)? == stored(true)? {
-        bail!("side state {:?} does not let {} reach the storage node", arc.side, arc.pin);
-    }
-    let before = stored(preset)?;
-    let after = stored(captured)?;
-    if before == after {
-        bail!("output would not switch for {:?} of {}", check, arc.pin);
-    }
-    Ok(Levels { preset, mid, last, output_rising: after })
-}
-
-// The clear pin is asserted from the start and released at the edge under
-// test. `output_rising` is the edge of the output when the clock captures
-// the side state's data, which recovery waits for and removal must not see.
-fn clear_levels(cell: &CellSpec, arc: &ConstraintArc, check: Check, data_rising: bool) -> Result<Levels> {
-    let ff = cell.ff.as_ref().ok_or_else(|| anyhow::anyhow!("{} has no ff group", cell.name))?;
-    let asserted = cell.clear_level(&arc.pin)?;
-    if data_rising == asserted {
-        bail!("{} is released by a {} edge, so {} has no {} table", arc.pin, if asserted { "falling" } else { "rising" }, check.timing_type(), if data_rising { "rise" } else { "fall" });
-    }
-    if !evaluate(&ff.next_state, &arc.side)? {
-        bail!("side state {:?} makes the clock capture the cleared level, so the release of {} cannot show", arc.side, arc.pin);
-    }
-    let output_rising = !cell.cleared_output(&arc.output)?;
-    Ok(Levels { preset: asserted, mid: asserted, last: !asserted, output_rising })
+    pass_rule(cell.kind).levels(cell, arc, check, data_rising)
 }
 
 // Data edges that a check has tables for: both for setup and hold, the
 // release of the clear pin alone for recovery and removal.
 pub fn data_edges(cell: &CellSpec, arc: &ConstraintArc, check: Check) -> Result<Vec<bool>> {
     if check.on_clear() { Ok(vec![!cell.clear_level(&arc.pin)?]) } else { Ok(vec![true, false]) }
-}
-
-// What a trial must show to pass. The deck judges each trial and prints
-// the figures it judged by; the replay judges them again and fails a point
-// whose deck decided otherwise.
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Criterion {
-    pub check: Check,
-    // the output edge of a capture; for a clock gate, whether GCLK pulses
-    pub capture_rising: bool,
-    pub vdd: f64,
-    pub vmid: f64,
-    pub kind: CellKind,
-}
-
-// Delays of a row's relaxed run: clock to output, and for a clock gate also
-// GCLK's fall after the clock's.
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Relaxed {
-    pub delay: f64,
-    pub fall: Option<f64>,
-}
-
-impl Criterion {
-    pub fn new(setup: &Setup, check: Check, levels: &Levels) -> Criterion {
-        Criterion { check, capture_rising: levels.output_rising, vdd: setup.vdd(), vmid: setup.output_mid(levels.output_rising), kind: CellKind::FlipFlop }
-    }
-
-    // The criterion of the cell's kind.
-    pub fn for_cell(cell: &CellSpec, setup: &Setup, check: Check, levels: &Levels) -> Result<Criterion> {
-        if cell.kind == CellKind::ClockGate {
-            gate::check_thresholds(setup)?;
-        }
-        Ok(Criterion { kind: cell.kind, ..Criterion::new(setup, check, levels) })
-    }
-
-    // Clock and stop time of the trials of the bracket (pass, fail).
-    pub fn window(&self, timing: &Timing, pass: f64, fail: f64, relaxed: Relaxed) -> Result<Window> {
-        match self.kind {
-            CellKind::ClockGate => gate::window(timing, pass, fail, relaxed),
-            CellKind::Latch => latch::window(timing, pass, fail, relaxed),
-            _ => timing.window(pass, fail, relaxed.delay),
-        }
-    }
-
-    // A latch's transparent D-to-Q depends on the data slew, so each of its
-    // points has a relaxed run of its own; a row shares one otherwise.
-    pub fn relaxed_each_point(&self) -> bool {
-        self.kind == CellKind::Latch
-    }
-
-    pub fn relaxed_window(&self, timing: &Timing) -> Window {
-        match self.kind {
-            CellKind::ClockGate => gate::relaxed_window(timing),
-            _ => timing.relaxed(),
-        }
-    }
-
-    // A relaxed run's delays as its record prints them.
-    pub fn read_relaxed(&self, record: &Record) -> Result<Relaxed> {
-        if self.kind == CellKind::ClockGate {
-            return self.read_pulse_relaxed(record);
-        }
-        let value = record.figure("relaxed")?;
-        if !(value > 0.0) {
-            bail!("relaxed clock-to-output {value:e} is not positive");
-        }
-        Ok(Relaxed { delay: value, fall: None })
-    }
-
-    // Setup, hold and recovery pass when the output is past its threshold at
-    // PUSH_OUT times the relaxed clock-to-output and within SETTLED of its
-    // new rail at the end. Removal passes when the output never leaves
-    // SETTLED of its cleared level.
-    pub fn judge(&self, record: &Record, window: &Window) -> Result<bool> {
-        if self.kind == CellKind::ClockGate {
-            return self.judge_pulse(record, window);
-        }
-        if self.kind == CellKind::Latch {
-            return self.judge_latch(record, window);
-        }
-        let (vdd, rising) = (self.vdd, self.capture_rising);
-        if self.check == Check::Removal {
-            let peak = record.figure("peak")?;
-            return Ok(if rising { peak <= SETTLED * vdd } else { peak >= (1.0 - SETTLED) * vdd });
-        }
-        let at = record.figure("tq")?;
-        if (at - window.check_at).abs() > 1e-15 + 1e-9 * window.check_at {
-            bail!("output checked at {at:e}, where {PUSH_OUT} times the relaxed clock-to-output puts it at {:e}", window.check_at);
-        }
-        let (vq, vend) = (record.figure("vq")?, record.figure("vend")?);
-        Ok(if rising { vq > self.vmid && vend > (1.0 - SETTLED) * vdd } else { vq < self.vmid && vend < SETTLED * vdd })
-    }
-
-    // the deck's lines that judge a trial
-    fn trial(&self, id: &str, output: &str) -> Result<String> {
-        if self.kind == CellKind::ClockGate {
-            return self.pulse_trial(id, output);
-        }
-        if self.kind == CellKind::Latch {
-            return self.latch_trial(id, output);
-        }
-        let (vdd, rising) = (self.vdd, self.capture_rising);
-        let mut values = Values::new();
-        values.set("id", id).set("output", output);
-        if self.check == Check::Removal {
-            // MID_EDGE comes before the release and the clock edge of every trial
-            values
-                .set("extreme", if rising { "max" } else { "min" })
-                .set("compare", if rising { "le" } else { "ge" })
-                .num("limit", if rising { SETTLED * vdd } else { (1.0 - SETTLED) * vdd })
-                .num("watch_from", MID_EDGE);
-            deck::render(deck::CONSTRAINT_REMOVAL, &values)
-        } else {
-            values
-                .set("compare", if rising { "gt" } else { "lt" })
-                .num("vmid", self.vmid)
-                .num("vsettle", if rising { (1.0 - SETTLED) * vdd } else { SETTLED * vdd });
-            deck::render(deck::CONSTRAINT_CAPTURE, &values)
-        }
-    }
 }
 
 // The written value of a point measured under several side states: the
@@ -415,59 +150,6 @@ pub fn bracket(table: &ConstraintTable, row: usize, column: usize, before: &[Vec
     bisect::about(known(above[column])? + first - first_above)
 }
 
-// Where the clock edge and the stop time of a bracket's trials lie. The deck
-// works them out the same way; the replay checks every trial's stop time.
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Timing {
-    pub check: Check,
-    // full clock ramp and its share before the input threshold
-    pub clock_ramp: f64,
-    pub clock_before: f64,
-    pub data_ramp: f64,
-    pub data_before: f64,
-}
-
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Window {
-    // the clock's threshold crossing
-    pub clock_50: f64,
-    // the output must be past its threshold here; removal watches it at
-    // least this long
-    pub check_at: f64,
-    pub tstop: f64,
-    // a clock gate's trial clocks a whole pulse
-    pub fall: Option<gate::Fall>,
-}
-
-impl Timing {
-    // Clock and stop time shared by every trial of the bracket (pass, fail):
-    // the earliest data edge starts no sooner than DATA_FLOOR, and the run
-    // stops SETTLE after the later of the checked time and the last data edge.
-    pub fn window(&self, pass: f64, fail: f64, relaxed: f64) -> Result<Window> {
-        if !(pass.is_finite() && fail.is_finite() && relaxed.is_finite()) {
-            bail!("bracket ({pass:e}, {fail:e}) or relaxed {relaxed:e} is not finite");
-        }
-        let direction = self.check.direction();
-        let early = (direction * pass).min(direction * fail);
-        let late = (direction * pass).max(direction * fail);
-        let clock_50 = self.check.clock_floor(self.clock_before).max(DATA_FLOOR + self.data_before - early);
-        let check_at = clock_50 + PUSH_OUT * relaxed;
-        let tstop = check_at.max(clock_50 + late - self.data_before + self.data_ramp) + SETTLE;
-        Ok(Window { clock_50, check_at, tstop, fall: None })
-    }
-
-    // the relaxed run: data settled RELAXED_LEAD before the clock, or for
-    // hold the mid level of the preset
-    pub fn relaxed(&self) -> Window {
-        let mut clock_50 = self.check.clock_floor(self.clock_before);
-        if self.check.relaxed_lead() {
-            clock_50 = clock_50.max(DATA_FLOOR + self.data_ramp + RELAXED_LEAD);
-        }
-        let tstop = clock_50 + (self.clock_ramp - self.clock_before) + RELAXED_TAIL;
-        Window { clock_50, check_at: f64::NAN, tstop, fall: None }
-    }
-}
-
 pub fn timing(setup: &Setup, table: &ConstraintTable, row: usize, column: usize) -> Result<Timing> {
     let clock_ramp = setup.ramp(table.clock_slews[row], true)?;
     let data_ramp = setup.ramp(table.data_slews[column], table.data_rising)?;
@@ -488,21 +170,13 @@ pub fn table_prefix(index: usize, count: usize) -> String {
 pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &ConstraintArc, tables: &[ConstraintTable]) -> Result<String> {
     let vdd = setup.vdd();
     let output = deck::node(&arc.output);
-    let mut sources = vec![match (cell.kind, arc.history) {
-        (CellKind::Latch, _) => "* the latch is open from the operating point to its closing edge".to_string(),
-        (_, ClockHistory::Pulsed) => "* clock history: a pulse loads the preset data".to_string(),
-        (_, ClockHistory::Held) => "* clock history: low from the operating point to the measured edge".to_string(),
-    }];
+    let rule = pass_rule(cell.kind);
+    let mut sources = vec![rule.history_note(arc.history)];
     sources.extend(side_sources(&arc.side, vdd));
     sources.push(format!("vclock {} 0 pwl(0 0 1e-9 0)", deck::node(&arc.related_pin)));
     sources.push(format!("vdata {} 0 pwl(0 0 1e-9 0)", deck::node(&arc.pin)));
-    let clock_head = if cell.kind == CellKind::Latch { latch::open_clock(cell, vdd)? } else { history_clock(arc.history, vdd) };
-    let preset_pulse = pwl(&clock_head)?;
-    let window = match cell.kind {
-        CellKind::ClockGate => gate::pulse_lines(&preset_pulse, vdd)?,
-        CellKind::Latch => latch::edge_lines(cell, &preset_pulse, vdd)?,
-        _ => edge_lines(&preset_pulse, vdd)?,
-    };
+    let clock_head = rule.clock_head(cell, arc.history, vdd)?;
+    let window = rule.edge_lines(cell, &pwl(&clock_head)?, vdd)?;
     // vectors the points carry over, made in the const plot so that destroy all keeps them
     let mut blocks = vec!["let prev = 0\nlet prev2 = 0\nlet relaxed_v = 0".to_string()];
     for (index, table) in tables.iter().enumerate() {
@@ -512,49 +186,19 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &Constr
             }
         }
     }
-    if cell.kind == CellKind::ClockGate {
-        blocks.push("let relaxed_fall_v = 0".to_string());
-    }
+    blocks.extend(rule.carried().map(str::to_string));
     for (index, table) in tables.iter().enumerate() {
         let prefix = table_prefix(index, tables.len());
-        let levels = levels(cell, arc, table.check, table.data_rising)?;
+        let levels = rule.levels(cell, arc, table.check, table.data_rising)?;
         let criterion = Criterion::for_cell(cell, setup, table.check, &levels)?;
-        let (preset, mid, last) = (level(levels.preset, vdd), level(levels.mid, vdd), level(levels.last, vdd));
-        let head = pwl(&[(0.0, preset), (MID_EDGE, preset), (MID_EDGE + FAST, mid)])?;
-        let vmid = setup.output_mid(levels.output_rising);
+        let (mid, last) = (level(levels.mid, vdd), level(levels.last, vdd));
+        let head = data_head(&levels, vdd)?;
         for row in 0..table.clock_slews.len() {
             for column in 0..table.data_slews.len() {
                 let timing = timing(setup, table, row, column)?;
                 let id = format!("{prefix}{row}_{column}");
-                let relaxed = if criterion.relaxed_each_point() {
-                    latch::relaxed_block(setup, cell, &timing, &levels, &clock_head, &output, &id)?
-                } else if column == 0 && cell.kind == CellKind::ClockGate {
-                    gate::relaxed_block(setup, cell, arc, &timing, &levels, &clock_head, &output, &id)?
-                } else if column == 0 {
-                    let window = timing.relaxed();
-                    let clock_start = window.clock_50 - timing.clock_before;
-                    let mut clock = clock_head.clone();
-                    clock.extend([(clock_start, 0.0), (clock_start + timing.clock_ramp, vdd)]);
-                    let relaxed_pwl = if table.check.relaxed_lead() {
-                        let end = window.clock_50 - RELAXED_LEAD;
-                        pwl(&[(0.0, preset), (end - timing.data_ramp, preset), (end, last)])?
-                    } else {
-                        head.clone()
-                    };
-                    let mut values = Values::new();
-                    values
-                        .set("clock_pwl", pwl(&clock)?)
-                        .set("relaxed_pwl", relaxed_pwl)
-                        .num("tstep", setup.tstep)
-                        .num("retry_step", setup.retry_step())
-                        .num("tstop", window.tstop)
-                        .set("output", output.clone())
-                        .num("vmid", vmid)
-                        .set("out_edge", if levels.output_rising { "rise" } else { "fall" })
-                        .num("clock_start", clock_start)
-                        .num("clock_50", window.clock_50)
-                        .set("id", id.clone());
-                    deck::render(deck::CONSTRAINT_RELAXED, &values)?
+                let relaxed = if column == 0 || criterion.relaxed_each_point() {
+                    rule.relaxed_block(setup, cell, arc, &timing, &levels, &clock_head, &output, &id)?
                 } else {
                     String::new()
                 };
@@ -619,21 +263,6 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &Constr
         }
     }
     header(setup, cell, cell_deck, "constraint", &sources.join("\n"), &format!("v({output})"), LOAD, &blocks.join("\n"))
-}
-
-// The clock before the measured edge under a clock history.
-pub fn history_clock(history: ClockHistory, vdd: f64) -> Vec<(f64, f64)> {
-    match history {
-        ClockHistory::Pulsed => preset_clock(vdd),
-        ClockHistory::Held => vec![(0.0, 0.0)],
-    }
-}
-
-// The point template's lines that place a bracket's clock edge and stop time.
-fn edge_lines(preset_clock: &str, vdd: f64) -> Result<String> {
-    let mut values = Values::new();
-    values.num("push_out", PUSH_OUT).num("settle", SETTLE).set("preset_clock", preset_clock).num("vdd", vdd);
-    Ok(deck::render(deck::CONSTRAINT_EDGE, &values)?.trim_end().to_string())
 }
 
 // the deck's copy of a point's result, for the rows after it

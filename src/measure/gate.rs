@@ -7,23 +7,18 @@ use std::collections::BTreeMap;
 use anyhow::{Context, Result, bail, ensure};
 
 use super::Setup;
-use super::constraint::{Check, Criterion, DATA_FLOOR, Levels, PUSH_OUT, RELAXED_LEAD, RELAXED_TAIL, Relaxed, SETTLE, SETTLED, Timing, Window};
-use crate::cells::{CellSpec, ConstraintArc};
+use super::criterion::{Check, Criterion, DATA_FLOOR, Fall, Levels, PUSH_OUT, PassRule, RELAXED_LEAD, RELAXED_TAIL, Relaxed, SETTLE, SETTLED, Timing, Window, history_clock, history_note};
+use crate::cells::{CellSpec, ClockHistory, ConstraintArc};
 use crate::deck::{self, Values, pwl};
 use crate::ngspice::Record;
+
+#[derive(Debug)]
+pub struct Gate;
 
 // Every trial clocks one whole pulse. The clock stays high this long
 // between its ramps, so that GCLK reaches its rail before the clock falls
 // even behind a 1.5 ns clock slew.
 pub const FLAT: f64 = 1e-9;
-
-// The clock's fall in a trial, and the time by which GCLK must follow it.
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Fall {
-    // the clock's threshold crossing
-    pub clock_50: f64,
-    pub check_at: f64,
-}
 
 // ---------------------------------------------------------------------------
 // Levels
@@ -165,15 +160,40 @@ pub fn pulse_lines(preset_clock: &str, vdd: f64) -> Result<String> {
 }
 
 // ---------------------------------------------------------------------------
-// Criterion
+// Pass rule
 // ---------------------------------------------------------------------------
 
-impl Criterion {
+impl PassRule for Gate {
+    fn levels(&self, cell: &CellSpec, arc: &ConstraintArc, check: Check, data_rising: bool) -> Result<Levels> {
+        levels(cell, arc, check, data_rising)
+    }
+
+    fn check_header(&self, setup: &Setup) -> Result<()> {
+        check_thresholds(setup)
+    }
+
+    fn window(&self, timing: &Timing, pass: f64, fail: f64, relaxed: Relaxed) -> Result<Window> {
+        window(timing, pass, fail, relaxed)
+    }
+
+    fn relaxed_window(&self, timing: &Timing) -> Window {
+        relaxed_window(timing)
+    }
+
+    // both delays of the relaxed run, each positive
+    fn read_relaxed(&self, record: &Record) -> Result<Relaxed> {
+        let (delay, fall) = (record.figure("relaxed")?, record.figure("relaxed_fall")?);
+        if !(delay > 0.0 && fall > 0.0) {
+            bail!("relaxed CLK to GCLK delays {delay:e} and {fall:e} are not both positive");
+        }
+        Ok(Relaxed { delay, fall: Some(fall) })
+    }
+
     // A pulse passes when GCLK is past its threshold PUSH_OUT times the
     // relaxed delay after each clock edge, reaches within SETTLED of VDD
     // in between, and ends within SETTLED of 0 V. A quiet clock passes while
     // GCLK stays within SETTLED of 0 V from the clock's ramp to the end.
-    pub(super) fn judge_pulse(&self, record: &Record, window: &Window) -> Result<bool> {
+    fn judge(&self, criterion: &Criterion, record: &Record, window: &Window) -> Result<bool> {
         let fall = window.fall.context("the trial's window has no clock fall")?;
         for (name, expected) in [("tq", window.check_at), ("tfall", fall.check_at)] {
             let at = record.figure(name)?;
@@ -182,19 +202,38 @@ impl Criterion {
             }
         }
         let (vq, vfall, peak, vend) = (record.figure("vq")?, record.figure("vfall")?, record.figure("peak")?, record.figure("vend")?);
-        let (vdd, vmid) = (self.vdd, self.vmid);
-        Ok(if self.capture_rising {
+        let (vdd, vmid) = (criterion.vdd, criterion.vmid);
+        Ok(if criterion.capture_rising {
             vq > vmid && peak >= (1.0 - SETTLED) * vdd && vfall < vmid && vend < SETTLED * vdd
         } else {
             peak <= SETTLED * vdd
         })
     }
 
-    // the deck's lines that judge a trial
-    pub(super) fn pulse_trial(&self, id: &str, output: &str) -> Result<String> {
-        let (vdd, vmid) = (self.vdd, self.vmid);
+    fn history_note(&self, history: ClockHistory) -> String {
+        history_note(history)
+    }
+
+    fn clock_head(&self, _cell: &CellSpec, history: ClockHistory, vdd: f64) -> Result<Vec<(f64, f64)>> {
+        Ok(history_clock(history, vdd))
+    }
+
+    fn edge_lines(&self, _cell: &CellSpec, clock_head: &str, vdd: f64) -> Result<String> {
+        pulse_lines(clock_head, vdd)
+    }
+
+    fn carried(&self) -> Option<&'static str> {
+        Some("let relaxed_fall_v = 0")
+    }
+
+    fn relaxed_block(&self, setup: &Setup, cell: &CellSpec, arc: &ConstraintArc, timing: &Timing, levels: &Levels, clock_head: &[(f64, f64)], output: &str, id: &str) -> Result<String> {
+        relaxed_block(setup, cell, arc, timing, levels, clock_head, output, id)
+    }
+
+    fn trial(&self, criterion: &Criterion, id: &str, output: &str) -> Result<String> {
+        let (vdd, vmid) = (criterion.vdd, criterion.vmid);
         let number = deck::spice_number;
-        let pass = if self.capture_rising {
+        let pass = if criterion.capture_rising {
             format!("(vq gt {}) & (peak ge {}) & (vfall lt {}) & (vend lt {})", number(vmid), number((1.0 - SETTLED) * vdd), number(vmid), number(SETTLED * vdd))
         } else {
             format!("peak le {}", number(SETTLED * vdd))
@@ -202,14 +241,5 @@ impl Criterion {
         let mut values = Values::new();
         values.set("id", id).set("output", output).set("pass", pass);
         deck::render(deck::GATE_TRIAL, &values)
-    }
-
-    // both delays of the relaxed run, each positive
-    pub(super) fn read_pulse_relaxed(&self, record: &Record) -> Result<Relaxed> {
-        let (delay, fall) = (record.figure("relaxed")?, record.figure("relaxed_fall")?);
-        if !(delay > 0.0 && fall > 0.0) {
-            bail!("relaxed CLK to GCLK delays {delay:e} and {fall:e} are not both positive");
-        }
-        Ok(Relaxed { delay, fall: Some(fall) })
     }
 }

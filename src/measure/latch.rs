@@ -6,12 +6,15 @@ use std::collections::BTreeMap;
 
 use anyhow::{Result, bail};
 
-use super::constraint::{Check, Criterion, Levels, MID_EDGE, PUSH_OUT, RELAXED_LEAD, Relaxed, SETTLE, SETTLED, Timing, Window};
+use super::criterion::{Check, Criterion, Levels, MID_EDGE, PUSH_OUT, PassRule, RELAXED_LEAD, Relaxed, SETTLE, SETTLED, Timing, Window};
 use super::delay::Drive;
 use super::{Setup, level};
-use crate::cells::{CellSpec, ConstraintArc, DelayArc};
+use crate::cells::{CellSpec, ClockHistory, ConstraintArc, DelayArc};
 use crate::deck::{self, Values, pwl};
 use crate::ngspice::Record;
+
+#[derive(Debug)]
+pub struct Latch;
 
 // ---------------------------------------------------------------------------
 // Levels
@@ -138,39 +141,67 @@ pub fn edge_lines(cell: &CellSpec, open_clock: &str, vdd: f64) -> Result<String>
 }
 
 // ---------------------------------------------------------------------------
-// Criterion
+// Pass rule
 // ---------------------------------------------------------------------------
 
-impl Criterion {
+impl PassRule for Latch {
+    fn levels(&self, cell: &CellSpec, arc: &ConstraintArc, check: Check, data_rising: bool) -> Result<Levels> {
+        levels(cell, arc, check, data_rising)
+    }
+
+    fn window(&self, timing: &Timing, pass: f64, fail: f64, relaxed: Relaxed) -> Result<Window> {
+        window(timing, pass, fail, relaxed)
+    }
+
+    // A latch's transparent D-to-Q depends on the data slew.
+    fn relaxed_each_point(&self) -> bool {
+        true
+    }
+
     // Setup passes when Q is past its threshold PUSH_OUT times the
     // transparent D-to-Q after D's threshold crossing, and within SETTLED of
     // its new rail at the end, after the latch has closed. Hold passes while
     // Q stays less than SETTLED of VDD from the level it held before D moved.
     // A Q that held no rail at that time makes the run malformed.
-    pub(super) fn judge_latch(&self, record: &Record, window: &Window) -> Result<bool> {
-        let (vdd, rising) = (self.vdd, self.capture_rising);
-        if after_closing(self.check) {
+    fn judge(&self, criterion: &Criterion, record: &Record, window: &Window) -> Result<bool> {
+        let (vdd, rising) = (criterion.vdd, criterion.capture_rising);
+        if after_closing(criterion.check) {
             let (held, peak) = (record.figure("vheld")?, record.figure("peak")?);
             if (held - level(!rising, vdd)).abs() > SETTLED * vdd {
                 bail!("Q held {held:.4} V before D moved, off its rail by more than {SETTLED} of VDD");
             }
             return Ok((peak - held).abs() < SETTLED * vdd);
         }
-        let expected = window.check_at + self.check.direction() * record.figure("x")?;
+        let expected = window.check_at + criterion.check.direction() * record.figure("x")?;
         let at = record.figure("tcheck")?;
         if (at - expected).abs() > 1e-15 + 1e-9 * expected.abs() {
             bail!("Q checked at {at:e}, where {PUSH_OUT} times the transparent D-to-Q after the data edge puts it at {expected:e}");
         }
         let (vq, vend) = (record.figure("vq")?, record.figure("vend")?);
-        Ok(if rising { vq > self.vmid && vend > (1.0 - SETTLED) * vdd } else { vq < self.vmid && vend < SETTLED * vdd })
+        Ok(if rising { vq > criterion.vmid && vend > (1.0 - SETTLED) * vdd } else { vq < criterion.vmid && vend < SETTLED * vdd })
     }
 
-    // the deck's lines that judge a trial
-    pub(super) fn latch_trial(&self, id: &str, output: &str) -> Result<String> {
-        let (vdd, rising) = (self.vdd, self.capture_rising);
+    fn history_note(&self, _history: ClockHistory) -> String {
+        "* the latch is open from the operating point to its closing edge".to_string()
+    }
+
+    fn clock_head(&self, cell: &CellSpec, _history: ClockHistory, vdd: f64) -> Result<Vec<(f64, f64)>> {
+        open_clock(cell, vdd)
+    }
+
+    fn edge_lines(&self, cell: &CellSpec, clock_head: &str, vdd: f64) -> Result<String> {
+        edge_lines(cell, clock_head, vdd)
+    }
+
+    fn relaxed_block(&self, setup: &Setup, cell: &CellSpec, _arc: &ConstraintArc, timing: &Timing, levels: &Levels, clock_head: &[(f64, f64)], output: &str, id: &str) -> Result<String> {
+        relaxed_block(setup, cell, timing, levels, clock_head, output, id)
+    }
+
+    fn trial(&self, criterion: &Criterion, id: &str, output: &str) -> Result<String> {
+        let (vdd, rising) = (criterion.vdd, criterion.capture_rising);
         let mut values = Values::new();
         values.set("id", id).set("output", output);
-        if after_closing(self.check) {
+        if after_closing(criterion.check) {
             // MID_EDGE comes before every data edge, which starts at DATA_FLOOR or later
             values
                 .set("extreme", if rising { "max" } else { "min" })
@@ -179,10 +210,10 @@ impl Criterion {
             deck::render(deck::LATCH_HOLD, &values)
         } else {
             values
-                .num("direction", self.check.direction())
+                .num("direction", criterion.check.direction())
                 .num("push_out", PUSH_OUT)
                 .set("compare", if rising { "gt" } else { "lt" })
-                .num("vmid", self.vmid)
+                .num("vmid", criterion.vmid)
                 .num("vsettle", if rising { (1.0 - SETTLED) * vdd } else { SETTLED * vdd });
             deck::render(deck::LATCH_SETUP, &values)
         }

@@ -5,7 +5,9 @@
 pub mod bisect;
 pub mod capacitance;
 pub mod constraint;
+pub mod criterion;
 pub mod delay;
+pub mod flipflop;
 pub mod gate;
 pub mod grid;
 pub mod latch;
@@ -15,6 +17,8 @@ use std::path::PathBuf;
 
 use anyhow::{Result, bail};
 
+use self::criterion::{Check, Criterion, Levels, PassRule};
+use crate::cells::{CellKind, CellSpec};
 use crate::kit::{Corner, Header};
 
 // Everything a deck needs besides the cell.
@@ -134,4 +138,27 @@ pub fn side_sources(side: &std::collections::BTreeMap<String, bool>, vdd: f64) -
             format!("vside_{node} {node} 0 {}", crate::deck::spice_number(level(*high, vdd)))
         })
         .collect()
+}
+
+// ---------------------------------------------------------------------------
+// Pass rules
+// ---------------------------------------------------------------------------
+
+// The pass rule of a cell kind. A combinational cell gets the flip-flop's,
+// whose levels find no ff group.
+pub fn pass_rule(kind: CellKind) -> &'static dyn PassRule {
+    match kind {
+        CellKind::ClockGate => &gate::Gate,
+        CellKind::Latch => &latch::Latch,
+        CellKind::FlipFlop | CellKind::Combinational => &flipflop::FlipFlop,
+    }
+}
+
+impl Criterion {
+    // The criterion of the cell's kind.
+    pub fn for_cell(cell: &CellSpec, setup: &Setup, check: Check, levels: &Levels) -> Result<Criterion> {
+        let rule = pass_rule(cell.kind);
+        rule.check_header(setup)?;
+        Ok(Criterion::with_rule(rule, setup, check, levels))
+    }
 }
