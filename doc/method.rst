@@ -262,7 +262,13 @@ tests/setup_sweep.rs compares one setup and one hold value (D rising, clock
 slew 0.1 ns, data slew 0.2 ns) with a sweep of the data offset in 1 ps steps,
 run at a 1 ps transient step, that measures clock-to-output by trig and targ.
 They must agree within 1.5 ps, and the fall value at the same point lies over
-40 ps away, so an exchanged rise and fall is caught.
+40 ps away, so an exchanged rise and fall is caught. Every offset sweep of the
+tests runs five offsets, from 2 ps below the product's value to 2 ps above it:
+only a boundary at -1, 0 or 1 ps can agree within 1.5 ps, and each of those
+has a failing run below it and passing runs above it inside the window, so the
+comparison gives the same verdict as over the 25 offsets that it ran before
+issue 19. Only a pass/fail order that turns more than once is seen over fewer
+offsets than before.
 
 The side state of each constraint comes from its when condition. A
 condition that leaves an input free lists every state it allows, and each

@@ -335,11 +335,13 @@ pub fn setup_for(paths: &Paths, kit: &Kit, library: &str, corner: &str) -> Resul
     let header = load_header(paths, library, corner)?;
     let runs = paths.build.join("runs");
     std::fs::create_dir_all(&runs)?;
+    let corner = Corner::parse(corner)?;
+    let runs = runs.canonicalize()?;
     Ok(Setup {
-        models: kit.models(),
+        models: kit.write_model_section(&corner.process, &runs)?,
         header,
-        corner: Corner::parse(corner)?,
-        runs: runs.canonicalize()?,
+        corner,
+        runs,
         options: OPTIONS.to_string(),
         tstep: TSTEP,
     })

@@ -734,6 +734,50 @@ fn section_includes(library: &str, section: &str) -> Result<Vec<String>> {
     bail!("there is no section {section}")
 }
 
+// One `.lib SECTION ... .endl` block as a library file of its own, with its
+// includes made absolute against `folder`, the combined file's folder. A
+// nested .lib card fails, because the block would then read other parts of
+// the file, and so does a second block of the same name.
+pub fn model_section(library: &str, section: &str, folder: &Path) -> Result<String> {
+    let mut body: Vec<String> = Vec::new();
+    let (mut inside, mut found, mut includes) = (false, false, 0);
+    for (index, line) in library.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if !inside {
+            if let [card, name] = words.as_slice()
+                && is_card(Some(card), ".lib")
+                && *name == section
+            {
+                if found {
+                    bail!("line {}: a second section {section}", index + 1);
+                }
+                (inside, found) = (true, true);
+            }
+            continue;
+        }
+        match words.as_slice() {
+            [card, ..] if is_card(Some(card), ".endl") => inside = false,
+            [card, path] if is_card(Some(card), ".include") => {
+                body.push(format!(".include \"{}\"", folder.join(path.trim_matches('"')).display()));
+                includes += 1;
+            }
+            [card, ..] if is_card(Some(card), ".include") => bail!("line {}: garbled .include", index + 1),
+            [card, ..] if is_card(Some(card), ".lib") => bail!("line {}: .lib inside section {section}", index + 1),
+            _ => body.push(line.to_string()),
+        }
+    }
+    if inside {
+        bail!("section {section} has no .endl");
+    }
+    if !found {
+        bail!("there is no section {section}");
+    }
+    if includes == 0 {
+        bail!("section {section} includes no files");
+    }
+    Ok(format!(".lib {section}\n{}\n.endl {section}\n", body.join("\n")))
+}
+
 // ---------------------------------------------------------------------------
 // Kit
 // ---------------------------------------------------------------------------
@@ -766,9 +810,33 @@ impl Kit {
 
     // --- paths -------------------------------------------------------------
 
-    // combined models, loaded once per ngspice session
+    // combined models, as the kit ships them
     pub fn models(&self) -> PathBuf {
         self.pdk_root.join(&self.name).join("libs.tech/combined/sky130.lib.spice")
+    }
+
+    // The process section of the combined models, written to `folder` as a
+    // library of its own that every deck reads with `.lib FILE PROCESS`.
+    // ngspice reads every section of a .lib file to find the named one, and
+    // the combined file holds ten sections over the same model files: an
+    // inverter deck took 5.3 CPU s with the combined file and 0.46 s with the
+    // tt section alone, with the same delay to 12 digits (one-off decks of
+    // the session of issue 19; tests/kit.rs repeats the comparison).
+    pub fn write_model_section(&self, process: &str, folder: &Path) -> Result<PathBuf> {
+        let library = self.models();
+        let combined = library.parent().ok_or_else(|| anyhow!("models path has no folder"))?;
+        let section = model_section(&self.read(&library)?, process, combined)
+            .with_context(|| format!("in {}", self.relative(&library)))?;
+        let text = format!(
+            "* section {process} of {}, written by paceline (kit.rs, write_model_section)\n{section}",
+            self.relative(&library)
+        );
+        let path = folder.join(format!("sky130_{process}.lib.spice"));
+        // several setups of one run may write the same file at once
+        let partial = folder.join(format!("sky130_{process}.lib.spice.{}", std::process::id()));
+        std::fs::write(&partial, text).with_context(|| format!("writing {}", partial.display()))?;
+        std::fs::rename(&partial, &path)?;
+        Ok(path)
     }
 
     fn library_folder(&self, library: Library) -> PathBuf {

@@ -150,9 +150,26 @@ pub struct Session {
     pub counts: Counts,
 }
 
+// ngspice takes its thread count from its own num_threads variable and not
+// from OMP_NUM_THREADS. A one-off inverter deck of the session of issue 19
+// without the line used 12.2 CPU s in 6.9 s of wall time alone, and eight
+// copies at once took 59 to 70 s of wall time each; with the line one copy
+// used 4.7 CPU s, and eight at once 5.6 to 8.3 s of wall time each.
+pub const ONE_THREAD: &str = "set num_threads=1";
+
+// A deck's control block must hold ONE_THREAD.
+pub fn check_one_thread(name: &str, deck: &str) -> Result<()> {
+    let control = deck.lines().map(str::trim).skip_while(|line| !line.eq_ignore_ascii_case(".control"));
+    if !control.take_while(|line| !line.eq_ignore_ascii_case(".endc")).any(|line| line == ONE_THREAD) {
+        bail!("deck {name} has no '{ONE_THREAD}' in its control block, so ngspice would take every core");
+    }
+    Ok(())
+}
+
 // Run one deck in a worker's folder as one ngspice batch session on one
 // thread. The deck and its log stay in the folder for inspection.
 pub fn run(folder: &Path, name: &str, deck: &str, transients: u64) -> Result<Session> {
+    check_one_thread(name, deck)?;
     std::fs::create_dir_all(folder)?;
     let deck_path = folder.join(format!("{name}.sp"));
     let log_path = folder.join(format!("{name}.log"));
@@ -162,7 +179,6 @@ pub fn run(folder: &Path, name: &str, deck: &str, transients: u64) -> Result<Ses
         .arg("-b")
         .arg(format!("{name}.sp"))
         .current_dir(folder)
-        .env("OMP_NUM_THREADS", "1")
         .stdin(Stdio::null())
         .stdout(log_file.try_clone()?)
         .stderr(log_file)

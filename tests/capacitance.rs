@@ -2,7 +2,7 @@
 // capacitance.rs  pin capacitance against linear capacitor loads
 // ---------------------------------------------------------------------------
 
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 use std::sync::OnceLock;
 
 use paceline::cells::CellSpec;
@@ -30,7 +30,7 @@ const LOG_RISE_B: f64 = -9.0e-16;
 const LOG_FALL_B: f64 = 9.0e-16;
 
 fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/capacitance").join(name)
+    crate::root().join("tests/cases/capacitance").join(name)
 }
 
 fn spec() -> CellSpec {
@@ -79,10 +79,11 @@ fn measured() -> &'static Measured {
         let runs = folder.join("runs");
         std::fs::create_dir_all(&runs).unwrap();
 
+        let corner = Corner::parse(CORNER).unwrap();
         let setup = Setup {
-            models: kit.models(),
+            models: kit.write_model_section(&corner.process, &folder).unwrap(),
             header: kit.header(HD, CORNER).unwrap(),
-            corner: Corner::parse(CORNER).unwrap(),
+            corner,
             runs: runs.canonicalize().unwrap(),
             options: OPTIONS.to_string(),
             tstep: TSTEP,

@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
 use paceline::cells::{CellSpec, ConstraintArc, evaluate};
 use paceline::measure::constraint::{levels, worst_of_sides};
@@ -17,7 +17,7 @@ const NEXT_STATE: &str = "(D&!SCE) | (SCD&SCE)";
 // ---------------------------------------------------------------------------
 
 fn cell_path(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
+    crate::root()
         .join("cells")
         .join(format!("{name}.toml"))
 }
@@ -177,7 +177,7 @@ fn unknown_name_fails() {
 
 #[test]
 fn every_description_loads() {
-    let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells");
+    let folder = crate::root().join("cells");
     let mut names = Vec::new();
     for entry in std::fs::read_dir(&folder).unwrap() {
         let path = entry.unwrap().path();

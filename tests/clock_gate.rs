@@ -2,11 +2,9 @@
 // clock_gate.rs  sdlclkp_4 description, criterion, Liberty and sweep
 // ---------------------------------------------------------------------------
 
-mod common;
-#[path = "common/hand_deck.rs"]
-mod hand_deck;
-#[path = "common/kit_bench.rs"]
-mod kit_bench;
+use crate::common;
+use crate::hand_deck;
+use crate::kit_bench;
 
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -626,7 +624,7 @@ fn arc(pin: &str, timing_type: &str, sense: Option<&str>, tables: &[(&str, Table
 // The Liberty writer's sdfxtp_1 case renamed, with tables of round values
 // for the clock gate's arcs.
 fn gate_result() -> CellResult {
-    let case = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/sdff.json");
+    let case = crate::root().join("tests/cases/liberty/sdff.json");
     let mut result = CellResult::load(&case).unwrap();
     result.cell = CELL.to_string();
     result.pins = ["CLK", "GATE", "SCE"].iter().map(|name| PinResult { name: name.to_string(), rise_capacitance: 2e-15, fall_capacitance: 2e-15 }).collect();

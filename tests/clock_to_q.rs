@@ -2,10 +2,8 @@
 // clock_to_q.rs  product clock-to-output against a one-edge deck
 // ---------------------------------------------------------------------------
 
-#[path = "common/hand_deck.rs"]
-mod hand_deck;
-#[path = "common/kit_bench.rs"]
-mod kit_bench;
+use crate::hand_deck;
+use crate::kit_bench;
 
 use anyhow::{Context, Result, ensure};
 

@@ -2,7 +2,7 @@
 // compare.rs  Liberty comparison on small written cases
 // ---------------------------------------------------------------------------
 
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
 use paceline::cells::CellSpec;
 use paceline::compare::{Difference, Report, TablePlace, compare, compare_files};
@@ -17,7 +17,7 @@ const CELL: &str = "case_sdfxtp_1";
 // ---------------------------------------------------------------------------
 
 fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/compare").join(name)
+    crate::root().join("tests/cases/compare").join(name)
 }
 
 fn text(name: &str) -> String {
@@ -331,7 +331,7 @@ fn unclosed_group_fails() {
 
 #[test]
 fn writer_output_reads_back() {
-    let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty");
+    let folder = crate::root().join("tests/cases/liberty");
     let header: Header =
         toml::from_str(&std::fs::read_to_string(folder.join("header.toml")).unwrap()).unwrap();
     let cells: Vec<(CellSpec, CellResult)> = ["inv", "sdff"]
@@ -357,7 +357,7 @@ fn writer_output_reads_back() {
 
 #[test]
 fn released_library_matches_itself() {
-    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("liberty/paceline_hd__tt_025C_1v80.lib");
+    let path = crate::root().join("liberty/paceline_hd__tt_025C_1v80.lib");
     let report = compare_files(&path, &path).unwrap();
     // the CI library leaves out every constraint arc that missed between
     // points, so only its delay tables are compared here

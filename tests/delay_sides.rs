@@ -2,8 +2,7 @@
 // delay_sides.rs  delay arcs measured under several side states
 // ---------------------------------------------------------------------------
 
-#[path = "common/kit_bench.rs"]
-mod kit_bench;
+use crate::kit_bench;
 
 use std::collections::BTreeMap;
 

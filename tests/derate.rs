@@ -2,10 +2,8 @@
 // derate.rs  hdll slew derate against a hand deck
 // ---------------------------------------------------------------------------
 
-#[path = "common/hand_deck.rs"]
-mod hand_deck;
-#[path = "common/kit_bench.rs"]
-mod kit_bench;
+use crate::hand_deck;
+use crate::kit_bench;
 
 use anyhow::{Context, Result, ensure};
 

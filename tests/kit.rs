@@ -7,14 +7,14 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 
 use paceline::kit::{
-    Bin, Corner, HD, HDLL, Kit, RELEASE_CELLS, TYPICAL_CORNER, find_subckt, macro_area, subckt_bins,
-    subckt_names, subckt_pins, twins_report,
+    Bin, Corner, HD, HDLL, Kit, RELEASE_CELLS, TYPICAL_CORNER, find_subckt, macro_area, model_section,
+    subckt_bins, subckt_names, subckt_pins, twins_report,
 };
 use paceline::liberty_read::{Header, unit_scale};
 
 
 fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/kit").join(name)
+    crate::root().join("tests/cases/kit").join(name)
 }
 
 fn read_case(name: &str) -> String {
@@ -259,7 +259,7 @@ fn macro_area_faults_fail() {
 
 #[test]
 fn unknown_kit_fails() {
-    let message = error_text(Kit::open(Path::new(env!("CARGO_MANIFEST_DIR")), "nokit"));
+    let message = error_text(Kit::open(crate::root(), "nokit"));
     assert!(message.contains("nokit"), "{message}");
     assert!(Kit::from_env("nokit").is_err());
 }
@@ -598,6 +598,7 @@ fn kit_hdll_inv_1_runs_in_ngspice() {
     let folder = std::env::temp_dir().join(format!("paceline-kit-inv-{}", std::process::id()));
     std::fs::create_dir_all(&folder).unwrap();
     let deck = folder.join("inv_1.sp");
+    let models = kit.write_model_section("tt", &folder).unwrap();
     std::fs::write(&deck, format!(
         "* converted hdll inv_1 and CDL units\n\
          .lib \"{}\" tt\n\
@@ -609,8 +610,8 @@ fn kit_hdll_inv_1_runs_in_ngspice() {
          vhd  vpwr dhd  0\n\
          xcdl dcdl vpwr 0 0 paceline_case__nfet_1\n\
          xhd  dhd  vpwr 0 0 paceline_case__hd_nfet_1\n\
-         .control\nop\nprint v(y) i(vcdl) i(vhd)\n.endc\n.end\n",
-        kit.models().display(),
+         .control\nset num_threads=1\nop\nprint v(y) i(vcdl) i(vhd)\n.endc\n.end\n",
+        models.display(),
         read_case("units.spice"),
         nodes.join(" "),
     )).unwrap();
@@ -619,7 +620,6 @@ fn kit_hdll_inv_1_runs_in_ngspice() {
         .arg("-b")
         .arg(&deck)
         .current_dir(&folder)
-        .env("OMP_NUM_THREADS", "1")
         .stdin(Stdio::null())
         .output()
         .expect("starting ngspice");
@@ -702,3 +702,91 @@ fn kit_model_card_limits() {
     }
 }
 
+
+// ---------------------------------------------------------------------------
+// Model sections
+// ---------------------------------------------------------------------------
+
+const SECTIONS: &str = "* two sections over shared files\n\
+    .lib tt\n\
+    .param corner_factor=1\n\
+    .include continuous/models_fet.spice\n\
+    .include \"corners/tt.spice\"\n\
+    .endl tt\n\
+    \n\
+    .lib ss\n\
+    .param corner_factor=2\n\
+    .include continuous/models_ss.spice\n\
+    .endl ss\n";
+
+#[test]
+fn model_section_keeps_one_block_with_absolute_includes() {
+    let text = model_section(SECTIONS, "tt", Path::new("/kit/combined")).unwrap();
+    assert_eq!(
+        text,
+        ".lib tt\n.param corner_factor=1\n.include \"/kit/combined/continuous/models_fet.spice\"\n\
+         .include \"/kit/combined/corners/tt.spice\"\n.endl tt\n"
+    );
+    let other = model_section(SECTIONS, "ss", Path::new("/kit/combined")).unwrap();
+    assert!(other.contains("corner_factor=2") && !other.contains("models_fet"), "{other}");
+}
+
+#[test]
+fn bad_model_sections_fail() {
+    let folder = Path::new("/kit/combined");
+    for (text, section, reason) in [
+        (SECTIONS.to_string(), "ff", "no section ff"),
+        (SECTIONS.replace(".endl ss\n", ""), "ss", "no .endl"),
+        (SECTIONS.replace(".include continuous/models_ss.spice\n", ""), "ss", "includes no files"),
+        (SECTIONS.replace(".include continuous/models_ss.spice", ".include a.spice b.spice"), "ss", "garbled .include"),
+        (SECTIONS.replace(".include continuous/models_ss.spice", ".lib other.spice tt"), "ss", ".lib inside"),
+        (format!("{SECTIONS}.lib tt\n.include x.spice\n.endl tt\n"), "tt", "a second section tt"),
+    ] {
+        let message = error_text(model_section(&text, section, folder));
+        assert!(message.contains(reason), "{section}: {message}");
+    }
+}
+
+// One inverter transient read with the combined library and with its tt
+// section alone must print the same figures to 12 digits.
+#[test]
+fn kit_model_section_gives_the_combined_figures() {
+    let kit = kit();
+    let folder = std::env::temp_dir().join(format!("paceline-kit-section-{}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    let section = kit.write_model_section("tt", &folder).unwrap();
+    let inverter = kit.subckt(HD, "sky130_fd_sc_hd__inv_1").unwrap();
+    let mut printed = Vec::new();
+    for (name, library) in [("combined", kit.models()), ("section", section)] {
+        let deck = folder.join(format!("{name}.sp"));
+        std::fs::write(&deck, format!(
+            "* inv_1 read through the {name} models\n\
+             .lib \"{}\" tt\n\
+             {inverter}\n\
+             vpwr vpwr 0 1.8\n\
+             va a 0 pwl(0 0 100p 0 150p 1.8)\n\
+             xinv a vgnd vgnd vpwr vpwr y sky130_fd_sc_hd__inv_1\n\
+             vgnd vgnd 0 0\n\
+             cy y 0 5f\n\
+             .control\nset num_threads=1\nset numdgt=12\ntran 2p 1n\n\
+             meas tran tpd trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1\n\
+             print tpd\n.endc\n.end\n",
+            library.display(),
+        )).unwrap();
+        let output = Command::new("ngspice")
+            .arg("-b")
+            .arg(&deck)
+            .current_dir(&folder)
+            .stdin(Stdio::null())
+            .output()
+            .expect("starting ngspice");
+        let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+        assert!(output.status.success() && !log.to_ascii_lowercase().contains("error"), "{log}");
+        let line = log.lines().find(|line| line.starts_with("tpd = ")).unwrap_or_else(|| panic!("no tpd in {log}")).to_string();
+        printed.push(line);
+    }
+    std::fs::remove_dir_all(&folder).unwrap();
+    let delay: f64 = printed[0].trim_start_matches("tpd = ").trim().parse().unwrap();
+    assert!(delay > 5e-12 && delay < 100e-12, "{}", printed[0]);
+    assert_eq!(printed[0], printed[1]);
+}

@@ -2,11 +2,9 @@
 // latch.rs  dlxtp_1 description, criterion, decks, Liberty and sweeps
 // ---------------------------------------------------------------------------
 
-mod common;
-#[path = "common/hand_deck.rs"]
-mod hand_deck;
-#[path = "common/kit_bench.rs"]
-mod kit_bench;
+use crate::common;
+use crate::hand_deck;
+use crate::kit_bench;
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -639,7 +637,7 @@ fn delay_decks_change_d_only_while_the_latch_is_closed() {
 // ---------------------------------------------------------------------------
 
 fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/latch").join(name)
+    crate::root().join("tests/cases/latch").join(name)
 }
 
 fn latch_library() -> Result<String> {

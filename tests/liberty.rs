@@ -8,7 +8,7 @@ use std::process::{Command, Output};
 
 use paceline::cells::CellSpec;
 use paceline::liberty::write_library;
-use paceline::liberty_read::Header;
+use paceline::liberty_read::{Header, TABLE_KINDS};
 use paceline::results::CellResult;
 
 const LIBRARY: &str = "paceline_case__tt_025C_1v80";
@@ -19,7 +19,7 @@ const GENERATOR: &str = "paceline test";
 // ---------------------------------------------------------------------------
 
 fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty").join(name)
+    crate::root().join("tests/cases/liberty").join(name)
 }
 
 fn header() -> Header {
@@ -111,14 +111,7 @@ fn tables(text: &str) -> Vec<(String, String, String, String)> {
     let lines: Vec<&str> = text.lines().map(str::trim).collect();
     let mut found = Vec::new();
     for (position, line) in lines.iter().enumerate() {
-        for group in [
-            "cell_rise",
-            "cell_fall",
-            "rise_transition",
-            "fall_transition",
-            "rise_constraint",
-            "fall_constraint",
-        ] {
+        for group in TABLE_KINDS {
             if let Some(rest) = line.strip_prefix(&format!("{group} (\"")) {
                 let template = rest.split('"').next().unwrap().to_string();
                 found.push((

@@ -11,7 +11,7 @@ use paceline::mapping::{LOGIC, TOP, gate, time, yosys_warnings};
 // ---------------------------------------------------------------------------
 
 fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/mapping").join(name)
+    crate::root().join("tests/cases/mapping").join(name)
 }
 
 fn design() -> PathBuf {

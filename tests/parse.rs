@@ -2,9 +2,8 @@
 // parse.rs  tests of ngspice log parsing and figure lookup
 // ---------------------------------------------------------------------------
 
-use std::path::Path;
 
-use paceline::ngspice::{Record, parse};
+use paceline::ngspice::{Record, check_one_thread, parse, run};
 
 const CONSTRAINT_FIGURES: [&str; 8] = ["tlast", "relaxed", "x", "pass", "ok", "state", "p", "f"];
 const DELAY_FIGURES: [&str; 5] = [
@@ -20,7 +19,7 @@ const DELAY_FIGURES: [&str; 5] = [
 // ---------------------------------------------------------------------------
 
 fn read_case(name: &str) -> String {
-    let path = Path::new(env!("CARGO_MANIFEST_DIR"))
+    let path = crate::root()
         .join("tests/cases/parse")
         .join(name);
     std::fs::read_to_string(path).unwrap()
@@ -362,4 +361,29 @@ fn rounding_step_without_abort_is_a_fault() {
     let line = step_line("2.5e-24");
     let error = error_text(parse(&abort_log(&[&line]), &TRIAL_FIGURES));
     assert!(error.contains("timestep too small"), "{error}");
+}
+
+// ---------------------------------------------------------------------------
+// One thread a session
+// ---------------------------------------------------------------------------
+
+const ONE_THREAD_DECK: &str = "* deck\nr1 a 0 1k\n.control\nset num_threads=1\nop\n.endc\n.end\n";
+
+#[test]
+fn deck_must_set_one_thread_in_its_control_block() {
+    assert!(check_one_thread("deck", ONE_THREAD_DECK).is_ok());
+    for (deck, case) in [
+        (ONE_THREAD_DECK.replace("set num_threads=1\n", ""), "line missing"),
+        (ONE_THREAD_DECK.replace("set num_threads=1", "set num_threads=2"), "two threads"),
+        // outside the control block the line is not a command
+        (ONE_THREAD_DECK.replace(".control\nset num_threads=1\n", "* set num_threads=1\n.control\n"), "outside the block"),
+        (ONE_THREAD_DECK.replace("\n.control\n", "\n").replace(".endc\n", ""), "no control block"),
+    ] {
+        let message = format!("{:#}", check_one_thread("deck", &deck).unwrap_err());
+        assert!(message.contains("num_threads=1"), "{case}: {message}");
+    }
+    // the runner refuses such a deck before it starts ngspice
+    let folder = std::env::temp_dir().join(format!("paceline-parse-thread-{}", std::process::id()));
+    let message = format!("{:#}", run(&folder, "deck", &ONE_THREAD_DECK.replace("set num_threads=1\n", ""), 0).err().unwrap());
+    assert!(message.contains("num_threads=1") && !folder.exists(), "{message}");
 }

@@ -2,14 +2,11 @@
 // reset.rs  RESET_B clear, recovery and removal of sdfrtp_2
 // ---------------------------------------------------------------------------
 
-mod common;
-#[path = "common/hand_deck.rs"]
-mod hand_deck;
-#[path = "common/kit_bench.rs"]
-mod kit_bench;
+use crate::common;
+use crate::hand_deck;
+use crate::kit_bench;
 
 use std::collections::BTreeMap;
-use std::path::Path;
 use std::process::Command;
 
 use anyhow::{Context, Result, ensure};
@@ -691,7 +688,7 @@ fn arc(pin: &str, related_pin: &str, timing_type: &str, sense: Option<&str>, tab
 // The Liberty writer's sdfxtp_1 case renamed, with tables of round values
 // for sdfrtp_2's clock, clear and release arcs.
 fn reset_result() -> CellResult {
-    let case = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/sdff.json");
+    let case = crate::root().join("tests/cases/liberty/sdff.json");
     let mut result = CellResult::load(&case).unwrap();
     result.cell = CELL.to_string();
     result.pins = ["CLK", "D", "RESET_B", "SCD", "SCE"].iter().map(|name| PinResult { name: name.to_string(), rise_capacitance: 2e-15, fall_capacitance: 2e-15 }).collect();
@@ -769,8 +766,8 @@ fn liberty_refuses_tables_a_clear_pin_cannot_give() {
     assert!(message(reset_library(result)).contains("removal_rising arc"));
 
     // a clear arc on a cell without a clear
-    let sdff = CellSpec::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/sdff.toml")).unwrap();
-    let mut result = CellResult::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/sdff.json")).unwrap();
+    let sdff = CellSpec::load(&crate::root().join("tests/cases/liberty/sdff.toml")).unwrap();
+    let mut result = CellResult::load(&crate::root().join("tests/cases/liberty/sdff.json")).unwrap();
     result.arcs.push(arc("Q", "SCE", "clear", Some("positive_unate"), &[("cell_fall", delay_table(200e-12)), ("fall_transition", delay_table(35e-12))]));
     let error = format!("{:#}", write_library(&common::header(), "paceline_case__tt_025C_1v80", &[(sdff, result)], "paceline test").unwrap_err());
     assert!(error.contains("has no clear"), "{error}");

@@ -4,10 +4,8 @@
 
 use std::collections::BTreeMap;
 
-#[path = "common/hand_deck.rs"]
-mod hand_deck;
-#[path = "common/kit_bench.rs"]
-mod kit_bench;
+use crate::hand_deck;
+use crate::kit_bench;
 
 use anyhow::{Context, Result, bail, ensure};
 

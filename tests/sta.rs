@@ -21,7 +21,7 @@ const TOLERANCE: f64 = 1e-4 * NS;
 // ---------------------------------------------------------------------------
 
 fn root() -> &'static Path {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
+    crate::root()
 }
 
 fn case(name: &str) -> PathBuf {

@@ -2,7 +2,7 @@
 // study.rs  tests of the dense constraint study
 // ---------------------------------------------------------------------------
 
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
 use paceline::measure::grid::geometric;
 use paceline::measure::surface::{MEASURED_CLOCKS, MEASURED_DATA, Spline};
@@ -30,7 +30,7 @@ fn turning(x: f64, y: f64) -> f64 {
 }
 
 fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join(study::CASES).join(format!("{name}.json"))
+    crate::root().join(study::CASES).join(format!("{name}.json"))
 }
 
 fn scratch(tag: &str) -> PathBuf {
@@ -241,7 +241,7 @@ fn report_gives_the_stored_setup_figures() {
     let table = StudyTable::load(&case("sdfxtp_1_D_setup_rising")).unwrap();
     let findings = study::evaluate(&table).unwrap();
     assert_eq!(findings.len(), 3 * 3 * 2);
-    let report = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join(study::REPORT)).unwrap();
+    let report = std::fs::read_to_string(crate::root().join(study::REPORT)).unwrap();
     let lines: Vec<&str> = report.lines().collect();
     let rows: Vec<String> = study::ratio_rows(&table, &findings).unwrap().into_iter().chain(study::worst_rows(&table, &findings).unwrap()).collect();
     assert_eq!(rows.len(), 3 + 18);

@@ -2,8 +2,7 @@
 // surface.rs  tests of fitted constraint surfaces and written grids
 // ---------------------------------------------------------------------------
 
-#[path = "common/kit_bench.rs"]
-mod kit_bench;
+use crate::kit_bench;
 
 use paceline::interp::bilinear;
 use paceline::measure::constraint::{self, ConstraintTable};
@@ -429,7 +428,7 @@ fn settling_without_every_state_bisected_fails() {
 // outside the allowed error, so a value taken from either would fail.
 #[test]
 fn fitted_value_at_an_inserted_index_matches_a_direct_bisection() {
-    let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/surfaces/sdfxtp_1_SCD_hold_rising.json");
+    let path = crate::root().join("tests/cases/surfaces/sdfxtp_1_SCD_hold_rising.json");
     let dense = paceline::study::StudyTable::load(&path).unwrap();
     assert_eq!(dense.side, [("D".to_string(), false), ("SCE".to_string(), true)].into_iter().collect());
     let near = |axis: &[f64], value: f64| axis.iter().position(|index| (index / value - 1.0).abs() < 0.01).unwrap();

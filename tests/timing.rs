@@ -2,9 +2,8 @@
 // timing.rs  constraint trial windows and rendered constraint decks
 // ---------------------------------------------------------------------------
 
-mod common;
+use crate::common;
 
-use std::path::Path;
 
 use paceline::cells::CellSpec;
 use paceline::measure::constraint::{self, ConstraintTable};
@@ -26,7 +25,7 @@ fn setup() -> Setup {
 }
 
 fn cell() -> CellSpec {
-    CellSpec::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/sdfxtp_1.toml")).unwrap()
+    CellSpec::load(&crate::root().join("cells/sdfxtp_1.toml")).unwrap()
 }
 
 fn cell_deck() -> CellDeck {

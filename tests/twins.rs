@@ -2,8 +2,7 @@
 // twins.rs  hd against hdll sdfxtp_1 clock-to-Q
 // ---------------------------------------------------------------------------
 
-#[path = "common/kit_bench.rs"]
-mod kit_bench;
+use crate::kit_bench;
 
 use anyhow::{Context, Result, bail, ensure};
 use serde::Deserialize;

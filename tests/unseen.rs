@@ -314,7 +314,7 @@ fn case(name: &str, text: &str) -> std::path::PathBuf {
 
 #[test]
 fn the_committed_lists_read() {
-    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let root = crate::root();
     let points = unseen::load_points(&root.join("tests/cases/unseen/points.toml")).unwrap();
     assert!(points.iter().any(|point| point.pin == "SCD" && point.when.as_deref() == Some("SCE")));
     assert!(!points.iter().any(|point| point.pin == "SCE"), "the CI list holds an SCE point, which the CI sample leaves to the full run");

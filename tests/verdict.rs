@@ -22,7 +22,7 @@ fn project(name: &str, pending: Option<&str>, last: &str, status: i32) -> PathBu
 }
 
 fn verdict(root: &Path) -> bool {
-    let script = Path::new(env!("CARGO_MANIFEST_DIR")).join(".ci/verdict");
+    let script = crate::root().join(".ci/verdict");
     let path = format!("{}:{}", root.join("bin").display(), std::env::var("PATH").unwrap());
     Command::new("bash")
         .arg(script)

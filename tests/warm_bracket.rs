@@ -2,9 +2,8 @@
 // warm_bracket.rs  warm brackets replayed from synthetic constraint logs
 // ---------------------------------------------------------------------------
 
-mod common;
+use crate::common;
 
-use std::path::Path;
 
 use anyhow::Result;
 
@@ -61,7 +60,7 @@ fn first_bracket(check: Check) -> Bracket {
 
 // D of sdfxtp_1 with SCE and SCD low, whose output follows D
 fn subject() -> (CellSpec, ConstraintArc) {
-    let cell = CellSpec::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/sdfxtp_1.toml")).unwrap();
+    let cell = CellSpec::load(&crate::root().join("cells/sdfxtp_1.toml")).unwrap();
     let arc = cell.constraints.iter().find(|arc| arc.pin == "D").unwrap().variant(0).unwrap();
     (cell, arc)
 }

@@ -8,7 +8,7 @@ use anyhow::{Result, bail};
 
 use super::{FAST, Setup, level, preset_clock};
 use crate::cells::{CellSpec, ClockHistory, ConstraintArc};
-use crate::deck::pwl;
+use crate::deck::{self, Values, pwl};
 use crate::ngspice::Record;
 
 // Stimulus times. The preset pulse of preset_clock ends at 0.72 ns. A data
@@ -187,6 +187,36 @@ impl Timing {
         }
         let tstop = clock_50 + (self.clock_ramp - self.clock_before) + RELAXED_TAIL;
         Window { clock_50, check_at: f64::NAN, tstop, fall: None }
+    }
+}
+
+// The relaxed run's deck, shared by the flip-flop and the latch: the clock
+// wave, the constrained pin's wave, and the clock edge that the deck times the
+// output from (its start and its threshold crossing).
+pub struct RelaxedDeck<'a> {
+    pub clock: &'a [(f64, f64)],
+    pub pin: String,
+    pub clock_start: f64,
+    pub clock_50: f64,
+    pub tstop: f64,
+}
+
+impl RelaxedDeck<'_> {
+    pub fn render(&self, setup: &Setup, levels: &Levels, output: &str, id: &str) -> Result<String> {
+        let mut values = Values::new();
+        values
+            .set("clock_pwl", pwl(self.clock)?)
+            .set("relaxed_pwl", self.pin.clone())
+            .num("tstep", setup.tstep)
+            .num("retry_step", setup.retry_step())
+            .num("tstop", self.tstop)
+            .set("output", output)
+            .num("vmid", setup.output_mid(levels.output_rising))
+            .set("out_edge", if levels.output_rising { "rise" } else { "fall" })
+            .num("clock_start", self.clock_start)
+            .num("clock_50", self.clock_50)
+            .set("id", id);
+        deck::render(deck::CONSTRAINT_RELAXED, &values)
     }
 }
 

@@ -6,7 +6,7 @@ use std::collections::BTreeMap;
 
 use anyhow::{Result, bail};
 
-use super::criterion::{Check, Criterion, Levels, MID_EDGE, PUSH_OUT, PassRule, RELAXED_LEAD, Relaxed, SETTLE, SETTLED, Timing, Window, data_head, history_clock, history_note};
+use super::criterion::{Check, Criterion, Levels, MID_EDGE, PUSH_OUT, PassRule, RELAXED_LEAD, Relaxed, RelaxedDeck, SETTLE, SETTLED, Timing, Window, data_head, history_clock, history_note};
 use super::{Setup, level};
 use crate::cells::{CellSpec, ClockHistory, ConstraintArc, evaluate};
 use crate::deck::{self, Values, pwl};
@@ -129,20 +129,7 @@ impl PassRule for FlipFlop {
         } else {
             data_head(levels, vdd)?
         };
-        let mut values = Values::new();
-        values
-            .set("clock_pwl", pwl(&clock)?)
-            .set("relaxed_pwl", relaxed_pwl)
-            .num("tstep", setup.tstep)
-            .num("retry_step", setup.retry_step())
-            .num("tstop", window.tstop)
-            .set("output", output)
-            .num("vmid", setup.output_mid(levels.output_rising))
-            .set("out_edge", if levels.output_rising { "rise" } else { "fall" })
-            .num("clock_start", clock_start)
-            .num("clock_50", window.clock_50)
-            .set("id", id);
-        deck::render(deck::CONSTRAINT_RELAXED, &values)
+        RelaxedDeck { clock: &clock, pin: relaxed_pwl, clock_start, clock_50: window.clock_50, tstop: window.tstop }.render(setup, levels, output, id)
     }
 
     fn trial(&self, criterion: &Criterion, id: &str, output: &str) -> Result<String> {

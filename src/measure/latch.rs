@@ -6,7 +6,7 @@ use std::collections::BTreeMap;
 
 use anyhow::{Result, bail};
 
-use super::criterion::{Check, Criterion, Levels, MID_EDGE, PUSH_OUT, PassRule, RELAXED_LEAD, Relaxed, SETTLE, SETTLED, Timing, Window};
+use super::criterion::{Check, Criterion, Levels, MID_EDGE, PUSH_OUT, PassRule, RELAXED_LEAD, Relaxed, RelaxedDeck, SETTLE, SETTLED, Timing, Window};
 use super::delay::Drive;
 use super::{Setup, level};
 use crate::cells::{CellSpec, ClockHistory, ConstraintArc, DelayArc};
@@ -111,20 +111,8 @@ pub fn relaxed_block(setup: &Setup, cell: &CellSpec, timing: &Timing, levels: &L
     let data_end = window.clock_50 - RELAXED_LEAD;
     let data_start = data_end - timing.data_ramp;
     let (preset, last) = (level(levels.preset, vdd), level(levels.last, vdd));
-    let mut values = Values::new();
-    values
-        .set("clock_pwl", pwl(&clock)?)
-        .set("relaxed_pwl", pwl(&[(0.0, preset), (data_start, preset), (data_end, last)])?)
-        .num("tstep", setup.tstep)
-        .num("retry_step", setup.retry_step())
-        .num("tstop", window.tstop)
-        .set("output", output)
-        .num("vmid", setup.output_mid(levels.output_rising))
-        .set("out_edge", if levels.output_rising { "rise" } else { "fall" })
-        .num("clock_start", data_start)
-        .num("clock_50", data_start + timing.data_before)
-        .set("id", id);
-    deck::render(deck::CONSTRAINT_RELAXED, &values)
+    let pin = pwl(&[(0.0, preset), (data_start, preset), (data_end, last)])?;
+    RelaxedDeck { clock: &clock, pin, clock_start: data_start, clock_50: data_start + timing.data_before, tstop: window.tstop }.render(setup, levels, output, id)
 }
 
 // The point template's lines that place a bracket's closing edge and stop time.

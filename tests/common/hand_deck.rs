@@ -11,15 +11,21 @@ use paceline::deck::Values;
 use paceline::liberty_read::Header;
 use paceline::measure::TSTEP;
 
-use crate::kit_bench::Bench;
+use super::kit_bench::Bench;
 
 // ---------------------------------------------------------------------------
 // Deck values
 // ---------------------------------------------------------------------------
 
-// offset sweeps: 25 runs 1 ps apart, at half the product's transient step
+// Offset sweeps: 5 runs 1 ps apart about the product's value, at half the
+// product's transient step. The sweep's boundary is an offset of the grid,
+// so only those within AGREEMENT of the centre (-1, 0 and 1 ps) can pass the
+// comparison. Seeing one of them as the boundary needs a failing run below it
+// and passing runs above it, and -2 to 2 ps holds that. A boundary at 2 ps
+// or more from the centre fails the comparison or, outside the window, the
+// sweep's own ends, as it did when the window was 25 runs wide.
 pub const STEP_SIZE: f64   = 1e-12;
-pub const HALF_STEPS: i32  = 12;
+pub const HALF_STEPS: i32  = 2;
 pub const SWEEP_TSTEP: f64 = 0.5 * TSTEP;
 
 // sweep step plus the bisection's resolution

@@ -44,15 +44,16 @@ pub fn bench_in(library: &str, short: &str, corner: &str, tag: &str) -> Result<B
     std::fs::write(&netlist_path, &netlist)?;
 
     // description
-    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let root = crate::root();
     let mut spec = CellSpec::load(&root.join(format!("cells/{short}.toml")))?;
     ensure!(spec.name == format!("{HD}__{short}"), "cells/{short}.toml names {}", spec.name);
     spec.name = cell.clone();
 
+    let corner = Corner::parse(corner)?;
     let setup = Setup {
-        models: kit.models(),
-        header: kit.header(library, corner)?,
-        corner: Corner::parse(corner)?,
+        models: kit.write_model_section(&corner.process, &folder)?,
+        header: kit.header(library, &corner.name)?,
+        corner,
         runs: runs.canonicalize()?,
         options: OPTIONS.to_string(),
         tstep: TSTEP,
@@ -67,6 +68,7 @@ const FAULTS: [&str; 7] = ["error", "failed", "abort", "timestep too small", "si
 
 // Run a deck of the test's own in `folder` and return its log.
 pub fn run_deck(folder: &Path, name: &str, text: &str) -> Result<String> {
+    paceline::ngspice::check_one_thread(name, text)?;
     let deck = folder.join(format!("{name}.sp"));
     let log_path = folder.join(format!("{name}.log"));
     std::fs::write(&deck, text)?;
@@ -74,7 +76,6 @@ pub fn run_deck(folder: &Path, name: &str, text: &str) -> Result<String> {
         .arg("-b")
         .arg(&deck)
         .current_dir(folder)
-        .env("OMP_NUM_THREADS", "1")
         .stdin(Stdio::null())
         .output()
         .context("starting ngspice")?;

@@ -5,7 +5,7 @@
 // each test file takes the helpers it needs
 #![allow(dead_code)]
 
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
 use anyhow::Result;
 
@@ -17,7 +17,7 @@ use paceline::ngspice::Record;
 
 // hd thresholds: 50 % delay, 20 to 80 % slew, derate 1
 pub fn header() -> Header {
-    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/header.toml");
+    let path = crate::root().join("tests/cases/liberty/header.toml");
     toml::from_str(&std::fs::read_to_string(path).unwrap()).unwrap()
 }
 
@@ -38,7 +38,7 @@ pub fn setup(tag: &str) -> Setup {
 // ---------------------------------------------------------------------------
 
 pub fn cell_path(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("cells").join(format!("{name}.toml"))
+    crate::root().join("cells").join(format!("{name}.toml"))
 }
 
 // description text with one substitution, checked to have taken place

@@ -23,6 +23,7 @@ cload gclk 0 {{load}}
 .save v(clk) v(gate) v(gclk)
 
 .control
+set num_threads=1
 set numdgt=12
 
 * relaxed run: GATE high from 2 ns before the clock

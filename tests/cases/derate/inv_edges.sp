@@ -21,6 +21,7 @@ cload y 0 {{load}}
 .save v(a) v(y)
 
 .control
+set num_threads=1
 set numdgt=12
 tran {{tstep}} {{tstop}} 0 {{tstep}}
 let tlast = time[length(time)-1]

@@ -22,6 +22,7 @@ cload q 0 {{load}}
 .save v(gate) v(d) v(q)
 
 .control
+set num_threads=1
 set numdgt=12
 
 * capture run: D moves 2 ns before GATE falls, and Q must follow it

@@ -22,6 +22,7 @@ cload q 0 {{load}}
 .save v(gate) v(d) v(q)
 
 .control
+set num_threads=1
 set numdgt=12
 
 * transparent run: D moves 2 ns before GATE falls

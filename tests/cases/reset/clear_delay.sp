@@ -25,6 +25,7 @@ cload q 0 {{load}}
 .save v(clk) v(reset_b) v(q)
 
 .control
+set num_threads=1
 set numdgt=12
 tran {{tstep}} {{tstop}} 0 {{tstep}}
 let tlast = time[length(time)-1]

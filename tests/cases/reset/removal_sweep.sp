@@ -26,6 +26,7 @@ cload q 0 {{load}}
 .save v(clk) v(reset_b) v(q)
 
 .control
+set num_threads=1
 set numdgt=12
 
 * capture run: released long before the clock, Q must take the 1

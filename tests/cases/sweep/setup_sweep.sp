@@ -23,6 +23,7 @@ cload q 0 {{load}}
 .save v(clk) v({{pin}}) v(q)
 
 .control
+set num_threads=1
 set numdgt=12
 
 * relaxed run

@@ -84,4 +84,4 @@ release run is judged by its own configuration, which plants F3 as well:
 | liberty/ | committed Liberty samples of the CI run, hd and hdll, compared with the fresh build by signoff |
 | reports/ | short reports, each naming its run |
 | doc/ | method and the design review table |
-| tests/ | Rust tests; tests/cases holds inputs the project writes |
+| tests/ | Rust tests: the package paceline-tests (tests/Cargo.toml), one test binary whose modules are the files of tests/ and whose shared helpers are in tests/common; tests/cases holds inputs the project writes, tests/faults the planted bugs |
