@@ -22,9 +22,10 @@ build: install
 flow: build
 	$(TIMED) $(PACELINE) flow
 
-# unit and integration tests, the flow, then signoff's verdict
+# unit and integration tests, the flow, then signoff's verdict on the CI
+# configurations at the typical and at the automotive corners
 test: build
 	$(TIMED) $(CARGO) test --release --locked
 	$(TIMED) $(PACELINE) flow
-	$(TIMED) bash .ci/verdict signoff/paceline.toml
+	$(TIMED) bash .ci/verdict signoff/paceline.toml signoff/paceline-corners.toml
 	cat build/steps.txt

@@ -7,7 +7,7 @@ review (paceline design review of the plan, findings section), D13, D14
 and D15 found while building the characterisation core, D16 from a
 measurement for R6, D17 and D18 found while shortening the constraint
 transients, D19 to D23 found while building the scan constraints and the
-unseen-point gate, D24 found in the release run of the hdll twins, D25 and S1 to S6 from the third round of the review (Design review of the paceline plan, section Third round: constraint surfaces), D26 found while building those surfaces, and R1 to R6 from the second review of the plan. Each row gives the failing case, its severity, the fix and
+unseen-point gate, D24 found in the release run of the hdll twins, D25 and S1 to S6 from the third round of the review (Design review of the paceline plan, section Third round: constraint surfaces), D26 found while building those surfaces, D27 and D28 found while bringing the test time down, D29 found while building the automotive corners, and R1 to R6 from the second review of the plan. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A part that is not built yet says so and stands
 on signoff/pending.
 
@@ -243,7 +243,7 @@ economy change, which the report *CI budget, measured* describes.
        ranked by the summed ratio of their misses so that the bend is split
        first.
      - CI flow in *CI budget, measured*, section 1; pending rows
-       release:arc:sky130_fd_sc_hd__sdfxtp_1/*; release run in section 3.
+       release:arc:tt_025C_1v80/sky130_fd_sc_hd__sdfxtp_1/*; release run in section 3.
    * - D22
      - ngspice gave up on a few refinement trials of the hold tables
        ("Timestep too small", trouble with node vdata#branch, timestep
@@ -336,6 +336,41 @@ economy change, which the report *CI budget, measured* describes.
      - tests/surface.rs (a grid at its cap keeps its departure, the
        allowance with 0.05, 0.3, 1.49 and 1.51 ps of departure, a spike
        that leaves no allowed error as a miss).
+   * - D27
+     - A deck that reads the combined models with ``.lib FILE tt`` spends
+       5.3 CPU s before its first point, because ngspice reads every
+       section of the file, and the file holds ten over the same 2 MB of
+       model files. The plan's 5.8 to 6.7 s a model load (its section 4.1)
+       was mostly this.
+     - moderate
+     - The flow and the tests write the process section alone, with its
+       includes made absolute, and every deck reads that file at the same
+       section: 0.46 CPU s for the same inverter deck.
+     - tests/kit.rs (the section kept with absolute includes; a missing,
+       unterminated, empty, garbled, nested or repeated section fails; one
+       inverter transient through the combined file and through the section
+       prints the same delay to 12 digits).
+   * - D28
+     - ngspice takes its thread count from its own num_threads variable,
+       not from OMP_NUM_THREADS. The tests' own decks lacked the line, so
+       each took every core, and eight at once ran about eight times slower
+       than alone. The tests' second simulations took most of 30 CPU
+       minutes of cargo test in the CI run of 47d689d.
+     - serious
+     - Every deck sets num_threads=1 in its control block, and the runner
+       of the product and that of the tests refuse a deck without it.
+     - tests/parse.rs (a deck without the line, with two threads, with the
+       line outside its control block or with no control block is refused
+       before ngspice starts).
+   * - D29
+     - The plan moves D hold at the automotive corners to the full run
+       (S1), while the users sign off hold at -40 C and 125 C and issue 10
+       asks for it in CI.
+     - moderate
+     - CI measures hd sdfxtp_1 clock-to-Q and D setup and hold at both
+       automotive corners, gated by the unseen points there. Its cost is
+       recorded in *CI budget, measured*.
+     - The CI flow at tt_n40C_1v80 and tt_125C_1v80 (signoff/paceline-corners.toml).
    * - S1
      - The constraint budget was miscounted: 40 side-state tables at 75 CPU
        s are 50 CPU minutes, and the first point of a row takes 14
@@ -387,8 +422,9 @@ economy change, which the report *CI budget, measured* describes.
      - One signoff configuration could not hold the CI corners.
      - minor
      - A second CI configuration, signoff/paceline-corners.toml.
-     - Not built yet: it comes with the automotive corners and stands in
-       the pending row release:config:paceline-corners.
+     - signoff/paceline-corners.toml, run by .ci/verdict after
+       signoff/paceline.toml; tests/verdict.rs (every configuration must
+       pass, in either order of a passing and a failing one).
    * - R1
      - Clock-gate setup and removal criteria cover one data edge only. An
        early, safe GATE fall fails and a runt clock passes; a correct removal
@@ -413,7 +449,14 @@ economy change, which the report *CI budget, measured* describes.
      - `paceline flow --full` runs every gate on every library, corner and
        pipeline of the release, exits non-zero on a miss, and leaves out and
        lists what misses. A release needs that run.
-     - Not built yet. The rule stands in the pending row release:step:full.
+     - `paceline --full flow` covers both libraries at tt_025C_1v80,
+       tt_100C_1v80, tt_n40C_1v80 and tt_125C_1v80, goes on past a failed
+       sample and exits non-zero at the end on any failure or arc left out;
+       tests/release.rs (the samples of every library and corner, two
+       missed tables left out and listed in both orders, a pending row at
+       another corner that does not stand for this one). CI gates hd
+       sdfxtp_1 at the automotive corners. No release run of it is recorded
+       yet (pending row release:run:full).
    * - R3
      - The plan lets an accuracy bound be doubled after a miss.
      - serious

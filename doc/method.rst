@@ -5,14 +5,28 @@ paceline measurement method
 1. Sessions
 ===========
 
-Every deck is one ngspice batch session. It loads
-``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`` once at the
-corner's process section, includes the cell's subcircuit (section 1.1), and loops over its points in a ``.control`` block with
-``alter`` on sources and the load. It never uses ``reset``. ngspice runs on one
-thread, in the folder of its worker (build/runs/wN), with as many workers as
-cores. Decks are rendered from the templates below. A pass of a delay arc
-is split into decks of 64 points or more, because a model load costs about as
-much as 25 delay transients.
+Every deck is one ngspice batch session. It loads the corner's process
+section of ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`` once,
+includes the cell's subcircuit (section 1.1), and loops over its points in a
+``.control`` block with ``alter`` on sources and the load. It never uses
+``reset``. Decks are rendered from the templates below. A pass of a delay arc
+is split into decks of 64 points or more, so that the model load is shared.
+
+ngspice reads every section of a ``.lib`` file to find the one that a deck
+names, and the combined file holds ten sections over the same 2 MB of model
+files. The flow therefore writes the process section alone, with its include
+paths made absolute, to ``build/runs/sky130_PROCESS.lib.spice``, and every
+deck reads that file at the same section. An inverter deck took 5.3 CPU s
+with the combined file and 0.46 s with the section alone, and printed the same
+delay to 12 digits (one-off decks of the session of issue 19, repeated by
+tests/kit.rs on every run).
+
+ngspice runs on one thread, in the folder of its worker (build/runs/wN), with
+as many workers as cores. ngspice takes its thread count from its own
+``num_threads`` variable and not from ``OMP_NUM_THREADS``, so every deck sets
+``num_threads=1`` in its control block and the runner refuses a deck without
+it. An inverter deck without that line used 12.2 CPU s in 6.9 s of wall time
+alone, and eight copies of it at once took 59 to 70 s of wall time each.
 
 .. list-table::
    :header-rows: 1
@@ -384,7 +398,7 @@ refined table is checked again, because a new knot moves the whole fit.
 A table with a centre that still misses leaves its arc out of the written
 Liberty, listed in build/lib/CORNER/paceline_LIBRARY__CORNER.omitted with its
 worst centre, and the flow fails unless the arc stands on signoff/pending
-under release:arc:CELL/PIN/TIMING_TYPE[WHEN]. The D setup tables of sdfxtp_1
+under release:arc:CORNER/CELL/PIN/TIMING_TYPE[WHEN]. The D setup tables of sdfxtp_1
 are needed by the timed paths and its SCD tables by fault F3, so the CI flow
 fails when any of them is left out at the CI corner (design review S4).
 
@@ -536,3 +550,50 @@ CI sample beside inv_1 and nand2_1. Under CI's bare environment, with TERM
 unset, this Yosys waited without end in its ABC pass (TERM=dumb did the
 same), so the gate runs Yosys with TERM=xterm.
 
+
+8. Corners
+==========
+
+A corner is named as the kit names its Liberty files, PROCESS_TEMPC_VOLTS
+with n for a minus sign (tt_n40C_1v80). Its process is the section of the
+combined models that the decks read, and its temperature goes into every
+deck's ``.temp``. A corner outside -40 to 150 C, the range of the
+temperature sweep of the datasheet, or outside 1.28 to 1.95 V, the supplies
+of the kit's own hd corners, is refused.
+
+The thresholds, units and supplies of a library come from the header of the
+kit's Liberty file at that corner. The kit ships hd at tt_025C_1v80 and
+tt_100C_1v80 and hdll at tt_025C_1v80 only, so elsewhere the library's
+tt_025C_1v80 header is taken with nom_temperature and operating_conditions
+set to the corner. The corner must then share that header's process and
+supply, and the written Liberty says in its second comment line which header
+it took.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corners
+     - Cells
+   * - ``paceline flow`` (CI)
+     - tt_025C_1v80
+     - hd inv_1, nand2_1, a21oi_1, sdfxtp_1, dlxtp_1 and sdlclkp_4 without
+       their SCE arcs, and hdll inv_1, nand2_1 and a21oi_1
+   * - ``paceline flow`` (CI)
+     - tt_n40C_1v80, tt_125C_1v80
+     - hd sdfxtp_1: clock-to-Q and D setup and hold; its SCD and SCE arcs
+       wait for the full run
+   * - ``paceline --full flow``
+     - tt_025C_1v80, tt_100C_1v80, tt_n40C_1v80, tt_125C_1v80
+     - every hd and hdll cell built so far, every arc
+
+The unseen-point gate runs at every corner of a run on the points of the cells
+and pins that the corner's sample measures, and prints how many listed points
+it leaves to other runs. The mapping gate maps only libraries that hold the
+whole design, so the CI libraries at the automotive corners, which hold
+sdfxtp_1 alone, are not mapped there. signoff judges every listed cell at
+every corner of one configuration, so CI runs signoff/paceline.toml at the
+typical corner and signoff/paceline-corners.toml at the automotive corners.
+A table left out at a corner stands on signoff/pending under a key that
+names the corner. The release run goes on past a library and corner that
+fails, and exits non-zero at the end if any failed or left an arc out.

@@ -27,6 +27,7 @@ use crate::results::{ArcKey, ArcResult, Between, BisectedCentre, CellResult, Cou
 // Sample
 // ---------------------------------------------------------------------------
 
+#[derive(Clone, Copy, Debug)]
 pub struct Sample {
     pub library: &'static str,
     pub short: &'static str,
@@ -40,6 +41,9 @@ pub struct Sample {
     // constraint arcs whose miss fails the run (cell, pin, timing type),
     // with the check that needs each
     pub needed: &'static [(&'static str, &'static str, &'static str, &'static str)],
+    // whether the mapping gate maps its design to this library; the
+    // corner samples of CI hold sdfxtp_1 alone, which cannot map it
+    pub mapped: bool,
 }
 
 // The CI sample at the typical corner: the hd cells of the pipelines, and
@@ -60,6 +64,7 @@ pub const CI_SAMPLE: Sample = Sample {
         ("sdfxtp_1", "SCD", "setup_rising", "fault F3"),
         ("sdfxtp_1", "SCD", "hold_rising", "fault F3"),
     ],
+    mapped: true,
 };
 
 pub const CI_HDLL: Sample = Sample {
@@ -71,11 +76,26 @@ pub const CI_HDLL: Sample = Sample {
     caps: Caps::CI,
     later: &[],
     needed: &[],
+    mapped: true,
 };
 
-pub const CI_SAMPLES: [Sample; 2] = [CI_SAMPLE, CI_HDLL];
+// sdfxtp_1 clock-to-Q and D setup and hold at the automotive corners
+pub const CI_COLD: Sample = Sample {
+    corner: "tt_n40C_1v80",
+    cells: &["sdfxtp_1"],
+    later: &[("sdfxtp_1", "SCD"), ("sdfxtp_1", "SCE")],
+    needed: &[],
+    mapped: false,
+    ..CI_SAMPLE
+};
 
-// The release run of the cells built so far.
+pub const CI_HOT: Sample = Sample { corner: "tt_125C_1v80", ..CI_COLD };
+
+pub const CI_SAMPLES: [Sample; 4] = [CI_SAMPLE, CI_HDLL, CI_COLD, CI_HOT];
+
+// The release run of the cells built so far, at every corner of the release.
+pub const RELEASE_CORNERS: [&str; 4] = ["tt_025C_1v80", "tt_100C_1v80", "tt_n40C_1v80", "tt_125C_1v80"];
+
 pub const FULL_SAMPLE: Sample = Sample {
     library: kit::HD,
     short: "hd",
@@ -85,20 +105,23 @@ pub const FULL_SAMPLE: Sample = Sample {
     caps: Caps::FULL,
     later: &[],
     needed: &[],
+    mapped: true,
 };
 
 pub const FULL_HDLL: Sample = Sample {
     library: kit::HDLL,
     short: "hdll",
-    corner: "tt_025C_1v80",
     cells: &["inv_1", "nand2_1", "a21oi_1", "sdfxtp_1", "sdfrtp_2", "sdlclkp_4"],
-    surface_rounds: 2,
-    caps: Caps::FULL,
-    later: &[],
-    needed: &[],
+    ..FULL_SAMPLE
 };
 
-pub const FULL_SAMPLES: [Sample; 2] = [FULL_SAMPLE, FULL_HDLL];
+// both libraries at every release corner, the typical corner first
+pub fn full_samples() -> Vec<Sample> {
+    RELEASE_CORNERS
+        .iter()
+        .flat_map(|corner| [FULL_SAMPLE, FULL_HDLL].map(|sample| Sample { corner, ..sample }))
+        .collect()
+}
 
 // delay grid of the first pass, and the constraint grid
 pub const DELAY_SLEWS: (f64, f64, usize) = (0.01e-9, 1.5e-9, 8);
@@ -179,7 +202,7 @@ pub fn kit_cell(paths: &Paths, kit: &Kit, library: &str, short: &str) -> Result<
 pub fn kit_header(paths: &Paths, kit: &Kit, library: &str, corner: &str) -> Result<()> {
     let folder = paths.kit_dir(library);
     std::fs::create_dir_all(&folder)?;
-    let header = kit.header(library, corner)?;
+    let header = kit.corner_header(library, corner)?;
     std::fs::write(folder.join(format!("{corner}.header.json")), serde_json::to_string_pretty(&header)?)?;
     Ok(())
 }
@@ -1335,9 +1358,19 @@ pub fn liberty_step(paths: &Paths, sample: &Sample, generator: &str, left_out: &
     Ok((path, omitted))
 }
 
-// Arcs left out of the written library whose key is not on the pending
-// list, with their reasons.
-pub fn unlisted(paths: &Paths, sample: &Sample, gate_misses: &[(ArcKey, String)], pending: &Path) -> Result<Vec<(String, String)>> {
+// Every arc left out of the sample's library, by the gate or by its own
+// measurement, as its pending key and reason.
+pub fn left_out(paths: &Paths, sample: &Sample, gate_misses: &[(ArcKey, String)]) -> Result<Vec<(String, String)>> {
+    let mut left: Vec<(ArcKey, String)> = gate_misses.to_vec();
+    for short in sample.cells {
+        let result = CellResult::load(&paths.results(sample.library, sample.corner, &format!("{}__{short}", sample.library)))?;
+        left.extend(result.left_out.into_iter().map(|item| (item.arc, item.reason)));
+    }
+    Ok(left.into_iter().map(|(key, reason)| (key.pending_key(sample.corner), reason)).collect())
+}
+
+// The arcs of `left` whose key is not on the pending list.
+pub fn not_pending(left: Vec<(String, String)>, pending: &Path) -> Result<Vec<(String, String)>> {
     let text = std::fs::read_to_string(pending).with_context(|| format!("reading {}", pending.display()))?;
     let keys: Vec<&str> = text
         .lines()
@@ -1345,15 +1378,5 @@ pub fn unlisted(paths: &Paths, sample: &Sample, gate_misses: &[(ArcKey, String)]
         .filter(|line| !line.is_empty() && !line.starts_with('#'))
         .filter_map(|line| line.split_whitespace().next())
         .collect();
-    let mut left: Vec<(ArcKey, String)> = gate_misses.to_vec();
-    for short in sample.cells {
-        let result = CellResult::load(&paths.results(sample.library, sample.corner, &format!("{}__{short}", sample.library)))?;
-        left.extend(result.left_out.into_iter().map(|item| (item.arc, item.reason)));
-    }
-    Ok(left
-        .into_iter()
-        .filter(|(key, _)| !keys.contains(&key.pending_key().as_str()))
-        .map(|(key, reason)| (key.pending_key(), reason))
-        .collect())
+    Ok(left.into_iter().filter(|(key, _)| !keys.contains(&key.as_str())).collect())
 }
-

@@ -61,6 +61,9 @@ impl Library {
 // Corners
 // ---------------------------------------------------------------------------
 
+pub const TEMP_RANGE: (f64, f64) = (-40.0, 150.0);
+pub const VDD_RANGE: (f64, f64)  = (1.28, 1.95);
+
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Corner {
     // kit pattern, e.g. tt_025C_1v80
@@ -104,6 +107,14 @@ impl Corner {
         }
         let vdd: f64 = format!("{whole}.{fraction}").parse()?;
 
+        // the range of the temperature sweep of the datasheet, and the
+        // supplies of the kit's own hd corners
+        if !(TEMP_RANGE.0..=TEMP_RANGE.1).contains(&temp) {
+            bail!("corner {name} lies outside {} to {} C", TEMP_RANGE.0, TEMP_RANGE.1);
+        }
+        if !(VDD_RANGE.0..=VDD_RANGE.1).contains(&vdd) {
+            bail!("corner {name} lies outside {} to {} V", VDD_RANGE.0, VDD_RANGE.1);
+        }
         Ok(Corner { name: name.to_string(), process: process.to_string(), vdd, temp })
     }
 }
@@ -1000,6 +1011,32 @@ impl Kit {
         let path = self.liberty_path(library, corner)?;
         let read = if path.is_file() { corner } else { TYPICAL_CORNER };
         Ok((self.header(library, read)?, read.to_string()))
+    }
+
+    // The header that paceline writes at a corner. Where the kit ships no
+    // Liberty there, the typical header of the same library is taken with
+    // its nominal temperature and operating conditions set to the corner,
+    // which must share its process and supply.
+    pub fn corner_header(&self, library: &str, corner: &str) -> Result<Header> {
+        let (mut header, read) = self.header_or_typical(library, corner)?;
+        if read == corner {
+            return Ok(header);
+        }
+        let wanted = Corner::parse(corner)?;
+        let typical = Corner::parse(&read)?;
+        if wanted.process != typical.process || wanted.vdd != typical.vdd {
+            bail!("kit has no {library} Liberty at {corner}, and its {read} header is of another process or supply");
+        }
+        let conditions = &header.operating_conditions;
+        if header.nom_voltage != wanted.vdd || conditions.voltage != wanted.vdd || conditions.temperature != header.nom_temperature {
+            bail!("the {read} header of {library} does not hold its own corner's supply and temperature");
+        }
+        header.library = format!("{library}__{corner}");
+        header.nom_temperature = wanted.temp;
+        header.operating_conditions.name = corner.to_string();
+        header.operating_conditions.temperature = wanted.temp;
+        header.taken_from = Some(format!("{library}__{read}"));
+        Ok(header)
     }
 }
 

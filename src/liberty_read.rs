@@ -40,6 +40,10 @@ pub struct Header {
     pub default_max_transition: f64,
     pub operating_conditions: OperatingConditions,
     pub voltage_map: Vec<(String, f64)>,
+    // the kit library whose header this is, where the kit has none at the
+    // corner itself
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub taken_from: Option<String>,
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -156,6 +160,7 @@ impl Header {
             default_max_transition: library.number("default_max_transition")?,
             operating_conditions,
             voltage_map,
+            taken_from: None,
         })
     }
 

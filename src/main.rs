@@ -8,7 +8,7 @@ use std::time::Instant;
 use anyhow::{Result, bail};
 use clap::{Parser, Subcommand};
 
-use paceline::flow::{self, CI_SAMPLES, FULL_SAMPLES, Paths, Sample};
+use paceline::flow::{self, CI_SAMPLES, Paths, Sample};
 use paceline::kit::{KIT_NAME, Kit};
 use paceline::results::ArcKey;
 use paceline::unseen::{Comparison, describe};
@@ -35,6 +35,9 @@ struct Cli {
     /// Only the samples of this library, e.g. sky130_fd_sc_hdll
     #[arg(long, global = true)]
     library: Option<String>,
+    /// Only the samples of this corner, e.g. tt_n40C_1v80
+    #[arg(long, global = true)]
+    corner: Option<String>,
     #[command(subcommand)]
     command: Step,
 }
@@ -88,13 +91,17 @@ enum Step {
 fn main() -> Result<()> {
     let cli = Cli::parse();
     let (paths, samples, lists, generator) = if cli.full {
-        (Paths::full(&cli.root), &FULL_SAMPLES[..], vec![cli.root.join(UNSEEN_POINTS), cli.root.join(RELEASE_POINTS)], "paceline flow --full")
+        (Paths::full(&cli.root), flow::full_samples(), vec![cli.root.join(UNSEEN_POINTS), cli.root.join(RELEASE_POINTS)], "paceline flow --full")
     } else {
-        (Paths::new(&cli.root), &CI_SAMPLES[..], vec![cli.root.join(UNSEEN_POINTS)], "paceline flow")
+        (Paths::new(&cli.root), CI_SAMPLES.to_vec(), vec![cli.root.join(UNSEEN_POINTS)], "paceline flow")
     };
-    let chosen: Vec<&Sample> = samples.iter().filter(|sample| cli.library.as_deref().is_none_or(|library| sample.library == library)).collect();
+    let chosen: Vec<&Sample> = samples
+        .iter()
+        .filter(|sample| cli.library.as_deref().is_none_or(|library| sample.library == library))
+        .filter(|sample| cli.corner.as_deref().is_none_or(|corner| sample.corner == corner))
+        .collect();
     if chosen.is_empty() {
-        bail!("no sample of library {}", cli.library.as_deref().unwrap_or_default());
+        bail!("no sample of library {} at corner {}", cli.library.as_deref().unwrap_or("any"), cli.corner.as_deref().unwrap_or("any"));
     }
     let samples = chosen;
     let workers = if cli.workers == 0 { std::thread::available_parallelism()?.get() } else { cli.workers };
@@ -129,6 +136,7 @@ fn main() -> Result<()> {
         Step::Bench => bench(&cli.root, workers)?,
         Step::Study { from } => study(&cli.root, from.as_deref(), workers)?,
         Step::Compare { old, new } => compare(&old, &new)?,
+        Step::Flow if cli.full => full_flow(&paths, &samples, &lists, &cli.root, workers, generator)?,
         Step::Flow => {
             for sample in &samples {
                 kit(&paths, sample)?;
@@ -138,23 +146,55 @@ fn main() -> Result<()> {
             map(&paths, &samples, &cli.root)?;
         }
         Step::Map => map(&paths, &samples, &cli.root)?,
-        Step::Gate => samples.iter().try_for_each(|sample| gate(&paths, sample, &lists, &cli.root, workers, generator))?,
+        Step::Gate => samples.iter().try_for_each(|sample| gate(&paths, sample, &lists, &cli.root, workers, generator).map(|_| ()))?,
     }
     let names: Vec<String> = samples.iter().map(|sample| format!("{} {}", sample.short, sample.corner)).collect();
     eprintln!("done in {:.1} s for {}", started.elapsed().as_secs_f64(), names.join(", "));
     Ok(())
 }
 
+// The release run goes on past a sample that fails, so that every library
+// and corner is measured and gated, and exits non-zero at the end if any
+// sample failed or left an arc out.
+fn full_flow(paths: &Paths, samples: &[&Sample], lists: &[PathBuf], root: &std::path::Path, workers: usize, generator: &str) -> Result<()> {
+    let mut failed = Vec::new();
+    let mut left_out = Vec::new();
+    for sample in samples {
+        let run = kit(paths, sample).and_then(|_| measure(paths, sample, workers)).and_then(|_| gate(paths, sample, lists, root, workers, generator));
+        match run {
+            Ok(arcs) => left_out.extend(arcs.into_iter().map(|arc| format!("{} {}: {arc}", sample.short, sample.corner))),
+            Err(error) => {
+                eprintln!("flow: {} {} failed: {error:#}", sample.short, sample.corner);
+                failed.push(format!("{} {}", sample.short, sample.corner));
+            }
+        }
+    }
+    let written: Vec<&Sample> = samples.iter().copied().filter(|sample| !failed.contains(&format!("{} {}", sample.short, sample.corner))).collect();
+    if let Err(error) = map(paths, &written, root) {
+        eprintln!("flow: mapping gate failed: {error:#}");
+        failed.push("mapping gate".to_string());
+    }
+    for arc in &left_out {
+        eprintln!("flow: left out {arc}");
+    }
+    if !failed.is_empty() || !left_out.is_empty() {
+        bail!("release run: {} failed ({}), {} arcs left out", failed.len(), failed.join(", "), left_out.len());
+    }
+    Ok(())
+}
+
 // Write the library, run the unseen-point gate, leave out what misses and
-// require every arc left out to stand on signoff/pending.
-fn gate(paths: &Paths, sample: &Sample, lists: &[PathBuf], root: &std::path::Path, workers: usize, generator: &str) -> Result<()> {
+// require every arc left out to stand on signoff/pending. Returns the pending
+// keys of every arc left out.
+fn gate(paths: &Paths, sample: &Sample, lists: &[PathBuf], root: &std::path::Path, workers: usize, generator: &str) -> Result<Vec<String>> {
     liberty(paths, sample, &[], generator)?;
     let (_, misses) = unseen(paths, sample, lists, &[], workers)?;
     let left_out: Vec<(ArcKey, String)> = misses.iter().map(|miss| (miss.arc.clone(), format!("unseen points: {}", describe(miss)))).collect();
     if !left_out.is_empty() {
         liberty(paths, sample, &left_out, generator)?;
     }
-    let unlisted = flow::unlisted(paths, sample, &left_out, &root.join("signoff/pending"))?;
+    let all_left = flow::left_out(paths, sample, &left_out)?;
+    let unlisted = flow::not_pending(all_left.clone(), &root.join("signoff/pending"))?;
     for (key, reason) in &unlisted {
         eprintln!("flow: left out and not on signoff/pending: {key}  {reason}");
     }
@@ -173,15 +213,24 @@ fn gate(paths: &Paths, sample: &Sample, lists: &[PathBuf], root: &std::path::Pat
     if !missing.is_empty() {
         bail!("{} needed arcs are not in the {} library", missing.len(), sample.short);
     }
-    Ok(())
+    Ok(all_left.into_iter().map(|(key, _)| key).collect())
 }
 
 // The mapping gate on the libraries of each corner, read together.
 fn map(paths: &Paths, samples: &[&Sample], root: &std::path::Path) -> Result<()> {
-    let mut corners: Vec<&str> = samples.iter().map(|sample| sample.corner).collect();
+    for sample in samples.iter().filter(|sample| !sample.mapped) {
+        println!("mapping: {} {} holds {} alone and is not mapped", sample.short, sample.corner, sample.cells.join(", "));
+    }
+    let mapped: Vec<&Sample> = samples.iter().copied().filter(|sample| sample.mapped).collect();
+    if mapped.is_empty() {
+        println!("mapping: no chosen sample is mapped, so the mapping gate has no library to map");
+        return Ok(());
+    }
+    let mut corners: Vec<&str> = mapped.iter().map(|sample| sample.corner).collect();
+    corners.sort();
     corners.dedup();
     for corner in corners {
-        let libraries: Vec<PathBuf> = samples.iter().filter(|sample| sample.corner == corner).map(|sample| paths.liberty(sample.short, corner)).collect();
+        let libraries: Vec<PathBuf> = mapped.iter().filter(|sample| sample.corner == corner).map(|sample| paths.liberty(sample.short, corner)).collect();
         let folder = paths.build.join("mapping").join(corner);
         let report = paceline::mapping::run(&libraries, &root.join(MAPPING_DESIGN), &folder)?;
         for run in &report.runs {

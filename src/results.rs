@@ -79,9 +79,10 @@ impl ArcKey {
 }
 
 impl ArcKey {
-    // the key of the arc's row in signoff/pending when it is left out
-    pub fn pending_key(&self) -> String {
-        let mut key = format!("release:arc:{}/{}/{}", self.cell, self.pin, self.timing_type);
+    // the key of the arc's row in signoff/pending when it is left out at
+    // a corner
+    pub fn pending_key(&self, corner: &str) -> String {
+        let mut key = format!("release:arc:{corner}/{}/{}/{}", self.cell, self.pin, self.timing_type);
         if let Some(when) = &self.when {
             key.push_str(&format!("[{}]", when.replace(' ', "")));
         }

@@ -200,6 +200,13 @@ pub fn gated(arc: &ArcResult, kind: CellKind) -> bool {
         || (arc.timing_type == "combinational" && matches!(kind, CellKind::Latch | CellKind::ClockGate))
 }
 
+// Whether the sample measures the point's cell and pin.
+pub fn sampled(sample: &Sample, point: &Point) -> bool {
+    sample.cells.iter().any(|short| {
+        point.cell == format!("{}__{short}", sample.library) && !sample.later.contains(&(*short, point.pin.as_str()))
+    })
+}
+
 // Points on arcs that were measured and left out, which the gate skips.
 pub fn skipped(points: &[Point], results: &[CellResult]) -> Vec<usize> {
     points
@@ -403,11 +410,22 @@ pub fn gate(paths: &Paths, kit: &Kit, sample: &Sample, lists: &[std::path::PathB
         result.arcs.retain(|arc| gated(arc, spec.kind) && chosen(&arc.pin));
         results.push(result);
     }
-    // points of this sample's library
+    // points of this sample's library, less those of cells and pins that
+    // the sample does not measure
     let prefix = format!("{}__", sample.library);
     let mut listed: Vec<Point> = Vec::new();
+    let mut elsewhere = 0;
     for list in lists {
-        listed.extend(load_points(list)?.into_iter().filter(|point| chosen(&point.pin) && point.cell.starts_with(&prefix)));
+        for point in load_points(list)?.into_iter().filter(|point| chosen(&point.pin) && point.cell.starts_with(&prefix)) {
+            if sampled(sample, &point) {
+                listed.push(point);
+            } else {
+                elsewhere += 1;
+            }
+        }
+    }
+    if elsewhere > 0 {
+        println!("unseen: {} {}: {elsewhere} listed points lie on cells or pins that this sample leaves to other runs", sample.short, sample.corner);
     }
     let left = skipped(&listed, &results);
     let points: Vec<Point> = listed.iter().enumerate().filter(|(index, _)| !left.contains(index)).map(|(_, point)| point.clone()).collect();

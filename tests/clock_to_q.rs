@@ -35,19 +35,30 @@ const TEMPLATE: &str = include_str!("cases/clock_to_q/clock_to_q.sp");
 
 #[test]
 fn clock_to_q_at_the_largest_load_matches_a_settled_deck() -> Result<()> {
-    let bench = kit_bench::bench("sdfxtp_1", CORNER, "clock-to-q")?;
+    compare_with_hand_deck(CORNER, CLOCK_SLEW, LOAD, "clock-to-q")
+}
+
+// At the hot corner the header is the typical one with the corner's
+// temperature, and the deck must run at 125 C on both sides.
+#[test]
+fn clock_to_q_at_125_c_matches_a_settled_deck() -> Result<()> {
+    compare_with_hand_deck("tt_125C_1v80", 0.1e-9, 0.02e-12, "clock-to-q-hot")
+}
+
+fn compare_with_hand_deck(corner: &str, clock_slew: f64, load: f64, tag: &str) -> Result<()> {
+    let bench = kit_bench::bench("sdfxtp_1", corner, tag)?;
     let (folder, setup, spec, cell_deck) = (&bench.folder, &bench.setup, &bench.spec, &bench.cell_deck);
     let arc = spec.delays.iter().find(|arc| arc.related_pin == "CLK").context("no CLK arc")?;
 
     // product
-    let (figures, _) = delay::run(&setup, &spec, &cell_deck, arc, &[DelayPoint { slew: CLOCK_SLEW, load: LOAD }], "clock_to_q")?;
+    let (figures, _) = delay::run(&setup, &spec, &cell_deck, arc, &[DelayPoint { slew: clock_slew, load }], "clock_to_q")?;
     let product = &figures[0];
     let (cell_rise, rise_transition, cell_fall) = (product.get("cell_rise")?, product.get("rise_transition")?, product.get("cell_fall")?);
 
     // hand deck, thresholds from the header
     let header = &setup.header;
     let vdd = setup.vdd();
-    let ramp = full_ramp(header, CLOCK_SLEW, true);
+    let ramp = full_ramp(header, clock_slew, true);
     let edge_50 = EDGE_START + ramp * header.input_threshold_pct_rise / 100.0;
     let tstop = EDGE_START + TAIL;
     let clock = pwl(&[(0.0, 0.0), (PRESET_START, 0.0), (PRESET_START + FAST, vdd), (PRESET_END, vdd), (PRESET_END + FAST, 0.0), (EDGE_START, 0.0), (EDGE_START + ramp, vdd)])?;
@@ -56,7 +67,7 @@ fn clock_to_q_at_the_largest_load_matches_a_settled_deck() -> Result<()> {
     values
         .set("clock_pwl", clock)
         .set("data_pwl", data)
-        .num("load", LOAD)
+        .num("load", load)
         .num("tstep", HAND_STEP)
         .num("tstop", tstop)
         .num("tend", tstop - 1e-12)
@@ -66,6 +77,9 @@ fn clock_to_q_at_the_largest_load_matches_a_settled_deck() -> Result<()> {
         .num("vlow", vdd * header.slew_lower_threshold_pct_rise / 100.0)
         .num("vhigh", vdd * header.slew_upper_threshold_pct_rise / 100.0);
     let log = kit_bench::run_deck(folder, "hand", &render(TEMPLATE, &values)?)?;
+    let product_log = std::fs::read_to_string(paceline::ngspice::worker_folder(&setup.runs).join("clock_to_q.log"))?;
+    let at = format!("TEMP = {:.6}", setup.corner.temp);
+    ensure!(product_log.contains(&at) && log.contains(&at), "a deck did not run at {at}");
     ensure!(log.contains("deck end"), "the hand deck did not reach its end");
     ensure!(log_figure(&log, "tlast")? >= tstop * (1.0 - 1e-9), "the hand deck stopped early");
     ensure!(log_figure(&log, "qbefore")? < 0.01 * vdd, "Q was not low before the edge");
@@ -73,7 +87,7 @@ fn clock_to_q_at_the_largest_load_matches_a_settled_deck() -> Result<()> {
     let delay = log_figure(&log, "delay")?;
     let slew = log_figure(&log, "slew")? / header.slew_derate_from_library;
 
-    eprintln!("{CELL} CLK to Q at clock slew {CLOCK_SLEW:e} s, load {LOAD:e} F");
+    eprintln!("{CELL} CLK to Q at {corner}, clock slew {clock_slew:e} s, load {load:e} F");
     eprintln!("  cell_rise        product {:9.3} ps, hand deck {:9.3} ps", cell_rise * 1e12, delay * 1e12);
     eprintln!("  rise_transition  product {:9.3} ps, hand deck {:9.3} ps", rise_transition * 1e12, slew * 1e12);
     eprintln!("  cell_fall        product {:9.3} ps", cell_fall * 1e12);

@@ -36,6 +36,7 @@ mod mapping;
 mod packing;
 mod parse;
 mod progress;
+mod release;
 mod reset;
 mod setup_sweep;
 mod sta;

@@ -406,3 +406,24 @@ fn needed_arc_of_a_failed_absent_or_half_measured_cell_is_missing() {
     assert_eq!(missing.len(), 1);
     assert!(missing[0].contains("not measured"), "{missing:?}");
 }
+
+// ---------------------------------------------------------------------------
+// Points a sample measures
+// ---------------------------------------------------------------------------
+
+#[test]
+fn points_of_pins_and_cells_left_to_other_runs_are_not_sampled() {
+    let cold = paceline::flow::CI_COLD;
+    let d = Point { pin: "D".to_string(), when: Some("!SCE".to_string()), ..check_point(0.1, 0.2) };
+    assert!(unseen::sampled(&cold, &d));
+    // SCE waits for the full run at every CI corner
+    assert!(!unseen::sampled(&paceline::flow::CI_SAMPLE, &check_point(0.1, 0.2)));
+    let scan = Point { pin: "SCD".to_string(), when: Some("SCE".to_string()), ..d.clone() };
+    assert!(!unseen::sampled(&cold, &scan));
+    assert!(unseen::sampled(&paceline::flow::CI_SAMPLE, &scan));
+    let latch = Point { cell: "sky130_fd_sc_hd__dlxtp_1".to_string(), ..d.clone() };
+    assert!(!unseen::sampled(&cold, &latch));
+    assert!(unseen::sampled(&paceline::flow::CI_SAMPLE, &latch));
+    let hdll = Point { cell: "sky130_fd_sc_hdll__sdfxtp_1".to_string(), ..d };
+    assert!(!unseen::sampled(&cold, &hdll));
+}

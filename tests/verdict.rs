@@ -73,3 +73,19 @@ fn accuracy_gate_on_the_list_fails() {
     let text = format!("{ROWS}release:step:montecarlo   not built yet\n");
     assert!(verdict(&project("step", Some(&text), "SIGNOFF OPEN paceline", 0)));
 }
+
+// The stand-in fails every configuration whose name holds "bad".
+fn run_configs(name: &str, configs: &[&str]) -> bool {
+    let root = project(name, Some(ROWS), "unused", 0);
+    let stub = root.join("bin/signoff");
+    std::fs::write(&stub, "#!/bin/sh\ncase \"$2\" in\n  *bad*) echo 'SIGNOFF FAIL stub'; exit 1;;\n  *) echo 'SIGNOFF PASS stub';;\nesac\n").unwrap();
+    let path = format!("{}:{}", root.join("bin").display(), std::env::var("PATH").unwrap());
+    Command::new("bash").arg(crate::root().join(".ci/verdict")).args(configs).current_dir(&root).env("PATH", path).output().unwrap().status.success()
+}
+
+#[test]
+fn every_configuration_must_pass_in_either_order() {
+    assert!(run_configs("both", &["signoff/paceline.toml", "signoff/paceline-corners.toml"]));
+    assert!(!run_configs("second", &["signoff/paceline.toml", "signoff/bad.toml"]));
+    assert!(!run_configs("first", &["signoff/bad.toml", "signoff/paceline.toml"]));
+}

@@ -52,7 +52,7 @@ pub fn bench_in(library: &str, short: &str, corner: &str, tag: &str) -> Result<B
     let corner = Corner::parse(corner)?;
     let setup = Setup {
         models: kit.write_model_section(&corner.process, &folder)?,
-        header: kit.header(library, &corner.name)?,
+        header: kit.corner_header(library, &corner.name)?,
         corner,
         runs: runs.canonicalize()?,
         options: OPTIONS.to_string(),

@@ -11,12 +11,14 @@ program. ngspice, OpenSTA and Yosys run as child processes.
 
 On a fresh machine of this project's kind, one command does all set-up and
 runs the main job on the fixed sample (hd inv_1, nand2_1, a21oi_1, sdfxtp_1,
-dlxtp_1 and sdlclkp_4 and hdll inv_1, nand2_1 and a21oi_1, at tt_025C_1v80):
+dlxtp_1 and sdlclkp_4 and hdll inv_1, nand2_1 and a21oi_1, at tt_025C_1v80,
+and hd sdfxtp_1 clock-to-Q and D setup and hold at tt_n40C_1v80 and
+tt_125C_1v80):
 
     make flow
 
 and one command does all set-up and passes the tests (unit and integration
-tests, the flow, then signoff's verdict):
+tests, the flow, then signoff's verdict on both CI configurations):
 
     make test
 
@@ -27,7 +29,8 @@ machine image (cargo, sta, signoff) is missing. CI runs `.ci/run`, which calls
 `make test`.
 
 The steps can be run alone once built. Each runs over every sample of the
-run (hd, then hdll), or over one library's with `--library LIB`:
+run (hd, then hdll at the typical corner, then hd at -40 C and 125 C), or over
+one library's with `--library LIB` or one corner's with `--corner CORNER`:
 
 | Command | Reads | Writes |
 |---|---|---|
@@ -38,7 +41,7 @@ run (hd, then hdll), or over one library's with `--library LIB`:
 | `paceline gate` | build/results/, signoff/pending | the library, then the unseen-point gate; an arc that misses is left out and must stand on signoff/pending |
 | `paceline flow` | | kit, measure and gate of each sample in turn, then the mapping gate |
 | `paceline map` | build/lib/, tests/cases/mapping/mapping.v | build/mapping/CORNER/: the design mapped by Yosys to the libraries of each corner read together, and its logic module to each library alone, each netlist linked and timed by OpenSTA; fails on an unmapped or unknown cell or any warning |
-| `paceline --full flow` | as `paceline flow`, with tests/cases/unseen/release.toml | the release run of every cell built so far at tt_025C_1v80 under build/full/, outside CI: hd inv_1, nand2_1, a21oi_1, sdfxtp_1, sdfrtp_2, dlxtp_1 and sdlclkp_4, and hdll inv_1, nand2_1, a21oi_1, sdfxtp_1, sdfrtp_2 and sdlclkp_4 |
+| `paceline --full flow` | as `paceline flow`, with tests/cases/unseen/release.toml | the release run of every cell built so far at tt_025C_1v80, tt_100C_1v80, tt_n40C_1v80 and tt_125C_1v80 under build/full/, outside CI: hd inv_1, nand2_1, a21oi_1, sdfxtp_1, sdfrtp_2, dlxtp_1 and sdlclkp_4, and hdll inv_1, nand2_1, a21oi_1, sdfxtp_1, sdfrtp_2 and sdlclkp_4. It goes on past a library and corner that fails and exits non-zero at the end if any failed or left an arc out |
 | `paceline --library LIB remeasure CELL` | kit, build/results/ | the cell's netlist read again and its delay arcs alone measured again into its stored results; fault F4 builds with it |
 | `paceline bench` | kit, cells/sdfxtp_1.toml | build/bench/: one side state of sdfxtp_1 D (SCE and SCD low), its setup and hold rise tables through the CI's surface method alone, with their transients, CPU seconds and transients a model load |
 | `paceline study [--from FOLDER]` | kit, cells/sdfxtp_1.toml, dlxtp_1.toml, sdlclkp_4.toml | build/study/ (five dense constraint tables at hd tt_025C_1v80, one deck a row), tests/cases/surfaces/ and reports/constraint-surfaces.md, which compares fits on subsets with every dense point they did not use. With `--from` the report is written again from stored tables, with no new runs |
@@ -56,8 +59,10 @@ judges every Liberty file that paceline writes against fresh ngspice runs and
 the kit's own tables:
 
     signoff run signoff/paceline.toml
+    signoff run signoff/paceline-corners.toml
 
-Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
+The second judges hd sdfxtp_1 at the automotive corners, because signoff
+judges every listed cell at every corner of one configuration. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
 that failed stands on signoff/pending, which also lists every part of the
 plan not built yet. CI fails on SIGNOFF FAIL or SIGNOFF ERROR and prints the
 pending list.
