@@ -330,7 +330,7 @@ impl CdlDevice {
 // Cards with their `+` lines joined, as (first line number, text). Comment
 // and blank lines are dropped first, so a `+` line after a comment still
 // continues the card above it; the fet models rely on that.
-fn statements(text: &str) -> Result<Vec<(usize, String)>> {
+pub fn statements(text: &str) -> Result<Vec<(usize, String)>> {
     let mut cards: Vec<(usize, String)> = Vec::new();
     for (index, line) in text.lines().enumerate() {
         let trimmed = line.trim();
@@ -914,42 +914,54 @@ impl Kit {
     // the same continuous/models_fet.spice, so tt stands for all corners.
     // Names that no file defines are left out of the map.
     pub fn model_parameters(&self, names: &BTreeSet<String>) -> Result<ModelParameters> {
+        let mut found = ModelParameters::new();
+        if names.is_empty() {
+            return Ok(found);
+        }
+        self.walk_section("tt", |path, text| {
+            for name in names {
+                let Some(parameters) = subckt_parameters(text, name)
+                    .with_context(|| format!("in {}", self.relative(path)))?
+                else {
+                    continue;
+                };
+                let bins = subckt_bins(text, name)
+                    .with_context(|| format!("in {}", self.relative(path)))?
+                    .ok_or_else(|| anyhow!("model {name} in {} has no body", self.relative(path)))?;
+                if found.insert(name.clone(), Model { parameters, bins }).is_some() {
+                    bail!("model {name} is defined again in {}", self.relative(path));
+                }
+            }
+            Ok(found.len() == names.len())
+        })?;
+        Ok(found)
+    }
+
+    // Hand each file that a section of the combined models includes to
+    // `visit`, depth first in include order and each file once, until
+    // `visit` returns true or the files run out.
+    pub fn walk_section(&self, section: &str, mut visit: impl FnMut(&Path, &str) -> Result<bool>) -> Result<()> {
         let library = self.models();
         let folder = library.parent().ok_or_else(|| anyhow!("models path has no folder"))?;
-        let includes = section_includes(&self.read(&library)?, "tt")
+        let includes = section_includes(&self.read(&library)?, section)
             .with_context(|| format!("in {}", self.relative(&library)))?;
 
-        // depth first in include order, until every name is found
         let mut pending: Vec<PathBuf> = includes.iter().rev().map(|include| folder.join(include)).collect();
         let mut read: BTreeSet<PathBuf> = BTreeSet::new();
-        let mut found = ModelParameters::new();
         while let Some(path) = pending.pop() {
-            if found.len() == names.len() {
-                break;
-            }
             if !read.insert(path.clone()) {
                 continue;
             }
             let text = self.read(&path)?;
-            for name in names {
-                let Some(parameters) = subckt_parameters(&text, name)
-                    .with_context(|| format!("in {}", self.relative(&path)))?
-                else {
-                    continue;
-                };
-                let bins = subckt_bins(&text, name)
-                    .with_context(|| format!("in {}", self.relative(&path)))?
-                    .ok_or_else(|| anyhow!("model {name} in {} has no body", self.relative(&path)))?;
-                if found.insert(name.clone(), Model { parameters, bins }).is_some() {
-                    bail!("model {name} is defined again in {}", self.relative(&path));
-                }
+            if visit(&path, &text)? {
+                return Ok(());
             }
             let here = path.parent().ok_or_else(|| anyhow!("{} has no folder", path.display()))?;
             for include in file_includes(&text).with_context(|| format!("in {}", self.relative(&path)))?.iter().rev() {
                 pending.push(here.join(include));
             }
         }
-        Ok(found)
+        Ok(())
     }
 
     pub fn netlist_names(&self, library: &str) -> Result<BTreeSet<String>> {
