@@ -21,6 +21,7 @@ pub const LATCH_EDGE: &str = include_str!("../templates/latch_edge.sp");
 pub const LATCH_SETUP: &str = include_str!("../templates/latch_setup.sp");
 pub const LATCH_HOLD: &str = include_str!("../templates/latch_hold.sp");
 pub const CAPACITANCE_POINT: &str = include_str!("../templates/capacitance_point.sp");
+pub const TEMPERATURE_SWEEP: &str = include_str!("../templates/temperature_sweep.sp");
 
 // Values for one rendering of a template.
 #[derive(Default, Clone, Debug)]

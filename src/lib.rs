@@ -17,4 +17,5 @@ pub mod progress;
 pub mod results;
 pub mod sta;
 pub mod study;
+pub mod temperature;
 pub mod unseen;
