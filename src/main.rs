@@ -76,6 +76,9 @@ enum Step {
         #[arg(long)]
         from: Option<PathBuf>,
     },
+    /// Sweep hd inv_1 and sdfxtp_1 from -40 C to 150 C, read the model
+    /// cards' temperature terms and write reports/temperature.md
+    Temperature,
     /// Worst difference of each table kind between two Liberty files
     Compare {
         /// Liberty written before the change
@@ -129,6 +132,7 @@ fn main() -> Result<()> {
         Step::Bench => bench(&cli.root, workers)?,
         Step::Study { from } => study(&cli.root, from.as_deref(), workers)?,
         Step::Compare { old, new } => compare(&old, &new)?,
+        Step::Temperature => temperature(&cli.root, workers)?,
         Step::Flow => {
             for sample in &samples {
                 kit(&paths, sample)?;
@@ -266,6 +270,35 @@ fn study(root: &std::path::Path, from: Option<&std::path::Path>, workers: usize)
     );
     let path = study::write_report(root, &tables, &record, &commit, from)?;
     println!("study: wrote {}", path.display());
+    Ok(())
+}
+
+fn temperature(root: &std::path::Path, workers: usize) -> Result<()> {
+    use paceline::temperature;
+    let commit = paceline::study::Commit::of(root)?;
+    let outcome = temperature::run(root, &Kit::from_env(KIT_NAME)?, workers)?;
+    let counts = outcome.counts();
+    println!("temperature: {} decks, {} transients, {:.1} CPU s on {} workers", counts.decks, counts.transients, counts.cpu_seconds, outcome.workers);
+    for sequence in &outcome.sequences {
+        let smoothness = &sequence.smoothness;
+        println!(
+            "temperature: {}: {:.3} to {:.3} ps, {} with temperature, worst second difference {:.4} ps at {} C against {:.4} ps, {}",
+            sequence.label,
+            smoothness.lowest_delay * 1e12,
+            smoothness.highest_delay * 1e12,
+            smoothness.sense(),
+            smoothness.worst.1 * 1e12,
+            smoothness.worst.0,
+            smoothness.limit * 1e12,
+            if smoothness.passed() { "pass" } else { "FAIL" }
+        );
+    }
+    let path = temperature::write_report(root, &outcome, &commit)?;
+    println!("temperature: wrote {}", path.display());
+    let failures = outcome.failures();
+    if !failures.is_empty() {
+        bail!("temperature: {} checks failed:\n{}", failures.len(), failures.join("\n"));
+    }
     Ok(())
 }
 
