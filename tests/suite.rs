@@ -41,6 +41,7 @@ mod setup_sweep;
 mod sta;
 mod study;
 mod surface;
+mod temperature;
 mod timing;
 mod twins;
 mod unseen;
