@@ -39,7 +39,7 @@ pub const REPORT: &str  = "reports/temperature.md";
 // ---------------------------------------------------------------------------
 
 // Every second difference d(T+5) - 2 d(T) + d(T-5) must lie within this
-// share of the mean first difference. A step of size s between two
+// share of the size of the mean first difference. A step of size s between two
 // temperatures shows as second differences of s and -s, and a kink that
 // changes the slope by c shows as one of c, so half a mean step of either is
 // caught. A smooth delay curve stays far inside: d proportional to T^1.5 in
@@ -943,7 +943,7 @@ pub fn report(outcome: &Outcome, commit: &Commit) -> Result<String> {
     line("## 3. Smoothness");
     line("");
     line(&format!(
-        "A sequence passes when its delay moves the same way at every step, rising or falling with the temperature as the whole sweep does, and every second difference d(T+5) - 2 d(T) + d(T-5) lies within {SHARE} times the mean first difference, (d({HIGHEST}) - d({LOWEST})) / {}. \
+        "A sequence passes when its delay moves the same way at every step, rising or falling with the temperature as the whole sweep does, and every second difference d(T+5) - 2 d(T) + d(T-5) lies within {SHARE} times the size of the mean first difference, (d({HIGHEST}) - d({LOWEST})) / {}. \
          A step in the delay shows as two second differences of its size and a kink as one of its change in slope, so either is caught once it reaches half a mean step. \
          The judgement of each sequence is given below in ps.",
         temperatures.len() - 1
