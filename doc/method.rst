@@ -58,6 +58,8 @@ alone, and eight copies of it at once took 59 to 70 s of wall time each.
      - one point of a clear arc: the output's fall after the clear input
    * - templates/capacitance_point.sp
      - charge drawn by one input pin over a rising and a falling edge
+   * - templates/temperature_sweep.sp
+     - one cell's delay at each temperature of the datasheet's sweep
 
 Every figure is printed as ``name = value`` under a marker line (point, trial,
 relaxed, result) and read by paceline. A deck fails as a whole on an ngspice

@@ -42,6 +42,7 @@ mod setup_sweep;
 mod sta;
 mod study;
 mod surface;
+mod temperature;
 mod timing;
 mod twins;
 mod unseen;

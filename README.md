@@ -18,7 +18,8 @@ tt_125C_1v80):
     make flow
 
 and one command does all set-up and passes the tests (unit and integration
-tests, the flow, then signoff's verdict on both CI configurations):
+tests, the flow, the temperature sweep of the datasheet, then signoff's
+verdict on both CI configurations):
 
     make test
 
@@ -45,6 +46,7 @@ one library's with `--library LIB` or one corner's with `--corner CORNER`:
 | `paceline --library LIB remeasure CELL` | kit, build/results/ | the cell's netlist read again and its delay arcs alone measured again into its stored results; fault F4 builds with it |
 | `paceline bench` | kit, cells/sdfxtp_1.toml | build/bench/: one side state of sdfxtp_1 D (SCE and SCD low), its setup and hold rise tables through the CI's surface method alone, with their transients, CPU seconds and transients a model load |
 | `paceline study [--from FOLDER]` | kit, cells/sdfxtp_1.toml, dlxtp_1.toml, sdlclkp_4.toml | build/study/ (five dense constraint tables at hd tt_025C_1v80, one deck a row), tests/cases/surfaces/ and reports/constraint-surfaces.md, which compares fits on subsets with every dense point they did not use. With `--from` the report is written again from stored tables, with no new runs |
+| `paceline temperature` | kit, hd inv_1 and sdfxtp_1 | reports/temperature.md: inv_1 and sdfxtp_1 delays from -40 C to 150 C in 5 C steps, judged monotonic and smooth, the model cards' temperature terms, and the 125 C logs checked for model warnings; fails on any miss |
 | `paceline compare OLD NEW` | two Liberty files that paceline wrote | the worst difference of each table kind |
 
 As each deck of `paceline measure` or the unseen-point gate ends, one line on
