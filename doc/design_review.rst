@@ -7,7 +7,7 @@ review (paceline design review of the plan, findings section), D13, D14
 and D15 found while building the characterisation core, D16 from a
 measurement for R6, D17 and D18 found while shortening the constraint
 transients, D19 to D23 found while building the scan constraints and the
-unseen-point gate, D24 found in the release run of the hdll twins, D25 and S1 to S6 from the third round of the review (Design review of the paceline plan, section Third round: constraint surfaces), D26 found while building those surfaces, D27 and D28 found while bringing the test time down, D29 found while building the automotive corners, and R1 to R6 from the second review of the plan. Each row gives the failing case, its severity, the fix and
+unseen-point gate, D24 found in the release run of the hdll twins, D25 and S1 to S6 from the third round of the review (Design review of the paceline plan, section Third round: constraint surfaces), D26 found while building those surfaces, D27 and D28 found while bringing the test time down, D29 and D30 found while building the automotive corners, and R1 to R6 from the second review of the plan. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A part that is not built yet says so and stands
 on signoff/pending.
 
@@ -371,6 +371,18 @@ economy change, which the report *CI budget, measured* describes.
        automotive corners, gated by the unseen points there. Its cost is
        recorded in *CI budget, measured*.
      - The CI flow at tt_n40C_1v80 and tt_125C_1v80 (signoff/paceline-corners.toml).
+   * - D30
+     - At tt_n40C_1v80 the D setup fall table of hd sdfxtp_1 (SCE low)
+       still missed 2 of its 38 centres after the one round of the CI
+       caps: 41.69 ps written against 40.19 ps from ngspice at clock slew
+       1.2827 ns and data slew 0.0137 ns, 1.50 ps against 1.45 ps allowed
+       (corner flow of the working tree of 0565564). The same table passed
+       at 25 C and 125 C.
+     - moderate
+     - The CI samples at the automotive corners refine as the full run
+       does, 2 rounds and 9 measured indices an axis; the bound is
+       unchanged.
+     - The CI flow at tt_n40C_1v80 (*CI budget, measured*, section 13).
    * - S1
      - The constraint budget was miscounted: 40 side-state tables at 75 CPU
        s are 50 CPU minutes, and the first point of a row takes 14

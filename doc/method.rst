@@ -589,6 +589,11 @@ it took.
      - tt_025C_1v80, tt_100C_1v80, tt_n40C_1v80, tt_125C_1v80
      - every hd and hdll cell built so far, every arc
 
+The CI tables at the automotive corners refine as the full run does, in 2
+rounds of up to 9 measured indices an axis, because the one round of the CI
+caps left the D setup fall table of sdfxtp_1 missing 2 of 38 centres at
+-40 C (design review D30).
+
 The unseen-point gate runs at every corner of a run on the points of the cells
 and pins that the corner's sample measures, and prints how many listed points
 it leaves to other runs. The mapping gate maps only libraries that hold the

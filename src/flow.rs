@@ -79,10 +79,14 @@ pub const CI_HDLL: Sample = Sample {
     mapped: true,
 };
 
-// sdfxtp_1 clock-to-Q and D setup and hold at the automotive corners
+// sdfxtp_1 clock-to-Q and D setup and hold at the automotive corners. At
+// -40 C the D setup fall table still missed 2 of its 38 centres after the
+// one round of the CI caps, so these tables refine as the full run does.
 pub const CI_COLD: Sample = Sample {
     corner: "tt_n40C_1v80",
     cells: &["sdfxtp_1"],
+    surface_rounds: 2,
+    caps: Caps::FULL,
     later: &[("sdfxtp_1", "SCD"), ("sdfxtp_1", "SCE")],
     needed: &[],
     mapped: false,

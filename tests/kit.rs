@@ -4,7 +4,6 @@
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
 
 use paceline::kit::{
     Bin, Corner, HD, HDLL, Kit, RELEASE_CELLS, TYPICAL_CORNER, find_subckt, macro_area, model_section,
@@ -597,9 +596,8 @@ fn kit_hdll_inv_1_runs_in_ngspice() {
 
     let folder = std::env::temp_dir().join(format!("paceline-kit-inv-{}", std::process::id()));
     std::fs::create_dir_all(&folder).unwrap();
-    let deck = folder.join("inv_1.sp");
     let models = kit.write_model_section("tt", &folder).unwrap();
-    std::fs::write(&deck, format!(
+    let deck = format!(
         "* converted hdll inv_1 and CDL units\n\
          .lib \"{}\" tt\n\
          {inverter}{cdl_device}{}\n\
@@ -614,19 +612,10 @@ fn kit_hdll_inv_1_runs_in_ngspice() {
         models.display(),
         read_case("units.spice"),
         nodes.join(" "),
-    )).unwrap();
+    );
 
-    let output = Command::new("ngspice")
-        .arg("-b")
-        .arg(&deck)
-        .current_dir(&folder)
-        .stdin(Stdio::null())
-        .output()
-        .expect("starting ngspice");
-    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    let log = crate::kit_bench::run_deck(&folder, "inv_1", &deck).unwrap();
     std::fs::remove_dir_all(&folder).unwrap();
-    assert!(output.status.success(), "{log}");
-    assert!(!log.to_ascii_lowercase().contains("error"), "{log}");
 
     let value = |name: &str| -> f64 {
         let line = log.lines().find(|line| line.trim_start().starts_with(&format!("{name} ="))).unwrap_or_else(|| panic!("no {name} in {log}"));
@@ -758,8 +747,7 @@ fn kit_model_section_gives_the_combined_figures() {
     let inverter = kit.subckt(HD, "sky130_fd_sc_hd__inv_1").unwrap();
     let mut printed = Vec::new();
     for (name, library) in [("combined", kit.models()), ("section", section)] {
-        let deck = folder.join(format!("{name}.sp"));
-        std::fs::write(&deck, format!(
+        let deck = format!(
             "* inv_1 read through the {name} models\n\
              .lib \"{}\" tt\n\
              {inverter}\n\
@@ -772,16 +760,8 @@ fn kit_model_section_gives_the_combined_figures() {
              meas tran tpd trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1\n\
              print tpd\n.endc\n.end\n",
             library.display(),
-        )).unwrap();
-        let output = Command::new("ngspice")
-            .arg("-b")
-            .arg(&deck)
-            .current_dir(&folder)
-            .stdin(Stdio::null())
-            .output()
-            .expect("starting ngspice");
-        let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
-        assert!(output.status.success() && !log.to_ascii_lowercase().contains("error"), "{log}");
+        );
+        let log = crate::kit_bench::run_deck(&folder, name, &deck).unwrap();
         let line = log.lines().find(|line| line.starts_with("tpd = ")).unwrap_or_else(|| panic!("no tpd in {log}")).to_string();
         printed.push(line);
     }

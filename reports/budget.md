@@ -9,8 +9,9 @@ two rounds that the cap allows, so the CI library carries no setup or hold.
 Sections 1 to 3 give the figures of that change, sections 4 to 8 keep
 those of the constraint economy change before it, section 9 gives the cost
 of the hdll twins, section 10 that of the latch, the clock gate and the
-mapping gate, and section 11 that of the constraint surfaces, which put
-setup and hold back into the CI library.
+mapping gate, section 11 that of the constraint surfaces, which put
+setup and hold back into the CI library, and section 12 that of the test
+time and the model sections.
 
 | Run | What | Where |
 |---|---|---|
@@ -399,3 +400,48 @@ the slews themselves between their knots (design review D26), and the CI
 library of hd grew from 89 to 409 kB. signoff ended in SIGNOFF PASS on this
 output: arcs 165 of 165, logic 9 of 9, and faults F3 (caught by arcs on SCD
 setup fall, and by the unseen-point gate on SCD) and F4 caught.
+
+## 12. Test time, model sections and threads
+
+Three changes brought `cargo test --release` from 30.3 to 4.9 CPU minutes
+and the CI run from about 46 to 23 minutes of wall time. The decks read the
+process section of the combined models on its own (design review D27), every
+deck sets one ngspice thread and is refused without it (D28), and the offset
+sweeps of the tests run the five offsets that decide their comparison
+(doc/method.rst, section 4). The tests also build as one binary whose own
+code is not optimised, which cut their build from 136 to about 12 CPU s.
+The figures below come from the CI run of 0aa3d31, `.ci/run` on a fresh
+clone with an empty HOME and nothing else running.
+
+| CI step | Wall | CPU minutes | Budget, CPU minutes |
+|---|---|---|---|
+| cargo build --release | 34 s | 2.6 | 3 |
+| cargo test --release (437 tests) | 51 s | 4.9 | 5 |
+| paceline flow (hd and hdll at tt_025C_1v80) | 17 min 48 s | 83.7 | 50 for the measure step, 10 for the gates |
+| .ci/verdict (signoff with F3 twice and F4) | 3 min 50 s | 15.3 | 10 |
+
+The flow's ngspice work is given below by step. A deck now pays about 0.5
+CPU s for its model load in place of about 5.
+
+| Step | Decks | Transients | ngspice CPU minutes | Same step in the CI run of 47d689d |
+|---|---|---|---|---|
+| measure, hd | 94 | 11,165 | 69.4 | 114.5 |
+| measure, hdll | 37 | 2,181 | 4.5 | 11.0 |
+| unseen points, hd (32 points) | 16 | 736 | 9.3 | 13.5 |
+
+The same transients cost 39 % less for hd and 59 % less for hdll, whose
+decks are smaller, so that the model load was a larger share. The written
+libraries are byte for byte those of the CI run of 47d689d, which are the
+committed samples in liberty/, and `paceline compare` finds no entry that
+differs.
+
+The test time of the CI run of 47d689d went mostly into the tests' own
+decks, which lacked the one-thread line. In a timed run of the test binaries
+of that commit, four at a time on two threads each, ngspice took 2,336 CPU s
+in 44 decks, of which about 1,900 in the twelve offset sweeps. With every
+deck on one thread, the sections and five offsets a sweep, ngspice took 336
+CPU s in 48 decks, of which about 130 in the twelve sweeps and about 190 in
+the product's own runs that they check. No second simulation was dropped and
+no comparison changed. cargo test lies 0.14 CPU minutes inside its budget,
+and this machine's speed moves by up to half between runs (section 11), so
+another run can land above it.
