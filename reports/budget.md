@@ -445,3 +445,28 @@ the product's own runs that they check. No second simulation was dropped and
 no comparison changed. cargo test lies 0.14 CPU minutes inside its budget,
 and this machine's speed moves by up to half between runs (section 11), so
 another run can land above it.
+
+## 13. Automotive corners
+
+CI now also measures hd sdfxtp_1 clock-to-Q and D setup and hold at
+tt_n40C_1v80 and tt_125C_1v80, gates them by the unseen points there and
+judges them with signoff/paceline-corners.toml. The figures below come from
+the corner flows of the working tree of 0565564 with the refinement of design
+review D30 (`paceline --corner CORNER flow`, 8 workers, beside two compiling
+worktrees).
+
+| Corner | Measure decks | Transients | ngspice CPU minutes | Unseen points | Unseen transients | Unseen CPU minutes | Wall |
+|---|---|---|---|---|---|---|---|
+| tt_n40C_1v80 | 25 | 3,330 | 30.0 | 8 | 244 | 3.4 | 9 min 20 s |
+| tt_125C_1v80 | 15 | 2,559 | 29.1 | 8 | 244 | 3.2 | 8 min 33 s |
+
+At -40 C the D setup fall table missed 2 of 38 centres after one round and
+passed after the second, which added 406 transients. At 125 C every centre
+passed on the first check. The two corners add about 66 CPU minutes to the CI
+flow, and the plan's section 10 counts 16 CPU minutes for the eight D setup
+tables there, without hold. The budget row release:budget:ci-measure says so.
+
+signoff/paceline-corners.toml ended in SIGNOFF PASS on these libraries (logic
+2 of 2, arcs 32 of 32, liberty 14 of 14). Its reference check did not apply,
+and said so: the kit ships none of its cells at tt, 1.8 V, -40 C or 125 C,
+so no table was compared with the kit's.
