@@ -82,6 +82,22 @@ enum Step {
     /// Sweep hd inv_1 and sdfxtp_1 from -40 C to 150 C, read the model
     /// cards' temperature terms and write reports/temperature.md
     Temperature,
+    /// Pipeline mean, sigma and yield at a target delay from stage statistics
+    Yield {
+        /// stage names, means and sigmas in ps, and their correlation matrix
+        stages: PathBuf,
+        /// target delay, ps
+        #[arg(long)]
+        target: f64,
+    },
+    /// Least target delay that each stage allows for a target yield
+    Bound {
+        /// stage names, means and sigmas in ps, and their correlation matrix
+        stages: PathBuf,
+        /// target yield, a probability strictly between 0 and 1
+        #[arg(long = "yield")]
+        target_yield: f64,
+    },
     /// Worst difference of each table kind between two Liberty files
     Compare {
         /// Liberty written before the change
@@ -93,6 +109,12 @@ enum Step {
 
 fn main() -> Result<()> {
     let cli = Cli::parse();
+    // the yield method reads no sample
+    match &cli.command {
+        Step::Yield { stages, target } => return pipeline_yield(stages, *target),
+        Step::Bound { stages, target_yield } => return bound(stages, *target_yield),
+        _ => {}
+    }
     let (paths, samples, lists, generator) = if cli.full {
         (Paths::full(&cli.root), flow::full_samples(), vec![cli.root.join(UNSEEN_POINTS), cli.root.join(RELEASE_POINTS)], "paceline flow --full")
     } else {
@@ -139,6 +161,7 @@ fn main() -> Result<()> {
         Step::Bench => bench(&cli.root, workers)?,
         Step::Study { from } => study(&cli.root, from.as_deref(), workers)?,
         Step::Compare { old, new } => compare(&old, &new)?,
+        Step::Yield { .. } | Step::Bound { .. } => unreachable!("the yield method returns before the samples are chosen"),
         Step::Temperature => temperature(&cli.root, workers)?,
         Step::Flow if cli.full => full_flow(&paths, &samples, &lists, &cli.root, workers, generator)?,
         Step::Flow => {
@@ -348,6 +371,59 @@ fn temperature(root: &std::path::Path, workers: usize) -> Result<()> {
     if !failures.is_empty() {
         bail!("temperature: {} checks failed:\n{}", failures.len(), failures.join("\n"));
     }
+    Ok(())
+}
+
+// ---------------------------------------------------------------------------
+// Yield method
+// ---------------------------------------------------------------------------
+
+fn pipeline_yield(path: &std::path::Path, target: f64) -> Result<()> {
+    use paceline::stats::{stages::Stages, yields};
+    yields::check_target(target)?;
+    let stages = Stages::load(path)?;
+    let analysis = yields::analyse(&stages, target)?;
+    let integral = yields::integral_yield(&stages.stages, &stages.correlation, target);
+    let kind = if stages.independent() { "independent" } else { "correlated" };
+    println!("yield: {}, {} {kind} stages, target {target:.3} ps", path.display(), stages.count());
+    println!("| Model | Mean, ps | Sigma, ps | Yield |");
+    println!("|---|---|---|---|");
+    println!("| Clark maximum in stage order, Gaussian yield | {:.4} | {:.4} | {:.4} % |", analysis.fold.mean, analysis.fold.sigma, 100.0 * analysis.gaussian);
+    println!("| IDD product, equation 6 | | | {:.4} % |", 100.0 * analysis.idd);
+    match &integral {
+        Ok(estimate) => println!(
+            "| multivariate normal integral, seed {} | | | {:.4} % (error {:.1e}, {} blocks) |",
+            yields::ORTHANT_SEED,
+            100.0 * estimate.value,
+            estimate.error,
+            estimate.blocks
+        ),
+        Err(error) => println!("| multivariate normal integral, seed {} | | | failed: {error:#} |", yields::ORTHANT_SEED),
+    }
+    println!("| compared: equations 11 and 12, independent stages | {:.4} | {:.4} | |", analysis.moments.mean, analysis.moments.sigma);
+    let c = analysis.lrr.c.map_or("none, one stage".to_string(), |c| format!("{c:.4} ps"));
+    println!("| compared: LRR bound on the mean, equations 13 to 15, c {c} | {:.4} | | |", analysis.lrr.bound);
+    integral.map(|_| ())
+}
+
+fn bound(path: &std::path::Path, target_yield: f64) -> Result<()> {
+    use paceline::stats::{bound, stages::Stages};
+    bound::check_yield(target_yield)?;
+    let stages = Stages::load(path)?;
+    let limits = bound::limits(&stages.stages, target_yield)?;
+    let pipeline = bound::pipeline(&limits)?;
+    let applies = if stages.independent() { "independent, so the allowed limit for independent stages applies" } else { "correlated, so the allowed limit for any correlation applies" };
+    println!("bound: {}, {} stages, target yield {:.4} %; the stages are {applies}", path.display(), stages.count(), 100.0 * target_yield);
+    println!("bound: each limit is the least target delay that the stage allows; equation 21 is necessary only");
+    println!("| Stage | Mean, ps | Sigma, ps | Necessary, equation 21, ps | Allowed, independent, ps | Allowed, any correlation, ps |");
+    println!("|---|---|---|---|---|---|");
+    for ((name, stage), limit) in stages.names.iter().zip(&stages.stages).zip(&limits) {
+        println!(
+            "| {name} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} |",
+            stage.mean, stage.sigma, limit.necessary, limit.independent, limit.any_correlation
+        );
+    }
+    println!("| pipeline | | | {:.4} | {:.4} | {:.4} |", pipeline.necessary, pipeline.independent, pipeline.any_correlation);
     Ok(())
 }
 
