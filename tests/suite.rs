@@ -48,3 +48,4 @@ mod twins;
 mod unseen;
 mod verdict;
 mod warm_bracket;
+mod yield_model;
