@@ -202,24 +202,25 @@ fn unequal_stages_folded_in_both_orders() {
 
 #[test]
 fn fold_updates_every_remaining_stage() {
-    // Stage 4 is correlated with stage 1 alone. The first fold must carry
-    // part of rho_14 to the partial maximum's correlation with stage 4, two
-    // stages ahead, and the second fold must carry it on.
+    // Stage 4 is correlated with stage 1 (0.8) and stage 3 (0.3) alone. The
+    // first fold must carry part of rho_14 to the partial maximum's
+    // correlation with stage 4, two stages ahead, and the second fold must
+    // carry that on beside rho_34.
     let stages = gaussians(&[(100.0, 4.0), (100.0, 4.0), (100.0, 4.0), (100.0, 4.0)]);
     let mut matrix = identity(4);
-    matrix[0][3] = 0.8;
-    matrix[3][0] = 0.8;
+    (matrix[0][3], matrix[3][0]) = (0.8, 0.8);
+    (matrix[2][3], matrix[3][2]) = (0.3, 0.3);
     let found = fold(&stages, &matrix).unwrap();
 
     // z = max(x1, x2): alpha 0, rho(z, x4) = (4 0.8 Phi(0) + 4 0 Phi(0)) / sigma_z
     let first = maximum(stages[0], stages[1], 0.0).unwrap();
     let after_first = 4.0 * 0.8 * 0.5 / first.sigma;
-    // z' = max(z, x3): rho(z', x4) = sigma_z rho(z, x4) Phi(alpha') / sigma_z'
+    // z' = max(z, x3): rho(z', x4) = (sigma_z rho(z, x4) Phi(alpha') + 4 0.3 Phi(-alpha')) / sigma_z'
     let second = maximum(first.gaussian(), stages[2], 0.0).unwrap();
-    let after_second = first.sigma * after_first * second.first_weight / second.sigma;
+    let after_second = (first.sigma * after_first * second.first_weight + 4.0 * 0.3 * second.second_weight) / second.sigma;
     assert_near(found.steps[1].rho, 0.0, 0.0, "rho of z with stage 3");
     assert_near(found.steps[2].rho, after_second, 1e-12, "rho of the partial maximum with stage 4");
-    assert!(after_second > 0.2 && after_second < 0.8, "rho {after_second}");
+    assert!(after_second > 0.3 && after_second < 0.8, "rho {after_second}");
 }
 
 #[test]
