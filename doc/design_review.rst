@@ -68,9 +68,19 @@ economy change, which the report *CI budget, measured* describes.
      - Perfect correlation gives NaN, and NaN passes a gate.
      - serious
      - Clamp rho, degenerate branch, reject non-finite values.
-     - Not built yet, pending row release:step:yield. Non-finite figures
-       already fail in every measurement (`Record::figure`, `Table::check`,
-       deck rendering), tests/parse.rs, tests/deck.rs, tests/liberty.rs.
+     - Built in src/stats/clark.rs: rho clamped, a^2 as (sigma_1 -
+       sigma_2)^2 + 2 (1 - rho) sigma_1 sigma_2, a degenerate branch below
+       1e-9 (sigma_1 + sigma_2), and every non-finite figure an error in
+       src/stats/ (*paceline measurement method*, section 9.3). tests/yield_model.rs:
+       sample_correlation_above_one_gives_no_nan,
+       perfectly_correlated_pair_with_unequal_sigmas,
+       degenerate_pair_keeps_the_winner_and_its_correlations,
+       non_finite_figures_fail, and
+       perfectly_correlated_integral_gives_the_least_deviate for the
+       integral of src/stats/mvn.rs, whose pending row is
+       release:step:yield. Non-finite figures also fail in every
+       measurement (`Record::figure`, `Table::check`, deck rendering),
+       tests/parse.rs, tests/deck.rs, tests/liberty.rs.
    * - D5
      - A stage simulated for one data edge while STA reports the worse of two.
      - serious
@@ -125,7 +135,14 @@ economy change, which the report *CI budget, measured* describes.
      - The correlation update was tested on three stages only.
      - minor
      - A four-stage test against the integral.
-     - Not built yet, pending rows release:step:yield and release:fault:F2.
+     - Built in src/stats/clark.rs (fold), which updates the correlation
+       against every remaining stage. tests/yield_model.rs:
+       fold_updates_every_remaining_stage (four stages against a hand
+       calculation) and four_correlated_stages_against_the_integral (Clark
+       mean and sigma of four stages with unequal correlations against the
+       integral), which fault F2 must fail. The integral of
+       src/stats/mvn.rs stands on pending rows release:step:yield and
+       release:fault:F2.
    * - D12
      - Unseen points and timed paths were budgeted at half their cost.
      - minor
@@ -480,7 +497,14 @@ economy change, which the report *CI budget, measured* describes.
      - Print equation 21 as necessary only, and as allowed a limit with
        P_D^(1/n) for independent stages or 1-(1-P_D)/n for any correlation,
        tested by the yield of stages at that limit.
-     - Not built yet. The rule stands in the pending row release:step:yield.
+     - Built in src/stats/bound.rs and ``paceline bound``, which prints
+       equation 21 as necessary and both allowed limits
+       (*paceline measurement method*, section 9.5). tests/yield_model.rs:
+       stage_deviates_against_hand_values,
+       independent_stages_at_the_allowed_limit_reach_the_yield,
+       independent_stages_at_the_necessary_limit_fall_short and
+       correlated_stages_at_the_limits, the last on the integral of
+       src/stats/mvn.rs.
    * - R6
      - The Monte Carlo run costs about 66 CPU minutes with a deck a sample,
        over its budget of 40.

@@ -599,3 +599,279 @@ typical corner and signoff/paceline-corners.toml at the automotive corners.
 A table left out at a corner stands on signoff/pending under a key that
 names the corner. The release run goes on past a library and corner that
 fails, and exits non-zero at the end if any failed or left an arc out.
+
+9. Yield method
+===============
+
+The yield method predicts the pipeline delay T_d = max_i SD_i and the
+yield P(T_d <= T) at a target T from the mean and sigma of every stage
+delay SD_i and the stage correlation matrix. It follows the analytic method
+of the yield paper (*Yield Prediction of High Performance Pipelined Circuit
+with Respect to Delay Failures in sub-100nm Technology*, sections 2 and 3).
+A stage delay is clock-to-Q plus logic plus the setup of the next register.
+The code is in src/stats/.
+
+9.1 Stage file
+--------------
+
+``paceline yield`` and ``paceline bound`` read a TOML file of stages, with
+delays in ps. Its keys are given below, and examples are in
+tests/cases/yield/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Holds
+   * - ``correlation``
+     - n by n matrix, row i for the i-th stage of the file
+   * - ``[[stage]]`` ``name``
+     - stage name, unique and not empty
+   * - ``[[stage]]`` ``mean``
+     - mean delay, ps, finite and above 0
+   * - ``[[stage]]`` ``sigma``
+     - standard deviation, ps, finite and above 0
+
+A file is refused on a TOML error, an unknown or missing key, or a breach
+of the rules below. The same rules hold for the arguments of the commands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Tolerance
+   * - every figure finite
+     - none
+   * - diagonal of the correlation matrix
+     - exactly 1
+   * - symmetry, abs(rho_ij - rho_ji)
+     - at most 1e-9
+   * - correlations off the diagonal within [-1, 1], then clamped to it
+     - 1e-9
+   * - least eigenvalue of the matrix, by cyclic Jacobi in at most 100 sweeps
+     - at least -1e-9
+   * - target T of ``paceline yield``
+     - finite and above 0
+   * - target yield P_D of ``paceline bound``
+     - strictly between 0 and 1
+
+9.2 Independent stages
+----------------------
+
+For independent stages the yield is the product of equation 6::
+
+    P_D = prod_i Phi((T - mu_i) / sigma_i)
+
+Phi(x) is 0.5 erfc(-x / sqrt(2)) with erfc from the libm crate, which keeps
+its relative precision in the lower tail. Phi^-1 is Wichura's AS241
+(PPND16), good to about 1e-16, and refuses a probability of 0, 1 or beyond.
+
+9.3 Maximum of stages
+---------------------
+
+The maximum of two Gaussians X_1 and X_2 with correlation rho takes Clark's
+moments (equation 8) in the forms below::
+
+    rho     clamped to [-1, 1]
+    a^2   = (sigma_1 - sigma_2)^2 + 2 (1 - rho) sigma_1 sigma_2, clamped at 0
+    alpha = (mu_1 - mu_2) / a
+    m_1   = mu_1 Phi(alpha) + mu_2 Phi(-alpha) + a phi(alpha)
+    m_2   = (mu_1^2 + sigma_1^2) Phi(alpha) + (mu_2^2 + sigma_2^2) Phi(-alpha)
+            + (mu_1 + mu_2) a phi(alpha)
+    mu_y  = m_1,  sigma_y = sqrt(m_2 - m_1^2)
+
+This form of a^2 cannot fall below 0 for a clamped rho. The form
+sigma_1^2 + sigma_2^2 - 2 rho sigma_1 sigma_2 gave -1.7e-18 for the sample
+correlation of 1.0000000000000002 of perfectly correlated stages, and so a
+NaN (design review D4). The moments are taken about the midpoint of the two
+means, which leaves mu_y and sigma_y as they are and keeps m_2 - m_1^2 from
+cancelling. When a is below 1e-9 (sigma_1 + sigma_2) the two variables move
+together, and the maximum is the one with the larger mean (the first on a
+tie), with its own correlations.
+
+The stages fold two at a time in stage order, and each partial maximum is
+taken as Gaussian (equations 9 and 18). After each fold the correlation of
+z = max(x_1, x_2) with every remaining stage x_k is updated (equation 19)::
+
+    rho(z, x_k) = (sigma_1 rho_1k Phi(alpha) + sigma_2 rho_2k Phi(-alpha)) / sigma_z
+
+The transcription of the paper garbles equations 8 and 19. It writes a for
+alpha and rho_31 twice, and the code follows the forms above. A non-finite
+mean, sigma, correlation or result, or a variance that is not positive, is
+an error in every step. The fold order changes the result only through the
+Gaussian approximation. On the independent example the two orders differ by
+0.006 ps in mean and 0.021 ps in sigma.
+
+The Clark Gaussian yield is Phi((T - mu_y) / sigma_y) of the folded
+maximum, the form in which the paper's tables give the yield of its IDD
+model.
+
+9.4 Correlated stages
+---------------------
+
+With correlation the yield is the multivariate normal probability of
+equations 16 and 17::
+
+    P_D = P(X_i <= T for every i),  X ~ N(mu, Sigma),  Sigma_ij = rho_ij sigma_i sigma_j
+
+It is computed by ``mvn::orthant`` (src/stats/mvn.rs), with upper limit T
+for every stage and the fixed seed 11. A result whose error estimate
+exceeds 1e-4 or is not finite is an error. For rho = 1 the result must be
+Phi(min_i (T - mu_i) / sigma_i).
+
+9.5 Target yield bound
+----------------------
+
+For a target yield P_D every stage must satisfy equation 21::
+
+    mu_i + sigma_i Phi^-1(P_D) <= T
+
+This is necessary only. Four independent stages that each meet it exactly
+yield 0.95^4 = 81.45 % for P_D = 95 % (design review R5).
+``paceline bound`` prints it as the necessary limit, beside two allowed
+limits: equation 22 applied to unequal stages for independent stages, and
+the union bound for any correlation::
+
+    independent stages:  mu_i + sigma_i Phi^-1(P_D^(1/n)) <= T
+    any correlation:     mu_i + sigma_i Phi^-1(1 - (1 - P_D)/n) <= T
+
+Each limit is printed as the least target delay that the stage allows, and
+the pipeline's as the greatest over its stages. The deviates for P_D = 95 %
+and four stages are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Limit
+     - Deviate
+   * - necessary, Phi^-1(0.95)
+     - 1.644854
+   * - independent, Phi^-1(0.95^(1/4)) = Phi^-1(0.987259)
+     - 2.234002
+   * - any correlation, Phi^-1(0.9875)
+     - 2.241403
+
+9.6 Compared models
+-------------------
+
+The bound of Lai, Robinson and Ross and the integrals of equations 11 and
+12 are printed beside Clark's figures and never gated.
+
+For the bound, equation 14, sum_i (1 - Phi((c - m_i) / sigma_i)) = 1, is
+solved for c by bisection between min_i (m_i - 10 sigma_i) and
+max_i (m_i + 10 sigma_i), in at most 200 halvings, until the interval no
+longer splits. Equation 13 then takes its Gaussian form, which the
+transcription garbles in its equation 15 (sigma^2 phi(c))::
+
+    E[max_i X_i] <= c + sum_i [ sigma_i phi(z_i) + (m_i - c)(1 - Phi(z_i)) ],  z_i = (c - m_i) / sigma_i
+
+One stage exceeds c with probability 1 only as c goes to minus infinity, so
+its bound is its mean.
+
+The integrals treat the stages as independent, with F(x) = prod_i
+Phi((x - mu_i) / sigma_i). The paper integrates from 0, which holds for
+positive delays. Here the lower limit is L = max_i (mu_i - 10 sigma_i),
+below which F is under 1e-23, and the upper limit is
+U = max_i (mu_i + 10 sigma_i)::
+
+    E[Y]         = L + int_L^U (1 - F(x)) dx
+    E[(Y - L)^2] = 2 int_L^U (x - L)(1 - F(x)) dx
+
+Equation 12 as printed carries x^2 where the tail form of a second moment
+has 2x. The rule is five-point Gauss-Legendre on panels of half the least
+sigma (8 to 20,000 panels), and it fails unless its mean and sigma agree
+with the rule on twice the panels within 1e-6 of the least sigma.
+
+9.7 Commands
+------------
+
+``paceline yield STAGES.toml --target T`` prints the rows below, then exits
+non-zero if any figure failed. A failed integral is printed in its row, after
+which the command fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figures
+   * - Clark maximum in stage order, Gaussian yield
+     - mean, sigma, Phi((T - mu_y) / sigma_y)
+   * - IDD product, equation 6
+     - yield
+   * - multivariate normal integral
+     - yield, its error estimate and block count
+   * - compared: equations 11 and 12, independent stages
+     - mean, sigma
+   * - compared: LRR bound on the mean
+     - bound and c
+
+``paceline bound STAGES.toml --yield P_D`` prints, for every stage and for
+the pipeline, the necessary limit and both allowed limits, and says which
+allowed limit applies: the one for independent stages when every
+correlation off the diagonal is 0, else the one for any correlation.
+
+9.8 Tests
+---------
+
+tests/yield_model.rs compares each figure with a hand calculation or a
+second computation made differently. The comparisons are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Compared with
+     - Tolerance
+   * - Clark mean and sigma of N(105, 6^2) and N(100, 4^2) at rho 0.5625,
+       in both orders
+     - hand values 105.416577 and 5.529057 ps (a = 5, alpha = 1); the
+       exchange of Phi(alpha) and Phi(-alpha) gives 102.003 ps
+     - 1e-9 ps
+   * - Clark, two independent stages
+     - integrals of equations 11 and 12
+     - 1e-7 ps
+   * - Clark, four unequal independent stages in both orders
+     - integrals of equations 11 and 12
+     - 2 % of sigma on the mean, 5 % on sigma
+   * - Clark, four stages with unequal correlations
+     - mean and sigma integrated from the multivariate normal integral
+     - 5 % of sigma on the mean, 8 % on sigma
+   * - Clark Gaussian yield, the same stages, at the mean and 1 and 2 sigma
+       above it
+     - multivariate normal integral
+     - 3 points
+   * - correlation update against every remaining stage
+     - hand calculation of a four-stage fold
+     - 1e-12
+   * - rho of 1.0000000000000002, equal sigmas
+     - the stage of greatest mean, and Phi(min_i (T - mu_i) / sigma_i)
+     - exact, 1e-15
+   * - rho of 1.0000000000000002, sigmas 4 and 2 ps
+     - moments of max(100 + 4 Z, 104 + 2 Z) by quadrature
+     - 1e-6 ps
+   * - integral at rho of 1.0000000000000002
+     - Phi(min_i (T - mu_i) / sigma_i)
+     - 2e-4
+   * - integral of independent stages
+     - IDD product
+     - 2e-4
+   * - stages at each allowed limit, independent and correlated
+     - IDD product and integral
+     - at least P_D
+   * - stages at the necessary limit
+     - IDD product (0.95^4) and integral
+     - below P_D
+   * - LRR bound of two N(100, 2^2)
+     - hand value 100 + 4 phi(0) = 101.595769 ps
+     - 1e-9 ps
+   * - Phi^-1 at nine points from 1e-300 to 0.999999
+     - quantiles to 20 digits
+     - 1e-13 relative
+
+A fixed-seed sampling of the same Gaussian model is the second computation
+of the yield figures. 200,000 samples are drawn by Box-Muller from ChaCha8
+(rand_chacha), correlated through the Cholesky factor of the matrix. The
+allowance is four standard errors: sigma/sqrt(N) on a mean,
+sigma/sqrt(2N) on a sigma and sqrt(p(1 - p)/N) on a yield. Clark's mean and
+sigma also get the allowance of the Gaussian approximation given above, and
+the integral 1e-4 for its own error.

@@ -48,6 +48,8 @@ one library's with `--library LIB` or one corner's with `--corner CORNER`:
 | `paceline study [--from FOLDER]` | kit, cells/sdfxtp_1.toml, dlxtp_1.toml, sdlclkp_4.toml | build/study/ (five dense constraint tables at hd tt_025C_1v80, one deck a row), tests/cases/surfaces/ and reports/constraint-surfaces.md, which compares fits on subsets with every dense point they did not use. With `--from` the report is written again from stored tables, with no new runs |
 | `paceline temperature` | kit, hd inv_1 and sdfxtp_1 | reports/temperature.md: inv_1 and sdfxtp_1 delays from -40 C to 150 C in 5 C steps, judged monotonic and smooth, the model cards' temperature terms, and the 125 C logs checked for model warnings; fails on any miss |
 | `paceline compare OLD NEW` | two Liberty files that paceline wrote | the worst difference of each table kind |
+| `paceline yield STAGES.toml --target T` | stage means, sigmas (ps) and correlations, as in tests/cases/yield/ | the pipeline mean and sigma by Clark, and the yield at T ps by the IDD product, the Clark Gaussian and the multivariate normal integral, beside the compared models; no sample is read |
+| `paceline bound STAGES.toml --yield P_D` | the same stage file | each stage's necessary limit (equation 21) and allowed limits for independent stages and for any correlation, as the least target delay it allows |
 
 As each deck of `paceline measure` or the unseen-point gate ends, one line on
 standard error names the library, the pass, the decks done of the pass's
