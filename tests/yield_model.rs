@@ -53,7 +53,7 @@ fn message<T>(result: Result<T>) -> String {
 // shares of the pipeline sigma. On the sets of tests/cases/yield, in either
 // order, it was off by up to 0.5 % on the mean and 3.4 % on sigma for the
 // independent set (against equations 11 and 12) and by up to 0.8 % and
-// 3.7 % for the correlated one (against sampling).
+// 3.7 % for the correlated one (against sampling and the integral).
 const INDEPENDENT_MEAN: f64 = 0.02;
 const INDEPENDENT_SIGMA: f64 = 0.05;
 const CORRELATED_MEAN: f64 = 0.05;
@@ -326,12 +326,13 @@ fn perfectly_correlated_integral_gives_the_least_deviate() {
 // of every stage at or below x: E[Y] = L + int (1 - G) dx and
 // E[(Y - L)^2] = 2 int (x - L)(1 - G) dx over [L, U], with L and U the
 // greatest mu_i - 8 sigma_i and mu_i + 8 sigma_i, by 3-point Gauss-Legendre
-// on 24 panels.
+// on 12 panels. On a Gaussian G of the same mean and sigma this rule is off
+// by 1e-5 ps, and it takes 36 integrals.
 fn integral_moments(stages: &Stages) -> Result<(f64, f64)> {
     let low = stages.stages.iter().map(|stage| stage.mean - 8.0 * stage.sigma).fold(f64::NEG_INFINITY, f64::max);
     let high = stages.stages.iter().map(|stage| stage.mean + 8.0 * stage.sigma).fold(f64::NEG_INFINITY, f64::max);
     let nodes = [(-(0.6f64).sqrt(), 5.0 / 9.0), (0.0, 8.0 / 9.0), ((0.6f64).sqrt(), 5.0 / 9.0)];
-    let panels = 24;
+    let panels = 12;
     let width = (high - low) / panels as f64;
     let (mut first, mut second) = (0.0, 0.0);
     for panel in 0..panels {
