@@ -680,10 +680,9 @@ moments (equation 8) in the forms below::
             + (mu_1 + mu_2) a phi(alpha)
     mu_y  = m_1,  sigma_y = sqrt(m_2 - m_1^2)
 
-This form of a^2 cannot fall below 0 for a clamped rho. The form
-sigma_1^2 + sigma_2^2 - 2 rho sigma_1 sigma_2 gave -1.7e-18 for the sample
-correlation of 1.0000000000000002 of perfectly correlated stages, and so a
-NaN (design review D4). The moments are taken about the midpoint of the two
+This form of a^2 cannot fall below 0 for a clamped rho. Design review D4
+found a^2 of -1.7e-18, and so a NaN, at the sample correlation of
+1.0000000000000002 that perfectly correlated stages give. The moments are taken about the midpoint of the two
 means, which leaves mu_y and sigma_y as they are and keeps m_2 - m_1^2 from
 cancelling. When a is below 1e-9 (sigma_1 + sigma_2) the two variables move
 together, and the maximum is the one with the larger mean (the first on a

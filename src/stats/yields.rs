@@ -12,6 +12,7 @@ use super::stages::Stages;
 
 // fixed seed of the lattice shifts
 pub const ORTHANT_SEED: u64 = 11;
+pub const ORTHANT_ERROR: f64 = 1e-4;
 
 pub fn check_target(target: f64) -> Result<()> {
     ensure!(target.is_finite() && target > 0.0, "target {target} ps is not a finite positive delay");
@@ -64,7 +65,11 @@ pub fn integral_yield(stages: &[Gaussian], correlation: &[Vec<f64>], target: f64
     let upper = vec![target; stages.len()];
     let estimate = mvn::orthant(&means, &covariance(stages, correlation)?, &upper, ORTHANT_SEED)?;
     checked(estimate.value, "integral yield")?;
-    ensure!(estimate.error.is_finite(), "integral yield error estimate {} is not finite", estimate.error);
+    ensure!(
+        estimate.error.is_finite() && estimate.error <= ORTHANT_ERROR,
+        "integral yield error estimate {:e} is not finite or exceeds {ORTHANT_ERROR:e}",
+        estimate.error
+    );
     Ok(estimate)
 }
 
