@@ -632,8 +632,10 @@ tests/cases/yield/.
    * - ``[[stage]]`` ``sigma``
      - standard deviation, ps, finite and above 0
 
-A file is refused on a TOML error, an unknown or missing key, or a breach
-of the rules below. The same rules hold for the arguments of the commands.
+The ``correlation`` key must stand before the first ``[[stage]]`` table,
+because TOML gives a key after a table to that table, and the stage then
+refuses it as unknown. A file is refused on a TOML error, an unknown or
+missing key, or a breach of the rules below. The same rules hold for the arguments of the commands.
 
 .. list-table::
    :header-rows: 1
