@@ -16,6 +16,7 @@ pub mod ngspice;
 pub mod progress;
 pub mod results;
 pub mod sta;
+pub mod stats;
 pub mod study;
 pub mod temperature;
 pub mod unseen;
