@@ -33,6 +33,7 @@ mod kit;
 mod latch;
 mod liberty;
 mod mapping;
+mod mvn;
 mod packing;
 mod parse;
 mod progress;
