@@ -77,8 +77,10 @@ economy change, which the report *CI budget, measured* describes.
        degenerate_pair_keeps_the_winner_and_its_correlations,
        non_finite_figures_fail, and
        perfectly_correlated_integral_gives_the_least_deviate for the
-       integral of src/stats/mvn.rs, whose pending row is
-       release:step:yield. Non-finite figures also fail in every
+       integral of src/stats/mvn.rs; tests/mvn.rs (rho = 1 over four
+       stages in both orders, a sample correlation of 1.0000000000000002,
+       rho = -1, a copy of a stage and a stage that is the sum of two
+       others, each against its closed form). Non-finite figures also fail in every
        measurement (`Record::figure`, `Table::check`, deck rendering),
        tests/parse.rs, tests/deck.rs, tests/liberty.rs.
    * - D5
@@ -140,9 +142,8 @@ economy change, which the report *CI budget, measured* describes.
        fold_updates_every_remaining_stage (four stages against a hand
        calculation) and four_correlated_stages_against_the_integral (Clark
        mean and sigma of four stages with unequal correlations against the
-       integral), which fault F2 must fail. The integral of
-       src/stats/mvn.rs stands on pending rows release:step:yield and
-       release:fault:F2.
+       integral), which fault F2 must fail by value in signoff's faults
+       check.
    * - D12
      - Unseen points and timed paths were budgeted at half their cost.
      - minor

@@ -721,9 +721,19 @@ equations 16 and 17::
     P_D = P(X_i <= T for every i),  X ~ N(mu, Sigma),  Sigma_ij = rho_ij sigma_i sigma_j
 
 It is computed by ``mvn::orthant`` (src/stats/mvn.rs), with upper limit T
-for every stage and the fixed seed 11. A result whose error estimate
-exceeds 1e-4 or is not finite is an error. For rho = 1 the result must be
-Phi(min_i (T - mu_i) / sigma_i).
+for every stage and the fixed seed 11, by Genz's separation of variables
+(Genz, Numerical computation of multivariate normal probabilities, 1992).
+The stages are standardised and factored by Cholesky, and at each step the
+remaining stage with the smallest expected interval probability comes next.
+A stage whose leftover variance is at most 1e-12 adds no dimension, and its
+limit bounds the last stage that it depends on, so perfectly correlated
+stages, rho = -1 and a stage that is the sum of two others are all handled.
+The integral runs a Korobov lattice of 4001 points with generator 1525, each
+point used with its mirror after a tent transform, under 10 random shifts
+drawn by splitmix64 from the seed. The estimate is the mean over the shifts
+and its error 3 times their standard error. It always runs the 10 shifts,
+and a result whose error exceeds 1e-4 or is not finite is an error. For
+rho = 1 the result must be Phi(min_i (T - mu_i) / sigma_i).
 
 9.5 Target yield bound
 ----------------------

@@ -17,6 +17,8 @@ mod common;
 mod hand_deck;
 #[path = "common/kit_bench.rs"]
 mod kit_bench;
+#[path = "common/sampling.rs"]
+mod sampling;
 
 mod bisect;
 mod capacitance;
@@ -33,6 +35,7 @@ mod kit;
 mod latch;
 mod liberty;
 mod mapping;
+mod mvn;
 mod packing;
 mod parse;
 mod progress;
