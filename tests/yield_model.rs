@@ -712,6 +712,7 @@ fn sampled_correlated_stages_against_clark() {
     let stages = load("four_correlated.toml");
     let maxima = sampled_maxima(&stages.stages, &stages.correlation, SEED + 1);
     let sampled = summary(&maxima);
+    eprintln!("four_correlated sampled: mean {:.4} ps, sigma {:.4} ps of {SAMPLES}", sampled.mean, sampled.sigma);
 
     let (backward_stages, backward_matrix) = reversed(&stages);
     let forward = fold(&stages.stages, &stages.correlation).unwrap();
@@ -732,6 +733,7 @@ fn sampled_correlated_stages_against_the_integral() {
     for target in [102.0, 106.0, 110.0] {
         let integral = integral_yield(&stages.stages, &stages.correlation, target).unwrap();
         let sampled = share_at_or_below(&maxima, target);
+        eprintln!("four_correlated at {target} ps: integral {:.4} %, sampled {:.4} % of {SAMPLES}", integral.value * 100.0, sampled * 100.0);
         assert_near(integral.value, sampled, yield_error(sampled) + 1e-4, &format!("integral yield against the sampled yield at {target} ps"));
     }
 }
