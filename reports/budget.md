@@ -460,6 +460,12 @@ worktrees).
 | tt_n40C_1v80 | 25 | 3,330 | 30.0 | 8 | 244 | 3.4 | 9 min 20 s |
 | tt_125C_1v80 | 15 | 2,559 | 29.1 | 8 | 244 | 3.2 | 8 min 33 s |
 
+The CI run of 95a998e, beside two compiling worktrees, measured the same
+transients and the same unseen-point errors at both corners, at 23.6 and
+21.9 CPU minutes of ngspice for the measure steps and 2.3 and 2.4 for the
+unseen points; its flow took 41 minutes of wall time and 153 CPU minutes in
+all, and both signoff configurations ended in SIGNOFF PASS.
+
 At -40 C the D setup fall table missed 2 of 38 centres after one round and
 passed after the second, which added 406 transients. At 125 C every centre
 passed on the first check. The two corners add about 66 CPU minutes to the CI
