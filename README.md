@@ -1,11 +1,11 @@
 # paceline
 
 paceline characterises sky130 sequential and clock-gating cells with ngspice,
-writes Liberty that OpenSTA and Yosys read, and will predict the timing yield
-of small pipelines with the analytic method of the yield paper (Yield
-Prediction of High Performance Pipelined Circuit with Respect to Delay
-Failures in sub-100nm Technology, sections 2 and 3). It is a Rust command-line
-program. ngspice, OpenSTA and Yosys run as child processes.
+writes Liberty that OpenSTA and Yosys read, and predicts the timing yield of
+small pipelines from their stage statistics with the analytic method of the
+yield paper (Yield Prediction of High Performance Pipelined Circuit with
+Respect to Delay Failures in sub-100nm Technology, sections 2 and 3). It is a
+Rust command-line program. ngspice, OpenSTA and Yosys run as child processes.
 
 ## 1. Use
 
@@ -85,7 +85,7 @@ release run is judged by its own configuration, which plants F3 as well:
 
 | Path | Holds |
 |---|---|
-| src/ | command line, kit, decks, ngspice sessions, measurements, Liberty writer and reader, unseen-point gate, mapping gate |
+| src/ | command line, kit, decks, ngspice sessions, measurements, Liberty writer and reader, unseen-point gate, mapping gate, temperature sweep; src/stats the yield method |
 | sta/ | OpenSTA Tcl of the table lookups |
 | templates/ | SPICE deck templates |
 | cells/ | cell descriptions: pins, functions, arcs and side states |

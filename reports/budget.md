@@ -10,8 +10,9 @@ Sections 1 to 3 give the figures of that change, sections 4 to 8 keep
 those of the constraint economy change before it, section 9 gives the cost
 of the hdll twins, section 10 that of the latch, the clock gate and the
 mapping gate, section 11 that of the constraint surfaces, which put
-setup and hold back into the CI library, and section 12 that of the test
-time and the model sections.
+setup and hold back into the CI library, section 12 that of the test time
+and the model sections, section 13 that of the automotive corners and
+section 14 that of the yield method.
 
 | Run | What | Where |
 |---|---|---|
@@ -476,3 +477,32 @@ signoff/paceline-corners.toml ended in SIGNOFF PASS on these libraries (logic
 2 of 2, arcs 32 of 32, liberty 14 of 14). Its reference check did not apply,
 and said so: the kit ships none of its cells at tt, 1.8 V, -40 C or 125 C,
 so no table was compared with the kit's.
+
+## 14. Yield method
+
+The yield method (src/stats) runs no ngspice. It added libm for the normal
+distribution, about 14 CPU s to a fresh `cargo build --release` as measured
+beside other work, and rand_chacha to the tests' own package for their
+sampled second computations. Its 48 tests take about 3 CPU s. The CI run of
+2723b1c, with the yield method, the automotive corners and the temperature
+sweep, gave the steps below on a quiet machine.
+
+| CI step | Wall | CPU minutes | Budget, CPU minutes |
+|---|---|---|---|
+| cargo build --release | 32 s | 2.5 | 3 |
+| cargo test --release (528 tests) | 53 s | 4.6 | 5 |
+| paceline flow (hd and hdll at tt_025C_1v80, hd sdfxtp_1 at tt_n40C_1v80 and tt_125C_1v80) | 30 min 21 s | 148.3 | 50 for the measure step, 10 for the gates |
+| paceline temperature | 23 s | 0.5 | none given |
+| .ci/verdict (both configurations, five faults) | 5 min 5 s | 23.1 | 10 |
+
+The whole run took 37 minutes of wall time. Its measure steps took 69.2
+(hd) and 3.3 (hdll) CPU minutes of ngspice at tt_025C_1v80 and 32.1 and 29.6
+at tt_n40C_1v80 and tt_125C_1v80, for the transients of sections 12 and 13,
+and the unseen points 6.5, 3.6 and 3.4.
+
+The CI run of 95a998e, without the yield method but beside two compiling
+worktrees, took 5.4 CPU minutes for cargo test, so the step stays near its
+budget and a loaded machine takes it over.
+
+Faults F1 and F2 each build and run one cargo test inside signoff's copy of
+the project, so they fall on the signoff step.
