@@ -501,8 +501,11 @@ at tt_n40C_1v80 and tt_125C_1v80, for the transients of sections 12 and 13,
 and the unseen points 6.5, 3.6 and 3.4.
 
 The CI run of 95a998e, without the yield method but beside two compiling
-worktrees, took 5.4 CPU minutes for cargo test, so the step stays near its
-budget and a loaded machine takes it over.
+worktrees, took 5.4 CPU minutes for cargo test, and the CI run of 20d2db9,
+whose tests are those of 2723b1c, took 6.8 with nothing else running, while
+its build step took 3.4 CPU minutes against 2.5 for the same work. The step
+stays near its budget, this machine's speed moves it over, and the row
+release:budget:cargo-test stands on signoff/pending.
 
 Faults F1 and F2 each build and run one cargo test inside signoff's copy of
 the project, so they fall on the signoff step.
