@@ -718,31 +718,7 @@ fn file_includes(text: &str) -> Result<Vec<String>> {
 
 // `.include` files of one `.lib SECTION ... .endl` block, as written
 fn section_includes(library: &str, section: &str) -> Result<Vec<String>> {
-    let mut includes = Vec::new();
-    let mut inside = false;
-    for (index, line) in library.lines().enumerate() {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        match words.as_slice() {
-            [card, name] if is_card(Some(card), ".lib") && *name == section => inside = true,
-            [card, ..] if inside && is_card(Some(card), ".endl") => {
-                if includes.is_empty() {
-                    bail!("section {section} includes no files");
-                }
-                return Ok(includes);
-            }
-            [card, path] if inside && is_card(Some(card), ".include") => {
-                includes.push(path.trim_matches('"').to_string());
-            }
-            [card, ..] if inside && is_card(Some(card), ".include") => {
-                bail!("line {}: garbled .include", index + 1);
-            }
-            _ => {}
-        }
-    }
-    if inside {
-        bail!("section {section} has no .endl");
-    }
-    bail!("there is no section {section}")
+    file_includes(&model_section(library, section, Path::new(""))?)
 }
 
 // One `.lib SECTION ... .endl` block as a library file of its own, with its
