@@ -11,6 +11,7 @@ pub mod kit;
 pub mod liberty;
 pub mod liberty_read;
 pub mod mapping;
+pub mod pipeline;
 pub mod measure;
 pub mod ngspice;
 pub mod progress;

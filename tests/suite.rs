@@ -38,6 +38,7 @@ mod mapping;
 mod mvn;
 mod packing;
 mod parse;
+mod pipeline;
 mod progress;
 mod release;
 mod reset;
