@@ -17,6 +17,7 @@ pub mod ngspice;
 pub mod progress;
 pub mod results;
 pub mod sta;
+pub mod stages;
 pub mod stats;
 pub mod study;
 pub mod temperature;

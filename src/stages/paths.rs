@@ -1,0 +1,1 @@
+// whole-path ngspice runs (being written)

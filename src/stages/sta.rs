@@ -1,0 +1,1 @@
+// OpenSTA stage delays (being written)
