@@ -47,6 +47,7 @@ mod sta;
 mod study;
 mod surface;
 mod temperature;
+mod timed_paths;
 mod timing;
 mod twins;
 mod unseen;
