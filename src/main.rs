@@ -89,6 +89,10 @@ enum Step {
         /// target delay, ps
         #[arg(long)]
         target: f64,
+        /// a stage report of `paceline stages`, whose larger ngspice delay
+        /// of each stage's two edges replaces the file's means
+        #[arg(long)]
+        means: Option<PathBuf>,
     },
     /// Least target delay that each stage allows for a target yield
     Bound {
@@ -111,7 +115,7 @@ fn main() -> Result<()> {
     let cli = Cli::parse();
     // the yield method reads no sample
     match &cli.command {
-        Step::Yield { stages, target } => return pipeline_yield(stages, *target),
+        Step::Yield { stages, target, means } => return pipeline_yield(stages, *target, means.as_deref()),
         Step::Bound { stages, target_yield } => return bound(stages, *target_yield),
         _ => {}
     }
@@ -378,10 +382,16 @@ fn temperature(root: &std::path::Path, workers: usize) -> Result<()> {
 // Yield method
 // ---------------------------------------------------------------------------
 
-fn pipeline_yield(path: &std::path::Path, target: f64) -> Result<()> {
+fn pipeline_yield(path: &std::path::Path, target: f64, means: Option<&std::path::Path>) -> Result<()> {
     use paceline::stats::{stages::Stages, yields};
     yields::check_target(target)?;
-    let stages = Stages::load(path)?;
+    let mut stages = Stages::load(path)?;
+    if let Some(report) = means {
+        let nominal = paceline::stages::StageReport::load(report)?.nominal_means()?;
+        stages = stages.with_means(&nominal)?;
+        let listed: Vec<String> = nominal.iter().map(|mean| format!("{mean:.2}")).collect();
+        println!("yield: stage means {} ps from {}", listed.join(", "), report.display());
+    }
     let analysis = yields::analyse(&stages, target)?;
     let integral = yields::integral_yield(&stages.stages, &stages.correlation, target);
     let kind = if stages.independent() { "independent" } else { "correlated" };

@@ -2,7 +2,8 @@
 // timed_paths.rs  the timed-path gate: OpenSTA stage delays against ngspice
 // ---------------------------------------------------------------------------
 
-use paceline::stages::{Edge, StageDelay, TIMED_PATH_LIMIT, compare};
+use paceline::stages::{Edge, StageDelay, StageReport, TIMED_PATH_LIMIT, compare};
+use paceline::stats::stages::Stages;
 
 fn delay(stage: usize, edge: Edge, ps: f64) -> StageDelay {
     StageDelay { stage, edge, delay: ps * 1e-12 }
@@ -75,4 +76,62 @@ fn missing_repeated_and_garbled_delays_fail() {
     garbled[2].delay = 0.0;
     fails(&sta, &garbled, "is not positive");
     fails(&[], &measured(), "OpenSTA gives no stage delay");
+}
+
+// ---------------------------------------------------------------------------
+// Stage report and the yield engine's nominal means
+// ---------------------------------------------------------------------------
+
+fn report(ngspice: &[StageDelay]) -> StageReport {
+    StageReport {
+        pipeline: "scan_nand".into(),
+        library: "sky130_fd_sc_hd".into(),
+        corner: "tt_025C_1v80".into(),
+        clock_slew: 0.1e-9,
+        comparison: compare(ngspice, ngspice).unwrap(),
+        transients: 1,
+        cpu_seconds: 1.0,
+    }
+}
+
+#[test]
+fn nominal_means_take_the_larger_edge_in_both_orders() {
+    // stage 1: fall larger; stage 2: rise larger
+    let delays = vec![delay(1, Edge::Rise, 500.0), delay(1, Edge::Fall, 520.0), delay(2, Edge::Rise, 650.0), delay(2, Edge::Fall, 640.0)];
+    let means = report(&delays).nominal_means().unwrap();
+    assert_eq!(means.len(), 2);
+    assert!((means[0] - 520.0).abs() < 1e-9 && (means[1] - 650.0).abs() < 1e-9, "{means:?}");
+}
+
+#[test]
+fn stage_reports_without_an_edge_or_garbled_fail() {
+    let mut missing = report(&measured());
+    missing.comparison.rows.retain(|row| !(row.stage == 2 && row.edge == Edge::Rise));
+    let error = format!("{:#}", missing.nominal_means().unwrap_err());
+    assert!(error.contains("has no stage 2 rise"), "{error}");
+    let folder = std::env::temp_dir().join(format!("paceline-stage-report-{}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    let path = folder.join("scan_nand.json");
+    let text = serde_json::to_string(&report(&measured())).unwrap();
+    std::fs::write(&path, &text).unwrap();
+    assert_eq!(StageReport::load(&path).unwrap(), report(&measured()));
+    std::fs::write(&path, text.replace("\"transients\"", "\"transient\"")).unwrap();
+    assert!(StageReport::load(&path).is_err());
+    std::fs::write(&path, &text[..text.len() / 2]).unwrap();
+    assert!(StageReport::load(&path).is_err());
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn yield_stages_take_the_report_means() {
+    let stages = Stages::load(&crate::root().join("tests/cases/yield/four_correlated.toml")).unwrap();
+    let means = [530.0, 567.0, 480.0, 515.0];
+    let moved = stages.with_means(&means).unwrap();
+    for (stage, (mean, old)) in moved.stages.iter().zip(means.iter().zip(&stages.stages)) {
+        assert_eq!(stage.mean, *mean);
+        assert_eq!(stage.sigma, old.sigma);
+    }
+    assert_eq!(moved.correlation, stages.correlation);
+    assert!(stages.with_means(&means[..3]).is_err());
+    assert!(stages.with_means(&[530.0, f64::NAN, 480.0, 515.0]).is_err());
 }

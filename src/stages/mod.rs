@@ -107,3 +107,57 @@ pub fn compare(sta: &[StageDelay], ngspice: &[StageDelay]) -> Result<Comparison>
     let passed = rows.iter().all(|row| row.error.abs() <= TIMED_PATH_LIMIT);
     Ok(Comparison { rows, worst, passed })
 }
+
+// ---------------------------------------------------------------------------
+// Stage report
+// ---------------------------------------------------------------------------
+
+// build/stages/LIBRARY/CORNER/PIPELINE.json, written by `paceline stages`
+// and by the flow: every stage and edge, OpenSTA against ngspice, and the
+// cost of the whole-path runs.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct StageReport {
+    pub pipeline: String,
+    pub library: String,
+    pub corner: String,
+    // the clock's slew in the Liberty's index (seconds): the deck's clock
+    // ramp, and OpenSTA's clock transition
+    pub clock_slew: f64,
+    pub comparison: Comparison,
+    pub transients: u64,
+    pub cpu_seconds: f64,
+}
+
+impl StageReport {
+    pub fn load(path: &std::path::Path) -> Result<StageReport> {
+        let text = std::fs::read_to_string(path).map_err(|error| anyhow::anyhow!("cannot read stage report {}: {error}", path.display()))?;
+        let report: StageReport = serde_json::from_str(&text).map_err(|error| anyhow::anyhow!("stage report {}: {error}", path.display()))?;
+        Ok(report)
+    }
+
+    // Nominal stage means in ps for the yield engine: each stage's larger
+    // ngspice delay over its two data edges (plan section 7.7). A stage
+    // without both edges, or stages not numbered 1 to n, fail.
+    pub fn nominal_means(&self) -> Result<Vec<f64>> {
+        let rows = &self.comparison.rows;
+        let count = rows.iter().map(|row| row.stage).max().unwrap_or(0);
+        ensure!(count > 0, "stage report of {} holds no stage", self.pipeline);
+        let mut means = Vec::with_capacity(count);
+        for stage in 1..=count {
+            let mut edges = Vec::new();
+            for edge in Edge::BOTH {
+                let found: Vec<&Compared> = rows.iter().filter(|row| row.stage == stage && row.edge == edge).collect();
+                match found.as_slice() {
+                    [row] if row.ngspice.is_finite() && row.ngspice > 0.0 => edges.push(row.ngspice),
+                    [row] => bail!("stage {stage} {edge} of {} has ngspice delay {:e}", self.pipeline, row.ngspice),
+                    [] => bail!("stage report of {} has no stage {stage} {edge}", self.pipeline),
+                    _ => bail!("stage report of {} has stage {stage} {edge} more than once", self.pipeline),
+                }
+            }
+            means.push(edges[0].max(edges[1]) * 1e12);
+        }
+        ensure!(rows.len() == 2 * count, "stage report of {} holds {} rows for {count} stages", self.pipeline, rows.len());
+        Ok(means)
+    }
+}

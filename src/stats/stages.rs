@@ -94,6 +94,14 @@ impl Stages {
         self.stages.len()
     }
 
+    // The same stages with new means in ps, in stage order, as from a stage
+    // report of the whole-path runs; sigmas and correlations stay.
+    pub fn with_means(&self, means: &[f64]) -> Result<Stages> {
+        ensure!(means.len() == self.count(), "{} means for {} stages", means.len(), self.count());
+        let stages = self.stages.iter().zip(means).map(|(stage, mean)| Gaussian { mean: *mean, sigma: stage.sigma }).collect();
+        Stages::new(self.names.clone(), stages, self.correlation.clone())
+    }
+
     // every correlation off the diagonal is 0
     pub fn independent(&self) -> bool {
         self.correlation.iter().enumerate().all(|(i, row)| row.iter().enumerate().all(|(j, rho)| i == j || *rho == 0.0))
