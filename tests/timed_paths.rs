@@ -3,6 +3,9 @@
 // ---------------------------------------------------------------------------
 
 use paceline::stages::{Edge, StageDelay, StageReport, TIMED_PATH_LIMIT, compare};
+use paceline::liberty_read::Library;
+use paceline::pipeline::Pipeline;
+use paceline::stages::missing_arcs;
 use paceline::stats::stages::Stages;
 
 fn delay(stage: usize, edge: Edge, ps: f64) -> StageDelay {
@@ -134,4 +137,36 @@ fn yield_stages_take_the_report_means() {
     assert_eq!(moved.correlation, stages.correlation);
     assert!(stages.with_means(&means[..3]).is_err());
     assert!(stages.with_means(&[530.0, f64::NAN, 480.0, 515.0]).is_err());
+}
+
+// ---------------------------------------------------------------------------
+// Arcs a pipeline needs from the written library
+// ---------------------------------------------------------------------------
+
+fn pipeline(name: &str) -> Pipeline {
+    Pipeline::read(&crate::root().join(format!("tests/cases/pipelines/hd/{name}.v"))).unwrap()
+}
+
+fn sample() -> Library {
+    Library::read(&crate::root().join("liberty/paceline_hd__tt_025C_1v80.lib")).unwrap()
+}
+
+#[test]
+fn the_ci_sample_holds_every_arc_of_scan_nand() {
+    assert_eq!(missing_arcs(&pipeline("scan_nand"), &sample()).unwrap(), Vec::<String>::new());
+}
+
+#[test]
+fn a_left_out_cell_or_arc_is_named() {
+    // sdfrtp_2 is measured in the full run only
+    let missing = missing_arcs(&pipeline("scan_aoi"), &sample()).unwrap();
+    assert!(missing.iter().any(|line| line == "sky130_fd_sc_hd__sdfrtp_2 D from CLK, setup_rising, rise_constraint"), "{missing:?}");
+    assert!(missing.iter().any(|line| line == "sky130_fd_sc_hd__sdfrtp_2 Q from CLK, rising_edge, cell_fall"), "{missing:?}");
+    assert!(!missing.iter().any(|line| line.contains("a21oi_1")), "{missing:?}");
+    // a D setup fall table left out of the sample, and a NAND's input capacitance
+    let mut library = sample();
+    library.tables.retain(|key, _| !(key.cell == "sky130_fd_sc_hd__sdfxtp_1" && key.pin == "D" && key.timing_type == "setup_rising" && key.table == "fall_constraint"));
+    library.capacitances.retain(|key, _| !(key.cell == "sky130_fd_sc_hd__nand2_1" && key.pin == "A"));
+    let missing = missing_arcs(&pipeline("scan_nand"), &library).unwrap();
+    assert_eq!(missing, ["sky130_fd_sc_hd__nand2_1 pin A capacitance", "sky130_fd_sc_hd__sdfxtp_1 D from CLK, setup_rising, fall_constraint"]);
 }

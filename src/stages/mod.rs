@@ -161,3 +161,62 @@ impl StageReport {
         Ok(means)
     }
 }
+
+// ---------------------------------------------------------------------------
+// Arcs a pipeline needs
+// ---------------------------------------------------------------------------
+
+const DELAY_TABLES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+const SETUP_TABLES: [&str; 2] = ["rise_constraint", "fall_constraint"];
+
+// Every arc that timing the pipeline reads from the written Liberty: each
+// register's clock-to-Q tables and its data pin's setup tables, each chain
+// gate's tables from its chain input, and the capacitance of every pin a
+// stage drives. A cell or arc left out of the library at this corner makes
+// the pipeline untimable, so each one missing is named.
+pub fn missing_arcs(pipeline: &crate::pipeline::Pipeline, library: &crate::liberty_read::Library) -> Result<Vec<String>> {
+    use crate::pipeline::{gate_pins, register_pins};
+    let has_table = |cell: &str, pin: &str, related: &str, timing_type: &str, table: &str| {
+        library.tables.keys().any(|key| key.cell == cell && key.pin == pin && key.related_pin == related && key.timing_type == timing_type && key.table == table)
+    };
+    let has_capacitance = |cell: &str, pin: &str| library.capacitances.keys().any(|key| key.cell == cell && key.pin == pin);
+    let mut missing = Vec::new();
+    let mut seen = std::collections::BTreeSet::new();
+    for stage in pipeline.stages()? {
+        let mut arcs = Vec::new();
+        let launch = pipeline.instance(&stage.launch)?;
+        let capture = pipeline.instance(&stage.capture)?;
+        let (_, clock, _, output) = register_pins(&launch.cell)?;
+        for table in DELAY_TABLES {
+            arcs.push((pipeline.full_cell(launch)?, output.to_string(), clock.to_string(), "rising_edge", table));
+        }
+        for gate in &stage.gates {
+            let instance = pipeline.instance(gate)?;
+            let (_, inputs, output) = gate_pins(&instance.cell)?;
+            let input = inputs
+                .iter()
+                .find(|pin| matches!(instance.pins.get(**pin), Some(crate::pipeline::Net::Wire(_))))
+                .ok_or_else(|| anyhow::anyhow!("gate {gate} has no input on a wire"))?;
+            for table in DELAY_TABLES {
+                arcs.push((pipeline.full_cell(instance)?, output.to_string(), input.to_string(), "combinational", table));
+            }
+            if !has_capacitance(&pipeline.full_cell(instance)?, input) {
+                missing.push(format!("{} pin {input} capacitance", pipeline.full_cell(instance)?));
+            }
+        }
+        let (_, clock, data, _) = register_pins(&capture.cell)?;
+        for table in SETUP_TABLES {
+            arcs.push((pipeline.full_cell(capture)?, data.to_string(), clock.to_string(), "setup_rising", table));
+        }
+        if !has_capacitance(&pipeline.full_cell(capture)?, data) {
+            missing.push(format!("{} pin {data} capacitance", pipeline.full_cell(capture)?));
+        }
+        for (cell, pin, related, timing_type, table) in arcs {
+            if !has_table(&cell, &pin, &related, timing_type, table) {
+                missing.push(format!("{cell} {pin} from {related}, {timing_type}, {table}"));
+            }
+        }
+    }
+    missing.retain(|line| seen.insert(line.clone()));
+    Ok(missing)
+}
