@@ -44,6 +44,7 @@ mod release;
 mod reset;
 mod setup_sweep;
 mod sta;
+mod sta_stages;
 mod study;
 mod surface;
 mod temperature;
