@@ -44,6 +44,9 @@ pub struct Sample {
     // whether the mapping gate maps its design to this library; the
     // corner samples of CI hold sdfxtp_1 alone, which cannot map it
     pub mapped: bool,
+    // pipelines of tests/cases/pipelines timed on this library and corner
+    // by the timed-path gate
+    pub pipelines: &'static [&'static str],
 }
 
 // The CI sample at the typical corner: the hd cells of the pipelines, and
@@ -65,6 +68,7 @@ pub const CI_SAMPLE: Sample = Sample {
         ("sdfxtp_1", "SCD", "hold_rising", "fault F3"),
     ],
     mapped: true,
+    pipelines: &["scan_nand"],
 };
 
 pub const CI_HDLL: Sample = Sample {
@@ -77,6 +81,7 @@ pub const CI_HDLL: Sample = Sample {
     later: &[],
     needed: &[],
     mapped: true,
+    pipelines: &[],
 };
 
 // sdfxtp_1 clock-to-Q and D setup and hold at the automotive corners. At
@@ -90,6 +95,7 @@ pub const CI_COLD: Sample = Sample {
     later: &[("sdfxtp_1", "SCD"), ("sdfxtp_1", "SCE")],
     needed: &[],
     mapped: false,
+    pipelines: &[],
     ..CI_SAMPLE
 };
 
@@ -110,6 +116,7 @@ pub const FULL_SAMPLE: Sample = Sample {
     later: &[],
     needed: &[],
     mapped: true,
+    pipelines: &["scan_nand", "scan_aoi"],
 };
 
 pub const FULL_HDLL: Sample = Sample {

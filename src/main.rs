@@ -102,6 +102,12 @@ enum Step {
         #[arg(long = "yield")]
         target_yield: f64,
     },
+    /// OpenSTA stage delays of a pipeline against whole-path ngspice runs,
+    /// on the written library of every chosen sample that times it
+    Stages {
+        /// a pipeline of tests/cases/pipelines, such as scan_nand
+        pipeline: String,
+    },
     /// Worst difference of each table kind between two Liberty files
     Compare {
         /// Liberty written before the change
@@ -173,10 +179,20 @@ fn main() -> Result<()> {
                 kit(&paths, sample)?;
                 measure(&paths, sample, workers)?;
                 gate(&paths, sample, &lists, &cli.root, workers, generator)?;
+                stages(&paths, sample, sample.pipelines, &cli.root)?;
             }
             map(&paths, &samples, &cli.root)?;
         }
         Step::Map => map(&paths, &samples, &cli.root)?,
+        Step::Stages { pipeline } => {
+            let timing: Vec<&&Sample> = samples.iter().filter(|sample| sample.pipelines.contains(&pipeline.as_str())).collect();
+            if timing.is_empty() {
+                bail!("no chosen sample times {pipeline}");
+            }
+            for sample in timing {
+                stages(&paths, sample, &[pipeline.as_str()], &cli.root)?;
+            }
+        }
         Step::Gate => samples.iter().try_for_each(|sample| gate(&paths, sample, &lists, &cli.root, workers, generator).map(|_| ()))?,
     }
     let names: Vec<String> = samples.iter().map(|sample| format!("{} {}", sample.short, sample.corner)).collect();
@@ -185,11 +201,13 @@ fn main() -> Result<()> {
 }
 
 // The release run goes on past a sample that fails, so that every library
-// and corner is measured and gated, and exits non-zero at the end if any
-// sample failed or left an arc out.
+// and corner is measured and gated and every pipeline timed, and exits
+// non-zero at the end if any sample or timed-path gate failed or an arc was
+// left out.
 fn full_flow(paths: &Paths, samples: &[&Sample], lists: &[PathBuf], root: &std::path::Path, workers: usize, generator: &str) -> Result<()> {
     let mut failed = Vec::new();
     let mut left_out = Vec::new();
+    let mut timed_paths = Vec::new();
     for sample in samples {
         let run = kit(paths, sample).and_then(|_| measure(paths, sample, workers)).and_then(|_| gate(paths, sample, lists, root, workers, generator));
         match run {
@@ -199,8 +217,15 @@ fn full_flow(paths: &Paths, samples: &[&Sample], lists: &[PathBuf], root: &std::
                 failed.push(format!("{} {}", sample.short, sample.corner));
             }
         }
+        // a library that failed is still timed, so that the missing arcs of
+        // each pipeline are named
+        if let Err(error) = stages(paths, sample, sample.pipelines, root) {
+            eprintln!("flow: {error:#}");
+            timed_paths.push(format!("{} {} pipelines", sample.short, sample.corner));
+        }
     }
     let written: Vec<&Sample> = samples.iter().copied().filter(|sample| !failed.contains(&format!("{} {}", sample.short, sample.corner))).collect();
+    failed.extend(timed_paths);
     if let Err(error) = map(paths, &written, root) {
         eprintln!("flow: mapping gate failed: {error:#}");
         failed.push("mapping gate".to_string());
@@ -245,6 +270,32 @@ fn gate(paths: &Paths, sample: &Sample, lists: &[PathBuf], root: &std::path::Pat
         bail!("{} needed arcs are not in the {} library", missing.len(), sample.short);
     }
     Ok(all_left.into_iter().map(|(key, _)| key).collect())
+}
+
+// The timed-path gate on each named pipeline of the sample: every stage and
+// edge of OpenSTA within 10 % of whole-path ngspice. Every pipeline is run
+// and printed before a miss or a failure fails the step.
+fn stages(paths: &Paths, sample: &Sample, pipelines: &[&str], root: &std::path::Path) -> Result<()> {
+    let kit = Kit::from_env(KIT_NAME)?;
+    let mut failed = Vec::new();
+    for name in pipelines {
+        match paceline::stages::time_pipeline(paths, &kit, sample, name, root) {
+            Ok(report) => {
+                println!("{}", paceline::stages::table(&report));
+                if !report.comparison.passed {
+                    failed.push(format!("{name} missed 10 %"));
+                }
+            }
+            Err(error) => {
+                eprintln!("stages: {name} at {} {} failed: {error:#}", sample.short, sample.corner);
+                failed.push(format!("{name} failed"));
+            }
+        }
+    }
+    if !failed.is_empty() {
+        bail!("timed-path gate at {} {}: {}", sample.short, sample.corner, failed.join(", "));
+    }
+    Ok(())
 }
 
 // The mapping gate on the libraries of each corner, read together.

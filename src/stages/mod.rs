@@ -220,3 +220,80 @@ pub fn missing_arcs(pipeline: &crate::pipeline::Pipeline, library: &crate::liber
     missing.retain(|line| seen.insert(line.clone()));
     Ok(missing)
 }
+
+// ---------------------------------------------------------------------------
+// One pipeline on one library and corner
+// ---------------------------------------------------------------------------
+
+// where the pipelines' netlists (one folder a library) and SDC files lie
+pub const PIPELINES: &str = "tests/cases/pipelines";
+
+// The clock's slew in the Liberty's index for every timed pipeline: the
+// ramp of every clock edge of the whole-path decks, and OpenSTA's clock
+// transition.
+pub const CLOCK_SLEW: f64 = 0.1e-9;
+
+// Time a pipeline with OpenSTA on the library written for the sample, run
+// its whole-path decks with OpenSTA's stage delays as their estimates, and
+// compare the two. Writes build/stages/LIBRARY/CORNER/PIPELINE.json and
+// keeps the runs beside it. A pipeline whose arcs are not all in the
+// library fails here with each one named.
+pub fn time_pipeline(paths: &crate::flow::Paths, kit: &crate::kit::Kit, sample: &crate::flow::Sample, name: &str, root: &std::path::Path) -> Result<StageReport> {
+    let netlist = root.join(PIPELINES).join(sample.short).join(format!("{name}.v"));
+    let sdc = root.join(PIPELINES).join(format!("{name}.sdc"));
+    let pipeline = crate::pipeline::Pipeline::read(&netlist)?;
+    ensure!(pipeline.library.name() == sample.library, "{} holds cells of {}, not of {}", netlist.display(), pipeline.library.name(), sample.library);
+    let liberty = paths.liberty(sample.short, sample.corner);
+    let library = crate::liberty_read::Library::read(&liberty)?;
+    let missing = missing_arcs(&pipeline, &library)?;
+    if !missing.is_empty() {
+        bail!("{name} cannot be timed at {} {}: {} arcs are not in {}: {}", sample.short, sample.corner, missing.len(), liberty.display(), missing.join("; "));
+    }
+    let folder = paths.build.join("stages").join(sample.library).join(sample.corner).join(name);
+    if folder.exists() {
+        std::fs::remove_dir_all(&folder)?;
+    }
+    std::fs::create_dir_all(&folder)?;
+    let timed = sta::run(&liberty, &pipeline, &netlist, &sdc, CLOCK_SLEW, &folder.join("sta"))?;
+    let estimates: Vec<StageDelay> = timed.iter().map(|stage| StageDelay { stage: stage.stage, edge: stage.edge, delay: stage.delay }).collect();
+    let setup = crate::flow::setup_for(paths, kit, sample.library, sample.corner)?;
+    let ngspice = folder.join("ngspice");
+    std::fs::create_dir_all(&ngspice)?;
+    let run = paths::run(&setup, kit, &pipeline, CLOCK_SLEW, &estimates, &ngspice, name)?;
+    let comparison = compare(&estimates, run.complete()?)?;
+    let report = StageReport {
+        pipeline: name.to_string(),
+        library: sample.library.to_string(),
+        corner: sample.corner.to_string(),
+        clock_slew: CLOCK_SLEW,
+        comparison,
+        transients: run.counts.transients,
+        cpu_seconds: run.counts.cpu_seconds,
+    };
+    std::fs::write(folder.with_extension("json"), serde_json::to_string_pretty(&report)? + "\n")?;
+    Ok(report)
+}
+
+// The report as the table that `paceline stages` prints, delays in ps.
+pub fn table(report: &StageReport) -> String {
+    let mut lines = vec![
+        format!("stages: {} on {} at {}, clock slew {:.3} ns", report.pipeline, report.library, report.corner, report.clock_slew * 1e9),
+        "| Stage | Edge | OpenSTA, ps | ngspice, ps | Error |".to_string(),
+        "|---|---|---|---|---|".to_string(),
+    ];
+    for row in &report.comparison.rows {
+        lines.push(format!("| {} | {} | {:.2} | {:.2} | {:+.2} % |", row.stage, row.edge, row.sta * 1e12, row.ngspice * 1e12, 100.0 * row.error));
+    }
+    let worst = &report.comparison.worst;
+    lines.push(format!(
+        "stages: worst {:+.2} % on stage {} {} against {:.0} %, {}; {} transients, {:.2} CPU minutes",
+        100.0 * worst.error,
+        worst.stage,
+        worst.edge,
+        100.0 * TIMED_PATH_LIMIT,
+        if report.comparison.passed { "passed" } else { "missed" },
+        report.transients,
+        report.cpu_seconds / 60.0
+    ));
+    lines.join("\n")
+}

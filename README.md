@@ -40,15 +40,16 @@ one library's with `--library LIB` or one corner's with `--corner CORNER`:
 | `paceline liberty` | build/results/, header | build/lib/CORNER/paceline_hd__CORNER.lib and paceline_hdll__CORNER.lib |
 | `paceline unseen [--pins P,Q]` | build/lib/, build/results/, tests/cases/unseen/points.toml | build/unseen/LIBRARY/CORNER/report.json: OpenSTA's lookup against a direct ngspice run at every listed point |
 | `paceline gate` | build/results/, signoff/pending | the library, then the unseen-point gate; an arc that misses is left out and must stand on signoff/pending |
-| `paceline flow` | | kit, measure and gate of each sample in turn, then the mapping gate |
+| `paceline flow` | | kit, measure and gate of each sample in turn, the timed-path gate on hd scan_nand after the hd sample, then the mapping gate |
+| `paceline stages PIPELINE` | build/lib/, tests/cases/pipelines/LIBRARY/PIPELINE.v and PIPELINE.sdc, kit netlists | build/stages/LIBRARY/CORNER/PIPELINE.json and a table of stage, edge, OpenSTA delay (sta/stage_delays.tcl), whole-path ngspice delay and error: the timed-path gate, which fails on any stage and edge more than 10 % off, on a cell or arc left out of the library, and on any OpenSTA warning |
 | `paceline map` | build/lib/, tests/cases/mapping/mapping.v | build/mapping/CORNER/: the design mapped by Yosys to the libraries of each corner read together, and its logic module to each library alone, each netlist linked and timed by OpenSTA; fails on an unmapped or unknown cell or any warning |
-| `paceline --full flow` | as `paceline flow`, with tests/cases/unseen/release.toml | the release run of every cell built so far at tt_025C_1v80, tt_100C_1v80, tt_n40C_1v80 and tt_125C_1v80 under build/full/, outside CI: hd inv_1, nand2_1, a21oi_1, sdfxtp_1, sdfrtp_2, dlxtp_1 and sdlclkp_4, and hdll inv_1, nand2_1, a21oi_1, sdfxtp_1, sdfrtp_2 and sdlclkp_4. It goes on past a library and corner that fails and exits non-zero at the end if any failed or left an arc out |
+| `paceline --full flow` | as `paceline flow`, with tests/cases/unseen/release.toml | the release run of every cell built so far at tt_025C_1v80, tt_100C_1v80, tt_n40C_1v80 and tt_125C_1v80 under build/full/, outside CI: hd inv_1, nand2_1, a21oi_1, sdfxtp_1, sdfrtp_2, dlxtp_1 and sdlclkp_4, and hdll inv_1, nand2_1, a21oi_1, sdfxtp_1, sdfrtp_2 and sdlclkp_4, with the timed-path gate on scan_nand and scan_aoi in both libraries at every corner. It goes on past a library and corner that fails and exits non-zero at the end if any failed, any timed-path gate missed or failed, or an arc was left out |
 | `paceline --library LIB remeasure CELL` | kit, build/results/ | the cell's netlist read again and its delay arcs alone measured again into its stored results; fault F4 builds with it |
 | `paceline bench` | kit, cells/sdfxtp_1.toml | build/bench/: one side state of sdfxtp_1 D (SCE and SCD low), its setup and hold rise tables through the CI's surface method alone, with their transients, CPU seconds and transients a model load |
 | `paceline study [--from FOLDER]` | kit, cells/sdfxtp_1.toml, dlxtp_1.toml, sdlclkp_4.toml | build/study/ (five dense constraint tables at hd tt_025C_1v80, one deck a row), tests/cases/surfaces/ and reports/constraint-surfaces.md, which compares fits on subsets with every dense point they did not use. With `--from` the report is written again from stored tables, with no new runs |
 | `paceline temperature` | kit, hd inv_1 and sdfxtp_1 | reports/temperature.md: inv_1 and sdfxtp_1 delays from -40 C to 150 C in 5 C steps, judged monotonic and smooth, the model cards' temperature terms, and the 125 C logs checked for model warnings; fails on any miss |
 | `paceline compare OLD NEW` | two Liberty files that paceline wrote | the worst difference of each table kind |
-| `paceline yield STAGES.toml --target T` | stage means, sigmas (ps) and correlations, as in tests/cases/yield/ | the pipeline mean and sigma by Clark, and the yield at T ps by the IDD product, the Clark Gaussian and the multivariate normal integral, beside the compared models; no sample is read |
+| `paceline yield STAGES.toml --target T [--means REPORT]` | stage means, sigmas (ps) and correlations, as in tests/cases/yield/; with `--means`, a stage report of `paceline stages`, whose larger ngspice delay of each stage's two edges replaces the file's means | the pipeline mean and sigma by Clark, and the yield at T ps by the IDD product, the Clark Gaussian and the multivariate normal integral, beside the compared models; no sample is read |
 | `paceline bound STAGES.toml --yield P_D` | the same stage file | each stage's necessary limit (equation 21) and allowed limits for independent stages and for any correlation, as the least target delay it allows |
 
 As each deck of `paceline measure` or the unseen-point gate ends, one line on
@@ -85,8 +86,8 @@ release run is judged by its own configuration, which plants F3 as well:
 
 | Path | Holds |
 |---|---|
-| src/ | command line, kit, decks, ngspice sessions, measurements, Liberty writer and reader, unseen-point gate, mapping gate, temperature sweep; src/stats the yield method |
-| sta/ | OpenSTA Tcl of the table lookups |
+| src/ | command line, kit, decks, ngspice sessions, measurements, Liberty writer and reader, unseen-point gate, mapping gate, temperature sweep; src/stats the yield method; src/pipeline.rs and src/stages the timed pipelines and the timed-path gate |
+| sta/ | OpenSTA Tcl of the table lookups (lookup.tcl) and of the pipelines' stage delays (stage_delays.tcl) |
 | templates/ | SPICE deck templates |
 | cells/ | cell descriptions: pins, functions, arcs and side states |
 | signoff/ | signoff configuration and the pending list |
