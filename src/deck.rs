@@ -22,6 +22,16 @@ pub const LATCH_SETUP: &str = include_str!("../templates/latch_setup.sp");
 pub const LATCH_HOLD: &str = include_str!("../templates/latch_hold.sp");
 pub const CAPACITANCE_POINT: &str = include_str!("../templates/capacitance_point.sp");
 pub const TEMPERATURE_SWEEP: &str = include_str!("../templates/temperature_sweep.sp");
+pub const PATH_DECK: &str = include_str!("../templates/path_deck.sp");
+pub const PATH_RUN: &str = include_str!("../templates/path_run.sp");
+pub const PATH_RELAXED: &str = include_str!("../templates/path_relaxed.sp");
+pub const PATH_RELAXED_RECORD: &str = include_str!("../templates/path_relaxed_record.sp");
+pub const PATH_SECOND: &str = include_str!("../templates/path_second.sp");
+pub const PATH_START: &str = include_str!("../templates/path_start.sp");
+pub const PATH_PLACE: &str = include_str!("../templates/path_place.sp");
+pub const PATH_MEASURE: &str = include_str!("../templates/path_measure.sp");
+pub const PATH_JUDGE: &str = include_str!("../templates/path_judge.sp");
+pub const PATH_RESULT: &str = include_str!("../templates/path_result.sp");
 
 // Values for one rendering of a template.
 #[derive(Default, Clone, Debug)]

@@ -52,4 +52,5 @@ mod twins;
 mod unseen;
 mod verdict;
 mod warm_bracket;
+mod whole_paths;
 mod yield_model;
