@@ -54,4 +54,5 @@ mod twins;
 mod unseen;
 mod verdict;
 mod warm_bracket;
+mod whole_paths;
 mod yield_model;
