@@ -588,7 +588,7 @@ const SWEEP_TEMPLATE: &str = "\
 * supplies and scan pins
 vsupply vpwr 0 {{vdd}}
 vground vgnd 0 0
-vinput din 0 0
+vinput din 0 {{din}}
 vscan sce 0 pwl({{scan_pwl}})
 {{scan_data}}
 
@@ -652,22 +652,31 @@ quit
 ";
 
 // Presets that put a `rising` data edge on the capturing D of `stage`: its
-// capturing register ends high, its launching register and the one before
-// are set so that both toggle at the launch. Every gate of scan_nand
-// inverts, so a chain passes its launching level when its depth is even.
-fn sweep_presets(pipeline: &Pipeline, stage: usize, rising: bool) -> Result<BTreeMap<String, bool>> {
+// capturing register ends high, and its launching register is set so that
+// it toggles at the launch, from the register before it or from din. Every
+// gate of scan_nand inverts, so a chain passes its launching level when its
+// depth is even. Returns the presets and din's level.
+fn sweep_presets(pipeline: &Pipeline, stage: usize, rising: bool) -> Result<(BTreeMap<String, bool>, bool)> {
     let stages = pipeline.stages()?;
     let this = &stages[stage - 1];
-    let before = stages.iter().find(|other| other.capture == this.launch).context("the stage's launching register captures no stage")?;
     let odd = |depth: usize| depth % 2 == 1;
     let capture = rising;
     let launch = !capture ^ odd(this.depth());
-    let feeder = !launch ^ odd(before.depth());
     let mut presets: BTreeMap<String, bool> = pipeline.registers().iter().map(|register| (register.name.clone(), false)).collect();
     presets.insert(this.capture.clone(), capture);
     presets.insert(this.launch.clone(), launch);
-    presets.insert(before.launch.clone(), feeder);
-    Ok(presets)
+    let din = match stages.iter().find(|other| other.capture == this.launch) {
+        Some(before) => {
+            presets.insert(before.launch.clone(), !launch ^ odd(before.depth()));
+            false
+        }
+        None => {
+            let register = pipeline.instance(&this.launch)?;
+            ensure!(register.pins.get("D") == Some(&Net::Wire("din".to_string())), "{} takes neither a stage nor din", this.launch);
+            !launch
+        }
+    };
+    Ok((presets, din))
 }
 
 struct Swept {
@@ -682,7 +691,7 @@ fn sweep(kit: &Kit, setup: &Setup, folder: &std::path::Path, pipeline: &Pipeline
     let vdd = setup.vdd();
     let header = &setup.header;
     let this = &pipeline.stages()?[stage - 1];
-    let presets = sweep_presets(pipeline, stage, rising)?;
+    let (presets, din) = sweep_presets(pipeline, stage, rising)?;
     let name = format!("sweep_s{stage}_{}", if rising { "rise" } else { "fall" });
 
     // own netlist of the pipeline's cells
@@ -759,6 +768,7 @@ fn sweep(kit: &Kit, setup: &Setup, folder: &std::path::Path, pipeline: &Pipeline
         .num("temp", setup.corner.temp)
         .set("options", setup.options.clone())
         .num("vdd", vdd)
+        .num("din", if din { vdd } else { 0.0 })
         .set("scan_pwl", pwl(&[(0.0, vdd), (RELEASE, vdd), (RELEASE + PRESET_EDGE, 0.0)])?)
         .set("scan_data", scan_data.join("\n"))
         .set("clocks", clocks.join("\n"))
@@ -806,24 +816,27 @@ fn sweep(kit: &Kit, setup: &Setup, folder: &std::path::Path, pipeline: &Pipeline
     Ok(Swept { boundary: boundary(&passes)?, relaxed: relaxed_clock_q })
 }
 
-// The product's figures for every stage of hd scan_nand, and stage 2 of
-// both edges against the sweep.
+// Stage 2 of hd scan_nand, alone with its loads (scan_nand_stage2.v, where
+// it is the only stage), by the product and by the sweep, for both edges. The
+// whole pipeline costs three times as much a transient, and the CI flow
+// runs it.
 #[test]
 fn scan_nand_stage_matches_period_sweep() -> Result<()> {
-    let pipeline = pipeline("hd", "scan_nand");
+    let pipeline = pipeline("hd", "scan_nand_stage2");
     let (kit, setup, folder) = kit_setup(&pipeline, "paths")?;
-    let run = paths::run(&setup, &kit, &pipeline, CLOCK_SLEW, &estimates(), &folder, "scan_nand")?;
-    eprintln!("whole-path stage delays of hd scan_nand at {CORNER}, clock slew {CLOCK_SLEW:e} s");
+    let (_, rise, fall) = ESTIMATES[1];
+    let estimates = [StageDelay { stage: 1, edge: Edge::Rise, delay: rise * 1e-9 }, StageDelay { stage: 1, edge: Edge::Fall, delay: fall * 1e-9 }];
+    let run = paths::run(&setup, &kit, &pipeline, CLOCK_SLEW, &estimates, &folder, "scan_nand_stage2")?;
+    eprintln!("whole-path stage delays of hd scan_nand stage 2 alone at {CORNER}, clock slew {CLOCK_SLEW:e} s");
     report(&run);
     let delays = run.complete()?;
 
-    const STAGE: usize = 2;
-    let product = |edge: Edge| delays.iter().find(|delay| delay.stage == STAGE && delay.edge == edge).map(|delay| delay.delay).unwrap();
+    let product = |edge: Edge| delays.iter().find(|delay| delay.stage == 1 && delay.edge == edge).map(|delay| delay.delay).unwrap();
     let (rise, fall) = (product(Edge::Rise), product(Edge::Fall));
     for (edge, value) in [(Edge::Rise, rise), (Edge::Fall, fall)] {
-        let swept = sweep(&kit, &setup, &folder, &pipeline, STAGE, edge == Edge::Rise, value)?;
-        eprintln!("stage {STAGE} {edge}: product {:8.3} ps, sweep {:8.3} ps, sweep relaxed clock-to-Q {:8.3} ps", value * 1e12, swept.boundary * 1e12, swept.relaxed * 1e12);
-        assert!((value - swept.boundary).abs() <= AGREEMENT, "stage {STAGE} {edge}: product {value:e} and sweep {:e} differ by more than {AGREEMENT:e}", swept.boundary);
+        let swept = sweep(&kit, &setup, &folder, &pipeline, 1, edge == Edge::Rise, value)?;
+        eprintln!("stage 2 {edge}: product {:8.3} ps, sweep {:8.3} ps, sweep relaxed clock-to-Q {:8.3} ps", value * 1e12, swept.boundary * 1e12, swept.relaxed * 1e12);
+        assert!((value - swept.boundary).abs() <= AGREEMENT, "stage 2 {edge}: product {value:e} and sweep {:e} differ by more than {AGREEMENT:e}", swept.boundary);
     }
     assert!((rise - fall).abs() > EDGE_GAP, "rise {rise:e} and fall {fall:e} are too close to tell the edges apart");
 

@@ -254,6 +254,8 @@ pub fn time_pipeline(paths: &crate::flow::Paths, kit: &crate::kit::Kit, sample: 
         std::fs::remove_dir_all(&folder)?;
     }
     std::fs::create_dir_all(&folder)?;
+    // the deck includes its netlist by this path, from its own run folder
+    let folder = folder.canonicalize()?;
     let timed = sta::run(&liberty, &pipeline, &netlist, &sdc, CLOCK_SLEW, &folder.join("sta"))?;
     let estimates: Vec<StageDelay> = timed.iter().map(|stage| StageDelay { stage: stage.stage, edge: stage.edge, delay: stage.delay }).collect();
     let setup = crate::flow::setup_for(paths, kit, sample.library, sample.corner)?;

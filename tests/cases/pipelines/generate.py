@@ -9,6 +9,11 @@
 # Side inputs sit at the non-controlling value, so every gate inverts. One
 # netlist is written for each library, hd and hdll, under LIBRARY/.
 #
+# hd/scan_nand_stage2.v is stage 2 of scan_nand alone: r1, the chain of 8
+# nand2_1 and r2, with r2's output driving the first gate of stage 3 as in
+# scan_nand. The tests compare the product's stage delay with a period sweep
+# on it, where the whole pipeline would cost three times as much a transient.
+#
 # Run from this folder: python3 generate.py
 
 LIBRARIES = ["sky130_fd_sc_hd", "sky130_fd_sc_hdll"]
@@ -52,6 +57,28 @@ def netlist(library, name, register, register_pins, depths, gates):
     return "\n".join(lines) + "\n"
 
 
+def stage_two(library):
+    lines = [
+        f"// scan_nand_stage2 in {library}: stage 2 of scan_nand alone, between two",
+        "// sdfxtp_1 registers, with r2 driving the first gate of stage 3 as in",
+        "// scan_nand. Written by tests/cases/pipelines/generate.py.",
+        "module scan_nand_stage2 (clk, din, dout);",
+        "  input clk;",
+        "  input din;",
+        "  output dout;",
+        "  wire " + ", ".join(["q1", "q2"] + [f"s2_{g}" for g in range(1, 9)]) + ";",
+        f"  {library}__sdfxtp_1 r1 (.CLK(clk), .D(din), .SCD(1'b0), .SCE(1'b0), .Q(q1));",
+    ]
+    previous = "q1"
+    for g in range(1, 9):
+        lines.append(f"  {library}__nand2_1 g2_{g} (.A({previous}), .B(1'b1), .Y(s2_{g}));")
+        previous = f"s2_{g}"
+    lines.append(f"  {library}__sdfxtp_1 r2 (.CLK(clk), .D(s2_8), .SCD(1'b0), .SCE(1'b0), .Q(q2));")
+    lines.append(f"  {library}__nand2_1 g3_1 (.A(q2), .B(1'b1), .Y(dout));")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
 if __name__ == "__main__":
     import os
 
@@ -61,3 +88,5 @@ if __name__ == "__main__":
         for name, register, register_pins, depths, gates in PIPELINES:
             with open(os.path.join(folder, f"{name}.v"), "w") as out:
                 out.write(netlist(library, name, register, register_pins, depths, gates))
+    with open(os.path.join("hd", "scan_nand_stage2.v"), "w") as out:
+        out.write(stage_two("sky130_fd_sc_hd"))
