@@ -7,7 +7,7 @@ review (paceline design review of the plan, findings section), D13, D14
 and D15 found while building the characterisation core, D16 from a
 measurement for R6, D17 and D18 found while shortening the constraint
 transients, D19 to D23 found while building the scan constraints and the
-unseen-point gate, D24 found in the release run of the hdll twins, D25 and S1 to S6 from the third round of the review (Design review of the paceline plan, section Third round: constraint surfaces), D26 found while building those surfaces, D27 and D28 found while bringing the test time down, D29 and D30 found while building the automotive corners, and R1 to R6 from the second review of the plan. Each row gives the failing case, its severity, the fix and
+unseen-point gate, D24 found in the release run of the hdll twins, D25 and S1 to S6 from the third round of the review (Design review of the paceline plan, section Third round: constraint surfaces), D26 found while building those surfaces, D27 and D28 found while bringing the test time down, D29 and D30 found while building the automotive corners, D31 and D32 found while building the timed pipelines, and R1 to R6 from the second review of the plan. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A part that is not built yet says so and stands
 on signoff/pending.
 
@@ -87,12 +87,20 @@ economy change, which the report *CI budget, measured* describes.
      - A stage simulated for one data edge while STA reports the worse of two.
      - serious
      - Both edges for every stage and sample.
-     - Not built yet, pending rows of the pipelines and release:step:paths.
+     - Built for the nominal whole-path decks: two runs a deck launch a
+       rising and a falling wave into every stage, and OpenSTA is compared
+       with -rise_to and -fall_to, edge by edge (method section 10;
+       tests/whole_paths.rs, tests/sta_stages.rs). On hd scan_nand stage 2
+       the edges differ by 36.6 ps in OpenSTA and 31.6 ps in ngspice. The
+       Monte Carlo samples are not built yet (release:step:montecarlo).
    * - D6
      - Ideal clocks with zero slew in OpenSTA, and the clock gate never seen.
      - serious
      - set_clock_transition, set_propagated_clock for gated_scan.
-     - Not built yet, pending row release:step:sta.
+     - Built for the scan pipelines: sta/stage_delays.tcl sets the clock
+       transition to the decks' 0.1 ns slew index and reads it back, and a
+       run without it fails (tests/sta_stages.rs). gated_scan and its
+       propagated clock are not built yet (release:pipeline:gated_scan).
    * - D7
      - The CI budget was 2.6 to 4 times too small.
      - serious
@@ -149,8 +157,10 @@ economy change, which the report *CI budget, measured* describes.
      - minor
      - Budget line of 10 CPU minutes.
      - Unseen points built (src/unseen.rs, src/sta.rs, sta/lookup.tcl); their
-       cost in the CI run is in *CI budget, measured*. Timed paths not built yet,
-       pending row release:step:paths.
+       cost in the CI run is in *CI budget, measured*. Timed paths built
+       (src/stages): hd scan_nand took 20 transients and 1.56 CPU minutes
+       (method section 10.4); the CI cost is in *CI budget, measured*,
+       section 15.
    * - D13
      - The refinement cap of half the first pass's transients is 32 for
        inv_1, less than the 49 centre checks of one round. inv_1 and nand2_1
@@ -401,6 +411,28 @@ economy change, which the report *CI budget, measured* describes.
        does, 2 rounds and 9 measured indices an axis; the bound is
        unchanged.
      - The CI flow at tt_n40C_1v80 (*CI budget, measured*, section 13).
+   * - D31
+     - report_checks given -to and -rise_to (or -fall_to) of the same pin
+       reports the worse edge for both, because OpenSTA takes -to first: on
+       r2/D of hd scan_nand both gave 0.4592 ns, where the text report gives
+       0.4819 ns rising and 0.4592 ns falling. A timed-path gate built so
+       would compare the falling path with both ngspice edges.
+     - serious
+     - sta/stage_delays.tcl gives -rise_to or -fall_to alone, and every
+       JSON edge is checked against the text report's edge.
+     - tests/sta_stages.rs (the edges differ and each matches the text
+       report); with -to put back, this test and the hand calculation fail.
+   * - D32
+     - OpenSTA links a pipeline with a cell missing from the library as a
+       black box, with a warning, and exits 0; the stage through it would
+       be timed without that cell, or not at all.
+     - serious
+     - Every OpenSTA warning fails the step, and before OpenSTA runs each
+       table and pin capacitance that the stages read is looked up in the
+       written library and each one missing is named.
+     - tests/sta_stages.rs (unknown_cell.v fails naming nor2_1; scan_aoi
+       against the CI sample fails naming sdfrtp_2), tests/timed_paths.rs
+       (a left-out setup table and pin capacitance are named).
    * - S1
      - The constraint budget was miscounted: 40 side-state tables at 75 CPU
        s are 50 CPU minutes, and the first point of a row takes 14

@@ -891,3 +891,181 @@ allowance is four standard errors: sigma/sqrt(N) on a mean,
 sigma/sqrt(2N) on a sigma and sqrt(p(1 - p)/N) on a yield. Clark's mean and
 sigma also get the allowance of the Gaussian approximation given above, and
 the integral 1e-4 for its own error.
+
+10. Stages
+==========
+
+A stage delay is clock-to-Q plus logic plus the capturing register's setup
+(plan section 7.1), for one data edge at the capturing D. OpenSTA gives it
+from the written Liberty and a whole-path ngspice deck gives it from the
+kit's transistors. The timed-path gate compares the two, edge by edge
+(src/stages).
+
+10.1 Pipelines
+--------------
+
+tests/cases/pipelines/LIBRARY/ holds scan_nand (5 sdfxtp_1, nand2_1 chains
+of depth 6, 8, 5 and 7) and scan_aoi (5 sdfrtp_2 with RESET_B tied high,
+chains of a21oi_1 and nand2_1 alternating from an a21oi_1, of depth 5, 7, 6
+and 4) as structural Verilog for hd and hdll, written by generate.py there.
+Side inputs are tied at the non-controlling value, so every gate inverts,
+and the scan pins are tied low. src/pipeline.rs reads this subset of
+Verilog and finds the stages by walking back from each register's D through
+gates with one input on a wire to the launching register's Q. An unknown
+cell, a gate with two inputs on wires, an undeclared or undriven net and a
+missing endmodule fail (tests/pipeline.rs).
+
+10.2 OpenSTA
+------------
+
+sta/stage_delays.tcl reads the library of one library and corner, links the
+pipeline, reads its SDC (one ideal clock of 4 ns), sets no wire load (a
+load of 0 on every net), and sets the clock transition to the decks' clock
+slew of 0.1 ns in library units. It then runs report_checks -path_delay max
+-format json once with -rise_to and once with -fall_to each capturing D.
+OpenSTA takes -to before -rise_to and -fall_to, so a command that gives both
+reports the worse edge twice; the script gives -rise_to or -fall_to alone,
+and tests/sta_stages.rs checks each JSON edge against the text report's.
+The JSON gives seconds to four significant digits, so an arrival is known to
+0.1 ps. The stage delay is the arrival plus the setup (the report's margin);
+the required time must equal the clock edge less the setup. Any Warning or
+Error line, an unparsed line, a missing, repeated or non-finite figure, and
+a start or end point that is not the stage's fail the step. OpenSTA links a
+missing cell as a black box with a warning and exits 0, so the warning check
+is what catches it; before OpenSTA runs, every table and pin capacitance
+that the stages read is looked up in the library and each one missing is
+named (tests/timed_paths.rs).
+
+A hand calculation checks one stage: stage 2 of hd scan_nand on the
+committed sample at a 0.1 ns clock transition, from the clock-to-Q table at
+the first NAND's pin capacitance, each NAND's tables at its input slew and
+the next pin's capacitance, and the setup table at the data slew and the
+clock transition. It gave 530.556 ps rising and 567.213 ps falling against
+OpenSTA's 530.58 and 567.2 ps (tests/sta_stages.rs, within 1 ps).
+
+10.3 Whole-path decks
+---------------------
+
+One deck a pipeline and corner holds the pipeline's transistors from the
+kit netlists (src/stages/paths.rs, templates/path_*.sp). Every register has
+its own ideal clock with the same ramps, made from the 0.1 ns slew index
+as every other input ramp is.
+
+- Preset. One clock pulse on every register loads its preset through SCD
+  with SCE high. SCE and SCD then fall to 0 V at 1.25 ns and stay there.
+  This is the one place where the deck departs from the netlist's ties.
+- Launch. Every register's clock rises at the same time, 0.53 ns after the
+  scan pins fall (the gap that the constraint decks leave after their
+  preset). The presets are chosen so that every register toggles there.
+  r0's preset is 0 in one run and 1 in the other, so the two runs launch a
+  rising and a falling wave into every stage.
+- Capture. Each stage's capturing register gets its next rising edge a
+  period P after the launch, with a 50 % clock of that period. So every
+  stage is bracketed in the same transients, each on its own period.
+- Criterion. The flip-flop criterion of plan section 4.4 judges each
+  capture against that register's relaxed clock-to-Q for the same edge,
+  measured in place with every period at the estimate plus 2 ns.
+- Search. Each stage starts from OpenSTA's figure plus and minus 32 ps, with
+  2 end checks and 7 halvings to 0.5 ps, and widens by 4 at most 3 times.
+  A stage that has converged keeps its passing period while the others go
+  on. Rust replays every stage's trials with src/measure/bisect.rs, and a
+  trial that the deck judged otherwise, a missing figure or a transient that
+  stopped short fails the stage. No failed stage gets a value.
+- Second wave. A passing capture of stage k launches a second wave into
+  stage k + 1, which reaches its D about P_k less the setup after that
+  stage's capture edge. Every trial measures when it arrived, and the
+  replay fails a stage where it came sooner than the capture edge plus the
+  relaxed clock-to-Q. The least margin seen on hd scan_nand was 182 ps.
+- Shortest period. A 50 % clock with whole ramps cannot be shorter than
+  twice the ramp plus 10 ps, 0.343 ns at this slew, and a bracket below it
+  fails the stage with that reason.
+
+A launch 2 ns after the scan pins fall instead gave every stage of hd
+scan_nand at tt_025C_1v80 the same delay except stage 1 rise, 0.5 ps (one
+step) lower, and cost 34 % more CPU time (169 against 126 CPU s, runs made
+while the whole-path decks were built).
+
+Plan section 8 gives the Monte Carlo samples one transient for both edges.
+The nominal deck here uses two runs, one per wave; the Monte Carlo decks are
+not built yet.
+
+The second simulation is a sweep of the capture period in 1 ps steps at a
+1 ps transient step, written apart from the product (tests/whole_paths.rs).
+It runs on scan_nand_stage2.v, stage 2 of scan_nand alone with r2 driving
+the first gate of stage 3, which costs a third of the whole pipeline a
+transient. Its boundary equalled the product's figure for both edges:
+538.1 ps rising and 570.2 ps falling, with relaxed clock-to-Q of 208.7 and
+186.5 ps.
+
+10.4 Timed-path gate
+--------------------
+
+Every stage and edge of OpenSTA must lie within 10 % of ngspice's, the
+error taken as (OpenSTA - ngspice) / ngspice (plan section 9.2). The gate
+prints every row and the worst, fails on a miss, and never stands on
+signoff/pending. A pipeline whose cells or arcs are left out of the library
+at a corner cannot be timed, and its step fails with the missing arcs named.
+The CI flow times hd scan_nand at tt_025C_1v80 after the hd sample is
+written. `paceline --full flow` times scan_nand and scan_aoi on hd and hdll
+at every corner and exits non-zero at the end if any of them missed or
+failed. `paceline stages PIPELINE` runs one pipeline on the chosen samples
+and writes build/stages/LIBRARY/CORNER/PIPELINE.json, and `paceline yield
+--means` takes each stage's larger ngspice edge from it as the stage's
+nominal mean (plan section 7.7).
+
+The run of `paceline --library sky130_fd_sc_hd --corner tt_025C_1v80
+stages scan_nand` on the committed sample, with the tree of 6df07cc, gave
+the rows below, in 20 transients and 1.56 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Edge
+     - OpenSTA, ps
+     - ngspice, ps
+     - Error
+   * - 1
+     - rise
+     - 461.28
+     - 467.28
+     - -1.28 %
+   * - 1
+     - fall
+     - 497.90
+     - 498.90
+     - -0.20 %
+   * - 2
+     - rise
+     - 530.58
+     - 538.08
+     - -1.39 %
+   * - 2
+     - fall
+     - 567.20
+     - 569.70
+     - -0.44 %
+   * - 3
+     - rise
+     - 405.58
+     - 410.58
+     - -1.22 %
+   * - 3
+     - fall
+     - 484.30
+     - 485.80
+     - -0.31 %
+   * - 4
+     - rise
+     - 474.88
+     - 480.88
+     - -1.25 %
+   * - 4
+     - fall
+     - 553.60
+     - 557.10
+     - -0.63 %
+
+OpenSTA is faster than ngspice on every row, by 1.0 to 7.5 ps. The rising
+rows, whose setup is the smaller (48.7 against 108.0 ps), lie about 1.3 %
+low.
