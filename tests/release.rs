@@ -194,3 +194,40 @@ fn full_run_covers_both_libraries_at_every_release_corner() {
     }
     assert!(samples.iter().all(|sample| sample.mapped && sample.later.is_empty()));
 }
+
+// Every arc that the unseen-point gate judges, of every cell of the full
+// run in both libraries, has points in the lists. The release run of
+// 2d884ce failed hdll at tt_025C_1v80 on the hdll sdlclkp_4 CLK to GCLK
+// arc, which had none.
+#[test]
+fn lists_hold_points_on_every_gated_arc_of_the_full_run() {
+    let root = crate::root();
+    let mut points = paceline::unseen::load_points(&root.join("tests/cases/unseen/points.toml")).unwrap();
+    points.extend(paceline::unseen::load_points(&root.join("tests/cases/unseen/release.toml")).unwrap());
+    let mut lacking = Vec::new();
+    for sample in flow::full_samples().iter().filter(|sample| sample.corner == "tt_025C_1v80") {
+        for short in sample.cells {
+            let spec = paceline::cells::CellSpec::load(&root.join(format!("cells/{short}.toml"))).unwrap();
+            let cell = format!("{}__{short}", sample.library);
+            let mut arcs: Vec<(String, String, String, Option<String>)> = Vec::new();
+            for arc in &spec.delays {
+                let through = arc.timing_type == "combinational" && matches!(spec.kind, paceline::cells::CellKind::Latch | paceline::cells::CellKind::ClockGate);
+                if arc.timing_type == "rising_edge" || through {
+                    arcs.push((arc.pin.clone(), arc.related_pin.clone(), arc.timing_type.clone(), arc.when.clone()));
+                }
+            }
+            for arc in &spec.constraints {
+                for timing_type in &arc.timing_types {
+                    arcs.push((arc.pin.clone(), arc.related_pin.clone(), timing_type.clone(), arc.when.clone()));
+                }
+            }
+            for (pin, related_pin, timing_type, when) in arcs {
+                let found = points.iter().filter(|point| point.cell == cell && point.pin == pin && point.related_pin == related_pin && point.timing_type == timing_type && point.when == when).count();
+                if found < 2 {
+                    lacking.push(format!("{cell} {pin} from {related_pin}, {timing_type} when {when:?}: {found} points"));
+                }
+            }
+        }
+    }
+    assert!(lacking.is_empty(), "arcs without an interior and a last-interval point: {lacking:#?}");
+}

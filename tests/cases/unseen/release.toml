@@ -807,3 +807,38 @@ related_pin = "CLK"
 timing_type = "hold_rising"
 clock_slew = 0.9882
 input_slew = 0.6513
+
+# sky130_fd_sc_hdll__sdlclkp_4 CLK to GCLK, enabled: the points of the hd
+# twin, whose first-pass grid is the same (8 slews from 0.01 to 1.5 ns, 8
+# loads from 0.5 fF to 0.64 pF)
+[[point]]
+cell = "sky130_fd_sc_hdll__sdlclkp_4"
+pin = "GCLK"
+related_pin = "CLK"
+timing_type = "combinational"
+clock_slew = 0.11518
+load = 0.017126
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdlclkp_4"
+pin = "GCLK"
+related_pin = "CLK"
+timing_type = "combinational"
+clock_slew = 0.60951
+load = 0.047328
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdlclkp_4"
+pin = "GCLK"
+related_pin = "CLK"
+timing_type = "combinational"
+clock_slew = 1.24312
+load = 0.504799
+
+[[point]]
+cell = "sky130_fd_sc_hdll__sdlclkp_4"
+pin = "GCLK"
+related_pin = "CLK"
+timing_type = "combinational"
+clock_slew = 1.37348
+load = 0.3655

@@ -13,7 +13,8 @@ On a fresh machine of this project's kind, one command does all set-up and
 runs the main job on the fixed sample (hd inv_1, nand2_1, a21oi_1, sdfxtp_1,
 dlxtp_1 and sdlclkp_4 and hdll inv_1, nand2_1 and a21oi_1, at tt_025C_1v80,
 and hd sdfxtp_1 clock-to-Q and D setup and hold at tt_n40C_1v80 and
-tt_125C_1v80):
+tt_125C_1v80, with the pipeline scan_nand timed on the hd library by OpenSTA
+and by whole-path ngspice runs):
 
     make flow
 
