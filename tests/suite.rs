@@ -23,6 +23,7 @@ mod sampling;
 mod bisect;
 mod capacitance;
 mod cells;
+mod centre_miss;
 mod clock_gate;
 mod clock_to_q;
 mod compare;
