@@ -7,7 +7,7 @@ review (paceline design review of the plan, findings section), D13, D14
 and D15 found while building the characterisation core, D16 from a
 measurement for R6, D17 and D18 found while shortening the constraint
 transients, D19 to D23 found while building the scan constraints and the
-unseen-point gate, D24 found in the release run of the hdll twins, D25 and S1 to S6 from the third round of the review (Design review of the paceline plan, section Third round: constraint surfaces), D26 found while building those surfaces, D27 and D28 found while bringing the test time down, D29 and D30 found while building the automotive corners, D31 and D32 found while building the timed pipelines, and R1 to R6 from the second review of the plan. Each row gives the failing case, its severity, the fix and
+unseen-point gate, D24 found in the release run of the hdll twins, D25 and S1 to S6 from the third round of the review (Design review of the paceline plan, section Third round: constraint surfaces), D26 found while building those surfaces, D27 and D28 found while bringing the test time down, D29 and D30 found while building the automotive corners, D31 and D32 found while building the timed pipelines, D33 found in a release run, and R1 to R6 from the second review of the plan. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A part that is not built yet says so and stands
 on signoff/pending.
 
@@ -433,6 +433,26 @@ economy change, which the report *CI budget, measured* describes.
      - tests/sta_stages.rs (unknown_cell.v fails naming nor2_1; scan_aoi
        against the CI sample fails naming sdfrtp_2), tests/timed_paths.rs
        (a left-out setup table and pin capacitance are named).
+   * - D33
+     - A constraint deck runs one relaxed clock-to-Q run a row, with the
+       clock placed after the data ramp of the row's first point, so the
+       reference of a point depends on the other points of its deck. In the
+       release run of 2d884ce a centre of hd sdfrtp_2 RESET_B
+       recovery_rising at tt_025C_1v80 was judged against 207.394 ps in its
+       check deck and 207.252 ps in its bisection deck. The 0.156 ps earlier
+       check time turned its lower trial from a pass (0.9016 V at Q) into a
+       fail (0.8973 V), so the table was left out on a centre whose
+       bisected error was 0.65 ps against 1.31 ps allowed. The 0.14 ps
+       change of the relaxed run itself with its clock placement was not
+       explained.
+     - moderate
+     - Not mended yet: the relaxed run is to be placed at one time, with
+       one data edge, for every row of a clock slew, or measured once a side
+       state and clock slew, before the release run is made again.
+     - tests/centre_miss.rs, a listed miss under the pending row
+       release:miss:relaxed-reference; one ngspice run of the lower trial
+       under both references (working files, not kept) gave the two
+       verdicts.
    * - S1
      - The constraint budget was miscounted: 40 side-state tables at 75 CPU
        s are 50 CPU minutes, and the first point of a row takes 14

@@ -71,3 +71,22 @@ pub fn printed(value: f64) -> String {
     format!("{mantissa}e{}{:02}", if exponent < 0 { '-' } else { '+' }, exponent.abs())
 }
 
+
+// ---------------------------------------------------------------------------
+// Listed misses
+// ---------------------------------------------------------------------------
+
+// A test of a known weakness is kept as a listed miss: it passes while the
+// weakness shows and stands on signoff/pending under `key`, and fails when
+// the weakness shows unlisted, or when it no longer shows and the row is
+// still there, so that the row is then removed.
+pub fn listed_miss(key: &str, holds: bool, detail: &str) {
+    let pending = std::fs::read_to_string(crate::root().join("signoff/pending")).expect("signoff/pending is readable");
+    let listed = pending.lines().any(|line| line.split_whitespace().next() == Some(key));
+    match (holds, listed) {
+        (true, true) => panic!("{key} holds now: take its row off signoff/pending ({detail})"),
+        (true, false) => {}
+        (false, true) => eprintln!("listed miss {key}: {detail}"),
+        (false, false) => panic!("{detail}, and signoff/pending has no row {key}"),
+    }
+}
