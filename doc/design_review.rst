@@ -7,7 +7,7 @@ review (paceline design review of the plan, findings section), D13, D14
 and D15 found while building the characterisation core, D16 from a
 measurement for R6, D17 and D18 found while shortening the constraint
 transients, D19 to D23 found while building the scan constraints and the
-unseen-point gate, D24 found in the release run of the hdll twins, D25 and S1 to S6 from the third round of the review (Design review of the paceline plan, section Third round: constraint surfaces), D26 found while building those surfaces, D27 and D28 found while bringing the test time down, D29 and D30 found while building the automotive corners, D31 and D32 found while building the timed pipelines, D33 found in a release run, and R1 to R6 from the second review of the plan. Each row gives the failing case, its severity, the fix and
+unseen-point gate, D24 found in the release run of the hdll twins, D25 and S1 to S6 from the third round of the review (Design review of the paceline plan, section Third round: constraint surfaces), D26 found while building those surfaces, D27 and D28 found while bringing the test time down, D29 and D30 found while building the automotive corners, D31 and D32 found while building the timed pipelines, D33 and D34 found in a release run, and R1 to R6 from the second review of the plan. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A part that is not built yet says so and stands
 on signoff/pending.
 
@@ -453,6 +453,15 @@ economy change, which the report *CI budget, measured* describes.
        release:miss:relaxed-reference; one ngspice run of the lower trial
        under both references (working files, not kept) gave the two
        verdicts.
+   * - D34
+     - The unseen-point report named a compared point by its place among
+       the points left after the skipped ones, and a skipped point by its
+       place among the sample's: in the release run of ec1cc49 the worst
+       removal point and a skipped recovery point were both "point 66".
+     - minor
+     - Every point is named by its position in the lists read in order,
+       the CI list then the release list.
+     - tests/unseen.rs (points_keep_their_place_in_the_lists).
    * - S1
      - The constraint budget was miscounted: 40 side-state tables at 75 CPU
        s are 50 CPU minutes, and the first point of a row takes 14

@@ -265,7 +265,8 @@ pub fn coverage(points: &[Point], results: &[CellResult]) -> Result<()> {
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Comparison {
-    // position in the list, from 1
+    // position in the lists of the run read in order (the CI list, then
+    // the release list), from 1
     pub point: usize,
     pub arc: ArcKey,
     pub table: String,
@@ -388,6 +389,34 @@ impl Work {
     }
 }
 
+// The points of the lists that lie on the sample's library and on the
+// chosen pins (all when `pins` is empty), each with its position in the
+// lists read in order, from 1, by which the reports name it, and the count
+// of those that lie on cells or pins the sample leaves to other runs.
+pub fn listed_points(lists: &[std::path::PathBuf], sample: &Sample, pins: &[String]) -> Result<(Vec<Point>, Vec<usize>, usize)> {
+    let chosen = |pin: &str| pins.is_empty() || pins.iter().any(|name| name == pin);
+    let prefix = format!("{}__", sample.library);
+    let mut listed: Vec<Point> = Vec::new();
+    let mut positions: Vec<usize> = Vec::new();
+    let mut elsewhere = 0;
+    let mut position = 0;
+    for list in lists {
+        for point in load_points(list)? {
+            position += 1;
+            if !(chosen(&point.pin) && point.cell.starts_with(&prefix)) {
+                continue;
+            }
+            if sampled(sample, &point) {
+                listed.push(point);
+                positions.push(position);
+            } else {
+                elsewhere += 1;
+            }
+        }
+    }
+    Ok((listed, positions, elsewhere))
+}
+
 // Run the gate on the written Liberty of the sample. `pins` narrows it to
 // the arcs of those pins, as the fault of the scan arcs does.
 pub fn gate(paths: &Paths, kit: &Kit, sample: &Sample, lists: &[std::path::PathBuf], pins: &[String], workers: usize) -> Result<Report> {
@@ -412,27 +441,17 @@ pub fn gate(paths: &Paths, kit: &Kit, sample: &Sample, lists: &[std::path::PathB
     }
     // points of this sample's library, less those of cells and pins that
     // the sample does not measure
-    let prefix = format!("{}__", sample.library);
-    let mut listed: Vec<Point> = Vec::new();
-    let mut elsewhere = 0;
-    for list in lists {
-        for point in load_points(list)?.into_iter().filter(|point| chosen(&point.pin) && point.cell.starts_with(&prefix)) {
-            if sampled(sample, &point) {
-                listed.push(point);
-            } else {
-                elsewhere += 1;
-            }
-        }
-    }
+    let (listed, positions, elsewhere) = listed_points(lists, sample, pins)?;
     if elsewhere > 0 {
         println!("unseen: {} {}: {elsewhere} listed points lie on cells or pins that this sample leaves to other runs", sample.short, sample.corner);
     }
     let left = skipped(&listed, &results);
+    let skipped_points: Vec<String> = left.iter().map(|index| format!("point {} on {}", positions[*index], listed[*index].key())).collect();
     let points: Vec<Point> = listed.iter().enumerate().filter(|(index, _)| !left.contains(index)).map(|(_, point)| point.clone()).collect();
+    let positions: Vec<usize> = positions.iter().enumerate().filter(|(index, _)| !left.contains(index)).map(|(_, position)| *position).collect();
     coverage(&points, &results)?;
     let folder = paths.build.join("unseen").join(sample.library).join(sample.corner);
     std::fs::create_dir_all(&folder)?;
-    let skipped_points: Vec<String> = left.iter().map(|index| format!("point {} on {}", index + 1, listed[*index].key())).collect();
 
     // a sample with no clock-to-output or constraint arc written has nothing to compare
     if results.iter().all(|result| result.arcs.is_empty()) {
@@ -565,7 +584,7 @@ pub fn gate(paths: &Paths, kit: &Kit, sample: &Sample, lists: &[std::path::PathB
         for table in arc.tables.keys() {
             let looked = *lookup.values.get(table).with_context(|| format!("OpenSTA gave no {table} for point {}", index + 1))?;
             let measured = *direct_values.get(&(index, table.clone())).with_context(|| format!("no direct {table} for point {}", index + 1))?;
-            comparisons.push(compare(index + 1, point, table, looked, measured)?);
+            comparisons.push(compare(positions[index], point, table, looked, measured)?);
         }
     }
     let report = Report {

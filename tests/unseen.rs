@@ -427,3 +427,28 @@ fn points_of_pins_and_cells_left_to_other_runs_are_not_sampled() {
     let hdll = Point { cell: "sky130_fd_sc_hdll__sdfxtp_1".to_string(), ..d };
     assert!(!unseen::sampled(&cold, &hdll));
 }
+
+// Points are named by their position in the lists read in order, the CI
+// list then the release list, whatever the sample leaves out: hd sdfrtp_2
+// RESET_B recovery and removal are points 33 to 36 of the release list, 65
+// to 68 of the two, where the release run of ec1cc49 printed the worst
+// removal point as 66, its place among the points left after skipping.
+#[test]
+fn points_keep_their_place_in_the_lists() {
+    let root = crate::root();
+    let lists = [root.join("tests/cases/unseen/points.toml"), root.join("tests/cases/unseen/release.toml")];
+    let ci = unseen::load_points(&lists[0]).unwrap().len();
+    let sample = paceline::flow::full_samples()[0];
+    assert_eq!((sample.library, sample.corner), ("sky130_fd_sc_hd", "tt_025C_1v80"));
+    let (listed, positions, _) = unseen::listed_points(&lists, &sample, &["RESET_B".to_string()]).unwrap();
+    let named: Vec<(usize, &str)> = positions.iter().zip(&listed).map(|(position, point)| (*position, point.timing_type.as_str())).collect();
+    assert_eq!(named, [(ci + 33, "recovery_rising"), (ci + 34, "recovery_rising"), (ci + 35, "removal_rising"), (ci + 36, "removal_rising")]);
+    // the same points with every pin, in the same places
+    let (all, every, _) = unseen::listed_points(&lists, &sample, &[]).unwrap();
+    for (position, point) in positions.iter().zip(&listed) {
+        let at = every.iter().position(|other| other == position).unwrap();
+        assert_eq!(&all[at], point);
+    }
+    // a list that is missing fails
+    assert!(unseen::listed_points(&[root.join("tests/cases/unseen/nolist.toml")], &sample, &[]).is_err());
+}
