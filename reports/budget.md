@@ -11,8 +11,9 @@ those of the constraint economy change before it, section 9 gives the cost
 of the hdll twins, section 10 that of the latch, the clock gate and the
 mapping gate, section 11 that of the constraint surfaces, which put
 setup and hold back into the CI library, section 12 that of the test time
-and the model sections, section 13 that of the automotive corners and
-section 14 that of the yield method.
+and the model sections, section 13 that of the automotive corners,
+section 14 that of the yield method and section 15 that of the timed
+pipelines.
 
 | Run | What | Where |
 |---|---|---|
@@ -509,3 +510,41 @@ release:budget:cargo-test stands on signoff/pending.
 
 Faults F1 and F2 each build and run one cargo test inside signoff's copy of
 the project, so they fall on the signoff step.
+
+## 15. Timed pipelines
+
+The timed-path gate adds one OpenSTA session and one whole-path deck a
+pipeline. In CI that is hd scan_nand at tt_025C_1v80, after the hd sample.
+The CI run of eabcbf1 (a clean clone with an empty HOME, exit 0, both
+configurations SIGNOFF PASS, faults 5 of 5, kit median 9.79 % over 7,248
+entries) gave the steps below. The machine was slower than in the run of
+2723b1c: hd's measure step took 78.7 CPU minutes for the same 11,165
+transients that took 69.2 there.
+
+| CI step | Wall | CPU minutes | Budget, CPU minutes |
+|---|---|---|---|
+| cargo build --release | 48 s | 3.7 | 3 |
+| cargo test --release (571 tests) | 2 min 0 s | 6.9 | 5 |
+| paceline flow | 33 min 50 s | 161.2 | 50 for the measure step, 10 for the gates |
+| paceline temperature | 22 s | 0.4 | none given |
+| .ci/verdict (both configurations, five faults) | 4 min 59 s | 23.5 | 10 |
+
+- **Measure steps.** 78.7 (hd) and 3.7 (hdll) CPU minutes of ngspice at
+  tt_025C_1v80, and 31.3 and 30.8 at tt_n40C_1v80 and tt_125C_1v80: 144.5
+  against 50.
+- **Gates.** The unseen points took 8.3, 3.2 and 3.1 CPU minutes, and the
+  scan_nand deck 20 transients and 1.41 CPU minutes: 16.0 against 10 for
+  the unseen points and timed paths together. The OpenSTA session takes
+  under a second.
+- **Tests.** 43 tests were added. Of their ngspice work, the period sweep of
+  tests/whole_paths.rs runs the product and the sweep on stage 2 of
+  scan_nand alone (scan_nand_stage2.v), because the whole pipeline costs
+  three times as much a transient. In a local run of the tests of 6df07cc
+  the product's deck there took 20 transients and 33.1 CPU s, against 2 to
+  2.4 CPU minutes for the deck of the whole pipeline when the test first
+  ran it. The sweep's own CPU time was not counted.
+- **Release run.** Each pipeline took 20 transients and 1.35 to 2.15 CPU
+  minutes in the release run of ec1cc49 at tt_025C_1v80 (reports/pipelines.md).
+
+The rows release:budget:ci-build, cargo-test, ci-measure, ci-gates and
+ci-signoff stand on signoff/pending with these figures.
