@@ -34,6 +34,7 @@ mod grid;
 mod interp;
 mod kit;
 mod latch;
+mod latch_lead;
 mod liberty;
 mod mapping;
 mod mvn;
