@@ -79,7 +79,8 @@ pub struct DelayArc {
 // a clear pin. A condition that leaves a side input free lists every state
 // it allows in `sides`; each is measured and the larger value is written.
 // Recovery and removal are also measured under both clock histories of
-// ClockHistory, and the larger is written.
+// ClockHistory, and a latch's hold under both data histories of
+// DataHistory, and the larger is written.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct ConstraintArc {
@@ -95,9 +96,12 @@ pub struct ConstraintArc {
     pub when: Option<String>,
     #[serde(default)]
     pub sdf_cond: Option<String>,
-    // set by variant(), never read from a description
+    // set by variant() and CellSpec::check_variants(), never read from a
+    // description
     #[serde(skip)]
     pub history: ClockHistory,
+    #[serde(skip)]
+    pub data_history: DataHistory,
 }
 
 // What the clock did while the clear held the cell. Nodes between series
@@ -112,6 +116,19 @@ pub enum ClockHistory {
     Pulsed,
     // the clock low from the operating point on
     Held,
+}
+
+// What D did before a latch closes on it. The latch keeps charge from D's
+// last edge for tens of ns, so a D that moved a few ns before the closing
+// edge needs more hold than a D at rest (design review D35).
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
+pub enum DataHistory {
+    // D at the held level from the operating point on
+    #[default]
+    Rested,
+    // D at the other level from the operating point, moved to the held
+    // level a fixed lead before the closing edge
+    Lead,
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -206,6 +223,39 @@ impl ConstraintArc {
         }
         let (side, history) = (&states[index / histories.len()], histories[index % histories.len()]);
         Ok(ConstraintArc { side: side.clone(), sides: Vec::new(), history, ..self.clone() })
+    }
+}
+
+impl CellSpec {
+    // Data histories measured for one check: both for a latch's hold, D at
+    // rest otherwise.
+    pub fn data_histories(&self, timing_type: &str) -> Vec<DataHistory> {
+        if self.kind == CellKind::Latch && timing_type.starts_with("hold_") { vec![DataHistory::Rested, DataHistory::Lead] } else { vec![DataHistory::Rested] }
+    }
+
+    // Measured variants of one check of an arc: every variant of the arc
+    // under every data history of the check, variant first.
+    pub fn check_variants(&self, arc: &ConstraintArc, timing_type: &str) -> Result<Vec<ConstraintArc>> {
+        if !arc.timing_types.iter().any(|kind| kind == timing_type) {
+            bail!("{} has no {timing_type}", arc.pin);
+        }
+        let mut out = Vec::new();
+        for index in 0..arc.variant_count() {
+            let variant = arc.variant(index)?;
+            for data_history in self.data_histories(timing_type) {
+                out.push(ConstraintArc { data_history, ..variant.clone() });
+            }
+        }
+        Ok(out)
+    }
+
+    // One of them.
+    pub fn check_variant(&self, arc: &ConstraintArc, timing_type: &str, index: usize) -> Result<ConstraintArc> {
+        let mut variants = self.check_variants(arc, timing_type)?;
+        if index >= variants.len() {
+            bail!("{} {timing_type} has no variant {index}: {} measured", arc.pin, variants.len());
+        }
+        Ok(variants.swap_remove(index))
     }
 }
 

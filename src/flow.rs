@@ -343,9 +343,9 @@ fn run_job(setup: &Setup, work: &[CellWork], job: &Job, name: &str) -> (Outcome,
                 Err(error) => (Outcome::Delay(Err(error)), Counts::default()),
             }
         }
-        Job::Constraint { cell, arc, side, tables, .. } => {
+        Job::Constraint { cell, arc, side, check, tables } => {
             let cell = &work[*cell];
-            let variant = cell.spec.constraints[*arc].variant(*side);
+            let variant = cell.spec.check_variant(&cell.spec.constraints[*arc], check.timing_type(), *side);
             match variant.and_then(|variant| constraint::run(setup, &cell.spec, &cell.deck, &variant, tables, name)) {
                 Ok((results, counts)) => (Outcome::Constraint(results), counts),
                 Err(error) => (Outcome::Constraint(tables.iter().map(|_| Err(anyhow::anyhow!("{error:#}"))).collect()), Counts::default()),
@@ -403,7 +403,7 @@ fn cell_work(paths: &Paths, library: &str, short: &str, later: &[(&str, &str)]) 
         for timing_type in &description.timing_types {
             let check = Check::parse(timing_type)?;
             for rising in constraint::data_edges(&spec, description, check)? {
-                surfaces.insert((arc, check, rising), SurfaceTable::new(description.variant_count()));
+                surfaces.insert((arc, check, rising), SurfaceTable::new(spec.check_variants(description, timing_type)?.len()));
             }
         }
     }

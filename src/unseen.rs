@@ -508,7 +508,7 @@ pub fn gate(paths: &Paths, kit: &Kit, sample: &Sample, lists: &[std::path::PathB
                 .iter()
                 .position(|arc| arc.pin == point.pin && arc.related_pin == point.related_pin && arc.when == point.when && arc.timing_types.contains(&point.timing_type))
                 .with_context(|| format!("{} has no description in cells/", point.key()))?;
-            for side in 0..spec.constraints[arc].variant_count() {
+            for side in 0..spec.check_variants(&spec.constraints[arc], &point.timing_type)?.len() {
                 let found = work.iter_mut().find_map(|item| match item {
                     Work::Constraint { cell: c, arc: a, side: s, check: k, points } if *c == cell && *a == arc && *s == side && *k == check => Some(points),
                     _ => None,
@@ -566,7 +566,7 @@ pub fn gate(paths: &Paths, kit: &Kit, sample: &Sample, lists: &[std::path::PathB
         let expected = if point.is_check() {
             let (_, spec, _) = cells.iter().find(|(name, _, _)| *name == point.cell).context("cell of a point")?;
             let arc = spec.constraints.iter().find(|arc| arc.pin == point.pin && arc.when == point.when).context("arc of a point")?;
-            arc.variant_count()
+            spec.check_variants(arc, &point.timing_type)?.len()
         } else {
             1
         };
@@ -624,7 +624,7 @@ fn direct(
         }
         Work::Constraint { cell, arc, side, check, points: chosen } => {
             let (_, spec, deck) = &cells[*cell];
-            let variant = spec.constraints[*arc].variant(*side)?;
+            let variant = spec.check_variant(&spec.constraints[*arc], check.timing_type(), *side)?;
             let edges = constraint::data_edges(spec, &variant, *check)?;
             let mut tables = Vec::new();
             for index in chosen {

@@ -12,13 +12,14 @@ use std::process::{Command, Output};
 
 use anyhow::{Context, Result, ensure};
 
-use paceline::cells::{CellKind, CellSpec, ConstraintArc};
+use paceline::cells::{CellKind, CellSpec, ConstraintArc, DataHistory};
 use paceline::deck::{Values, pwl, render};
 use paceline::liberty::write_library;
 use paceline::liberty_read::Header;
 use paceline::measure::bisect::{self, Bracket, Search};
 use paceline::measure::constraint::{self, ConstraintTable, FIRST_HOLD, FIRST_SETUP, data_edges, levels};
-use paceline::measure::criterion::{Check, Criterion, Levels, Relaxed, Timing, Window};
+use paceline::measure::criterion::DATA_FLOOR;
+use paceline::measure::criterion::{Check, Criterion, HOLD_CLOCK_50, LEAD_WATCH, Levels, Relaxed, Timing, Window};
 use paceline::measure::delay::{self, DelayPoint, drive, table_names};
 use paceline::measure::latch::{self, after_closing, closing_checks};
 use paceline::measure::{CellDeck, Setup, level};
@@ -217,7 +218,7 @@ fn decks_hold_gate_high_until_the_closing_edge() {
 // ---------------------------------------------------------------------------
 
 fn ramps(check: Check, clock_ramp: f64) -> Timing {
-    Timing { check, clock_ramp, clock_before: 0.5 * clock_ramp, data_ramp: 0.2e-9, data_before: 0.1e-9 }
+    Timing { check, clock_ramp, clock_before: 0.5 * clock_ramp, data_ramp: 0.2e-9, data_before: 0.1e-9, data_history: DataHistory::Rested }
 }
 
 fn assert_window(found: Window, clock_50: f64, check_at: f64, tstop: f64) {
@@ -313,15 +314,20 @@ fn first_bracket(check: Check) -> Bracket {
 // point prints its own relaxed run, with the point's transparent D-to-Q in
 // `relaxed`, and every trial prints the figures of its verdict.
 fn play_row(table: &ConstraintTable, boundary: f64, relaxed: &[f64]) -> Log {
+    play_row_of(&data_arc(), table, boundary, relaxed)
+}
+
+// The same under the arc's own data history.
+fn play_row_of(arc: &ConstraintArc, table: &ConstraintTable, boundary: f64, relaxed: &[f64]) -> Log {
     let setup = setup();
     let vdd = setup.vdd();
-    let rising = levels(&cell(), &data_arc(), table.check, table.data_rising).unwrap().output_rising;
+    let rising = levels(&cell(), arc, table.check, table.data_rising).unwrap().output_rising;
     let (old, new) = (level(!rising, vdd), level(rising, vdd));
     let mut blocks = Vec::new();
     let mut before: Vec<f64> = Vec::new();
     for column in 0..table.data_slews.len() {
         let id = format!("0_{column}");
-        let timing = constraint::timing(&setup, table, 0, column).unwrap();
+        let timing = constraint::timing(&setup, table, 0, column).unwrap().with_history(arc.data_history);
         let delay = Relaxed { delay: relaxed[column], fall: None };
         blocks.push(Block::new("point", &id));
         blocks.push(Block::new("relaxed", &id).with("tlast", timing.relaxed().tstop).with("relaxed", relaxed[column]));
@@ -766,6 +772,120 @@ fn opensta_and_yosys_read_the_latch() -> Result<()> {
 
     std::fs::remove_dir_all(&folder)?;
     Ok(())
+}
+
+// ---------------------------------------------------------------------------
+// Data histories
+// ---------------------------------------------------------------------------
+
+fn lead_arc() -> ConstraintArc {
+    let spec = cell();
+    spec.check_variant(&spec.constraints[0], "hold_falling", 1).unwrap()
+}
+
+#[test]
+fn hold_alone_is_measured_under_both_data_histories() {
+    let spec = cell();
+    let arc = &spec.constraints[0];
+    let histories = |timing_type: &str| spec.check_variants(arc, timing_type).unwrap().iter().map(|variant| variant.data_history).collect::<Vec<_>>();
+    assert_eq!(histories("hold_falling"), [DataHistory::Rested, DataHistory::Lead]);
+    assert_eq!(histories("setup_falling"), [DataHistory::Rested]);
+    assert_eq!(lead_arc(), ConstraintArc { data_history: DataHistory::Lead, ..data_arc() });
+    assert!(message(spec.check_variant(arc, "hold_falling", 2)).contains("has no variant 2"));
+    assert!(message(spec.check_variants(arc, "hold_rising")).contains("has no hold_rising"));
+
+    // a flip-flop's hold and a clear's removal keep D at rest
+    let flop = CellSpec::load(&cell_path("sdfxtp_1")).unwrap();
+    let data = flop.constraints.iter().find(|arc| arc.pin == "D").unwrap();
+    let variants = flop.check_variants(data, "hold_rising").unwrap();
+    assert_eq!(variants.len(), data.variant_count());
+    assert!(variants.iter().all(|variant| variant.data_history == DataHistory::Rested));
+    let reset = CellSpec::load(&cell_path("sdfrtp_2")).unwrap();
+    let clear = reset.constraints.iter().find(|arc| arc.pin == "RESET_B").unwrap();
+    let variants = reset.check_variants(clear, "removal_rising").unwrap();
+    assert_eq!(variants.len(), 4);
+    for (index, variant) in variants.iter().enumerate() {
+        assert_eq!(*variant, clear.variant(index).unwrap());
+    }
+}
+
+#[test]
+fn lead_trials_start_from_the_new_level() {
+    let spec = cell();
+    for rising in [true, false] {
+        let found = levels(&spec, &lead_arc(), Check::HoldFalling, rising).unwrap();
+        assert_eq!(found, Levels { preset: rising, mid: !rising, last: rising, output_rising: rising });
+        assert_eq!(levels(&spec, &data_arc(), Check::HoldFalling, rising).unwrap(), Levels { preset: !rising, ..found });
+    }
+    let error = message(levels(&spec, &lead_arc(), Check::SetupFalling, true));
+    assert!(error.contains("setup_falling of D is measured with D at rest only"), "{error}");
+
+    // no other kind takes a data history
+    for (name, pin, check) in [("sdfxtp_1", "D", Check::Hold), ("sdlclkp_4", "GATE", Check::Hold)] {
+        let other = CellSpec::load(&cell_path(name)).unwrap();
+        let arc = other.constraints.iter().find(|arc| arc.pin == pin).unwrap().variant(0).unwrap();
+        let error = message(levels(&other, &ConstraintArc { data_history: DataHistory::Lead, ..arc }, check, true));
+        assert!(error.contains("has no data history but D at rest"), "{name}: {error}");
+    }
+}
+
+// Under the lead the closing edge keeps the hold's 4 ns floor, and a trial's
+// data edge starts no sooner than LEAD_WATCH, where Q's held level is read.
+#[test]
+fn lead_trials_keep_the_hold_floor() {
+    let relaxed = Relaxed { delay: 0.3e-9, fall: None };
+    let rested = ramps(Check::HoldFalling, 0.1e-9);
+    let lead = rested.with_history(DataHistory::Lead);
+    assert_eq!((lead.clock_floor(), lead.data_floor()), (HOLD_CLOCK_50, LEAD_WATCH));
+    assert_eq!((rested.clock_floor(), rested.data_floor()), (1.3e-9 + 0.05e-9, DATA_FLOOR));
+    let (of_lead, of_rested) = (lead.relaxed(), rested.relaxed());
+    assert_eq!((of_lead.clock_50, of_lead.tstop), (of_rested.clock_50, of_rested.tstop));
+
+    // the earliest data edge at LEAD_WATCH exactly, and 10 ps before it;
+    // the latest trial is checked 0.33 ns after its edge at 0.1 ns
+    let window = latch::window(&lead, 0.1e-9, -1.9e-9, relaxed).unwrap();
+    assert_window(window, 4.0e-9, 4.33e-9, 4.93e-9);
+    let window = latch::window(&lead, 0.1e-9, -1.91e-9, relaxed).unwrap();
+    assert!((window.clock_50 - 4.01e-9).abs() <= 1e-21, "{window:?}");
+    let window = latch::window(&rested, 0.1e-9, -1.9e-9, relaxed).unwrap();
+    assert!((window.clock_50 - 3.25e-9).abs() <= 1e-21, "{window:?}");
+}
+
+#[test]
+fn lead_decks_move_d_to_the_held_level_before_the_trials() {
+    let tables = [true, false].map(|rising| ConstraintTable::new(Check::HoldFalling, rising, &[0.1e-9], &[0.2e-9]));
+    let text = constraint::render(&setup(), &cell(), &cell_deck(), &lead_arc(), &tables).unwrap();
+    assert!(text.contains("* the latch is open from the operating point to its closing edge\n* data history: D at the new level from the operating point, at the held level from 1e-9 s\n"), "{text}");
+    assert!(text.contains("  alter @vdata[pwl] = [ 0 1.80000000000e0 1.00000000000e-9 1.80000000000e0 1.02000000000e-9 0 $&t1 0 $&t2 1.80000000000e0 ]\n"), "{text}");
+    assert!(text.contains("  alter @vdata[pwl] = [ 0 0 1.00000000000e-9 0 1.02000000000e-9 1.80000000000e0 $&t1 1.80000000000e0 $&t2 0 ]\n"), "{text}");
+    assert_eq!(text.matches("    let tc = 4.00000000000e-9\n").count(), 2, "{text}");
+    assert_eq!(text.matches("      let tc = 2.00000000000e-9 + before - early\n").count(), 2, "{text}");
+    assert!(text.contains("  meas tran vheld_v find v(q) at=2.00000000000e-9\n"), "{text}");
+    assert!(text.contains("  meas tran peak_v max v(q) from=2.00000000000e-9 to=$&tend\n"), "{text}");
+
+    // the relaxed runs are those of D at rest
+    let rested = constraint::render(&setup(), &cell(), &cell_deck(), &data_arc(), &tables).unwrap();
+    assert!(rested.contains("* data history: D at rest from the operating point\n"), "{rested}");
+    let relaxed = |deck: &str| deck.lines().filter(|line| line.starts_with("alter @v")).map(str::to_string).collect::<Vec<_>>();
+    assert_eq!(relaxed(&text), relaxed(&rested));
+    assert_eq!(relaxed(&text).len(), 4);
+}
+
+// A lead log replays under the lead's floors and no other.
+#[test]
+fn lead_logs_replay_with_their_own_floors() {
+    for rising in [true, false] {
+        let table = table(Check::HoldFalling, rising, &[0.2e-9, 0.4e-9]);
+        let boundary = boundary_of(Check::HoldFalling, rising);
+        let log = play_row_of(&lead_arc(), &table, boundary, &[RELAXED, RELAXED]);
+        let (values, _) = constraint::parse(&log.text(), &setup(), &cell(), &lead_arc(), &table).unwrap();
+        for value in &values[0] {
+            let value = *value.as_ref().unwrap();
+            assert!(value >= boundary && value - boundary <= 0.5e-12, "rising {rising}: {value:e}");
+        }
+        let error = message(parse_row(&table, &log));
+        assert!(error.contains("stopped at"), "rising {rising}: {error}");
+    }
 }
 
 // ---------------------------------------------------------------------------

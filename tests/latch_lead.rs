@@ -7,11 +7,14 @@ use crate::kit_bench;
 
 use anyhow::{Context, Result, ensure};
 
+use paceline::cells::DataHistory;
 use paceline::deck::{pwl, render};
 use paceline::liberty_read::{Library, TableKey};
+use paceline::measure::constraint::{self, ConstraintTable};
+use paceline::measure::criterion::Check;
 use paceline::measure::level;
 
-use hand_deck::{SWEEP_TSTEP, Section, deck_values, figure, full_ramp, sections};
+use hand_deck::{AGREEMENT, SWEEP_TSTEP, Section, deck_values, figure, full_ramp, sections};
 use kit_bench::{Bench, run_deck};
 
 const CELL: &str   = "sky130_fd_sc_hd__dlxtp_1";
@@ -147,30 +150,64 @@ fn replay(trials: &[Section], centre: f64, tstop: f64, rising: bool, vdd: f64) -
 }
 
 // ---------------------------------------------------------------------------
-// Sample against the direct runs
+// Product's lead history
+// ---------------------------------------------------------------------------
+
+// The product's hold under DataHistory::Lead at the point, rise then fall,
+// from one deck whose brackets start about `guesses`.
+fn product(bench: &Bench, guesses: [f64; 2]) -> Result<[f64; 2]> {
+    let spec = &bench.spec;
+    let variants = spec.check_variants(&spec.constraints[0], "hold_falling")?;
+    let lead = variants.iter().find(|variant| variant.data_history == DataHistory::Lead).context("hold_falling has no lead variant")?;
+    let tables = [true, false].map(|rising| {
+        let mut table = ConstraintTable::new(Check::HoldFalling, rising, &[GATE_SLEW * 1e-9], &[DATA_SLEW * 1e-9]);
+        table.guesses = Some(vec![vec![guesses[usize::from(!rising)]]]);
+        table
+    });
+    let (results, _) = constraint::run(&bench.setup, spec, &bench.cell_deck, lead, &tables, "hold_lead_product")?;
+    ensure!(results.len() == 2, "product gave {} tables", results.len());
+    let mut values = [0.0; 2];
+    for (slot, result) in values.iter_mut().zip(results) {
+        *slot = result?.values[0][0];
+    }
+    Ok(values)
+}
+
+// ---------------------------------------------------------------------------
+// Sample and product against the direct runs
 // ---------------------------------------------------------------------------
 
 // D moves to the held level with the table's data slew, its ramp ending 3 ns
 // before GATE's threshold crossing, and moves away after GATE has fallen.
 // The written hold must lie within the bound of the unseen points of the
-// direct value on both edges.
+// direct value on both edges, and the product's lead history, whose earlier
+// edge is a fast one ending 2.98 ns ahead, within the sweeps' agreement.
 #[test]
 fn hold_after_an_earlier_d_edge_meets_the_written_table() -> Result<()> {
     let library = Library::read(&crate::root().join(SAMPLE))?;
     let bench = kit_bench::bench("dlxtp_1", CORNER, "latch-lead")?;
+    let tables = ["rise_constraint", "fall_constraint"];
+    let written = [written(&library, tables[0])?, written(&library, tables[1])?];
+    let product = product(&bench, written)?;
     let mut misses = Vec::new();
-    for (rising, table) in [(true, "rise_constraint"), (false, "fall_constraint")] {
-        let written = written(&library, table)?;
-        let direct = search(&bench, rising, written)?;
-        let bound = (FRACTION * written.abs()).max(FLOOR);
-        let error = direct - written;
+    for (index, rising) in [true, false].into_iter().enumerate() {
+        let table = tables[index];
+        let direct = search(&bench, rising, written[index])?;
+        let bound = (FRACTION * written[index].abs()).max(FLOOR);
+        let error = direct - written[index];
         eprintln!("hold_falling {table} of {CELL} at GATE slew {GATE_SLEW} ns, D slew {DATA_SLEW} ns, earlier D edge {LEAD:e} s ahead");
-        eprintln!("  written {:8.3} ps, direct {:8.3} ps, error {:6.3} ps against {:.3} ps", written * 1e12, direct * 1e12, error * 1e12, bound * 1e12);
+        eprintln!("  written {:8.3} ps, direct {:8.3} ps, error {:6.3} ps against {:.3} ps", written[index] * 1e12, direct * 1e12, error * 1e12, bound * 1e12);
+        eprintln!("  product lead history {:8.3} ps", product[index] * 1e12);
         if error.abs() > bound {
-            misses.push(format!("{table}: written {:.3} ps, direct {:.3} ps", written * 1e12, direct * 1e12));
+            misses.push(format!("{table}: written {:.3} ps, direct {:.3} ps", written[index] * 1e12, direct * 1e12));
+        }
+        if (product[index] - direct).abs() > AGREEMENT {
+            misses.push(format!("{table}: product {:.3} ps, direct {:.3} ps", product[index] * 1e12, direct * 1e12));
         }
     }
-    ensure!(misses.is_empty(), "beyond 5 % or 2 ps: {}", misses.join("; "));
+    // rise and fall far enough apart that exchanging them misses
+    ensure!((product[0] - product[1]).abs() > 2.0 * AGREEMENT, "rise {:e} and fall {:e} are too close to tell apart", product[0], product[1]);
+    ensure!(misses.is_empty(), "{}", misses.join("; "));
     std::fs::remove_dir_all(&bench.folder)?;
     Ok(())
 }

@@ -5,7 +5,7 @@
 use crate::common;
 
 
-use paceline::cells::CellSpec;
+use paceline::cells::{CellSpec, DataHistory};
 use paceline::measure::constraint::{self, ConstraintTable};
 use paceline::measure::criterion::{Check, Timing, Window};
 use paceline::measure::grid::geometric;
@@ -38,7 +38,7 @@ fn table(check: Check, data_rising: bool, clock_slews: &[f64], data_slews: &[f64
 
 // clock ramp 0.1 ns and data ramp 0.2 ns, both at 50 % thresholds
 fn short_ramps(check: Check) -> Timing {
-    Timing { check, clock_ramp: 0.1e-9, clock_before: 0.05e-9, data_ramp: 0.2e-9, data_before: 0.1e-9 }
+    Timing { check, clock_ramp: 0.1e-9, clock_before: 0.05e-9, data_ramp: 0.2e-9, data_before: 0.1e-9, data_history: DataHistory::Rested }
 }
 
 fn assert_window(found: Window, clock_50: f64, check_at: f64, tstop: f64) {

@@ -7,11 +7,11 @@ use std::collections::BTreeMap;
 use anyhow::{Context, Result, bail};
 
 use super::bisect::{self, Bracket, HALVINGS_PER_WIDENING, MAX_WIDENINGS, Search, Trial, WARM_HALF_WIDTH, WARM_HALVINGS, WIDEN_FACTOR};
-use super::criterion::{Check, Criterion, DATA_FLOOR, Levels, Relaxed, Timing, Window, data_head};
+use super::criterion::{Check, Criterion, Levels, Relaxed, Timing, Window, data_head};
 use super::delay::header;
 use super::surface;
 use super::{CellDeck, Setup, level, pass_rule, side_sources};
-use crate::cells::{CellSpec, ConstraintArc};
+use crate::cells::{CellSpec, ConstraintArc, DataHistory};
 use crate::deck::{self, Values, pwl, spice_number};
 use crate::ngspice::{self, Record};
 use crate::results::{Counts, Table};
@@ -159,6 +159,7 @@ pub fn timing(setup: &Setup, table: &ConstraintTable, row: usize, column: usize)
         clock_before: setup.input_share(true) * clock_ramp,
         data_ramp,
         data_before: setup.input_share(table.data_rising) * data_ramp,
+        data_history: DataHistory::Rested,
     })
 }
 
@@ -171,7 +172,7 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &Constr
     let vdd = setup.vdd();
     let output = deck::node(&arc.output);
     let rule = pass_rule(cell.kind);
-    let mut sources = vec![rule.history_note(arc.history)];
+    let mut sources = vec![rule.history_note(arc)];
     sources.extend(side_sources(&arc.side, vdd));
     sources.push(format!("vclock {} 0 pwl(0 0 1e-9 0)", deck::node(&arc.related_pin)));
     sources.push(format!("vdata {} 0 pwl(0 0 1e-9 0)", deck::node(&arc.pin)));
@@ -190,12 +191,12 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &Constr
     for (index, table) in tables.iter().enumerate() {
         let prefix = table_prefix(index, tables.len());
         let levels = rule.levels(cell, arc, table.check, table.data_rising)?;
-        let criterion = Criterion::for_cell(cell, setup, table.check, &levels)?;
+        let criterion = Criterion::for_cell(cell, setup, table.check, &levels)?.with_history(arc.data_history);
         let (mid, last) = (level(levels.mid, vdd), level(levels.last, vdd));
         let head = data_head(&levels, vdd)?;
         for row in 0..table.clock_slews.len() {
             for column in 0..table.data_slews.len() {
-                let timing = timing(setup, table, row, column)?;
+                let timing = timing(setup, table, row, column)?.with_history(arc.data_history);
                 let id = format!("{prefix}{row}_{column}");
                 let relaxed = if column == 0 || criterion.relaxed_each_point() {
                     rule.relaxed_block(setup, cell, arc, &timing, &levels, &clock_head, &output, &id)?
@@ -247,8 +248,8 @@ pub fn render(setup: &Setup, cell: &CellSpec, cell_deck: &CellDeck, arc: &Constr
                     .set("store", format!("let {} = p", stored(index, row, column)))
                     .num("offset_limit", OFFSET_LIMIT)
                     .num("direction", table.check.direction())
-                    .num("clock_floor", table.check.clock_floor(timing.clock_before))
-                    .num("data_floor", DATA_FLOOR)
+                    .num("clock_floor", timing.clock_floor())
+                    .num("data_floor", timing.data_floor())
                     .set("window", window.clone())
                     .set("data_head", head.clone())
                     .num("data_mid", mid)
@@ -299,7 +300,7 @@ pub fn parse_tables(log: &str, setup: &Setup, cell: &CellSpec, arc: &ConstraintA
     }
     let mut out = Vec::new();
     for (index, table) in tables.iter().enumerate() {
-        let criterion = Criterion::for_cell(cell, setup, table.check, &levels(cell, arc, table.check, table.data_rising)?)?;
+        let criterion = Criterion::for_cell(cell, setup, table.check, &levels(cell, arc, table.check, table.data_rising)?)?.with_history(arc.data_history);
         out.push(table_values(&points, setup, table, &criterion, &table_prefix(index, tables.len())));
     }
     Ok((out, transients))
@@ -320,7 +321,7 @@ fn table_values(points: &BTreeMap<String, Vec<&Record>>, setup: &Setup, table: &
             let id = format!("{prefix}{row}_{column}");
             let records = points.get(&id).map(Vec::as_slice).unwrap_or(&[]);
             let value = (|| -> Result<f64> {
-                let timing = timing(setup, table, row, column)?;
+                let timing = timing(setup, table, row, column)?.with_history(criterion.data_history);
                 if let Some((written, error)) = table.trial_ends(row, column)? {
                     let (code, row_relaxed) = trial_point(records, written, error, &timing, criterion, relaxed)?;
                     relaxed = (!criterion.relaxed_each_point()).then_some(row_relaxed);

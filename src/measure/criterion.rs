@@ -7,7 +7,7 @@ use std::fmt::Debug;
 use anyhow::{Result, bail};
 
 use super::{FAST, Setup, level, preset_clock};
-use crate::cells::{CellSpec, ClockHistory, ConstraintArc};
+use crate::cells::{CellSpec, ClockHistory, ConstraintArc, DataHistory};
 use crate::deck::{self, Values, pwl};
 use crate::ngspice::Record;
 
@@ -22,6 +22,11 @@ pub const SETUP_CLOCK_FLOOR: f64 = 1.3e-9;
 // scan multiplexer settles slowly after D changes, so the lead stays at 3 ns.
 pub const MID_EDGE: f64 = 1.0e-9;
 pub const HOLD_CLOCK_50: f64 = 4.0e-9;
+// Under DataHistory::Lead the pin takes its held level at MID_EDGE and the
+// clock edge keeps the hold's floor, so the lead is 2.98 ns from the end of
+// that edge. The output follows it through the open latch, so its held
+// level is read at LEAD_WATCH and no trial's data edge starts before then.
+pub const LEAD_WATCH: f64 = 2.0e-9;
 // quiet time after the later of the checked output time and the end of the
 // data edge, in which the output must settle
 pub const SETTLE: f64 = 0.5e-9;
@@ -130,6 +135,7 @@ pub struct Timing {
     pub clock_before: f64,
     pub data_ramp: f64,
     pub data_before: f64,
+    pub data_history: DataHistory,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -162,8 +168,28 @@ pub struct Relaxed {
 }
 
 impl Timing {
+    // Earliest threshold crossing of the clock edge under test, and earliest
+    // start of a trial's data edge.
+    pub fn clock_floor(&self) -> f64 {
+        match self.data_history {
+            DataHistory::Rested => self.check.clock_floor(self.clock_before),
+            DataHistory::Lead => HOLD_CLOCK_50,
+        }
+    }
+
+    pub fn data_floor(&self) -> f64 {
+        match self.data_history {
+            DataHistory::Rested => DATA_FLOOR,
+            DataHistory::Lead => LEAD_WATCH,
+        }
+    }
+
+    pub fn with_history(self, data_history: DataHistory) -> Timing {
+        Timing { data_history, ..self }
+    }
+
     // Clock and stop time shared by every trial of the bracket (pass, fail):
-    // the earliest data edge starts no sooner than DATA_FLOOR, and the run
+    // the earliest data edge starts no sooner than the data floor, and the run
     // stops SETTLE after the later of the checked time and the last data edge.
     pub fn window(&self, pass: f64, fail: f64, relaxed: f64) -> Result<Window> {
         if !(pass.is_finite() && fail.is_finite() && relaxed.is_finite()) {
@@ -172,14 +198,15 @@ impl Timing {
         let direction = self.check.direction();
         let early = (direction * pass).min(direction * fail);
         let late = (direction * pass).max(direction * fail);
-        let clock_50 = self.check.clock_floor(self.clock_before).max(DATA_FLOOR + self.data_before - early);
+        let clock_50 = self.clock_floor().max(self.data_floor() + self.data_before - early);
         let check_at = clock_50 + PUSH_OUT * relaxed;
         let tstop = check_at.max(clock_50 + late - self.data_before + self.data_ramp) + SETTLE;
         Ok(Window { clock_50, check_at, tstop, fall: None })
     }
 
     // the relaxed run: data settled RELAXED_LEAD before the clock, or for
-    // hold the mid level of the preset
+    // hold the mid level of the preset; its placement is that of D at rest
+    // under either data history, so both share one reference
     pub fn relaxed(&self) -> Window {
         let mut clock_50 = self.check.clock_floor(self.clock_before);
         if self.check.relaxed_lead() {
@@ -280,7 +307,7 @@ pub trait PassRule: Debug + Sync {
     fn judge(&self, criterion: &Criterion, record: &Record, window: &Window) -> Result<bool>;
 
     // Deck lines
-    fn history_note(&self, history: ClockHistory) -> String;
+    fn history_note(&self, arc: &ConstraintArc) -> String;
 
     // the clock before the measured edge
     fn clock_head(&self, cell: &CellSpec, history: ClockHistory, vdd: f64) -> Result<Vec<(f64, f64)>>;
@@ -314,12 +341,18 @@ pub struct Criterion {
     pub capture_rising: bool,
     pub vdd: f64,
     pub vmid: f64,
+    pub data_history: DataHistory,
     pub rule: &'static dyn PassRule,
 }
 
 impl Criterion {
     pub fn with_rule(rule: &'static dyn PassRule, setup: &Setup, check: Check, levels: &Levels) -> Criterion {
-        Criterion { check, capture_rising: levels.output_rising, vdd: setup.vdd(), vmid: setup.output_mid(levels.output_rising), rule }
+        Criterion { check, capture_rising: levels.output_rising, vdd: setup.vdd(), vmid: setup.output_mid(levels.output_rising), data_history: DataHistory::Rested, rule }
+    }
+
+    // the criterion of a variant measured under `data_history`
+    pub fn with_history(self, data_history: DataHistory) -> Criterion {
+        Criterion { data_history, ..self }
     }
 
     pub fn window(&self, timing: &Timing, pass: f64, fail: f64, relaxed: Relaxed) -> Result<Window> {

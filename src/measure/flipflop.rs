@@ -8,7 +8,7 @@ use anyhow::{Result, bail};
 
 use super::criterion::{Check, Criterion, Levels, MID_EDGE, PUSH_OUT, PassRule, RELAXED_LEAD, Relaxed, RelaxedDeck, SETTLE, SETTLED, Timing, Window, data_head, history_clock, history_note};
 use super::{Setup, level};
-use crate::cells::{CellSpec, ClockHistory, ConstraintArc, evaluate};
+use crate::cells::{CellSpec, ClockHistory, ConstraintArc, DataHistory, evaluate};
 use crate::deck::{self, Values, pwl};
 use crate::ngspice::Record;
 
@@ -30,6 +30,9 @@ fn levels(cell: &CellSpec, arc: &ConstraintArc, check: Check, data_rising: bool)
     let ff = cell.ff.as_ref().ok_or_else(|| anyhow::anyhow!("{} has no ff group", cell.name))?;
     if !arc.sides.is_empty() {
         bail!("{} lists {} side states; a deck measures one variant", arc.pin, arc.sides.len());
+    }
+    if arc.data_history != DataHistory::Rested {
+        bail!("{} has no data history but D at rest", cell.name);
     }
     let (preset, mid, last, captured) = match check {
         Check::Setup => (!data_rising, !data_rising, data_rising, data_rising),
@@ -100,8 +103,8 @@ impl PassRule for FlipFlop {
         Ok(if rising { vq > criterion.vmid && vend > (1.0 - SETTLED) * vdd } else { vq < criterion.vmid && vend < SETTLED * vdd })
     }
 
-    fn history_note(&self, history: ClockHistory) -> String {
-        history_note(history)
+    fn history_note(&self, arc: &ConstraintArc) -> String {
+        history_note(arc.history)
     }
 
     fn clock_head(&self, _cell: &CellSpec, history: ClockHistory, vdd: f64) -> Result<Vec<(f64, f64)>> {

@@ -8,7 +8,7 @@ use anyhow::{Context, Result, bail, ensure};
 
 use super::Setup;
 use super::criterion::{Check, Criterion, DATA_FLOOR, Fall, Levels, PUSH_OUT, PassRule, RELAXED_LEAD, RELAXED_TAIL, Relaxed, SETTLE, SETTLED, Timing, Window, history_clock, history_note};
-use crate::cells::{CellSpec, ClockHistory, ConstraintArc};
+use crate::cells::{CellSpec, ClockHistory, ConstraintArc, DataHistory};
 use crate::deck::{self, Values, pwl};
 use crate::ngspice::Record;
 
@@ -30,6 +30,9 @@ pub const FLAT: f64 = 1e-9;
 pub fn levels(cell: &CellSpec, arc: &ConstraintArc, check: Check, data_rising: bool) -> Result<Levels> {
     if !arc.sides.is_empty() {
         bail!("{} lists {} side states; a deck measures one variant", arc.pin, arc.sides.len());
+    }
+    if arc.data_history != DataHistory::Rested {
+        bail!("{} has no data history but D at rest", cell.name);
     }
     let (preset, mid, last, captured) = match check {
         Check::Setup => (!data_rising, !data_rising, data_rising, data_rising),
@@ -210,8 +213,8 @@ impl PassRule for Gate {
         })
     }
 
-    fn history_note(&self, history: ClockHistory) -> String {
-        history_note(history)
+    fn history_note(&self, arc: &ConstraintArc) -> String {
+        history_note(arc.history)
     }
 
     fn clock_head(&self, _cell: &CellSpec, history: ClockHistory, vdd: f64) -> Result<Vec<(f64, f64)>> {

@@ -6,10 +6,10 @@ use std::collections::BTreeMap;
 
 use anyhow::{Result, bail};
 
-use super::criterion::{Check, Criterion, Levels, MID_EDGE, PUSH_OUT, PassRule, RELAXED_LEAD, Relaxed, RelaxedDeck, SETTLE, SETTLED, Timing, Window};
+use super::criterion::{Check, Criterion, LEAD_WATCH, Levels, MID_EDGE, PUSH_OUT, PassRule, RELAXED_LEAD, Relaxed, RelaxedDeck, SETTLE, SETTLED, Timing, Window};
 use super::delay::Drive;
 use super::{Setup, level};
-use crate::cells::{CellSpec, ClockHistory, ConstraintArc, DelayArc};
+use crate::cells::{CellSpec, ClockHistory, ConstraintArc, DataHistory, DelayArc};
 use crate::deck::{self, Values, pwl};
 use crate::ngspice::Record;
 
@@ -34,9 +34,10 @@ pub fn after_closing(check: Check) -> bool {
 
 // Levels of the data pin under test. The latch is open from the operating
 // point with D at its old level, and Q starts there. D moves to its new
-// level before the closing edge for setup and after it for hold.
-// output_rising is Q's edge when the new level gets through, which setup
-// waits for and hold must not see.
+// level before the closing edge for setup and after it for hold. Under
+// DataHistory::Lead a hold trial starts with D at the new level and takes
+// it to the old one at MID_EDGE. output_rising is Q's edge when the new
+// level gets through, which setup waits for and hold must not see.
 pub fn levels(cell: &CellSpec, arc: &ConstraintArc, check: Check, data_rising: bool) -> Result<Levels> {
     if !arc.sides.is_empty() {
         bail!("{} lists {} side states; a deck measures one variant", arc.pin, arc.sides.len());
@@ -57,7 +58,12 @@ pub fn levels(cell: &CellSpec, arc: &ConstraintArc, check: Check, data_rising: b
     if output(false)? == output(true)? {
         bail!("side state {:?} does not let {} reach the storage node", arc.side, arc.pin);
     }
-    Ok(Levels { preset: !data_rising, mid: !data_rising, last: data_rising, output_rising: output(data_rising)? })
+    let preset = match arc.data_history {
+        DataHistory::Rested => !data_rising,
+        DataHistory::Lead if after_closing(check) => data_rising,
+        DataHistory::Lead => bail!("{} of {} is measured with D at rest only", check.timing_type(), arc.pin),
+    };
+    Ok(Levels { preset, mid: !data_rising, last: data_rising, output_rising: output(data_rising)? })
 }
 
 // The enable's levels while the latch is open and once it has closed.
@@ -96,10 +102,11 @@ pub fn open_clock(cell: &CellSpec, vdd: f64) -> Result<Vec<(f64, f64)>> {
     Ok(vec![(0.0, open)])
 }
 
-// The relaxed run of a point: D moves to its new level RELAXED_LEAD before
-// the closing edge, while the latch is well open, and the transparent
-// D-to-Q is timed from D's threshold crossing. It depends on the data slew,
-// so every point runs its own.
+// The relaxed run of a point: D rests at its old level and moves to its new
+// level RELAXED_LEAD before the closing edge, while the latch is well open,
+// and the transparent D-to-Q is timed from D's threshold crossing. It
+// depends on the data slew, so every point runs its own, the same under
+// either data history.
 #[allow(clippy::too_many_arguments)]
 pub fn relaxed_block(setup: &Setup, cell: &CellSpec, timing: &Timing, levels: &Levels, open_clock: &[(f64, f64)], output: &str, id: &str) -> Result<String> {
     let vdd = setup.vdd();
@@ -110,8 +117,8 @@ pub fn relaxed_block(setup: &Setup, cell: &CellSpec, timing: &Timing, levels: &L
     clock.extend([(clock_start, open), (clock_start + timing.clock_ramp, closed)]);
     let data_end = window.clock_50 - RELAXED_LEAD;
     let data_start = data_end - timing.data_ramp;
-    let (preset, last) = (level(levels.preset, vdd), level(levels.last, vdd));
-    let pin = pwl(&[(0.0, preset), (data_start, preset), (data_end, last)])?;
+    let (old, last) = (level(levels.mid, vdd), level(levels.last, vdd));
+    let pin = pwl(&[(0.0, old), (data_start, old), (data_end, last)])?;
     RelaxedDeck { clock: &clock, pin, clock_start: data_start, clock_50: data_start + timing.data_before, tstop: window.tstop }.render(setup, levels, output, id)
 }
 
@@ -169,8 +176,12 @@ impl PassRule for Latch {
         Ok(if rising { vq > criterion.vmid && vend > (1.0 - SETTLED) * vdd } else { vq < criterion.vmid && vend < SETTLED * vdd })
     }
 
-    fn history_note(&self, _history: ClockHistory) -> String {
-        "* the latch is open from the operating point to its closing edge".to_string()
+    fn history_note(&self, arc: &ConstraintArc) -> String {
+        let data = match arc.data_history {
+            DataHistory::Rested => "* data history: D at rest from the operating point".to_string(),
+            DataHistory::Lead => format!("* data history: D at the new level from the operating point, at the held level from {MID_EDGE:e} s"),
+        };
+        format!("* the latch is open from the operating point to its closing edge\n{data}")
     }
 
     fn clock_head(&self, cell: &CellSpec, _history: ClockHistory, vdd: f64) -> Result<Vec<(f64, f64)>> {
@@ -190,11 +201,17 @@ impl PassRule for Latch {
         let mut values = Values::new();
         values.set("id", id).set("output", output);
         if after_closing(criterion.check) {
-            // MID_EDGE comes before every data edge, which starts at DATA_FLOOR or later
+            // Q is watched from before every trial's data edge, which starts
+            // at the data floor or later; under the lead it has followed D
+            // to the held level by LEAD_WATCH
+            let watch_from = match criterion.data_history {
+                DataHistory::Rested => MID_EDGE,
+                DataHistory::Lead => LEAD_WATCH,
+            };
             values
                 .set("extreme", if rising { "max" } else { "min" })
                 .num("limit", SETTLED * vdd)
-                .num("watch_from", MID_EDGE);
+                .num("watch_from", watch_from);
             deck::render(deck::LATCH_HOLD, &values)
         } else {
             values
