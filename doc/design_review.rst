@@ -7,7 +7,7 @@ review (paceline design review of the plan, findings section), D13, D14
 and D15 found while building the characterisation core, D16 from a
 measurement for R6, D17 and D18 found while shortening the constraint
 transients, D19 to D23 found while building the scan constraints and the
-unseen-point gate, D24 found in the release run of the hdll twins, D25 and S1 to S6 from the third round of the review (Design review of the paceline plan, section Third round: constraint surfaces), D26 found while building those surfaces, D27 and D28 found while bringing the test time down, D29 and D30 found while building the automotive corners, D31 and D32 found while building the timed pipelines, D33 and D34 found in a release run, and R1 to R6 from the second review of the plan. Each row gives the failing case, its severity, the fix and
+unseen-point gate, D24 found in the release run of the hdll twins, D25 and S1 to S6 from the third round of the review (Design review of the paceline plan, section Third round: constraint surfaces), D26 found while building those surfaces, D27 and D28 found while bringing the test time down, D29 and D30 found while building the automotive corners, D31 and D32 found while building the timed pipelines, D33 and D34 found in a release run, D35 found by direct runs of the latch hold, and R1 to R6 from the second review of the plan. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A part that is not built yet says so and stands
 on signoff/pending.
 
@@ -462,6 +462,12 @@ economy change, which the report *CI budget, measured* describes.
      - Every point is named by its position in the lists read in order,
        the CI list then the release list.
      - tests/unseen.rs (points_keep_their_place_in_the_lists).
+   * - D35
+     - dlxtp_1 hold was measured with D at rest only. A D moved 3 ns
+       before GATE fell needed 3.0 ps more at 1.5 ns slews.
+     - serious
+     - Hold also measured after D moves 2.98 ns ahead.
+     - tests/latch_lead.rs, tests/latch.rs
    * - S1
      - The constraint budget was miscounted: 40 side-state tables at 75 CPU
        s are 50 CPU minutes, and the first point of a row takes 14

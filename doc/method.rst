@@ -432,7 +432,8 @@ walks the edges itself. src/sta.rs reads the text, matches a condition by its
 truth table, and checks that the table variables OpenSTA reports equal the
 query. The direct run is the product's measurement at that point: a delay
 deck for clock-to-output, and a constraint search from the 2 ns first bracket
-for each data edge and side state, the larger written.
+for each data edge, side state and data history (section 4.3), the larger
+written.
 
 The bound is 5 % or 2 ps, whichever is larger, and the worst error is taken
 for each class (clock-to-output delay, clock-to-output slew, through delay,
@@ -469,9 +470,86 @@ of plan section 4.4.
 
 GATE is high from the operating point, and a trial stops only after the
 closing ramp has ended. tests/latch.rs compares all four values at 0.1 ns
-GATE slew and 0.2 ns D slew with offset sweeps of 1 ps steps: setup rise
-146.973 ps, setup fall 71.289 ps, hold rise -139.648 ps and hold fall
--65.430 ps, equal in both simulations, with rise and fall 76 ps apart.
+GATE slew and 0.2 ns D slew, the hold with D at rest, with offset sweeps of
+1 ps steps: setup rise 146.973 ps, setup fall 71.289 ps, hold rise
+-139.648 ps and hold fall -65.430 ps, equal in both simulations, with rise
+and fall 76 ps apart.
+
+The latch keeps charge from D's last edge for tens of ns, so its hold
+depends on when D last moved. hold_falling is therefore measured under two
+histories of D, each a state of its own in the surfaces of section 4.1, and
+the larger value is written. The relaxed run is the same under both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - History
+     - D before the trial's edge
+     - Closing edge, threshold crossing
+     - Q's held level read at
+   * - at rest
+     - at the held level from the operating point
+     - as for setup
+     - 1.0 ns
+   * - lead
+     - at the other level from the operating point, at the held level from
+       1.0 ns (20 ps edge)
+     - 4.0 ns, 2.98 ns after D's edge ends
+     - 2.0 ns
+
+Under the lead no trial's data edge starts before 2.0 ns, so a bracket that
+reaches further ahead of the closing edge places that edge later, with a
+longer lead. In paceline flow on the source of 69c8cc7 the lead history lay
+0.9 to 3.5 ps above D at rest at every measured point of both hold tables of
+the CI sample, so it gives every written value there. setup_falling is
+measured with D at rest alone. The dense study of the latch hold table
+(report *Constraint surfaces, dense study*) had D at rest, so the surface of
+the lead history is checked only at the centres of section 4.1 and the
+unseen points of section 4.2.
+
+The written hold is measured for a D at rest and for a D that took its held
+level 2.98 ns before the closing edge. Other leads were measured at one
+point alone, 1.5 ns GATE and D slew, by a direct search of 0.25 ps
+resolution whose earlier D edge has the table's slew (the deck
+tests/cases/latch/hold_lead.sp, run for this section, working files not
+kept). The
+results are given below, with the earlier edge's end before GATE's
+threshold crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Earlier D edge
+     - rise_constraint, ps
+     - fall_constraint, ps
+   * - none, D at rest
+     - 17.0
+     - -12.0
+   * - 1.5 ns
+     - 20.75
+     - -9.75
+   * - 2 ns
+     - 20.75
+     - -9.75
+   * - 3 ns
+     - 20.25
+     - -9.75
+   * - 6 ns
+     - 20.0
+     - -10.0
+   * - 12 ns
+     - 19.5
+     - -10.5
+   * - 24 ns
+     - 19.0
+     - -10.25
+
+Every longer lead needed no more hold there than 3 ns, and a lead of 1.5 or
+2 ns needed 0.5 ps more, 0.05 ps above the written 20.70 ps of the CI sample
+of 69c8cc7 and within the 2 ps bound. Leads under 1.5 ns were not measured.
+tests/latch_lead.rs compares the written tables of the CI sample at that
+point with the direct search at a 3 ns lead, within 5 % or 2 ps, and the
+product's lead history with it within 1.5 ps.
 
 GATE to Q is measured as a clock-to-output arc: D is set while GATE is low
 and the latch opens. D to Q is a combinational arc with GATE held high.
