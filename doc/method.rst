@@ -182,7 +182,9 @@ offset. A trial passes when the output has crossed its 50 % level by the
 clock edge plus 1.10 times the relaxed clock-to-output, and lies within 10 %
 of the new rail at the end of the transient. The relaxed run has the data
 settled 2 ns before the clock and is shared by every point of the same
-clock slew.
+clock slew. Every constraint deck, of flip-flops, latches and clock gates
+alike, loads the output with 5 fF, and the written setup, hold, recovery and
+removal apply at that load.
 
 .. list-table::
    :header-rows: 1
