@@ -12,8 +12,8 @@ of the hdll twins, section 10 that of the latch, the clock gate and the
 mapping gate, section 11 that of the constraint surfaces, which put
 setup and hold back into the CI library, section 12 that of the test time
 and the model sections, section 13 that of the automotive corners,
-section 14 that of the yield method and section 15 that of the timed
-pipelines.
+section 14 that of the yield method, section 15 that of the timed
+pipelines and section 16 that of the latch hold under two histories of D.
 
 | Run | What | Where |
 |---|---|---|
@@ -548,3 +548,43 @@ transients that took 69.2 there.
 
 The rows release:budget:ci-build, cargo-test, ci-measure, ci-gates and
 ci-signoff stand on signoff/pending with these figures.
+
+## 16. Latch hold histories
+
+The hold of dlxtp_1 is now measured with D at rest and with D moved to its
+held level 2.98 ns before the closing edge (method section 4.3), so its two
+hold tables have two states each. The CI run of 95545ca (a clean clone
+with an empty HOME, exit 0 in 26 min 41 s, both configurations SIGNOFF
+PASS, faults 5 of 5, kit median 9.79 % over 7,248 entries) gave the steps
+below.
+
+| CI step | Wall | CPU minutes | Budget, CPU minutes |
+|---|---|---|---|
+| cargo build --release | 30 s | 2.3 | 3 |
+| cargo test --release (577 tests) | 1 min 19 s | 5.1 | 5 |
+| paceline flow | 21 min 41 s | 101.6 | 50 for the measure step, 10 for the gates |
+| paceline temperature | 16 s | 0.3 | none given |
+| .ci/verdict (both configurations, five faults) | 2 min 55 s | 14.5 | 10 |
+
+- **Machine speed.** hd sdfxtp_1 at tt_n40C_1v80 and tt_125C_1v80 took
+  18.1 and 16.7 CPU minutes for the same 3,330 and 2,559 transients that
+  took 31.3 and 30.8 in the CI run of eabcbf1, so this machine ran about
+  1.8 times as fast as in that run.
+- **Measure steps.** hd at tt_025C_1v80 took 12,398 transients and 54.3
+  CPU minutes. The 1,233 transients over the 11,165 of the runs before are
+  all the lead history of dlxtp_1, whose cell took 3,651 transients and
+  11.8 CPU minutes. Its trials are 1.45 to 2.7 ns longer than those with
+  D at rest, because the closing edge waits until 4.0 ns in place of 1.3 ns
+  plus the part of the clock ramp before its threshold. hdll took 2.5.
+  The whole sample took 91.6 against 50.
+- **Gates.** The unseen points took 5.2, 1.6 and 1.7 CPU minutes, with both
+  histories at each dlxtp_1 hold point, and the scan_nand deck 20
+  transients and 0.96: 9.5 against 10 at this speed.
+- **Tests.** Six tests were added. tests/latch_lead.rs runs the product's
+  lead history at one point (one deck of two tables) and two direct
+  searches of 9 transients at a 1 ps step, 18 s of wall time in a local
+  run beside nothing else.
+
+The rows release:budget:ci-build, cargo-test, ci-measure, ci-gates and
+ci-signoff keep their figures of the slower run of eabcbf1, which this run
+does not lower: at that speed its measure step would take about 165.

@@ -110,3 +110,7 @@ of section 1, to the digit.
 - D33 is to be mended before the release run is made again. Its fix
   changes every constraint table, so the run of ec1cc49 at tt_025C_1v80
   would then be made again too.
+- The dlxtp_1 hold tables of ec1cc49 were measured with D at rest alone.
+  Since 69c8cc7 they also take D moved to its held level 2.98 ns before
+  the closing edge (design review D35), and no release run has measured
+  them so at any corner.
